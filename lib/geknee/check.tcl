@@ -1,0 +1,199 @@
+# Own checks
+
+namespace eval geknee::check {}
+
+# Read the lines of a file that must exist
+proc geknee::check::lines {file} {
+    if {![file exists $file]} {
+        error "$file is missing"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return [lmap line [split $text \n] {expr {[string trim $line] eq "" ? [continue] : $line}}]
+}
+
+# Arc key of a Liberty timing group
+proc geknee::check::arc_key {cell output group} {
+    set key "$cell/[dict get $group pin]-$output"
+    if {[dict exists $group when] && [dict get $group when] ne ""} {
+        append key /[dict get $group when]
+    }
+    return $key
+}
+
+# Timing groups of a library, by arc key
+proc geknee::check::library_arcs {library} {
+    set parsed [geknee::liberty::read $library]
+    set arcs [dict create]
+    dict for {cell data} [dict get $parsed cells] {
+        foreach group [dict get $data timing] {
+            set key [arc_key $cell [dict get $group output] $group]
+            if {[dict exists $arcs $key]} {
+                error "$library holds $key twice"
+            }
+            dict set arcs $key [dict get $group tables]
+        }
+    }
+    return $arcs
+}
+
+# Unseen points: every written arc within the bound at every overlay point
+proc geknee::check::unseen_files {library overlay_files} {
+    set arcs [library_arcs $library]
+    if {[dict size $arcs] == 0} {
+        error "$library holds no timing arc"
+    }
+    set points [dict create]
+    foreach file $overlay_files {
+        foreach line [lines $file] {
+            set fields [split $line \t]
+            if {[llength $fields] != 7} {
+                error "$file: unreadable line '$line'"
+            }
+            set values [lrange $fields 1 end]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "$file: unreadable line '$line'"
+                }
+            }
+            dict lappend points [lindex $fields 0] $values
+        }
+    }
+
+    set worst -1
+    set worst_text ""
+    set count 0
+    set failures {}
+    dict for {key tables} $arcs {
+        if {![dict exists $points $key]} {
+            error "no overlay points for $key"
+        }
+        foreach row [dict get $points $key] {
+            set rest [lassign $row slew load]
+            foreach kind $geknee::optimise::kinds spice $rest {
+                if {![dict exists $tables $kind]} {
+                    error "$key has no $kind table"
+                }
+                set table [dict get $tables $kind]
+                set rule [expr {[string match *transition $kind] ? "transition" : "lookup"}]
+                set value [geknee::table::$rule [dict get $table index_1] [dict get $table index_2] \
+                    [dict get $table values] $slew $load]
+                set score [geknee::optimise::score $value $spice $geknee::optimise::bound_pct $geknee::optimise::bound_ns]
+                if {$score > $worst} {
+                    set worst $score
+                    set worst_text "$key $kind at $slew ns, $load pF"
+                }
+                if {$score > 1.0} {
+                    lappend failures [format "%s %s at %s ns, %s pF: table %.6g ns, SPICE %.6g ns (%s%%)" \
+                        $key $kind $slew $load $value $spice [geknee::flow::percent $score]]
+                }
+            }
+            incr count
+        }
+    }
+    dict for {key rows} $points {
+        if {![dict exists $arcs $key]} {
+            error "overlay points for $key, which the library lacks"
+        }
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] overlay value(s) over 5.0% or 2 ps:\n[join [lrange $failures 0 19] \n]"
+    }
+    return "[dict size $arcs] arc(s), $count overlay point(s), worst [geknee::flow::percent $worst]% ($worst_text)"
+}
+
+proc geknee::check::unseen {profile corner pending} {
+    set out [geknee::flow::out_dir $profile $corner]
+    set library [file join $out geknee_sky130_fd_sc_hd__$corner.lib]
+    set files [lsort [glob -nocomplain -directory [file join $out overlay] *.tsv]]
+    if {[llength $files] == 0} {
+        error "no overlay samples in [file join $out overlay]"
+    }
+    return [unseen_files $library $files]
+}
+
+# Misses against the list: every miss listed with its error, and no row without a miss
+proc geknee::check::misses_files {misses_file pending_file profile corner} {
+    set misses [dict create]
+    foreach line [lines $misses_file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2 || ![regexp {^([0-9.]+)%} [lindex $fields 1] -> percent]} {
+            error "$misses_file: unreadable line '$line'"
+        }
+        dict set misses [lindex $fields 0] $percent
+    }
+    set prefix "misses:$profile:$corner:"
+    set rows [dict create]
+    foreach line [lines $pending_file] {
+        if {[string match #* [string trim $line]]} {
+            continue
+        }
+        set name [lindex [regexp -inline {^\S+} $line] 0]
+        if {[string match $prefix* $name]} {
+            dict set rows [string range $name [string length $prefix] end] $line
+        }
+    }
+    set problems {}
+    dict for {key percent} $misses {
+        if {![dict exists $rows $key]} {
+            lappend problems "miss $prefix$key ($percent%) is not on $pending_file"
+        } elseif {[string first "$percent%" [dict get $rows $key]] < 0} {
+            lappend problems "row $prefix$key does not give the measured $percent%"
+        }
+    }
+    dict for {key row} $rows {
+        if {![dict exists $misses $key]} {
+            lappend problems "row $prefix$key stands, but that arc no longer misses"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
+}
+
+proc geknee::check::misses {profile corner pending} {
+    set out [geknee::flow::out_dir $profile $corner]
+    return [misses_files [file join $out misses.txt] $pending $profile $corner]
+}
+
+# Every analysed arc is written or missed, and the library holds exactly the written ones
+proc geknee::check::arcs_files {arcs_file library} {
+    set written {}
+    set missed 0
+    set problems {}
+    foreach line [lines $arcs_file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2} {
+            error "$arcs_file: unreadable line '$line'"
+        }
+        lassign $fields key status
+        switch -- $status {
+            written { lappend written $key }
+            miss { incr missed }
+            failed { lappend problems "$key failed to simulate or parse" }
+            default { error "$arcs_file: unknown status '$status' for $key" }
+        }
+    }
+    set present [dict keys [library_arcs $library]]
+    foreach key $written {
+        if {$key ni $present} {
+            lappend problems "$key was written but is not in $library"
+        }
+    }
+    foreach key $present {
+        if {$key ni $written} {
+            lappend problems "$library holds $key, which is not a written arc"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return "[llength $written] arc(s) written and $missed missed"
+}
+
+proc geknee::check::arcs {profile corner pending} {
+    set out [geknee::flow::out_dir $profile $corner]
+    return [arcs_files [file join $out arcs.txt] [file join $out geknee_sky130_fd_sc_hd__$corner.lib]]
+}

@@ -1,0 +1,258 @@
+# Characterisation flow
+
+namespace eval geknee::flow {
+    # Extra decks an arc may get for its critical band
+    variable band_rounds 2
+}
+
+# Say what the flow does
+proc geknee::flow::say {text} {
+    puts "geknee: $text"
+    flush stdout
+}
+
+# Output folder of a profile and corner
+proc geknee::flow::out_dir {profile corner} {
+    return [geknee::path build $profile lib $corner]
+}
+
+# Run a batch of arc decks and merge their samples into each arc's state
+#
+# jobs is a list of {arc_key points}; states is the dict of arc states.
+proc geknee::flow::simulate {statesVar corner jobs label} {
+    upvar $statesVar states
+    if {[llength $jobs] == 0} {
+        return
+    }
+    set decks {}
+    foreach job $jobs {
+        lassign $job key points
+        set arc [dict get $states $key arc]
+        lappend decks [geknee::deck::arc $arc $corner $points]
+
+        # Keep every coordinate off the overlay, or its points would no longer be unseen
+        set sets [dict get $states $key sets]
+        set slews [lsort -real -unique [lmap point $points {lindex $point 0}]]
+        set loads [lsort -real -unique [lmap point $points {lindex $point 1}]]
+        foreach axis {slews loads} {
+            set overlay [dict get $sets overlay_$axis]
+            set clash [geknee::deck::clashes [lmap value [set $axis] {expr {$value in $overlay ? [continue] : $value}}] $overlay]
+            if {[llength $clash]} {
+                error "[dict get $arc key]: $label would simulate overlay $axis $clash"
+            }
+        }
+    }
+    say "$label: [llength $decks] deck(s), [llength [concat {*}[lmap job $jobs {lindex $job 1}]]] point(s)"
+    set results [geknee::pool::run_each $decks]
+    foreach job $jobs result $results {
+        lassign $job key points
+        set arc [dict get $states $key arc]
+        set name "[dict get $arc key] ([string range [dict get $result key] 0 11])"
+        if {[dict get $result status] ne "ok"} {
+            dict lappend states $key failures [dict get $result message]
+            continue
+        }
+        set header [dict get $states $key header]
+        set parsed [geknee::measure::parse_arc [dict get $result output] $points \
+            [dict get $arc sense] [dict get $header slew_derate_from_library] $name]
+        foreach failure [dict get $parsed failures] {
+            dict lappend states $key failures $failure
+        }
+        set samples [dict get $states $key samples]
+        dict set states $key samples [dict merge $samples [dict get $parsed values]]
+    }
+}
+
+# Characterise cells at one corner in one profile
+#
+# Returns a dict: arcs (key -> state), failed (count). Writes the per-cell
+# Liberty, the misses file, the arc list and the overlay samples.
+proc geknee::flow::characterise {cells corner profile_name} {
+    variable band_rounds
+    set profile [geknee::config::profile $profile_name]
+    set corner_info [geknee::config::corner $corner]
+    set header [geknee::kit::header [dict get $corner_info liberty]]
+    set out [out_dir $profile_name $corner]
+    file mkdir [file join $out cells] [file join $out overlay]
+
+    # Analyse the cells
+    set infos [dict create]
+    set states [dict create]
+    foreach cell $cells {
+        say "analyse $cell"
+        set info [geknee::cell::analyse $cell $corner geknee::pool::run]
+        dict set infos $cell $info
+        foreach arc [dict get $info arcs] {
+            set sets [geknee::deck::point_sets $arc $profile]
+            dict set states [dict get $arc key] [dict create arc $arc sets $sets header $header \
+                samples [dict create] failures {} slews [dict get $sets candidate_slews]]
+        }
+    }
+
+    # Simulate candidates, overlay and shipped points
+    set jobs {}
+    dict for {key state} $states {
+        set sets [dict get $state sets]
+        set points [geknee::deck::grid [dict get $sets candidate_slews] [dict get $sets candidate_loads]]
+        lappend points {*}[geknee::deck::grid [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
+        if {[dict get $profile audit]} {
+            lappend points {*}[geknee::deck::grid [dict get $sets shipped_slews] [dict get $sets shipped_loads]]
+        }
+        lappend jobs [list $key [geknee::deck::unique $points]]
+    }
+    simulate states $corner $jobs "first decks"
+
+    # Refine the critical bands
+    for {set round 1} {$round <= $band_rounds} {incr round} {
+        set jobs {}
+        dict for {key state} $states {
+            if {[llength [dict get $state failures]]} {
+                continue
+            }
+            set loads [dict get $state sets candidate_loads]
+            set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] $loads]
+            dict set states $key critical $critical
+            set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
+            if {[llength $added]} {
+                dict set states $key slews [lsort -real -unique [concat [dict get $state slews] $added]]
+                lappend jobs [list $key [geknee::deck::grid $added $loads]]
+            }
+        }
+        simulate states $corner $jobs "band decks, round $round"
+    }
+
+    # Choose each index and fill its breakpoints
+    set jobs {}
+    dict for {key state} $states {
+        if {[llength [dict get $state failures]]} {
+            continue
+        }
+        set loads [dict get $state sets candidate_loads]
+        set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] $loads]
+        dict set states $key critical $critical
+        set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
+        dict set states $key choice $choice
+        set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
+        if {[llength $missing]} {
+            lappend jobs [list $key $missing]
+        }
+    }
+    simulate states $corner $jobs "follow-up decks"
+
+    # Validate on the overlay
+    set failed 0
+    dict for {key state} $states {
+        if {[llength [dict get $state failures]]} {
+            incr failed
+            dict set states $key status failed
+            foreach failure [lrange [dict get $state failures] 0 4] {
+                say "FAILED $key: $failure"
+            }
+            continue
+        }
+        set choice [dict get $state choice]
+        set samples [dict get $state samples]
+        set tables [geknee::optimise::tables $samples [dict get $choice index_1] [dict get $choice index_2]]
+        set sets [dict get $state sets]
+        set overlay [geknee::deck::grid [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
+        set validation [geknee::optimise::validate $tables $samples $overlay]
+        dict set states $key tables $tables
+        dict set states $key validation $validation
+        if {[dict get $validation worst] <= 1.0} {
+            dict set states $key status written
+        } else {
+            dict set states $key status miss
+        }
+        if {[dict get $profile audit]} {
+            set shipped [geknee::optimise::tables $samples [dict get $sets shipped_slews] [dict get $sets shipped_loads]]
+            dict set states $key audit [geknee::optimise::validate $shipped $samples $overlay]
+        }
+    }
+
+    write_results $out $infos $states $header $corner $profile_name
+    return [dict create arcs $states failed $failed]
+}
+
+# Error in percent of the larger of |SPICE| and 40 ps, from a share of the bound
+proc geknee::flow::percent {score} {
+    return [format %.2f [expr {$score * $geknee::optimise::bound_pct}]]
+}
+
+# Describe the worst point of a validation
+proc geknee::flow::worst_text {validation} {
+    lassign [dict get $validation point] slew load
+    set value [dict get $validation value]
+    set spice [dict get $validation spice]
+    return [format "%s%% (%.2f ps) at %s ns, %s pF on %s" [percent [dict get $validation worst]] \
+        [expr {abs($value - $spice) * 1000}] $slew $load [dict get $validation kind]]
+}
+
+# Write Liberty, misses, the arc list and overlay samples
+proc geknee::flow::write_results {out infos states header corner profile} {
+    set misses {}
+    set arcs_lines {}
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns} \t]]
+    foreach cell [dict keys $infos] {
+        set info [dict get $infos $cell]
+        set written {}
+        set tables [dict create]
+        set overlay_lines {}
+        set max_capacitance [dict create]
+        foreach arc [dict get $info arcs] {
+            set key [dict get $arc key]
+            set state [dict get $states $key]
+            set status [dict get $state status]
+            set sets [dict get $state sets]
+            dict set max_capacitance [dict get $arc output] [dict get $sets load_high]
+            lappend arcs_lines "$key\t$status"
+            if {$status eq "failed"} {
+                continue
+            }
+            set validation [dict get $state validation]
+            set choice [dict get $state choice]
+            set entries "[llength [dict get $choice index_1]]x[llength [dict get $choice index_2]]"
+            set audit [expr {[dict exists $state audit] ? [dict get $state audit] : ""}]
+            lappend result_lines [join [list $key [dict get $arc template] [dict get $arc stage] $entries \
+                [percent [dict get $validation worst]] [percent [dict get $validation median]] \
+                [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
+                [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
+                [join [dict get $state critical region] -]] \t]
+            if {$status eq "miss"} {
+                lappend misses "$key\t[worst_text $validation]"
+                continue
+            }
+            lappend written $arc
+            dict set tables [dict get $arc template] [dict get $state tables]
+            foreach point [geknee::deck::grid [dict get $sets overlay_slews] [dict get $sets overlay_loads]] {
+                set values [dict get $state samples [geknee::optimise::key {*}$point]]
+                lappend overlay_lines [join [list $key {*}$point \
+                    {*}[lmap kind $geknee::optimise::kinds {dict get $values $kind}]] \t]
+            }
+        }
+
+        # Write the cell with its written arcs
+        set file [file join $out cells $cell.lib]
+        file delete $file
+        if {[llength $written]} {
+            set cellinfo [dict create cell $cell area [geknee::kit::area $cell] \
+                inputs [dict get $info inputs] outputs [dict get $info outputs] \
+                functions [dict get $info functions] max_capacitance $max_capacitance arcs $written]
+            set pincaps [geknee::pincap::measure $cell $corner geknee::pool::run]
+            geknee::liberty::write_cell $file [dict merge $header [dict create corner $corner]] $cellinfo $tables $pincaps
+        }
+        write_lines [file join $out overlay $cell.tsv] $overlay_lines
+    }
+    write_lines [file join $out misses.txt] $misses
+    write_lines [file join $out arcs.txt] $arcs_lines
+    write_lines [file join $out results.tsv] $result_lines
+}
+
+# Write lines to a file through a temporary name
+proc geknee::flow::write_lines {file lines} {
+    set channel [open $file.tmp w]
+    foreach line $lines {
+        puts $channel $line
+    }
+    close $channel
+    file rename -force $file.tmp $file
+}

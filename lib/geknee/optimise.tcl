@@ -1,0 +1,329 @@
+# Index optimiser and validation
+
+namespace eval geknee::optimise {
+    # Aim of the search and bound of validation (percent of SPICE, or ns, whichever is larger)
+    variable aim_pct 4.0
+    variable aim_ns 0.0016
+    variable bound_pct 5.0
+    variable bound_ns 0.002
+
+    variable kinds {cell_rise cell_fall rise_transition fall_transition}
+    variable delays {cell_rise cell_fall}
+
+    # Delay scale floor of the bend, in ns
+    variable bend_floor_ns 0.002
+}
+
+# Error of a value against SPICE as a share of the allowed error (1 is at the limit)
+proc geknee::optimise::score {value spice pct floor} {
+    set allowed [expr {max($pct / 100.0 * abs($spice), $floor)}]
+    return [expr {abs($value - $spice) / $allowed}]
+}
+
+# Key of a point
+proc geknee::optimise::key {slew load} {
+    return [list [geknee::deck::num $slew] [geknee::deck::num $load]]
+}
+
+# Build the four tables of an index from the samples; error names missing points
+proc geknee::optimise::tables {samples index_1 index_2} {
+    variable kinds
+    set missing {}
+    set result [dict create index_1 $index_1 index_2 $index_2]
+    foreach kind $kinds {
+        dict set result $kind {}
+    }
+    foreach slew $index_1 {
+        set rows [dict create]
+        foreach load $index_2 {
+            set key [key $slew $load]
+            if {![dict exists $samples $key]} {
+                lappend missing $key
+                continue
+            }
+            foreach kind $kinds {
+                dict lappend rows $kind [dict get $samples $key $kind]
+            }
+        }
+        if {[llength $missing] == 0} {
+            foreach kind $kinds {
+                dict lappend result $kind [dict get $rows $kind]
+            }
+        }
+    }
+    if {[llength $missing]} {
+        return -code error -errorcode [list GEKNEE MISSING $missing] \
+            "no sample at [llength $missing] breakpoint(s): [lrange $missing 0 5]"
+    }
+    return $result
+}
+
+# Breakpoints of an index that have no sample yet
+proc geknee::optimise::unsampled {samples index_1 index_2} {
+    set missing {}
+    foreach slew $index_1 {
+        foreach load $index_2 {
+            set key [key $slew $load]
+            if {![dict exists $samples $key]} {
+                lappend missing $key
+            }
+        }
+    }
+    return $missing
+}
+
+# Worst error of a table set over points, as a share of the allowed error
+#
+# Returns a dict: worst, point, kind, value, spice, median, scores (one a point).
+proc geknee::optimise::assess {tables samples points pct floor} {
+    variable kinds
+    set index_1 [dict get $tables index_1]
+    set index_2 [dict get $tables index_2]
+    foreach point $points {
+        if {![dict exists $samples [key {*}$point]]} {
+            error "no sample at $point"
+        }
+    }
+
+    # Interpolate each table at every point
+    foreach kind $kinds {
+        set rule [expr {[string match *transition $kind] ? "transition_all" : "lookup_all"}]
+        set interpolated($kind) [geknee::table::$rule $index_1 $index_2 [dict get $tables $kind] $points]
+    }
+
+    # Score each point by its worst table
+    set worst -1
+    set where {}
+    set scores {}
+    set position 0
+    foreach point $points {
+        set spice [dict get $samples [key {*}$point]]
+        set point_worst -1
+        foreach kind $kinds {
+            set value [lindex $interpolated($kind) $position]
+            set reference [dict get $spice $kind]
+            set score [score $value $reference $pct $floor]
+            if {$score > $point_worst} {
+                set point_worst $score
+            }
+            if {$score > $worst} {
+                set worst $score
+                set where [dict create point $point kind $kind value $value spice $reference]
+            }
+        }
+        lappend scores $point_worst
+        incr position
+    }
+    if {$worst < 0} {
+        error "no points to assess"
+    }
+    set sorted [lsort -real $scores]
+    set count [llength $sorted]
+    if {$count % 2} {
+        set median [lindex $sorted [expr {$count / 2}]]
+    } else {
+        set median [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+    }
+    return [dict merge [dict create worst $worst median $median scores $scores] $where]
+}
+
+# Bend of delay against slew at each inner slew of each load
+#
+# The bend is the second divided difference of delay against slew, which does
+# not depend on the spacing, over one fixed delay per load (the largest delay
+# magnitude at that load), taken over both delay tables. Returns a dict
+# load -> list of {slew bend}.
+proc geknee::optimise::bends {samples slews loads} {
+    variable delays
+    variable bend_floor_ns
+    set slews [lsort -real -unique $slews]
+    if {[llength $slews] < 3} {
+        error "the bend needs three slews or more"
+    }
+    set result [dict create]
+    foreach load $loads {
+        set scale $bend_floor_ns
+        foreach slew $slews {
+            set key [key $slew $load]
+            if {![dict exists $samples $key]} {
+                error "no sample at $key"
+            }
+            foreach kind $delays {
+                set scale [expr {max($scale, abs([dict get $samples $key $kind]))}]
+            }
+        }
+        set list {}
+        for {set i 1} {$i < [llength $slews] - 1} {incr i} {
+            set s0 [lindex $slews [expr {$i - 1}]]
+            set s1 [lindex $slews $i]
+            set s2 [lindex $slews [expr {$i + 1}]]
+            set bend 0.0
+            foreach kind $delays {
+                set d0 [dict get $samples [key $s0 $load] $kind]
+                set d1 [dict get $samples [key $s1 $load] $kind]
+                set d2 [dict get $samples [key $s2 $load] $kind]
+                set second [expr {2.0 * (($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0)) / ($s2 - $s0)}]
+                set bend [expr {max($bend, abs($second) / $scale)}]
+            }
+            lappend list [list $s1 $bend]
+        }
+        dict set result $load $list
+    }
+    return $result
+}
+
+# Critical input ramp of each load, its band, and the arc's region
+#
+# Returns a dict: ramps (load -> slew), bands (load -> {low high}), region
+# {low high} and median (the median critical slew).
+proc geknee::optimise::critical {samples slews loads} {
+    set slews [lsort -real -unique $slews]
+    set bends [bends $samples $slews $loads]
+    set ramps [dict create]
+    set bands [dict create]
+    set criticals {}
+    dict for {load list} $bends {
+        set peak -1
+        set peak_index 0
+        set i 0
+        foreach pair $list {
+            lassign $pair slew bend
+            if {$bend > $peak} {
+                set peak $bend
+                set peak_index $i
+            }
+            incr i
+        }
+
+        # Widen the band while the bend stays above half the peak
+        set first $peak_index
+        while {$first > 0 && [lindex $list [expr {$first - 1}] 1] >= 0.5 * $peak} {
+            incr first -1
+        }
+        set last $peak_index
+        while {$last < [llength $list] - 1 && [lindex $list [expr {$last + 1}] 1] >= 0.5 * $peak} {
+            incr last
+        }
+
+        # The bend at an inner slew belongs to the intervals on both sides of it
+        set low [lindex $slews $first]
+        set high [lindex $slews [expr {$last + 2}]]
+        set ramp [lindex $list $peak_index 0]
+        dict set ramps $load $ramp
+        dict set bands $load [list $low $high]
+        lappend criticals $ramp
+    }
+    set lows {}
+    set highs {}
+    foreach band [dict values $bands] {
+        lappend lows [lindex $band 0]
+        lappend highs [lindex $band 1]
+    }
+    set sorted [lsort -real $criticals]
+    set median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]]
+    return [dict create ramps $ramps bands $bands \
+        region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]] median $median]
+}
+
+# Midpoint slews that give every band three slews inside it
+proc geknee::optimise::band_midpoints {critical slews} {
+    set slews [lsort -real -unique $slews]
+    set added {}
+    foreach band [lsort -unique [dict values [dict get $critical bands]]] {
+        lassign $band low high
+        set inside [lmap slew $slews {expr {$slew > $low && $slew < $high ? $slew : [continue]}}]
+        if {[llength $inside] >= 3} {
+            continue
+        }
+        set span [lmap slew $slews {expr {$slew >= $low && $slew <= $high ? $slew : [continue]}}]
+        foreach a [lrange $span 0 end-1] b [lrange $span 1 end] {
+            lappend added [geknee::deck::midpoint $a $b]
+        }
+    }
+    return [lsort -real -unique $added]
+}
+
+# Greedy choice of index_1 and index_2 from the candidate grid
+#
+# Returns a dict: index_1, index_2, worst (share of the aim over non-index
+# candidate points) and met (1 when the aim is met before every candidate
+# is taken).
+proc geknee::optimise::choose {samples slews loads start_slew} {
+    variable aim_pct
+    variable aim_ns
+    set slews [lsort -real -unique $slews]
+    set loads [lsort -real -unique $loads]
+    set index_1 [lsort -real -unique [list [lindex $slews 0] [lindex $slews end] $start_slew]]
+    set index_2 [list [lindex $loads 0] [lindex $loads end]]
+
+    while 1 {
+        lassign [Worst $samples $slews $loads $index_1 $index_2] worst
+        if {[llength $index_1] == [llength $slews] && [llength $index_2] == [llength $loads]} {
+            return [dict create index_1 $index_1 index_2 $index_2 worst $worst met 0]
+        }
+        if {$worst <= 1.0} {
+            return [dict create index_1 $index_1 index_2 $index_2 worst $worst met 1]
+        }
+
+        # Try each breakpoint not yet in the index
+        set best ""
+        foreach axis {1 2} {
+            set pool [expr {$axis == 1 ? $slews : $loads}]
+            set current [set index_$axis]
+            foreach value $pool {
+                if {$value in $current} {
+                    continue
+                }
+                set trial [lsort -real [concat $current [list $value]]]
+                if {$axis == 1} {
+                    set score [Worst $samples $slews $loads $trial $index_2]
+                } else {
+                    set score [Worst $samples $slews $loads $index_1 $trial]
+                }
+
+                # Equal scores keep the first, so ties go to index_1 and then to the lower value
+                if {$best eq "" || [better $score [lindex $best 0]]} {
+                    set best [list $score $axis $value]
+                }
+            }
+        }
+        lassign $best score axis value
+        set index_$axis [lsort -real [concat [set index_$axis] [list $value]]]
+    }
+}
+
+# Rank two {worst mean} scores: the lower worst, then the lower mean
+proc geknee::optimise::better {score other} {
+    lassign $score worst mean
+    lassign $other other_worst other_mean
+    return [expr {$worst < $other_worst || ($worst == $other_worst && $mean < $other_mean)}]
+}
+
+# Worst and mean aim score over the candidate points that are not breakpoints
+proc geknee::optimise::Worst {samples slews loads index_1 index_2} {
+    variable aim_pct
+    variable aim_ns
+    set tables [tables $samples $index_1 $index_2]
+    set points {}
+    foreach slew $slews {
+        foreach load $loads {
+            if {$slew in $index_1 && $load in $index_2} {
+                continue
+            }
+            lappend points [list $slew $load]
+        }
+    }
+    if {[llength $points] == 0} {
+        return {0.0 0.0}
+    }
+    set result [assess $tables $samples $points $aim_pct $aim_ns]
+    set scores [dict get $result scores]
+    return [list [dict get $result worst] [expr {[tcl::mathop::+ {*}$scores] / [llength $scores]}]]
+}
+
+# Validate tables on the overlay against the bound
+proc geknee::optimise::validate {tables samples overlay} {
+    variable bound_pct
+    variable bound_ns
+    return [assess $tables $samples $overlay $bound_pct $bound_ns]
+}

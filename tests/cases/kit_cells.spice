@@ -1,0 +1,16 @@
+* Subcircuits for the kit reader tests
+
+.subckt case_inv A VGND VNB VPB VPWR
++ Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u
++ l=150000u
+.ends
+
+.subckt case_nowidth A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u
+.ends
+
+.subckt case_badwidth A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=150000u
+.ends

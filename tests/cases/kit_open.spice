@@ -1,0 +1,4 @@
+* A subcircuit without its .ends
+
+.subckt case_open A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u

@@ -1,0 +1,291 @@
+# Cell analysis tests
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] geknee-cell-[pid]]
+
+# Run each deck in its own folder with one ngspice thread
+proc runner {decks} {
+    set outputs {}
+    set index 0
+    foreach deck $decks {
+        set folder [file join $::scratch run$index]
+        file mkdir $folder
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set num_threads=1"
+        close $channel
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel $deck
+        close $channel
+        set here [pwd]
+        cd $folder
+        set ::env(OMP_NUM_THREADS) 1
+        set status [catch {exec ngspice -b deck.sp 2>@1} output]
+        cd $here
+        if {$status} {
+            error "ngspice failed in $folder: $output"
+        }
+        lappend outputs $output
+        incr index
+    }
+    return $outputs
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A transistor from its four terminals
+proc fet {name drain gate source} {
+    set bulk [expr {[string match p* $name] ? "VPB" : "VNB"}]
+    set model [expr {[string match p* $name] ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__nfet_01v8"}]
+    return [dict create name $name drain $drain gate $gate source $source bulk $bulk model $model w 0.42 l 0.15]
+}
+
+# One pull-down transistor per input on Y, so every arc is single stage
+proc direct {inputs} {
+    lmap input $inputs {fet n$input Y $input VGND}
+}
+
+# Functions
+
+foreach {name inputs bits expected} {
+    inverter {A} {1 0} {(!A)}
+    buffer {A} {0 1} {(A)}
+    and2 {A B} {0 0 0 1} {(A&B)}
+    nand2 {A B} {1 1 1 0} {(!A) | (!B)}
+    nor2 {A B} {1 0 0 0} {(!A&!B)}
+    xor2 {A B} {0 1 1 0} {(A&!B) | (!A&B)}
+    xnor2 {A B} {1 0 0 1} {(A&B) | (!A&!B)}
+    majority {A B CIN} {0 0 0 1 0 1 1 1} {(A&B) | (A&CIN) | (B&CIN)}
+    xor3 {A B CIN} {0 1 1 0 1 0 0 1} {(A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)}
+    mux2i {A0 A1 S} {1 1 1 0 0 1 0 0} {(!A0&!S) | (!A1&S)}
+    low {A B} {0 0 0 0} 0
+    high {A B} {1 1 1 1} 1
+} {
+    test cell-function-$name "minimal sum of products of $name" -body {
+        geknee::cell::Function $inputs [geknee::cell::Minterms $bits]
+    } -result $expected
+}
+
+# The function of minterms 0 1 2 5 6 7 has two covers of three products and six
+# literals. The rank order puts 1 before 0 before a missing literal, so the
+# cover with 11- (A&B) wins over the one with 1-1 (A&C).
+test cell-function-equal-covers {equal covers resolve by rank} -body {
+    set first [geknee::cell::Cover 3 {0 1 2 5 6 7}]
+    set shuffled [geknee::cell::Cover 3 {7 2 5 0 6 1}]
+    set other {00- -10 1-1}
+    list [lsort $first] [string equal $first $shuffled] \
+        [lrange [geknee::cell::Cost $first] 0 1] [lrange [geknee::cell::Cost $other] 0 1] \
+        [geknee::cell::Function {A B C} {0 1 2 5 6 7}]
+} -result {{-01 0-0 11-} 1 {3 6} {3 6} {(A&B) | (!A&!C) | (!B&C)}}
+
+test cell-function-redundant-prime {a prime that the others cover is left out} -body {
+    # Primes 0-, -1 and 1- where 0- and 1- cover everything
+    geknee::cell::Function {A B} {0 1 2 3}
+} -result 1
+
+test cell-function-consensus {the consensus term is left out} -body {
+    # A&B | !A&C has the redundant consensus B&C
+    geknee::cell::Function {A B C} {1 3 6 7}
+} -result {(A&B) | (!A&C)}
+
+foreach {name cost best expected} {
+    fewer-products {2 9 x} {3 3 a} 1
+    more-products {3 3 a} {2 9 x} 0
+    fewer-literals {3 5 x} {3 6 a} 1
+    more-literals {3 6 a} {3 5 x} 0
+    smaller-key {3 6 aac} {3 6 aca} 1
+    larger-key {3 6 aca} {3 6 aac} 0
+} {
+    test cell-better-$name "cover comparison, $name" -body {
+        geknee::cell::Better $cost [dict create cost $best]
+    } -result $expected
+}
+
+# Arcs from a hand-written truth table
+
+# Y = S ? A1 : A0 over inputs A0 A1 S, vector index with A0 highest
+set mux [dict create Y {0 0 0 1 1 0 1 1}]
+
+test cell-arcs-mux {sense, when and sdf_cond of each mux arc} -body {
+    set arcs [geknee::cell::Arcs sky130_fd_sc_hd__mux2_1 {A0 A1 S} Y $mux [direct {A0 A1 S}]]
+    lmap arc $arcs {
+        list [dict get $arc pin] [dict get $arc when] [dict get $arc sdf_cond] [dict get $arc sense]
+    }
+} -result {{A0 !A1&!S {A1==1'b0 & S==1'b0} positive_unate} {A0 A1&!S {A1==1'b1 & S==1'b0} positive_unate} {A1 !A0&S {A0==1'b0 & S==1'b1} positive_unate} {A1 A0&S {A0==1'b1 & S==1'b1} positive_unate} {S !A0&A1 {A0==1'b0 & A1==1'b1} positive_unate} {S A0&!A1 {A0==1'b1 & A1==1'b0} negative_unate}}
+
+test cell-arcs-names {template, key and side of one mux arc} -body {
+    set arc [lindex [geknee::cell::Arcs sky130_fd_sc_hd__mux2_1 {A0 A1 S} Y $mux [direct {A0 A1 S}]] end]
+    list [dict get $arc template] [dict get $arc key] [dict get $arc side] [dict get $arc cell] [dict get $arc output]
+} -result {mux2_1_Y_S_A0_nA1 sky130_fd_sc_hd__mux2_1/S-Y/A0&!A1 {A0 1 A1 0} sky130_fd_sc_hd__mux2_1 Y}
+
+test cell-arcs-single-input {one input gives an empty when} -body {
+    set arc [lindex [geknee::cell::Arcs sky130_fd_sc_hd__inv_1 A Y [dict create Y {1 0}] [direct A]] 0]
+    list [dict get $arc when] [dict get $arc sdf_cond] [dict get $arc side] [dict get $arc key] \
+        [dict get $arc template] [dict get $arc sense] [dict get $arc stage]
+} -result {{} {} {} sky130_fd_sc_hd__inv_1/A-Y inv_1_Y_A negative_unate single}
+
+test cell-arcs-none {an input that never toggles the output has no arc} -body {
+    # Y = A, with B ignored
+    llength [geknee::cell::Arcs case__ignore_1 {A B} Y [dict create Y {0 0 1 1}] [direct {A B}]]
+} -result 2
+
+test cell-arcs-templates-unique {templates and keys are unique within a cell} -body {
+    set arcs [geknee::cell::Arcs sky130_fd_sc_hd__fa_1 {A B CIN} {COUT SUM} \
+        [dict create COUT {0 0 0 1 0 1 1 1} SUM {0 1 1 0 1 0 0 1}] [direct {A B CIN}]]
+    set templates [lmap arc $arcs {dict get $arc template}]
+    set keys [lmap arc $arcs {dict get $arc key}]
+    list [llength $arcs] [llength [lsort -unique $templates]] [llength [lsort -unique $keys]]
+} -result {18 18 18}
+
+# Stage class from hand-written transistor lists
+
+set nand2 [list \
+    [fet pa Y A VPWR] [fet pb Y B VPWR] [fet na Y A mid] [fet nb mid B VGND]]
+set buffer [list \
+    [fet pa inner A VPWR] [fet na inner A VGND] [fet px X inner VPWR] [fet nx X inner VGND]]
+set mux2i [list \
+    [fet pa0 Y A0 up0] [fet ps up0 S VPWR] [fet na0 Y A0 down0] [fet nsb down0 sb VGND] \
+    [fet pa1 Y A1 up1] [fet psb up1 sb VPWR] [fet na1 Y A1 down1] [fet ns down1 S VGND] \
+    [fet pinv sb S VPWR] [fet ninv sb S VGND]]
+
+test cell-stage-single {both nand2 inputs are single stage} -body {
+    list [geknee::cell::Stage $nand2 Y A] [geknee::cell::Stage $nand2 Y B]
+} -result {single single}
+
+test cell-stage-multi {a buffer input is multi stage, because supplies do not join components} -body {
+    geknee::cell::Stage $buffer X A
+} -result multi
+
+test cell-stage-mixed {a select that also drives an inverter is multi stage} -body {
+    list [geknee::cell::Stage $mux2i Y A0] [geknee::cell::Stage $mux2i Y A1] [geknee::cell::Stage $mux2i Y S]
+} -result {single single multi}
+
+test cell-stage-supplies {a transistor between two supplies lies in no component} -body {
+    geknee::cell::Stage [concat $nand2 [list [fet nc VGND A VGND]]] Y A
+} -result multi
+
+test cell-stage-no-gate {a pin that gates nothing fails} -body {
+    geknee::cell::Stage $nand2 Y C
+} -returnCodes error -result {pin C gates no transistor, so its stage class toward Y is undefined}
+
+test cell-flat {a netlist with an instance that is not a transistor fails} -body {
+    set text ".subckt case A Y VGND VNB VPB VPWR\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u\nX1 Y VGND sky130_fd_pr__res_generic_po w=1 l=1\n.ends"
+    geknee::cell::Flat case [dict create text $text devices [list [fet X0 Y A VGND]]]
+} -returnCodes error -result {case: the netlist holds elements other than transistors, so no stage class can be given}
+
+# Reading the truth-table output
+
+test cell-truth-read {a nand2 output reads as its truth table} -body {
+    geknee::cell::ReadTruth nand2 [slurp [file join $cases cell_truth_nand2.out]] {A B} Y 1.8
+} -result {Y {1 1 1 0}}
+
+test cell-truth-between {an output between 10% and 90% fails and names the vector} -body {
+    geknee::cell::ReadTruth nand2 [slurp [file join $cases cell_truth_between.out]] {A B} Y 1.8
+} -returnCodes error -result {nand2: output Y is at 0.95 V for vector A=1 B=0, between 10% and 90% of VDD}
+
+test cell-truth-garbled {a garbled output line fails} -body {
+    geknee::cell::ReadTruth nand2 [slurp [file join $cases cell_truth_garbled.out]] {A B} Y 1.8
+} -returnCodes error -result {nand2: garbled truth line 'truth 2 1.8 0 v(y)'}
+
+test cell-truth-failed-op {a failed operating point leaves a short line, which fails} -body {
+    geknee::cell::ReadTruth case [slurp [file join $cases cell_truth_failed.out]] A Y 1.8
+} -returnCodes error -result {case: garbled truth line 'truth 0'}
+
+# Each limit at 1.8 V, just inside and just outside
+foreach {name volts expected} {
+    high-inside 1.6201 {Y {1 0}}
+    high-outside 1.6199 {error}
+    low-inside 0.1799 {Y {0 0}}
+    low-outside 0.1801 {error}
+} {
+    test cell-truth-limit-$name "an output at $volts V" -body {
+        set raw "truth 0 0 $volts\ntruth 1 1.8 0\n"
+        if {[catch {geknee::cell::ReadTruth case $raw A Y 1.8} result]} {
+            set result error
+        }
+        set result
+    } -result $expected
+}
+
+test cell-truth-missing {a table that stops early fails} -body {
+    geknee::cell::ReadTruth case "truth 0 0 0 1.8\ntruth 1 0 1.8 1.8\n" {A B} Y 1.8
+} -returnCodes error -result {case: the truth table stops after 2 of 4 vectors, before A=1 B=0}
+
+test cell-truth-order {a vector out of order fails} -body {
+    geknee::cell::ReadTruth case "truth 1 1.8 0\ntruth 0 0 1.8\n" A Y 1.8
+} -returnCodes error -result {case: truth line for vector 1 where vector 0 (A=0) was due}
+
+test cell-truth-extra {a line after the last vector fails} -body {
+    geknee::cell::ReadTruth case "truth 0 0 1.8\ntruth 1 1.8 0\ntruth 2 0 1.8\n" A Y 1.8
+} -returnCodes error -result {case: truth line 'truth 2 0 1.8' comes after all 2 vectors}
+
+test cell-truth-stale {an input that reads back wrong fails} -body {
+    geknee::cell::ReadTruth case "truth 0 0 1.8\ntruth 1 0 1.8\n" A Y 1.8
+} -returnCodes error -result {case: input A reads 0 V at vector A=1}
+
+test cell-truth-empty {an empty output fails} -body {
+    geknee::cell::ReadTruth case "" A Y 1.8
+} -returnCodes error -result {case: the truth table stops after 0 of 2 vectors, before A=0}
+
+test cell-runner-count {a runner that returns two outputs for one deck fails} -body {
+    geknee::cell::analyse sky130_fd_sc_hd__clkinv_8 tt_025C_1v80 {apply {{decks} {list a b}}}
+} -returnCodes error -result {sky130_fd_sc_hd__clkinv_8: the runner returned 2 outputs for one truth-table deck}
+
+# Truth-table deck
+
+test cell-deck {the deck has its title first, supplies at VDD and one loop} -body {
+    set subckt [geknee::kit::subckt sky130_fd_sc_hd__fa_1]
+    set deck [geknee::cell::TruthDeck sky130_fd_sc_hd__fa_1 tt_025C_1v80 $subckt {A B CIN} {COUT SUM} 1.80]
+    set lines [split $deck \n]
+    list [lindex $lines 0] \
+        [llength [lsearch -all -regexp $lines {^\.lib}]] \
+        [lsearch -inline $lines {vpwr *}] [lsearch -inline $lines {vpb *}] \
+        [lsearch -inline $lines {vgnd *}] [lsearch -inline $lines {vnb *}] \
+        [lsearch -inline $lines {while *}] [llength [lsearch -all $lines {  op}]] \
+        [llength [lsearch -all -regexp $lines {^  alter vin_\w+ dc = \$&level_\w+$}]] \
+        [string match *@* $deck]
+} -result {{* Geknee truth table: sky130_fd_sc_hd__fa_1 at tt_025C_1v80} 0 {vpwr vpwr 0 1.80} {vpb vpb 0 1.80} {vgnd vgnd 0 0} {vnb vnb 0 0} {while vector < 8} 1 3 0}
+
+# Real analyses through ngspice
+
+test cell-analyse-clkinv_8 {clkinv_8 has one single-stage inverting arc} -body {
+    set start [clock milliseconds]
+    set result [geknee::cell::analyse sky130_fd_sc_hd__clkinv_8 tt_025C_1v80 runner]
+    puts "cell.test: clkinv_8 analysed in [expr {[clock milliseconds] - $start}] ms"
+    set arc [lindex [dict get $result arcs] 0]
+    list [dict get $result inputs] [dict get $result outputs] [dict get $result functions] \
+        [dict get $result truth] [llength [dict get $result arcs]] \
+        [dict get $arc sense] [dict get $arc stage] [dict get $arc key]
+} -result {A Y {Y (!A)} {Y {1 0}} 1 negative_unate single sky130_fd_sc_hd__clkinv_8/A-Y}
+
+test cell-analyse-fa_1 {fa_1 has 18 multi-stage arcs} -body {
+    set start [clock milliseconds]
+    set result [geknee::cell::analyse sky130_fd_sc_hd__fa_1 tt_025C_1v80 runner]
+    puts "cell.test: fa_1 analysed in [expr {[clock milliseconds] - $start}] ms"
+    set count [dict create]
+    set senses [dict create]
+    foreach arc [dict get $result arcs] {
+        dict incr count [dict get $arc output]
+        dict incr senses [dict get $arc sense]
+    }
+    set stages [lsort -unique [lmap arc [dict get $result arcs] {dict get $arc stage}]]
+    set sum [lmap arc [dict get $result arcs] {
+        if {[dict get $arc output] ne "SUM" || [dict get $arc pin] ne "A"} { continue }
+        list [dict get $arc when] [dict get $arc sense]
+    }]
+    list [dict get $result inputs] [dict get $result outputs] [dict get $result functions] \
+        [llength [dict get $result arcs]] $count $senses $stages $sum
+} -result {{A B CIN} {COUT SUM} {COUT {(A&B) | (A&CIN) | (B&CIN)} SUM {(A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)}} 18 {COUT 6 SUM 12} {positive_unate 12 negative_unate 6} multi {{!B&!CIN positive_unate} {!B&CIN negative_unate} {B&!CIN negative_unate} {B&CIN positive_unate}}}
+
+file delete -force $scratch
+cleanupTests

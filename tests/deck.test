@@ -1,0 +1,92 @@
+# Deck generator suite
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+
+set inverter [dict create cell sky130_fd_sc_hd__clkinv_8 output Y pin A side {} when "" sdf_cond "" \
+    sense negative_unate stage single template clkinv_8_Y_A key sky130_fd_sc_hd__clkinv_8/A-Y]
+set adder [dict create cell sky130_fd_sc_hd__fa_1 output SUM pin A side {B 0 CIN 1} when !B&CIN \
+    sdf_cond {B==1'b0 & CIN==1'b1} sense negative_unate stage multi template fa_1_SUM_A_nB_CIN \
+    key sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN]
+set points {{0.01 0.0005} {1.5 0.0005} {0.1 0.01}}
+
+test deck-1.1 {decks of one arc at two temperatures differ only in .temp} -body {
+    set cold [split [geknee::deck::arc $adder tt_025C_1v80 $points] \n]
+    set hot [split [geknee::deck::arc $adder tt_100C_1v80 $points] \n]
+    set differ {}
+    foreach a $cold b $hot {
+        if {$a ne $b} {
+            lappend differ $a $b
+        }
+    }
+    list [llength $cold] [llength $hot] $differ
+} -match glob -result {* * {{.temp 25} {.temp 100}}}
+
+test deck-1.2 {a deck holds the ngspice version, the model section, every included file's hash and the seed} -body {
+    set deck [geknee::deck::arc $inverter tt_025C_1v80 $points]
+    set files [geknee::kit::model_files tt]
+    set missing 0
+    foreach path $files {
+        set hash [lindex [exec sha256sum $path] 0]
+        if {[string first "* sha256 $hash $path" $deck] < 0} {
+            incr missing
+        }
+    }
+    list [expr {[llength $files] > 10}] $missing [regexp -line {^\* ngspice-45} $deck] \
+        [regexp -line {^\.include ".*/parameters_fet_tt\.spice"$} $deck] \
+        [regexp -line {^\.option .* seed=1$} $deck] [regexp -line {^\.lib } $deck]
+} -result {1 0 1 1 1 0}
+
+test deck-1.3 {side inputs sit at their state and the other output carries the least load} -body {
+    set deck [geknee::deck::arc $adder tt_025C_1v80 $points]
+    list [regexp -line {^vside_b b 0 0$} $deck] [regexp -line {^vside_cin cin 0 1\.8} $deck] \
+        [regexp -line {^cother_cout cout 0 0\.0005p$} $deck] [regexp -line {^xcell a b cin vgnd vnb vpb vpwr cout sum sky130_fd_sc_hd__fa_1$} $deck]
+} -result {1 1 1 1}
+
+test deck-1.4 {a deck needs points and a known corner} -body {
+    list [catch {geknee::deck::arc $inverter tt_025C_1v80 {}}] [catch {geknee::deck::arc $inverter nocorner $points}]
+} -result {1 1}
+
+test deck-2.1 {the geometric axis and the overlay centres} -body {
+    list [geknee::deck::geometric 0.01 1.0 3] [geknee::deck::centres 0.01 1.0 2] [geknee::deck::midpoint 0.01 1.0]
+} -result {{0.01 0.1 1} {0.0316228 0.316228} 0.1}
+
+# Coordinates that decks of an arc may simulate on one axis: candidates, half and quarter points, shipped breakpoints
+proc simulated {low high count shipped} {
+    set candidates [geknee::deck::geometric $low $high $count]
+    set values [concat $candidates $shipped]
+    foreach a [lrange $candidates 0 end-1] b [lrange $candidates 1 end] {
+        set half [geknee::deck::midpoint $a $b]
+        lappend values $half [geknee::deck::midpoint $a $half] [geknee::deck::midpoint $half $b]
+    }
+    return $values
+}
+
+test deck-3.1 {no simulated coordinate of either cell equals an overlay coordinate, in every profile} -body {
+    set clashes {}
+    foreach profile {ci study} {
+        set settings [geknee::config::profile $profile]
+        foreach arc [list $inverter $adder] {
+            set range [geknee::deck::range $arc]
+            dict with range {}
+            foreach axis {slew load} {
+                set low [set ${axis}_low]
+                set high [set ${axis}_high]
+                set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
+                set values [simulated $low $high [dict get $settings candidates] [set shipped_${axis}s]]
+                lappend clashes {*}[geknee::deck::clashes $values $overlay]
+            }
+        }
+    }
+    set clashes
+} -result {}
+
+test deck-3.2 {nine candidates under an eight-point overlay put every midpoint on the overlay} -body {
+    set overlay [geknee::deck::centres 0.01 1.5 8]
+    llength [geknee::deck::clashes [simulated 0.01 1.5 9 {}] $overlay]
+} -result 8
+
+cleanupTests

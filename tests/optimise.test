@@ -1,0 +1,168 @@
+# Index optimiser suite
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+
+# Build samples from a delay and a transition function of slew and load
+proc samples {slews loads delay transition} {
+    set result [dict create]
+    foreach slew $slews {
+        foreach load $loads {
+            set d [apply [list {s c} $delay] $slew $load]
+            set t [apply [list {s c} $transition] $slew $load]
+            dict set result [geknee::optimise::key $slew $load] \
+                [dict create cell_rise $d cell_fall [expr {0.9 * $d}] rise_transition $t fall_transition [expr {0.8 * $t}]]
+        }
+    }
+    return $result
+}
+
+test optimise-1.1 {the score crosses 1 just past 4% of SPICE} -body {
+    list [expr {[geknee::optimise::score 0.10401 0.1 4.0 0.0016] > 1}] \
+        [expr {[geknee::optimise::score 0.10399 0.1 4.0 0.0016] > 1}]
+} -result {1 0}
+
+test optimise-1.2 {the score crosses 1 just past the 1.6 ps floor} -body {
+    list [expr {[geknee::optimise::score 0.01161 0.01 4.0 0.0016] > 1}] \
+        [expr {[geknee::optimise::score 0.01159 0.01 4.0 0.0016] > 1}] \
+        [expr {[geknee::optimise::score -0.02161 -0.02 4.0 0.0016] > 1}]
+} -result {1 0 1}
+
+test optimise-1.3 {the bound crosses 1 just past 5% or 2 ps} -body {
+    list [expr {[geknee::optimise::score 0.10501 0.1 5.0 0.002] > 1}] \
+        [expr {[geknee::optimise::score 0.10499 0.1 5.0 0.002] > 1}] \
+        [expr {[geknee::optimise::score 0.01201 0.01 5.0 0.002] > 1}] \
+        [expr {[geknee::optimise::score 0.01199 0.01 5.0 0.002] > 1}]
+} -result {1 0 1 0}
+
+# A plane is exact under bilinear interpolation, so errors come only from planted values
+set plane_slews {0.01 0.1 1.0}
+set plane_loads {0.001 0.01 0.1}
+set plane [samples $plane_slews $plane_loads {expr {0.05 + 0.2 * $s + 3.0 * $c}} {expr {0.02 + 0.5 * $s + 5.0 * $c}}]
+set plane_tables [geknee::optimise::tables $plane {0.01 1} {0.001 0.1}]
+
+test optimise-2.1 {assess picks the worse of two points, in both orders} -body {
+    set planted $plane
+    dict set planted {0.1 0.01} cell_rise 0.3
+    dict set planted {0.01 0.01} cell_fall 0.2
+    set a [geknee::optimise::assess $plane_tables $planted {{0.1 0.01} {0.01 0.01}} 5.0 0.002]
+    set b [geknee::optimise::assess $plane_tables $planted {{0.01 0.01} {0.1 0.01}} 5.0 0.002]
+    list [dict get $a point] [dict get $a kind] [dict get $b point] [dict get $b kind]
+} -result {{0.1 0.01} cell_rise {0.1 0.01} cell_rise}
+
+test optimise-2.2 {assess gives the median of the point scores} -body {
+    set planted $plane
+    # The table gives 0.1 ns there, so SPICE at 0.1 / 1.01 is 1% off: a fifth of the bound
+    dict set planted {0.1 0.01} cell_rise [expr {0.1 / 1.01}]
+    set result [geknee::optimise::assess $plane_tables $planted {{0.1 0.01} {0.01 0.01} {0.1 0.1}} 5.0 0.002]
+    list [format %.3f [dict get $result worst]] [format %.3f [dict get $result median]]
+} -result {0.200 0.000}
+
+test optimise-2.3 {a table with an unsampled breakpoint names the point} -body {
+    catch {geknee::optimise::tables $plane {0.01 0.5} {0.001 0.1}} message options
+    list [lindex [dict get $options -errorcode] 1] [lindex [dict get $options -errorcode] 2]
+} -result {MISSING {{0.5 0.001} {0.5 0.1}}}
+
+test optimise-2.4 {assess refuses a point without a sample and an empty point list} -body {
+    list [catch {geknee::optimise::assess $plane_tables $plane {{0.5 0.5}} 5.0 0.002}] \
+        [catch {geknee::optimise::assess $plane_tables $plane {} 5.0 0.002}]
+} -result {1 1}
+
+# Delay with a knee: flat below 0.1 ns and rising steeply above it, on a
+# geometric grid whose spacing changes along the axis
+set knee_slews {0.01 0.02 0.04 0.07 0.1 0.13 0.2 0.4 0.8 1.5}
+set knee_loads {0.001 0.01}
+set knee_delay {expr {0.05 + 10.0 * $c + ($s > 0.1 ? 0.5 * ($s - 0.1) : 0.0)}}
+set knee [samples $knee_slews $knee_loads $knee_delay {expr {0.02 + 0.3 * $s + 5.0 * $c}}]
+
+test optimise-3.1 {the critical input ramp is the slew of the knee} -body {
+    set critical [geknee::optimise::critical $knee $knee_slews $knee_loads]
+    list [dict get $critical ramps] [dict get $critical median]
+} -result {{0.001 0.1 0.01 0.1} 0.1}
+
+test optimise-3.2 {midpoints added on both sides do not move the critical ramp} -body {
+    set finer [lsort -real [concat $knee_slews {0.0837 0.1140}]]
+    set samples [samples $finer $knee_loads $knee_delay {expr {0.02 + 0.3 * $s + 5.0 * $c}}]
+    dict get [geknee::optimise::critical $samples $finer $knee_loads] median
+} -result 0.1
+
+test optimise-3.3 {a 1 ps bend at a zero crossing loses to a 6 ps bend at 60 ps} -body {
+    # Even spacing, so only the scale differs: delay crosses zero at 0.3 ns and is 60 ps at 0.8 ns
+    set slews {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0}
+    set loads {0.001}
+    set delay {expr {0.12 * ($s - 0.3) + ($s == 0.3 ? 0.001 : 0.0) + ($s == 0.8 ? -0.006 : 0.0)}}
+    set samples [samples $slews $loads $delay {expr {0.02 + 0.3 * $s}}]
+    dict get [geknee::optimise::critical $samples $slews $loads] median
+} -result 0.8
+
+test optimise-3.4 {a band with too few slews gets midpoints} -body {
+    set critical [dict create bands {0.001 {0.07 0.13}}]
+    geknee::optimise::band_midpoints $critical $knee_slews
+} -result {0.083666 0.114018}
+
+test optimise-3.5 {a band with three slews inside gets none} -body {
+    set critical [dict create bands {0.001 {0.04 0.2}}]
+    geknee::optimise::band_midpoints $critical $knee_slews
+} -result {}
+
+test optimise-4.1 {a plane needs only its corners and the start slew} -body {
+    set slews {0.01 0.03 0.1 0.3 1}
+    set loads {0.001 0.01 0.1}
+    set samples [samples $slews $loads {expr {0.05 + 0.2 * $s + 3.0 * $c}} {expr {0.02 + 0.5 * $s + 5.0 * $c}}]
+    set choice [geknee::optimise::choose $samples $slews $loads 0.1]
+    list [dict get $choice index_1] [dict get $choice index_2] [dict get $choice met]
+} -result {{0.01 0.1 1} {0.001 0.1} 1}
+
+test optimise-4.2 {the knee's slew is added first, and the search stops at the aim} -body {
+    set samples [samples $knee_slews $knee_loads $knee_delay {expr {0.02 + 0.3 * $s + 5.0 * $c}}]
+    set choice [geknee::optimise::choose $samples $knee_slews $knee_loads 0.01]
+    list [dict get $choice index_1] [dict get $choice index_2] [dict get $choice met]
+} -result {{0.01 0.1 1.5} {0.001 0.01} 1}
+
+test optimise-4.3 {a tie between the axes goes to index_1, then to the lower value} -body {
+    # Symmetric V shapes with their knees at 0.3 on both axes: slew 0.3 and load 0.3 cut
+    # the worst error equally, and the slew must go first
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.1 0.2 0.3 0.4 0.5}
+    set vee {expr {1.0 + 0.5 * abs($s - 0.3) + 0.5 * abs($c - 0.3)}}
+    set samples [samples $slews $loads $vee $vee]
+    set first [geknee::optimise::choose $samples $slews $loads 0.1]
+    list [dict get $first index_1] [dict get $first index_2] [dict get $first met]
+} -result {{0.1 0.3 0.5} {0.1 0.3 0.5} 1}
+
+test optimise-4.4 {two spikes need every slew around them} -body {
+    # Spikes at 0.2 and 0.4 need their neighbours too, so every candidate is taken
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.1 0.2 0.3}
+    set spikes {expr {1.0 + ($c == 0.2 && ($s == 0.2 || $s == 0.4) ? 0.2 : 0.0)}}
+    set samples [samples $slews $loads $spikes {expr {1.0}}]
+    set choice [geknee::optimise::choose $samples $slews $loads 0.1]
+    list [dict get $choice index_1] [dict get $choice index_2] [dict get $choice met]
+} -result {{0.1 0.2 0.3 0.4 0.5} {0.1 0.2 0.3} 0}
+
+test optimise-4.6 {the lower worst wins, then the lower mean, in both orders} -body {
+    list [geknee::optimise::better {0.5 0.1} {0.6 0.01}] [geknee::optimise::better {0.6 0.01} {0.5 0.1}] \
+        [geknee::optimise::better {0.5 0.1} {0.5 0.2}] [geknee::optimise::better {0.5 0.2} {0.5 0.1}] \
+        [geknee::optimise::better {0.5 0.1} {0.5 0.1}]
+} -result {1 0 1 0 0}
+
+test optimise-4.5 {an arc that needs every candidate is a miss} -body {
+    set slews {0.1 0.2 0.3}
+    set loads {0.1 0.3}
+    set samples [samples $slews $loads {expr {1.0}} {expr {1.0}}]
+    dict set samples {0.2 0.1} cell_rise 2.0
+    set choice [geknee::optimise::choose $samples $slews $loads 0.1]
+    list [dict get $choice index_1] [dict get $choice met]
+} -result {{0.1 0.2 0.3} 0}
+
+test optimise-5.1 {validation uses the bound, not the aim} -body {
+    set planted $plane
+    dict set planted {0.1 0.01} cell_rise [expr {(0.05 + 0.02 + 0.03) * 1.045}]
+    set result [geknee::optimise::validate $plane_tables $planted {{0.1 0.01}}]
+    expr {[dict get $result worst] < 1.0 && [geknee::optimise::score [dict get $result value] [dict get $result spice] 4.0 0.0016] > 1.0}
+} -result 1
+
+cleanupTests
