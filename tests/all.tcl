@@ -25,6 +25,9 @@ if {[file exists $pending]} {
     close $channel
 }
 
+# Keep scratch folders out of the tree
+set scratch [exec mktemp -d]
+
 # Run each suite in its own process and collect its failures
 set totals [dict create Total 0 Passed 0 Skipped 0 Failed 0]
 set failed {}
@@ -38,7 +41,7 @@ foreach file $files {
     set name [file tail $file]
     puts "== $name"
     flush stdout
-    set pipe [open [list | [info nameofexecutable] $file 2>@1] r]
+    set pipe [open [list | [info nameofexecutable] $file -tmpdir $scratch 2>@1] r]
     set summary 0
     while {[gets $pipe line] >= 0} {
         puts $line
@@ -58,6 +61,8 @@ foreach file $files {
         lappend broken "$name ended without its summary: $message"
     }
 }
+
+file delete -force $scratch
 
 # Hold failures against the listed misses
 set unlisted [lmap test $failed {expr {[dict exists $listed $test] ? [continue] : $test}}]

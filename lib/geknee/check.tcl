@@ -176,7 +176,9 @@ proc geknee::check::arcs_files {arcs_file library} {
             default { error "$arcs_file: unknown status '$status' for $key" }
         }
     }
-    set present [dict keys [library_arcs $library]]
+    if {[catch {dict keys [library_arcs $library]} present]} {
+        error [join [concat $problems [list $present]] \n]
+    }
     foreach key $written {
         if {$key ni $present} {
             lappend problems "$key was written but is not in $library"

@@ -3,6 +3,9 @@
 namespace eval geknee::flow {
     # Extra decks an arc may get for its critical band
     variable band_rounds 2
+
+    # Folder of the profiles' results
+    variable build ""
 }
 
 # Say what the flow does
@@ -13,7 +16,9 @@ proc geknee::flow::say {text} {
 
 # Output folder of a profile and corner
 proc geknee::flow::out_dir {profile corner} {
-    return [geknee::path build $profile lib $corner]
+    variable build
+    set root [expr {$build eq "" ? [geknee::path build] : $build}]
+    return [file join $root $profile lib $corner]
 }
 
 # Run a batch of arc decks and merge their samples into each arc's state
@@ -49,18 +54,23 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
         set arc [dict get $states $key arc]
         set name "[dict get $arc key] ([string range [dict get $result key] 0 11])"
         if {[dict get $result status] ne "ok"} {
-            dict lappend states $key failures [dict get $result message]
+            add_failures states $key [list [dict get $result message]]
             continue
         }
         set header [dict get $states $key header]
         set parsed [geknee::measure::parse_arc [dict get $result output] $points \
             [dict get $arc sense] [dict get $header slew_derate_from_library] $name]
-        foreach failure [dict get $parsed failures] {
-            dict lappend states $key failures $failure
-        }
+        add_failures states $key [dict get $parsed failures]
         set samples [dict get $states $key samples]
         dict set states $key samples [dict merge $samples [dict get $parsed values]]
     }
+}
+
+# Add failures to an arc's state
+proc geknee::flow::add_failures {statesVar key failures} {
+    upvar $statesVar states
+    set list [dict get $states $key failures]
+    dict set states $key failures [concat $list $failures]
 }
 
 # Characterise cells at one corner in one profile
@@ -238,7 +248,9 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 inputs [dict get $info inputs] outputs [dict get $info outputs] \
                 functions [dict get $info functions] max_capacitance $max_capacitance arcs $written]
             set pincaps [geknee::pincap::measure $cell $corner geknee::pool::run]
-            geknee::liberty::write_cell $file [dict merge $header [dict create corner $corner]] $cellinfo $tables $pincaps
+            set comment "Geknee: bin/geknee characterise -corner $corner -profile $profile, from [geknee::deck::ngspice_version] runs of the kit's plain netlist; [llength $written] of [llength [dict get $info arcs]] arcs written"
+            geknee::liberty::write_cell $file [dict merge $header [dict create corner $corner comment $comment]] \
+                $cellinfo $tables $pincaps
         }
         write_lines [file join $out overlay $cell.tsv] $overlay_lines
     }
@@ -255,4 +267,76 @@ proc geknee::flow::write_lines {file lines} {
     }
     close $channel
     file rename -force $file.tmp $file
+}
+
+# Run the command line; returns the exit status
+proc geknee::flow::main {arguments} {
+    set usage "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|-cell NAME? ?-j N?
+       geknee merge ?-corner NAME? ?-profile NAME?
+       geknee check unseen|misses|arcs ?-corner NAME? ?-profile NAME? ?-pending FILE?"
+    set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -cell "" -j 2 \
+        -pending [geknee::path signoff pending]]
+    set arguments [lassign $arguments command]
+    if {$command eq "check"} {
+        set arguments [lassign $arguments which]
+        if {$which ni {unseen misses arcs}} {
+            puts stderr $usage
+            return 2
+        }
+    }
+    if {[llength $arguments] % 2} {
+        puts stderr $usage
+        return 2
+    }
+    set settings $defaults
+    foreach {name value} $arguments {
+        if {![dict exists $defaults $name] || $value eq ""} {
+            puts stderr "geknee: unknown option or missing value: $name\n$usage"
+            return 2
+        }
+        dict set settings $name $value
+    }
+    set corner [dict get $settings -corner]
+    set profile [dict get $settings -profile]
+
+    switch -- $command {
+        characterise {
+            set cells [expr {[dict get $settings -cell] ne "" ? [dict get $settings -cell] \
+                : [geknee::config::cells [dict get $settings -cells]]}]
+            geknee::pool::configure -jobs [dict get $settings -j]
+            set start [clock milliseconds]
+            set result [characterise $cells $corner $profile]
+            set stats [geknee::pool::stats]
+            say [format "%d ngspice run(s), %d cache hit(s), %.1f s" \
+                [dict get $stats runs] [dict get $stats hits] [expr {([clock milliseconds] - $start) / 1000.0}]]
+            if {[dict get $result failed]} {
+                puts stderr "geknee: [dict get $result failed] arc(s) failed to simulate or parse"
+                return 1
+            }
+        }
+        merge {
+            set out [out_dir $profile $corner]
+            set files [lsort [glob -nocomplain -directory [file join $out cells] *.lib]]
+            if {[llength $files] == 0} {
+                puts stderr "geknee: no cell libraries in [file join $out cells]"
+                return 1
+            }
+            set target [file join $out geknee_sky130_fd_sc_hd__$corner.lib]
+            geknee::liberty::merge $target $files \
+                "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
+            say "merged [llength $files] cell(s) into $target"
+        }
+        check {
+            if {[catch {geknee::check::$which $profile $corner [dict get $settings -pending]} message]} {
+                puts stderr "geknee check $which: FAIL: $message"
+                return 1
+            }
+            puts "geknee check $which: PASS: $message"
+        }
+        default {
+            puts stderr $usage
+            return 2
+        }
+    }
+    return 0
 }

@@ -55,11 +55,23 @@ proc geknee::liberty::write_cell {file header cellinfo tables pincaps} {
 
     lappend lines {*}[CellLines $cellinfo $arcs $tables $pincaps] "\}"
     set name geknee_sky130_fd_sc_hd__[Require $header corner header]
-    WriteFile $file [join [linsert $lines 0 "library (\"$name\") \{"] \n]\n
+    set lines [linsert $lines 0 "library (\"$name\") \{"]
+    if {[dict exists $header comment]} {
+        set lines [linsert $lines 0 [Comment [dict get $header comment]]]
+    }
+    WriteFile $file [join $lines \n]\n
+}
+
+# Write a comment, which must not close itself early
+proc geknee::liberty::Comment {text} {
+    if {[string first */ $text] >= 0} {
+        error "liberty: a comment cannot hold */"
+    }
+    return "/* $text */"
 }
 
 # Join per-cell libraries into one
-proc geknee::liberty::merge {out files} {
+proc geknee::liberty::merge {out files {comment ""}} {
     if {[llength $files] == 0} {
         error "liberty: nothing to merge"
     }
@@ -108,6 +120,9 @@ proc geknee::liberty::merge {out files} {
 
     set name [dict get $first_header name]
     set parts [list "library (\"$name\") \{" {*}$head]
+    if {$comment ne ""} {
+        set parts [linsert $parts 0 [Comment $comment]]
+    }
     foreach kind {lu_table_template cell} {
         if {[info exists body($kind)]} {
             lappend parts {*}$body($kind)

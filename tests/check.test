@@ -1,0 +1,171 @@
+# Own checks suite
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+source [file join $root tests cases liberty_cells.tcl]
+
+set scratch [makeDirectory check_scratch]
+
+# Delay and transition planes, which bilinear interpolation reproduces exactly
+proc plane {kind slew load} {
+    switch -- $kind {
+        cell_rise { return [expr {0.05 + 0.2 * $slew + 3.0 * $load}] }
+        cell_fall { return [expr {0.04 + 0.1 * $slew + 2.0 * $load}] }
+        rise_transition { return [expr {0.02 + 0.05 * $slew + 6.0 * $load}] }
+        fall_transition { return [expr {0.01 + 0.04 * $slew + 4.0 * $load}] }
+    }
+}
+
+# Write a two-arc library on the planes
+proc library {file} {
+    set index_1 {0.01 0.1 1.5}
+    set index_2 {0.0005 0.01 0.1}
+    set tables [dict create]
+    foreach template {chk_Y_A_nB chk_Y_A_B} {
+        set table [dict create index_1 $index_1 index_2 $index_2]
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            dict set table $kind [lmap slew $index_1 {lmap load $index_2 {plane $kind $slew $load}}]
+        }
+        dict set tables $template $table
+    }
+    set cell {
+        cell sky130_fd_sc_hd__check_1 area 5.0 inputs {A B} outputs Y
+        functions {Y "(A&!B) | (!A&B)"} max_capacitance {Y 0.1}
+        arcs {
+            {output Y pin A when "!B" sdf_cond "B==1'b0" sense positive_unate template chk_Y_A_nB}
+            {output Y pin A when "B" sdf_cond "B==1'b1" sense negative_unate template chk_Y_A_B}
+        }
+    }
+    set pincaps {A {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}
+                 B {capacitance 0.002 rise_capacitance 0.002 fall_capacitance 0.002}}
+    geknee::liberty::write_cell $file $::header $cell $tables $pincaps
+}
+set library [file join $scratch chk.lib]
+library $library
+
+# Write overlay rows for both arcs, with a planted factor on one value
+proc overlay {file planted} {
+    set channel [open $file w]
+    foreach key {{sky130_fd_sc_hd__check_1/A-Y/!B} {sky130_fd_sc_hd__check_1/A-Y/B}} {
+        foreach point {{0.05 0.005} {0.5 0.05}} {
+            set values {}
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                set value [plane $kind {*}$point]
+                if {[dict exists $planted "$key $point $kind"]} {
+                    set value [apply [list v [dict get $planted "$key $point $kind"]] $value]
+                }
+                lappend values $value
+            }
+            puts $channel [join [list $key {*}$point {*}$values] \t]
+        }
+    }
+    close $channel
+    return $file
+}
+set rows [file join $scratch overlay.tsv]
+
+test check-1.1 {unseen points pass on exact tables} -body {
+    string match "2 arc(s), 4 overlay point(s), worst 0.00%*" [geknee::check::unseen_files $library [overlay $rows {}]]
+} -result 1
+
+test check-1.2 {a table value 5.01% from SPICE fails, and 4.99% passes} -body {
+    # SPICE = table / (1 + e), so the table lies e of SPICE away
+    set over [dict create "sky130_fd_sc_hd__check_1/A-Y/B 0.5 0.05 cell_rise" {expr {$v / 1.0501}}]
+    set under [dict create "sky130_fd_sc_hd__check_1/A-Y/B 0.5 0.05 cell_rise" {expr {$v / 1.0499}}]
+    list [catch {geknee::check::unseen_files $library [overlay $rows $over]} message] \
+        [string match "*A-Y/B cell_rise at 0.5 ns, 0.05 pF*(5.01%)*" $message] \
+        [catch {geknee::check::unseen_files $library [overlay $rows $under]}]
+} -result {1 1 0}
+
+test check-1.3 {below 40 ps the 2 ps floor governs, just past and just inside} -body {
+    # fall_transition at 0.05 ns, 0.005 pF is 32 ps
+    set over [dict create "sky130_fd_sc_hd__check_1/A-Y/!B 0.05 0.005 fall_transition" {expr {$v - 0.00201}}]
+    set under [dict create "sky130_fd_sc_hd__check_1/A-Y/!B 0.05 0.005 fall_transition" {expr {$v - 0.00199}}]
+    list [catch {geknee::check::unseen_files $library [overlay $rows $over]}] \
+        [catch {geknee::check::unseen_files $library [overlay $rows $under]}]
+} -result {1 0}
+
+test check-1.4 {the worst of two arcs is reported, in both orders} -body {
+    set a [dict create "sky130_fd_sc_hd__check_1/A-Y/!B 0.5 0.05 cell_fall" {expr {$v / 1.02}} \
+        "sky130_fd_sc_hd__check_1/A-Y/B 0.5 0.05 cell_fall" {expr {$v / 1.01}}]
+    set b [dict create "sky130_fd_sc_hd__check_1/A-Y/!B 0.5 0.05 cell_fall" {expr {$v / 1.01}} \
+        "sky130_fd_sc_hd__check_1/A-Y/B 0.5 0.05 cell_fall" {expr {$v / 1.02}}]
+    list [regexp {worst 2.00% \(\S+/A-Y/!B cell_fall} [geknee::check::unseen_files $library [overlay $rows $a]]] \
+        [regexp {worst 2.00% \(\S+/A-Y/B cell_fall} [geknee::check::unseen_files $library [overlay $rows $b]]]
+} -result {1 1}
+
+test check-1.5 {missing, garbled and unmatched overlay rows fail} -body {
+    set garbled [file join $scratch garbled.tsv]
+    set channel [open $garbled w]
+    puts $channel "sky130_fd_sc_hd__check_1/A-Y/B\t0.5\t0.05\t0.1\tx\t0.1\t0.1"
+    close $channel
+    set stranger [file join $scratch stranger.tsv]
+    set channel [open $stranger w]
+    puts $channel "sky130_fd_sc_hd__check_1/A-Y/C\t0.5\t0.05\t0.1\t0.1\t0.1\t0.1"
+    close $channel
+    set half [file join $scratch half.tsv]
+    set channel [open $half w]
+    puts $channel "sky130_fd_sc_hd__check_1/A-Y/B\t0.5\t0.05\t0.2\t0.1\t0.05\t0.03"
+    close $channel
+    list [catch {geknee::check::unseen_files $library [list [file join $scratch none.tsv]]}] \
+        [catch {geknee::check::unseen_files $library [list $garbled]}] \
+        [catch {geknee::check::unseen_files $library [list [overlay $rows {}] $stranger]}] \
+        [catch {geknee::check::unseen_files $library [list $half]} message] $message \
+        [catch {geknee::check::unseen_files [file join $scratch none.lib] [list [overlay $rows {}]]}]
+} -result {1 1 1 1 {no overlay points for sky130_fd_sc_hd__check_1/A-Y/!B} 1}
+
+# Write a misses file and a pending list
+proc write {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+set misses [file join $scratch misses.txt]
+set pending [file join $scratch pending]
+set miss "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.12% (3.40 ps) at 0.0895447 ns, 0.0160169 pF on cell_rise\n"
+set row "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  worst 7.12% (3.40 ps) at 0.0895447 ns, 0.0160169 pF on cell_rise; bound 5.0% or 2 ps\n"
+
+test check-2.1 {a miss on the list with its error passes} -body {
+    geknee::check::misses_files [write $misses $miss] [write $pending "# Open items\n$row"] ci tt_025C_1v80
+} -result {1 miss(es) of ci at tt_025C_1v80, each on the list}
+
+test check-2.2 {a miss that is not on the list fails and is named} -body {
+    list [catch {geknee::check::misses_files [write $misses $miss] [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
+} -match glob -result {1 {miss misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN (7.12%) is not on *}}
+
+test check-2.3 {a row with another error, a row without a miss, and another profile's row} -body {
+    list [catch {geknee::check::misses_files [write $misses $miss] [write $pending [string map {7.12% 6.90%} $row]] ci tt_025C_1v80}] \
+        [catch {geknee::check::misses_files [write $misses ""] [write $pending $row] ci tt_025C_1v80}] \
+        [geknee::check::misses_files [write $misses ""] [write $pending [string map {misses:ci: misses:study:} $row]] ci tt_025C_1v80]
+} -result {1 1 {0 miss(es) of ci at tt_025C_1v80, each on the list}}
+
+test check-2.4 {a missing or garbled misses file fails} -body {
+    list [catch {geknee::check::misses_files [file join $scratch none.txt] [write $pending ""] ci tt_025C_1v80}] \
+        [catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN worst\n"] [write $pending ""] ci tt_025C_1v80}]
+} -result {1 1}
+
+set arcs [file join $scratch arcs.txt]
+
+test check-3.1 {every written arc is in the library, and nothing else is} -body {
+    geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\twritten\nsky130_fd_sc_hd__check_1/A-Y/B\twritten\nsky130_fd_sc_hd__check_1/B-Y/A\tmiss\n"] $library
+} -result {2 arc(s) written and 1 missed}
+
+test check-3.2 {a failed arc, a written arc that is absent and an unlisted arc in the library all fail} -body {
+    list [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\twritten\nsky130_fd_sc_hd__check_1/A-Y/B\tfailed\n"] $library} message] \
+        [string match "*A-Y/B failed to simulate or parse*" $message] \
+        [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\twritten\nsky130_fd_sc_hd__check_1/A-Y/B\twritten\nsky130_fd_sc_hd__check_1/B-Y/A\twritten\n"] $library}] \
+        [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\twritten\n"] $library}]
+} -result {1 1 1 1}
+
+test check-3.3 {a missing or garbled arc list fails} -body {
+    list [catch {geknee::check::arcs_files [file join $scratch none.txt] $library}] \
+        [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\tdone\n"] $library}] \
+        [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\n"] $library}]
+} -result {1 1 1}
+
+removeDirectory check_scratch
+cleanupTests
