@@ -72,8 +72,8 @@ set commit [exec git -C $root rev-parse --short HEAD]
 set changed [split [string trimright [exec git -C $root status --porcelain] \n] \n]
 set version [geknee::deck::ngspice_version]
 
-# Points of an arc: its range corners and two inner points of the shipped grid
-proc study_points {arc} {
+# Sample of an arc: its range corners and two inner points of the shipped grid
+proc sample_points {arc} {
     set range [geknee::deck::range $arc]
     dict with range {}
     if {[llength $shipped_slews] < 4 || [llength $shipped_loads] < 4} {
@@ -93,24 +93,59 @@ proc study_points {arc} {
     return $points
 }
 
+# Whole shipped grid of an arc, one list of points a slew
+proc grid_rows {arc} {
+    set range [geknee::deck::range $arc]
+    return [lmap slew [dict get $range shipped_slews] {
+        lmap load [dict get $range shipped_loads] {list $slew $load}
+    }]
+}
+
 # Find the arcs and their points
+#
+# The first arc of each output and timing sense of a cell also runs the whole
+# shipped grid, because differences inside the range can exceed those at its
+# corners. Each slew of a grid gets a deck of its own, so the reference decks
+# spread over the workers.
 set arcs {}
 foreach cell $cells {
     say "analyse $cell"
+    set seen {}
     foreach arc [dict get [geknee::cell::analyse $cell $corner geknee::pool::run] arcs] {
-        lappend arcs [dict create arc $arc cell $cell points [study_points $arc]]
+        set group [list [dict get $arc output] [dict get $arc sense]]
+        if {$group in $seen} {
+            set parts [list [sample_points $arc]]
+            set grid 0
+        } else {
+            lappend seen $group
+            set parts [grid_rows $arc]
+            set grid 1
+            foreach point [sample_points $arc] {
+                if {$point ni [concat {*}$parts]} {
+                    error "[dict get $arc key]: sample point $point is not on the shipped grid"
+                }
+            }
+        }
+        lappend arcs [dict create arc $arc cell $cell grid $grid parts $parts]
     }
 }
-set point_count [llength [concat {*}[lmap item $arcs {dict get $item points}]]]
-say "[llength $arcs] arcs, $point_count points"
+set point_count [llength [concat {*}[concat {*}[lmap item $arcs {dict get $item parts}]]]]
+set deck_count [llength [concat {*}[lmap item $arcs {dict get $item parts}]]]
+say "[llength $arcs] arcs, $point_count points in $deck_count decks"
 
 # Run every setting over every arc
 set values [dict create]
 set parse_failures [dict create]
 foreach setting $settings {
     set name [dict get $setting name]
-    set decks [lmap item $arcs {
-        geknee::deck::arc [dict get $item arc] $corner [dict get $item points] \
+    set batch {}
+    foreach item $arcs {
+        foreach points [dict get $item parts] {
+            lappend batch [dict create arc [dict get $item arc] cell [dict get $item cell] points $points]
+        }
+    }
+    set decks [lmap job $batch {
+        geknee::deck::arc [dict get $job arc] $corner [dict get $job points] \
             -options [dict get $setting options] -tmax [dict get $setting tmax] -tstep [dict get $setting tstep]
     }]
     say "$name: [llength $decks] decks, .option [dict get $setting options], tmax [dict get $setting tmax]"
@@ -118,20 +153,19 @@ foreach setting $settings {
     set outputs [geknee::pool::run $decks]
     say "$name: done in [format %.1f [expr {([clock milliseconds] - $clock) / 1000.0}]] s"
 
-    foreach item $arcs output $outputs {
-        set arc [dict get $item arc]
-        set cell [dict get $item cell]
-        set parsed [geknee::measure::parse_arc $output [dict get $item points] [dict get $arc sense] 1.0 \
+    foreach cell $cells {
+        dict set values $name $cell {}
+    }
+    foreach job $batch output $outputs {
+        set arc [dict get $job arc]
+        set parsed [geknee::measure::parse_arc $output [dict get $job points] [dict get $arc sense] 1.0 \
             "$name [dict get $arc key]"]
         foreach failure [dict get $parsed failures] {
             dict lappend parse_failures $name $failure
             say "failed point: $failure"
         }
         dict for {point entry} [dict get $parsed values] {
-            dict set values $name $cell [list [dict get $arc key] {*}$point] $entry
-        }
-        if {![dict exists $values $name $cell]} {
-            dict set values $name $cell {}
+            dict set values $name [dict get $job cell] [list [dict get $arc key] {*}$point] $entry
         }
     }
 }
@@ -141,6 +175,16 @@ if {[dict exists $parse_failures Reference]} {
 }
 
 # Compare each setting with the reference, cell by cell
+proc worst_share {result} {
+    set worst 0.0
+    foreach kind {delay transition} {
+        if {[dict exists $result worst $kind ratio]} {
+            set worst [expr {max($worst, [dict get $result worst $kind ratio ratio])}]
+        }
+    }
+    return $worst
+}
+
 set results [dict create]
 foreach setting $settings {
     set name [dict get $setting name]
@@ -150,18 +194,12 @@ foreach setting $settings {
     foreach cell $cells {
         set result [numerics::compare [dict get $values Reference $cell] [dict get $values $name $cell]]
         dict set results $name $cell $result
-        set worst 0.0
-        foreach kind {delay transition} {
-            if {[dict exists $result worst $kind ratio]} {
-                set worst [expr {max($worst, [dict get $result worst $kind ratio ratio])}]
-            }
-        }
         say [format "%s %s: %d values, worst %.2f of the allowance, %s" $name $cell \
-            [llength [dict get $result entries]] $worst [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
+            [llength [dict get $result entries]] [worst_share $result] [expr {[dict get $result pass] ? "pass" : "FAIL"}]]
     }
 }
 
-# Run a deck in a folder of its own, returning the CPU seconds of ngspice
+# Start a deck in a folder of its own
 proc timed_start {folder text} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -170,69 +208,134 @@ proc timed_start {folder text} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel $text
     close $channel
-    set script "cd '$folder' && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1; status=\$?; times; exit \$status"
-    return [open [list | sh -c $script] r]
+    set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > ngspice.log 2>&1"
+    set channel [open [list | sh -c $script] r]
+    fconfigure $channel -blocking 0
+    return $channel
 }
 
+# Read the counters of a finished deck, after checking it measured every edge
 proc timed_finish {folder channel lines} {
-    set text [read $channel]
+    fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
         error "ngspice failed in $folder: $message"
-    }
-    set times [lindex [split [string trim $text] \n] end]
-    if {![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} $times -> user_m user_s system_m system_s]} {
-        error "cannot read the CPU time from '$times'"
     }
     set log [geknee::pool::slurp [file join $folder ngspice.log]]
     set found [regexp -all -line {^(rise|fall) \d+ \S+ \S+$} $log]
     if {$found != $lines || [regexp -line {^unsettled } $log]} {
         error "$folder: the timing deck printed $found measurement lines, not $lines"
     }
-    return [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
+    set counters [dict create]
+    foreach {name label} {
+        iterations {Transient iterations}
+        timepoints {Accepted timepoints}
+        seconds {Transient analysis time}
+    } {
+        if {![regexp -line "^$label = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "$folder: ngspice printed no '$label'"
+        }
+        dict set counters $name $value
+    }
+    return $counters
 }
 
-# Time one fa_1 arc at its points and at its points twice, so the deck start drops out
+# Run timing jobs {lane name text lines}, each lane holding at most its limit at a time
+proc timed_run {jobs limits work} {
+    set ::timed_queue $jobs
+    set ::timed_running [dict map {lane limit} $limits {expr 0}]
+    set ::timed_active 0
+    set ::timed_slot 0
+    set ::timed_counters [dict create]
+    set ::timed_error ""
+    timed_fill $limits $work
+    while {$::timed_active > 0} {
+        vwait ::timed_active
+    }
+    if {$::timed_error ne ""} {
+        error $::timed_error
+    }
+    return $::timed_counters
+}
+
+proc timed_fill {limits work} {
+    set waiting {}
+    foreach job $::timed_queue {
+        lassign $job lane name text lines
+        if {$::timed_error ne "" || [dict get $::timed_running $lane] >= [dict get $limits $lane]} {
+            lappend waiting $job
+            continue
+        }
+        set folder [file join $work timing t[incr ::timed_slot]]
+        set channel [timed_start $folder $text]
+        fileevent $channel readable [list timed_read $channel $lane $name $folder $lines $limits $work]
+        dict incr ::timed_running $lane
+        incr ::timed_active
+    }
+    set ::timed_queue $waiting
+}
+
+proc timed_read {channel lane name folder lines limits work} {
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    if {[catch {timed_finish $folder $channel $lines} counters]} {
+        set ::timed_error $counters
+    } else {
+        dict lappend ::timed_counters $name $counters
+    }
+    dict incr ::timed_running $lane -1
+    timed_fill $limits $work
+    incr ::timed_active -1
+}
+
+# Time one fa_1 arc at its study points under each setting
+#
+# Add rusage before quit, so ngspice prints its step and iteration counts and
+# the CPU time of the transient runs alone, without the deck start. The counts
+# do not depend on the load of the machine. The Reference deck runs once,
+# beside the others, which run one at a time and three times each, and the
+# least CPU time is kept because other work on the machine only ever adds to it.
 set item [lsearch -inline -index 1 -exact [lmap item $arcs {list $item [dict get $item arc key]}] $timed_arc]
 if {$item eq ""} {
     error "arc $timed_arc is not among the arcs"
 }
 set item [lindex $item 0]
-set timed_points [dict get $item points]
+set timed_points [sample_points [dict get $item arc]]
 set count [llength $timed_points]
 set queue {}
-foreach setting $settings {
-    foreach copies {1 2} {
-        set points [concat {*}[lrepeat $copies $timed_points]]
-        set text [geknee::deck::arc [dict get $item arc] $corner $points \
-            -options [dict get $setting options] -tmax [dict get $setting tmax] -tstep [dict get $setting tstep]]
-        lappend queue [list [dict get $setting name] $copies $text]
+foreach setting [list $reference {*}[lmap setting $settings {
+    expr {[dict get $setting name] eq "Reference" ? [continue] : $setting}
+}]] {
+    set name [dict get $setting name]
+    set text [geknee::deck::arc [dict get $item arc] $corner $timed_points \
+        -options [dict get $setting options] -tmax [dict get $setting tmax] -tstep [dict get $setting tstep]]
+    if {[regexp -all -line {^quit$} $text] != 1} {
+        error "the arc deck has no single quit line to put rusage before"
+    }
+    regsub -line {^quit$} $text "rusage all\nquit" text
+    set lane [expr {$name eq "Reference" && $jobs > 1 ? "reference" : "other"}]
+    foreach repeat [expr {$name eq "Reference" ? {1} : {1 2 3}}] {
+        lappend queue [list $lane $name $text [expr {2 * $count}]]
     }
 }
-say "time $timed_arc: [llength $queue] decks of $count and [expr {2 * $count}] points"
-set running {}
-set cpu [dict create]
-set slot 0
-while {[llength $queue] || [llength $running]} {
-    while {[llength $queue] && [llength $running] < $jobs} {
-        set queue [lassign $queue job]
-        lassign $job name copies text
-        set folder [file join $work timing t[incr slot]]
-        lappend running [list $name $copies $folder [timed_start $folder $text]]
-    }
-    set job [lindex $running 0]
-    set running [lrange $running 1 end]
-    lassign $job name copies folder channel
-    dict set cpu $name $copies [timed_finish $folder $channel [expr {2 * $copies * $count}]]
-}
+set limits [dict create reference 1 other 1]
+say "time $timed_arc at $count points: [llength $queue] decks, [expr {min($jobs, 2)}] at a time"
+set measured [timed_run $queue $limits $work]
 set costs [dict create]
 foreach setting $settings {
     set name [dict get $setting name]
-    set once [dict get $cpu $name 1]
-    set twice [dict get $cpu $name 2]
-    set per_point [expr {($twice - $once) / $count}]
-    set start [expr {2 * $once - $twice}]
-    dict set costs $name [dict create point $per_point start $start]
-    say [format "%s: %.3f s CPU a point, %.2f s to start a deck" $name $per_point $start]
+    set runs [dict get $measured $name]
+    set iterations [lsort -unique [lmap run $runs {dict get $run iterations}]]
+    set timepoints [lsort -unique [lmap run $runs {dict get $run timepoints}]]
+    if {[llength $iterations] != 1 || [llength $timepoints] != 1} {
+        error "$name: repeated timing runs took different steps ($iterations iterations, $timepoints timepoints)"
+    }
+    set seconds [tcl::mathfunc::min {*}[lmap run $runs {dict get $run seconds}]]
+    dict set costs $name [dict create point [expr {$seconds / $count}] \
+        iterations [expr {double($iterations) / $count}] timepoints [expr {double($timepoints) / $count}]]
+    say [format "%s: %.3f s CPU a point, %.0f Newton iterations and %.0f steps a point" $name \
+        [dict get $costs $name point] [dict get $costs $name iterations] [dict get $costs $name timepoints]]
 }
 
 # Write the report
@@ -242,21 +345,7 @@ proc short {cell key} {
 
 proc where {cell entry} {
     lassign [dict get $entry location] key slew load
-    set arc [short $cell $key]
-    if {$arc eq ""} {
-        set arc [lindex [split $key /] end]
-    }
-    return "`$arc` [dict get $entry quantity] at $slew ns, $load pF"
-}
-
-proc worst_share {result} {
-    set worst 0.0
-    foreach kind {delay transition} {
-        if {[dict exists $result worst $kind ratio]} {
-            set worst [expr {max($worst, [dict get $result worst $kind ratio ratio])}]
-        }
-    }
-    return $worst
+    return "`[short $cell $key]` [dict get $entry quantity] at $slew ns, $load pF"
 }
 
 set deck_pass 1
@@ -294,14 +383,14 @@ lappend md ""
 lappend md "Every deck also carries `seed=1` on its `.option` line. The Deck row holds the settings that lib/geknee/deck.tcl gives every arc deck." ""
 
 lappend md "## Points" ""
-lappend md "Each arc is simulated at the four corners of its range, which include (0.01 ns, 0.0005 pF) and (1.5 ns, the last load), and at two inner points of the shipped grid (its second slew with its second load, and its fourth slew with its fourth load). Every point runs both input edges. The input slew is used as given, with a slew derate of 1.0." ""
-lappend md "| Cell | Arcs | Points | Slews (ns) | Loads (pF) |" "|---|---|---|---|---|"
+lappend md "Every arc is simulated at the four corners of its range, which include (0.01 ns, 0.0005 pF) and (1.5 ns, the last load), and at two inner points of the shipped grid (its second slew with its second load, and its fourth slew with its fourth load). The first arc of each output and timing sense of a cell also runs the whole shipped grid, because differences inside the range can exceed those at its corners. Every point runs both input edges. Transitions are read with a slew derate of 1.0, the value in the shipped header." ""
+lappend md "| Cell | Arcs | Arcs on the whole shipped grid | Points | Last load (pF) |" "|---|---|---|---|---|"
 foreach cell $cells {
     set cell_arcs [lmap item $arcs {expr {[dict get $item cell] eq $cell ? $item : [continue]}}]
-    set points [concat {*}[lmap item $cell_arcs {dict get $item points}]]
-    set slews [lsort -real -unique [lmap point $points {lindex $point 0}]]
-    set loads [lsort -real -unique [lmap point $points {lindex $point 1}]]
-    lappend md "| $cell | [llength $cell_arcs] | [llength $points] | [join $slews {, }] | [join $loads {, }] |"
+    set points [concat {*}[concat {*}[lmap item $cell_arcs {dict get $item parts}]]]
+    set last [lsort -real -unique [lmap item $cell_arcs {dict get [geknee::deck::range [dict get $item arc]] load_high}]]
+    set full [lmap item $cell_arcs {expr {[dict get $item grid] ? "`[short $cell [dict get $item arc key]]`" : [continue]}}]
+    lappend md "| $cell | [llength $cell_arcs] | [join $full {, }] | [llength $points] | [join $last {, }] |"
 }
 lappend md ""
 
@@ -330,16 +419,16 @@ if {$deck_pass} {
     lappend md "The deck's settings pass the rule at all $total compared values." ""
 } else {
     lappend md "The deck's settings fail the rule at [llength $failed] of $total compared values, and $missing values are missing. The worst are listed below." ""
-    lappend md "| Cell | Arc | Point | Quantity | Reference (ns) | Deck (ns) | Difference (ps) | Difference (%) |" "|---|---|---|---|---|---|---|---|"
+    lappend md "| Cell | Arc | Point | Quantity | Reference (ns) | Deck (ns) | Difference (ps) | Difference (%) | Share of allowance |" "|---|---|---|---|---|---|---|---|---|"
     set sorted [lsort -decreasing -command {apply {{a b} {
         expr {[dict get [lindex $a 1] ratio] < [dict get [lindex $b 1] ratio] ? -1 : [dict get [lindex $a 1] ratio] > [dict get [lindex $b 1] ratio]}
     }}} $failed]
     foreach pair [lrange $sorted 0 9] {
         lassign $pair cell entry
         lassign [dict get $entry location] key slew load
-        lappend md [format "| %s | `%s` | %s ns, %s pF | %s | %.5f | %.5f | %.3f | %.3f |" $cell [short $cell $key] \
+        lappend md [format "| %s | `%s` | %s ns, %s pF | %s | %.5f | %.5f | %.3f | %.3f | %.2f |" $cell [short $cell $key] \
             $slew $load [dict get $entry quantity] [dict get $entry reference] [dict get $entry trial] \
-            [dict get $entry ps] [dict get $entry pct]]
+            [dict get $entry ps] [dict get $entry pct] [dict get $entry ratio]]
     }
     foreach cell $cells {
         foreach failure [dict get $results Deck $cell failures] {
@@ -365,13 +454,14 @@ if {[llength $tries]} {
 }
 
 lappend md "## Cost" ""
-lappend md "The cost is the ngspice CPU time of one point with both edges, measured on the arc `$timed_arc` at its $count study points. Each setting runs that deck once with the points and once with the points repeated, and the difference gives the cost of a point without the deck start. Times come from separate ngspice processes with one thread each, run up to $jobs at a time." ""
-lappend md "| Setting | CPU a point (s) | CPU to start a deck (s) | Against the Deck setting |" "|---|---|---|---|"
+lappend md "The cost of a point is given for both edges, on the arc `$timed_arc` at its $count sample points (the corners of its range and the two inner points). The deck of each setting runs with `rusage all` added before `quit`, and ngspice then prints its accepted time steps, its Newton iterations and the CPU time of the transient runs, which leaves out the deck start. The step and iteration counts are exact and do not depend on the machine, while the CPU times vary with other work on it, so compare settings by their iteration counts. The Reference deck runs once, and every other deck three times, one at a time, keeping the least CPU time." ""
+lappend md "| Setting | CPU a point (s) | Newton iterations a point | Time steps a point | CPU against the Deck setting |" "|---|---|---|---|---|"
 set base [dict get $costs Deck point]
 foreach setting $settings {
     set name [dict get $setting name]
-    set point [dict get $costs $name point]
-    lappend md [format "| %s | %.3f | %.2f | %.1fx |" $name $point [dict get $costs $name start] [expr {$point / $base}]]
+    set cost [dict get $costs $name]
+    lappend md [format "| %s | %.3f | %.0f | %.0f | %.2fx |" $name [dict get $cost point] \
+        [dict get $cost iterations] [dict get $cost timepoints] [expr {[dict get $cost point] / $base}]]
 }
 lappend md ""
 

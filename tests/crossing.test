@@ -176,19 +176,18 @@ proc find_arc {analysis output pin side} {
     error "no arc $pin to $output with side state {$side}"
 }
 
-# Give each arc deck a second point, because an arc deck of one point fails
-# (crossing-3.1). Only the first point is compared.
+# Compare one point of each arc deck
 set cases {
-    clkinv_8 {sky130_fd_sc_hd__clkinv_8 Y A {} {0.1 0.01} {0.5 0.05}}
-    fa_1 {sky130_fd_sc_hd__fa_1 SUM A {B 0 CIN 0} {0.1 0.01} {0.5 0.05}}
+    clkinv_8 {sky130_fd_sc_hd__clkinv_8 Y A {} {0.1 0.01}}
+    fa_1 {sky130_fd_sc_hd__fa_1 SUM A {B 0 CIN 0} {0.1 0.01}}
 }
 set results [dict create]
 foreach {name case} $cases {
-    lassign $case cell output pin side point padding
+    lassign $case cell output pin side point
     set started [clock milliseconds]
     say "$name: $pin to $output, side {$side}, point $point"
     set arc [find_arc [geknee::cell::analyse $cell $corner geknee::pool::run] $output $pin $side]
-    set points [list $point $padding]
+    set points [list $point]
     set deck [geknee::deck::arc $arc $corner $points]
     set output_text [lindex [geknee::pool::run [list $deck]] 0]
     set parsed [geknee::measure::parse_arc $output_text $points [dict get $arc sense] $derate "$name arc deck"]
@@ -258,12 +257,12 @@ test crossing-2.5 {the waveforms read the senses that cell analysis gave} -body 
     }
 } -result {negative_unate positive_unate}
 
-# An arc deck of one point, as a follow-up deck can be
-test crossing-3.1 {an arc deck of one point gives its values} -body {
+# An arc deck of one point, as a follow-up deck can be, against a deck of two
+test crossing-3.1 {a deck of one point and a deck of two agree at their shared point} -body {
     set arc [dict get $results clkinv_8 arc]
-    set points {{0.1 0.01}}
+    set points {{0.1 0.01} {0.5 0.05}}
     set output_text [lindex [geknee::pool::run [list [geknee::deck::arc $arc $corner $points]]] 0]
-    set parsed [geknee::measure::parse_arc $output_text $points [dict get $arc sense] $derate "one-point deck"]
+    set parsed [geknee::measure::parse_arc $output_text $points [dict get $arc sense] $derate "two-point deck"]
     if {![dict exists $parsed values {0.1 0.01}]} {
         return [dict get $parsed failures]
     }

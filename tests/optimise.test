@@ -108,6 +108,61 @@ test optimise-3.5 {a band with three slews inside gets none} -body {
     geknee::optimise::band_midpoints $critical $knee_slews
 } -result {}
 
+test optimise-3.6 {a knee on a geometric axis is found at the knee, not at the first inner slew} -body {
+    # Slope turns from 0 to 0.3 around 0.1 ns: s times the second derivative peaks at 0.1 / sqrt(2)
+    # (0.116), is above half of that from 0.025 to 0.154 ns, and is under half at 0.0158 and 0.243 ns
+    set slews [geknee::deck::geometric 0.01 1.5 12]
+    set loads {0.001 0.01}
+    set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
+    set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
+    set critical [geknee::optimise::critical $samples $slews $loads]
+    list [dict get $critical median] [dict get $critical bands]
+} -result {0.0618452 {0.001 {0.0157698 0.242541} 0.01 {0.0157698 0.242541}}}
+
+test optimise-3.7 {a straight delay has no critical ramp, and a bend just past the floor has one} -body {
+    # A kink of slope change k at 0.3 ns on an even grid gives a bend of 0.3 k / 0.1 there
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.001}
+    set result {}
+    foreach change {0.0 0.0066 0.0067} {
+        set kink [list expr "0.05 + 0.1 * \$s + ((\$s > 0.3) ? $change * (\$s - 0.3) : 0.0)"]
+        set samples [samples $slews $loads $kink {expr {0.02}}]
+        set critical [geknee::optimise::critical $samples $slews $loads]
+        lappend result [dict get $critical median] [format %.4f [dict get $critical peaks 0.001]]
+    }
+    set result
+} -result {{} 0.0000 {} 0.0198 0.3 0.0201}
+
+test optimise-3.8 {the band is the run above half the peak that holds the peak} -body {
+    # Second differences 0.05 at 0.2, 0.005 at 0.4 and 0.011667 at 0.6 (0 elsewhere) give bends
+    # of 1.0, 0.2 and 0.7: the second run above half the peak does not join the band
+    set slews {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set loads {0.001}
+    set values {0.0 0.0 0.05 0.1 0.155 0.21 0.276667 0.343333}
+    set samples [dict create]
+    foreach slew $slews value $values {
+        dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+    }
+    set critical [geknee::optimise::critical $samples $slews $loads]
+    list [dict get $critical ramps] [dict get $critical bands]
+} -result {{0.001 0.2} {0.001 {0.1 0.3}}}
+
+test optimise-3.9 {an even count of critical slews takes the lower median} -body {
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.001 0.002}
+    set samples [dict create]
+    foreach slew $slews {
+        dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise [expr {$slew == 0.2 ? 0.1 : 0.0}] cell_fall 0.0 rise_transition 0.1 fall_transition 0.1]
+        dict set samples [geknee::optimise::key $slew 0.002] [dict create cell_rise [expr {$slew == 0.4 ? 0.1 : 0.0}] cell_fall 0.0 rise_transition 0.1 fall_transition 0.1]
+    }
+    dict get [geknee::optimise::critical $samples $slews $loads] median
+} -result 0.2
+
+test optimise-3.10 {short bands are counted} -body {
+    set critical [dict create bands {0.001 {0.07 0.13} 0.01 {0.04 0.2}}]
+    geknee::optimise::short_bands $critical {0.01 0.02 0.04 0.07 0.1 0.13 0.2 0.4}
+} -result 1
+
 test optimise-4.1 {a plane needs only its corners and the start slew} -body {
     set slews {0.01 0.03 0.1 0.3 1}
     set loads {0.001 0.01 0.1}

@@ -4,7 +4,7 @@ package require sha256
 
 namespace eval geknee::deck {
     # Transient settings, chosen by the numerics study
-    variable options {method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16}
+    variable options {method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16}
     variable tmax 100e-12
     variable tstep 1e-12
 

@@ -52,25 +52,29 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
     foreach job $jobs result $results {
         lassign $job key points
         set arc [dict get $states $key arc]
+        extend states $key decks [list [list $label [dict get $result key] [llength $points] \
+            [expr {[dict exists $result source] ? [dict get $result source] : "failed"}] \
+            [expr {[dict exists $result cpu] ? [dict get $result cpu] : ""}] \
+            [expr {[dict exists $result wall] ? [dict get $result wall] : ""}]]]
         set name "[dict get $arc key] ([string range [dict get $result key] 0 11])"
         if {[dict get $result status] ne "ok"} {
-            add_failures states $key [list [dict get $result message]]
+            extend states $key failures [list [dict get $result message]]
             continue
         }
         set header [dict get $states $key header]
         set parsed [geknee::measure::parse_arc [dict get $result output] $points \
             [dict get $arc sense] [dict get $header slew_derate_from_library] $name]
-        add_failures states $key [dict get $parsed failures]
+        extend states $key failures [dict get $parsed failures]
         set samples [dict get $states $key samples]
         dict set states $key samples [dict merge $samples [dict get $parsed values]]
     }
 }
 
-# Add failures to an arc's state
-proc geknee::flow::add_failures {statesVar key failures} {
+# Append items to a list field of an arc's state
+proc geknee::flow::extend {statesVar key field items} {
     upvar $statesVar states
-    set list [dict get $states $key failures]
-    dict set states $key failures [concat $list $failures]
+    set list [dict get $states $key $field]
+    dict set states $key $field [concat $list $items]
 }
 
 # Characterise cells at one corner in one profile
@@ -95,7 +99,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
         foreach arc [dict get $info arcs] {
             set sets [geknee::deck::point_sets $arc $profile]
             dict set states [dict get $arc key] [dict create arc $arc sets $sets header $header \
-                samples [dict create] failures {} slews [dict get $sets candidate_slews]]
+                samples [dict create] failures {} decks {} slews [dict get $sets candidate_slews]]
         }
     }
 
@@ -140,6 +144,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
         set loads [dict get $state sets candidate_loads]
         set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] $loads]
         dict set states $key critical $critical
+        dict set states $key short_bands [geknee::optimise::short_bands $critical [dict get $state slews]]
         set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
         dict set states $key choice $choice
         set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
@@ -168,7 +173,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
         set validation [geknee::optimise::validate $tables $samples $overlay]
         dict set states $key tables $tables
         dict set states $key validation $validation
-        if {[dict get $validation worst] <= 1.0} {
+        if {[dict get $validation worst] <= 1.0 && [dict get $choice met]} {
             dict set states $key status written
         } else {
             dict set states $key status miss
@@ -201,7 +206,7 @@ proc geknee::flow::worst_text {validation} {
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -226,9 +231,14 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 [percent [dict get $validation worst]] [percent [dict get $validation median]] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
-                [join [dict get $state critical region] -]] \t]
+                [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
+                [dict get $state short_bands]] \t]
             if {$status eq "miss"} {
-                lappend misses "$key\t[worst_text $validation]"
+                set text [worst_text $validation]
+                if {![dict get $choice met]} {
+                    append text "; the search took every candidate before the aim was met"
+                }
+                lappend misses "$key\t$text"
                 continue
             }
             lappend written $arc
@@ -254,6 +264,13 @@ proc geknee::flow::write_results {out infos states header corner profile} {
         }
         write_lines [file join $out overlay $cell.tsv] $overlay_lines
     }
+    set deck_lines [list [join {arc deck key points source cpu_s wall_s} \t]]
+    dict for {key state} $states {
+        foreach deck [dict get $state decks] {
+            lappend deck_lines [join [list $key {*}$deck] \t]
+        }
+    }
+    write_lines [file join $out decks.tsv] $deck_lines
     write_lines [file join $out misses.txt] $misses
     write_lines [file join $out arcs.txt] $arcs_lines
     write_lines [file join $out results.tsv] $result_lines
@@ -307,8 +324,13 @@ proc geknee::flow::main {arguments} {
             set start [clock milliseconds]
             set result [characterise $cells $corner $profile]
             set stats [geknee::pool::stats]
-            say [format "%d ngspice run(s), %d cache hit(s), %.1f s" \
-                [dict get $stats runs] [dict get $stats hits] [expr {([clock milliseconds] - $start) / 1000.0}]]
+            set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+            say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
+            write_lines [file join [out_dir $profile $corner] run.tsv] [list \
+                "command\tbin/geknee characterise [join $arguments]" \
+                "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
+                "wall_s\t$wall" "jobs\t[dict get $settings -j]" "cores\t[exec nproc]" \
+                "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]"]
             if {[dict get $result failed]} {
                 puts stderr "geknee: [dict get $result failed] arc(s) failed to simulate or parse"
                 return 1

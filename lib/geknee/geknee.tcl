@@ -15,9 +15,6 @@ proc geknee::path {args} {
 
 # Load the parts
 foreach part {config kit cell deck pool measure table optimise liberty pincap flow check} {
-    set file [file join [file dirname [info script]] $part.tcl]
-    if {[file exists $file]} {
-        source $file
-    }
+    source [file join [file dirname [info script]] $part.tcl]
 }
-unset part file
+unset part

@@ -10,8 +10,8 @@ namespace eval geknee::optimise {
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     variable delays {cell_rise cell_fall}
 
-    # Delay scale floor of the bend, in ns
-    variable bend_floor_ns 0.002
+    # Least bend of a critical input ramp (slope change per e-fold of slew)
+    variable bend_floor 0.02
 }
 
 # Error of a value against SPICE as a share of the allowed error (1 is at the limit)
@@ -129,27 +129,21 @@ proc geknee::optimise::assess {tables samples points pct floor} {
 
 # Bend of delay against slew at each inner slew of each load
 #
-# The bend is the second divided difference of delay against slew, which does
-# not depend on the spacing, over one fixed delay per load (the largest delay
-# magnitude at that load), taken over both delay tables. Returns a dict
-# load -> list of {slew bend}.
+# The bend is the change of the slope dD/ds per e-fold of slew, s times the
+# second divided difference of delay against slew, taken over both delay
+# tables. It is a property of the delay surface, so refining the grid does not
+# scale it. Returns a dict load -> list of {slew bend}.
 proc geknee::optimise::bends {samples slews loads} {
     variable delays
-    variable bend_floor_ns
     set slews [lsort -real -unique $slews]
     if {[llength $slews] < 3} {
         error "the bend needs three slews or more"
     }
     set result [dict create]
     foreach load $loads {
-        set scale $bend_floor_ns
         foreach slew $slews {
-            set key [key $slew $load]
-            if {![dict exists $samples $key]} {
-                error "no sample at $key"
-            }
-            foreach kind $delays {
-                set scale [expr {max($scale, abs([dict get $samples $key $kind]))}]
+            if {![dict exists $samples [key $slew $load]]} {
+                error "no sample at [key $slew $load]"
             }
         }
         set list {}
@@ -163,7 +157,7 @@ proc geknee::optimise::bends {samples slews loads} {
                 set d1 [dict get $samples [key $s1 $load] $kind]
                 set d2 [dict get $samples [key $s2 $load] $kind]
                 set second [expr {2.0 * (($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0)) / ($s2 - $s0)}]
-                set bend [expr {max($bend, abs($second) / $scale)}]
+                set bend [expr {max($bend, $s1 * abs($second))}]
             }
             lappend list [list $s1 $bend]
         }
@@ -174,13 +168,17 @@ proc geknee::optimise::bends {samples slews loads} {
 
 # Critical input ramp of each load, its band, and the arc's region
 #
-# Returns a dict: ramps (load -> slew), bands (load -> {low high}), region
-# {low high} and median (the median critical slew).
+# A load whose greatest bend is under the floor has a straight delay against
+# slew and no critical ramp. Returns a dict: ramps (load -> slew), bands
+# (load -> {low high}), region ({low high}, or empty), median (the lower
+# median of the critical slews, or empty) and peaks (load -> greatest bend).
 proc geknee::optimise::critical {samples slews loads} {
+    variable bend_floor
     set slews [lsort -real -unique $slews]
     set bends [bends $samples $slews $loads]
     set ramps [dict create]
     set bands [dict create]
+    set peaks [dict create]
     set criticals {}
     dict for {load list} $bends {
         set peak -1
@@ -194,8 +192,12 @@ proc geknee::optimise::critical {samples slews loads} {
             }
             incr i
         }
+        dict set peaks $load $peak
+        if {$peak < $bend_floor} {
+            continue
+        }
 
-        # Widen the band while the bend stays above half the peak
+        # Widen the band from the peak while the bend stays at half the peak or more
         set first $peak_index
         while {$first > 0 && [lindex $list [expr {$first - 1}] 1] >= 0.5 * $peak} {
             incr first -1
@@ -213,6 +215,9 @@ proc geknee::optimise::critical {samples slews loads} {
         dict set bands $load [list $low $high]
         lappend criticals $ramp
     }
+    if {[llength $criticals] == 0} {
+        return [dict create ramps $ramps bands $bands region {} median {} peaks $peaks]
+    }
     set lows {}
     set highs {}
     foreach band [dict values $bands] {
@@ -221,8 +226,21 @@ proc geknee::optimise::critical {samples slews loads} {
     }
     set sorted [lsort -real $criticals]
     set median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]]
-    return [dict create ramps $ramps bands $bands \
-        region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]] median $median]
+    return [dict create ramps $ramps bands $bands peaks $peaks median $median \
+        region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]]
+}
+
+# Bands that hold fewer than three slews strictly inside
+proc geknee::optimise::short_bands {critical slews} {
+    set short 0
+    foreach band [dict values [dict get $critical bands]] {
+        lassign $band low high
+        set inside [lmap slew $slews {expr {$slew > $low && $slew < $high ? $slew : [continue]}}]
+        if {[llength $inside] < 3} {
+            incr short
+        }
+    }
+    return $short
 }
 
 # Midpoint slews that give every band three slews inside it
@@ -253,7 +271,7 @@ proc geknee::optimise::choose {samples slews loads start_slew} {
     variable aim_ns
     set slews [lsort -real -unique $slews]
     set loads [lsort -real -unique $loads]
-    set index_1 [lsort -real -unique [list [lindex $slews 0] [lindex $slews end] $start_slew]]
+    set index_1 [lsort -real -unique [concat [list [lindex $slews 0] [lindex $slews end]] $start_slew]]
     set index_2 [list [lindex $loads 0] [lindex $loads end]]
 
     while 1 {

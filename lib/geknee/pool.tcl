@@ -156,10 +156,13 @@ proc geknee::pool::start {worker} {
     close $deck
     file delete [file join $folder ngspice.log]
 
-    set command "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > ngspice.log 2>&1"
-    set pipe [open [list | sh -c $command] r]
+    file delete [file join $folder cpu.txt]
+
+    # Time the run with the shell's own timer, which gives user and system seconds
+    set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 ; } 2> cpu.txt"
+    set pipe [open [list | bash -c $command] r]
     fconfigure $pipe -blocking 0
-    dict set busy $worker [list $key $pipe $folder]
+    dict set busy $worker [list $key $pipe $folder [clock milliseconds]]
     fileevent $pipe readable [list geknee::pool::finish $worker]
 }
 
@@ -169,7 +172,7 @@ proc geknee::pool::finish {worker} {
     variable results
     variable done
     variable runs
-    lassign [dict get $busy $worker] key pipe folder
+    lassign [dict get $busy $worker] key pipe folder started
     read $pipe
     if {![eof $pipe]} {
         return
@@ -181,13 +184,19 @@ proc geknee::pool::finish {worker} {
 
     set log [file join $folder ngspice.log]
     set output [expr {[file exists $log] ? [slurp $log] : ""}]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    set cpu ""
+    set timing [file join $folder cpu.txt]
+    if {[file exists $timing] && [regexp {([0-9.]+) ([0-9.]+)\s*$} [slurp $timing] -> user system]} {
+        set cpu [expr {$user + $system}]
+    }
     if {$status} {
         set kept [file join [run_dir] failed $key.log]
         file mkdir [file dirname $kept]
         if {[file exists $log]} {
             file copy -force $log $kept
         }
-        set result [dict create status failed key $key log $kept \
+        set result [dict create status failed key $key log $kept cpu $cpu wall $wall \
             message "ngspice failed on deck $key (log $kept): [string range $message 0 200]"]
     } else {
         set entry [file join [cache_dir] $key.out]
@@ -196,7 +205,7 @@ proc geknee::pool::finish {worker} {
         puts -nonewline $channel $output
         close $channel
         file rename -force $temporary $entry
-        set result [dict create status ok output $output source run key $key]
+        set result [dict create status ok output $output source run key $key cpu $cpu wall $wall]
     }
     variable waiting
     foreach index [dict get $waiting $key] {

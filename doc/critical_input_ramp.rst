@@ -1,0 +1,45 @@
+Critical input ramp
+===================
+
+The slides of *Non-Linear Delay Table Optimization* mark a critical input ramp but never define it. Geknee defines it as the input slew at which cell delay bends most against slew, and makes the index search cover the region around it.
+
+Definition
+----------
+
+For candidate slews s(i-1) < s(i) < s(i+1) at one load c, the bend of a delay table D at s(i) is
+
+   B(i) = s(i) x | D2(i) |
+
+where D2(i) is the second divided difference
+
+   D2(i) = 2 [ (D(i+1) - D(i)) / (s(i+1) - s(i)) - (D(i) - D(i-1)) / (s(i) - s(i-1)) ] / (s(i+1) - s(i-1))
+
+The arc's bend at (s(i), c) is the larger of the values for cell_rise and cell_fall. B is the change of the slope dD/ds per e-fold of slew, so it has no unit, it does not depend on the spacing of the grid, and it does not depend on the size of the delay. A delay that is flat at small slews and linear at large ones has its greatest bend at the knee between the two.
+
+At each load, the critical input ramp is the slew of greatest bend. A load whose greatest bend is under 0.02 has a straight delay against slew and no critical ramp. The band of a load is the run of neighbouring slews whose bend is at least half the greatest value and which holds the critical ramp, widened by one slew on each side, because the bend at a slew describes the intervals on both sides of it. The arc's critical region runs from the lowest to the highest band edge over all loads. The median critical slew is the lower median over the loads that have one.
+
+Coverage
+--------
+
+The index search covers the region in two ways.
+
+1. Every band should hold at least three simulated slews strictly inside it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted in the ``short_bands`` column of ``results.tsv``, and the search goes on with the slews it has.
+2. The optimiser starts index_1 with the two ends of the range and the median of the critical slews over all loads.
+
+The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. `results.tsv` gives each arc's region.
+
+Why not the chord distance
+--------------------------
+
+The first plan measured the bend as the distance of a delay from the chord of its neighbours, divided by the delay at that point. That figure grows with the width of the interval, so on a geometric grid it favours the widest intervals. A comparison over the cached decks of the clkinv_8 and fa_1 arcs (a `ci` run with 12 candidates per axis, on 2026-12-19, with a comparison script that was not committed) gave these results.
+
+=============================================  ==========================  =========================
+Figure                                         Chord over delay            Second divided difference
+=============================================  ==========================  =========================
+Critical slew on the 12 candidates             0.951 ns at all 228 loads   0.0158 to 0.0975 ns
+Critical region after the band decks           not computed                0.01 to 0.062 ns
+Loads whose critical slew moved when the       0 of 228                    201 of 228
+band midpoints were added
+=============================================  ==========================  =========================
+
+The second divided difference still depends on the grid near the smallest slews, because the peak of the bend lies there and a finer grid resolves it at another slew. The region stays at the low end of the slew axis, where the band decks add slews, so the index search covers it at either resolution.

@@ -1,0 +1,157 @@
+Design review
+=============
+
+Geknee's plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan raised four more cases. The table gives each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that is not built yet points to its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Each corner took its ranges and audit points from its own shipped Liberty, so the decks of an arc at 25 C and 100 C differed in their loads, and dropping the temperature from the cache key could never be caught.
+     - serious
+     - Every corner takes its ranges and audit points from tt_025C_1v80, so two decks of an arc differ only in ``.temp``. The pool suite runs a clkinv_8 deck at 25 C and at 100 C on an emptied cache with (1.5 ns, 0.0005 pF) among its points.
+     - ``deck-1.1``; ``pool-1.1`` (the point moves by 82.3 ps); the ``cache_temperature`` fault
+   * - 2
+     - Per-state arcs leave the kit median little margin (23.9% against 25 in a scratch library, mux2i_4 at 27.6%).
+     - serious
+     - Kept, because the specification asks for a ``when`` per side state. Sign-off reports ``kit_median_error_tt_plain_pct`` at every run, and a cell that pushes it over is left out and listed.
+     - Sign-off's reference check at every landing; the first-cells report. mux2i_4 is not characterised yet (``hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present``)
+   * - 3
+     - A uniform index has breakpoints that no deck simulated, so the uniform fault would have crashed instead of breaching the bound.
+     - serious
+     - A follow-up deck simulates every breakpoint that no deck has run, before any table is written.
+     - The ``uniform_index`` fault (every fa_1 arc then misses, from 10.2% to 19.4%, with every point simulated); ``optimise-2.3``
+   * - 4
+     - The 2 ps floor was both the aim and the bound, and the numerics rule contradicted its own figure.
+     - serious
+     - The aim is 4.0% or 1.6 ps. The deck's settings must meet 0.5% or 0.2 ps against a 0.1 ps step at the table corners of both cells.
+     - ``optimise-1.2``; ``reports/numerics.md`` and ``numerics.test``
+   * - 5
+     - The CI budget counted only the main job.
+     - serious
+     - ``.ci/run`` prints each stage's wall time, and the budget is checked at every landing.
+     - CI's log; the first-cells report
+   * - 6
+     - Profiles shared build folders, the misses file and pending rows, so a miss of the study could be neither listed nor left off.
+     - serious
+     - Everything but the cache and the run folders lies under ``build/<profile>/``, and miss rows carry the profile.
+     - ``flow-1.1``; ``check-2.3``
+   * - 7
+     - The cache held parsed values, so a parser fix never reached cached decks. ngspice 45 exits 0 after a failed ``.measure`` in a loop.
+     - moderate
+     - The cache holds raw ngspice output and is parsed on every read. An empty or non-numeric field fails the point.
+     - ``measure-2.1`` to ``measure-2.8``; ``pool-1.3``, ``pool-1.4``
+   * - 8
+     - Band midpoints could land on overlay coordinates (N = 9 with M = 8 puts every first-round midpoint there).
+     - moderate
+     - N and M are chosen so that no candidate, half point, quarter point or shipped breakpoint lies within 0.01% of an overlay coordinate, and the flow refuses any deck point that does.
+     - ``deck-3.1``, ``deck-3.2``
+   * - 9
+     - The 64 x 64 study does not fit one session.
+     - moderate
+     - The study runs by cell list and resumes from the cache.
+     - Not built yet (``geknee:study``)
+   * - 10
+     - The Yosys mapping check would never run, because ABC needs a buffer and a two-input gate beside the first set.
+     - moderate
+     - The basic set is characterised with the first set.
+     - Not built yet (``geknee:basic-set``, ``geknee:mapping``)
+
+Second reading
+--------------
+
+Each case was checked against the plan and, where it is built, with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The study chooses its own tables from finer candidates and checks those, so an error between the ``ci`` library's breakpoints that the 8 x 8 overlay misses is never seen in the library that users receive.
+     - moderate
+     - The study must also interpolate the ``ci`` library's tables at its 64 x 64 SPICE points, and leave out and list every ``ci`` arc that misses there. The rule stands in the study's pending row.
+     - Not built yet (``geknee:study``)
+   * - 12
+     - An arc whose simulation or parse fails had no table and no worst error, so it could vanish from the library while every check passed.
+     - serious
+     - ``geknee characterise`` exits 1 when any arc fails. Every arc from cell analysis is written to ``arcs.txt`` as written, miss or failed, and the arcs check fails on a failed arc and on any difference between the written arcs and the library.
+     - ``flow-2.1`` (an emptied deck output), ``check-3.1`` to ``check-3.3``; ``make checks``
+   * - 13
+     - The chord distance over the delay at each point depends on the spacing and is drawn to small delays, so the critical ramp could sit where delay bends little.
+     - moderate
+     - The bend is the second divided difference of delay against slew, over one fixed delay per load. On the cached 25 C decks the old figure put the critical ramp at 0.951 ns for all 228 loads of the 19 arcs, while the new one puts every region between 0.01 and 0.062 ns.
+     - ``optimise-3.1`` to ``optimise-3.3``; the critical input ramp guide
+   * - 14
+     - The 100 C library holds only clkinv_8 and fa_1, which ABC cannot map with, and the plan maps only the 25 C library.
+     - moderate
+     - The mapping check must run on every corner's merged library, so the 100 C sample needs the basic set. The rule stands in the mapping row.
+     - Not built yet (``geknee:mapping``, ``geknee:tt_100C_1v80``)
+
+Changes made while building
+---------------------------
+
+Building the first two cells changed the plan in four places, and those changes had a review of their own by a reviewer who had only the specification, the plan and a list of the changes. The reviewer worked clkinv_8 and fa_1 arcs through them with short ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Change
+     - Reason
+   * - 12 candidates per axis in the ``ci`` profile, not 10
+     - With 10, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) although every candidate met the aim.
+   * - The bend of the critical input ramp is the change of slope per e-fold of slew
+     - The plan's chord distance over the delay favoured the widest intervals, and the second divided difference alone, which the second reading suggested, grows as 1/s² on a geometric axis (row 15).
+   * - Where two breakpoints leave the same worst error, the one with the lower mean error is added
+     - Adding a slew cannot lower a worst error that lies on the load axis, so many trials tie exactly. The plan's own order (index_1 first, then the lower value) still breaks the remaining ties.
+   * - An arc whose search takes every candidate on both axes is a miss
+     - With every candidate in the index no candidate point is left to test, so the aim would be met by default. The row on the pending list gives the overlay's worst error and says that the search ran out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The second divided difference grows as 1/s² on a geometric slew axis, so it peaks at the first inner slew (0.0158 ns) at every load of fa_1 A to COUT, whose delay bends near 0.24 ns, and each band deck narrows the band further toward 0.01 ns.
+     - serious
+     - The bend is s x \|D2\|, the change of slope per e-fold of slew. It peaks at 0.243 ns at most loads of fa_1 A to COUT and moves with load on clkinv_8. A load whose greatest bend is under 0.02 has no critical ramp.
+     - ``optimise-3.6`` (a knee on a geometric axis), ``optimise-3.7``; the critical input ramp guide
+   * - 16
+     - With band points included, the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes against the budget of 45.
+     - moderate
+     - Not fixed here, because this issue builds two cells. The stage times of this issue's runs are in the first-cells report, and the budget must be recomputed with band points when the first set is added.
+     - The first-set rows of the pending list
+   * - 17
+     - At 64 x 64 the overlay clash guard refuses the study's uniform audit, whose loads fall within 0.01% of an overlay load for o311ai_2, mux2i_4, a2111oi_1 and nor2_1.
+     - minor
+     - The study must move a clashing uniform point off the overlay by one guard width and report that it did. The rule stands in the study's pending row.
+     - Not built yet (``geknee:study``)
+   * - 18
+     - The definition left three cases open: an even count of critical slews, two runs above half the peak, and a flat delay.
+     - minor
+     - The median is the lower median, the band is the run that holds the peak, and a bend under 0.02 gives no critical ramp.
+     - ``optimise-3.7`` to ``optimise-3.9``
+   * - 19
+     - An arc whose search takes every candidate is listed even when it meets the bound on the overlay.
+     - minor
+     - Kept, because such an arc was never held to the aim at any candidate point. Its row gives the overlay's worst error and says that the search ran out. No first-cell arc takes every candidate.
+     - ``optimise-4.4``, ``optimise-4.5``

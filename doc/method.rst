@@ -1,0 +1,89 @@
+Method
+======
+
+Geknee builds one index grid for each timing arc from dense ngspice samples, and then checks the written table at points that no breakpoint or candidate used. This guide tells you what each step does and how to read its results.
+
+Arcs
+----
+
+Cell analysis runs an operating point for every input vector of the cell's plain netlist. An output above 90% of VDD reads 1, below 10% reads 0, and anything between fails the cell. Each ``function`` is the minimal sum of products of the truth table.
+
+An arc is one output, one related pin and one state of the other inputs, and it exists when toggling the pin in that state toggles the output. Every arc gets its own ``when`` and ``sdf_cond``. An arc is single-stage when every transistor gated by its pin lies in the channel-connected component of its output, and multi-stage otherwise.
+
+Decks
+-----
+
+Each arc gets one deck from ``decks/arc.sp``. A ``.control`` loop runs both edges of the pin at every point with ``alter``, so the models load once. The deck holds the ngspice version, the SHA-256 of every model file it includes, the model lines of the corner's section, ``.temp`` and the cell's subcircuit, so a change to any of them gives a new deck and a new cache key.
+
+============================  ==================================================================
+Quantity                      Measured as
+============================  ==================================================================
+Input ramp                    Linear, with a 0 to 100% time of slew / (0.8 - 0.2) x slew derate
+cell_rise, cell_fall          From the pin at 50% of VDD to the output at 50%, the output's last crossing
+rise_transition,              The output's last crossings of 20% and 80%, divided by the slew derate
+fall_transition
+Settling                      The output must end within 2% of its rail. An edge that has not
+                              settled is run once more with a doubled window, and then fails
+============================  ==================================================================
+
+The thresholds and the derate come from the shipped tt_025C_1v80 header. The other outputs carry the smallest load of the range, and the side inputs sit at the arc's state. ngspice exits 0 after a failed measurement in a loop, so the parser fails any point whose line is missing, empty or not a number, and names the deck and the point.
+
+Points
+------
+
+The range of an arc is the shipped tt_025C_1v80 range of that cell and pin, at every corner. Three point sets share the first deck.
+
+================  =========================================================================
+Set               Placement
+================  =========================================================================
+Candidates        N geometric slews by N geometric loads, both ends included
+Overlay           M x M points at the geometric centres of M equal steps on each axis
+Shipped audit     The shipped 7 x 7 breakpoints of the same cell and pin
+================  =========================================================================
+
+Band decks then add slews around the critical input ramp (see the critical input ramp guide), and a follow-up deck simulates any breakpoint that no earlier deck has run.
+
+Errors
+------
+
+The error of a value v against a SPICE value s is given as a percentage of the larger of |s| and 40 ps:
+
+   error = |v - s| / max(|s|, 0.040 ns) x 100%
+
+The specification's bound (5.0% of SPICE or 2 ps, whichever is larger) is an error of 5.0% at every point, and the optimiser's aim (4.0% or 1.6 ps) is 4.0%. A point's error is the worst of its four tables, because the four tables of an arc share one index.
+
+Index search
+------------
+
+The search starts with both ends of each axis and the median critical slew on index_1. At each step it tries every candidate slew and load not yet in the index, interpolates every candidate point that is not a breakpoint, and adds the breakpoint with the lowest worst error. Equal worst errors go to the lower mean error, then to index_1, then to the lower value. The search stops when every candidate point meets the aim. An arc whose search takes every candidate is a miss.
+
+Interpolation follows OpenSTA: bilinear inside the table, the edge interval's linear formula outside it, and a negative transition clipped to 0.
+
+Validation
+----------
+
+The chosen table is interpolated at every overlay point and compared with SPICE. An arc is written only when every overlay point is within the bound. Otherwise it goes to ``misses.txt`` with its worst error and the point where it occurs, it is left out of the library, and it must stand on ``signoff/pending`` as ``misses:<profile>:<corner>:<arc>`` with that error. A miss is never refitted from the overlay, because that would make the overlay points seen.
+
+Results
+-------
+
+``geknee characterise`` writes these files under ``build/<profile>/lib/<corner>/``.
+
+===============  ====================================================================
+File             Contents
+===============  ====================================================================
+``cells/``       One complete Liberty file per cell, with the arcs that passed
+``arcs.txt``     Every arc of the cell analysis, as written, miss or failed
+``misses.txt``   Each missed arc with its worst error and where it occurs
+``overlay/``     The SPICE values at the overlay points of each written arc
+``results.tsv``  Entries, worst and median error, the shipped grid's errors, region
+``decks.tsv``    Each deck of each arc, with its points and its CPU time
+``run.tsv``      The command, date, worker count and cache use of the run
+===============  ====================================================================
+
+``geknee merge`` joins the cell files into ``geknee_sky130_fd_sc_hd__<corner>.lib``. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
+
+Pin capacitance
+---------------
+
+Each input's ``rise_capacitance`` and ``fall_capacitance`` are the charge drawn from its source over a 0.05 ns edge divided by the swing, the largest over the side states, and ``capacitance`` is their mean. The plain netlists have no wiring, so these values lie below the shipped ones (about 0.9 times for clkinv_8 and 0.6 times for fa_1 in runs of the pin capacitance suite on 2026-12-19).

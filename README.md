@@ -1,0 +1,68 @@
+# Geknee
+
+Geknee characterises sky130_fd_sc_hd cells in ngspice and writes NLDM Liberty in which every timing arc has its own index grid. Each arc is sampled on a dense candidate grid, a greedy optimiser picks the breakpoints of index_1 (input_net_transition) and index_2 (total_output_net_capacitance), and the written table is then checked on an overlaid matrix of SPICE points that no breakpoint used. The method follows the study *Non-Linear Delay Table Optimization* (Ehrler, SNUG 1996). A written arc must lie within 5.0% of SPICE or 2 ps, whichever is larger, at every overlay point. An arc that misses is left out of the library and stands on `signoff/pending` by name with its measured error.
+
+## Setting up
+
+You need the tools below on your PATH and `PDK_ROOT` pointing at a folder that holds `sky130A`. Then two commands do everything:
+
+```
+make          # characterise the ci cells at tt_025C_1v80 and write the merged library
+make test     # test suites, the main job, the own checks, sign-off, then the pending list
+```
+
+`make` writes `build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib`. Use `JOBS=N` to run N ngspice decks at once (the default is 2).
+
+## Tools
+
+| Tool | Version used | Used for |
+|---|---|---|
+| Tcl, tcltest | 8.6.16, tcltest 2.5.9 | Geknee itself and its test suites |
+| tcllib | 2.0 (sha256 1.0.6) | Cache keys |
+| ngspice | 45 | Every delay, transition, truth table and pin capacitance |
+| OpenSTA (`sta`) | 3.1.0 | The off-grid interpolation check and reading the written Liberty |
+| Yosys | 0.69 | Reading Liberty during sign-off (mapping is not built yet) |
+| `signoff` | 1.6c | Sign-off of the merged library |
+| GNU make, patch, sha256sum | as installed | Job steps, planted faults, model file hashes |
+
+Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenSTA and Yosys) is served on this machine, so no substitute is used. `.ci/run` installs tcllib, Tcl, make and patch from Debian where they are missing. It stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or `$PDK_ROOT` is missing.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run.
+
+## Profiles
+
+| Profile | Candidates per axis | Overlay | Shipped audit | Used by |
+|---|---|---|---|---|
+| `ci` | 12 | 8 x 8 | yes | `make`, `make test` and CI |
+| `study` | 17 | 64 x 64 | yes | `make study`, not built yet |
+
+The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate in either profile. With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps, in a run of 2026-12-19 on 8 cores), so the `ci` profile uses 12.
+
+## Run time
+
+These stage times come from one `make test` run on this machine (see the first-cells report for its date and commit). CI must end within 45 minutes on two workers.
+
+| Stage | Wall time |
+|---|---|
+| Test suites | see `reports/first_cells_tt_025C.md` |
+| Characterise clkinv_8 and fa_1 (19 arcs) | see `reports/first_cells_tt_025C.md` |
+| Sign-off, with its three planted faults | see `reports/first_cells_tt_025C.md` |
+
+## Where things are
+
+| Path | Contents |
+|---|---|
+| `bin/geknee` | The command line: `characterise`, `merge`, `check` |
+| `lib/geknee/` | The Tcl package, one file per part |
+| `decks/` | SPICE deck templates for arcs, truth tables and pin capacitance |
+| `config/` | Corners, profiles and cell lists |
+| `sta/` | Tcl for OpenSTA |
+| `signoff/` | The sign-off configuration and the pending list |
+| `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/`, planted faults in `faults/` |
+| `doc/` | Method, the critical input ramp and the design review |
+| `reports/` | Short committed reports, each naming the run that made it |
+| `samples/` | A small committed Liberty sample |
+
+Everything built goes under `build/`. The cache (`build/cache`) and the run folders (`build/run`) are shared by all profiles, and each profile's results lie under `build/<profile>/`. `make clean-cache` empties the cache.
