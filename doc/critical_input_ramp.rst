@@ -24,22 +24,22 @@ Coverage
 The index search covers the region in two ways.
 
 1. Every band should hold at least three simulated slews strictly inside it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted in the ``short_bands`` column of ``results.tsv``, and the search goes on with the slews it has.
-2. The optimiser starts index_1 with the two ends of the range and the median of the critical slews over all loads.
+2. The optimiser starts index_1 with the two ends of the range and the median critical slew, when the arc has one.
 
-The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. `results.tsv` gives each arc's region.
+The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. ``results.tsv`` gives each arc's region.
 
-Why not the chord distance
---------------------------
+Other definitions
+-----------------
 
-The first plan measured the bend as the distance of a delay from the chord of its neighbours, divided by the delay at that point. That figure grows with the width of the interval, so on a geometric grid it favours the widest intervals. A comparison over the cached decks of the clkinv_8 and fa_1 arcs (a `ci` run with 12 candidates per axis, on 2026-12-19, with a comparison script that was not committed) gave these results.
+The first plan measured the bend as the distance of a delay from the chord of its neighbours, divided by the delay at that point. That figure grows with the width of the interval, so on a geometric grid it favours the widest intervals. The second divided difference alone, over one fixed delay per load, does not depend on the spacing, but on a geometric axis it grows as 1/s² and so favours the smallest slews. The table compares the three on the clkinv_8 and fa_1 arcs of the ``ci`` run of 2026-12-19 at commit 20572f9 (12 candidates per axis, 228 loads in all). The comparison script read that run's cached decks and was not committed.
 
-=============================================  ==========================  =========================
-Figure                                         Chord over delay            Second divided difference
-=============================================  ==========================  =========================
-Critical slew on the 12 candidates             0.951 ns at all 228 loads   0.0158 to 0.0975 ns
-Critical region after the band decks           not computed                0.01 to 0.062 ns
-Loads whose critical slew moved when the       0 of 228                    201 of 228
-band midpoints were added
-=============================================  ==========================  =========================
+=========================================  ===================  ===================  ====================
+Figure                                     Chord over delay     Second difference    Slope per e-fold
+=========================================  ===================  ===================  ====================
+Critical slews on the candidates (ns)      0.951 only           0.0158 to 0.154      0.0158 to 0.951
+Most common critical slew                  0.951 (228 loads)    0.0158 (201 loads)   0.243 (80 loads)
+Loads whose critical slew moved when the   11                   83                   67
+run's band midpoints were added
+=========================================  ===================  ===================  ====================
 
-The second divided difference still depends on the grid near the smallest slews, because the peak of the bend lies there and a finer grid resolves it at another slew. The region stays at the low end of the slew axis, where the band decks add slews, so the index search covers it at either resolution.
+A load whose knee lies at or below the start of the range has its greatest bend at the first inner slew, and each band deck can narrow its band again. Such a band can stay short after the two band decks.

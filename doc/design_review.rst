@@ -93,8 +93,8 @@ Each case was checked against the plan and, where it is built, with the shortest
    * - 13
      - The chord distance over the delay at each point depends on the spacing and is drawn to small delays, so the critical ramp could sit where delay bends little.
      - moderate
-     - The bend is the second divided difference of delay against slew, over one fixed delay per load. On the cached 25 C decks the old figure put the critical ramp at 0.951 ns for all 228 loads of the 19 arcs, while the new one puts every region between 0.01 and 0.062 ns.
-     - ``optimise-3.1`` to ``optimise-3.3``; the critical input ramp guide
+     - Held on the built decks: the chord figure put the critical ramp at 0.951 ns, the last inner candidate, at all 228 loads of the 19 arcs. The suggested second divided difference was built first and then replaced (row 15).
+     - ``optimise-3.1`` to ``optimise-3.3``; the comparison table of the critical input ramp guide
    * - 14
      - The 100 C library holds only clkinv_8 and fa_1, which ABC cannot map with, and the plan maps only the 25 C library.
      - moderate
@@ -113,7 +113,7 @@ Building the first two cells changed the plan in four places, and those changes 
    * - Change
      - Reason
    * - 12 candidates per axis in the ``ci`` profile, not 10
-     - With 10, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) although every candidate met the aim.
+     - With 10, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) although every candidate met the aim, in a run of 2026-12-19 with the earlier deck settings (trtol=0.15).
    * - The bend of the critical input ramp is the change of slope per e-fold of slew
      - The plan's chord distance over the delay favoured the widest intervals, and the second divided difference alone, which the second reading suggested, grows as 1/s² on a geometric axis (row 15).
    * - Where two breakpoints leave the same worst error, the one with the lower mean error is added
@@ -133,7 +133,7 @@ Building the first two cells changed the plan in four places, and those changes 
    * - 15
      - The second divided difference grows as 1/s² on a geometric slew axis, so it peaks at the first inner slew (0.0158 ns) at every load of fa_1 A to COUT, whose delay bends near 0.24 ns, and each band deck narrows the band further toward 0.01 ns.
      - serious
-     - The bend is s x \|D2\|, the change of slope per e-fold of slew. It peaks at 0.243 ns at most loads of fa_1 A to COUT and moves with load on clkinv_8. A load whose greatest bend is under 0.02 has no critical ramp.
+     - The bend is s x \|D2\|, the change of slope per e-fold of slew. In the review's runs it peaked at 0.243 ns at every load of fa_1 A to COUT and moved with load on clkinv_8, and 0.243 ns is its most common critical slew on the built decks. A load whose greatest bend is under 0.02 has no critical ramp.
      - ``optimise-3.6`` (a knee on a geometric axis), ``optimise-3.7``; the critical input ramp guide
    * - 16
      - With band points included, the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes against the budget of 45.

@@ -8,16 +8,10 @@ Every point of an arc deck is simulated with the same `.option` line and maximum
 
 | Setting | .option line | Maximum step (s) | Print step (s) |
 |---|---|---|---|
-| Deck | `method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Deck | `method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16` | 100e-12 | 1e-12 |
 | Reference | `method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16` | 1e-13 | 1e-12 |
-| Trial 1 | `method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 2 | `method=gear reltol=1e-3 trtol=0.04 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 3 | `method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 4 | `method=gear reltol=1e-3 trtol=0.02 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 5 | `method=gear reltol=3e-4 trtol=0.1 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 6 | `method=gear reltol=1e-4 trtol=0.3 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 7 | `method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 8 | `method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16` | 20e-12 | 1e-12 |
+| Trial 1 | `method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Trial 2 | `method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` | 100e-12 | 1e-12 |
 
 Every deck also carries `seed=1` on its `.option` line. The Deck row holds the settings that lib/geknee/deck.tcl gives every arc deck.
 
@@ -36,25 +30,12 @@ The table gives, for each cell, the largest difference between the Deck and Refe
 
 | Cell | Quantity | Values | Largest (ps) | Where | Largest (%) | Where | Share of allowance |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | delay | 98 | 1.315 | `A-Y` cell_fall at 1.5 ns, 0.368806 pF | 0.317 | `A-Y` cell_fall at 1.5 ns, 0.00187299 pF | 0.46 |
-| sky130_fd_sc_hd__clkinv_8 | transition | 98 | 5.120 | `A-Y` fall_transition at 1.5 ns, 1.38154 pF | 0.868 | `A-Y` rise_transition at 1.5 ns, 0.368806 pF | 1.74 |
-| sky130_fd_sc_hd__fa_1 | delay | 474 | 0.780 | `A-SUM/!B&CIN` cell_rise at 0.282311 ns, 0.15565 pF | 0.148 | `CIN-COUT/!A&B` cell_rise at 1.5 ns, 0.0005 pF | 0.30 |
-| sky130_fd_sc_hd__fa_1 | transition | 474 | 2.872 | `A-SUM/!B&!CIN` rise_transition at 0.0531329 ns, 0.0597886 pF | 0.980 | `A-SUM/!B&!CIN` rise_transition at 0.650743 ns, 0.00130167 pF | 1.75 |
+| sky130_fd_sc_hd__clkinv_8 | delay | 98 | 0.710 | `A-Y` cell_rise at 1.5 ns, 1.38154 pF | 0.089 | `A-Y` cell_rise at 0.0230506 ns, 0.368806 pF | 0.18 |
+| sky130_fd_sc_hd__clkinv_8 | transition | 98 | 2.150 | `A-Y` rise_transition at 1.5 ns, 1.38154 pF | 0.295 | `A-Y` rise_transition at 1.5 ns, 0.0984538 pF | 0.59 |
+| sky130_fd_sc_hd__fa_1 | delay | 474 | 0.520 | `B-SUM/!A&CIN` cell_rise at 0.01 ns, 0.15565 pF | 0.055 | `A-COUT/!B&CIN` cell_rise at 1.5 ns, 0.0005 pF | 0.11 |
+| sky130_fd_sc_hd__fa_1 | transition | 474 | 2.420 | `CIN-SUM/A&!B` rise_transition at 0.01 ns, 0.15565 pF | 0.372 | `A-SUM/!B&CIN` rise_transition at 1.5 ns, 0.00130167 pF | 0.66 |
 
-The deck's settings fail the rule at 108 of 1144 compared values, and 0 values are missing. The worst are listed below.
-
-| Cell | Arc | Point | Quantity | Reference (ns) | Deck (ns) | Difference (ps) | Difference (%) | Share of allowance |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1 | `A-COUT/!B&CIN` | 1.5 ns, 0.0033953 pF | rise_transition | 0.06631 | 0.06688 | 0.580 | 0.874 | 1.75 |
-| sky130_fd_sc_hd__fa_1 | `A-SUM/!B&!CIN` | 1.5 ns, 0.00130167 pF | rise_transition | 0.04586 | 0.04626 | 0.400 | 0.872 | 1.74 |
-| sky130_fd_sc_hd__clkinv_8 | `A-Y` | 1.5 ns, 0.368806 pF | rise_transition | 0.54553 | 0.55027 | 4.735 | 0.868 | 1.74 |
-| sky130_fd_sc_hd__fa_1 | `A-SUM/!B&!CIN` | 0.650743 ns, 0.00338867 pF | rise_transition | 0.05272 | 0.05317 | 0.456 | 0.864 | 1.73 |
-| sky130_fd_sc_hd__fa_1 | `A-SUM/!B&!CIN` | 1.5 ns, 0.00338867 pF | rise_transition | 0.06386 | 0.06441 | 0.545 | 0.854 | 1.71 |
-| sky130_fd_sc_hd__clkinv_8 | `A-Y` | 1.5 ns, 0.0984538 pF | rise_transition | 0.32777 | 0.33053 | 2.756 | 0.841 | 1.68 |
-| sky130_fd_sc_hd__fa_1 | `A-SUM/!B&!CIN` | 0.650743 ns, 0.00130167 pF | rise_transition | 0.03379 | 0.03412 | 0.331 | 0.980 | 1.65 |
-| sky130_fd_sc_hd__fa_1 | `A-SUM/!B&CIN` | 1.5 ns, 0.00338867 pF | rise_transition | 0.05202 | 0.05245 | 0.430 | 0.827 | 1.65 |
-| sky130_fd_sc_hd__fa_1 | `B-COUT/!A&CIN` | 1.5 ns, 0.0005 pF | rise_transition | 0.04055 | 0.04087 | 0.311 | 0.768 | 1.54 |
-| sky130_fd_sc_hd__fa_1 | `A-COUT/!B&CIN` | 1.5 ns, 0.00130294 pF | rise_transition | 0.04795 | 0.04831 | 0.365 | 0.761 | 1.52 |
+The deck's settings pass the rule at all 1144 compared values.
 
 ## Other settings tried
 
@@ -62,14 +43,8 @@ Each trial was compared with the same reference at the same points. The columns 
 
 | Setting | Share of allowance, clkinv_8, fa_1 | Verdict |
 |---|---|---|
-| Trial 1 | 0.86, 0.84 | pass |
-| Trial 2 | 0.84, 0.95 | pass |
-| Trial 3 | 0.59, 0.66 | pass |
-| Trial 4 | 0.48, 0.61 | pass |
-| Trial 5 | 0.63, 0.67 | pass |
-| Trial 6 | 0.63, 0.79 | pass |
-| Trial 7 | 0.43, 0.49 | pass |
-| Trial 8 | 1.45, 2.12 | fail |
+| Trial 1 | 1.74, 1.75 | fail |
+| Trial 2 | 0.86, 0.84 | pass |
 
 ## Cost
 
@@ -77,27 +52,21 @@ The cost of a point is given for both edges, on the arc `sky130_fd_sc_hd__fa_1/A
 
 | Setting | CPU a point (s) | Newton iterations a point | Time steps a point | CPU against the Deck setting |
 |---|---|---|---|---|
-| Deck | 0.073 | 1642 | 429 | 1.00x |
-| Reference | 7.003 | 137426 | 62350 | 96.17x |
-| Trial 1 | 0.099 | 2218 | 590 | 1.36x |
-| Trial 2 | 0.120 | 2373 | 630 | 1.64x |
-| Trial 3 | 0.128 | 2579 | 691 | 1.76x |
-| Trial 4 | 0.131 | 2887 | 782 | 1.79x |
-| Trial 5 | 0.119 | 2619 | 690 | 1.63x |
-| Trial 6 | 0.131 | 2658 | 688 | 1.80x |
-| Trial 7 | 0.160 | 3231 | 857 | 2.20x |
-| Trial 8 | 0.092 | 2030 | 599 | 1.26x |
+| Deck | 0.194 | 2579 | 691 | 1.00x |
+| Reference | 8.869 | 137426 | 62350 | 45.80x |
+| Trial 1 | 0.114 | 1642 | 429 | 0.59x |
+| Trial 2 | 0.105 | 2218 | 590 | 0.54x |
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `tclsh reports/numerics.tcl -work /tmp/tmp.Pnhqej3PTB/study -try {{method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.04 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.02 chgtol=1e-16} 100e-12} -try {{method=gear reltol=3e-4 trtol=0.1 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-4 trtol=0.3 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16} 20e-12}` |
-| Date | 2026-12-19 21:00 UTC |
-| Commit | f4a757f |
-| Uncommitted changes in the tree | yes (13 paths) |
-| Uncommitted changes under lib/ or decks/ | lib/geknee/flow.tcl, lib/geknee/geknee.tcl, lib/geknee/optimise.tcl, lib/geknee/pool.tcl |
+| Command | `tclsh reports/numerics.tcl -try {{method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16} 100e-12}` |
+| Date | 2026-12-19 21:03 UTC |
+| Commit | 20572f9 |
+| Uncommitted changes in the tree | no |
+| Uncommitted changes under lib/ or decks/ | none |
 | Simulator | ngspice-45 |
 | Corner | tt_025C_1v80 |
 | Jobs | 4 |
-| Wall time | 2 min |
+| Wall time | 11 min |
