@@ -1,7 +1,7 @@
 Design review
 =============
 
-Geknee's plan was reviewed before design work by reviewers who had only the specification and the plan, and a second reading of the plan raised four more cases. The table gives each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that is not built yet points to its row in ``signoff/pending``.
+Before design work, reviewers who had only the specification and Geknee's plan worked failing cases through it, and a second reading of the plan raised four more cases. The table gives each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that is not built yet points to its row in ``signoff/pending``.
 
 First review
 ------------

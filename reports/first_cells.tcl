@@ -56,13 +56,7 @@ proc median {values} {
 # Time the start of a deck: ngspice, the models and one operating point
 proc deck_start {corner cell} {
     set folder [exec mktemp -d]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set deck "* deck start\n[geknee::deck::preamble $corner $cell]\n.control\nop\nquit\n.endc\n.end\n"
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
+    geknee::pool::prepare $folder "* deck start\n[geknee::deck::preamble $corner $cell]\n.control\nop\nquit\n.endc\n.end\n"
     set times {}
     for {set run 0} {$run < 5} {incr run} {
         set start [clock milliseconds]

@@ -201,13 +201,7 @@ foreach setting $settings {
 
 # Start a deck in a folder of its own
 proc timed_start {folder text} {
-    file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel $text
-    close $channel
+    geknee::pool::prepare $folder $text
     set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b deck.sp > ngspice.log 2>&1"
     set channel [open [list | sh -c $script] r]
     fconfigure $channel -blocking 0

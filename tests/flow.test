@@ -29,7 +29,7 @@ proc geknee::pool::run_each {decks} {
 }
 
 test flow-2.1 {an arc that fails to simulate or parse fails the command and stays in the arc list} -body {
-    puts "flow: clkinv_8 with its arc deck's output emptied"
+    puts "flow: clkinv_8 with its arc deck's output emptied, so the FAILED lines below are planted"
     set status [geknee::flow::main {characterise -cell sky130_fd_sc_hd__clkinv_8 -j 2}]
     set out [geknee::flow::out_dir ci tt_025C_1v80]
     set channel [open [file join $out arcs.txt]]

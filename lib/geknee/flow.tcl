@@ -77,6 +77,16 @@ proc geknee::flow::extend {statesVar key field items} {
     dict set states $key $field [concat $list $items]
 }
 
+# Find an arc's critical input ramp on every slew simulated so far
+proc geknee::flow::find_critical {statesVar key} {
+    upvar $statesVar states
+    set state [dict get $states $key]
+    set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] \
+        [dict get $state sets candidate_loads]]
+    dict set states $key critical $critical
+    return $critical
+}
+
 # Characterise cells at one corner in one profile
 #
 # Returns a dict: arcs (key -> state), failed (count). Writes the per-cell
@@ -124,8 +134,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
                 continue
             }
             set loads [dict get $state sets candidate_loads]
-            set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] $loads]
-            dict set states $key critical $critical
+            set critical [find_critical states $key]
             set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
             if {[llength $added]} {
                 dict set states $key slews [lsort -real -unique [concat [dict get $state slews] $added]]
@@ -142,8 +151,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
             continue
         }
         set loads [dict get $state sets candidate_loads]
-        set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] $loads]
-        dict set states $key critical $critical
+        set critical [find_critical states $key]
         dict set states $key short_bands [geknee::optimise::short_bands $critical [dict get $state slews]]
         set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
         dict set states $key choice $choice
@@ -160,8 +168,12 @@ proc geknee::flow::characterise {cells corner profile_name} {
         if {[llength [dict get $state failures]]} {
             incr failed
             dict set states $key status failed
-            foreach failure [lrange [dict get $state failures] 0 4] {
+            set failures [dict get $state failures]
+            foreach failure [lrange $failures 0 4] {
                 say "FAILED $key: $failure"
+            }
+            if {[llength $failures] > 5} {
+                say "FAILED $key: [expr {[llength $failures] - 5}] more failed point(s)"
             }
             continue
         }

@@ -137,6 +137,17 @@ proc geknee::pool::run_each {decks} {
     return $list
 }
 
+# Write a deck into a run folder whose ngspice uses one thread
+proc geknee::pool::prepare {folder text} {
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+    set deck [open [file join $folder deck.sp] w]
+    puts -nonewline $deck $text
+    close $deck
+}
+
 # Start the next deck on a free worker
 proc geknee::pool::start {worker} {
     variable queue
@@ -147,13 +158,7 @@ proc geknee::pool::start {worker} {
     set queue [lassign $queue job]
     lassign $job key text
     set folder [file join [run_dir] w$worker]
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
-    set deck [open [file join $folder deck.sp] w]
-    puts -nonewline $deck $text
-    close $deck
+    prepare $folder $text
     file delete [file join $folder ngspice.log]
 
     file delete [file join $folder cpu.txt]
