@@ -155,3 +155,8 @@ Building the first two cells changed the plan in four places, and those changes 
      - minor
      - Kept, because such an arc was never held to the aim at any candidate point. Its row gives the overlay's worst error and says that the search ran out. No first-cell arc takes every candidate.
      - ``optimise-4.4``, ``optimise-4.5``
+   * - 20
+     - Each edge is retried once with a doubled window inside the deck when its output has not settled, but no edge of clkinv_8 or fa_1 needed it in the ``ci`` run, and the review found none in 12 arcs of the first set, so no run exercises it.
+     - minor
+     - A deck with a short window (1.5 ns after the ramp, at 1.5 ns and the largest load) must retry both edges and agree with a long window, and a window that is still short must fail the point.
+     - ``deck-4.1``, ``deck-4.2``

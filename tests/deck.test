@@ -89,4 +89,43 @@ test deck-3.2 {nine candidates under an eight-point overlay put every midpoint o
     llength [geknee::deck::clashes [simulated 0.01 1.5 9 {}] $overlay]
 } -result 8
 
+# Run one clkinv_8 deck with a given settling window and parse it
+proc settled_run {base points} {
+    set saved $geknee::deck::window_base
+    set saved_share $geknee::deck::window_per_maxload
+    set geknee::deck::window_base $base
+    set geknee::deck::window_per_maxload 0.0
+    set deck [geknee::deck::arc $::inverter tt_025C_1v80 $points]
+    set geknee::deck::window_base $saved
+    set geknee::deck::window_per_maxload $saved_share
+    set output [lindex [geknee::pool::run [list $deck]] 0]
+    return [list [regexp -all {Initial Transient Solution} $output] \
+        [geknee::measure::parse_arc $output $points negative_unate 1.0 settle]]
+}
+
+set scratch [exec mktemp -d]
+geknee::pool::configure -cache [file join $scratch cache] -rundir [file join $scratch run] -jobs 1
+
+test deck-4.1 {an edge that has not settled is run once more with a doubled window} -body {
+    # At 1.5 ns and the largest load both edges take longer than 1.5 ns to settle after the ramp
+    lassign [settled_run 1.5 {{1.5 1.38154}}] runs first
+    lassign [settled_run 5.0 {{1.5 1.38154}}] runs_long long
+    set agree 1
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        set a [dict get $first values {1.5 1.38154} $kind]
+        set b [dict get $long values {1.5 1.38154} $kind]
+        if {abs($a - $b) > 0.001 * abs($b)} {
+            set agree 0
+        }
+    }
+    list $runs $runs_long [dict get $first failures] $agree
+} -result {4 2 {} 1}
+
+test deck-4.2 {an edge that has not settled after the doubled window fails its point} -body {
+    lassign [settled_run 0.2 {{1.5 1.38154}}] runs parsed
+    list $runs [dict size [dict get $parsed values]] [llength [dict get $parsed failures]] \
+        [string match "*did not settle*" [lindex [dict get $parsed failures] 0]]
+} -result {4 0 2 1}
+
+file delete -force $scratch
 cleanupTests
