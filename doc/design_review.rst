@@ -19,7 +19,7 @@ First review
      - Each corner took its ranges and audit points from its own shipped Liberty, so the decks of an arc at 25 C and 100 C differed in their loads, and dropping the temperature from the cache key could never be caught.
      - serious
      - Every corner takes its ranges and audit points from tt_025C_1v80, so two decks of an arc differ only in ``.temp``. The pool suite runs a clkinv_8 deck at 25 C and at 100 C on an emptied cache with (1.5 ns, 0.0005 pF) among its points.
-     - ``deck-1.1``; ``pool-1.1`` (the point moves by 82.3 ps); the ``cache_temperature`` fault
+     - ``deck-1.1``; ``pool-1.1`` (the point moved by 82.3 ps in the suite's runs of 2026-12-19); the ``cache_temperature`` fault
    * - 2
      - Per-state arcs leave the kit median little margin (23.9% against 25 in a scratch library, mux2i_4 at 27.6%).
      - serious
@@ -29,7 +29,7 @@ First review
      - A uniform index has breakpoints that no deck simulated, so the uniform fault would have crashed instead of breaching the bound.
      - serious
      - A follow-up deck simulates every breakpoint that no deck has run, before any table is written.
-     - The ``uniform_index`` fault (every fa_1 arc then misses, from 10.2% to 19.4%, with every point simulated); ``optimise-2.3``
+     - The ``uniform_index`` fault (in sign-off's fault run in CI of commit 5991873 on 2026-12-19, every fa_1 arc missed, from 10.05% to 19.50%, with every point simulated); ``optimise-2.3``
    * - 4
      - The 2 ps floor was both the aim and the bound, and the numerics rule contradicted its own figure.
      - serious

@@ -159,9 +159,7 @@ proc geknee::pool::start {worker} {
     lassign $job key text
     set folder [file join [run_dir] w$worker]
     prepare $folder $text
-    file delete [file join $folder ngspice.log]
-
-    file delete [file join $folder cpu.txt]
+    file delete [file join $folder ngspice.log] [file join $folder cpu.txt]
 
     # Time the run with the shell's own timer, which gives user and system seconds
     set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 ; } 2> cpu.txt"

@@ -42,16 +42,16 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit fb1c12c with an empty cache and an empty HOME, on 2026-12-19, with 2 workers on an 8-core machine. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 5991873 with an empty cache and an empty HOME, on 2026-12-19, with 2 workers on an 8-core machine. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
 | Install check | 0 s |
-| Test suites (376 tests) | 48 s |
-| Characterise clkinv_8 and fa_1 (19 arcs, 5,383 points) | 411 s |
-| Merge, own checks and the dcalc check | 1 s |
-| Sign-off, with its three planted faults | 74 s |
-| Whole run | 534 s |
+| Test suites (378 tests) | 54 s |
+| Characterise clkinv_8 and fa_1 (19 arcs, 5,383 points) | 448 s |
+| Merge, own checks and the dcalc check | 2 s |
+| Sign-off, with its three planted faults | 68 s |
+| Whole run | 572 s |
 
 ## Where things are
 
