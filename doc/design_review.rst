@@ -21,7 +21,7 @@ First review
      - Every corner takes its ranges and audit points from tt_025C_1v80, so two decks of an arc differ only in ``.temp``. The pool suite runs a clkinv_8 deck at 25 C and at 100 C on an emptied cache with (1.5 ns, 0.0005 pF) among its points.
      - ``deck-1.1``; ``pool-1.1`` (the point moved by 82.3 ps in the suite's runs of 2026-12-19); the ``cache_temperature`` fault
    * - 2
-     - Per-state arcs leave the kit median little margin (23.9% against 25 in a scratch library, mux2i_4 at 27.6%).
+     - Per-state arcs leave the kit median little margin (23.9% against 25 in the first review's scratch library of per-state plain values, mux2i_4 at 27.6%).
      - serious
      - Kept, because the specification asks for a ``when`` per side state. Sign-off reports ``kit_median_error_tt_plain_pct`` at every run, and a cell that pushes it over is left out and listed.
      - Sign-off's reference check at every landing; the first-cells report. mux2i_4 is not characterised yet (``hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present``)
@@ -93,7 +93,7 @@ Each case was checked against the plan and, where it is built, with the shortest
    * - 13
      - The chord distance over the delay at each point depends on the spacing and is drawn to small delays, so the critical ramp could sit where delay bends little.
      - moderate
-     - Held on the built decks: the chord figure put the critical ramp at 0.951 ns, the last inner candidate, at all 228 loads of the 19 arcs. The suggested second divided difference was built first and then replaced (row 15).
+     - Held on the built decks: in the comparison run that the critical input ramp guide names, the chord figure put the critical ramp at 0.951 ns, the last inner candidate, at all 228 loads of the 19 arcs. The suggested second divided difference was built first and then replaced (row 15).
      - ``optimise-3.1`` to ``optimise-3.3``; the comparison table of the critical input ramp guide
    * - 14
      - The 100 C library holds only clkinv_8 and fa_1, which ABC cannot map with, and the plan maps only the 25 C library.
@@ -131,17 +131,17 @@ Building the first two cells changed the plan in four places, and those changes 
      - Fix
      - Covered by
    * - 15
-     - The second divided difference grows as 1/s² on a geometric slew axis, so it peaks at the first inner slew (0.0158 ns) at every load of fa_1 A to COUT, whose delay bends near 0.24 ns, and each band deck narrows the band further toward 0.01 ns.
+     - The second divided difference grows as 1/s² on a geometric slew axis, so in the review's ngspice runs it peaked at the first inner slew (0.0158 ns) at every load of fa_1 A to COUT, whose delay bends near 0.24 ns, and each band deck narrows the band further toward 0.01 ns.
      - serious
-     - The bend is s x \|D2\|, the change of slope per e-fold of slew. In the review's runs it peaked at 0.243 ns at every load of fa_1 A to COUT and moved with load on clkinv_8, and 0.243 ns is its most common critical slew on the built decks. A load whose greatest bend is under 0.02 has no critical ramp.
+     - The bend is s x \|D2\|, the change of slope per e-fold of slew. In the review's runs it peaked at 0.243 ns at every load of fa_1 A to COUT and moved with load on clkinv_8, and 0.243 ns is its most common critical slew in the comparison run that the critical input ramp guide names. A load whose greatest bend is under 0.02 has no critical ramp.
      - ``optimise-3.6`` (a knee on a geometric axis), ``optimise-3.7``; the critical input ramp guide
    * - 16
-     - With band points included, the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes against the budget of 45.
+     - By the review's arithmetic (1,000 points a minute, as the plan's budget assumes), the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes with band points, against the budget of 45.
      - moderate
      - Not fixed here, because this issue builds two cells. The stage times of this issue's runs are in the first-cells report, and the budget must be recomputed with band points when the first set is added.
      - The first-set rows of the pending list
    * - 17
-     - At 64 x 64 the overlay clash guard refuses the study's uniform audit, whose loads fall within 0.01% of an overlay load for o311ai_2, mux2i_4, a2111oi_1 and nor2_1.
+     - In the review's computation, at 64 x 64 the overlay clash guard refuses the study's uniform audit, whose loads fall within 0.01% of an overlay load for o311ai_2, mux2i_4, a2111oi_1 and nor2_1.
      - minor
      - The study must move a clashing uniform point off the overlay by one guard width and report that it did. The rule stands in the study's pending row.
      - Not built yet (``geknee:study``)
@@ -153,7 +153,7 @@ Building the first two cells changed the plan in four places, and those changes 
    * - 19
      - An arc whose search takes every candidate is listed even when it meets the bound on the overlay.
      - minor
-     - Kept, because such an arc was never held to the aim at any candidate point. Its row gives the overlay's worst error and says that the search ran out. No first-cell arc takes every candidate.
+     - Kept, because such an arc was never held to the aim at any candidate point. Its row gives the overlay's worst error and says that the search ran out. No arc of clkinv_8 or fa_1 took every candidate in the CI run of commit 5991873.
      - ``optimise-4.4``, ``optimise-4.5``
    * - 20
      - Each edge is retried once with a doubled window inside the deck when its output has not settled, but no edge of clkinv_8 or fa_1 needed it in the ``ci`` run, and the review found none in 12 arcs of the first set, so no run exercises it.

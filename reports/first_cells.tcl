@@ -40,19 +40,6 @@ proc pairs {file} {
     return $result
 }
 
-# Median of a list
-proc median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count == 0} {
-        error "no values"
-    }
-    if {$count % 2} {
-        return [lindex $sorted [expr {$count / 2}]]
-    }
-    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
-}
-
 # Time the start of a deck: ngspice, the models and one operating point
 proc deck_start {corner cell} {
     set folder [exec mktemp -d]
@@ -64,7 +51,7 @@ proc deck_start {corner cell} {
         lappend times [expr {([clock milliseconds] - $start) / 1000.0}]
     }
     file delete -force $folder
-    return [median $times]
+    return [geknee::optimise::median $times]
 }
 
 puts "first cells: reading $out"

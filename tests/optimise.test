@@ -61,6 +61,11 @@ test optimise-2.2 {assess gives the median of the point scores} -body {
     list [format %.3f [dict get $result worst]] [format %.3f [dict get $result median]]
 } -result {0.200 0.000}
 
+test optimise-2.5 {the median of odd and even counts, in any order, and of nothing} -body {
+    list [geknee::optimise::median {3 1 2}] [geknee::optimise::median {4 1 3 2}] \
+        [geknee::optimise::median {2 4 1 3}] [catch {geknee::optimise::median {}}]
+} -result {2 2.5 2.5 1}
+
 test optimise-2.3 {a table with an unsampled breakpoint names the point} -body {
     catch {geknee::optimise::tables $plane {0.01 0.5} {0.001 0.1}} message options
     list [lindex [dict get $options -errorcode] 1] [lindex [dict get $options -errorcode] 2]

@@ -117,14 +117,20 @@ proc geknee::optimise::assess {tables samples points pct floor} {
     if {$worst < 0} {
         error "no points to assess"
     }
-    set sorted [lsort -real $scores]
+    return [dict merge [dict create worst $worst median [median $scores] scores $scores] $where]
+}
+
+# Median of a list of numbers
+proc geknee::optimise::median {values} {
+    set sorted [lsort -real $values]
     set count [llength $sorted]
-    if {$count % 2} {
-        set median [lindex $sorted [expr {$count / 2}]]
-    } else {
-        set median [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+    if {$count == 0} {
+        error "no values for a median"
     }
-    return [dict merge [dict create worst $worst median $median scores $scores] $where]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
 # Bend of delay against slew at each inner slew of each load
