@@ -19,6 +19,10 @@ proc say {text} {
     flush stdout
 }
 
+# Let every output through the pool, because the study counts failed points itself; a
+# strict reader checks any entry again when it takes it from the cache
+proc accept {output} {}
+
 proc usage {} {
     puts stderr "usage: tclsh reports/numerics.tcl ?-jobs N? ?-work DIR? ?-try {OPTIONS TMAX}?..."
     exit 2
@@ -150,7 +154,7 @@ foreach setting $settings {
     }]
     say "$name: [llength $decks] decks, .option [dict get $setting options], tmax [dict get $setting tmax]"
     set clock [clock milliseconds]
-    set outputs [geknee::pool::run $decks]
+    set outputs [geknee::pool::run $decks [lrepeat [llength $decks] accept]]
     say "$name: done in [format %.1f [expr {([clock milliseconds] - $clock) / 1000.0}]] s"
 
     foreach cell $cells {

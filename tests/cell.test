@@ -10,7 +10,7 @@ set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] geknee-cell-[pid]]
 
 # Run each deck in its own folder with one ngspice thread
-proc runner {decks} {
+proc runner {decks checks} {
     set outputs {}
     set index 0
     foreach deck $decks {
@@ -238,7 +238,7 @@ test cell-truth-empty {an empty output fails} -body {
 } -returnCodes error -result {case: the truth table stops after 0 of 2 vectors, before A=0}
 
 test cell-runner-count {a runner that returns two outputs for one deck fails} -body {
-    geknee::cell::analyse sky130_fd_sc_hd__clkinv_8 tt_025C_1v80 {apply {{decks} {list a b}}}
+    geknee::cell::analyse sky130_fd_sc_hd__clkinv_8 tt_025C_1v80 {apply {{decks checks} {list a b}}}
 } -returnCodes error -result {sky130_fd_sc_hd__clkinv_8: the runner returned 2 outputs for one truth-table deck}
 
 # Truth-table deck

@@ -167,5 +167,46 @@ test check-3.3 {a missing or garbled arc list fails} -body {
         [catch {geknee::check::arcs_files [write $arcs "sky130_fd_sc_hd__check_1/A-Y/!B\n"] $library}]
 } -result {1 1 1}
 
+# Accuracy gates off the list
+
+set ordinary {# Open items
+hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present  left out, because it pushed the kit median over 25%
+misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  worst 7.12% (3.40 ps); bound 5.0% or 2 ps
+tests:pool-2.6  a listed miss
+geknee:study  not built yet
+}
+
+test check-4.1 {a list without a gate row passes and counts its rows} -body {
+    geknee::check::gates_file [write $pending $ordinary]
+} -match glob -result {4 row(s) on *, none for an accuracy gate (reference, arcs, unseen, timed-paths, kit-median)}
+
+test check-4.2 {a row for any accuracy gate fails and is named} -body {
+    lmap key {geknee:timed-paths geknee:unseen geknee:kit_median hd_tt_025C:reference
+              hd_tt_025C:reference:kit_median_error_tt_plain_pct hd_tt_025C:arcs:sky130_fd_sc_hd__fa_1
+              geknee:Timed-Paths-first geknee:unseen_points} {
+        list [catch {geknee::check::gates_file [write $pending "$ordinary$key  not met yet\n"]} message] \
+            [string match "row $key stands for the accuracy gate *" $message]
+    }
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test check-4.3 {keys just past a gate name pass} -body {
+    lmap key {geknee:timed-path geknee:unseenly geknee:arc hd_tt_025C:liberty:reference} {
+        catch {geknee::check::gates_file [write $pending "$key  not met yet\n"]}
+    }
+} -result {0 0 0 0}
+
+test check-4.4 {two gate rows are both named, in either order} -body {
+    set first [catch {geknee::check::gates_file [write $pending "geknee:unseen  a\ngeknee:timed-paths  b\n"]} one]
+    set second [catch {geknee::check::gates_file [write $pending "geknee:timed-paths  b\ngeknee:unseen  a\n"]} two]
+    list $first $second [llength [split $one \n]] [llength [split $two \n]] \
+        [string match "*geknee:unseen*" $one] [string match "*geknee:timed-paths*" $two]
+} -result {1 1 2 2 1 1}
+
+test check-4.5 {a missing list, a row without a reason and a key without a check fail} -body {
+    list [catch {geknee::check::gates_file [file join $scratch none]}] \
+        [catch {geknee::check::gates_file [write $pending "geknee:timed-paths\n"]} message] $message \
+        [catch {geknee::check::gates_file [write $pending "geknee  not built\n"]}]
+} -match glob -result {1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} 1}
+
 removeDirectory check_scratch
 cleanupTests

@@ -189,7 +189,8 @@ foreach {name case} $cases {
     set arc [find_arc [geknee::cell::analyse $cell $corner geknee::pool::run] $output $pin $side]
     set points [list $point]
     set deck [geknee::deck::arc $arc $corner $points]
-    set output_text [lindex [geknee::pool::run [list $deck]] 0]
+    set check [list geknee::measure::complete_arc $points [dict get $arc sense] $derate "$name arc deck"]
+    set output_text [lindex [geknee::pool::run [list $deck] [list $check]] 0]
     set parsed [geknee::measure::parse_arc $output_text $points [dict get $arc sense] $derate "$name arc deck"]
     if {[llength [dict get $parsed failures]]} {
         error [join [dict get $parsed failures] \n]
@@ -261,7 +262,8 @@ test crossing-2.5 {the waveforms read the senses that cell analysis gave} -body 
 test crossing-3.1 {a deck of one point and a deck of two agree at their shared point} -body {
     set arc [dict get $results clkinv_8 arc]
     set points {{0.1 0.01} {0.5 0.05}}
-    set output_text [lindex [geknee::pool::run [list [geknee::deck::arc $arc $corner $points]]] 0]
+    set check [list geknee::measure::complete_arc $points [dict get $arc sense] $derate "two-point deck"]
+    set output_text [lindex [geknee::pool::run [list [geknee::deck::arc $arc $corner $points]] [list $check]] 0]
     set parsed [geknee::measure::parse_arc $output_text $points [dict get $arc sense] $derate "two-point deck"]
     if {![dict exists $parsed values {0.1 0.01}]} {
         return [dict get $parsed failures]

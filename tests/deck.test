@@ -98,7 +98,15 @@ proc settled_run {base points} {
     set deck [geknee::deck::arc $::inverter tt_025C_1v80 $points]
     set geknee::deck::window_base $saved
     set geknee::deck::window_per_maxload $saved_share
-    set output [lindex [geknee::pool::run [list $deck]] 0]
+    set check [list geknee::measure::complete_arc $points negative_unate 1.0 settle]
+    set result [lindex [geknee::pool::run_each [list $deck] [list $check]] 0]
+
+    # Read a failed run from its kept log, since the pool caches only complete outputs
+    if {[dict get $result status] eq "ok"} {
+        set output [dict get $result output]
+    } else {
+        set output [geknee::pool::slurp [dict get $result log]]
+    }
     return [list [regexp -all {Initial Transient Solution} $output] \
         [geknee::measure::parse_arc $output $points negative_unate 1.0 settle]]
 }

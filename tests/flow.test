@@ -17,9 +17,9 @@ test flow-1.1 {each profile has its own results folder, and the cache is shared}
 
 # Empty the output of every arc deck, as ngspice prints it after failed measurements
 rename geknee::pool::run_each geknee::pool::RunEachForReal
-proc geknee::pool::run_each {decks} {
+proc geknee::pool::run_each {decks checks} {
     set results {}
-    foreach deck $decks result [geknee::pool::RunEachForReal $decks] {
+    foreach deck $decks result [geknee::pool::RunEachForReal $decks $checks] {
         if {[string match "* Geknee arc deck:*" $deck]} {
             dict set result output "rise 0  1e-12\n"
         }
@@ -28,20 +28,53 @@ proc geknee::pool::run_each {decks} {
     return $results
 }
 
-test flow-2.1 {an arc that fails to simulate or parse fails the command and stays in the arc list} -body {
+test flow-2.1 {an arc that fails to simulate or parse fails the command, stays in the arc list and removes the last library} -body {
     puts "flow: clkinv_8 with its arc deck's output emptied, so the FAILED lines below are planted"
-    set status [geknee::flow::main {characterise -cell sky130_fd_sc_hd__clkinv_8 -j 2}]
     set out [geknee::flow::out_dir ci tt_025C_1v80]
+    file mkdir $out
+    foreach name {geknee_sky130_fd_sc_hd__tt_025C_1v80.lib cells.txt} {
+        set channel [open [file join $out $name] w]
+        puts $channel "left by an earlier run"
+        close $channel
+    }
+    set status [geknee::flow::main {characterise -cell sky130_fd_sc_hd__clkinv_8 -j 2}]
     set channel [open [file join $out arcs.txt]]
     set arcs [string trim [read $channel]]
     close $channel
     list $status $arcs [file exists [file join $out cells sky130_fd_sc_hd__clkinv_8.lib]] \
         [catch {geknee::check::arcs_files [file join $out arcs.txt] [file join $out cells sky130_fd_sc_hd__clkinv_8.lib]} message] \
-        [string match "*A-Y failed to simulate or parse*" $message]
-} -result [list 1 "sky130_fd_sc_hd__clkinv_8/A-Y\tfailed" 0 1 1]
+        [string match "*A-Y failed to simulate or parse*" $message] \
+        [file exists [geknee::flow::library ci tt_025C_1v80]] [file exists [file join $out cells.txt]] \
+        [geknee::flow::main {merge}]
+} -result [list 1 "sky130_fd_sc_hd__clkinv_8/A-Y\tfailed" 0 1 1 0 0 1]
 
 test flow-2.2 {merge with no cell library fails} -body {
     geknee::flow::main {merge}
+} -result 1
+
+# Write two per-cell libraries, as if the second were left from an earlier run
+source [file join $root tests cases liberty_cells.tcl]
+proc two_cells {out} {
+    file mkdir [file join $out cells]
+    geknee::liberty::write_cell [file join $out cells sky130_fd_sc_hd__xor2_1.lib] $::header \
+        $::xor2_cell $::xor2_tables $::xor2_pincaps
+    geknee::liberty::write_cell [file join $out cells sky130_fd_sc_hd__inv_1.lib] $::header \
+        $::inv_cell $::inv_tables $::inv_pincaps
+}
+
+test flow-3.1 {merge takes the cells of the last run's list, and no other per-cell file} -body {
+    set out [geknee::flow::out_dir study tt_025C_1v80]
+    two_cells $out
+    geknee::flow::write_lines [file join $out cells.txt] {sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__nand2_1}
+    set status [geknee::flow::main {merge -profile study}]
+    list $status [dict keys [dict get [geknee::liberty::read [geknee::flow::library study tt_025C_1v80]] cells]]
+} -output "*sky130_fd_sc_hd__nand2_1 has no written arc, so it is not merged*merged 1 cell(s)*" \
+  -match glob -result {0 sky130_fd_sc_hd__xor2_1}
+
+test flow-3.2 {merge with no record of a completed run fails} -body {
+    set out [geknee::flow::out_dir study tt_025C_1v80]
+    file delete [file join $out cells.txt]
+    geknee::flow::main {merge -profile study}
 } -result 1
 
 test flow-2.3 {unknown subcommands, checks and options are refused} -body {

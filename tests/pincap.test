@@ -118,6 +118,12 @@ proc ac_deck {cell pin state} {
         @STEPS@ 180 @FREQUENCY@ 1e6] $template]
 }
 
+# Require every bias point of an AC output
+proc ac_charge_check {output} {
+    ac_charge $output 180
+    return
+}
+
 # Integrate the AC capacitance over the bias sweep (trapezoid) into charge / VDD (pF)
 proc ac_charge {output steps} {
     global vdd
@@ -157,7 +163,8 @@ set started [clock milliseconds]
 set ac [dict create]
 foreach cell [list $inverter $adder] {
     set states [geknee::pincap::states [lrange [geknee::pincap::inputs $cell] 1 end]]
-    set outputs [geknee::pool::run [lmap state $states {ac_deck $cell A $state}]]
+    set decks [lmap state $states {ac_deck $cell A $state}]
+    set outputs [geknee::pool::run $decks [lrepeat [llength $decks] {ac_charge_check}]]
     set charges {}
     set ends {}
     foreach output $outputs {
@@ -257,7 +264,7 @@ proc made_up {rise fall {ends {}}} {
 }
 
 # Return fixed outputs, one a deck
-proc fixed {outputs decks} {
+proc fixed {outputs decks checks} {
     if {[llength $outputs] != [llength $decks]} {
         error "test runner holds [llength $outputs] outputs for [llength $decks] decks"
     }
@@ -307,8 +314,8 @@ test pincap-4.8 {a state index out of range fails} -body {
 } -match glob -result {1 {pin A: unreadable line 'rise 1 -3.2e-14 0' in pincap deck *}}
 
 test pincap-4.9 {a runner that loses a deck or fails makes the measurement fail} -body {
-    list [catch {geknee::pincap::measure $adder $corner [list apply {{decks} {lrange {a b c} 0 1}}]} message] \
-        $message [catch {geknee::pincap::measure $adder $corner [list apply {{decks} {error "ngspice failed on deck x"}}]} message] \
+    list [catch {geknee::pincap::measure $adder $corner [list apply {{decks checks} {lrange {a b c} 0 1}}]} message] \
+        $message [catch {geknee::pincap::measure $adder $corner [list apply {{decks checks} {error "ngspice failed on deck x"}}]} message] \
         $message
 } -result {1 {pincap runner returned 2 outputs for 3 decks of sky130_fd_sc_hd__fa_1} 1 {ngspice failed on deck x}}
 

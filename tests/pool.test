@@ -7,24 +7,48 @@ lappend auto_path [file join $root lib]
 package require geknee
 
 set scratch [makeDirectory pool_scratch]
-geknee::pool::configure -cache [file join $scratch cache] -rundir [file join $scratch run] -jobs 2
+set cache [file join $scratch cache]
+geknee::pool::configure -cache $cache -rundir [file join $scratch run] -jobs 2
 
 set arc [dict create cell sky130_fd_sc_hd__clkinv_8 output Y pin A side {} when "" sdf_cond "" \
     sense negative_unate stage single template clkinv_8_Y_A key sky130_fd_sc_hd__clkinv_8/A-Y]
-set points {{1.5 0.0005} {0.01 0.0005}}
+set points {{0.01 0.0005} {1.5 0.0005}}
+
+# Check of a clkinv_8 arc deck, as the flow passes it
+proc arc_check {points} {
+    return [list geknee::measure::complete_arc $points negative_unate 1.0 pool]
+}
+
+# Run one deck and parse all its points
+proc values {deck points} {
+    set output [lindex [geknee::pool::run [list $deck] [list [arc_check $points]]] 0]
+    return [dict get [geknee::measure::parse_arc $output $points negative_unate 1.0 pool] values]
+}
 
 # Run one deck and parse its first point
 proc first_point {deck} {
-    set output [lindex [geknee::pool::run [list $deck]] 0]
-    set parsed [geknee::measure::parse_arc $output $::points negative_unate 1.0 pool]
-    if {[llength [dict get $parsed failures]]} {
-        error [dict get $parsed failures]
-    }
-    return [dict get $parsed values {1.5 0.0005}]
+    return [dict get [values $deck $::points] {1.5 0.0005}]
+}
+
+proc slurp {file} {
+    set channel [open $file rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {file text} {
+    set channel [open $file wb]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc entry_of {deck} {
+    return [file join $::cache [geknee::pool::key $deck].out]
 }
 
 test pool-1.1 {a deck at 25 C and at 100 C gives two keys, two runs and different results} -body {
-    file delete -force [file join $scratch cache]
+    file delete -force $cache
     geknee::pool::reset_stats
     puts "pool: clkinv_8 at 25 C and 100 C"
     set cold [first_point [geknee::deck::arc $arc tt_025C_1v80 $points]]
@@ -42,51 +66,151 @@ test pool-1.2 {a second run of the same deck is a cache hit with the same result
     list [dict get $stats runs] [dict get $stats hits] [expr {$again eq $cold}]
 } -result {0 1 1}
 
-test pool-1.3 {the cache entry is the raw ngspice output, named by the deck's SHA-256} -body {
-    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
-    set entry [file join $scratch cache [geknee::pool::key $deck].out]
-    set channel [open $entry]
-    set text [read $channel]
-    close $channel
-    list [file exists $entry] [regexp -line {^rise 0 \S+ \S+$} $text] [llength [glob -nocomplain -directory [file join $scratch cache] *.tmp]]
-} -result {1 1 0}
+test pool-1.3 {an entry is a hash line, then the raw ngspice output that the hash covers} -body {
+    set entry [entry_of [geknee::deck::arc $arc tt_025C_1v80 $points]]
+    set lines [split [slurp $entry] \n]
 
-test pool-1.4 {a garbled cache entry fails the parse, and is never re-run as a miss} -body {
-    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
-    set entry [file join $scratch cache [geknee::pool::key $deck].out]
-    set channel [open $entry w]
-    puts $channel "rise 0 1.0e-11"
-    close $channel
-    geknee::pool::reset_stats
-    set result [catch {first_point $deck} message]
-    list $result [dict get [geknee::pool::stats] runs] [string match "*missing or non-numeric*" $message]
-} -result {1 0 1}
+    # Hash the rest of the file apart from the pool, with the system tool
+    set rest [lindex [exec sh -c "tail -n +2 '$entry' | sha256sum"] 0]
+    list [regexp {^sha256 [0-9a-f]{64}$} [lindex $lines 0]] [expr {[lindex $lines 0] eq "sha256 $rest"}] \
+        [llength [lsearch -all -regexp $lines {^rise 0 \S+ \S+$}]] \
+        [llength [glob -nocomplain -directory $cache *.tmp]]
+} -result {1 1 1 0}
 
-test pool-1.5 {a failed ngspice run fails its deck and keeps the log} -body {
-    set result [lindex [geknee::pool::run_each [list "* broken deck\nxbad a b nosuchcell\n.end\n"]] 0]
+test pool-1.4 {a failed ngspice run fails its deck, keeps the log and caches nothing} -body {
+    set deck "* broken deck\nxbad a b nosuchcell\n.end\n"
+    set result [lindex [geknee::pool::run_each [list $deck] [list list]] 0]
     list [dict get $result status] [file exists [dict get $result log]] \
-        [catch {geknee::pool::run [list "* broken deck\nxbad a b nosuchcell\n.end\n"]}]
-} -result {failed 1 1}
+        [catch {geknee::pool::run [list $deck] [list list]}] [file exists [entry_of $deck]]
+} -result {failed 1 1 0}
 
-test pool-1.6 {equal decks run once, and two workers run different decks} -body {
+# Two small decks, each with a check that wants its own line
+set small [list "* a\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho done a\nquit\n.endc\n.end\n" \
+    "* b\nv1 a 0 1\nr1 a 0 2k\n.control\nop\necho done b\nquit\n.endc\n.end\n"]
+proc wants {word output} {
+    if {![regexp "done $word" $output]} {
+        error "no 'done $word' line"
+    }
+}
+
+test pool-1.5 {equal decks run once, and two workers run different decks} -body {
     geknee::pool::reset_stats
-    set decks [list "* a\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho done a\nquit\n.endc\n.end\n" \
-        "* b\nv1 a 0 1\nr1 a 0 2k\n.control\nop\necho done b\nquit\n.endc\n.end\n"]
-    set outputs [geknee::pool::run [list {*}$decks {*}$decks]]
+    set outputs [geknee::pool::run [list {*}$small {*}$small] {{wants a} {wants b} {wants a} {wants b}}]
     list [dict get [geknee::pool::stats] runs] [llength $outputs] \
         [regexp {done a} [lindex $outputs 2]] [regexp {done b} [lindex $outputs 3]]
 } -result {2 4 1 1}
 
-test pool-1.7 {the worker count takes whole numbers only} -body {
+test pool-1.6 {the worker count takes whole numbers only} -body {
     list [catch {geknee::pool::configure -jobs 0}] [catch {geknee::pool::configure -jobs two}]
 } -result {1 1}
 
-test pool-1.8 {each run folder makes ngspice use one thread} -body {
-    set channel [open [file join $scratch run w0 .spiceinit]]
-    set text [string trim [read $channel]]
-    close $channel
-    set text
+test pool-1.7 {a run folder makes ngspice use one thread} -body {
+    set folder [file join $scratch prepared]
+    geknee::pool::prepare $folder "* deck\n.end\n"
+    string trim [slurp [file join $folder .spiceinit]]
 } -result {set num_threads=1}
+
+test pool-1.8 {every deck needs a check} -body {
+    list [catch {geknee::pool::run_each $small {{wants a}}} message] $message
+} -result {1 {2 deck(s) but 1 check(s)}}
+
+# Cases that bad input found: each must end with correct values and name the entry
+
+test pool-2.1 {one digit changed in a cached value is caught, named, moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    set text [slurp $entry]
+    # Change 1.16218E-11 to E-10, the first value of clkinv_8's first deck
+    if {![regsub -line -nocase {^(rise 0 [0-9.]+e-)11 } $text {\110 } planted]} {
+        error "the entry holds no 'rise 0' value in the tens of picoseconds"
+    }
+    spit $entry $planted
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] [file exists [file join $cache bad [file tail $entry]]] \
+        [string match "*$entry does not match its hash*" [dict get $stats bad]] [expr {[slurp $entry] ne $planted}]
+} -output "*geknee: cache entry * does not match its hash; moved to *bad*" -match glob -result {1 1 1 1 1}
+
+test pool-2.2 {an entry cut to half its lines is caught, named, moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    set lines [split [slurp $entry] \n]
+    spit $entry [join [lrange $lines 0 [expr {[llength $lines] / 2}]] \n]
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] [string match "*$entry does not match its hash*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out does not match its hash*" -match glob -result {1 1 1}
+
+test pool-2.3 {an empty entry is caught, named, moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    spit $entry ""
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] [string match "*$entry has no hash line*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out has no hash line*" -match glob -result {1 1 1}
+
+test pool-2.4 {an entry whose hash holds but whose output does not parse is moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    set output "rise 0 1.0e-11\n"
+    spit $entry "sha256 [geknee::pool::digest $output]\n$output"
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] [string match "*$entry does not parse*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out does not parse*" -match glob -result {1 1 1}
+
+test pool-2.5 {an output that ngspice ends with exit 0 but that lacks a point is never cached} -body {
+    set deck [lindex $small 0]
+    file delete [entry_of $deck]
+    geknee::pool::reset_stats
+    set first [lindex [geknee::pool::run_each [list $deck] {{wants b}}] 0]
+    set second [lindex [geknee::pool::run_each [list $deck] {{wants b}}] 0]
+    list [dict get $first status] [dict get $second status] [dict get [geknee::pool::stats] runs] \
+        [file exists [entry_of $deck]] [string match "no 'done b' line*" [dict get $first message]]
+} -result {failed failed 2 0 1}
+
+# Start a child process that runs one deck on the shared cache and prints its values
+proc child {script deck points start} {
+    set file [file join $::scratch child.tcl]
+    spit $file $script
+    return [open [list | [info nameofexecutable] $file $::root $::cache [file join $::scratch run] \
+        $deck $points $start 2>@1] r]
+}
+set child_script {
+    lassign $argv root cache run deck points start
+    lappend auto_path [file join $root lib]
+    package require geknee
+    geknee::pool::configure -cache $cache -rundir $run -jobs 1
+    after [expr {max(0, $start - [clock milliseconds])}]
+    set check [list geknee::measure::complete_arc $points negative_unate 1.0 child]
+    if {[catch {lindex [geknee::pool::run [list $deck] [list $check]] 0} output]} {
+        puts "failed: [lindex [split $output \n] 0]"
+        exit 1
+    }
+    puts [dict get [geknee::measure::parse_arc $output $points negative_unate 1.0 child] values]
+}
+
+test pool-2.6 {two runs at once on one cache each get their own run folders and correct values} -body {
+    # Start the second run 0.4 s into the first, whose six points take about a second
+    set many {{0.01 0.0005} {0.1 0.0005} {1.5 0.0005} {0.01 0.01} {0.1 0.01} {1.5 0.01}}
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $many]
+    file delete [entry_of $deck]
+    puts "pool: two processes run one clkinv_8 deck at once"
+    set start [expr {[clock milliseconds] + 1500}]
+    set first [child $child_script $deck $many $start]
+    set second [child $child_script $deck $many [expr {$start + 400}]]
+    set outputs [list [string trim [read $first]] [string trim [read $second]]]
+    set codes [list [catch {close $first}] [catch {close $second}]]
+    geknee::pool::reset_stats
+    set alone [values $deck $many]
+    list $codes [expr {[lindex $outputs 0] eq $alone}] [expr {[lindex $outputs 1] eq $alone}] \
+        [dict get [geknee::pool::stats] hits] [glob -nocomplain -tails -directory [file join $scratch run] *-w*]
+} -result {{0 0} 1 1 1 {}}
 
 removeDirectory pool_scratch
 cleanupTests

@@ -12,7 +12,8 @@ proc geknee::cell::analyse {cell corner runner} {
     set vdd [dict get [geknee::config::corner $corner] vdd]
 
     # Run the truth-table deck
-    set results [{*}$runner [list [TruthDeck $cell $corner $subckt $inputs $outputs $vdd]]]
+    set deck [TruthDeck $cell $corner $subckt $inputs $outputs $vdd]
+    set results [{*}$runner [list $deck] [list [list geknee::cell::complete_truth $cell $inputs $outputs $vdd]]]
     if {[llength $results] != 1} {
         error "$cell: the runner returned [llength $results] outputs for one truth-table deck"
     }
@@ -192,6 +193,12 @@ proc geknee::cell::ReadTruth {cell raw inputs outputs vdd} {
         error "$cell: the truth table stops after $next of $total vectors, before [Vector $inputs $next]"
     }
     return $truth
+}
+
+# Require a whole truth table, as the pool's check before caching
+proc geknee::cell::complete_truth {cell inputs outputs vdd raw} {
+    ReadTruth $cell $raw $inputs $outputs $vdd
+    return
 }
 
 # Functions

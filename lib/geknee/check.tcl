@@ -105,7 +105,7 @@ proc geknee::check::unseen_files {library overlay_files} {
 
 proc geknee::check::unseen {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    set library [file join $out geknee_sky130_fd_sc_hd__$corner.lib]
+    set library [geknee::flow::library $profile $corner]
     set files [lsort [glob -nocomplain -directory [file join $out overlay] *.tsv]]
     if {[llength $files] == 0} {
         error "no overlay samples in [file join $out overlay]"
@@ -197,5 +197,50 @@ proc geknee::check::arcs_files {arcs_file library} {
 
 proc geknee::check::arcs {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    return [arcs_files [file join $out arcs.txt] [file join $out geknee_sky130_fd_sc_hd__$corner.lib]]
+    return [arcs_files [file join $out arcs.txt] [geknee::flow::library $profile $corner]]
+}
+
+# Accuracy gates off the list: no row may stand for a gate that fails CI when missed
+#
+# Arc misses (misses:) and listed test misses (tests:) are rows of their own kind.
+# Any other key is NAME:CHECK or NAME:CHECK:ITEM, and a CHECK that names a gate, alone
+# or followed by - or _, marks a gate row.
+namespace eval geknee::check {
+    variable gates {reference arcs unseen timed-paths kit-median}
+}
+
+proc geknee::check::gates_file {pending_file} {
+    variable gates
+    set count 0
+    set problems {}
+    foreach line [lines $pending_file] {
+        if {[string match #* [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+\S} $line -> key]} {
+            error "$pending_file: unreadable row '$line' (a key, then the reason)"
+        }
+        incr count
+        set fields [split $key :]
+        if {[lindex $fields 0] in {misses tests}} {
+            continue
+        }
+        if {[llength $fields] < 2} {
+            error "$pending_file: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
+        }
+        set check [string tolower [string map {_ -} [lindex $fields 1]]]
+        foreach gate $gates {
+            if {$check eq $gate || [string match $gate-* $check]} {
+                lappend problems "row $key stands for the accuracy gate '$gate', which fails CI when missed and is never pending"
+            }
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return "$count row(s) on $pending_file, none for an accuracy gate ([join $gates {, }])"
+}
+
+proc geknee::check::gates {profile corner pending} {
+    return [gates_file $pending]
 }

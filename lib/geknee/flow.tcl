@@ -21,6 +21,11 @@ proc geknee::flow::out_dir {profile corner} {
     return [file join $root $profile lib $corner]
 }
 
+# Merged library of a profile and corner
+proc geknee::flow::library {profile corner} {
+    return [file join [out_dir $profile $corner] geknee_sky130_fd_sc_hd__$corner.lib]
+}
+
 # Run a batch of arc decks and merge their samples into each arc's state
 #
 # jobs is a list of {arc_key points}; states is the dict of arc states.
@@ -30,10 +35,16 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
         return
     }
     set decks {}
+    set names {}
+    set checks {}
     foreach job $jobs {
         lassign $job key points
         set arc [dict get $states $key arc]
-        lappend decks [geknee::deck::arc $arc $corner $points]
+        set deck [geknee::deck::arc $arc $corner $points]
+        lappend decks $deck
+        lappend names "[dict get $arc key] ([string range [geknee::pool::key $deck] 0 11])"
+        lappend checks [list geknee::measure::complete_arc $points [dict get $arc sense] \
+            [dict get $states $key header slew_derate_from_library] [lindex $names end]]
 
         # Keep every coordinate off the overlay, or its points would no longer be unseen
         set sets [dict get $states $key sets]
@@ -48,17 +59,16 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
         }
     }
     say "$label: [llength $decks] deck(s), [llength [concat {*}[lmap job $jobs {lindex $job 1}]]] point(s)"
-    set results [geknee::pool::run_each $decks]
-    foreach job $jobs result $results {
+    set results [geknee::pool::run_each $decks $checks]
+    foreach job $jobs result $results name $names {
         lassign $job key points
         set arc [dict get $states $key arc]
         extend states $key decks [list [list $label [dict get $result key] [llength $points] \
             [expr {[dict exists $result source] ? [dict get $result source] : "failed"}] \
             [expr {[dict exists $result cpu] ? [dict get $result cpu] : ""}] \
             [expr {[dict exists $result wall] ? [dict get $result wall] : ""}]]]
-        set name "[dict get $arc key] ([string range [dict get $result key] 0 11])"
         if {[dict get $result status] ne "ok"} {
-            extend states $key failures [list [dict get $result message]]
+            extend states $key failures [split [dict get $result message] \n]
             continue
         }
         set header [dict get $states $key header]
@@ -302,13 +312,13 @@ proc geknee::flow::write_lines {file lines} {
 proc geknee::flow::main {arguments} {
     set usage "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|-cell NAME? ?-j N?
        geknee merge ?-corner NAME? ?-profile NAME?
-       geknee check unseen|misses|arcs ?-corner NAME? ?-profile NAME? ?-pending FILE?"
+       geknee check unseen|misses|arcs|gates|paths ?-corner NAME? ?-profile NAME? ?-pending FILE?"
     set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -cell "" -j 2 \
         -pending [geknee::path signoff pending]]
     set arguments [lassign $arguments command]
     if {$command eq "check"} {
         set arguments [lassign $arguments which]
-        if {$which ni {unseen misses arcs}} {
+        if {$which ni {unseen misses arcs gates paths}} {
             puts stderr $usage
             return 2
         }
@@ -334,6 +344,11 @@ proc geknee::flow::main {arguments} {
                 : [geknee::config::cells [dict get $settings -cells]]}]
             geknee::pool::configure -jobs [dict get $settings -j]
             set start [clock milliseconds]
+
+            # Drop the last run's library and cell list, so a failed run leaves neither in place
+            set out [out_dir $profile $corner]
+            file delete [library $profile $corner] [file join $out cells.txt]
+
             set result [characterise $cells $corner $profile]
             set stats [geknee::pool::stats]
             set wall [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -347,21 +362,38 @@ proc geknee::flow::main {arguments} {
                 puts stderr "geknee: [dict get $result failed] arc(s) failed to simulate or parse"
                 return 1
             }
+            write_lines [file join $out cells.txt] $cells
         }
         merge {
             set out [out_dir $profile $corner]
-            set files [lsort [glob -nocomplain -directory [file join $out cells] *.lib]]
-            if {[llength $files] == 0} {
-                puts stderr "geknee: no cell libraries in [file join $out cells]"
+            set list [file join $out cells.txt]
+            if {![file exists $list]} {
+                puts stderr "geknee: no completed characterisation in $out ($list is missing)"
                 return 1
             }
-            set target [file join $out geknee_sky130_fd_sc_hd__$corner.lib]
+
+            # Take the cells of the last run only, leaving out any other per-cell file
+            set files {}
+            foreach cell [geknee::check::lines $list] {
+                set file [file join $out cells $cell.lib]
+                if {[file exists $file]} {
+                    lappend files $file
+                } else {
+                    say "$cell has no written arc, so it is not merged"
+                }
+            }
+            if {[llength $files] == 0} {
+                puts stderr "geknee: no cell of $list has a written arc"
+                return 1
+            }
+            set target [library $profile $corner]
             geknee::liberty::merge $target $files \
                 "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
             say "merged [llength $files] cell(s) into $target"
         }
         check {
-            if {[catch {geknee::check::$which $profile $corner [dict get $settings -pending]} message]} {
+            set command [expr {$which eq "paths" ? "geknee::paths::check" : "geknee::check::$which"}]
+            if {[catch {$command $profile $corner [dict get $settings -pending]} message]} {
                 puts stderr "geknee check $which: FAIL: $message"
                 return 1
             }

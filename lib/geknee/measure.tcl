@@ -90,3 +90,11 @@ proc geknee::measure::parse_arc {output points sense derate deck} {
     }
     return [dict create values $values failures $failures]
 }
+
+# Require every point of an arc deck's output, as the pool's check before caching
+proc geknee::measure::complete_arc {points sense derate deck output} {
+    set failures [dict get [parse_arc $output $points $sense $derate $deck] failures]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}

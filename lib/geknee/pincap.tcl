@@ -239,18 +239,26 @@ proc geknee::pincap::parse {output cell corner pin deck} {
     return $result
 }
 
+# Require every state of a pin's deck output, as the pool's check before caching
+proc geknee::pincap::complete {cell corner pin deck output} {
+    parse $output $cell $corner $pin $deck
+    return
+}
+
 # Measure every input pin of a cell, running the decks through runner
 proc geknee::pincap::measure {cell corner runner args} {
     set pins [inputs $cell]
     set decks {}
     set names {}
+    set checks {}
     foreach pin $pins {
         set text [deck $cell $corner $pin {*}$args]
         lappend decks $text
         lappend names "pincap deck $cell $pin ([string range [geknee::deck::sha256 $text] 0 11])"
+        lappend checks [list geknee::pincap::complete $cell $corner $pin [lindex $names end]]
     }
 
-    set outputs [{*}$runner $decks]
+    set outputs [{*}$runner $decks $checks]
     if {[llength $outputs] != [llength $decks]} {
         error "pincap runner returned [llength $outputs] outputs for [llength $decks] decks of $cell"
     }

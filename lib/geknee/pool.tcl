@@ -6,6 +6,7 @@ namespace eval geknee::pool {
     variable rundir ""
     variable runs 0
     variable hits 0
+    variable bad {}
     variable keys {}
     variable queue {}
     variable busy [dict create]
@@ -38,14 +39,16 @@ proc geknee::pool::configure {args} {
 proc geknee::pool::reset_stats {} {
     variable runs 0
     variable hits 0
+    variable bad {}
     variable keys {}
 }
 
 proc geknee::pool::stats {} {
     variable runs
     variable hits
+    variable bad
     variable keys
-    return [dict create runs $runs hits $hits keys $keys]
+    return [dict create runs $runs hits $hits bad $bad keys $keys]
 }
 
 proc geknee::pool::cache_dir {} {
@@ -66,6 +69,11 @@ proc geknee::pool::run_dir {} {
     return $rundir
 }
 
+# Run folder of one worker of this process
+proc geknee::pool::worker_dir {worker} {
+    return [file join [run_dir] [pid]-w$worker]
+}
+
 # Cache key of a deck
 proc geknee::pool::key {text} {
     return [geknee::deck::sha256 $text]
@@ -79,8 +87,84 @@ proc geknee::pool::slurp {path} {
     return $text
 }
 
-# Run decks; each result is a dict with status ok (output, source) or failed (message, log)
-proc geknee::pool::run_each {decks} {
+# Read a whole file as bytes
+proc geknee::pool::slurp_bytes {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return $bytes
+}
+
+# SHA-256 of bytes, from the system tool, because Tcl's own takes seconds on a deck's output
+proc geknee::pool::digest {bytes} {
+    set pipe [open |sha256sum r+]
+    fconfigure $pipe -translation binary
+    puts -nonewline $pipe $bytes
+    chan close $pipe write
+    set line [read $pipe]
+    close $pipe
+    if {![regexp {^([0-9a-f]{64}) } $line -> hash]} {
+        error "sha256sum printed '[string trim $line]'"
+    }
+    return $hash
+}
+
+# Store an output that has parsed: hash line first, written under a temporary name
+proc geknee::pool::store {key output} {
+    set entry [file join [cache_dir] $key.out]
+    set temporary $entry.[pid].tmp
+    set channel [open $temporary wb]
+    puts -nonewline $channel "sha256 [digest $output]\n$output"
+    close $channel
+    file rename -force $temporary $entry
+    return $entry
+}
+
+# Read a cache entry; returns {output} when its hash and parse hold, else {} after moving it aside
+proc geknee::pool::fetch {key check} {
+    variable bad
+    set entry [file join [cache_dir] $key.out]
+    if {![file exists $entry]} {
+        return {}
+    }
+
+    # Check the hash line, then parse
+    set bytes [slurp_bytes $entry]
+    set newline [string first \n $bytes]
+    set problem ""
+    if {$newline < 0 || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $bytes 0 $newline-1] -> stored]} {
+        set problem "has no hash line"
+    } else {
+        set output [string range $bytes $newline+1 end]
+        if {[digest $output] ne $stored} {
+            set problem "does not match its hash"
+        } elseif {[catch {{*}$check $output} message]} {
+            set problem "does not parse ([lindex [split $message \n] 0])"
+        }
+    }
+    if {$problem eq ""} {
+        return [list $output]
+    }
+
+    # Move the entry aside, so it can never reach a table or block a rerun
+    set folder [file join [cache_dir] bad]
+    file mkdir $folder
+    set moved [file join $folder $key.out]
+    if {[catch {file rename -force $entry $moved}]} {
+        set moved "nowhere, because another run moved or replaced it"
+    }
+    set text "cache entry $entry $problem; moved to $moved, and its deck runs again"
+    lappend bad $text
+    puts "geknee: $text"
+    flush stdout
+    return {}
+}
+
+# Run decks; each check is a command prefix called with the deck's output,
+# which raises an error unless the output parsed completely
+#
+# Each result is a dict with status ok (output, source) or failed (message, log).
+proc geknee::pool::run_each {decks checks} {
     variable jobs
     variable queue
     variable busy
@@ -90,51 +174,51 @@ proc geknee::pool::run_each {decks} {
     variable keys
     variable waiting
 
+    if {[llength $checks] != [llength $decks]} {
+        error "[llength $decks] deck(s) but [llength $checks] check(s)"
+    }
     set results [dict create]
     set queue {}
     set busy [dict create]
-    set cache [cache_dir]
-
-    # Take cache hits, and queue each other deck once
     set waiting [dict create]
-    set index 0
-    foreach text $decks {
+
+    # Take sound cache entries, and queue each other deck once
+    set index -1
+    foreach text $decks check $checks {
+        incr index
         set key [key $text]
         lappend keys $key
-        set entry [file join $cache $key.out]
-        if {[file exists $entry]} {
-            incr hits
-            dict set results $index [dict create status ok output [slurp $entry] source cache key $key]
-        } elseif {[dict exists $waiting $key]} {
+        if {[dict exists $waiting $key]} {
             dict lappend waiting $key $index
+            continue
+        }
+        set hit [fetch $key $check]
+        if {[llength $hit]} {
+            incr hits
+            dict set results $index [dict create status ok output [lindex $hit 0] source cache key $key]
         } else {
             dict set waiting $key [list $index]
-            lappend queue [list $key $text]
+            lappend queue [list $key $text $check]
         }
-        incr index
     }
 
-    # Run the queue on the workers
+    # Give each worker a fresh folder of its own, and run the queue
     set done 0
     set total [llength $queue]
-    for {set worker 0} {$worker < $jobs} {incr worker} {
+    set count [expr {min($jobs, $total)}]
+    for {set worker 0} {$worker < $count} {incr worker} {
+        file delete -force [worker_dir $worker]
+        file mkdir [worker_dir $worker]
         start $worker
     }
     while {$done < $total} {
         vwait geknee::pool::done
     }
-
-    # Copy each run's result to its duplicates
-    set list {}
-    for {set i 0} {$i < [llength $decks]} {incr i} {
-        if {![dict exists $results $i]} {
-            set key [key [lindex $decks $i]]
-            set first [lindex [dict get $waiting $key] 0]
-            dict set results $i [dict get $results $first]
-        }
-        lappend list [dict get $results $i]
+    for {set worker 0} {$worker < $count} {incr worker} {
+        file delete -force [worker_dir $worker]
     }
-    return $list
+
+    return [lmap index [lsort -integer [dict keys $results]] {dict get $results $index}]
 }
 
 # Write a deck into a run folder whose ngspice uses one thread
@@ -156,8 +240,8 @@ proc geknee::pool::start {worker} {
         return
     }
     set queue [lassign $queue job]
-    lassign $job key text
-    set folder [file join [run_dir] w$worker]
+    lassign $job key text check
+    set folder [worker_dir $worker]
     prepare $folder $text
     file delete [file join $folder ngspice.log] [file join $folder cpu.txt]
 
@@ -165,17 +249,18 @@ proc geknee::pool::start {worker} {
     set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 ; } 2> cpu.txt"
     set pipe [open [list | bash -c $command] r]
     fconfigure $pipe -blocking 0
-    dict set busy $worker [list $key $pipe $folder [clock milliseconds]]
+    dict set busy $worker [list $key $check $pipe $folder [clock milliseconds]]
     fileevent $pipe readable [list geknee::pool::finish $worker]
 }
 
-# Collect a finished run and store it in the cache
+# Collect a finished run, and cache its output only when it parses completely
 proc geknee::pool::finish {worker} {
     variable busy
     variable results
     variable done
     variable runs
-    lassign [dict get $busy $worker] key pipe folder started
+    variable waiting
+    lassign [dict get $busy $worker] key check pipe folder started
     read $pipe
     if {![eof $pipe]} {
         return
@@ -186,31 +271,33 @@ proc geknee::pool::finish {worker} {
     incr runs
 
     set log [file join $folder ngspice.log]
-    set output [expr {[file exists $log] ? [slurp $log] : ""}]
+    set output [expr {[file exists $log] ? [slurp_bytes $log] : ""}]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     set cpu ""
     set timing [file join $folder cpu.txt]
     if {[file exists $timing] && [regexp {([0-9.]+) ([0-9.]+)\s*$} [slurp $timing] -> user system]} {
         set cpu [expr {$user + $system}]
     }
+
+    # Judge the run, keeping the log of a failure
+    set problem ""
     if {$status} {
+        set problem "ngspice failed on deck $key: [string range $message 0 200]"
+    } elseif {[catch {{*}$check $output} message]} {
+        set problem $message
+    }
+    if {$problem ne ""} {
         set kept [file join [run_dir] failed $key.log]
         file mkdir [file dirname $kept]
         if {[file exists $log]} {
             file copy -force $log $kept
         }
         set result [dict create status failed key $key log $kept cpu $cpu wall $wall \
-            message "ngspice failed on deck $key (log $kept): [string range $message 0 200]"]
+            message "$problem\n(deck $key, log $kept)"]
     } else {
-        set entry [file join [cache_dir] $key.out]
-        set temporary $entry.[pid].tmp
-        set channel [open $temporary w]
-        puts -nonewline $channel $output
-        close $channel
-        file rename -force $temporary $entry
+        store $key $output
         set result [dict create status ok output $output source run key $key cpu $cpu wall $wall]
     }
-    variable waiting
     foreach index [dict get $waiting $key] {
         dict set results $index $result
     }
@@ -219,10 +306,10 @@ proc geknee::pool::finish {worker} {
 }
 
 # Run decks and return their raw outputs, failing on any failed run
-proc geknee::pool::run {decks} {
+proc geknee::pool::run {decks checks} {
     set outputs {}
     set failures {}
-    foreach result [run_each $decks] {
+    foreach result [run_each $decks $checks] {
         if {[dict get $result status] ne "ok"} {
             lappend failures [dict get $result message]
         } else {
