@@ -1,0 +1,33 @@
+# Timed path arrivals
+
+# Read the design that the driver script names
+read_liberty $library
+read_verilog $netlist
+link_design $top
+
+# Hold the side inputs and load the output
+foreach {port level} $sides {
+    set_case_analysis $level [get_ports $port]
+}
+set_load $load [get_ports $output]
+
+# Report the unclocked path of each slew and input edge
+#
+# The input port has no clock, so its arrival is 0 and the path end's data
+# arrival time is the path delay. It is printed in seconds at full precision.
+puts "@@ begin"
+foreach slew $slews {
+    set_input_transition $slew [get_ports $input]
+    foreach edge {rise fall} {
+        set ends [find_timing_paths -unconstrained -${edge}_from [get_ports $input] -to [get_ports $output] \
+                      -path_delay max -group_path_count 2 -endpoint_path_count 2]
+        puts "@@ path $slew $edge [llength $ends]"
+        foreach end $ends {
+            foreach point [get_property $end points] {
+                puts "@@ pin [get_full_name [get_property $point pin]] [$point edge] [$point arrival]"
+            }
+            puts "@@ arrival $slew $edge [$end end_transition] [$end data_arrival_time]"
+        }
+    }
+}
+puts "@@ done"
