@@ -197,6 +197,24 @@ test paths-2.5 {a path whose every stage is dropped is not complete} -body {
     plan_on [dict create name lone slews 0.05 load 0.01 stages [list [list [list $inverter A Y] drop]]] $library
 } -returnCodes error -result {path lone: no version is complete, because every stage is dropped}
 
+test paths-2.6 {a dropped middle or last stage wires its neighbours together} -body {
+    set library [variant no_inverter.lib {cell \("sky130_fd_sc_hd__clkinv_8"\) \{}]
+    set middle [plan_on [dict create name middle slews 0.05 load 0.01 stages [list \
+        [list [list $adder CIN COUT A 1 B 0]] [list [list $inverter A Y] drop] [list [list $adder CIN COUT A 0 B 1]]]] $library]
+    set deck [geknee::paths::deck $middle tt_025C_1v80]
+    sta_arrivals $middle $library
+    set first [list [regexp {u1 \(\.CIN\(path_in\), \.COUT\(n1\),.*u3 \(\.CIN\(n1\), \.COUT\(path_out\),} [geknee::paths::netlist $middle]] \
+        [regexp -line {^x1 s1_a s1_b in vgnd vnb vpb vpwr n1 x1_sum } $deck] [regexp -line {^x3 s3_a s3_b n1 vgnd vnb vpb vpwr out x3_sum } $deck] \
+        [regexp -all {@@ pin } $sta_output]]
+    set library [variant no_adder.lib {cell \("sky130_fd_sc_hd__fa_1"\) \{}]
+    set last [plan_on [dict create name last slews 0.05 load 0.01 stages [list \
+        [list [list $inverter A Y]] [list [list $adder CIN COUT A 1 B 0] drop]]] $library]
+    set deck [geknee::paths::deck $last tt_025C_1v80]
+    sta_arrivals $last $library
+    list {*}$first [regexp {u1 \(\.A\(path_in\), \.Y\(path_out\)\)} [geknee::paths::netlist $last]] \
+        [regexp -line {^x1 in vgnd vnb vpb vpwr out } $deck] [regexp -all -line {^x} $deck] [regexp -all {@@ pin } $sta_output]
+} -result {1 1 1 12 1 1 1 8}
+
 # OpenSTA
 
 test paths-3.1 {a one-stage inverter path at grid points arrives at the opposite edge's table entry} -body {
