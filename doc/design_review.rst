@@ -160,3 +160,53 @@ Building the first two cells changed the plan in four places, and those changes 
      - minor
      - A deck with a short window (1.5 ns after the ramp, at 1.5 ns and the largest load) must retry both edges and agree with a long window, and a window that is still short must fail the point.
      - ``deck-4.1``, ``deck-4.2``
+
+Repairs after the first landing
+-------------------------------
+
+A run with bad input, as a new user would make it, and a read of the project against its rules found rows 21 to 26, and a review of the changed plan by a reviewer who had only the specification and that plan found row 27. Each fix is built with the test that covers it. The old behaviour of rows 21 to 23 was shown by planting each case on the pool of the first landing (commit da1fe81) in scratch runs of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - One digit changed in a cached value (``rise 0 1.16218E-11`` to ``E-10`` in the clkinv_8 first deck) went into cell_fall of the written library, the grid grew to fit the spike, and ``check arcs``, ``check unseen`` and ``check misses`` all passed.
+     - serious
+     - An entry is stored only after its output has parsed completely, and its first line holds the SHA-256 of the rest. The hash is recomputed and the output parsed on every read, and a bad entry is named, moved to ``build/cache/bad/`` and simulated again.
+     - ``pool-1.3``, ``pool-2.1``; the ``cache_unchecked`` fault
+   * - 22
+     - An entry cut to half its lines failed every rerun, without naming the cache file and without simulating again.
+     - moderate
+     - As row 21. An entry whose hash holds but whose output no longer parses is moved aside as well.
+     - ``pool-2.2``, ``pool-2.4``
+   * - 23
+     - Two runs at once shared ``build/run/w0``, and a 0-byte output was cached as a success, which failed every later run until the entry was removed.
+     - serious
+     - Each worker of a process has its own run folder, ``build/run/<pid>-w<N>``, made afresh and removed at the end of the run. An output that lacks a point fails its deck and is never cached.
+     - ``pool-2.3`` (an empty entry), ``pool-2.5``, ``pool-2.6`` (two processes on one cache, the second starting 0.4 s into the first)
+   * - 24
+     - The merge took every per-cell file, so a cell characterised earlier on its own landed in the library that ``make`` wrote.
+     - moderate
+     - ``characterise`` writes the run's cell list to ``cells.txt`` when no arc failed, and the merge takes only those cells.
+     - ``flow-3.1``, ``flow-3.2``
+   * - 25
+     - A failed characterisation left the earlier merged library in place.
+     - moderate
+     - ``characterise`` removes the merged library and ``cells.txt`` when it starts, so a failed or stopped run leaves no library and the merge refuses to run.
+     - ``flow-2.1``
+   * - 26
+     - The timed-path gate stood on the pending list as not built while CI passed, though timed paths are an accuracy gate.
+     - serious
+     - The gate is built. ``make checks`` times every path of ``config/paths.tcl`` in OpenSTA and in ngspice and fails when any path, slew or edge is more than 10% apart, and ``geknee check gates`` fails when the pending list holds a row for the unseen points, the timed paths or the kit median.
+     - ``paths-3.1`` (a one-stage path at grid points against the table entries), ``paths-4.2`` (the path deck against the arc deck), ``paths-5.1`` to ``paths-6.5``, ``check-4.1`` to ``check-4.5``; the ``path_edge`` fault; ``make checks`` in CI
+   * - 27
+     - If an arc of a timed path stood on the list as a miss, it would be left out of the library, OpenSTA would find no path, and the gate, which can never be pending, would keep CI red with no code change.
+     - serious
+     - Each stage of a path lists versions (the other side state, or the input ramp driving the next stage directly). The check times the first version whose arcs are all written, names each arc it went around, and fails only when no version of a path is complete.
+     - ``paths-2.2`` to ``paths-2.6``

@@ -28,6 +28,13 @@ Settling                      The output must end within 2% of its rail. An edge
 
 The thresholds and the derate come from the shipped tt_025C_1v80 header. The other outputs carry the smallest load of the range, and the side inputs sit at the arc's state. ngspice exits 0 after a failed measurement in a loop, so the parser fails any point whose line is missing, empty or not a number, and names the deck and the point.
 
+Runs and the cache
+------------------
+
+The decks run on ``JOBS`` workers (two by default), one ngspice thread each. Every worker of a process has a run folder of its own, ``build/run/<pid>-w<N>``, which is made afresh for the run and removed at its end, so two runs at once never share a folder. The log of a failed deck is kept in ``build/run/failed/``.
+
+The cache is ``build/cache/<sha256>.out``, named by the SHA-256 of the deck text. An output is stored only after it has parsed completely, with every point of the deck present and numeric. Its first line is ``sha256`` and the SHA-256 of the rest of the file, which is the raw ngspice output, and the entry is written under a temporary name and renamed. On every read the hash is recomputed and the output parsed again. An entry whose hash line is missing or wrong, or whose output no longer parses, is named on the terminal, moved to ``build/cache/bad/``, and its deck is simulated again. A run whose output lacks a point fails its arc and is never cached, so the next run simulates it again. You can check an entry yourself with ``tail -n +2 ENTRY | sha256sum``, and ``make clean-cache`` empties the cache.
+
 Points
 ------
 
@@ -79,9 +86,10 @@ File             Contents
 ``results.tsv``  Entries, worst and median error, the shipped grid's errors, region
 ``decks.tsv``    Each deck of each arc, with its points and its CPU time
 ``run.tsv``      The command, date, worker count and cache use of the run
+``cells.txt``    The cell list of the run, written only when no arc failed
 ===============  ====================================================================
 
-``geknee merge`` joins the cell files into ``geknee_sky130_fd_sc_hd__<corner>.lib``. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
+``geknee merge`` joins the cell files of the cells in ``cells.txt`` into ``geknee_sky130_fd_sc_hd__<corner>.lib``, and takes no other per-cell file, so a cell characterised earlier on its own never lands in the library. ``geknee characterise`` removes the merged library and ``cells.txt`` when it starts, so a run that fails or is stopped leaves no library in place and the merge refuses to run. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, ``check gates`` keeps every accuracy gate off the pending list, ``check paths`` holds OpenSTA's arrival over the timed paths of ``config/paths.tcl`` within 10% of ngspice's, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
 
 Pin capacitance
 ---------------

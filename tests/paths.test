@@ -5,7 +5,6 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require geknee
-source [file join $root lib geknee paths.tcl]
 source [file join $root tests cases liberty_cells.tcl]
 
 set scratch [makeDirectory paths_scratch]

@@ -14,7 +14,7 @@ proc geknee::path {args} {
 }
 
 # Load the parts
-foreach part {config kit cell deck pool measure table optimise liberty pincap flow check} {
+foreach part {config kit cell deck pool measure table optimise liberty pincap flow check paths} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

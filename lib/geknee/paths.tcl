@@ -413,11 +413,7 @@ proc geknee::paths::parse_spice {deck slews output} {
 
 # Run decks through the pool, each with the parse that must accept its output
 proc geknee::paths::run_decks {decks checks} {
-    set outputs [geknee::pool::run $decks]
-    foreach output $outputs check $checks {
-        {*}$check $output
-    }
-    return $outputs
+    return [geknee::pool::run $decks $checks]
 }
 
 # OpenSTA
@@ -737,9 +733,8 @@ proc geknee::paths::check_files {library config corner folder} {
 
 proc geknee::paths::check {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    set library [file join $out geknee_sky130_fd_sc_hd__$corner.lib]
     set folder [file join [file dirname [file dirname $out]] paths $corner]
-    return [check_files $library [geknee::path config paths.tcl] $corner $folder]
+    return [check_files [geknee::flow::library $profile $corner] [geknee::path config paths.tcl] $corner $folder]
 }
 
 proc geknee::paths::Say {text} {

@@ -19,17 +19,32 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 |---|---|---|
 | Tcl, tcltest | 8.6.16, tcltest 2.5.9 | Geknee itself and its test suites |
 | tcllib | 2.0 (sha256 1.0.6) | Cache keys |
-| ngspice | 45 | Every delay, transition, truth table and pin capacitance |
-| OpenSTA (`sta`) | 3.1.0 | The off-grid interpolation check and reading the written Liberty |
+| ngspice | 45 | Every delay, transition, truth table, pin capacitance and timed path |
+| OpenSTA (`sta`) | 3.1.0 | The off-grid interpolation check, the timed paths and reading the written Liberty |
 | Yosys | 0.69 | Reading Liberty during sign-off (mapping is not built yet) |
 | `signoff` | 1.6c | Sign-off of the merged library |
-| GNU make, patch, sha256sum | as installed | Job steps, planted faults, model file hashes |
+| GNU make, patch, sha256sum | as installed | Job steps, planted faults, hashes of model files and cache entries |
 
 Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenSTA and Yosys) is served on this machine, so no substitute is used. `.ci/run` installs tcllib, Tcl, make and patch from Debian where they are missing. It stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or `$PDK_ROOT` is missing.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run.
+
+## Own checks
+
+`make test` also runs the project's own checks on the merged library (`make checks`). Each is a stage of its own in CI's log.
+
+| Check | Command | Fails when |
+|---|---|---|
+| Arcs | `bin/geknee check arcs` | An arc failed to simulate or parse, or the library and the arc list differ |
+| Unseen points | `bin/geknee check unseen` | A written arc is more than 5.0% or 2 ps from SPICE at an overlay point |
+| Misses | `bin/geknee check misses` | A missed arc is not on `signoff/pending` with its error, or a miss row stands without a miss |
+| Gates | `bin/geknee check gates` | `signoff/pending` holds a row for the unseen points, the timed paths or the kit median, which are accuracy gates and never pending |
+| Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
+| Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
+
+The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss, and so is left out of the library, the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around. It fails when no version of a path is complete.
 
 ## Profiles
 
@@ -59,13 +74,15 @@ These stage times come from `.ci/run` on a fresh clone of commit 5991873 with an
 |---|---|
 | `bin/geknee` | The command line: `characterise`, `merge`, `check` |
 | `lib/geknee/` | The Tcl package, one file per part |
-| `decks/` | SPICE deck templates for arcs, truth tables and pin capacitance |
-| `config/` | Corners, profiles and cell lists |
-| `sta/` | Tcl for OpenSTA |
+| `decks/` | SPICE deck templates for arcs, truth tables, pin capacitance and timed paths |
+| `config/` | Corners, profiles, cell lists and timed paths |
+| `sta/` | Tcl for OpenSTA: the off-grid interpolation check and the timed paths |
 | `signoff/` | The sign-off configuration and the pending list |
 | `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/`, planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
 | `reports/` | Short committed reports, each naming the run that made it |
 | `samples/` | A small committed Liberty sample |
 
-Everything built goes under `build/`. The cache (`build/cache`) and the run folders (`build/run`) are shared by all profiles, and each profile's results lie under `build/<profile>/`. `make clean-cache` empties the cache.
+Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
+
+`make` merges only the cells of the run that has just ended. A characterisation that fails or is stopped removes the merged library, so no stale library stays in place.
