@@ -212,5 +212,17 @@ test pool-2.6 {two runs at once on one cache each get their own run folders and 
         [dict get [geknee::pool::stats] hits] [glob -nocomplain -tails -directory [file join $scratch run] *-w*]
 } -result {{0 0} 1 1 1 {}}
 
+test pool-2.7 {an entry that cannot be read is named, moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    file delete $entry
+    file mkdir $entry
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] [file isfile $entry] \
+        [string match "*$entry cannot be read*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out cannot be read*" -match glob -result {1 1 1 1}
+
 removeDirectory pool_scratch
 cleanupTests

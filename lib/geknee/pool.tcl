@@ -129,10 +129,11 @@ proc geknee::pool::fetch {key check} {
     }
 
     # Check the hash line, then parse
-    set bytes [slurp_bytes $entry]
-    set newline [string first \n $bytes]
     set problem ""
-    if {$newline < 0 || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $bytes 0 $newline-1] -> stored]} {
+    if {[catch {slurp_bytes $entry} bytes]} {
+        set problem "cannot be read ($bytes)"
+    } elseif {[set newline [string first \n $bytes]] < 0
+              || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $bytes 0 $newline-1] -> stored]} {
         set problem "has no hash line"
     } else {
         set output [string range $bytes $newline+1 end]
@@ -150,8 +151,11 @@ proc geknee::pool::fetch {key check} {
     set folder [file join [cache_dir] bad]
     file mkdir $folder
     set moved [file join $folder $key.out]
-    if {[catch {file rename -force $entry $moved}]} {
-        set moved "nowhere, because another run moved or replaced it"
+    if {[catch {file delete -force $moved; file rename $entry $moved} reason]} {
+        if {[file exists $entry]} {
+            error "cache entry $entry $problem, and it cannot be moved to $folder: $reason"
+        }
+        set moved "nowhere, because another run moved it first"
     }
     set text "cache entry $entry $problem; moved to $moved, and its deck runs again"
     lappend bad $text
