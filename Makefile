@@ -46,7 +46,7 @@ study:
 	@exit 1
 
 clean:
-	rm -rf build/ci build/study build/signoff
+	rm -rf build/ci build/study build/signoff build/run
 
 clean-cache:
 	rm -rf build/cache

@@ -164,7 +164,7 @@ Building the first two cells changed the plan in four places, and those changes 
 Repairs after the first landing
 -------------------------------
 
-A run with bad input, as a new user would make it, and a read of the project against its rules found rows 21 to 26, and a review of the changed plan by a reviewer who had only the specification and that plan found row 27. Each fix is built with the test that covers it. The old behaviour of rows 21 to 23 was shown by planting each case on the pool of the first landing (commit da1fe81) in scratch runs of 2026-12-20.
+A run with bad input, as a new user would make it, and a read of the project against its rules found rows 21 to 26, a review of the changed plan by a reviewer who had only the specification and that plan found row 27, and a probe of the built repairs in scratch clones found rows 28 to 33. Each fix is built with the test that covers it. The old behaviour of rows 21 to 23 was shown by planting each case on the pool of the first landing (commit da1fe81) in scratch runs of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +210,33 @@ A run with bad input, as a new user would make it, and a read of the project aga
      - serious
      - Each stage of a path lists versions (the other side state, or the input ramp driving the next stage directly). The check times the first version whose arcs are all written, names each arc it went around, and fails only when no version of a path is complete.
      - ``paths-2.2`` to ``paths-2.6``
+   * - 28
+     - The timed-path check went around any arc that the library lacked, so a path passed with its clkinv_8 stage dropped after only fa_1 had been characterised, and no row said why.
+     - serious
+     - A version is passed over only when its arc stands on the pending list as a miss of the corner, or its cell as absent from the library, and the note names that row. Any other missing arc fails the check.
+     - ``paths-2.2`` to ``paths-2.8``, ``paths-6.5``
+   * - 29
+     - The gate-row check matched a few exact spellings, so ``geknee:paths``, ``geknee:timedpaths``, ``geknee:median``, ``hd_tt_025C:reference/tt``, ``misses:timed-paths`` and ``tests:kit-median`` stood on the list while CI passed.
+     - serious
+     - Every field of a key is compared without case or punctuation against the start of a gate word, ``misses:`` and ``tests:`` rows must have their own shape, and a key with an empty field is refused.
+     - ``check-4.1`` to ``check-4.5``
+   * - 30
+     - An error while a finished run was collected (``sha256sum`` failing while its output was stored) was raised inside the event loop, and the pool waited for ever.
+     - moderate
+     - Collecting and starting a run are caught, and each failure becomes a failed result that names the deck, so the pool goes on.
+     - ``pool-3.1``, ``pool-3.2``
+   * - 31
+     - An entry copied onto another deck's name (the 100 C output under the 25 C key) was taken as a hit, and an entry that was a named pipe or a directory hung or stopped the run.
+     - moderate
+     - The hash line also holds the deck's own key, which must equal the entry's name, and an entry that is not a plain file is named and moved aside unopened.
+     - ``pool-2.7`` to ``pool-2.9``
+   * - 32
+     - ``check unseen`` read every overlay file, so a file left by an earlier run of another cell list failed the check.
+     - moderate
+     - The check reads the overlay files of the cells in ``cells.txt``, as the merge does.
+     - ``check-1.6``
+   * - 33
+     - A cell listed twice was characterised twice and then broke the merge.
+     - minor
+     - ``characterise`` refuses a cell listed twice before anything runs.
+     - ``flow-3.3``

@@ -117,6 +117,25 @@ test check-1.5 {missing, garbled and unmatched overlay rows fail} -body {
         [catch {geknee::check::unseen_files [file join $scratch none.lib] [list [overlay $rows {}]]}]
 } -result {1 1 1 1 {no overlay points for sky130_fd_sc_hd__check_1/A-Y/!B} 1}
 
+test check-1.6 {the check reads the overlay files of the last run's cells, and no file left from another run} -body {
+    set geknee::flow::build [file join $scratch build]
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    file mkdir [file join $out overlay]
+    file copy -force $library [geknee::flow::library ci tt_025C_1v80]
+    overlay [file join $out overlay sky130_fd_sc_hd__check_1.tsv] {}
+    set channel [open [file join $out overlay sky130_fd_sc_hd__clkinv_8.tsv] w]
+    puts $channel "sky130_fd_sc_hd__clkinv_8/A-Y\t0.5\t0.05\t0.1\t0.1\t0.1\t0.1"
+    close $channel
+    set channel [open [file join $out cells.txt] w]
+    puts $channel sky130_fd_sc_hd__check_1
+    close $channel
+    set passed [geknee::check::unseen ci tt_025C_1v80 ""]
+    file delete [file join $out cells.txt]
+    set missing [catch {geknee::check::unseen ci tt_025C_1v80 ""} message]
+    set geknee::flow::build ""
+    list [string match "2 arc(s), 4 overlay point(s)*" $passed] $missing [string match "*cells.txt is missing" $message]
+} -result {1 1 1}
+
 # Write a misses file and a pending list
 proc write {file text} {
     set channel [open $file w]
@@ -178,22 +197,25 @@ geknee:study  not built yet
 
 test check-4.1 {a list without a gate row passes and counts its rows} -body {
     geknee::check::gates_file [write $pending $ordinary]
-} -match glob -result {4 row(s) on *, none for an accuracy gate (reference, arcs, unseen, timed-paths, kit-median)}
+} -match glob -result {4 row(s) on *, none for an accuracy gate (reference, arc, unseen, overlay, timedpath, path, kitmedian, median)}
 
-test check-4.2 {a row for any accuracy gate fails and is named} -body {
+test check-4.2 {a row for an accuracy gate fails and is named, however it is spelled} -body {
     lmap key {geknee:timed-paths geknee:unseen geknee:kit_median hd_tt_025C:reference
               hd_tt_025C:reference:kit_median_error_tt_plain_pct hd_tt_025C:arcs:sky130_fd_sc_hd__fa_1
-              geknee:Timed-Paths-first geknee:unseen_points} {
+              geknee:Timed-Paths-first geknee:unseen_points geknee:paths geknee:timed-path geknee:timedpaths
+              geknee:kitmedian geknee:median geknee:overlay geknee:unseen.points geknee:kit-median/tt
+              hd_tt_025C:reference/tt hd_tt_025C:arcs/tt geknee:timed‑paths geknee:misc:timed-paths} {
         list [catch {geknee::check::gates_file [write $pending "$ordinary$key  not met yet\n"]} message] \
             [string match "row $key stands for the accuracy gate *" $message]
     }
-} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
-test check-4.3 {keys just past a gate name pass} -body {
-    lmap key {geknee:timed-path geknee:unseenly geknee:arc hd_tt_025C:liberty:reference} {
+test check-4.3 {keys just short of a gate word pass} -body {
+    lmap key {geknee:unsee geknee:media geknee:overla geknee:pat geknee:timed hd_tt_025C:referenc
+              geknee:kit geknee:ar geknee:mapping} {
         catch {geknee::check::gates_file [write $pending "$key  not met yet\n"]}
     }
-} -result {0 0 0 0}
+} -result {0 0 0 0 0 0 0 0 0}
 
 test check-4.4 {two gate rows are both named, in either order} -body {
     set first [catch {geknee::check::gates_file [write $pending "geknee:unseen  a\ngeknee:timed-paths  b\n"]} one]
@@ -202,11 +224,16 @@ test check-4.4 {two gate rows are both named, in either order} -body {
         [string match "*geknee:unseen*" $one] [string match "*geknee:timed-paths*" $two]
 } -result {1 1 2 2 1 1}
 
-test check-4.5 {a missing list, a row without a reason and a key without a check fail} -body {
-    list [catch {geknee::check::gates_file [file join $scratch none]}] \
-        [catch {geknee::check::gates_file [write $pending "geknee:timed-paths\n"]} message] $message \
-        [catch {geknee::check::gates_file [write $pending "geknee  not built\n"]}]
-} -match glob -result {1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} 1}
+test check-4.5 {a missing list, a row without a reason and malformed keys fail} -body {
+    set results [list [catch {geknee::check::gates_file [file join $scratch none]}] \
+        [catch {geknee::check::gates_file [write $pending "geknee:timed-paths\n"]} message] $message]
+    foreach key {geknee geknee: geknee::timed-paths misses:timed-paths misses:ci:tt_025C_1v80:kit-median
+                 tests:kit-median tests:pool-2.1x} {
+        lappend results [catch {geknee::check::gates_file [write $pending "$key  not met yet\n"]} message] \
+            [string match "*: key '$key' is not *" $message]
+    }
+    set results
+} -match glob -result {1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 removeDirectory check_scratch
 cleanupTests

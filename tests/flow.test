@@ -71,6 +71,15 @@ test flow-3.1 {merge takes the cells of the last run's list, and no other per-ce
 } -output "*sky130_fd_sc_hd__nand2_1 has no written arc, so it is not merged*merged 1 cell(s)*" \
   -match glob -result {0 sky130_fd_sc_hd__xor2_1}
 
+test flow-3.3 {a cell listed twice is refused before anything runs} -body {
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    set channel [open [file join $out cells.txt] w]
+    puts $channel "left by an earlier run"
+    close $channel
+    list [geknee::flow::main {characterise -cell {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8}}] \
+        [file exists [file join $out cells.txt]]
+} -result {1 1}
+
 test flow-3.2 {merge with no record of a completed run fails} -body {
     set out [geknee::flow::out_dir study tt_025C_1v80]
     file delete [file join $out cells.txt]

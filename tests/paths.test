@@ -68,11 +68,19 @@ proc variant {name args} {
     return [scratch $name $text]
 }
 
-# Plan a path on a library
-proc plan_on {path library} {
+# Plan a path on a library, with the arcs and cells that the list leaves out
+proc plan_on {path library {listed {}}} {
     set arcs [geknee::paths::library_arcs [geknee::liberty::read $library]]
-    return [geknee::paths::plan $path $arcs]
+    return [geknee::paths::plan $path $arcs $listed]
 }
+
+# Rows that leave out the A&!B carry arc, both carry arcs, or a whole cell
+set ab_row misses:ci:tt_025C_1v80:$adder/CIN-COUT/A&!B
+set ba_row misses:ci:tt_025C_1v80:$adder/CIN-COUT/!A&B
+set no_ab [dict create $adder/CIN-COUT/A&!B $ab_row]
+set no_carry [dict create $adder/CIN-COUT/A&!B $ab_row $adder/CIN-COUT/!A&B $ba_row]
+set no_inverter [dict create $inverter hd_tt_025C:liberty:$inverter/tt/present]
+set no_adder [dict create $adder hd_tt_025C:liberty:$adder/tt/present]
 
 # Time a plan in OpenSTA and return what it printed
 proc sta_run {plan library} {
@@ -164,7 +172,7 @@ test paths-2.1 {a library with every arc times the path as listed and goes aroun
 
 test paths-2.2 {without the A&!B carry arc the stages time the other state and name the arc they went around} -body {
     set library [variant no_ab.lib {timing \(\) \{} {when : "A&!B"}]
-    set plan [plan_on $carry $library]
+    set plan [plan_on $carry $library $no_ab]
     set deck [geknee::paths::deck $plan tt_025C_1v80]
     set arrivals [sta_arrivals $plan $library]
     list [dict get $plan version] [join [dict get $plan notes] \n] \
@@ -172,16 +180,16 @@ test paths-2.2 {without the A&!B carry arc the stages time the other state and n
         [regexp -all -line {^vs[2-5]_a s[2-5]_a 0 0$} $deck] [regexp -all -line {^vs[2-5]_b s[2-5]_b 0 1.8$} $deck] \
         [regexp {set sides \{s2_A 0 s2_B 1 s3_A 0 s3_B 1 s4_A 0 s4_B 1 s5_A 0 s5_B 1\}} [slurp [file join $scratch sta carry4.tcl]]] \
         [dict size $arrivals]
-} -result {{stage 2 !A&B, stage 4 !A&B} {path carry4 stage 2 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, which the library lacks, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
-path carry4 stage 4 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, which the library lacks, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B} {{} !A&B !A&B !A&B !A&B} 4 4 1 4}
+} -result {{stage 2 !A&B, stage 4 !A&B} {path carry4 stage 2 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
+path carry4 stage 4 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B} {{} !A&B !A&B !A&B !A&B} 4 4 1 4}
 
 test paths-2.3 {without both carry arcs no version is complete} -body {
-    plan_on $carry [variant no_carry.lib {timing \(\) \{} {related_pin : "CIN"}]
+    plan_on $carry [variant no_carry.lib {timing \(\) \{} {related_pin : "CIN"}] $no_carry
 } -returnCodes error -result {path carry4: no version is complete, because the library holds none of sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B for stage 2}
 
 test paths-2.4 {without clkinv_8 the input drives the first fa_1 directly, and the note says so} -body {
     set library [variant no_inverter.lib {cell \("sky130_fd_sc_hd__clkinv_8"\) \{}]
-    set plan [plan_on $carry $library]
+    set plan [plan_on $carry $library $no_inverter]
     set deck [geknee::paths::deck $plan tt_025C_1v80]
     set arrivals [sta_arrivals $plan $library]
     list [dict get $plan version] [dict get $plan notes] \
@@ -189,17 +197,17 @@ test paths-2.4 {without clkinv_8 the input drives the first fa_1 directly, and t
         [regexp -line {^x2 s2_a s2_b in } $deck] [regexp -line {^x1 } $deck] \
         [regexp -line {^@@ pin path_in \^ 0\.0\n@@ pin u2/CIN \^ } $sta_output] \
         [regexp -line {^@@ arrival 0.05 rise \^ } $sta_output] [regexp {\n  if abs\(yend - 1\.8\) .*\n  if abs\(yend - 0\) } $deck]
-} -result {{stage 1 dropped} {{path carry4 stage 1 goes around sky130_fd_sc_hd__clkinv_8/A-Y, which the library lacks, so the stage is dropped and its input drives the next stage directly}} 1 1 0 1 1 1}
+} -result {{stage 1 dropped} {{path carry4 stage 1 goes around sky130_fd_sc_hd__clkinv_8/A-Y, left out by hd_tt_025C:liberty:sky130_fd_sc_hd__clkinv_8/tt/present, so the stage is dropped and its input drives the next stage directly}} 1 1 0 1 1 1}
 
 test paths-2.5 {a path whose every stage is dropped is not complete} -body {
     set library [variant no_inverter.lib {cell \("sky130_fd_sc_hd__clkinv_8"\) \{}]
-    plan_on [dict create name lone slews 0.05 load 0.01 stages [list [list [list $inverter A Y] drop]]] $library
+    plan_on [dict create name lone slews 0.05 load 0.01 stages [list [list [list $inverter A Y] drop]]] $library $no_inverter
 } -returnCodes error -result {path lone: no version is complete, because every stage is dropped}
 
 test paths-2.6 {a dropped middle or last stage wires its neighbours together} -body {
     set library [variant no_inverter.lib {cell \("sky130_fd_sc_hd__clkinv_8"\) \{}]
     set middle [plan_on [dict create name middle slews 0.05 load 0.01 stages [list \
-        [list [list $adder CIN COUT A 1 B 0]] [list [list $inverter A Y] drop] [list [list $adder CIN COUT A 0 B 1]]]] $library]
+        [list [list $adder CIN COUT A 1 B 0]] [list [list $inverter A Y] drop] [list [list $adder CIN COUT A 0 B 1]]]] $library $no_inverter]
     set deck [geknee::paths::deck $middle tt_025C_1v80]
     sta_arrivals $middle $library
     set first [list [regexp {u1 \(\.CIN\(path_in\), \.COUT\(n1\),.*u3 \(\.CIN\(n1\), \.COUT\(path_out\),} [geknee::paths::netlist $middle]] \
@@ -207,12 +215,31 @@ test paths-2.6 {a dropped middle or last stage wires its neighbours together} -b
         [regexp -all {@@ pin } $sta_output]]
     set library [variant no_adder.lib {cell \("sky130_fd_sc_hd__fa_1"\) \{}]
     set last [plan_on [dict create name last slews 0.05 load 0.01 stages [list \
-        [list [list $inverter A Y]] [list [list $adder CIN COUT A 1 B 0] drop]]] $library]
+        [list [list $inverter A Y]] [list [list $adder CIN COUT A 1 B 0] drop]]] $library $no_adder]
     set deck [geknee::paths::deck $last tt_025C_1v80]
     sta_arrivals $last $library
     list {*}$first [regexp {u1 \(\.A\(path_in\), \.Y\(path_out\)\)} [geknee::paths::netlist $last]] \
         [regexp -line {^x1 in vgnd vnb vpb vpwr out } $deck] [regexp -all -line {^x} $deck] [regexp -all {@@ pin } $sta_output]
 } -result {1 1 1 12 1 1 1 8}
+
+test paths-2.7 {an arc or cell that the library lacks and no row leaves out fails, naming it} -body {
+    set library [variant no_ab.lib {timing \(\) \{} {when : "A&!B"}]
+    set other_corner [dict create $adder/CIN-COUT/A&!B misses:ci:tt_100C_1v80:$adder/CIN-COUT/A&!B]
+    list [catch {plan_on $carry $library} first] $first \
+        [catch {plan_on $carry [variant no_inverter.lib {cell \("sky130_fd_sc_hd__clkinv_8"\) \{}] $no_adder} second] $second
+} -result {1 {path carry4 stage 2: the library lacks sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and no pending row leaves it out as a miss or its cell as absent} 1 {path carry4 stage 1: the library lacks sky130_fd_sc_hd__clkinv_8/A-Y, and no pending row leaves it out as a miss or its cell as absent}}
+
+test paths-2.8 {the rows that leave arcs and cells out are read for the corner only} -body {
+    set pending [scratch pending.txt "# Open items
+$ab_row  worst 7.12% (3.40 ps); bound 5.0% or 2 ps
+misses:ci:tt_100C_1v80:$adder/CIN-COUT/!A&B  worst 6.00%
+misses:study-ci:tt_025C_1v80:$inverter/A-Y  worst 5.50%
+hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present  not characterised yet
+hd_tt_025C:liberty:sky130_fd_sc_hd__xor3_1/tt/absent  not a presence row
+geknee:study  not built yet
+"]
+    list [geknee::paths::left_out $pending tt_025C_1v80] [catch {geknee::paths::left_out [file join $scratch none.txt] tt_025C_1v80}]
+} -result {{sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B sky130_fd_sc_hd__clkinv_8/A-Y misses:study-ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y sky130_fd_sc_hd__mux2i_4 hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present} 1}
 
 # OpenSTA
 
@@ -408,17 +435,18 @@ proc own_library {name scale} {
         {A {capacitance 0.02 rise_capacitance 0.02 fall_capacitance 0.02}}
     return $file
 }
+set empty_pending [scratch empty_pending "# Open items\n"]
 set one_stage_config [scratch one_stage.tcl "path inv slews {0.05 0.5} load 0.01 stages {{{$inverter A Y}}}\n"]
 
 test paths-6.1 {a library written from the project's own arc deck passes the one-stage path} -body {
     puts "paths: whole check on a library written from the arc deck"
-    set summary [geknee::paths::check_files [own_library own.lib 1.0] $one_stage_config tt_025C_1v80 [file join $scratch check]]
+    set summary [geknee::paths::check_files [own_library own.lib 1.0] $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending]
     list [regexp {^1 path\(s\), 4 point\(s\) within 10%, worst (\S+)% \(inv at \S+ ns, \S+\)$} $summary -> worst] \
         [expr {$worst < 0.5}] [file exists [file join $scratch check inv.v]] [file exists [file join $scratch check inv.tcl]]
 } -result {1 1 1 1}
 
 test paths-6.2 {the same library with delays 12% long fails on every point} -body {
-    geknee::paths::check_files [own_library long.lib 1.12] $one_stage_config tt_025C_1v80 [file join $scratch check]
+    geknee::paths::check_files [own_library long.lib 1.12] $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending
 } -returnCodes error -match glob -result {4 of 4 point(s) over 10%:
 inv at 0.05 ns, rise: ngspice * ns, OpenSTA * ns (*%)
 *}
@@ -427,12 +455,12 @@ test paths-6.3 {a missing or garbled library, or one in picoseconds or with anot
     set garbled [scratch garbled.lib [string map {{area : 16.2656 ;} {area : 16.2656}} [slurp $cells]]]
     set picoseconds [scratch ps.lib [string map {{time_unit : "1ns"} {time_unit : "1ps"}} [slurp $cells]]]
     set derated [scratch derated.lib [string map {{slew_derate_from_library : 1 ;} {slew_derate_from_library : 0.5 ;}} [slurp $cells]]]
-    list [catch {geknee::paths::check_files [file join $scratch none.lib] $one_stage_config tt_025C_1v80 [file join $scratch check]} missing] \
+    list [catch {geknee::paths::check_files [file join $scratch none.lib] $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending} missing] \
         [string match "*none.lib is missing" $missing] \
-        [catch {geknee::paths::check_files $garbled $one_stage_config tt_025C_1v80 [file join $scratch check]} broken] \
+        [catch {geknee::paths::check_files $garbled $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending} broken] \
         [string match "liberty: *garbled.lib:*" $broken] \
-        [catch {geknee::paths::check_files $picoseconds $one_stage_config tt_025C_1v80 [file join $scratch check]} units] $units \
-        [catch {geknee::paths::check_files $derated $one_stage_config tt_025C_1v80 [file join $scratch check]} derate] $derate
+        [catch {geknee::paths::check_files $picoseconds $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending} units] $units \
+        [catch {geknee::paths::check_files $derated $one_stage_config tt_025C_1v80 [file join $scratch check] $empty_pending} derate] $derate
 } -match glob -result {1 1 1 1 1 {*ps.lib: time_unit must be 1ns} 1 {*derated.lib: slew_derate_from_library must be 1.0000000000, as in the shipped header that the decks use}}
 
 test paths-6.4 {the check finds the corner's merged library of the profile} -body {
@@ -448,12 +476,12 @@ test paths-6.5 {without the A&!B carry arc the whole check times the other state
     set out [file join $scratch build ci lib tt_025C_1v80]
     file mkdir $out
     file copy -force [variant no_ab.lib {timing \(\) \{} {when : "A&!B"}] [file join $out geknee_sky130_fd_sc_hd__tt_025C_1v80.lib]
-    set code [catch {geknee::paths::check ci tt_025C_1v80 [file join $root signoff pending]} message]
+    set code [catch {geknee::paths::check ci tt_025C_1v80 [scratch ab_pending "$ab_row  worst 7.12%\n"]} message]
     set geknee::flow::build ""
     set folder [file join $scratch build ci paths tt_025C_1v80]
     list $code [lindex [split $message \n] 0] [file exists [file join $folder carry4.v]] [file exists [file join $folder carry4.tcl]]
-} -output {*paths: path carry4 stage 2 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, which the library lacks, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
-paths: path carry4 stage 4 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, which the library lacks, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
+} -output {*paths: path carry4 stage 2 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
+paths: path carry4 stage 4 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
 *paths: carry4       stage 2 !A&B, stage 4 !A&B      0.05 rise *} -match glob -result {1 {4 of 4 point(s) over 10%:} 1 1}
 
 removeDirectory paths_scratch

@@ -66,13 +66,15 @@ test pool-1.2 {a second run of the same deck is a cache hit with the same result
     list [dict get $stats runs] [dict get $stats hits] [expr {$again eq $cold}]
 } -result {0 1 1}
 
-test pool-1.3 {an entry is a hash line, then the raw ngspice output that the hash covers} -body {
-    set entry [entry_of [geknee::deck::arc $arc tt_025C_1v80 $points]]
+test pool-1.3 {an entry is a hash line with its deck's key, then the raw ngspice output that the hash covers} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
     set lines [split [slurp $entry] \n]
 
     # Hash the rest of the file apart from the pool, with the system tool
     set rest [lindex [exec sh -c "tail -n +2 '$entry' | sha256sum"] 0]
-    list [regexp {^sha256 [0-9a-f]{64}$} [lindex $lines 0]] [expr {[lindex $lines 0] eq "sha256 $rest"}] \
+    list [regexp {^sha256 [0-9a-f]{64} deck [0-9a-f]{64}$} [lindex $lines 0]] \
+        [expr {[lindex $lines 0] eq "sha256 $rest deck [geknee::pool::key $deck]"}] \
         [llength [lsearch -all -regexp $lines {^rise 0 \S+ \S+$}]] \
         [llength [glob -nocomplain -directory $cache *.tmp]]
 } -result {1 1 1 0}
@@ -157,7 +159,7 @@ test pool-2.4 {an entry whose hash holds but whose output does not parse is move
     set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
     set entry [entry_of $deck]
     set output "rise 0 1.0e-11\n"
-    spit $entry "sha256 [geknee::pool::digest $output]\n$output"
+    spit $entry "sha256 [geknee::pool::digest $output] deck [geknee::pool::key $deck]\n$output"
     geknee::pool::reset_stats
     set again [first_point $deck]
     set stats [geknee::pool::stats]
@@ -221,8 +223,59 @@ test pool-2.7 {an entry that cannot be read is named, moved aside and simulated 
     set again [first_point $deck]
     set stats [geknee::pool::stats]
     list [expr {$again eq $cold}] [dict get $stats runs] [file isfile $entry] \
-        [string match "*$entry cannot be read*" [dict get $stats bad]]
-} -output "*geknee: cache entry *.out cannot be read*" -match glob -result {1 1 1 1}
+        [string match "*$entry is a directory, not a file*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out is a directory, not a file*" -match glob -result {1 1 1 1}
+
+test pool-2.8 {the 100 C entry copied onto the 25 C deck's name is caught, named, moved aside and simulated again} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set hot_deck [geknee::deck::arc $arc tt_100C_1v80 $points]
+    file copy -force [entry_of $hot_deck] [entry_of $deck]
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    set stats [geknee::pool::stats]
+    list [expr {$again eq $cold}] [dict get $stats runs] \
+        [string match "*[entry_of $deck] holds the output of deck [geknee::pool::key $hot_deck]*" [dict get $stats bad]]
+} -output "*geknee: cache entry *.out holds the output of deck *" -match glob -result {1 1 1}
+
+test pool-2.9 {an entry that is a named pipe is named and moved aside without being opened} -body {
+    set deck [geknee::deck::arc $arc tt_025C_1v80 $points]
+    set entry [entry_of $deck]
+    file delete $entry
+    exec mkfifo $entry
+    geknee::pool::reset_stats
+    set again [first_point $deck]
+    list [expr {$again eq $cold}] [dict get [geknee::pool::stats] runs] [file isfile $entry]
+} -output "*geknee: cache entry *.out is a fifo, not a file*" -match glob -result {1 1 1}
+
+# Replace a pool step with one that fails, for the body of a test
+proc failing {step body} {
+    rename geknee::pool::$step geknee::pool::Saved
+    proc geknee::pool::$step args {error "planted failure"}
+    set code [catch {uplevel 1 $body} result]
+    rename geknee::pool::$step ""
+    rename geknee::pool::Saved geknee::pool::$step
+    return -code $code $result
+}
+
+test pool-3.1 {a run that cannot be collected fails its deck, and the pool goes on to the next} -body {
+    foreach deck $small {
+        file delete [entry_of $deck]
+    }
+    failing store {
+        set results [geknee::pool::run_each $small {{wants a} {wants b}}]
+    }
+    list [lmap result $results {dict get $result status}] \
+        [string match "the run of deck * could not be collected: planted failure" [dict get [lindex $results 0] message]] \
+        [file exists [entry_of [lindex $small 0]]] [glob -nocomplain -tails -directory [file join $scratch run] *-w*]
+} -result {{failed failed} 1 0 {}}
+
+test pool-3.2 {a deck that cannot start fails, and the pool goes on to the next} -body {
+    failing launch {
+        set results [geknee::pool::run_each $small {{wants a} {wants b}}]
+    }
+    list [lmap result $results {dict get $result status}] \
+        [string match "deck * could not start in *: planted failure" [dict get [lindex $results 1] message]]
+} -result {{failed failed} 1}
 
 removeDirectory pool_scratch
 cleanupTests

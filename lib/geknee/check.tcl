@@ -103,14 +103,11 @@ proc geknee::check::unseen_files {library overlay_files} {
     return "[dict size $arcs] arc(s), $count overlay point(s), worst [geknee::flow::percent $worst]% ($worst_text)"
 }
 
+# Take the overlay files of the last run's cells only, as the merge takes their libraries
 proc geknee::check::unseen {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    set library [geknee::flow::library $profile $corner]
-    set files [lsort [glob -nocomplain -directory [file join $out overlay] *.tsv]]
-    if {[llength $files] == 0} {
-        error "no overlay samples in [file join $out overlay]"
-    }
-    return [unseen_files $library $files]
+    set files [lmap cell [lines [file join $out cells.txt]] {file join $out overlay $cell.tsv}]
+    return [unseen_files [geknee::flow::library $profile $corner] $files]
 }
 
 # Misses against the list: every miss listed with its error, and no row without a miss
@@ -202,11 +199,11 @@ proc geknee::check::arcs {profile corner pending} {
 
 # Accuracy gates off the list: no row may stand for a gate that fails CI when missed
 #
-# Arc misses (misses:) and listed test misses (tests:) are rows of their own kind.
-# Any other key is NAME:CHECK or NAME:CHECK:ITEM, and a CHECK that names a gate, alone
-# or followed by - or _, marks a gate row.
+# A key is NAME:CHECK or NAME:CHECK:ITEM. Every field is compared lower-cased and with
+# everything but letters and digits taken out, so other spellings of a gate match too.
+# Arc misses and listed test misses are rows of their own shape and are not gates.
 namespace eval geknee::check {
-    variable gates {reference arcs unseen timed-paths kit-median}
+    variable gates {reference arc unseen overlay timedpath path kitmedian median}
 }
 
 proc geknee::check::gates_file {pending_file} {
@@ -222,16 +219,34 @@ proc geknee::check::gates_file {pending_file} {
         }
         incr count
         set fields [split $key :]
-        if {[lindex $fields 0] in {misses tests}} {
-            continue
-        }
-        if {[llength $fields] < 2} {
+        if {[llength $fields] < 2 || "" in $fields} {
             error "$pending_file: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
         }
-        set check [string tolower [string map {_ -} [lindex $fields 1]]]
-        foreach gate $gates {
-            if {$check eq $gate || [string match $gate-* $check]} {
-                lappend problems "row $key stands for the accuracy gate '$gate', which fails CI when missed and is never pending"
+
+        # Hold misses and test rows to their own shape
+        switch -- [lindex $fields 0] {
+            misses {
+                if {[llength $fields] < 4 || ![string match */* [join [lrange $fields 3 end] :]]} {
+                    error "$pending_file: key '$key' is not misses:PROFILE:CORNER:CELL/PIN-OUTPUT"
+                }
+                continue
+            }
+            tests {
+                if {![regexp {^tests:[a-z]+-[0-9]+(\.[0-9]+)*$} $key]} {
+                    error "$pending_file: key '$key' is not tests:SUITE-NUMBER"
+                }
+                continue
+            }
+        }
+
+        # Find a gate word at the start of any field
+        foreach field $fields {
+            set word [regsub -all {[^a-z0-9]} [string tolower $field] ""]
+            foreach gate $gates {
+                if {[string match $gate* $word]} {
+                    lappend problems "row $key stands for the accuracy gate '$gate', which fails CI when missed and is never pending"
+                    break
+                }
             }
         }
     }

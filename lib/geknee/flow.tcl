@@ -342,6 +342,12 @@ proc geknee::flow::main {arguments} {
         characterise {
             set cells [expr {[dict get $settings -cell] ne "" ? [dict get $settings -cell] \
                 : [geknee::config::cells [dict get $settings -cells]]}]
+            foreach cell [lsort -unique $cells] {
+                if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+                    puts stderr "geknee: cell $cell is listed twice"
+                    return 1
+                }
+            }
             geknee::pool::configure -jobs [dict get $settings -j]
             set start [clock milliseconds]
 
@@ -356,7 +362,7 @@ proc geknee::flow::main {arguments} {
             write_lines [file join [out_dir $profile $corner] run.tsv] [list \
                 "command\tbin/geknee characterise [join $arguments]" \
                 "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
-                "wall_s\t$wall" "jobs\t[dict get $settings -j]" "cores\t[exec nproc]" \
+                "wall_s\t$wall" "jobs\t[dict get $settings -j]" "cores\t[exec getconf _NPROCESSORS_ONLN]" \
                 "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]"]
             if {[dict get $result failed]} {
                 puts stderr "geknee: [dict get $result failed] arc(s) failed to simulate or parse"

@@ -167,11 +167,34 @@ proc geknee::paths::Arc {path number version} {
     return [dict create cell $cell pin $pin output $output side $levels when $when key $key]
 }
 
+# Arcs and cells that stand on the pending list as left out of a corner's library
+#
+# Returns a dict from arc key or cell name to the row that leaves it out: a miss
+# of the corner (misses:PROFILE:CORNER:ARC) or a cell of sign-off's liberty check.
+proc geknee::paths::left_out {pending corner} {
+    set listed [dict create]
+    foreach line [geknee::check::lines $pending] {
+        if {[string match #* [string trim $line]]} {
+            continue
+        }
+        set key [lindex [regexp -inline {^\S+} $line] 0]
+        if {[regexp {^misses:[^:]+:([^:]+):(.+)$} $key -> row_corner arc]} {
+            if {$row_corner eq $corner} {
+                dict set listed $arc $key
+            }
+        } elseif {[regexp {^[^:]+:liberty:([^/:]+)/[^/:]+/present$} $key -> cell]} {
+            dict set listed $cell $key
+        }
+    }
+    return $listed
+}
+
 # Choose the first version of every stage whose arc the library holds
 #
-# Returns the path with its chosen stages (an arc dict or drop), the arcs it
-# went around and a label of the version.
-proc geknee::paths::plan {path arcs} {
+# A version may be passed over only when its arc, or its whole cell, stands in
+# listed (see left_out). Returns the path with its chosen stages (an arc dict or
+# drop), the arcs it went around and a label of the version.
+proc geknee::paths::plan {path arcs {listed {}}} {
     set name [dict get $path name]
     set chosen {}
     set notes {}
@@ -201,16 +224,26 @@ proc geknee::paths::plan {path arcs} {
                 set choice $arc
                 break
             }
-            lappend passed $key
+
+            # Go around only an arc that the list leaves out
+            if {[dict exists $listed $key]} {
+                set row [dict get $listed $key]
+            } elseif {[dict exists $listed [dict get $arc cell]]} {
+                set row [dict get $listed [dict get $arc cell]]
+            } else {
+                error "path $name stage $number: the library lacks $key, and no pending row leaves it out as a miss or its cell as absent"
+            }
+            lappend passed [list $key $row]
         }
         if {$choice eq ""} {
-            error "path $name: no version is complete, because the library holds none of [join $passed {, }] for stage $number"
+            error "path $name: no version is complete, because the library holds none of [join [lmap item $passed {lindex $item 0}] {, }] for stage $number"
         }
-        foreach key $passed {
+        foreach item $passed {
+            lassign $item key row
             if {$choice eq "drop"} {
-                lappend notes "path $name stage $number goes around $key, which the library lacks, so the stage is dropped and its input drives the next stage directly"
+                lappend notes "path $name stage $number goes around $key, left out by $row, so the stage is dropped and its input drives the next stage directly"
             } else {
-                lappend notes "path $name stage $number goes around $key, which the library lacks, and times [dict get $choice key]"
+                lappend notes "path $name stage $number goes around $key, left out by $row, and times [dict get $choice key]"
             }
         }
         if {$position > 1} {
@@ -636,12 +669,13 @@ proc geknee::paths::table {rows} {
 # Check
 
 # Time every listed path in OpenSTA and ngspice and hold them to the limit
-proc geknee::paths::check_files {library config corner folder} {
+proc geknee::paths::check_files {library config corner folder pending} {
     variable limit
     if {![file exists $library]} {
         error "$library is missing"
     }
     set paths [read_config $config]
+    set listed [left_out $pending $corner]
     set parsed [geknee::liberty::read $library]
 
     # Require the units that set_input_transition and set_load take
@@ -673,7 +707,7 @@ proc geknee::paths::check_files {library config corner folder} {
     set arcs [library_arcs $parsed]
     set plans {}
     dict for {name path} $paths {
-        set plan [plan $path $arcs]
+        set plan [plan $path $arcs $listed]
         foreach note [dict get $plan notes] {
             Say $note
         }
@@ -734,7 +768,7 @@ proc geknee::paths::check_files {library config corner folder} {
 proc geknee::paths::check {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
     set folder [file join [file dirname [file dirname $out]] paths $corner]
-    return [check_files [geknee::flow::library $profile $corner] [geknee::path config paths.tcl] $corner $folder]
+    return [check_files [geknee::flow::library $profile $corner] [geknee::path config paths.tcl] $corner $folder $pending]
 }
 
 proc geknee::paths::Say {text} {

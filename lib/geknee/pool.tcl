@@ -109,12 +109,15 @@ proc geknee::pool::digest {bytes} {
     return $hash
 }
 
-# Store an output that has parsed: hash line first, written under a temporary name
+# Store an output that has parsed, under a temporary name
+#
+# The first line holds the SHA-256 of the rest and the deck's own key, so an
+# entry copied onto another deck's name is caught as well.
 proc geknee::pool::store {key output} {
     set entry [file join [cache_dir] $key.out]
     set temporary $entry.[pid].tmp
     set channel [open $temporary wb]
-    puts -nonewline $channel "sha256 [digest $output]\n$output"
+    puts -nonewline $channel "sha256 [digest $output] deck $key\n$output"
     close $channel
     file rename -force $temporary $entry
     return $entry
@@ -130,11 +133,15 @@ proc geknee::pool::fetch {key check} {
 
     # Check the hash line, then parse
     set problem ""
-    if {[catch {slurp_bytes $entry} bytes]} {
+    if {[file type $entry] ne "file"} {
+        set problem "is a [file type $entry], not a file"
+    } elseif {[catch {slurp_bytes $entry} bytes]} {
         set problem "cannot be read ($bytes)"
     } elseif {[set newline [string first \n $bytes]] < 0
-              || ![regexp {^sha256 ([0-9a-f]{64})$} [string range $bytes 0 $newline-1] -> stored]} {
+              || ![regexp {^sha256 ([0-9a-f]{64}) deck ([0-9a-f]{64})$} [string range $bytes 0 $newline-1] -> stored owner]} {
         set problem "has no hash line"
+    } elseif {$owner ne $key} {
+        set problem "holds the output of deck $owner"
     } else {
         set output [string range $bytes $newline+1 end]
         if {[digest $output] ne $stored} {
@@ -149,9 +156,8 @@ proc geknee::pool::fetch {key check} {
 
     # Move the entry aside, so it can never reach a table or block a rerun
     set folder [file join [cache_dir] bad]
-    file mkdir $folder
     set moved [file join $folder $key.out]
-    if {[catch {file delete -force $moved; file rename $entry $moved} reason]} {
+    if {[catch {file mkdir $folder; file delete -force $moved; file rename $entry $moved} reason]} {
         if {[file exists $entry]} {
             error "cache entry $entry $problem, and it cannot be moved to $folder: $reason"
         }
@@ -237,6 +243,9 @@ proc geknee::pool::prepare {folder text} {
 }
 
 # Start the next deck on a free worker
+#
+# This runs inside the event loop, so a deck that cannot start becomes a failed
+# result instead of an error that would leave the pool waiting for ever.
 proc geknee::pool::start {worker} {
     variable queue
     variable busy
@@ -246,6 +255,17 @@ proc geknee::pool::start {worker} {
     set queue [lassign $queue job]
     lassign $job key text check
     set folder [worker_dir $worker]
+    if {[catch {launch $folder $text} pipe]} {
+        record $key [dict create status failed key $key log "" \
+            message "deck $key could not start in $folder: $pipe"]
+        tailcall start $worker
+    }
+    dict set busy $worker [list $key $check $pipe $folder [clock milliseconds]]
+    fileevent $pipe readable [list geknee::pool::finish $worker]
+}
+
+# Start ngspice on a deck in a run folder; returns the pipe
+proc geknee::pool::launch {folder text} {
     prepare $folder $text
     file delete [file join $folder ngspice.log] [file join $folder cpu.txt]
 
@@ -253,17 +273,24 @@ proc geknee::pool::start {worker} {
     set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 ; } 2> cpu.txt"
     set pipe [open [list | bash -c $command] r]
     fconfigure $pipe -blocking 0
-    dict set busy $worker [list $key $check $pipe $folder [clock milliseconds]]
-    fileevent $pipe readable [list geknee::pool::finish $worker]
+    return $pipe
 }
 
-# Collect a finished run, and cache its output only when it parses completely
+# Give a result to every deck of its key, and count the key done
+proc geknee::pool::record {key result} {
+    variable results
+    variable waiting
+    variable done
+    foreach index [dict get $waiting $key] {
+        dict set results $index $result
+    }
+    incr done
+}
+
+# Take a finished run when its pipe ends
 proc geknee::pool::finish {worker} {
     variable busy
-    variable results
-    variable done
     variable runs
-    variable waiting
     lassign [dict get $busy $worker] key check pipe folder started
     read $pipe
     if {![eof $pipe]} {
@@ -273,7 +300,16 @@ proc geknee::pool::finish {worker} {
     set status [catch {close $pipe} message]
     dict unset busy $worker
     incr runs
+    if {[catch {collect $key $check $folder $started $status $message} result]} {
+        set result [dict create status failed key $key log "" \
+            message "the run of deck $key in $folder could not be collected: $result"]
+    }
+    record $key $result
+    start $worker
+}
 
+# Judge a finished run, and cache its output only when it parses completely
+proc geknee::pool::collect {key check folder started status message} {
     set log [file join $folder ngspice.log]
     set output [expr {[file exists $log] ? [slurp_bytes $log] : ""}]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -302,11 +338,7 @@ proc geknee::pool::finish {worker} {
         store $key $output
         set result [dict create status ok output $output source run key $key cpu $cpu wall $wall]
     }
-    foreach index [dict get $waiting $key] {
-        dict set results $index $result
-    }
-    incr done
-    start $worker
+    return $result
 }
 
 # Run decks and return their raw outputs, failing on any failed run

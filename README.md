@@ -44,7 +44,7 @@ The project needs the `signoff` command, which is installed on the machine. `mak
 | Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
-The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss, and so is left out of the library, the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around. It fails when no version of a path is complete.
+The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
 
 ## Profiles
 
