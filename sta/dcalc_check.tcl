@@ -186,21 +186,6 @@ proc geknee::dcalc::script {plan library_file netlist_file} {
     return [join $lines \n]\n
 }
 
-# Run OpenSTA on a script and return what it printed
-proc geknee::dcalc::run_sta {script_file} {
-    if {[auto_execok sta] eq {}} {
-        error "sta is not on the PATH"
-    }
-    if {[catch {exec sta -no_init -no_splash -exit $script_file 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "sta exited with status [lindex $code 2]: [lindex [split [string trim $output] \n] end]"
-        }
-        error "sta could not run: $output"
-    }
-    return $output
-}
-
 # Compare OpenSTA's table values with the Tcl interpolator
 proc geknee::dcalc::evaluate {plan output} {
     variable kinds
@@ -419,7 +404,7 @@ proc geknee::dcalc::main {arguments} {
         set script_file [file join $folder $cell.tcl]
         Write $netlist_file [netlist $plan]
         Write $script_file [script $plan $library_file $netlist_file]
-        if {[catch {evaluate $plan [run_sta $script_file]} result]} {
+        if {[catch {evaluate $plan [geknee::run_sta $script_file]} result]} {
             Fail "$cell: $result (files kept in $folder)"
         }
         set count [expr {[llength [dict get $plan checks]] / 4}]

@@ -74,7 +74,7 @@ set library [geknee::liberty::read $case]
 set plan [lindex [geknee::dcalc::plan $library] 0]
 spit [file join $work case.v] [geknee::dcalc::netlist $plan]
 spit [file join $work case.tcl] [geknee::dcalc::script $plan $case [file join $work case.v]]
-set output [geknee::dcalc::run_sta [file join $work case.tcl]]
+set output [geknee::run_sta [file join $work case.tcl]]
 
 # Check whole runs
 test dcalc-1.1 {hand-made library passes} -body {

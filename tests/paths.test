@@ -89,7 +89,7 @@ proc sta_run {plan library} {
     set name [dict get $plan name]
     set netlist [spit [file join $folder $name.v] [geknee::paths::netlist $plan]]
     set script [spit [file join $folder $name.tcl] [geknee::paths::driver $plan $library $netlist]]
-    return [geknee::paths::run_sta $script]
+    return [geknee::run_sta $script]
 }
 
 # Time a plan in OpenSTA and return the arrivals, in ns
@@ -287,7 +287,7 @@ test paths-3.5 {a missing sta fails} -body {
     set saved $env(PATH)
     set env(PATH) [file join $scratch empty]
     unset -nocomplain ::auto_execs(sta)
-    set code [catch {geknee::paths::run_sta [file join $scratch sta inv.tcl]} message]
+    set code [catch {geknee::run_sta [file join $scratch sta inv.tcl]} message]
     set env(PATH) $saved
     unset -nocomplain ::auto_execs(sta)
     list $code $message

@@ -13,6 +13,21 @@ proc geknee::path {args} {
     return [file join $home {*}$args]
 }
 
+# Run OpenSTA on a script and return what it printed
+proc geknee::run_sta {script} {
+    if {[auto_execok sta] eq {}} {
+        error "sta is not on the PATH"
+    }
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            error "sta exited with status [lindex $code 2] on $script: [lindex [split [string trim $output] \n] end]"
+        }
+        error "sta could not run on $script: $output"
+    }
+    return $output
+}
+
 # Load the parts
 foreach part {config kit cell deck pool measure table optimise liberty pincap flow check paths} {
     source [file join [file dirname [info script]] $part.tcl]

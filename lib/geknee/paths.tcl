@@ -520,21 +520,6 @@ proc geknee::paths::Pins {plan} {
     return $pins
 }
 
-# Run OpenSTA on a script and return what it printed
-proc geknee::paths::run_sta {script} {
-    if {[auto_execok sta] eq {}} {
-        error "sta is not on the PATH"
-    }
-    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "sta exited with status [lindex $code 2] on $script: [lindex [split [string trim $output] \n] end]"
-        }
-        error "sta could not run on $script: $output"
-    }
-    return $output
-}
-
 # Read the arrivals that sta/paths.tcl printed: a dict of {slew edge} -> ns
 proc geknee::paths::parse_sta {plan output} {
     set name [dict get $plan name]
@@ -724,7 +709,7 @@ proc geknee::paths::check_files {library config corner folder pending} {
         Write $netlist [netlist $plan]
         Write $script [driver $plan [file normalize $library] $netlist]
         Say "OpenSTA on $name ($script)"
-        dict set arrivals $name [parse_sta $plan [run_sta $script]]
+        dict set arrivals $name [parse_sta $plan [geknee::run_sta $script]]
     }
 
     # Simulate the paths in ngspice
