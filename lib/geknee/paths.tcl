@@ -19,9 +19,7 @@ proc geknee::paths::read_config {file} {
     if {![file exists $file]} {
         error "$file is missing"
     }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [geknee::pool::slurp $file]
 
     variable defined [dict create]
     set reader [interp create -safe]
