@@ -368,14 +368,14 @@ test paths-4.4 {an ngspice output with a missing, empty, non-numeric, unsettled 
     set output [lindex [geknee::paths::run_decks [list $inverter_deck] [list [list geknee::paths::parse_spice inv {0.05 0.5}]]] 0]
     set line [lindex [regexp -inline -line {^fall 1 .*$} $output] 0]
     set cases [list \
-        [string map [list $line ""] $output] {inv: fall point at 0.5 ns is missing} \
-        [string map [list $line "fall 1"] $output] {inv: 0.5 ns fall has a missing or non-numeric measurement: 'fall 1'} \
-        [string map [list $line "fall 1 \$&delay_fall 1e-11"] $output] {inv: 0.5 ns fall has a missing or non-numeric measurement: 'fall 1 $&delay_fall 1e-11'} \
-        [string map [list $line "fall 1 nan 1e-11"] $output] {inv: 0.5 ns fall has a missing or non-numeric measurement: 'fall 1 nan 1e-11'} \
-        [string map [list $line "unsettled 1 fall"] $output] {inv: at 0.5 ns the output did not settle within 2% of its rail after the fall input edge} \
-        [string map [list $line "$line\n$line"] $output] {inv: 0.5 ns fall has two lines} \
+        [string map [list $line ""] $output] {inv: slew 0.5 ns has no fall line} \
+        [string map [list $line "fall 1"] $output] {inv: slew 0.5 ns fall edge has a missing or non-numeric measurement: 'fall 1'} \
+        [string map [list $line "fall 1 \$&delay_fall 1e-11"] $output] {inv: slew 0.5 ns fall edge has a missing or non-numeric measurement: 'fall 1 $&delay_fall 1e-11'} \
+        [string map [list $line "fall 1 nan 1e-11"] $output] {inv: slew 0.5 ns fall edge has a missing or non-numeric measurement: 'fall 1 nan 1e-11'} \
+        [string map [list $line "unsettled 1 fall"] $output] {inv: slew 0.5 ns did not settle within 2% of its rail on the fall edge} \
+        [string map [list $line "$line\n$line"] $output] {inv: slew 0.5 ns has two fall lines} \
         [string map [list $line "fall 2 1e-10 1e-11"] $output] {inv: unreadable line 'fall 2 1e-10 1e-11'} \
-        "" {inv: rise point at 0.05 ns is missing}]
+        "" {inv: slew 0.05 ns has no rise line}]
     set results {}
     foreach {text reason} $cases {
         if {![catch {geknee::paths::parse_spice inv {0.05 0.5} $text} message]} {

@@ -10,6 +10,60 @@ proc geknee::measure::is_number {text} {
     return [expr {![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}]
 }
 
+# Read the echo lines of a deck that runs both input edges at each point
+#
+# A line is "EDGE INDEX DELAY SLEW" in seconds, or "unsettled INDEX EDGE", as
+# geknee::deck::measure_block and the deck templates print them. labels names
+# each point in messages. Returns a dict: edges (INDEX,EDGE -> {delay slew} for
+# every numeric line) and failures (one message a bad, repeated or missing line).
+proc geknee::measure::edges {output labels deck} {
+    set count [llength $labels]
+    set seen [dict create]
+    set failures {}
+    foreach line [split $output \n] {
+        set line [string trim $line]
+        set fields [regexp -all -inline {\S+} $line]
+        set word [lindex $fields 0]
+        if {$word ni {rise fall unsettled}} {
+            continue
+        }
+        set index [lindex $fields 1]
+        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
+            lappend failures "$deck: unreadable line '$line'"
+            continue
+        }
+        set label [lindex $labels $index]
+        if {$word eq "unsettled"} {
+            lappend failures "$deck: $label did not settle within 2% of its rail on the [lindex $fields 2] edge"
+            dict set seen $index,[lindex $fields 2] failed
+            continue
+        }
+        if {[dict exists $seen $index,$word]} {
+            lappend failures "$deck: $label has two $word lines"
+            continue
+        }
+        dict set seen $index,$word failed
+        if {[llength $fields] != 4 || ![is_number [lindex $fields 2]] || ![is_number [lindex $fields 3]]} {
+            lappend failures "$deck: $label $word edge has a missing or non-numeric measurement: '$line'"
+            continue
+        }
+        dict set seen $index,$word [lrange $fields 2 3]
+    }
+
+    # Keep the numeric edges, and name every missing line
+    set edges [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        foreach edge {rise fall} {
+            if {![dict exists $seen $index,$edge]} {
+                lappend failures "$deck: [lindex $labels $index] has no $edge line"
+            } elseif {[dict get $seen $index,$edge] ne "failed"} {
+                dict set edges $index,$edge [dict get $seen $index,$edge]
+            }
+        }
+    }
+    return [dict create edges $edges failures $failures]
+}
+
 # Parse an arc deck's output into the four tables' values at each point
 #
 # points is the deck's point list {slew load}; sense is the arc's timing_sense.
@@ -22,39 +76,9 @@ proc geknee::measure::parse_arc {output points sense derate deck} {
     if {![is_number $derate] || $derate <= 0} {
         error "slew derate '$derate' is not a positive number"
     }
-    set count [llength $points]
-    set seen [dict create]
-    set failures {}
-
-    # Collect the echo lines of each point and edge
-    foreach line [split $output \n] {
-        set line [string trim $line]
-        set word [lindex [split $line] 0]
-        if {$word ni {rise fall unsettled}} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        set index [lindex $fields 1]
-        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
-            lappend failures "$deck: unreadable line '$line'"
-            continue
-        }
-        if {$word eq "unsettled"} {
-            lappend failures "$deck: point [lindex $points $index] did not settle on the [lindex $fields 2] edge after a doubled window"
-            dict set seen $index,[lindex $fields 2] unsettled
-            continue
-        }
-        if {[dict exists $seen $index,$word]} {
-            lappend failures "$deck: point [lindex $points $index] has two $word lines"
-            continue
-        }
-        if {[llength $fields] != 4 || ![is_number [lindex $fields 2]] || ![is_number [lindex $fields 3]]} {
-            lappend failures "$deck: point [lindex $points $index] $word edge has a missing or non-numeric measurement: '$line'"
-            dict set seen $index,$word failed
-            continue
-        }
-        dict set seen $index,$word [lrange $fields 2 3]
-    }
+    set read [edges $output [lmap point $points {string cat "point " $point}] $deck]
+    set seen [dict get $read edges]
+    set failures [dict get $read failures]
 
     # Map input edges to output tables
     if {$sense eq "positive_unate"} {
@@ -63,19 +87,15 @@ proc geknee::measure::parse_arc {output points sense derate deck} {
         set map {rise {cell_fall fall_transition} fall {cell_rise rise_transition}}
     }
     set values [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        set point [lindex $points $index]
+    set index -1
+    foreach point $points {
+        incr index
         set entry [dict create]
         foreach edge {rise fall} {
             if {![dict exists $seen $index,$edge]} {
-                lappend failures "$deck: point $point has no $edge line"
                 continue
             }
-            set result [dict get $seen $index,$edge]
-            if {$result in {failed unsettled}} {
-                continue
-            }
-            lassign $result delay slew
+            lassign [dict get $seen $index,$edge] delay slew
             lassign [dict get $map $edge] delay_name slew_name
             if {$slew <= 0} {
                 lappend failures "$deck: point $point $edge edge has a transition of $slew s"

@@ -388,53 +388,18 @@ proc geknee::paths::deck {plan corner} {
 # Fails unless every slew has exactly one settled, numeric line per input edge,
 # so that the pool can use it as the check of a run.
 proc geknee::paths::parse_spice {deck slews output} {
-    set count [llength $slews]
-    set seen [dict create]
-    set problems {}
-    foreach line [split $output \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set word [lindex $fields 0]
-        if {$word ni {rise fall unsettled}} {
-            continue
-        }
-        set index [lindex $fields 1]
-        if {![string is integer -strict $index] || $index < 0 || $index >= $count} {
-            lappend problems "$deck: unreadable line '[string trim $line]'"
-            continue
-        }
-        set slew [lindex $slews $index]
-        if {$word eq "unsettled"} {
-            lappend problems "$deck: at $slew ns the output did not settle within 2% of its rail after the [lindex $fields 2] input edge"
-            dict set seen $index,[lindex $fields 2] failed
-            continue
-        }
-        if {[dict exists $seen $index,$word]} {
-            lappend problems "$deck: $slew ns $word has two lines"
-            continue
-        }
-        dict set seen $index,$word failed
-        if {[llength $fields] != 4 || ![geknee::measure::is_number [lindex $fields 2]]
-            || ![geknee::measure::is_number [lindex $fields 3]]} {
-            lappend problems "$deck: $slew ns $word has a missing or non-numeric measurement: '[string trim $line]'"
-            continue
-        }
-        lassign [lrange $fields 2 3] delay transition
-        if {$transition <= 0} {
-            lappend problems "$deck: $slew ns $word has an output transition of $transition s"
-            continue
-        }
-        dict set seen $index,$word [list [expr {$delay * 1e9}] [expr {$transition * 1e9}]]
-    }
-
+    set read [geknee::measure::edges $output [lmap slew $slews {string cat "slew " $slew " ns"}] $deck]
+    set problems [dict get $read failures]
     set values [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        foreach edge {rise fall} {
-            if {![dict exists $seen $index,$edge]} {
-                lappend problems "$deck: $edge point at [lindex $slews $index] ns is missing"
-            } elseif {[dict get $seen $index,$edge] ne "failed"} {
-                dict set values [list [lindex $slews $index] $edge] [dict get $seen $index,$edge]
-            }
+    dict for {place pair} [dict get $read edges] {
+        lassign [split $place ,] index edge
+        lassign $pair delay transition
+        set slew [lindex $slews $index]
+        if {$transition <= 0} {
+            lappend problems "$deck: slew $slew ns $edge edge has an output transition of $transition s"
+            continue
         }
+        dict set values [list $slew $edge] [list [expr {$delay * 1e9}] [expr {$transition * 1e9}]]
     }
     if {[llength $problems]} {
         error [join $problems \n]
