@@ -28,6 +28,7 @@ checks: merge
 	$(STAGE) check-arcs $(TCLSH) bin/geknee check arcs -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-unseen $(TCLSH) bin/geknee check unseen -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-misses $(TCLSH) bin/geknee check misses -corner $(CORNER) -profile $(PROFILE)
+	$(STAGE) check-bands $(TCLSH) bin/geknee check bands -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-gates $(TCLSH) bin/geknee check gates
 	$(STAGE) check-paths $(TCLSH) bin/geknee check paths -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-dcalc $(TCLSH) sta/dcalc_check.tcl $(LIBRARY)

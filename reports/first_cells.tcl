@@ -3,7 +3,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require geknee
-package require json
 
 set corner tt_025C_1v80
 set profile ci
@@ -13,21 +12,7 @@ set signoff_report [file join $root build signoff hd_tt_025C report.json]
 
 # Read a tab-separated file with a header line into a list of dicts
 proc table {file} {
-    set lines [geknee::check::lines $file]
-    set names [split [lindex $lines 0] \t]
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $names]} {
-            error "$file: unreadable line '$line'"
-        }
-        set row {}
-        foreach name $names field $fields {
-            dict set row $name $field
-        }
-        lappend rows $row
-    }
-    return $rows
+    return [lindex [geknee::check::table $file] 1]
 }
 
 # Read key and value lines
@@ -60,18 +45,9 @@ set decks [table [file join $out decks.tsv]]
 set run [pairs [file join $out run.tsv]]
 set misses [geknee::check::lines [file join $out misses.txt]]
 
-# Read the kit median from sign-off's report
-if {![file exists $signoff_report]} {
-    error "$signoff_report is missing: run signoff first"
-}
-set channel [open $signoff_report]
-set report [json::json2dict [read $channel]]
-close $channel
+# Read the kit median from sign-off's report, which must have judged this run's library
 set figure kit_median_error_tt_plain_pct
-if {![dict exists $report figures $figure]} {
-    error "$signoff_report has no figure $figure"
-}
-set kit_median [dict get $report figures $figure]
+set kit_median [geknee::check::signoff_figure $signoff_report [geknee::flow::library $profile $corner] $figure]
 
 # Count fa_1's points and CPU seconds over decks that ran
 set points 0

@@ -167,6 +167,59 @@ test check-2.4 {a missing or garbled misses file fails} -body {
         [catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN worst\n"] [write $pending ""] ci tt_025C_1v80}]
 } -result {1 1}
 
+test check-2.5 {a row's error is compared as a number, not found as text} -body {
+    lmap text {"worst 17.12% (3.40 ps)" "worst 7.120% (3.40 ps)" "worst 7.13% (3.40 ps)" "bound 5.0%, worst 7.12%" "worst 7.12 percent"} {
+        list [catch {geknee::check::misses_files [write $misses $miss] \
+            [write $pending "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  $text\n"] ci tt_025C_1v80} message] \
+            [regsub {^row \S+ } $message ""]
+    }
+} -result {{1 {gives 17.12%, but the measured error is 7.12%}} {0 {1 miss(es) of ci at tt_025C_1v80, each on the list}} {1 {gives 7.13%, but the measured error is 7.12%}} {1 {gives 5.0%, but the measured error is 7.12%}} {1 {gives no error in percent}}}
+
+test check-2.6 {a misses file with a garbled error fails} -body {
+    catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.1.2% (3.40 ps)\n"] [write $pending $row] ci tt_025C_1v80} message
+    set message
+} -match glob -result {*unreadable line*}
+
+# Write a results file with one short arc and one covered arc
+set results [file join $scratch results.tsv]
+set columns "key\ttemplate\tstage\tentries\tworst_pct\tmedian_pct\tshipped_worst_pct\tshipped_median_pct\tregion_ns\tshort_bands\tknee_start\tknee_end\n"
+set short_row "sky130_fd_sc_hd__clkinv_8/A-Y\tt1\tsingle\t9x10\t3.33\t0.5\t4.0\t1.0\t0.01-0.6\t8\t12\t0\n"
+set covered_row "sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN\tt2\tmulti\t6x5\t2.56\t0.5\t4.0\t1.0\t0.06-1.5\t0\t0\t12\n"
+set band_row "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y  8 of 12 loads keep a short band after two band decks\n"
+
+test check-5.1 {an arc with short bands passes when listed with its count, and fails when not} -body {
+    write $results $columns$short_row$covered_row
+    list [geknee::check::bands_files $results [write $pending "# Open items\n$band_row"] ci tt_025C_1v80] \
+        [catch {geknee::check::bands_files $results [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
+} -match glob -result {{2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {arc bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y keeps a short band at 8 load(s) and is not on *}}
+
+test check-5.2 {a row's count is compared as a number, and a row without a short band fails} -body {
+    write $results $columns$short_row$covered_row
+    set outcome {}
+    foreach text {"18 of 12 loads" "7 of 12 loads" "08 of 12 loads" "eight loads"} {
+        lappend outcome [catch {geknee::check::bands_files $results \
+            [write $pending "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y  $text\n"] ci tt_025C_1v80} message] \
+            [regsub {^row \S+ } $message ""]
+    }
+    lappend outcome [catch {geknee::check::bands_files $results [write $pending \
+        "$band_row[string map {clkinv_8/A-Y fa_1/A-COUT/!B&CIN} $band_row]"] ci tt_025C_1v80} message] [regsub {^row \S+ } $message ""]
+    lappend outcome [geknee::check::bands_files $results [write $pending "$band_row[string map {bands:ci: bands:study:} $band_row]"] ci tt_025C_1v80]
+} -result {1 {gives 18 load(s), but 8 keep a short band} 1 {gives 7 load(s), but 8 keep a short band} 0 {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {does not begin with its count of loads} 1 {stands, but that arc has no short band} {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list}}
+
+test check-5.3 {a missing, garbled or empty results file fails} -body {
+    write $pending $band_row
+    lmap text [list "" $columns [string map {short_bands shortbands} $columns$short_row] \
+                   $columns[string map {\t8\t \teight\t} $short_row] $columns[string map {\t8\t \t} $short_row]] {
+        list [catch {geknee::check::bands_files [write $results $text] $pending ci tt_025C_1v80} message] \
+            [regsub {^\S+results.tsv:? } $message ""]
+    }
+} -result {{1 {is empty}} {1 {holds no arc}} {1 {the header has no short_bands column}} {1 {short_bands of sky130_fd_sc_hd__clkinv_8/A-Y is 'eight', not a whole number}} {1 {unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y	t1	single	9x10	3.33	0.5	4.0	1.0	0.01-0.6	12	0'}}}
+
+test check-5.4 {a results file that is missing fails} -body {
+    catch {geknee::check::bands_files [file join $scratch none.tsv] $pending ci tt_025C_1v80} message
+    set message
+} -match glob -result {*none.tsv is missing}
+
 set arcs [file join $scratch arcs.txt]
 
 test check-3.1 {every written arc is in the library, and nothing else is} -body {
@@ -234,6 +287,46 @@ test check-4.5 {a missing list, a row without a reason and malformed keys fail} 
     }
     set results
 } -match glob -result {1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+# Write a library and a sign-off report that judged it
+set judged_library [write [file join $scratch judged.lib] "library (\"judged\") \{\n\}\n"]
+set judged_hash [lindex [exec sha256sum $judged_library] 0]
+set report_file [file join $scratch report.json]
+proc report_text {path hash figures} {
+    return "\{\"verdict\": \"OPEN\", \"figures\": \{$figures\}, \"inputs\": \{\"$path\": \"$hash\"\}\}"
+}
+
+test check-6.1 {the kit median is read from a report that judged this library} -body {
+    write $report_file [report_text $judged_library $judged_hash {"kit_median_error_tt_plain_pct": 19.068146506500845}]
+    geknee::check::signoff_figure $report_file $judged_library kit_median_error_tt_plain_pct
+} -result 19.068146506500845
+
+test check-6.2 {a report that judged another library, or none, fails} -body {
+    set figures {"kit_median_error_tt_plain_pct": 19.07}
+    set outcome {}
+    foreach text [list [report_text $judged_library [string repeat 0 64] $figures] \
+                      [report_text [file join $scratch other.lib] $judged_hash $figures]] {
+        write $report_file $text
+        lappend outcome [catch {geknee::check::signoff_figure $report_file $judged_library kit_median_error_tt_plain_pct} message] \
+            [string map [list $scratch SCRATCH $judged_hash HASH [string repeat 0 64] ZEROS] $message]
+    }
+    set outcome
+} -result {1 {SCRATCH/report.json judged another SCRATCH/judged.lib (SHA-256 ZEROS, now HASH): run signoff again} 1 {SCRATCH/report.json did not judge SCRATCH/judged.lib}}
+
+test check-6.3 {a missing or garbled report, or a missing figure, fails} -body {
+    set outcome {}
+    file delete $report_file
+    lappend outcome [catch {geknee::check::signoff_figure $report_file $judged_library kit_median_error_tt_plain_pct} message] \
+        [string match *missing* $message]
+    foreach text [list "\{\"figures\": " [report_text $judged_library $judged_hash {}] \
+                      [report_text $judged_library $judged_hash {"kit_median_error_tt_plain_pct": "n/a"}] \
+                      "\{\"figures\": \{\"kit_median_error_tt_plain_pct\": 19.07\}\}"] {
+        write $report_file $text
+        lappend outcome [catch {geknee::check::signoff_figure $report_file $judged_library kit_median_error_tt_plain_pct} message] \
+            [regsub { \(.*\)$} [regsub {^\S+ } $message ""] ""]
+    }
+    set outcome
+} -result {1 1 1 {is not readable JSON} 1 {has no figure kit_median_error_tt_plain_pct} 1 {has no figure kit_median_error_tt_plain_pct} 1 {has no inputs or figures}}
 
 removeDirectory check_scratch
 cleanupTests

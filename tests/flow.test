@@ -92,4 +92,48 @@ test flow-2.3 {unknown subcommands, checks and options are refused} -body {
 } -result {2 2 2}
 
 removeDirectory flow_scratch
+# Check the overlay guard of every batch, with the pool replaced by a recorder
+set clash_arc [dict create cell sky130_fd_sc_hd__clkinv_8 pin A output Y side {} sense negative_unate \
+    when "" key sky130_fd_sc_hd__clkinv_8/A-Y]
+proc clash_states {} {
+    set sets [dict create overlay_slews {0.0133352 0.0237137} overlay_loads {0.00059 0.00105}]
+    set header [geknee::kit::header sky130_fd_sc_hd__tt_025C_1v80.lib]
+    return [dict create sky130_fd_sc_hd__clkinv_8/A-Y [dict create arc $::clash_arc sets $sets header $header \
+        samples [dict create] failures {} decks {} slews {}]]
+}
+proc clash_run {jobs label} {
+    rename geknee::pool::run_each geknee::pool::Stubbed
+    proc geknee::pool::run_each {decks checks} {
+        set ::clash_decks $decks
+        return [lmap deck $decks {dict create status failed key none message "not run"}]
+    }
+    set states [clash_states]
+    set ::clash_decks {}
+    try {
+        geknee::flow::simulate states tt_025C_1v80 $jobs $label
+        return ok
+    } on error message {
+        return $message
+    } finally {
+        rename geknee::pool::run_each {}
+        rename geknee::pool::Stubbed geknee::pool::run_each
+    }
+}
+
+test flow-4.1 {a band or follow-up point on an overlay slew or load is refused} -body {
+    list [clash_run {{sky130_fd_sc_hd__clkinv_8/A-Y {{0.0133352 0.0005} {0.05 0.0005}}}} "band decks, round 1"] \
+        [clash_run {{sky130_fd_sc_hd__clkinv_8/A-Y {{0.05 0.00105}}}} "follow-up decks"]
+} -result {{sky130_fd_sc_hd__clkinv_8/A-Y: band decks, round 1 would simulate overlay slews 0.0133352} {sky130_fd_sc_hd__clkinv_8/A-Y: follow-up decks would simulate overlay loads 0.00105}}
+
+test flow-4.2 {a candidate on an overlay coordinate is refused, even when that point is also an overlay point} -body {
+    clash_run {{sky130_fd_sc_hd__clkinv_8/A-Y {{0.0237137 0.0005}} {{0.0237137 0.00059} {0.0237137 0.00105}}}} "first decks"
+} -result {sky130_fd_sc_hd__clkinv_8/A-Y: first decks would simulate overlay slews 0.0237137}
+
+test flow-4.3 {overlay points of a first deck are simulated with its candidates, each once} -body {
+    set result [clash_run {{sky130_fd_sc_hd__clkinv_8/A-Y {{0.01 0.0005} {0.05 0.0005}} {{0.0133352 0.00059} {0.01 0.0005}}}} "first decks"]
+    regexp {compose slews values ([^\n]*)} [lindex $::clash_decks 0] -> slews
+    regexp {compose loads values ([^\n]*)} [lindex $::clash_decks 0] -> loads
+    list $result [llength $::clash_decks] $slews $loads
+} -result {ok 1 {1e-11 5e-11 1.33352e-11} {5e-16 5e-16 5.9e-16}}
+
 cleanupTests

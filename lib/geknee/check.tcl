@@ -13,6 +13,28 @@ proc geknee::check::lines {file} {
     return [lmap line [split $text \n] {expr {[string trim $line] eq "" ? [continue] : $line}}]
 }
 
+# Read a tab-separated file with a header line; returns the column names and a dict a row
+proc geknee::check::table {file} {
+    set lines [lines $file]
+    if {[llength $lines] == 0} {
+        error "$file is empty"
+    }
+    set names [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $names]} {
+            error "$file: unreadable line '$line'"
+        }
+        set row [dict create]
+        foreach name $names field $fields {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return [list $names $rows]
+}
+
 # Arc key of a Liberty timing group
 proc geknee::check::arc_key {cell output group} {
     set key "$cell/[dict get $group pin]-$output"
@@ -115,28 +137,25 @@ proc geknee::check::misses_files {misses_file pending_file profile corner} {
     set misses [dict create]
     foreach line [lines $misses_file] {
         set fields [split $line \t]
-        if {[llength $fields] != 2 || ![regexp {^([0-9.]+)%} [lindex $fields 1] -> percent]} {
+        if {[llength $fields] != 2 || ![regexp {^([0-9]+(?:\.[0-9]+)?)%} [lindex $fields 1] -> percent]} {
             error "$misses_file: unreadable line '$line'"
         }
         dict set misses [lindex $fields 0] $percent
     }
     set prefix "misses:$profile:$corner:"
-    set rows [dict create]
-    foreach line [lines $pending_file] {
-        if {[string match #* [string trim $line]]} {
-            continue
-        }
-        set name [lindex [regexp -inline {^\S+} $line] 0]
-        if {[string match $prefix* $name]} {
-            dict set rows [string range $name [string length $prefix] end] $line
-        }
-    }
+    set rows [listed $pending_file $prefix]
     set problems {}
     dict for {key percent} $misses {
         if {![dict exists $rows $key]} {
             lappend problems "miss $prefix$key ($percent%) is not on $pending_file"
-        } elseif {[string first "$percent%" [dict get $rows $key]] < 0} {
-            lappend problems "row $prefix$key does not give the measured $percent%"
+            continue
+        }
+
+        # Compare the row's first percentage as a number, so 17.12% never passes for 7.12%
+        if {![regexp {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} [dict get $rows $key] -> listed]} {
+            lappend problems "row $prefix$key gives no error in percent"
+        } elseif {$listed != $percent} {
+            lappend problems "row $prefix$key gives $listed%, but the measured error is $percent%"
         }
     }
     dict for {key row} $rows {
@@ -150,9 +169,77 @@ proc geknee::check::misses_files {misses_file pending_file profile corner} {
     return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
 }
 
+# Reasons of the rows on the list whose key starts with a prefix, by the rest of the key
+proc geknee::check::listed {pending_file prefix} {
+    set rows [dict create]
+    foreach line [lines $pending_file] {
+        if {[string match #* [string trim $line]]} {
+            continue
+        }
+        if {![regexp {^(\S+)\s*(.*)$} $line -> name reason]} {
+            continue
+        }
+        if {[string match $prefix* $name]} {
+            dict set rows [string range $name [string length $prefix] end] $reason
+        }
+    }
+    return $rows
+}
+
 proc geknee::check::misses {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
     return [misses_files [file join $out misses.txt] $pending $profile $corner]
+}
+
+# Short bands against the list: every arc whose critical bands stay short, listed with its count
+proc geknee::check::bands_files {results_file pending_file profile corner} {
+    lassign [table $results_file] columns rows
+    foreach column {key short_bands} {
+        if {$column ni $columns} {
+            error "$results_file: the header has no $column column"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$results_file holds no arc"
+    }
+    set short [dict create]
+    foreach row $rows {
+        set value [dict get $row short_bands]
+        if {![string is digit -strict $value]} {
+            error "$results_file: short_bands of [dict get $row key] is '$value', not a whole number"
+        }
+        if {$value > 0} {
+            dict set short [dict get $row key] [scan $value %d]
+        }
+    }
+
+    # Compare each row's count, the first word of its reason, as a number
+    set prefix "bands:$profile:$corner:"
+    set rows [listed $pending_file $prefix]
+    set problems {}
+    dict for {key loads} $short {
+        if {![dict exists $rows $key]} {
+            lappend problems "arc $prefix$key keeps a short band at $loads load(s) and is not on $pending_file"
+        } elseif {![regexp {^([0-9]+)\M} [dict get $rows $key] -> listed]} {
+            lappend problems "row $prefix$key does not begin with its count of loads"
+        } elseif {[scan $listed %d] != $loads} {
+            lappend problems "row $prefix$key gives $listed load(s), but $loads keep a short band"
+        }
+    }
+    dict for {key reason} $rows {
+        if {![dict exists $short $key]} {
+            lappend problems "row $prefix$key stands, but that arc has no short band"
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return "[llength $rows] arc(s) of $profile at $corner, [dict size $short] with a short band, each on the list"
+}
+
+proc geknee::check::bands {profile corner pending} {
+    set out [geknee::flow::out_dir $profile $corner]
+    return [bands_files [file join $out results.tsv] $pending $profile $corner]
 }
 
 # Every analysed arc is written or missed, and the library holds exactly the written ones
@@ -223,11 +310,11 @@ proc geknee::check::gates_file {pending_file} {
             error "$pending_file: key '$key' is not NAME:CHECK or NAME:CHECK:ITEM"
         }
 
-        # Hold misses and test rows to their own shape
+        # Hold arc rows and test rows to their own shape
         switch -- [lindex $fields 0] {
-            misses {
+            misses - bands {
                 if {[llength $fields] < 4 || ![string match */* [join [lrange $fields 3 end] :]]} {
-                    error "$pending_file: key '$key' is not misses:PROFILE:CORNER:CELL/PIN-OUTPUT"
+                    error "$pending_file: key '$key' is not [lindex $fields 0]:PROFILE:CORNER:CELL/PIN-OUTPUT"
                 }
                 continue
             }
@@ -258,4 +345,41 @@ proc geknee::check::gates_file {pending_file} {
 
 proc geknee::check::gates {profile corner pending} {
     return [gates_file $pending]
+}
+
+# Read a figure of sign-off's report, after checking that the report judged this library
+proc geknee::check::signoff_figure {report_file library figure} {
+    package require json
+    if {![file exists $report_file]} {
+        error "$report_file is missing: run signoff first"
+    }
+    if {[catch {json::json2dict [geknee::pool::slurp $report_file]} report]} {
+        error "$report_file is not readable JSON ([lindex [split $report \n] 0])"
+    }
+    if {![dict exists $report inputs] || ![dict exists $report figures]} {
+        error "$report_file has no inputs or figures"
+    }
+
+    # Find the library among the report's inputs by its path from the project root
+    set wanted [file normalize $library]
+    set judged ""
+    dict for {path hash} [dict get $report inputs] {
+        if {[file normalize [geknee::path $path]] eq $wanted} {
+            set judged $hash
+        }
+    }
+    if {$judged eq ""} {
+        error "$report_file did not judge $library"
+    }
+    if {![file exists $library]} {
+        error "$library is missing"
+    }
+    set hash [geknee::pool::digest [geknee::pool::slurp_bytes $library]]
+    if {$judged ne $hash} {
+        error "$report_file judged another $library (SHA-256 $judged, now $hash): run signoff again"
+    }
+    if {![dict exists $report figures $figure] || ![string is double -strict [dict get $report figures $figure]]} {
+        error "$report_file has no figure $figure"
+    }
+    return [dict get $report figures $figure]
 }

@@ -28,7 +28,9 @@ proc geknee::flow::library {profile corner} {
 
 # Run a batch of arc decks and merge their samples into each arc's state
 #
-# jobs is a list of {arc_key points}; states is the dict of arc states.
+# jobs is a list of {arc_key points ?overlay?}; states is the dict of arc
+# states. The overlay points of a job are simulated too, and only they may
+# sit on an overlay coordinate.
 proc geknee::flow::simulate {statesVar corner jobs label} {
     upvar $statesVar states
     if {[llength $jobs] == 0} {
@@ -37,27 +39,30 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
     set decks {}
     set names {}
     set checks {}
+    set merged {}
     foreach job $jobs {
-        lassign $job key points
+        lassign $job key points overlay_points
         set arc [dict get $states $key arc]
+
+        # Keep every other coordinate off the overlay, or its points would no longer be unseen
+        set sets [dict get $states $key sets]
+        foreach axis {slews loads} position {0 1} {
+            set values [lsort -real -unique [lmap point $points {lindex $point $position}]]
+            set clash [geknee::deck::clashes $values [dict get $sets overlay_$axis]]
+            if {[llength $clash]} {
+                error "[dict get $arc key]: $label would simulate overlay $axis $clash"
+            }
+        }
+        set points [geknee::deck::unique [concat $points $overlay_points]]
+        lappend merged [list $key $points]
+
         set deck [geknee::deck::arc $arc $corner $points]
         lappend decks $deck
         lappend names "[dict get $arc key] ([string range [geknee::pool::key $deck] 0 11])"
         lappend checks [list geknee::measure::complete_arc $points [dict get $arc sense] \
             [dict get $states $key header slew_derate_from_library] [lindex $names end]]
-
-        # Keep every coordinate off the overlay, or its points would no longer be unseen
-        set sets [dict get $states $key sets]
-        set slews [lsort -real -unique [lmap point $points {lindex $point 0}]]
-        set loads [lsort -real -unique [lmap point $points {lindex $point 1}]]
-        foreach axis {slews loads} {
-            set overlay [dict get $sets overlay_$axis]
-            set clash [geknee::deck::clashes [lmap value [set $axis] {expr {$value in $overlay ? [continue] : $value}}] $overlay]
-            if {[llength $clash]} {
-                error "[dict get $arc key]: $label would simulate overlay $axis $clash"
-            }
-        }
     }
+    set jobs $merged
     say "$label: [llength $decks] deck(s), [llength [concat {*}[lmap job $jobs {lindex $job 1}]]] point(s)"
     set results [geknee::pool::run_each $decks $checks]
     foreach job $jobs result $results name $names {
@@ -128,11 +133,11 @@ proc geknee::flow::characterise {cells corner profile_name} {
     dict for {key state} $states {
         set sets [dict get $state sets]
         set points [geknee::deck::grid [dict get $sets candidate_slews] [dict get $sets candidate_loads]]
-        lappend points {*}[geknee::deck::grid [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
         if {[dict get $profile audit]} {
             lappend points {*}[geknee::deck::grid [dict get $sets shipped_slews] [dict get $sets shipped_loads]]
         }
-        lappend jobs [list $key [geknee::deck::unique $points]]
+        set overlay [geknee::deck::grid [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
+        lappend jobs [list $key [geknee::deck::unique $points] $overlay]
     }
     simulate states $corner $jobs "first decks"
 
@@ -162,7 +167,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
         }
         set loads [dict get $state sets candidate_loads]
         set critical [find_critical states $key]
-        dict set states $key short_bands [geknee::optimise::short_bands $critical [dict get $state slews]]
+        dict set states $key coverage [geknee::optimise::coverage $critical [dict get $state slews]]
         set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
         dict set states $key choice $choice
         set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
@@ -228,7 +233,7 @@ proc geknee::flow::worst_text {validation} {
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_start knee_end} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -254,7 +259,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
-                [dict get $state short_bands]] \t]
+                {*}[lmap part {short start end} {llength [dict get $state coverage $part]}]] \t]
             if {$status eq "miss"} {
                 set text [worst_text $validation]
                 if {![dict get $choice met]} {
@@ -312,13 +317,13 @@ proc geknee::flow::write_lines {file lines} {
 proc geknee::flow::main {arguments} {
     set usage "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|-cell NAME? ?-j N?
        geknee merge ?-corner NAME? ?-profile NAME?
-       geknee check unseen|misses|arcs|gates|paths ?-corner NAME? ?-profile NAME? ?-pending FILE?"
+       geknee check unseen|misses|bands|arcs|gates|paths ?-corner NAME? ?-profile NAME? ?-pending FILE?"
     set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -cell "" -j 2 \
         -pending [geknee::path signoff pending]]
     set arguments [lassign $arguments command]
     if {$command eq "check"} {
         set arguments [lassign $arguments which]
-        if {$which ni {unseen misses arcs gates paths}} {
+        if {$which ni {unseen misses bands arcs gates paths}} {
             puts stderr $usage
             return 2
         }

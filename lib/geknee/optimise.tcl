@@ -236,29 +236,54 @@ proc geknee::optimise::critical {samples slews loads} {
         region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]]
 }
 
-# Bands that hold fewer than three slews strictly inside
-proc geknee::optimise::short_bands {critical slews} {
-    set short 0
-    foreach band [dict values [dict get $critical bands]] {
+# Coverage of each band by the simulated slews
+#
+# A band needs three simulated slews strictly inside it. A band that reaches
+# an end of the slew range is a knee there, and two slews inside it besides
+# the end slew cover it. Returns a dict: short, start and end, each a list of
+# the loads whose band is short, or is a knee at the range start or end.
+proc geknee::optimise::coverage {critical slews} {
+    set slews [lsort -real -unique $slews]
+    set first [lindex $slews 0]
+    set last [lindex $slews end]
+    set result [dict create short {} start {} end {}]
+    dict for {load band} [dict get $critical bands] {
         lassign $band low high
-        set inside [lmap slew $slews {expr {$slew > $low && $slew < $high ? $slew : [continue]}}]
-        if {[llength $inside] < 3} {
-            incr short
+        set inside 0
+        foreach slew $slews {
+            if {$slew > $low && $slew < $high} {
+                incr inside
+            }
+        }
+        set need 3
+        if {$low <= $first} {
+            dict lappend result start $load
+            set need 2
+        }
+        if {$high >= $last} {
+            dict lappend result end $load
+            set need 2
+        }
+        if {$inside < $need} {
+            dict lappend result short $load
         }
     }
-    return $short
+    return $result
 }
 
-# Midpoint slews that give every band three slews inside it
+# Count the loads whose band is short
+proc geknee::optimise::short_bands {critical slews} {
+    return [llength [dict get [coverage $critical $slews] short]]
+}
+
+# Midpoint slews in every interval of each short band
 proc geknee::optimise::band_midpoints {critical slews} {
     set slews [lsort -real -unique $slews]
+    set short [dict get [coverage $critical $slews] short]
+    set bands [lsort -unique [lmap load $short {dict get $critical bands $load}]]
     set added {}
-    foreach band [lsort -unique [dict values [dict get $critical bands]]] {
+    foreach band $bands {
         lassign $band low high
-        set inside [lmap slew $slews {expr {$slew > $low && $slew < $high ? $slew : [continue]}}]
-        if {[llength $inside] >= 3} {
-            continue
-        }
         set span [lmap slew $slews {expr {$slew >= $low && $slew <= $high ? $slew : [continue]}}]
         foreach a [lrange $span 0 end-1] b [lrange $span 1 end] {
             lappend added [geknee::deck::midpoint $a $b]
