@@ -50,6 +50,15 @@ test deck-1.4 {a deck needs points and a known corner} -body {
     list [catch {geknee::deck::arc $inverter tt_025C_1v80 {}}] [catch {geknee::deck::arc $inverter nocorner $points}]
 } -result {1 1}
 
+test deck-1.5 {an arc's range runs from the first to the last shipped breakpoint of both axes} -body {
+    lmap arc [list $inverter $adder] {
+        set range [geknee::deck::range $arc]
+        list [dict get $range slew_low] [dict get $range slew_high] \
+            [dict get $range load_low] [dict get $range load_high] \
+            [llength [dict get $range shipped_slews]] [llength [dict get $range shipped_loads]]
+    }
+} -result {{0.01 1.5 0.0005 1.38154 7 7} {0.01 1.5 0.0005 0.15565 7 7}}
+
 test deck-2.1 {the geometric axis and the overlay centres} -body {
     list [geknee::deck::geometric 0.01 1.0 3] [geknee::deck::centres 0.01 1.0 2] [geknee::deck::midpoint 0.01 1.0]
 } -result {{0.01 0.1 1} {0.0316228 0.316228} 0.1}
@@ -88,6 +97,15 @@ test deck-3.2 {nine candidates under an eight-point overlay put every midpoint o
     set overlay [geknee::deck::centres 0.01 1.5 8]
     llength [geknee::deck::clashes [simulated 0.01 1.5 9 {}] $overlay]
 } -result 8
+
+# The guard compares raw values, so the offsets need not survive six digits
+test deck-3.3 {a coordinate 0.99e-4 of an overlay coordinate away clashes and one 1.01e-4 away does not} -body {
+    set coordinate 0.316228
+    lmap share {-1.01e-4 -0.99e-4 0.99e-4 1.01e-4} {
+        set value [expr {$coordinate * (1.0 + $share)}]
+        llength [geknee::deck::clashes [list $value] [list 0.01 $coordinate 1.5]]
+    }
+} -result {0 1 1 0}
 
 # Run one clkinv_8 deck with a given settling window and parse it
 proc settled_run {base points} {
