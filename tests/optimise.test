@@ -225,4 +225,35 @@ test optimise-5.1 {validation uses the bound, not the aim} -body {
     expr {[dict get $result worst] < 1.0 && [geknee::optimise::score [dict get $result value] [dict get $result spice] 4.0 0.0016] > 1.0}
 } -result 1
 
+# Band edges and the least slew count of the bend
+
+test optimise-6.1 {three slews give one bend, and two are refused} -body {
+    set slews {0.1 0.2 0.4}
+    set samples [samples $slews {0.001} {expr {0.05 + 0.3 * $s * $s}} {expr {0.02}}]
+    set bends [dict get [geknee::optimise::bends $samples $slews {0.001}] 0.001]
+    list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
+        [catch {geknee::optimise::bends $samples {0.1 0.2} {0.001}} message] $message
+} -result {1 0.2 0.1200 1 {the bend needs three slews or more}}
+
+# Slews and delays are exact in binary, so a bend of exactly half the peak is
+# held equal, not rounded to either side. At 0.001 pF the bends are 0, 1.5, 0.75
+# and 0 (half the peak above it), at 0.002 pF they are 0.75, 1.5, 0 and 0 (half
+# the peak below it).
+test optimise-6.2 {a bend of exactly half the peak widens the band on either side} -body {
+    set slews {0.5 1 1.5 2 2.5 3}
+    set loads {0.001 0.002}
+    set delays {0.001 {0 0 0 0.25 0.59375 0.9375} 0.002 {0 0 0.1875 0.625 1.0625 1.5}}
+    set samples [dict create]
+    dict for {load values} $delays {
+        foreach slew $slews value $values {
+            dict set samples [geknee::optimise::key $slew $load] \
+                [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+        }
+    }
+    set bends [geknee::optimise::bends $samples $slews $loads]
+    set critical [geknee::optimise::critical $samples $slews $loads]
+    list [lmap pair [dict get $bends 0.001] {lindex $pair 1}] [lmap pair [dict get $bends 0.002] {lindex $pair 1}] \
+        [dict get $critical ramps] [dict get $critical bands]
+} -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
+
 cleanupTests
