@@ -243,9 +243,37 @@ test liberty-4.8 {unknown operating condition attribute fails} -body {
         $inv_cell $inv_tables $inv_pincaps
 } -returnCodes error -match glob -result {*operating_conditions tt_025C_1v80 has an unknown attribute corner*}
 
-test liberty-4.7 {a failed write leaves no file} -body {
-    file exists [file join $work bad.lib]
-} -result 0
+# A puts in the writer's namespace shadows the global one, so the write fails
+# after its file is open
+test liberty-4.7 {a failed write leaves no file} -setup {
+    set channels [chan names]
+    proc geknee::liberty::puts {args} {
+        error "disk full"
+    }
+} -body {
+    set failed [catch {geknee::liberty::write_cell [file join $work bad.lib] $header $inv_cell $inv_tables $inv_pincaps} message]
+    list $failed $message [file exists [file join $work bad.lib]]
+} -cleanup {
+    rename geknee::liberty::puts {}
+    foreach channel [chan names] {
+        if {$channel ni $channels} {
+            close $channel
+        }
+    }
+    file delete {*}[glob -nocomplain -directory $work bad.lib.*.tmp]
+} -result {1 {disk full} 0}
+
+test liberty-4.9 {a comment that holds */ anywhere fails, and a clean one is the first line} -body {
+    set results {}
+    foreach comment {{*/ ends it early} {ends */ it early} {ends it early */}} {
+        lappend results [catch {geknee::liberty::write_cell [file join $work comment.lib] \
+            [dict replace $header comment $comment] $inv_cell $inv_tables $inv_pincaps} message] $message
+    }
+    lappend results [catch {geknee::liberty::merge [file join $work bad_merge.lib] [list $inv_file] {*/ merged}} message] $message
+    set file [file join $work commented.lib]
+    geknee::liberty::write_cell $file [dict replace $header comment {made by geknee}] $inv_cell $inv_tables $inv_pincaps
+    lappend results [lindex [split [slurp $file] \n] 0] [file exists [file join $work comment.lib]]
+} -result {1 {liberty: a comment cannot hold */} 1 {liberty: a comment cannot hold */} 1 {liberty: a comment cannot hold */} 1 {liberty: a comment cannot hold */} {/* made by geknee */} 0}
 
 # Check the merge
 set merged [file join $work merged.lib]
@@ -339,6 +367,16 @@ test liberty-6.13 {table with one axis fails} -body {
 test liberty-6.14 {merge fails on a garbled cell file, naming the line} -body {
     geknee::liberty::merge [file join $work bad_merge.lib] [list $inv_file [file join $work garbled_2.lib]]
 } -returnCodes error -match glob -result {*garbled_2.lib:105: "0.05x6619" in values is not a number}
+
+# Drop every line that names one axis, in the template and in each table
+set two_axes [slurp $inv_file]
+foreach {number missing} {1 index_1 2 index_2 3 variable_1 4 variable_2} {
+    test liberty-6.[expr {14 + $number}] "a table without $missing fails" -body {
+        set file [file join $work no_$missing.lib]
+        spit $file [join [lsearch -all -inline -not -regexp [split $two_axes \n] "^\\s*$missing\\M"] \n]
+        geknee::liberty::read $file
+    } -returnCodes error -match glob -result "*no_$missing.lib:*: cell_rise is not a table with two axes"
+}
 
 # Check the reader on a hand-written library
 test liberty-7.1 {quoted names, comments and a table-level index_2} -body {
