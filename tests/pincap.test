@@ -344,5 +344,44 @@ test pincap-4.12 {a pin that is not an input fails} -body {
     list [catch {geknee::pincap::deck $adder $corner SUM} message] $message
 } -result {1 {SUM is not an input pin of sky130_fd_sc_hd__fa_1 (inputs: A, B, CIN)}}
 
+# Ramp length in the deck text
+
+# Build a kit of links to the real kit, with a made-up header as the corner's Liberty file
+proc header_kit {folder header} {
+    set real [file join $::env(PDK_ROOT) sky130A]
+    set reference [file join $folder sky130A libs.ref sky130_fd_sc_hd]
+    file delete -force $folder
+    file mkdir [file join $reference lib]
+    foreach part {spice lef} {
+        file link -symbolic [file join $reference $part] [file join $real libs.ref sky130_fd_sc_hd $part]
+    }
+    file link -symbolic [file join $folder sky130A libs.tech] [file join $real libs.tech]
+    file copy $header [file join $reference lib sky130_fd_sc_hd__tt_025C_1v80.lib]
+    return $folder
+}
+
+proc ramp_of {deck} {
+    if {![regexp -line {^let t1 = lead \+ (\S+)$} $deck -> ramp]} {
+        error "the deck has no ramp line"
+    }
+    return $ramp
+}
+
+# A 0.05 ns slew gives 0.05 * 1.0 / (0.8 - 0.2) = 0.0833333 ns on the kit's
+# header, and 0.05 * 0.5 / (0.7 - 0.3) = 0.0625 ns on the made-up one
+test pincap-5.1 {the ramp is the slew times the derate over the slew thresholds' span} -setup {
+    set saved_root $env(PDK_ROOT)
+} -body {
+    set kit_ramp [ramp_of [geknee::pincap::deck $inverter $corner A]]
+    set env(PDK_ROOT) [header_kit [file join $scratch derate] [file join $root tests cases pincap_header.lib]]
+    geknee::kit::open
+    set header [geknee::kit::header [dict get [geknee::config::corner $corner] liberty]]
+    list $kit_ramp [ramp_of [geknee::pincap::deck $inverter $corner A]] \
+        [dict get $header slew_derate_from_library]
+} -cleanup {
+    set env(PDK_ROOT) $saved_root
+    geknee::kit::open
+} -result {8.33333e-11 6.25e-11 0.5000000000}
+
 file delete -force $scratch
 cleanupTests
