@@ -217,6 +217,26 @@ foreach {name volts expected} {
     } -result $expected
 }
 
+# Each limit at 2.0 V, where 90% and 10% of VDD are exact in binary: a level
+# exactly at a limit is neither 1 nor 0
+foreach {name volts expected} {
+    high-above 1.8002 {Y {1 0}}
+    high-exact 1.8 none
+    high-below 1.7998 none
+    low-above 0.2002 none
+    low-exact 0.2 none
+    low-below 0.1998 {Y {0 0}}
+} {
+    test cell-truth-edge-$name "an output at $volts V of 2.0 V" -body {
+        set raw "truth 0 0 $volts\ntruth 1 2.0 0\n"
+        if {[catch {geknee::cell::ReadTruth case $raw A Y 2.0} result]
+            && [string match "case: output Y is at $volts V for vector A=0, between 10% and 90% of VDD" $result]} {
+            set result none
+        }
+        set result
+    } -result $expected
+}
+
 test cell-truth-missing {a table that stops early fails} -body {
     geknee::cell::ReadTruth case "truth 0 0 0 1.8\ntruth 1 0 1.8 1.8\n" {A B} Y 1.8
 } -returnCodes error -result {case: the truth table stops after 2 of 4 vectors, before A=1 B=0}
