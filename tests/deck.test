@@ -154,4 +154,18 @@ test deck-4.2 {an edge that has not settled after the doubled window fails its p
 } -result {4 0 2 1}
 
 file delete -force $scratch
+# Ramp scale: a made-up header with derate 0.5 and 30-70 thresholds gives 0.5 / 0.4,
+# the kit's header 1.0 / 0.6; a 20-80 rise with a 30-70 fall, or swapped thresholds, fail
+test deck-5.1 {the ramp scale is the derate over the slew thresholds' span} -body {
+    set made_up {slew_derate_from_library 0.5 slew_lower_threshold_pct_rise 30 slew_upper_threshold_pct_rise 70
+                 slew_lower_threshold_pct_fall 30 slew_upper_threshold_pct_fall 70}
+    set kit_header [geknee::kit::header sky130_fd_sc_hd__tt_025C_1v80.lib]
+    set uneven [dict replace $made_up slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80]
+    set swapped [dict replace $made_up slew_lower_threshold_pct_rise 70 slew_upper_threshold_pct_rise 30 \
+                     slew_lower_threshold_pct_fall 70 slew_upper_threshold_pct_fall 30]
+    list [format %.6f [geknee::deck::ramp_scale $made_up]] [format %.6f [geknee::deck::ramp_scale $kit_header]] \
+        [catch {geknee::deck::ramp_scale $uneven} message] $message \
+        [catch {geknee::deck::ramp_scale $swapped} message] $message
+} -result {1.250000 1.666667 1 {rise and fall slew thresholds span different shares of the swing} 1 {the slew thresholds span no share of the swing}}
+
 cleanupTests

@@ -245,15 +245,19 @@ test liberty-4.8 {unknown operating condition attribute fails} -body {
 
 # A puts in the writer's namespace shadows the global one, so the write fails
 # after its file is open
-test liberty-4.7 {a failed write leaves no file} -setup {
+test liberty-4.7 {a failed write leaves no file, no temporary file and no open channel} -setup {
     set channels [chan names]
-    proc geknee::liberty::puts {args} {
-        error "disk full"
+    foreach namespace {geknee geknee::liberty} {
+        proc ${namespace}::puts {args} {
+            error "disk full"
+        }
     }
 } -body {
     set failed [catch {geknee::liberty::write_cell [file join $work bad.lib] $header $inv_cell $inv_tables $inv_pincaps} message]
-    list $failed $message [file exists [file join $work bad.lib]]
+    list $failed $message [file exists [file join $work bad.lib]] \
+        [llength [glob -nocomplain -directory $work bad.lib.*.tmp]] [llength [lmap channel [chan names] {expr {$channel in $channels ? [continue] : $channel}}]]
 } -cleanup {
+    rename geknee::puts {}
     rename geknee::liberty::puts {}
     foreach channel [chan names] {
         if {$channel ni $channels} {
@@ -261,7 +265,7 @@ test liberty-4.7 {a failed write leaves no file} -setup {
         }
     }
     file delete {*}[glob -nocomplain -directory $work bad.lib.*.tmp]
-} -result {1 {disk full} 0}
+} -result {1 {disk full} 0 0 0}
 
 test liberty-4.9 {a comment that holds */ anywhere fails, and a clean one is the first line} -body {
     set results {}

@@ -237,11 +237,7 @@ proc geknee::deck::arc {arc corner points args} {
     set upper_rise [fraction $header slew_upper_threshold_pct_rise]
     set lower_fall [fraction $header slew_lower_threshold_pct_fall]
     set upper_fall [fraction $header slew_upper_threshold_pct_fall]
-    set derate [dict get $header slew_derate_from_library]
-    if {abs($upper_rise - $lower_rise - ($upper_fall - $lower_fall)) > 1e-9} {
-        error "rise and fall slew thresholds span different shares of the swing"
-    }
-    set ramp_scale [num [expr {$derate / ($upper_rise - $lower_rise)}]]
+    set ramp_scale [num [ramp_scale $header]]
     if {[dict get $header input_threshold_pct_rise] != [dict get $header input_threshold_pct_fall]} {
         error "input thresholds differ for rise and fall"
     }
@@ -276,6 +272,19 @@ proc geknee::deck::arc {arc corner points args} {
         @FINAL_RISE@ [expr {$positive ? $vdd : 0}] \
         @FINAL_FALL@ [expr {$positive ? 0 : $vdd}] \
         @MEAS_RISE@ $measure_rise @MEAS_FALL@ $measure_fall] $template]
+}
+
+# Full ramp time per ns of Liberty slew, from the derate and the slew thresholds
+proc geknee::deck::ramp_scale {header} {
+    set span_rise [expr {[fraction $header slew_upper_threshold_pct_rise] - [fraction $header slew_lower_threshold_pct_rise]}]
+    set span_fall [expr {[fraction $header slew_upper_threshold_pct_fall] - [fraction $header slew_lower_threshold_pct_fall]}]
+    if {abs($span_rise - $span_fall) > 1e-9} {
+        error "rise and fall slew thresholds span different shares of the swing"
+    }
+    if {$span_rise <= 0} {
+        error "the slew thresholds span no share of the swing"
+    }
+    return [expr {[dict get $header slew_derate_from_library] / $span_rise}]
 }
 
 # Threshold as a share of the swing

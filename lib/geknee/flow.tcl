@@ -305,12 +305,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
 
 # Write lines to a file through a temporary name
 proc geknee::flow::write_lines {file lines} {
-    set channel [open $file.[pid].tmp w]
-    foreach line $lines {
-        puts $channel $line
-    }
-    close $channel
-    file rename -force $file.[pid].tmp $file
+    geknee::replace_file $file [join [lmap line $lines {string cat $line \n}] ""]
 }
 
 # Run the command line; returns the exit status

@@ -13,6 +13,24 @@ proc geknee::path {args} {
     return [file join $home {*}$args]
 }
 
+# Replace a file through a temporary name, so a failed write leaves the old file or none
+proc geknee::replace_file {file text {translation auto}} {
+    file mkdir [file dirname $file]
+    set temporary $file.[pid].tmp
+    set channel [open $temporary w]
+    try {
+        fconfigure $channel -translation $translation
+        puts -nonewline $channel $text
+        close $channel
+    } on error {message options} {
+        catch {close $channel}
+        file delete $temporary
+        return -options $options $message
+    }
+    file rename -force $temporary $file
+    return $file
+}
+
 # Run OpenSTA on a script and return what it printed
 proc geknee::run_sta {script} {
     if {[auto_execok sta] eq {}} {

@@ -688,10 +688,5 @@ proc geknee::liberty::Require {dictionary key what} {
 
 # Write through a temporary name, so a failed run leaves no partial file
 proc geknee::liberty::WriteFile {file text} {
-    file mkdir [file dirname $file]
-    set temporary $file.[pid].tmp
-    set channel [open $temporary w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $file
+    geknee::replace_file $file $text
 }

@@ -93,10 +93,8 @@ proc geknee::pincap::deck {cell corner pin args} {
     set sides [lsearch -all -inline -not -exact $inputs $pin]
     set outputs [outputs $cell]
 
-    # Full ramp from the 20-80 slew, as in the arc deck
-    set span [expr {([dict get $header slew_upper_threshold_pct_rise] \
-        - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
-    set ramp [expr {$ramp_slew * 1e-9 * [dict get $header slew_derate_from_library] / $span}]
+    # Full ramp from the Liberty slew, as in the arc deck
+    set ramp [expr {$ramp_slew * 1e-9 * [geknee::deck::ramp_scale $header]}]
 
     # Side sources and their state vectors
     set sources {}
