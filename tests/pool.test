@@ -277,5 +277,78 @@ test pool-3.2 {a deck that cannot start fails, and the pool goes on to the next}
         [string match "deck * could not start in *: planted failure" [dict get [lindex $results 1] message]]
 } -result {{failed failed} 1}
 
+# Progress lines, with one worker so that decks end in queue order
+set third "* c\nv1 a 0 1\nr1 a 0 3k\n.control\nop\necho done c\nquit\n.endc\n.end\n"
+set broken "* broken deck\nxbad a b nosuchcell\n.end\n"
+
+test pool-4.1 {a labelled batch prints one line as each deck ends, counting equal decks with their key} -setup {
+    geknee::pool::configure -jobs 1
+    foreach deck $small {
+        file delete [entry_of $deck]
+    }
+} -body {
+    set results [geknee::pool::run_each [list {*}$small {*}$small] {{wants a} {wants b} {wants a} {wants b}} \
+        -label "test decks" -names {a b a2 b2} -points {3 5 3 5}]
+    lmap result $results {dict get $result status}
+} -cleanup {
+    geknee::pool::configure -jobs 2
+} -match glob -output "geknee: test decks: 2/4 decks, 6/16 points (a and 1 equal deck(s), *.* s)
+geknee: test decks: 4/4 decks, 16/16 points (b and 1 equal deck(s), *.* s)
+" -result {ok ok ok ok}
+
+test pool-4.2 {cache hits are counted in one line when the batch starts} -body {
+    geknee::pool::reset_stats
+    geknee::pool::run_each [list {*}$small {*}$small] {{wants a} {wants b} {wants a} {wants b}} \
+        -label "test decks" -names {a b a2 b2} -points {3 5 3 5}
+    dict get [geknee::pool::stats] hits
+} -output "geknee: test decks: 4/4 decks, 16/16 points from the cache\n" -result 4
+
+test pool-4.3 {a batch of a hit, a run and a failed deck ends at its totals, naming the failure} -setup {
+    geknee::pool::configure -jobs 1
+    file delete [entry_of $third]
+} -body {
+    set results [geknee::pool::run_each [list [lindex $small 0] $third $broken] {{wants a} {wants c} list} \
+        -label mix -names {a c broken} -points {3 4 2}]
+    lmap result $results {dict get $result status}
+} -cleanup {
+    geknee::pool::configure -jobs 2
+} -match glob -output "geknee: mix: 1/3 decks, 3/9 points from the cache
+geknee: mix: 2/3 decks, 7/9 points (c, *.* s)
+geknee: mix: 3/3 decks, 9/9 points (broken, failed, *.* s)
+" -result {ok ok failed}
+
+test pool-4.4 {a deck that cannot start gets its line too, without a time} -setup {
+    geknee::pool::configure -jobs 1
+} -body {
+    failing launch {
+        geknee::pool::run_each [list $broken] {list} -label "no start" -names {broken} -points {7}
+    }
+} -cleanup {
+    geknee::pool::configure -jobs 2
+} -match glob -output "geknee: no start: 1/1 decks, 7/7 points (broken, failed)\n" -result *
+
+test pool-4.5 {a label alone counts decks and names each by its key} -body {
+    file delete [entry_of $third]
+    geknee::pool::run_each [list $third] {{wants c}} -label alone
+    return
+} -match glob -output "geknee: alone: 1/1 decks (deck [string range [geknee::pool::key $third] 0 11], *.* s)\n"
+
+test pool-4.6 {without a label the pool prints nothing, and both entry points take two arguments as before} -body {
+    foreach deck $small {
+        file delete [entry_of $deck]
+    }
+    list [llength [geknee::pool::run_each $small {{wants a} {wants b}}]] \
+        [llength [geknee::pool::run $small {{wants a} {wants b}}]]
+} -output "" -result {2 2}
+
+test pool-4.7 {progress options that do not fit the batch are refused before any deck runs} -body {
+    geknee::pool::reset_stats
+    set refused {}
+    foreach options {{-points {1 2 3}} {-names {a}} {-points {1 x}} {-points {1 -2}} {-speed 2} {-label}} {
+        lappend refused [catch {geknee::pool::run_each $small {{wants a} {wants b}} {*}$options} message] $message
+    }
+    list $refused [dict get [geknee::pool::stats] runs]
+} -result {{1 {2 deck(s) but 3 value(s) of -points} 1 {2 deck(s) but 1 value(s) of -names} 1 {-points takes whole numbers of 0 or more, not 'x'} 1 {-points takes whole numbers of 0 or more, not '-2'} 1 {unknown option -speed (known: -label, -names, -points)} 1 {option -label has no value}} 0}
+
 removeDirectory pool_scratch
 cleanupTests

@@ -13,6 +13,7 @@ namespace eval geknee::pool {
     variable results [dict create]
     variable done 0
     variable waiting [dict create]
+    variable progress [dict create]
 }
 
 # Set the worker count and folders
@@ -174,7 +175,9 @@ proc geknee::pool::fetch {key check} {
 # which raises an error unless the output parsed completely
 #
 # Each result is a dict with status ok (output, source) or failed (message, log).
-proc geknee::pool::run_each {decks checks} {
+# With -label, a line is printed as each deck ends; -names and -points give each
+# deck's name and point count for those lines.
+proc geknee::pool::run_each {decks checks args} {
     variable jobs
     variable queue
     variable busy
@@ -187,6 +190,7 @@ proc geknee::pool::run_each {decks checks} {
     if {[llength $checks] != [llength $decks]} {
         error "[llength $decks] deck(s) but [llength $checks] check(s)"
     }
+    track $decks $args
     set results [dict create]
     set queue {}
     set busy [dict create]
@@ -211,6 +215,7 @@ proc geknee::pool::run_each {decks checks} {
             lappend queue [list $key $text $check]
         }
     }
+    report_hits
 
     # Give each worker a fresh folder of its own, and run the queue
     set done 0
@@ -285,6 +290,90 @@ proc geknee::pool::record {key result} {
         dict set results $index $result
     }
     incr done
+    report_deck [dict get $waiting $key] $result
+}
+
+# Take the progress options of a batch
+proc geknee::pool::track {decks options} {
+    variable progress
+    set count [llength $decks]
+    set progress [dict create label "" names {} points {} decks 0 done_points 0 \
+        total_decks $count total_points ""]
+    if {[llength $options] % 2} {
+        error "option [lindex $options end] has no value"
+    }
+    foreach {option value} $options {
+        switch -- $option {
+            -label {
+                dict set progress label $value
+            }
+            -names - -points {
+                if {[llength $value] != $count} {
+                    error "$count deck(s) but [llength $value] value(s) of $option"
+                }
+                if {$option eq "-points"} {
+                    foreach number $value {
+                        if {![string is integer -strict $number] || $number < 0} {
+                            error "-points takes whole numbers of 0 or more, not '$number'"
+                        }
+                    }
+                    dict set progress total_points [tcl::mathop::+ 0 {*}$value]
+                }
+                dict set progress [string range $option 1 end] $value
+            }
+            default {
+                error "unknown option $option (known: -label, -names, -points)"
+            }
+        }
+    }
+}
+
+# Count decks done, and describe the batch so far
+proc geknee::pool::advance {indices} {
+    variable progress
+    dict incr progress decks [llength $indices]
+    set text "[dict get $progress decks]/[dict get $progress total_decks] decks"
+    if {[dict get $progress total_points] ne ""} {
+        foreach index $indices {
+            dict incr progress done_points [lindex [dict get $progress points] $index]
+        }
+        append text ", [dict get $progress done_points]/[dict get $progress total_points] points"
+    }
+    return $text
+}
+
+# Print the cache hits of a batch in one line
+proc geknee::pool::report_hits {} {
+    variable progress
+    variable results
+    if {[dict get $progress label] eq "" || [dict size $results] == 0} {
+        return
+    }
+    puts "geknee: [dict get $progress label]: [advance [dict keys $results]] from the cache"
+    flush stdout
+}
+
+# Print the line of a deck that has ended
+proc geknee::pool::report_deck {indices result} {
+    variable progress
+    if {[dict get $progress label] eq ""} {
+        return
+    }
+    set first [lindex $indices 0]
+    set name [expr {[llength [dict get $progress names]] ? [lindex [dict get $progress names] $first] \
+        : "deck [string range [dict get $result key] 0 11]"}]
+    if {[llength $indices] > 1} {
+        append name " and [expr {[llength $indices] - 1}] equal deck(s)"
+    }
+    set details [list $name]
+    if {[dict get $result status] ne "ok"} {
+        lappend details failed
+    }
+    if {[dict exists $result wall] && [dict get $result wall] ne ""} {
+        lappend details [format "%.1f s" [dict get $result wall]]
+    }
+    puts "geknee: [dict get $progress label]: [advance $indices] ([join $details {, }])"
+    flush stdout
 }
 
 # Take a finished run when its pipe ends
@@ -342,10 +431,10 @@ proc geknee::pool::collect {key check folder started status message} {
 }
 
 # Run decks and return their raw outputs, failing on any failed run
-proc geknee::pool::run {decks checks} {
+proc geknee::pool::run {decks checks args} {
     set outputs {}
     set failures {}
-    foreach result [run_each $decks $checks] {
+    foreach result [run_each $decks $checks {*}$args] {
         if {[dict get $result status] ne "ok"} {
             lappend failures [dict get $result message]
         } else {
