@@ -15,7 +15,7 @@ all: merge
 
 # Characterise the cells and merge them into the corner's library
 characterise:
-	$(STAGE) characterise $(TCLSH) bin/geknee characterise -corner $(CORNER) -profile $(PROFILE) -cells $(CELLS) -j $(JOBS)
+	$(STAGE) characterise $(TCLSH) bin/geknee characterise -corner $(CORNER) -profile $(PROFILE) -cells "$(CELLS)" -j $(JOBS)
 
 merge: characterise
 	$(STAGE) merge $(TCLSH) bin/geknee merge -corner $(CORNER) -profile $(PROFILE)

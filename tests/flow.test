@@ -17,9 +17,9 @@ test flow-1.1 {each profile has its own results folder, and the cache is shared}
 
 # Empty the output of every arc deck, as ngspice prints it after failed measurements
 rename geknee::pool::run_each geknee::pool::RunEachForReal
-proc geknee::pool::run_each {decks checks} {
+proc geknee::pool::run_each {decks checks args} {
     set results {}
-    foreach deck $decks result [geknee::pool::RunEachForReal $decks $checks] {
+    foreach deck $decks result [geknee::pool::RunEachForReal $decks $checks {*}$args] {
         if {[string match "* Geknee arc deck:*" $deck]} {
             dict set result output "rise 0  1e-12\n"
         }
@@ -37,7 +37,7 @@ test flow-2.1 {an arc that fails to simulate or parse fails the command, stays i
         puts $channel "left by an earlier run"
         close $channel
     }
-    set status [geknee::flow::main {characterise -cell sky130_fd_sc_hd__clkinv_8 -j 2}]
+    set status [geknee::flow::main {characterise -cells sky130_fd_sc_hd__clkinv_8 -j 2}]
     set channel [open [file join $out arcs.txt]]
     set arcs [string trim [read $channel]]
     close $channel
@@ -66,6 +66,9 @@ test flow-3.1 {merge takes the cells of the last run's list, and no other per-ce
     set out [geknee::flow::out_dir study tt_025C_1v80]
     two_cells $out
     geknee::flow::write_lines [file join $out cells.txt] {sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__nand2_1}
+    geknee::flow::write_lines [file join $out arcs.txt] [list "sky130_fd_sc_hd__xor2_1/A-X/!B\twritten" \
+        "sky130_fd_sc_hd__xor2_1/A-X/B\twritten" "sky130_fd_sc_hd__xor2_1/B-X/!A\twritten" \
+        "sky130_fd_sc_hd__xor2_1/B-X/A\twritten" "sky130_fd_sc_hd__nand2_1/A-Y\tmiss" "sky130_fd_sc_hd__nand2_1/B-Y\tmiss"]
     set status [geknee::flow::main {merge -profile study}]
     list $status [dict keys [dict get [geknee::liberty::read [geknee::flow::library study tt_025C_1v80]] cells]]
 } -output "*sky130_fd_sc_hd__nand2_1 has no written arc, so it is not merged*merged 1 cell(s)*" \
@@ -76,7 +79,7 @@ test flow-3.3 {a cell listed twice is refused before anything runs} -body {
     set channel [open [file join $out cells.txt] w]
     puts $channel "left by an earlier run"
     close $channel
-    list [geknee::flow::main {characterise -cell {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8}}] \
+    list [geknee::flow::main {characterise -cells {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8}}] \
         [file exists [file join $out cells.txt]]
 } -result {1 1}
 
@@ -89,7 +92,10 @@ test flow-3.2 {merge with no record of a completed run fails} -body {
 test flow-2.3 {unknown subcommands, checks and options are refused} -body {
     list [geknee::flow::main {frobnicate}] [geknee::flow::main {check nothing}] \
         [geknee::flow::main {characterise -speed 2}]
-} -result {2 2 2}
+} -errorOutput "geknee: unknown command 'frobnicate'; run geknee help for the usage
+geknee: unknown check 'nothing' (known: arcs, gates, misses, paths, unseen)
+geknee: unknown option '-speed' for characterise; run geknee help for the usage
+" -result {1 1 1}
 
 removeDirectory flow_scratch
 cleanupTests

@@ -59,7 +59,8 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
         }
     }
     say "$label: [llength $decks] deck(s), [llength [concat {*}[lmap job $jobs {lindex $job 1}]]] point(s)"
-    set results [geknee::pool::run_each $decks $checks]
+    set results [geknee::pool::run_each $decks $checks -label $label \
+        -names [lmap job $jobs {lindex $job 0}] -points [lmap job $jobs {llength [lindex $job 1]}]]
     foreach job $jobs result $results name $names {
         lassign $job key points
         set arc [dict get $states $key arc]
@@ -308,107 +309,360 @@ proc geknee::flow::write_lines {file lines} {
     file rename -force $file.[pid].tmp $file
 }
 
-# Run the command line; returns the exit status
-proc geknee::flow::main {arguments} {
-    set usage "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|-cell NAME? ?-j N?
-       geknee merge ?-corner NAME? ?-profile NAME?
-       geknee check unseen|misses|arcs|gates|paths ?-corner NAME? ?-profile NAME? ?-pending FILE?"
-    set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -cell "" -j 2 \
-        -pending [geknee::path signoff pending]]
-    set arguments [lassign $arguments command]
-    if {$command eq "check"} {
-        set arguments [lassign $arguments which]
-        if {$which ni {unseen misses arcs gates paths}} {
-            puts stderr $usage
-            return 2
+# Usage of the command line
+proc geknee::flow::usage {} {
+    return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-j N? ?-build DIR?
+       geknee merge ?-corner NAME? ?-profile NAME? ?-build DIR?
+       geknee check arcs|gates|misses|paths|unseen ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
+       geknee help"
+}
+
+# Raise an error of the user's, which main prints as it stands
+proc geknee::flow::refuse {text} {
+    return -code error -errorcode {GEKNEE USER} $text
+}
+
+# Build folder of this run
+proc geknee::flow::build_root {} {
+    variable build
+    return [expr {$build eq "" ? [geknee::path build] : $build}]
+}
+
+# Show a path below the working folder relative to it
+proc geknee::flow::shown {path} {
+    set here [pwd]/
+    if {[string first $here $path] == 0} {
+        return [string range $path [string length $here] end]
+    }
+    return $path
+}
+
+# Print an error in one line, keeping any longer text in a file
+proc geknee::flow::complain {message options} {
+    set lines [split [string trim $message] \n]
+    set text [expr {[llength $lines] ? [lindex $lines 0] : "failed with an empty message"}]
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "GEKNEE"} {
+        puts stderr "geknee: $text"
+        return
+    }
+
+    # Keep the whole message and its stack when there is more to it than one line
+    set more [expr {[llength $lines] - 1}]
+    if {$more > 0 || $code ne "NONE"} {
+        set file [file join [build_root] error.txt]
+        if {[catch {
+            file mkdir [file dirname $file]
+            write_lines $file [list $message "" [dict get $options -errorinfo]]
+        }]} {
+            set note "the full text could not be written to [shown $file]"
+        } elseif {$more > 0} {
+            set note "and $more more line(s), all in [shown $file]"
+        } else {
+            set note "details in [shown $file]"
         }
+        append text " ($note)"
     }
-    if {[llength $arguments] % 2} {
-        puts stderr $usage
-        return 2
-    }
-    set settings $defaults
-    foreach {name value} $arguments {
-        if {![dict exists $defaults $name] || $value eq ""} {
-            puts stderr "geknee: unknown option or missing value: $name\n$usage"
-            return 2
+    puts stderr "geknee: $text"
+}
+
+# Read the option pairs of a command against the options it takes
+proc geknee::flow::read_options {command arguments allowed settings} {
+    set count [llength $arguments]
+    for {set index 0} {$index < $count} {incr index 2} {
+        set name [lindex $arguments $index]
+        if {$name ni $allowed} {
+            if {[string match -* $name]} {
+                refuse "unknown option '$name' for $command; run geknee help for the usage"
+            }
+            refuse "unexpected argument '$name' for $command; run geknee help for the usage"
+        }
+        set value [lindex $arguments $index+1]
+        if {$index + 1 >= $count || $value eq "" || $value in $allowed} {
+            refuse "option $name of $command needs a value; run geknee help for the usage"
         }
         dict set settings $name $value
     }
-    set corner [dict get $settings -corner]
-    set profile [dict get $settings -profile]
+    return $settings
+}
 
-    switch -- $command {
-        characterise {
-            set cells [expr {[dict get $settings -cell] ne "" ? [dict get $settings -cell] \
-                : [geknee::config::cells [dict get $settings -cells]]}]
-            foreach cell [lsort -unique $cells] {
-                if {[llength [lsearch -all -exact $cells $cell]] > 1} {
-                    puts stderr "geknee: cell $cell is listed twice"
-                    return 1
-                }
-            }
-            geknee::pool::configure -jobs [dict get $settings -j]
-            set start [clock milliseconds]
+# Check a corner or profile name against the configuration
+proc geknee::flow::known {setting table name} {
+    geknee::config::load
+    set names [dict keys [set geknee::config::$table]]
+    if {$name ni $names} {
+        refuse "$setting must be one of [join $names {, }], not '$name'"
+    }
+}
 
-            # Drop the last run's library and cell list, so a failed run leaves neither in place
-            set out [out_dir $profile $corner]
-            file delete [library $profile $corner] [file join $out cells.txt]
-
-            set result [characterise $cells $corner $profile]
-            set stats [geknee::pool::stats]
-            set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-            say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
-            write_lines [file join [out_dir $profile $corner] run.tsv] [list \
-                "command\tbin/geknee characterise [join $arguments]" \
-                "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
-                "wall_s\t$wall" "jobs\t[dict get $settings -j]" "cores\t[exec getconf _NPROCESSORS_ONLN]" \
-                "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]"]
-            if {[dict get $result failed]} {
-                puts stderr "geknee: [dict get $result failed] arc(s) failed to simulate or parse"
-                return 1
-            }
-            write_lines [file join $out cells.txt] $cells
+# Turn cell list names and full cell names into cells the kit holds
+proc geknee::flow::resolve_cells {names} {
+    set lists [lsort [lmap file [glob -nocomplain -directory [geknee::path config cells] *.txt] {
+        file rootname [file tail $file]
+    }]]
+    set cells {}
+    set sources [dict create]
+    foreach name $names {
+        if {$name in $lists} {
+            set found [geknee::config::cells $name]
+            set source "cell list $name"
+        } elseif {[string match sky130_fd_sc_hd__?* $name]} {
+            set found [list $name]
+            set source CELLS
+        } else {
+            refuse "CELLS must be a cell list ([join $lists {, }]) or a full cell name such as sky130_fd_sc_hd__inv_1, not '$name'"
         }
-        merge {
-            set out [out_dir $profile $corner]
-            set list [file join $out cells.txt]
-            if {![file exists $list]} {
-                puts stderr "geknee: no completed characterisation in $out ($list is missing)"
-                return 1
+        foreach cell $found {
+            if {$cell in $cells} {
+                refuse "cell $cell is listed twice"
             }
-
-            # Take the cells of the last run only, leaving out any other per-cell file
-            set files {}
-            foreach cell [geknee::check::lines $list] {
-                set file [file join $out cells $cell.lib]
-                if {[file exists $file]} {
-                    lappend files $file
-                } else {
-                    say "$cell has no written arc, so it is not merged"
-                }
-            }
-            if {[llength $files] == 0} {
-                puts stderr "geknee: no cell of $list has a written arc"
-                return 1
-            }
-            set target [library $profile $corner]
-            geknee::liberty::merge $target $files \
-                "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
-            say "merged [llength $files] cell(s) into $target"
-        }
-        check {
-            set command [expr {$which eq "paths" ? "geknee::paths::check" : "geknee::check::$which"}]
-            if {[catch {$command $profile $corner [dict get $settings -pending]} message]} {
-                puts stderr "geknee check $which: FAIL: $message"
-                return 1
-            }
-            puts "geknee check $which: PASS: $message"
-        }
-        default {
-            puts stderr $usage
-            return 2
+            lappend cells $cell
+            dict set sources $cell $source
         }
     }
+    if {[llength $cells] == 0} {
+        refuse "CELLS names no cell"
+    }
+
+    # Look each cell up in the kit before anything runs
+    geknee::kit::open
+    foreach cell $cells {
+        if {[catch {geknee::kit::subckt $cell} message]} {
+            if {[dict get $sources $cell] eq "CELLS"} {
+                refuse "CELLS must be a cell list ([join $lists {, }]) or a cell of the kit, not '$cell' ($message)"
+            }
+            refuse "[dict get $sources $cell] names $cell, which the kit cannot give ($message)"
+        }
+    }
+    return $cells
+}
+
+# Commit and tree state of a checkout, for the record of a run
+proc geknee::flow::provenance {root} {
+    if {[auto_execok git] eq ""} {
+        return [dict create commit "none (git is not on the PATH)" tree unknown]
+    }
+    if {[catch {exec git -C $root rev-parse --show-prefix 2>@1} prefix]} {
+        return [dict create commit "none ($root is not a git checkout: [lindex [split $prefix \n] 0])" tree unknown]
+    }
+    if {$prefix ne ""} {
+        return [dict create commit "none ($root is not the top of a git checkout but its folder $prefix)" tree unknown]
+    }
+    if {[catch {exec git -C $root rev-parse --verify -q HEAD} commit] || ![regexp {^[0-9a-f]{40,64}$} $commit]} {
+        set commit "none (the checkout has no commit that HEAD names)"
+    }
+    if {[catch {exec git -C $root status --porcelain 2>/dev/null} changes]} {
+        set tree "unknown (git status --porcelain failed)"
+    } else {
+        set tree [expr {[string trim $changes] eq "" ? "clean" : "modified"}]
+    }
+    return [dict create commit $commit tree $tree]
+}
+
+# Count the arcs of a run by status
+proc geknee::flow::arc_counts {file} {
+    set counts [dict create written 0 miss 0 failed 0]
+    foreach line [geknee::check::lines $file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2 || ![dict exists $counts [lindex $fields 1]]} {
+            error "$file: unreadable line '$line'"
+        }
+        dict incr counts [lindex $fields 1]
+    }
+    return $counts
+}
+
+# Describe a run's arcs in the words of its last line
+proc geknee::flow::arc_text {counts} {
+    return "[dict get $counts written] arc(s) written, [dict get $counts miss] missed, [dict get $counts failed] failed"
+}
+
+# Run the command line; returns the exit status
+proc geknee::flow::main {arguments} {
+    variable build
+    set saved [list $build $geknee::pool::cache $geknee::pool::rundir]
+    if {[catch {run_command $arguments} status options]} {
+        complain $status $options
+        set status 1
+    }
+    lassign $saved build geknee::pool::cache geknee::pool::rundir
+    return $status
+}
+
+# Run one command; errors go to main
+proc geknee::flow::run_command {arguments} {
+    variable build
+    set arguments [lassign $arguments name]
+    switch -- $name {
+        help - -help - --help {
+            puts [usage]
+            return 0
+        }
+        "" {
+            refuse "no command given; run geknee help for the usage"
+        }
+        characterise {
+            set allowed {-corner -profile -cells -j -build}
+        }
+        merge {
+            set allowed {-corner -profile -build}
+        }
+        check {
+            set allowed {-corner -profile -pending -build}
+            set checks {arcs gates misses paths unseen}
+            set arguments [lassign $arguments which]
+            if {$which eq ""} {
+                refuse "check needs a name ([join $checks {, }])"
+            }
+            if {$which ni $checks} {
+                refuse "unknown check '$which' (known: [join $checks {, }])"
+            }
+        }
+        default {
+            refuse "unknown command '$name'; run geknee help for the usage"
+        }
+    }
+
+    # Read and check the settings
+    set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -j 2 \
+        -pending [geknee::path signoff pending] -build ""]
+    set settings [read_options $name $arguments $allowed $defaults]
+    set jobs [dict get $settings -j]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        refuse "JOBS must be a whole number of 1 or more, not '$jobs'"
+    }
+    set corner [dict get $settings -corner]
+    set profile [dict get $settings -profile]
+    known CORNER corners $corner
+    known PROFILE profiles $profile
+    if {[dict get $settings -build] ne ""} {
+        set build [file normalize [dict get $settings -build]]
+        geknee::pool::configure -cache [file join $build cache] -rundir [file join $build run]
+    }
+
+    switch -- $name {
+        characterise {
+            return [run_characterise $arguments [dict get $settings -cells] $corner $profile $jobs]
+        }
+        merge {
+            return [run_merge $corner $profile]
+        }
+        check {
+            return [run_check $which $corner $profile [dict get $settings -pending]]
+        }
+    }
+}
+
+# Characterise, record the run and print its last line
+proc geknee::flow::run_characterise {arguments names corner profile jobs} {
+    set cells [resolve_cells $names]
+    if {[auto_execok ngspice] eq ""} {
+        refuse "ngspice is not on the PATH"
+    }
+    geknee::pool::configure -jobs $jobs
+    set start [clock milliseconds]
+    set origin [provenance [geknee::path]]
+    say "commit [dict get $origin commit], tree [dict get $origin tree]"
+
+    # Drop the last run's library and cell list, so a failed run leaves neither in place
+    set out [out_dir $profile $corner]
+    set library [library $profile $corner]
+    file delete $library [file join $out cells.txt]
+
+    characterise $cells $corner $profile
+    set stats [geknee::pool::stats]
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
+    write_lines [file join $out run.tsv] [list \
+        "command\tbin/geknee characterise [join $arguments]" \
+        "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
+        "commit\t[dict get $origin commit]" "tree\t[dict get $origin tree]" \
+        "wall_s\t$wall" "jobs\t$jobs" "cores\t[exec getconf _NPROCESSORS_ONLN]" \
+        "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]"]
+    set counts [arc_counts [file join $out arcs.txt]]
+    if {[dict get $counts failed]} {
+        puts stderr "geknee: [dict get $counts failed] arc(s) failed to simulate or parse, so no library was written ([dict get $counts written] written, [dict get $counts miss] missed)"
+        return 1
+    }
+    write_lines [file join $out cells.txt] $cells
+    say "[arc_text $counts]; geknee merge writes the library [shown $library]"
+    return 0
+}
+
+# Merge the cells of the last completed run into the corner's library
+proc geknee::flow::run_merge {corner profile} {
+    set out [out_dir $profile $corner]
+    set list [file join $out cells.txt]
+    if {![file exists $list]} {
+        refuse "no completed characterisation in [shown $out] ([file tail $list] is missing); run geknee characterise first"
+    }
+    set counts [arc_counts [file join $out arcs.txt]]
+
+    # Take the cells of the last run only, leaving out any other per-cell file
+    set files {}
+    foreach cell [geknee::check::lines $list] {
+        set file [file join $out cells $cell.lib]
+        if {[file exists $file]} {
+            lappend files $file
+        } else {
+            say "$cell has no written arc, so it is not merged"
+        }
+    }
+    if {[llength $files] == 0} {
+        refuse "no cell of [shown $list] has a written arc"
+    }
+    set target [library $profile $corner]
+    geknee::liberty::merge $target $files \
+        "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
+    say "merged [llength $files] cell(s)"
+    say "[arc_text $counts]; library [shown $target]"
+    return 0
+}
+
+# Run one own check
+#
+# A check's own error is its verdict and is printed whole, since its lines list the
+# failures. An input that is missing before it starts, or an error of Tcl or the
+# system inside it, means that it could not run, which is one line like any other error.
+proc geknee::flow::run_check {which corner profile pending} {
+    set out [out_dir $profile $corner]
+    set library [library $profile $corner]
+    set inputs [dict get {
+        arcs {arcs.txt}
+        gates {pending}
+        misses {misses.txt pending}
+        paths {library pending}
+        unseen {cells.txt library}
+    } $which]
+    foreach input $inputs {
+        set file [switch -- $input {
+            pending { set pending }
+            library { set library }
+            default { file join $out $input }
+        }]
+        if {![file isfile $file]} {
+            refuse "check $which cannot run: [shown $file] is missing"
+        }
+    }
+    if {$which eq "paths"} {
+        foreach tool {sta ngspice} {
+            if {[auto_execok $tool] eq ""} {
+                refuse "check paths cannot run: $tool is not on the PATH"
+            }
+        }
+        if {[catch {geknee::kit::open} message]} {
+            refuse "check paths cannot run: $message"
+        }
+    }
+
+    set command [expr {$which eq "paths" ? "geknee::paths::check" : "geknee::check::$which"}]
+    if {[catch {$command $profile $corner $pending} message options]} {
+        if {[dict get $options -errorcode] ne "NONE"} {
+            return -options $options "check $which cannot run: $message"
+        }
+        puts stderr "geknee check $which: FAIL: $message"
+        return 1
+    }
+    puts "geknee check $which: PASS: $message"
     return 0
 }

@@ -1,0 +1,375 @@
+# Command line suite
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+
+set scratch [makeDirectory cli_scratch]
+set build [file join $scratch build]
+
+proc slurp {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spit {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run a command in a child process; returns {status stdout stderr}
+proc child {args} {
+    set errors [file join $::scratch stderr.txt]
+    set status 0
+    if {[catch {exec {*}$args 2> $errors} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "$args did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output [slurp $errors]]
+}
+
+# Run bin/geknee, optionally after a script that stands in for part of the package
+proc geknee {args} {
+    return [child [info nameofexecutable] [file join $::root bin geknee] {*}$args]
+}
+proc geknee_with {script args} {
+    set file [file join $::scratch stand_in.tcl]
+    spit $file "lappend auto_path [list [file join $::root lib]]
+package require geknee
+$script
+exit \[geknee::flow::main \$argv\]
+"
+    return [child [info nameofexecutable] $file {*}$args]
+}
+
+# Judge an error: exit status, stderr lines, prefix, no stack trace, then the line
+proc one_line {result} {
+    lassign $result status output errors
+    set lines [split [string trimright $errors \n] \n]
+    list $status [llength $lines] [string match "geknee: *" [lindex $lines 0]] \
+        [string match "*while executing*" $errors] [lindex $lines 0]
+}
+
+# Run with an environment variable set or cleared
+proc with_env {name value body} {
+    set saved [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+    if {$value eq "-unset"} {
+        unset -nocomplain ::env($name)
+    } else {
+        set ::env($name) $value
+    }
+    set code [catch {uplevel 1 $body} result]
+    if {[llength $saved]} {
+        set ::env($name) [lindex $saved 0]
+    } else {
+        unset -nocomplain ::env($name)
+    }
+    return -code $code $result
+}
+
+# Usage errors
+
+test cli-1.1 {an unknown command is one line with exit 1} -body {
+    one_line [geknee frobnicate]
+} -result {1 1 1 0 {geknee: unknown command 'frobnicate'; run geknee help for the usage}}
+
+test cli-1.2 {no command at all is one line with exit 1} -body {
+    one_line [geknee]
+} -result {1 1 1 0 {geknee: no command given; run geknee help for the usage}}
+
+test cli-1.3 {an unknown option is one line with exit 1} -body {
+    one_line [geknee characterise -speed 2 -build $build]
+} -result {1 1 1 0 {geknee: unknown option '-speed' for characterise; run geknee help for the usage}}
+
+test cli-1.4 {an option of another command is refused} -body {
+    one_line [geknee merge -cells ci -build $build]
+} -result {1 1 1 0 {geknee: unknown option '-cells' for merge; run geknee help for the usage}}
+
+test cli-1.5 {an option without a value is one line, at the end or before another option} -body {
+    list [one_line [geknee characterise -build $build -corner]] \
+        [one_line [geknee characterise -build $build -corner -profile ci]] \
+        [one_line [geknee characterise -build $build -corner ""]]
+} -result [lrepeat 3 {1 1 1 0 {geknee: option -corner of characterise needs a value; run geknee help for the usage}}]
+
+test cli-1.6 {a job count that is not a number names JOBS} -body {
+    one_line [geknee characterise -j x -build $build]
+} -result {1 1 1 0 {geknee: JOBS must be a whole number of 1 or more, not 'x'}}
+
+test cli-1.7 {a job count of 0 or below names JOBS} -body {
+    list [one_line [geknee characterise -j 0 -build $build]] [one_line [geknee characterise -j -3 -build $build]]
+} -result {{1 1 1 0 {geknee: JOBS must be a whole number of 1 or more, not '0'}} {1 1 1 0 {geknee: JOBS must be a whole number of 1 or more, not '-3'}}}
+
+test cli-1.8 {an unknown corner names CORNER and the known corners} -body {
+    one_line [geknee characterise -corner ff_n40C_1v95 -build $build]
+} -result {1 1 1 0 {geknee: CORNER must be one of tt_025C_1v80, tt_100C_1v80, not 'ff_n40C_1v95'}}
+
+test cli-1.9 {an unknown profile names PROFILE and the known profiles} -body {
+    one_line [geknee merge -profile quick -build $build]
+} -result {1 1 1 0 {geknee: PROFILE must be one of ci, study, not 'quick'}}
+
+test cli-1.10 {a name that is neither a cell list nor a cell names both and the known lists} -body {
+    one_line [geknee characterise -cells nolist -build $build]
+} -result {1 1 1 0 {geknee: CELLS must be a cell list (basic, ci, first) or a full cell name such as sky130_fd_sc_hd__inv_1, not 'nolist'}}
+
+test cli-1.11 {a full cell name that the kit lacks is refused before anything runs} -body {
+    set result [one_line [geknee characterise -cells sky130_fd_sc_hd__nocell_1 -build $build]]
+    list {*}[lrange $result 0 3] [string match "geknee: CELLS must be a cell list (basic, ci, first) or a cell of the kit, not 'sky130_fd_sc_hd__nocell_1' (cell sky130_fd_sc_hd__nocell_1 not found in *)" [lindex $result 4]] \
+        [file exists $build]
+} -result {1 1 1 0 1 0}
+
+test cli-1.12 {a cell listed twice is one line} -body {
+    one_line [geknee characterise -cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_1} -build $build]
+} -result {1 1 1 0 {geknee: cell sky130_fd_sc_hd__inv_1 is listed twice}}
+
+test cli-1.13 {a cell list that shares a cell with another list is one line} -body {
+    one_line [geknee characterise -cells {first ci} -build $build]
+} -match glob -result {1 1 1 0 {geknee: cell sky130_fd_sc_hd__* is listed twice}}
+
+test cli-1.14 {a stray word is one line} -body {
+    one_line [geknee characterise stray -build $build]
+} -result {1 1 1 0 {geknee: unexpected argument 'stray' for characterise; run geknee help for the usage}}
+
+test cli-1.15 {a check with no name or an unknown name is one line} -body {
+    list [one_line [geknee check]] [one_line [geknee check nothing]]
+} -result {{1 1 1 0 {geknee: check needs a name (arcs, gates, misses, paths, unseen)}} {1 1 1 0 {geknee: unknown check 'nothing' (known: arcs, gates, misses, paths, unseen)}}}
+
+test cli-1.16 {help prints the usage on stdout with exit 0} -body {
+    lassign [geknee help] status output errors
+    list $status [string match "usage: geknee characterise *\n*geknee merge *\n*geknee check *\n*geknee help" $output] $errors
+} -result {0 1 {}}
+
+# Errors raised in the library
+
+test cli-2.1 {merge with no completed run is one line} -body {
+    one_line [geknee merge -build $build]
+} -match glob -result {1 1 1 0 {geknee: no completed characterisation in *cli_scratch/build/ci/lib/tt_025C_1v80 (cells.txt is missing); run geknee characterise first}}
+
+test cli-2.2 {a check whose inputs are missing cannot run, in one line} -body {
+    list [one_line [geknee check unseen -build $build]] [one_line [geknee check arcs -build $build]] \
+        [one_line [geknee check paths -build $build]] \
+        [one_line [geknee check gates -pending [file join $scratch none.txt]]]
+} -match glob -result {{1 1 1 0 {geknee: check unseen cannot run: */build/ci/lib/tt_025C_1v80/cells.txt is missing}} {1 1 1 0 {geknee: check arcs cannot run: */build/ci/lib/tt_025C_1v80/arcs.txt is missing}} {1 1 1 0 {geknee: check paths cannot run: */build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib is missing}} {1 1 1 0 {geknee: check gates cannot run: */none.txt is missing}}}
+
+test cli-2.3 {a kit folder without the kit is one line, before any deck runs} -body {
+    set empty [file join $scratch empty_pdk]
+    file mkdir $empty
+    with_env PDK_ROOT $empty {
+        set result [one_line [geknee characterise -cells sky130_fd_sc_hd__inv_1 -build $build]]
+    }
+    list $result [glob -nocomplain -directory $build *]
+} -match glob -result {{1 1 1 0 {geknee: kit sky130A not found: */empty_pdk/sky130A is not a folder}} {}}
+
+test cli-2.4 {an unset PDK_ROOT is one line} -body {
+    with_env PDK_ROOT -unset {
+        one_line [geknee characterise -build $build]
+    }
+} -result {1 1 1 0 {geknee: PDK_ROOT is not set, so kit sky130A cannot be found}}
+
+test cli-2.5 {a kit that lacks a file is one line, for a run and for the timed-path check} -body {
+    set partial [file join $scratch partial_pdk]
+    file mkdir [file join $partial sky130A libs.ref sky130_fd_sc_hd spice]
+    spit [file join $build ci lib tt_025C_1v80 geknee_sky130_fd_sc_hd__tt_025C_1v80.lib] "library (x) { }\n"
+    with_env PDK_ROOT $partial {
+        set results [list [one_line [geknee characterise -cells sky130_fd_sc_hd__inv_1 -build $build]] \
+            [one_line [geknee check paths -build $build -pending [file join $root signoff pending]]]]
+    }
+    file delete -force $build
+    set results
+} -match glob -result {{1 1 1 0 {geknee: kit sky130A is missing its netlist file */partial_pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}} {1 1 1 0 {geknee: check paths cannot run: kit sky130A is missing its netlist file *}}}
+
+test cli-2.6 {a library error of several lines is cut to its first, and the whole text is kept in a file} -body {
+    set result [one_line [geknee_with {
+        proc geknee::flow::characterise {args} {
+            error "three decks failed:\nfirst\nsecond"
+        }
+    } characterise -cells sky130_fd_sc_hd__inv_1 -build $build]]
+    set file [file join $build error.txt]
+    list $result [string match "three decks failed:\nfirst\nsecond\n*" [slurp $file]]
+} -match glob -result {{1 1 1 0 {geknee: three decks failed: (and 2 more line(s), all in *build/error.txt)}} 1}
+
+test cli-2.7 {an error of Tcl itself is one line, and its stack goes to a file} -body {
+    file delete [file join $build error.txt]
+    set result [one_line [geknee_with {
+        proc geknee::flow::characterise {args} {
+            expr {1 / 0}
+        }
+    } characterise -cells sky130_fd_sc_hd__inv_1 -build $build]]
+    list $result [string match {*(procedure "characterise" line *} [slurp [file join $build error.txt]]]
+} -match glob -result {{1 1 1 0 {geknee: divide by zero (details in *build/error.txt)}} 1}
+
+test cli-2.8 {an error of Tcl inside a check means that it cannot run, in one line} -body {
+    one_line [geknee_with {
+        proc geknee::check::gates_file {args} {
+            expr {1 / 0}
+        }
+    } check gates -build $build]
+} -match glob -result {1 1 1 0 {geknee: check gates cannot run: divide by zero (details in *build/error.txt)}}
+
+test cli-2.9 {a check that runs and fails keeps its verdict and every listed failure} -body {
+    set pending [file join $scratch gates_pending]
+    spit $pending "tests:kit-1.1 listed miss\nunseen:ci:all worst 6%\nkitmedian:ci:tt worst 3%\n"
+    lassign [geknee check gates -pending $pending] status output errors
+    set lines [split [string trimright $errors \n] \n]
+    list $status [llength $lines] [lindex $lines 0] [lindex $lines 1]
+} -result {1 2 {geknee check gates: FAIL: row unseen:ci:all stands for the accuracy gate 'unseen', which fails CI when missed and is never pending} {row kitmedian:ci:tt stands for the accuracy gate 'kitmedian', which fails CI when missed and is never pending}}
+
+test cli-2.10 {make passes JOBS and CELLS through, and each error is one geknee line} -body {
+    set results {}
+    foreach setting {JOBS=x CELLS=nolist} {
+        with_env MAKEFLAGS -unset {
+            with_env MAKELEVEL -unset {
+                lassign [child make -s -C $root characterise $setting] status output errors
+            }
+        }
+        lappend results $status [lsearch -all -inline [split $errors \n] geknee:*]
+    }
+    set results
+} -result {2 {{geknee: JOBS must be a whole number of 1 or more, not 'x'}} 2 {{geknee: CELLS must be a cell list (basic, ci, first) or a full cell name such as sky130_fd_sc_hd__inv_1, not 'nolist'}}}
+
+# Last lines of a run
+
+# Write a run folder of two cells, as a completed characterisation leaves it
+source [file join $root tests cases liberty_cells.tcl]
+proc fake_run {out statuses} {
+    file mkdir [file join $out cells]
+    geknee::liberty::write_cell [file join $out cells sky130_fd_sc_hd__xor2_1.lib] $::header \
+        $::xor2_cell $::xor2_tables $::xor2_pincaps
+    geknee::liberty::write_cell [file join $out cells sky130_fd_sc_hd__inv_1.lib] $::header \
+        $::inv_cell $::inv_tables $::inv_pincaps
+    geknee::flow::write_lines [file join $out cells.txt] {sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__inv_1}
+    set keys {sky130_fd_sc_hd__xor2_1/A-X/!B sky130_fd_sc_hd__xor2_1/A-X/B sky130_fd_sc_hd__xor2_1/B-X/!A
+        sky130_fd_sc_hd__xor2_1/B-X/A sky130_fd_sc_hd__inv_1/A-Y}
+    geknee::flow::write_lines [file join $out arcs.txt] [lmap key $keys status $statuses {string cat $key \t $status}]
+}
+
+test cli-3.1 {merge ends with the arcs written, missed and failed of the run and the library's path} -body {
+    set out [file join $build ci lib tt_025C_1v80]
+    fake_run $out {written written miss written written}
+    lassign [geknee merge -build $build] status output errors
+    list $status [lindex [split [string trim $output] \n] end] $errors
+} -match glob -result {0 {geknee: 4 arc(s) written, 1 missed, 0 failed; library *build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib} {}}
+
+test cli-3.2 {merge fails in one line when the run's arc list is missing or garbled} -body {
+    set out [file join $build ci lib tt_025C_1v80]
+    fake_run $out {written written miss written written}
+    spit [file join $out arcs.txt] "sky130_fd_sc_hd__inv_1/A-Y\tdone\n"
+    set garbled [one_line [geknee merge -build $build]]
+    file delete [file join $out arcs.txt]
+    list $garbled [one_line [geknee merge -build $build]]
+} -match glob -result {{1 1 1 0 {geknee: */arcs.txt: unreadable line 'sky130_fd_sc_hd__inv_1/A-Y	done'}} {1 1 1 0 {geknee: */arcs.txt is missing}}}
+
+# Stand in for characterisation with a run that writes only its arc list
+set characterise_stand_in {
+    proc geknee::flow::characterise {cells corner profile} {
+        set out [geknee::flow::out_dir $profile $corner]
+        file mkdir $out
+        geknee::flow::write_lines [file join $out arcs.txt] [split $::env(GEKNEE_TEST_ARCS) ,]
+        return [dict create arcs {} failed 0]
+    }
+}
+
+test cli-3.3 {a characterisation with failed arcs ends by counting them and saying that no library was written} -body {
+    set out [file join $build ci lib tt_025C_1v80]
+    file delete [file join $out cells.txt]
+    with_env GEKNEE_TEST_ARCS "a/A-Y\twritten,b/A-Y\tfailed,c/A-Y\tmiss,d/A-Y\tfailed" {
+        set result [geknee_with $characterise_stand_in characterise -cells sky130_fd_sc_hd__inv_1 -build $build]
+    }
+    list {*}[one_line $result] [file exists [file join $out cells.txt]]
+} -result {1 1 1 0 {geknee: 2 arc(s) failed to simulate or parse, so no library was written (1 written, 1 missed)} 0}
+
+test cli-3.4 {a characterisation ends with its arcs and the library that merge writes, and records commit and tree} -body {
+    set out [file join $build ci lib tt_025C_1v80]
+    with_env GEKNEE_TEST_ARCS "a/A-Y\twritten,c/A-Y\tmiss" {
+        lassign [geknee_with $characterise_stand_in characterise -cells sky130_fd_sc_hd__inv_1 -build $build] \
+            status output errors
+    }
+    set lines [split [string trim $output] \n]
+    set record [dict create {*}[split [string map {\n \t} [string trim [slurp [file join $out run.tsv]]]] \t]]
+    set origin [geknee::flow::provenance $root]
+    list $status $errors [lindex $lines 0] [lindex $lines end] [slurp [file join $out cells.txt]] \
+        [dict get $record commit] [dict get $record tree] \
+        [expr {[dict get $origin commit] eq [exec git -C $root rev-parse HEAD]}] \
+        [expr {[dict get $origin tree] eq ([exec git -C $root status --porcelain] eq "" ? "clean" : "modified")}]
+} -match glob -result [list 0 {} "geknee: commit [dict get [geknee::flow::provenance $root] commit], tree [dict get [geknee::flow::provenance $root] tree]" \
+    {geknee: 1 arc(s) written, 1 missed, 0 failed; geknee merge writes the library *build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib} \
+    "sky130_fd_sc_hd__inv_1\n" [dict get [geknee::flow::provenance $root] commit] [dict get [geknee::flow::provenance $root] tree] 1 1]
+
+# Provenance
+
+# Run git in a scratch checkout
+proc scratch_git {folder args} {
+    exec git -C $folder -c user.name=geknee -c user.email=geknee@localhost {*}$args 2>@1
+}
+
+test cli-4.1 {a clean checkout gives its commit and tree clean, and the run's own outputs under build keep it clean} -body {
+    set checkout [file join $scratch checkout]
+    file mkdir $checkout
+    scratch_git $checkout init -q
+    file copy [file join $root .gitignore] [file join $checkout .gitignore]
+    spit [file join $checkout Makefile] "all:\n"
+    scratch_git $checkout add .gitignore Makefile
+    scratch_git $checkout commit -q -m "Add the files"
+    set clean [geknee::flow::provenance $checkout]
+    foreach file {ci/lib/tt_025C_1v80/run.tsv ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib cache/x.out run/1-w0/deck.sp error.txt} {
+        spit [file join $checkout build $file] "output\n"
+    }
+    set built [geknee::flow::provenance $checkout]
+    list [expr {[dict get $clean commit] eq [scratch_git $checkout rev-parse HEAD]}] [dict get $clean tree] \
+        [dict get $built tree]
+} -result {1 clean clean}
+
+test cli-4.2 {a changed or new file makes the tree modified} -body {
+    spit [file join $checkout Makefile] "all:\n\ttrue\n"
+    set changed [dict get [geknee::flow::provenance $checkout] tree]
+    scratch_git $checkout checkout -q Makefile
+    spit [file join $checkout notes.txt] "new\n"
+    set added [dict get [geknee::flow::provenance $checkout] tree]
+    file delete [file join $checkout notes.txt]
+    list $changed $added [dict get [geknee::flow::provenance $checkout] tree]
+} -result {modified modified clean}
+
+test cli-4.3 {the project's own build folder is ignored by git} -body {
+    lmap file {build/ci/lib/tt_025C_1v80/run.tsv build/cache/x.out build/error.txt} {
+        expr {[catch {exec git -C $root check-ignore -q $file}] ? "tracked" : "ignored"}
+    }
+} -result {ignored ignored ignored}
+
+test cli-4.4 {a folder that is not a checkout, or one inside another checkout, gives commit none with the reason} -body {
+    # Take a folder outside any checkout, which the suite's own scratch folder need not be
+    set plain [exec mktemp -d]
+    set outside [geknee::flow::provenance $plain]
+    file delete -force $plain
+    set inside [geknee::flow::provenance [file join $checkout build]]
+    list [dict get $outside tree] [string match "none ($plain is not a git checkout: fatal: *)" [dict get $outside commit]] \
+        [dict get $inside tree] [string match "none (*build is not the top of a git checkout but its folder build/)" [dict get $inside commit]]
+} -result {unknown 1 unknown 1}
+
+test cli-4.5 {without git on the PATH the commit is none with the reason} -body {
+    set empty [file join $scratch no_tools]
+    file mkdir $empty
+    unset -nocomplain ::auto_execs(git)
+    with_env PATH $empty {
+        set origin [geknee::flow::provenance $root]
+    }
+    unset -nocomplain ::auto_execs(git)
+    set origin
+} -result {commit {none (git is not on the PATH)} tree unknown}
+
+test cli-4.6 {a checkout with no commit yet gives commit none and still its tree} -body {
+    set fresh [file join $scratch fresh]
+    file mkdir $fresh
+    scratch_git $fresh init -q
+    geknee::flow::provenance $fresh
+} -result {commit {none (the checkout has no commit that HEAD names)} tree clean}
+
+removeDirectory cli_scratch
+cleanupTests
