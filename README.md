@@ -13,6 +13,37 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 `make` writes `build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib`. Use `JOBS=N` to run N ngspice decks at once (the default is 2).
 
+## Running
+
+`make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
+
+| Variable | Default | Meaning | Allowed values |
+|---|---|---|---|
+| `CELLS` | `ci` | The cells to characterise | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
+| `CORNER` | `tt_025C_1v80` | The corner of the decks and of the library | A corner of `config/corners.tcl` (`tt_025C_1v80`, `tt_100C_1v80`) |
+| `PROFILE` | `ci` | The candidate and overlay density | A profile of `config/profiles.tcl` (`ci`, `study`) |
+| `JOBS` | `2` | The number of ngspice decks run at once | A whole number of 1 or more |
+
+A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The test suites use it to keep out of your build.
+
+When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of arc decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks and points done against the batch's totals, the arc and the wall time of its deck.
+
+```
+geknee: commit 78d7751f58d0ea544dea778059f43a2ece9060ef, tree clean
+geknee: first decks: 19 deck(s), 4807 point(s)
+geknee: first decks: 7/19 decks, 1803/4807 points (sky130_fd_sc_hd__fa_1/A-SUM/B&CIN, 41.2 s)
+```
+
+A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, whose last line also names the library:
+
+```
+geknee: 19 arc(s) written, 0 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
+```
+
+When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written.
+
+Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the variable, for example `geknee: JOBS must be a whole number of 1 or more, not 'x'`. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs are missing prints `geknee: check NAME cannot run:` with the reason.
+
 ## Tools
 
 | Tool | Version used | Used for |
