@@ -235,6 +235,14 @@ test cli-2.10 {make passes JOBS and CELLS through, and each error is one geknee 
     set results
 } -result {2 {{geknee: JOBS must be a whole number of 1 or more, not 'x'}} 2 {{geknee: CELLS must be a cell list (basic, ci, first) or a full cell name such as sky130_fd_sc_hd__inv_1, not 'nolist'}}}
 
+test cli-2.11 {a package that cannot load is one line} -body {
+    set copy [file join $scratch copy]
+    file mkdir [file join $copy bin] [file join $copy lib]
+    file copy [file join $root bin geknee] [file join $copy bin geknee]
+    set result [child [info nameofexecutable] [file join $copy bin geknee] help]
+    list {*}[lrange [one_line $result] 0 3] [string match "geknee: cannot load the geknee package from *copy/lib: can't find package geknee" [lindex [one_line $result] 4]]
+} -result {1 1 1 0 1}
+
 # Last lines of a run
 
 # Write a run folder of two cells, as a completed characterisation leaves it

@@ -24,7 +24,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 | `PROFILE` | `ci` | The candidate and overlay density | A profile of `config/profiles.tcl` (`ci`, `study`) |
 | `JOBS` | `2` | The number of ngspice decks run at once | A whole number of 1 or more |
 
-A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The test suites use it to keep out of your build.
+A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build.
 
 When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of arc decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks and points done against the batch's totals, the arc and the wall time of its deck.
 
