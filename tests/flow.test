@@ -93,7 +93,7 @@ test flow-2.3 {unknown subcommands, checks and options are refused} -body {
     list [geknee::flow::main {frobnicate}] [geknee::flow::main {check nothing}] \
         [geknee::flow::main {characterise -speed 2}]
 } -errorOutput "geknee: unknown command 'frobnicate'; run geknee help for the usage
-geknee: unknown check 'nothing' (known: arcs, gates, misses, paths, unseen)
+geknee: unknown check 'nothing' (known: arcs, bands, gates, misses, paths, unseen)
 geknee: unknown option '-speed' for characterise; run geknee help for the usage
 " -result {1 1 1}
 
@@ -109,7 +109,7 @@ proc clash_states {} {
 }
 proc clash_run {jobs label} {
     rename geknee::pool::run_each geknee::pool::Stubbed
-    proc geknee::pool::run_each {decks checks} {
+    proc geknee::pool::run_each {decks checks args} {
         set ::clash_decks $decks
         return [lmap deck $decks {dict create status failed key none message "not run"}]
     }
