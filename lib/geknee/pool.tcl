@@ -116,12 +116,7 @@ proc geknee::pool::digest {bytes} {
 # entry copied onto another deck's name is caught as well.
 proc geknee::pool::store {key output} {
     set entry [file join [cache_dir] $key.out]
-    set temporary $entry.[pid].tmp
-    set channel [open $temporary wb]
-    puts -nonewline $channel "sha256 [digest $output] deck $key\n$output"
-    close $channel
-    file rename -force $temporary $entry
-    return $entry
+    return [geknee::replace_file $entry "sha256 [digest $output] deck $key\n$output" binary]
 }
 
 # Read a cache entry; returns {output} when its hash and parse hold, else {} after moving it aside
