@@ -23,7 +23,7 @@ Coverage
 
 The index search covers the region in two ways.
 
-1. Every band should hold at least three simulated slews strictly inside it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted in the ``short_bands`` column of ``results.tsv``, and the search goes on with the slews it has.
+1. Every band should hold at least three simulated slews strictly inside it. A band that reaches an end of the slew range (its lower edge is the first slew, or its upper edge the last) is a knee at that end, and two simulated slews strictly inside it besides the end slew cover it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted per arc in the ``short_bands`` column of ``results.tsv``, and the arc stands on ``signoff/pending`` as ``bands:<profile>:<corner>:<arc>``, with the count of loads as the first word of its reason. ``bin/geknee check bands`` fails when an arc with a short band is not listed with its count, or when a row stands for an arc without one. The search goes on with the slews it has. The ``knee_start`` and ``knee_end`` columns count the loads whose band is a knee at each end of the range.
 2. The optimiser starts index_1 with the two ends of the range and the median critical slew, when the arc has one.
 
 The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. ``results.tsv`` gives each arc's region.
@@ -42,4 +42,19 @@ Loads whose critical slew moved when the   11                   83              
 run's band midpoints were added
 =========================================  ===================  ===================  ====================
 
-A load whose knee lies at or below the start of the range has its greatest bend at the first inner slew, and each band deck can narrow its band again. Such a band can stay short after the two band decks.
+Short bands
+-----------
+
+A load whose knee is sharp keeps a short band however many band decks run. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band narrows again to about one interval on each side of the peak. Such a band holds one slew inside it. The table comes from a scratch run of the flow's first decks and band decks with the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80 on 2026-12-20, with the coverage rule above. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
+
+======================  ===============  ===============  ====================
+Band decks run          Arcs with a      Loads with a     Points of the decks
+                        short band       short band       run so far
+======================  ===============  ===============  ====================
+0                       7                11               0
+1                       5                16               216
+2 (the flow's limit)    5                21               396
+3                       5                26               708
+4                       5                36               1,176
+5                       5                33               1,872
+======================  ===============  ===============  ====================

@@ -240,3 +240,118 @@ A run with bad input, as a new user would make it, and a read of the project aga
      - minor
      - ``characterise`` refuses a cell listed twice before anything runs.
      - ``flow-3.3``
+
+Gaps in the own checks
+----------------------
+
+A run as a new user would make it, a read of the project against its rules and a draw of 24 planted single changes to ``lib/geknee/*.tcl`` (seed 20261219, each applied to a copy and run against ``tests/all.tcl``) found the cases below. Each planted change of rows 45 to 53 stood on the pending list as a row of its own until its test was in, and each of their tests was run on a copy with the change applied and failed there, except row 51, which is equivalent. The tests of rows 38 and 39 failed on a copy of the code as it was. Those of rows 40 to 42 failed on copies with the case planted: the truth levels moved to 0.89, 0.91, 0.09 and 0.11 or ``>`` turned to ``>=``, the guard at 1e-5 and 1e-2, and a direct ``open $file w`` in the writer. Rows 43 and 44 test routines that the code as it was did not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Row
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - An error of the command line (an unknown corner, a missing kit, a merge before any run) ended in a Tcl stack trace, and a usage error printed several lines with exit 2.
+     - serious
+     - Every error is one ``geknee:`` line on stderr with exit 1. A longer message is cut to its first line, and its whole text and stack go to ``build/error.txt``. ``geknee help`` prints the usage.
+     - ``cli-1.1`` to ``cli-2.11``
+   * - 35
+     - The first ``make`` printed nothing for about ten of its thirteen minutes.
+     - moderate
+     - The pool prints one line as each deck ends, with decks and points done against the batch's totals, and one line for the cache hits of a batch. Truth-table, pin-capacitance and timed-path decks have their lines too.
+     - ``pool-4.1`` to ``pool-4.7``
+   * - 36
+     - A run did not say what it had written, and an error about the job count named ``-jobs``, which users never type.
+     - moderate
+     - ``characterise`` and ``merge`` end with one line of arcs written, missed and failed, and ``merge`` names the library. Errors about a setting name ``JOBS``, ``CELLS``, ``CORNER`` or ``PROFILE``, and ``CELLS`` takes a cell list or a cell's full name.
+     - ``cli-1.6`` to ``cli-1.13``, ``cli-3.1`` to ``cli-3.4``
+   * - 37
+     - ``run.tsv`` held no commit, so a report regenerated later named the wrong one, and the kit median was read from whatever sign-off report lay in ``build/``.
+     - moderate
+     - ``run.tsv`` records the commit and whether the tree was clean, and the run prints both. The kit median is read only from a report whose inputs hold the library with the SHA-256 that it has now.
+     - ``cli-3.4``, ``cli-4.1`` to ``cli-4.6``, ``check-6.1`` to ``check-6.3``
+   * - 38
+     - ``check misses`` took a row that said 17.12% for a miss of 7.12%, because it looked for the text anywhere in the row.
+     - serious
+     - The first percentage of the row's reason is compared with the measured error as a number.
+     - ``check-2.5``, ``check-2.6``
+   * - 39
+     - The flow dropped coordinates equal to an overlay coordinate before its clash test, so a band or follow-up point exactly on the overlay was let through.
+     - serious
+     - A batch's overlay points are passed apart from its other points, and only they are exempt. Every other coordinate is tested, first-deck candidates and shipped breakpoints included.
+     - ``flow-4.1`` to ``flow-4.3``
+   * - 40
+     - No test lay just past the truth table's 90% and 10% levels, so ``>`` turned to ``>=`` there survived.
+     - minor
+     - Cases at 2.0 V, where both levels are exact in binary, lie at, just above and just below each level.
+     - ``cell-truth-edge-*``
+   * - 41
+     - The suites passed with the 0.01% overlay guard at 1e-5 or 1e-2.
+     - moderate
+     - Coordinates 0.99e-4 and 1.01e-4 away from an overlay coordinate, on both sides, must and must not clash.
+     - ``deck-3.3``
+   * - 42
+     - ``liberty-4.7`` passed with a direct ``open $file w`` in place of the write and rename, and a failed write left its temporary file and an open channel behind.
+     - moderate
+     - The write fails after the file is opened in the test. One writer, ``geknee::replace_file``, serves the Liberty writer, the flow's result files and the cache, and removes its temporary file when the write fails.
+     - ``liberty-4.7``
+   * - 43
+     - The coverage rule of the critical input ramp was not applied. Bands were counted, and eight arcs with short bands stood in one pending row.
+     - moderate
+     - A band that reaches either end of the slew range is a knee there, covered by two slews inside it besides the end slew. Every other band needs three slews strictly inside. Each arc whose bands stay short after two band decks stands on the list as ``bands:ci:<corner>:<arc>`` with its count of loads, which ``check bands`` compares as a number. A scratch run with up to five band decks showed that more decks do not cover sharp knees (Critical input ramp, Short bands).
+     - ``optimise-3.11``, ``optimise-3.12``, ``check-5.1`` to ``check-5.4``
+   * - 44
+     - The arc deck's ramp scale had no test with a derate other than 1.0.
+     - minor
+     - One routine, ``geknee::deck::ramp_scale``, gives the ramp of the arc and pin-capacitance decks, and a made-up header tests it.
+     - ``deck-5.1``, ``pincap-5.1``
+   * - 45
+     - Planted: ``lindex $loads end`` to ``end-1`` in an arc's range moved the top load and ``max_capacitance`` down a breakpoint.
+     - moderate
+     - A test pins both arcs' ranges to the first and last shipped breakpoints of both axes.
+     - ``deck-1.5``
+   * - 46
+     - Planted: ``>= 0.5 * $peak`` to ``>`` in the upward widening of a band.
+     - minor
+     - Bends of exactly half the peak, exact in binary, lie above and below a peak.
+     - ``optimise-6.2``
+   * - 47
+     - Planted: ``$slew < $high`` to ``<=`` in the band count, so the upper edge slew counted as inside.
+     - moderate
+     - A band with two slews inside and slews on both edges must be short.
+     - ``optimise-3.11``, ``optimise-3.12``
+   * - 48
+     - Planted: ``< 3`` to ``<= 3`` in the bend, so three slews were refused.
+     - minor
+     - Three slews must give one bend, and two must be refused.
+     - ``optimise-6.1``
+   * - 49
+     - Planted: ``||`` to ``&&`` in the reader's table test, so a table that lacked one index or variable was read.
+     - moderate
+     - A table without each one of index_1, index_2, variable_1 and variable_2 must fail.
+     - ``liberty-6.15`` to ``liberty-6.18``
+   * - 50
+     - Planted: ``>= 0`` to ``> 0`` in the comment writer, so comment text that begins with ``*/`` was written.
+     - minor
+     - ``*/`` at the start, middle or end of a comment must fail, in the writer and the merge.
+     - ``liberty-4.9``
+   * - 51
+     - Planted: a word token's end position to ``end-1`` in the Liberty reader.
+     - none
+     - Equivalent, so no test. A token's end is read only for the last token of a statement, which is always ``;``, ``}`` or ``)``, never a word, and reader errors give line numbers counted from token starts. The parse of the kit's tt library and of every Liberty case was byte-identical with and without the change.
+     - The comparison of the two parses, not committed
+   * - 52
+     - Planted: ``(upper - lower)`` to ``(upper + lower)`` in the pin-capacitance ramp.
+     - moderate
+     - The ramp in the deck text is compared with a hand calculation on the kit's header and on a made-up one.
+     - ``pincap-5.1``
+   * - 53
+     - Planted: ``* derate`` to ``/ derate`` in the pin-capacitance ramp, which the kit's derate of 1.0 hid.
+     - moderate
+     - The made-up header has a derate of 0.5 and 30% and 70% thresholds.
+     - ``pincap-5.1``

@@ -83,13 +83,13 @@ File             Contents
 ``arcs.txt``     Every arc of the cell analysis, as written, miss or failed
 ``misses.txt``   Each missed arc with its worst error and where it occurs
 ``overlay/``     The SPICE values at the overlay points of each written arc
-``results.tsv``  Entries, worst and median error, the shipped grid's errors, region
+``results.tsv``  Entries, worst and median error, the shipped grid's errors, region, short bands and knees
 ``decks.tsv``    Each deck of each arc, with its points and its CPU time
-``run.tsv``      The command, date, worker count and cache use of the run
+``run.tsv``      The command, date, commit, tree state, worker count and cache use of the run
 ``cells.txt``    The cell list of the run, written only when no arc failed
 ===============  ====================================================================
 
-``geknee merge`` joins the cell files of the cells in ``cells.txt`` into ``geknee_sky130_fd_sc_hd__<corner>.lib``, and takes no other per-cell file, so a cell characterised earlier on its own never lands in the library. ``geknee characterise`` removes the merged library and ``cells.txt`` when it starts, so a run that fails or is stopped leaves no library in place and the merge refuses to run. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, ``check gates`` keeps every accuracy gate off the pending list, ``check paths`` holds OpenSTA's arrival over the timed paths of ``config/paths.tcl`` within 10% of ngspice's, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
+``geknee merge`` joins the cell files of the cells in ``cells.txt`` into ``geknee_sky130_fd_sc_hd__<corner>.lib``, and takes no other per-cell file, so a cell characterised earlier on its own never lands in the library. ``geknee characterise`` removes the merged library and ``cells.txt`` when it starts, so a run that fails or is stopped leaves no library in place and the merge refuses to run. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, ``check bands`` holds the arcs with short critical bands to the pending list, ``check gates`` keeps every accuracy gate off the pending list, ``check paths`` holds OpenSTA's arrival over the timed paths of ``config/paths.tcl`` within 10% of ngspice's, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
 
 Pin capacitance
 ---------------

@@ -182,9 +182,9 @@ test check-2.6 {a misses file with a garbled error fails} -body {
 
 # Write a results file with one short arc and one covered arc
 set results [file join $scratch results.tsv]
-set columns "key\ttemplate\tstage\tentries\tworst_pct\tmedian_pct\tshipped_worst_pct\tshipped_median_pct\tregion_ns\tshort_bands\tknee_start\tknee_end\n"
-set short_row "sky130_fd_sc_hd__clkinv_8/A-Y\tt1\tsingle\t9x10\t3.33\t0.5\t4.0\t1.0\t0.01-0.6\t8\t12\t0\n"
-set covered_row "sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN\tt2\tmulti\t6x5\t2.56\t0.5\t4.0\t1.0\t0.06-1.5\t0\t0\t12\n"
+set columns "key\ttemplate\tstage\tentries\tworst_pct\tmedian_pct\tshipped_worst_pct\tshipped_median_pct\tregion_ns\tshort_bands\tknee_loads\n"
+set short_row "sky130_fd_sc_hd__clkinv_8/A-Y\tt1\tsingle\t9x10\t3.33\t0.5\t4.0\t1.0\t0.01-0.6\t8\t0\n"
+set covered_row "sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN\tt2\tmulti\t6x5\t2.56\t0.5\t4.0\t1.0\t0.06-1.5\t0\t12\n"
 set band_row "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y  8 of 12 loads keep a short band after two band decks\n"
 
 test check-5.1 {an arc with short bands passes when listed with its count, and fails when not} -body {
@@ -213,7 +213,7 @@ test check-5.3 {a missing, garbled or empty results file fails} -body {
         list [catch {geknee::check::bands_files [write $results $text] $pending ci tt_025C_1v80} message] \
             [regsub {^\S+results.tsv:? } $message ""]
     }
-} -result {{1 {is empty}} {1 {holds no arc}} {1 {the header has no short_bands column}} {1 {short_bands of sky130_fd_sc_hd__clkinv_8/A-Y is 'eight', not a whole number}} {1 {unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y	t1	single	9x10	3.33	0.5	4.0	1.0	0.01-0.6	12	0'}}}
+} -result {{1 {is empty}} {1 {holds no arc}} {1 {the header has no short_bands column}} {1 {short_bands of sky130_fd_sc_hd__clkinv_8/A-Y is 'eight', not a whole number}} {1 {unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y	t1	single	9x10	3.33	0.5	4.0	1.0	0.01-0.6	0'}}}
 
 test check-5.4 {a results file that is missing fails} -body {
     catch {geknee::check::bands_files [file join $scratch none.tsv] $pending ci tt_025C_1v80} message

@@ -93,6 +93,11 @@ proc geknee::flow::extend {statesVar key field items} {
     dict set states $key $field [concat $list $items]
 }
 
+# Run decks with a progress line as each ends
+proc geknee::flow::labelled {label decks checks} {
+    return [geknee::pool::run $decks $checks -label $label]
+}
+
 # Find an arc's critical input ramp on every slew simulated so far
 proc geknee::flow::find_critical {statesVar key} {
     upvar $statesVar states
@@ -120,7 +125,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
     set states [dict create]
     foreach cell $cells {
         say "analyse $cell"
-        set info [geknee::cell::analyse $cell $corner geknee::pool::run]
+        set info [geknee::cell::analyse $cell $corner [list geknee::flow::labelled "truth table of $cell"]]
         dict set infos $cell $info
         foreach arc [dict get $info arcs] {
             set sets [geknee::deck::point_sets $arc $profile]
@@ -234,7 +239,7 @@ proc geknee::flow::worst_text {validation} {
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_start knee_end} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -260,7 +265,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
-                {*}[lmap part {short start end} {llength [dict get $state coverage $part]}]] \t]
+                [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]]] \t]
             if {$status eq "miss"} {
                 set text [worst_text $validation]
                 if {![dict get $choice met]} {
@@ -285,7 +290,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
             set cellinfo [dict create cell $cell area [geknee::kit::area $cell] \
                 inputs [dict get $info inputs] outputs [dict get $info outputs] \
                 functions [dict get $info functions] max_capacitance $max_capacitance arcs $written]
-            set pincaps [geknee::pincap::measure $cell $corner geknee::pool::run]
+            set pincaps [geknee::pincap::measure $cell $corner [list geknee::flow::labelled "pin capacitance of $cell"]]
             set comment "Geknee: bin/geknee characterise -corner $corner -profile $profile, from [geknee::deck::ngspice_version] runs of the kit's plain netlist; [llength $written] of [llength [dict get $info arcs]] arcs written"
             geknee::liberty::write_cell $file [dict merge $header [dict create corner $corner comment $comment]] \
                 $cellinfo $tables $pincaps

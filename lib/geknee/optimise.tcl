@@ -238,15 +238,14 @@ proc geknee::optimise::critical {samples slews loads} {
 
 # Coverage of each band by the simulated slews
 #
-# A band needs three simulated slews strictly inside it. A band that reaches
-# an end of the slew range is a knee there, and two slews inside it besides
-# the end slew cover it. Returns a dict: short, start and end, each a list of
-# the loads whose band is short, or is a knee at the range start or end.
+# A band needs three simulated slews strictly inside it. A band that ends at
+# the end of the slew range is a knee there, and two slews inside it besides
+# the end slew cover it. Returns a dict: short and knees, each a list of the
+# loads whose band is short, or is a knee at the range end.
 proc geknee::optimise::coverage {critical slews} {
     set slews [lsort -real -unique $slews]
-    set first [lindex $slews 0]
     set last [lindex $slews end]
-    set result [dict create short {} start {} end {}]
+    set result [dict create short {} knees {}]
     dict for {load band} [dict get $critical bands] {
         lassign $band low high
         set inside 0
@@ -256,12 +255,8 @@ proc geknee::optimise::coverage {critical slews} {
             }
         }
         set need 3
-        if {$low <= $first} {
-            dict lappend result start $load
-            set need 2
-        }
         if {$high >= $last} {
-            dict lappend result end $load
+            dict lappend result knees $load
             set need 2
         }
         if {$inside < $need} {

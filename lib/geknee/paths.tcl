@@ -409,7 +409,7 @@ proc geknee::paths::parse_spice {deck slews output} {
 
 # Run decks through the pool, each with the parse that must accept its output
 proc geknee::paths::run_decks {decks checks} {
-    return [geknee::pool::run $decks $checks]
+    return [geknee::pool::run $decks $checks -label "timed-path decks"]
 }
 
 # OpenSTA

@@ -26,7 +26,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build.
 
-When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of arc decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks and points done against the batch's totals, the arc and the wall time of its deck.
+When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc.
 
 ```
 geknee: commit 78d7751f58d0ea544dea778059f43a2ece9060ef, tree clean
@@ -71,9 +71,12 @@ The project needs the `signoff` command, which is installed on the machine. `mak
 | Arcs | `bin/geknee check arcs` | An arc failed to simulate or parse, or the library and the arc list differ |
 | Unseen points | `bin/geknee check unseen` | A written arc is more than 5.0% or 2 ps from SPICE at an overlay point |
 | Misses | `bin/geknee check misses` | A missed arc is not on `signoff/pending` with its error, or a miss row stands without a miss |
+| Bands | `bin/geknee check bands` | An arc whose critical bands stay short after two band decks is not on `signoff/pending` as `bands:PROFILE:CORNER:ARC` with its count of loads, or such a row stands for an arc without a short band |
 | Gates | `bin/geknee check gates` | `signoff/pending` holds a row for the unseen points, the timed paths or the kit median, which are accuracy gates and never pending |
 | Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
+
+The reports read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
 The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
 
