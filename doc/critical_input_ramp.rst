@@ -23,7 +23,7 @@ Coverage
 
 The index search covers the region in two ways.
 
-1. Every band should hold at least three simulated slews strictly inside it. A band that reaches an end of the slew range (its lower edge is the first slew, or its upper edge the last) is a knee at that end, and two simulated slews strictly inside it besides the end slew cover it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted per arc in the ``short_bands`` column of ``results.tsv``, and the arc stands on ``signoff/pending`` as ``bands:<profile>:<corner>:<arc>``, with the count of loads as the first word of its reason. ``bin/geknee check bands`` fails when an arc with a short band is not listed with its count, or when a row stands for an arc without one. The search goes on with the slews it has. The ``knee_start`` and ``knee_end`` columns count the loads whose band is a knee at each end of the range.
+1. Every band should hold at least three simulated slews strictly inside it. A band whose upper edge is the last slew of the range is a knee at the range end, and two simulated slews strictly inside it besides the end slew cover it. A band that starts at the first slew still needs three. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted per arc in the ``short_bands`` column of ``results.tsv``, and the arc stands on ``signoff/pending`` as ``bands:<profile>:<corner>:<arc>``, with the count of loads as the first word of its reason. ``bin/geknee check bands`` fails when an arc with a short band is not listed with its count, or when a row stands for an arc without one. The search goes on with the slews it has. The ``knee_loads`` column counts the loads whose band is a knee at the range end.
 2. The optimiser starts index_1 with the two ends of the range and the median critical slew, when the arc has one.
 
 The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. ``results.tsv`` gives each arc's region.

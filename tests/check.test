@@ -154,7 +154,7 @@ test check-2.1 {a miss on the list with its error passes} -body {
 
 test check-2.2 {a miss that is not on the list fails and is named} -body {
     list [catch {geknee::check::misses_files [write $misses $miss] [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
-} -match glob -result {1 {miss misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN (7.12%) is not on *}}
+} -match glob -result {1 {misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN (7.12%) is not on *}}
 
 test check-2.3 {a row with another error, a row without a miss, and another profile's row} -body {
     list [catch {geknee::check::misses_files [write $misses $miss] [write $pending [string map {7.12% 6.90%} $row]] ci tt_025C_1v80}] \
@@ -173,7 +173,7 @@ test check-2.5 {a row's error is compared as a number, not found as text} -body 
             [write $pending "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  $text\n"] ci tt_025C_1v80} message] \
             [regsub {^row \S+ } $message ""]
     }
-} -result {{1 {gives 17.12%, but the measured error is 7.12%}} {0 {1 miss(es) of ci at tt_025C_1v80, each on the list}} {1 {gives 7.13%, but the measured error is 7.12%}} {1 {gives 5.0%, but the measured error is 7.12%}} {1 {gives no error in percent}}}
+} -result {{1 {gives 17.12%, but the run measured 7.12%}} {0 {1 miss(es) of ci at tt_025C_1v80, each on the list}} {1 {gives 7.13%, but the run measured 7.12%}} {1 {gives 5.0%, but the run measured 7.12%}} {1 {gives no error in percent}}}
 
 test check-2.6 {a misses file with a garbled error fails} -body {
     catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.1.2% (3.40 ps)\n"] [write $pending $row] ci tt_025C_1v80} message
@@ -191,7 +191,7 @@ test check-5.1 {an arc with short bands passes when listed with its count, and f
     write $results $columns$short_row$covered_row
     list [geknee::check::bands_files $results [write $pending "# Open items\n$band_row"] ci tt_025C_1v80] \
         [catch {geknee::check::bands_files $results [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
-} -match glob -result {{2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {arc bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y keeps a short band at 8 load(s) and is not on *}}
+} -match glob -result {{2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y (8 load(s)) is not on *}}
 
 test check-5.2 {a row's count is compared as a number, and a row without a short band fails} -body {
     write $results $columns$short_row$covered_row
@@ -204,7 +204,7 @@ test check-5.2 {a row's count is compared as a number, and a row without a short
     lappend outcome [catch {geknee::check::bands_files $results [write $pending \
         "$band_row[string map {clkinv_8/A-Y fa_1/A-COUT/!B&CIN} $band_row]"] ci tt_025C_1v80} message] [regsub {^row \S+ } $message ""]
     lappend outcome [geknee::check::bands_files $results [write $pending "$band_row[string map {bands:ci: bands:study:} $band_row]"] ci tt_025C_1v80]
-} -result {1 {gives 18 load(s), but 8 keep a short band} 1 {gives 7 load(s), but 8 keep a short band} 0 {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {does not begin with its count of loads} 1 {stands, but that arc has no short band} {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list}}
+} -result {1 {gives 18 load(s), but the run measured 8 load(s)} 1 {gives 7 load(s), but the run measured 8 load(s)} 0 {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {gives no count of loads with a short band} 1 {stands, but the run measured no count of loads with a short band for that arc} {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list}}
 
 test check-5.3 {a missing, garbled or empty results file fails} -body {
     write $pending $band_row

@@ -142,31 +142,36 @@ proc geknee::check::misses_files {misses_file pending_file profile corner} {
         }
         dict set misses [lindex $fields 0] $percent
     }
-    set prefix "misses:$profile:$corner:"
+
+    # Compare the row's first percentage as a number, so 17.12% never passes for 7.12%
+    held_to_list $misses $pending_file "misses:$profile:$corner:" {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} \
+        "error in percent" "%"
+    return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
+}
+
+# Hold the measured figure of each arc to its row on the list, and fail on a row without a figure
+#
+# measured maps an arc key to its figure, and pattern takes the listed figure from a reason.
+proc geknee::check::held_to_list {measured pending_file prefix pattern what unit} {
     set rows [listed $pending_file $prefix]
     set problems {}
-    dict for {key percent} $misses {
+    dict for {key value} $measured {
         if {![dict exists $rows $key]} {
-            lappend problems "miss $prefix$key ($percent%) is not on $pending_file"
-            continue
-        }
-
-        # Compare the row's first percentage as a number, so 17.12% never passes for 7.12%
-        if {![regexp {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} [dict get $rows $key] -> listed]} {
-            lappend problems "row $prefix$key gives no error in percent"
-        } elseif {$listed != $percent} {
-            lappend problems "row $prefix$key gives $listed%, but the measured error is $percent%"
+            lappend problems "$prefix$key ($value$unit) is not on $pending_file"
+        } elseif {![regexp $pattern [dict get $rows $key] -> listed]} {
+            lappend problems "row $prefix$key gives no $what"
+        } elseif {$listed != $value} {
+            lappend problems "row $prefix$key gives $listed$unit, but the run measured $value$unit"
         }
     }
-    dict for {key row} $rows {
-        if {![dict exists $misses $key]} {
-            lappend problems "row $prefix$key stands, but that arc no longer misses"
+    dict for {key reason} $rows {
+        if {![dict exists $measured $key]} {
+            lappend problems "row $prefix$key stands, but the run measured no $what for that arc"
         }
     }
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
 }
 
 # Reasons of the rows on the list whose key starts with a prefix, by the rest of the key
@@ -214,26 +219,7 @@ proc geknee::check::bands_files {results_file pending_file profile corner} {
     }
 
     # Compare each row's count, the first word of its reason, as a number
-    set prefix "bands:$profile:$corner:"
-    set rows [listed $pending_file $prefix]
-    set problems {}
-    dict for {key loads} $short {
-        if {![dict exists $rows $key]} {
-            lappend problems "arc $prefix$key keeps a short band at $loads load(s) and is not on $pending_file"
-        } elseif {![regexp {^([0-9]+)\M} [dict get $rows $key] -> listed]} {
-            lappend problems "row $prefix$key does not begin with its count of loads"
-        } elseif {[scan $listed %d] != $loads} {
-            lappend problems "row $prefix$key gives $listed load(s), but $loads keep a short band"
-        }
-    }
-    dict for {key reason} $rows {
-        if {![dict exists $short $key]} {
-            lappend problems "row $prefix$key stands, but that arc has no short band"
-        }
-    }
-    if {[llength $problems]} {
-        error [join $problems \n]
-    }
+    held_to_list $short $pending_file "bands:$profile:$corner:" {^0*([0-9]+)\M} "count of loads with a short band" " load(s)"
     return "[llength $rows] arc(s) of $profile at $corner, [dict size $short] with a short band, each on the list"
 }
 
