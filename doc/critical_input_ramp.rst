@@ -23,7 +23,7 @@ Coverage
 
 The index search covers the region in two ways.
 
-1. Every band should hold at least three simulated slews strictly inside it. A band whose upper edge is the last slew of the range is a knee at the range end, and two simulated slews strictly inside it besides the end slew cover it. A band that starts at the first slew still needs three. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. At most two band decks are run for an arc. A band that is still short after that is counted per arc in the ``short_bands`` column of ``results.tsv``, and the arc stands on ``signoff/pending`` as ``bands:<profile>:<corner>:<arc>``, with the count of loads as the first word of its reason. ``bin/geknee check bands`` fails when an arc with a short band is not listed with its count, or when a row stands for an arc without one. The search goes on with the slews it has. The ``knee_loads`` column counts the loads whose band is a knee at the range end.
+1. Every band should hold at least three simulated slews strictly inside it. Where a band holds fewer, the flow adds the geometric midpoints of the slews that span it, at every candidate load, in a band deck, and then finds the bands again on all slews. A band whose upper edge is the last slew of the range is a knee at the range end, and two simulated slews strictly inside it besides the end slew cover it, so it does not count as short. It still gets midpoints while it holds fewer than three. A band that starts at the first slew needs three. At most two band decks are run for an arc. A band that is still short after that is counted per arc in the ``short_bands`` column of ``results.tsv``, and the arc stands on ``signoff/pending`` as ``bands:<profile>:<corner>:<arc>``, with the count of loads as the first word of its reason. ``bin/geknee check bands`` fails when an arc with a short band is not listed with its count, or when a row stands for an arc without one. The search goes on with the slews it has. The ``knee_loads`` column counts the loads whose band is a knee at the range end.
 2. The optimiser starts index_1 with the two ends of the range and the median critical slew, when the arc has one.
 
 The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. ``results.tsv`` gives each arc's region.
@@ -48,13 +48,13 @@ Short bands
 A load whose knee is sharp keeps a short band however many band decks run. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band narrows again to about one interval on each side of the peak. Such a band holds one slew inside it. The table comes from a scratch run of the flow's first decks and band decks with the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80 on 2026-12-20, with the coverage rule above. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
 
 ======================  ===============  ===============  ====================
-Band decks run          Arcs with a      Loads with a     Points of the decks
-                        short band       short band       run so far
+Band decks run          Arcs with a      Loads with a     Points of the band
+                        short band       short band       decks run so far
 ======================  ===============  ===============  ====================
-0                       7                11               0
-1                       5                16               216
-2 (the flow's limit)    5                21               396
-3                       5                26               708
-4                       5                36               1,176
-5                       5                33               1,872
+0                       8                32               0
+1                       7                25               264
+2 (the flow's limit)    7                40               564
+3                       7                49               1,032
+4                       7                44               1,752
+5                       7                48               2,736
 ======================  ===============  ===============  ====================

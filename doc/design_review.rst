@@ -303,7 +303,7 @@ A run as a new user would make it, a read of the project against its rules and a
    * - 43
      - The coverage rule of the critical input ramp was not applied. Bands were counted, and eight arcs with short bands stood in one pending row.
      - moderate
-     - A band that ends at the top of the slew range is a knee there, covered by two slews inside it besides the end slew. Every other band, one that starts at the first slew included, needs three slews strictly inside. Each arc whose bands stay short after two band decks stands on the list as ``bands:ci:<corner>:<arc>`` with its count of loads, which ``check bands`` compares as a number. A scratch run with up to five band decks showed that more decks do not cover sharp knees (Critical input ramp, Short bands).
+     - A band that ends at the top of the slew range is a knee there, covered by two slews inside it besides the end slew. Every other band, one that starts at the first slew included, needs three slews strictly inside. Every band with fewer than three slews inside gets midpoints, knees included. Each arc whose bands stay short after two band decks stands on the list as ``bands:ci:<corner>:<arc>`` with its count of loads, which ``check bands`` compares as a number. A scratch run with up to five band decks showed that more decks do not cover sharp knees (Critical input ramp, Short bands).
      - ``optimise-3.11``, ``optimise-3.12``, ``check-5.1`` to ``check-5.4``
    * - 44
      - The arc deck's ramp scale had no test with a derate other than 1.0.
@@ -356,7 +356,7 @@ A run as a new user would make it, a read of the project against its rules and a
      - The made-up header has a derate of 0.5 and 30% and 70% thresholds.
      - ``pincap-5.1``
    * - 54
-     - A build of commit b9a57b2 on 2026-12-20, which also took a band that starts at the first slew as a knee, gave clkinv_8 other band slews, and the greedy search then chose 8 x 11 breakpoints that missed at one overlay point (5.41%, 2.17 ps, cell_fall at 1.09669 ns and 0.00594847 pF). The same arc passes at 3.33% with the slews of the plan's rule. The aim's margin over the bound does not always cover the points between candidates.
+     - The knee rule was first built to give a knee at the range end no midpoints once two slews lay inside it (builds of commits b9a57b2 and 9fe0013 on 2026-12-20, the first also taking a band from the first slew as a knee). clkinv_8 then lacked one band slew (0.480 ns), and the greedy search chose 8 x 11 breakpoints that missed at one overlay point (5.41%, 2.17 ps, cell_fall at 1.09669 ns and 0.00594847 pF), although every candidate met the aim. With that slew the arc is 9 x 10 and passes at 3.33%.
      - moderate
-     - None yet. The rule was brought back to the plan's wording for its own sake. The study's 64 x 64 overlay measures the margin, and its pending row names this case.
-     - The build of commit b9a57b2, not committed
+     - The plan gives midpoints to every band with fewer than three slews inside and uses the knee rule only for what counts as short, which is how it is built now. This reading was chosen after that overlay result had been seen, so the overlay is not unseen for this one choice. One candidate slew deciding between 3.33% and 5.41% shows that the aim's margin does not always cover the points between candidates. The study's 64 x 64 overlay measures that margin, and its pending row names this case.
+     - ``optimise-3.12``, and the builds of commits b9a57b2 and 9fe0013, not committed

@@ -156,8 +156,9 @@ test cli-2.1 {merge with no completed run is one line} -body {
 test cli-2.2 {a check whose inputs are missing cannot run, in one line} -body {
     list [one_line [geknee check unseen -build $build]] [one_line [geknee check arcs -build $build]] \
         [one_line [geknee check paths -build $build]] \
-        [one_line [geknee check gates -pending [file join $scratch none.txt]]]
-} -match glob -result {{1 1 1 0 {geknee: check unseen cannot run: */build/ci/lib/tt_025C_1v80/cells.txt is missing}} {1 1 1 0 {geknee: check arcs cannot run: */build/ci/lib/tt_025C_1v80/arcs.txt is missing}} {1 1 1 0 {geknee: check paths cannot run: */build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib is missing}} {1 1 1 0 {geknee: check gates cannot run: */none.txt is missing}}}
+        [one_line [geknee check gates -pending [file join $scratch none.txt]]] \
+        [one_line [geknee check bands -build $build]] [one_line [geknee check misses -build $build]]
+} -match glob -result {{1 1 1 0 {geknee: check unseen cannot run: */build/ci/lib/tt_025C_1v80/cells.txt is missing}} {1 1 1 0 {geknee: check arcs cannot run: */build/ci/lib/tt_025C_1v80/arcs.txt is missing}} {1 1 1 0 {geknee: check paths cannot run: */build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib is missing}} {1 1 1 0 {geknee: check gates cannot run: */none.txt is missing}} {1 1 1 0 {geknee: check bands cannot run: */build/ci/lib/tt_025C_1v80/results.tsv is missing}} {1 1 1 0 {geknee: check misses cannot run: */build/ci/lib/tt_025C_1v80/misses.txt is missing}}}
 
 test cli-2.3 {a kit folder without the kit is one line, before any deck runs} -body {
     set empty [file join $scratch empty_pdk]

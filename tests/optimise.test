@@ -173,16 +173,16 @@ test optimise-3.11 {an inner band needs three slews strictly inside, and its edg
     set slews {0.01 0.02 0.04 0.07 0.1 0.2 0.4}
     set critical [dict create bands {0.001 {0.04 0.2} 0.002 {0.02 0.2}}]
     list [geknee::optimise::coverage $critical $slews] [geknee::optimise::band_midpoints $critical $slews]
-} -result {{short 0.001 knees {}} {0.052915 0.083666 0.141421}}
+} -result {{inside {0.001 2 0.002 3} short 0.001 knees {}} {0.052915 0.083666 0.141421}}
 
-test optimise-3.12 {a band that ends at the end of the range is a knee there, covered by two slews inside} -body {
+test optimise-3.12 {a band that ends at the end of the range is a knee, covered by two slews inside, and still gets midpoints} -body {
     # A band from the range start is not a knee and needs three slews inside
     set slews {0.01 0.02 0.04 0.07 0.1 0.2 0.4}
     set bands {0.001 {0.01 0.07} 0.002 {0.01 0.1} 0.003 {0.1 0.4} 0.004 {0.07 0.4} 0.005 {0.01 0.4}}
     set critical [dict create bands $bands]
     list [geknee::optimise::coverage $critical $slews] [geknee::optimise::short_bands $critical $slews] \
         [geknee::optimise::band_midpoints $critical $slews]
-} -result {{short {0.001 0.003} knees {0.003 0.004 0.005}} 2 {0.0141421 0.0282843 0.052915 0.141421 0.282843}}
+} -result {{inside {0.001 2 0.002 3 0.003 1 0.004 2 0.005 5} short {0.001 0.003} knees {0.003 0.004 0.005}} 2 {0.0141421 0.0282843 0.052915 0.083666 0.141421 0.282843}}
 
 test optimise-4.1 {a plane needs only its corners and the start slew} -body {
     set slews {0.01 0.03 0.1 0.3 1}

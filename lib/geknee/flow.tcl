@@ -634,6 +634,7 @@ proc geknee::flow::run_check {which corner profile pending} {
     set library [library $profile $corner]
     set inputs [dict get {
         arcs {arcs.txt}
+        bands {results.tsv pending}
         gates {pending}
         misses {misses.txt pending}
         paths {library pending}

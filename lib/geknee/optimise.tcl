@@ -238,14 +238,14 @@ proc geknee::optimise::critical {samples slews loads} {
 
 # Coverage of each band by the simulated slews
 #
-# A band needs three simulated slews strictly inside it. A band that ends at
-# the end of the slew range is a knee there, and two slews inside it besides
-# the end slew cover it. Returns a dict: short and knees, each a list of the
-# loads whose band is short, or is a knee at the range end.
+# A band should hold three simulated slews strictly inside it. A band that ends
+# at the end of the slew range is a knee there, and two slews inside it besides
+# the end slew cover it. Returns a dict: inside (load -> slews strictly inside
+# its band), and short and knees, the loads whose band is short or is a knee.
 proc geknee::optimise::coverage {critical slews} {
     set slews [lsort -real -unique $slews]
     set last [lindex $slews end]
-    set result [dict create short {} knees {}]
+    set result [dict create inside [dict create] short {} knees {}]
     dict for {load band} [dict get $critical bands] {
         lassign $band low high
         set inside 0
@@ -254,6 +254,7 @@ proc geknee::optimise::coverage {critical slews} {
                 incr inside
             }
         }
+        dict set result inside $load $inside
         set need 3
         if {$high >= $last} {
             dict lappend result knees $load
@@ -271,13 +272,20 @@ proc geknee::optimise::short_bands {critical slews} {
     return [llength [dict get [coverage $critical $slews] short]]
 }
 
-# Midpoint slews in every interval of each short band
+# Midpoint slews in every interval of each band that holds fewer than three slews
+#
+# A knee at the range end gets them too, although two slews cover it, because
+# the rule for knees decides only what counts as short.
 proc geknee::optimise::band_midpoints {critical slews} {
     set slews [lsort -real -unique $slews]
-    set short [dict get [coverage $critical $slews] short]
-    set bands [lsort -unique [lmap load $short {dict get $critical bands $load}]]
+    set bands {}
+    dict for {load inside} [dict get [coverage $critical $slews] inside] {
+        if {$inside < 3} {
+            lappend bands [dict get $critical bands $load]
+        }
+    }
     set added {}
-    foreach band $bands {
+    foreach band [lsort -unique $bands] {
         lassign $band low high
         set span [lmap slew $slews {expr {$slew >= $low && $slew <= $high ? $slew : [continue]}}]
         foreach a [lrange $span 0 end-1] b [lrange $span 1 end] {
