@@ -45,16 +45,16 @@ run's band midpoints were added
 Short bands
 -----------
 
-A load whose knee is sharp keeps a short band however many band decks run. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band narrows again to about one interval on each side of the peak. Such a band holds one slew inside it. The table comes from a scratch run of the flow's first decks and band decks with the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80 on 2026-12-20, with the coverage rule above. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
+A load whose knee is sharp can keep a short band as band decks are added, and in the run below it did through five. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band can narrow again to one interval on each side of the peak, with one slew inside it. The table comes from a scratch run of the flow's first decks and band decks with the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80 on 2026-12-20, with the coverage rule above. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
 
 ======================  ===============  ===============  ====================
 Band decks run          Arcs with a      Loads with a     Points of the band
                         short band       short band       decks run so far
 ======================  ===============  ===============  ====================
 0                       8                32               0
-1                       7                25               264
-2 (the flow's limit)    7                40               564
-3                       7                49               1,032
-4                       7                44               1,752
-5                       7                48               2,736
+1                       7                25               276
+2 (the flow's limit)    7                40               576
+3                       7                49               1,044
+4                       7                44               1,764
+5                       7                48               2,748
 ======================  ===============  ===============  ====================

@@ -91,16 +91,16 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 3b4bd64 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 7c11f34 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
 | Install check | 1 s |
-| Test suites (428 tests) | 61 s |
-| Characterise clkinv_8 and fa_1 (19 arcs, 5,383 points) | 371 s |
-| Merge and the own checks, timed paths (5 s) and the dcalc check included | 6 s |
-| Sign-off, with its five planted faults | 92 s |
-| Whole run | 531 s |
+| Test suites (503 tests) | 58 s |
+| Characterise clkinv_8 and fa_1 (19 arcs, 5,383 points) | 361 s |
+| Merge and the own checks, timed paths (4 s) and the dcalc check included | 6 s |
+| Sign-off, with its five planted faults | 73 s |
+| Whole run | 499 s |
 
 ## Where things are
 
