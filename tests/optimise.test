@@ -163,10 +163,10 @@ test optimise-3.9 {an even count of critical slews takes the lower median} -body
     dict get [geknee::optimise::critical $samples $slews $loads] median
 } -result 0.2
 
-test optimise-3.10 {short bands are counted} -body {
+test optimise-3.10 {short bands are named by their load} -body {
     set critical [dict create bands {0.001 {0.07 0.13} 0.01 {0.04 0.2}}]
-    geknee::optimise::short_bands $critical {0.01 0.02 0.04 0.07 0.1 0.13 0.2 0.4}
-} -result 1
+    dict get [geknee::optimise::coverage $critical {0.01 0.02 0.04 0.07 0.1 0.13 0.2 0.4}] short
+} -result 0.001
 
 test optimise-3.11 {an inner band needs three slews strictly inside, and its edge slews do not count} -body {
     # Slews 0.04 and 0.2 sit on the edges of the first band; 0.07, 0.1 and 0.13 are inside the second
@@ -180,9 +180,8 @@ test optimise-3.12 {a band that ends at the end of the range is a knee, covered 
     set slews {0.01 0.02 0.04 0.07 0.1 0.2 0.4}
     set bands {0.001 {0.01 0.07} 0.002 {0.01 0.1} 0.003 {0.1 0.4} 0.004 {0.07 0.4} 0.005 {0.01 0.4}}
     set critical [dict create bands $bands]
-    list [geknee::optimise::coverage $critical $slews] [geknee::optimise::short_bands $critical $slews] \
-        [geknee::optimise::band_midpoints $critical $slews]
-} -result {{inside {0.001 2 0.002 3 0.003 1 0.004 2 0.005 5} short {0.001 0.003} knees {0.003 0.004 0.005}} 2 {0.0141421 0.0282843 0.052915 0.083666 0.141421 0.282843}}
+    list [geknee::optimise::coverage $critical $slews] [geknee::optimise::band_midpoints $critical $slews]
+} -result {{inside {0.001 2 0.002 3 0.003 1 0.004 2 0.005 5} short {0.001 0.003} knees {0.003 0.004 0.005}} {0.0141421 0.0282843 0.052915 0.083666 0.141421 0.282843}}
 
 test optimise-4.1 {a plane needs only its corners and the start slew} -body {
     set slews {0.01 0.03 0.1 0.3 1}

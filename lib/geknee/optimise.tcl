@@ -267,11 +267,6 @@ proc geknee::optimise::coverage {critical slews} {
     return $result
 }
 
-# Count the loads whose band is short
-proc geknee::optimise::short_bands {critical slews} {
-    return [llength [dict get [coverage $critical $slews] short]]
-}
-
 # Midpoint slews in every interval of each band that holds fewer than three slews
 #
 # A knee at the range end gets them too, although two slews cover it, because
