@@ -350,5 +350,21 @@ test pool-4.7 {progress options that do not fit the batch are refused before any
     list $refused [dict get [geknee::pool::stats] runs]
 } -result {{1 {2 deck(s) but 3 value(s) of -points} 1 {2 deck(s) but 1 value(s) of -names} 1 {-points takes whole numbers of 0 or more, not 'x'} 1 {-points takes whole numbers of 0 or more, not '-2'} 1 {unknown option -speed (known: -label, -names, -points)} 1 {option -label has no value}} 0}
 
+test pool-4.8 {a progress line that cannot be printed leaves the pool going, and says so} -setup {
+    geknee::pool::configure -jobs 1
+    foreach deck $small {
+        file delete [entry_of $deck]
+    }
+} -body {
+    failing report_deck {
+        set results [geknee::pool::run_each $small {{wants a} {wants b}} -label broken]
+    }
+    lmap result $results {dict get $result status}
+} -cleanup {
+    geknee::pool::configure -jobs 2
+} -match glob -errorOutput "geknee: the progress line of deck * could not be printed: planted failure
+geknee: the progress line of deck * could not be printed: planted failure
+" -result {ok ok}
+
 removeDirectory pool_scratch
 cleanupTests

@@ -16,9 +16,7 @@ proc geknee::flow::say {text} {
 
 # Output folder of a profile and corner
 proc geknee::flow::out_dir {profile corner} {
-    variable build
-    set root [expr {$build eq "" ? [geknee::path build] : $build}]
-    return [file join $root $profile lib $corner]
+    return [file join [build_root] $profile lib $corner]
 }
 
 # Merged library of a profile and corner

@@ -285,7 +285,11 @@ proc geknee::pool::record {key result} {
         dict set results $index $result
     }
     incr done
-    report_deck [dict get $waiting $key] $result
+
+    # Keep the pool going when the progress line cannot be printed
+    if {[catch {report_deck [dict get $waiting $key] $result} message]} {
+        catch {puts stderr "geknee: the progress line of deck $key could not be printed: $message"}
+    }
 }
 
 # Take the progress options of a batch
