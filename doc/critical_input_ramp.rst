@@ -45,7 +45,7 @@ run's band midpoints were added
 Short bands
 -----------
 
-A load whose knee is sharp can keep a short band as band decks are added, and in the run below it did through five. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band can narrow again to one interval on each side of the peak, with one slew inside it. The table comes from a scratch run of the flow's first decks and band decks with the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80 on 2026-12-20, with the coverage rule above. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
+A load whose knee is sharp can keep a short band as band decks are added, and in the run below it did through five. Each deck halves the intervals around the knee, the bend at the knee grows on the finer slews, and its neighbours fall under half of it, so the band can narrow again to one interval on each side of the peak, with one slew inside it. The table comes from a scratch run on 2026-12-20 of the first decks and band decks of commit ede04d3's flow, with the coverage rule of commit 7c11f34 in place of its own and the limit raised to five, on clkinv_8 and fa_1 in the ``ci`` profile at tt_025C_1v80. The script was not committed. The count of short bands does not fall with more decks, so the flow keeps the limit of two and the arcs stand on the pending list.
 
 ======================  ===============  ===============  ====================
 Band decks run          Arcs with a      Loads with a     Points of the band

@@ -361,7 +361,7 @@ A run as a new user would make it, a read of the project against its rules and a
      - The plan gives midpoints to every band with fewer than three slews inside and uses the knee rule only for what counts as short, which is how it is built now. This reading was chosen after that overlay result had been seen, so the overlay is not unseen for this one choice. One candidate slew deciding between 3.33% and 5.41% shows that the aim's margin does not always cover the points between candidates. The study's 64 x 64 overlay measures that margin, and its pending row names this case.
      - ``optimise-3.12``, and the builds of commits b9a57b2 and 9fe0013, not committed
    * - 55
-     - The progress line of a deck was printed inside the event loop with no catch of its own, so an error while printing it stopped the worker and left the pool waiting for ever. A copy without the catch hung in the pool suite until a 120 s time-out.
+     - The progress line of a deck was printed inside the event loop with no catch of its own, so an error while printing it stopped the worker and left the pool waiting for ever. A copy of commit 4748937 without the catch hung in the pool suite until a 120 s time-out.
      - moderate
      - A progress line that cannot be printed is named on stderr, and the pool goes on.
      - ``pool-4.8``
