@@ -183,6 +183,87 @@ test cell-flat {a netlist with an instance that is not a transistor fails} -body
     geknee::cell::Flat case [dict create text $text devices [list [fet X0 Y A VGND]]]
 } -returnCodes error -result {case: the netlist holds elements other than transistors, so no stage class can be given}
 
+# Stage class of kit cells, from transistor lists copied off the kit netlist as
+# name, drain, gate and source
+
+proc kit_fets {text} {
+    lmap {name drain gate source} $text {
+        dict create name $name drain $drain gate $gate source $source
+    }
+}
+
+# a2111oi_1: every input gates a pull-down on Y and a pull-up chain that ends on Y
+set a2111oi_1 [kit_fets {
+    X0 Y C1 VGND  X1 VGND B1 Y  X2 a_316_297# B1 a_420_297#  X3 Y A1 a_568_47#
+    X4 Y D1 a_217_297#  X5 a_420_297# A1 VPWR  X6 a_568_47# A2 VGND  X7 VGND D1 Y
+    X8 a_217_297# C1 a_316_297#  X9 VPWR A2 a_420_297#
+}]
+
+# buf_1: A gates only the inner inverter, whose output a_27_47# drives X
+set buf_1 [kit_fets {
+    X0 VGND a_27_47# X  X1 a_27_47# A VPWR  X2 a_27_47# A VGND  X3 VPWR a_27_47# X
+}]
+
+# mux2i_4: S gates the stacks on Y's side (X0, X5, X12, X13, ...) and the inverter
+# X11 and X29 that makes a_1191_21#, so S is multi stage while A0 and A1 gate only Y's stacks
+set mux2i_4 [kit_fets {
+    X0 VGND S a_445_47#  X1 Y A1 a_445_47#  X2 VGND a_1191_21# a_109_47#  X3 Y A1 a_445_47#
+    X4 VPWR a_1191_21# a_445_297#  X5 VGND S a_445_47#  X6 a_445_297# A1 Y  X7 a_445_297# A1 Y
+    X8 a_109_47# A0 Y  X9 Y A1 a_445_297#  X10 a_445_47# A1 Y  X11 VPWR S a_1191_21#
+    X12 a_109_297# S VPWR  X13 VPWR S a_109_297#  X14 Y A0 a_109_47#  X15 a_109_297# S VPWR
+    X16 a_109_47# A0 Y  X17 Y A0 a_109_297#  X18 Y A0 a_109_47#  X19 VPWR S a_109_297#
+    X20 VGND a_1191_21# a_109_47#  X21 Y A1 a_445_297#  X22 a_445_297# a_1191_21# VPWR
+    X23 Y A0 a_109_297#  X24 VPWR a_1191_21# a_445_297#  X25 a_109_297# A0 Y
+    X26 a_445_47# S VGND  X27 a_445_47# A1 Y  X28 a_109_47# a_1191_21# VGND
+    X29 VGND S a_1191_21#  X30 a_109_297# A0 Y  X31 a_109_47# a_1191_21# VGND
+    X32 a_445_297# a_1191_21# VPWR  X33 a_445_47# S VGND
+}]
+
+# xor3_1: X is driven by the inverter X2 and X21 from a_112_21#, which no input gates
+set xor3_1 [kit_fets {
+    X0 a_112_21# a_266_93# a_404_49#  X1 a_386_325# a_827_297# a_1198_49#  X2 X a_112_21# VPWR
+    X3 a_386_325# a_827_297# a_931_365#  X4 a_404_49# a_827_297# a_931_365#  X5 a_931_365# B a_404_49#
+    X6 a_404_49# C a_112_21#  X7 a_931_365# A VPWR  X8 a_404_49# a_827_297# a_1198_49#
+    X9 a_386_325# C a_112_21#  X10 VGND a_931_365# a_1198_49#  X11 VPWR a_931_365# a_1198_49#
+    X12 VPWR B a_827_297#  X13 VGND C a_266_93#  X14 a_112_21# a_266_93# a_386_325#
+    X15 VGND B a_827_297#  X16 a_931_365# B a_386_325#  X17 a_1198_49# B a_404_49#
+    X18 a_1198_49# B a_386_325#  X19 a_931_365# A VGND  X20 VPWR C a_266_93#  X21 X a_112_21# VGND
+}]
+
+set stage_kinds {
+    sky130_fd_sc_hd__a2111oi_1 a2111oi_1 Y {A1 single A2 single B1 single C1 single D1 single}
+    sky130_fd_sc_hd__buf_1 buf_1 X {A multi}
+    sky130_fd_sc_hd__mux2i_4 mux2i_4 Y {A0 single A1 single S multi}
+    sky130_fd_sc_hd__xor3_1 xor3_1 X {A multi B multi C multi}
+}
+
+foreach {cell list output expected} $stage_kinds {
+    test cell-stage-kit-$list "$list: the class of each pin, read off its transistor list" -body {
+        set devices [set $list]
+        lmap {pin class} $expected {list $pin [geknee::cell::Stage $devices $output $pin]}
+    } -result [lmap {pin class} $expected {list $pin $class}]
+
+    test cell-stage-kit-$list-netlist "$list: the kit reader gives the transistor list written here" -body {
+        set subckt [geknee::kit::subckt $cell]
+        set read [lmap device [dict get $subckt devices] {
+            dict create name [dict get $device name] drain [dict get $device drain] \
+                gate [dict get $device gate] source [dict get $device source]
+        }]
+        expr {$read eq [set $list]}
+    } -result 1
+}
+
+test cell-stage-kit-analyse {analysing mux2i_4 and buf_1 gives each arc the class of its pin} -body {
+    set classes {}
+    foreach cell {sky130_fd_sc_hd__mux2i_4 sky130_fd_sc_hd__buf_1} {
+        set result [geknee::cell::analyse $cell tt_025C_1v80 runner]
+        foreach arc [dict get $result arcs] {
+            dict set classes [dict get $arc pin]-[dict get $arc output]/[dict get $arc sense] [dict get $arc stage]
+        }
+    }
+    lsort -stride 2 $classes
+} -result {A-X/positive_unate multi A0-Y/negative_unate single A1-Y/negative_unate single S-Y/negative_unate multi S-Y/positive_unate multi}
+
 # Reading the truth-table output
 
 test cell-truth-read {a nand2 output reads as its truth table} -body {
