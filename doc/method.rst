@@ -38,7 +38,7 @@ The cache is ``build/cache/<sha256>.out``, named by the SHA-256 of the deck text
 Points
 ------
 
-The range of an arc is the shipped tt_025C_1v80 range of that cell and pin, at every corner. Three point sets share the first deck.
+The range of an arc is the shipped tt_025C_1v80 range of that cell and pin, at every corner. The first deck holds the candidates and the overlay, and in the ``study`` profile also the shipped audit. The ``ci`` profile leaves the audit out to keep CI within its time.
 
 ================  =========================================================================
 Set               Placement
@@ -83,7 +83,7 @@ File             Contents
 ``arcs.txt``     Every arc of the cell analysis, as written, miss or failed
 ``misses.txt``   Each missed arc with its worst error and where it occurs
 ``overlay/``     The SPICE values at the overlay points of each written arc
-``results.tsv``  Entries, worst and median error, the shipped grid's errors, region, short bands and knees
+``results.tsv``  Stage class, entries, worst and median error, the shipped grid's errors (``-`` without the audit), region, short bands and knees
 ``decks.tsv``    Each deck of each arc, with its points and its CPU time
 ``run.tsv``      The command, date, commit, tree state, worker count and cache use of the run
 ``cells.txt``    The cell list of the run, written only when no arc failed

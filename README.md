@@ -84,7 +84,7 @@ The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, wi
 
 | Profile | Candidates per axis | Overlay | Shipped audit | Used by |
 |---|---|---|---|---|
-| `ci` | 12 | 8 x 8 | yes | `make`, `make test` and CI |
+| `ci` | 12 | 8 x 8 | no | `make`, `make test` and CI |
 | `study` | 17 | 64 x 64 | yes | `make study`, not built yet |
 
 The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate in either profile. With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
