@@ -31,6 +31,7 @@ checks: merge
 	$(STAGE) check-bands $(TCLSH) bin/geknee check bands -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-gates $(TCLSH) bin/geknee check gates
 	$(STAGE) check-paths $(TCLSH) bin/geknee check paths -corner $(CORNER) -profile $(PROFILE)
+	$(STAGE) check-mapping $(TCLSH) bin/geknee check mapping -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-dcalc $(TCLSH) sta/dcalc_check.tcl $(LIBRARY)
 
 signoff: merge

@@ -93,7 +93,7 @@ test flow-2.3 {unknown subcommands, checks and options are refused} -body {
     list [geknee::flow::main {frobnicate}] [geknee::flow::main {check nothing}] \
         [geknee::flow::main {characterise -speed 2}]
 } -errorOutput "geknee: unknown command 'frobnicate'; run geknee help for the usage
-geknee: unknown check 'nothing' (known: arcs, bands, gates, misses, paths, unseen)
+geknee: unknown check 'nothing' (known: arcs, bands, gates, mapping, misses, paths, unseen)
 geknee: unknown option '-speed' for characterise; run geknee help for the usage
 " -result {1 1 1}
 

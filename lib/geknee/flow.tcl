@@ -316,7 +316,7 @@ proc geknee::flow::write_lines {file lines} {
 proc geknee::flow::usage {} {
     return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-j N? ?-build DIR?
        geknee merge ?-corner NAME? ?-profile NAME? ?-build DIR?
-       geknee check arcs|bands|gates|misses|paths|unseen ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
+       geknee check arcs|bands|gates|mapping|misses|paths|unseen ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
        geknee help"
 }
 
@@ -512,7 +512,7 @@ proc geknee::flow::run_command {arguments} {
         }
         check {
             set allowed {-corner -profile -pending -build}
-            set checks {arcs bands gates misses paths unseen}
+            set checks {arcs bands gates mapping misses paths unseen}
             set arguments [lassign $arguments which]
             if {$which eq ""} {
                 refuse "check needs a name ([join $checks {, }])"
@@ -634,6 +634,7 @@ proc geknee::flow::run_check {which corner profile pending} {
         arcs {arcs.txt}
         bands {results.tsv pending}
         gates {pending}
+        mapping {library}
         misses {misses.txt pending}
         paths {library pending}
         unseen {cells.txt library}
@@ -659,7 +660,15 @@ proc geknee::flow::run_check {which corner profile pending} {
         }
     }
 
-    set command [expr {$which eq "paths" ? "geknee::paths::check" : "geknee::check::$which"}]
+    if {$which eq "mapping"} {
+        foreach tool {yosys sta} {
+            if {[auto_execok $tool] eq ""} {
+                refuse "check mapping cannot run: $tool is not on the PATH"
+            }
+        }
+    }
+
+    set command [expr {$which in {paths mapping} ? "geknee::${which}::check" : "geknee::check::$which"}]
     if {[catch {$command $profile $corner $pending} message options]} {
         if {[dict get $options -errorcode] ne "NONE"} {
             return -options $options "check $which cannot run: $message"

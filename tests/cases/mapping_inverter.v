@@ -1,0 +1,7 @@
+// One inverter
+module inverter (
+    input  a,
+    output y
+);
+    assign y = ~a;
+endmodule
