@@ -81,10 +81,11 @@ proc near {value entry} {
 
 # Map the multiplexer once for the tests that edit a clean run's output
 set sample [file join $scratch sample]
-geknee::mapping::design [file join $root tests cases mapping mux2.v] $library \
-    [geknee::mapping::library_cells $library] $sample
-set sta_output [slurp [file join $sample sta.out]]
-set yosys_log [slurp [file join $sample yosys.log]]
+set sample_problems [lindex [geknee::mapping::design [file join $root tests cases mapping mux2.v] $library \
+    [geknee::mapping::library_cells $library] $sample] 0]
+foreach {name file} {sta_output sta.out yosys_log yosys.log} {
+    set $name [expr {[file exists [file join $sample $file]] ? [slurp [file join $sample $file]] : ""}]
+}
 
 # Mapping on the made-up library
 
@@ -118,7 +119,8 @@ test mapping-1.4 {a library that takes an earlier one's place, with an older mti
     # Drop nor2_1, which the adder uses on the full library
     set text [slurp $library]
     set start [string first {    cell ("sky130_fd_sc_hd__nor2_1")} $text]
-    set fewer [spit [file join $scratch fewer.lib] "[string range $text 0 $start-1]\}\n"]
+    set end [string first {    cell ("sky130_fd_sc_hd__fa_1")} $text]
+    set fewer [spit [file join $scratch fewer.lib] [string replace $text $start $end-1]]
     file mtime $fewer [expr {[file mtime $library] - 86400}]
 
     set adder [file join $root tests cases mapping adder4.v]
@@ -129,6 +131,11 @@ test mapping-1.4 {a library that takes an earlier one's place, with an older mti
     list [dict exists $first sky130_fd_sc_hd__nor2_1] $problems [dict exists $counts sky130_fd_sc_hd__nor2_1] \
         [lsort [dict keys $counts]]
 } -result {1 {} 0 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}}
+
+test mapping-1.5 {fa_1, whose two outputs ABC cannot map onto, is kept out without a warning} -body {
+    list $sample_problems [regexp {sky130_fd_sc_hd__fa_1} [slurp [file join $sample mapped.v]]] \
+        [regexp -nocase {warning} $yosys_log]
+} -result {{} 0 0}
 
 # Netlists that are not mapped onto the library
 

@@ -66,17 +66,17 @@ proc geknee::mapping::run_yosys {folder} {
 proc geknee::mapping::yosys_problems {output} {
     variable yosys_sections
     set problems {}
-    set next 0
+    set sections $yosys_sections
     foreach line [split $output \n] {
         if {[regexp -nocase {\m(warning|error)} $line]} {
             lappend problems "Yosys: [string trim $line]"
         }
-        if {$next < [llength $yosys_sections] && [regexp [lindex $yosys_sections [expr {2 * $next + 1}]] $line]} {
-            incr next
+        if {[llength $sections] && [regexp [lindex $sections 1] $line]} {
+            set sections [lrange $sections 2 end]
         }
     }
-    if {$next < [llength $yosys_sections] / 2} {
-        lappend problems "the Yosys log has no '[lindex $yosys_sections [expr {2 * $next}]]' section after the ones before it"
+    if {[llength $sections]} {
+        lappend problems "the Yosys log has no '[lindex $sections 0]' section after the ones before it"
     }
     return $problems
 }
@@ -278,9 +278,9 @@ proc geknee::mapping::check_files {library designs root} {
             incr total [dict get $counts $type]
             lappend parts "[short $type] [dict get $counts $type]"
         }
-        set text "$name: $total cell(s)"
-        if {[llength $parts]} {
-            append text " ([join $parts {, }])"
+        set text "$name: $total cell(s) ([join $parts {, }])"
+        if {[llength $parts] == 0} {
+            set text "$name: no mapped cell"
         }
         if {$arrival ne ""} {
             append text ", arrival $arrival ns"

@@ -1,5 +1,6 @@
-/* Made-up library for the mapping suite: the four cells of the basic set with
-   two-by-two tables, enough for abc -liberty to map and for OpenSTA to time. */
+/* Made-up library for the mapping suite: the four cells of the basic set and fa_1,
+   with two-by-two tables. ABC maps onto the basic set, and fa_1 has two outputs as in
+   the written library, which ABC warns about unless map.ys keeps it out. */
 library ("geknee_mapping_case") {
     delay_model : "table_lookup" ;
     time_unit : "1ns" ;
@@ -240,6 +241,83 @@ library ("geknee_mapping_case") {
                 }
                 fall_transition ("case_2x2") {
                     values ("0.0149, 0.5391", "0.2287, 0.5846") ;
+                }
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__fa_1") {
+        area : 20.0192 ;
+        pg_pin ("VPWR") {
+            voltage_name : "VPWR" ;
+            pg_type : "primary_power" ;
+        }
+        pg_pin ("VGND") {
+            voltage_name : "VGND" ;
+            pg_type : "primary_ground" ;
+        }
+        pin ("A") {
+            direction : "input" ;
+            capacitance : 0.0032 ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+        }
+        pin ("B") {
+            direction : "input" ;
+            capacitance : 0.0031 ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+        }
+        pin ("CIN") {
+            direction : "input" ;
+            capacitance : 0.0024 ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+        }
+        pin ("COUT") {
+            direction : "output" ;
+            function : "(A&B) | (A&CIN) | (B&CIN)" ;
+            max_capacitance : 0.1 ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "positive_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("case_2x2") {
+                    values ("0.1873, 0.8215", "0.3306, 1.0042") ;
+                }
+                cell_fall ("case_2x2") {
+                    values ("0.2451, 0.6734", "0.4417, 0.8926") ;
+                }
+                rise_transition ("case_2x2") {
+                    values ("0.0392, 1.2257", "0.0751, 1.2384") ;
+                }
+                fall_transition ("case_2x2") {
+                    values ("0.0317, 0.6712", "0.0689, 0.6853") ;
+                }
+            }
+        }
+        pin ("SUM") {
+            direction : "output" ;
+            function : "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)" ;
+            max_capacitance : 0.1 ;
+            related_power_pin : "VPWR" ;
+            related_ground_pin : "VGND" ;
+            timing () {
+                related_pin : "A" ;
+                timing_sense : "non_unate" ;
+                timing_type : "combinational" ;
+                cell_rise ("case_2x2") {
+                    values ("0.3124, 0.9437", "0.4582, 1.1271") ;
+                }
+                cell_fall ("case_2x2") {
+                    values ("0.3718, 0.8093", "0.5569, 1.0225") ;
+                }
+                rise_transition ("case_2x2") {
+                    values ("0.0473, 1.2318", "0.0826, 1.2469") ;
+                }
+                fall_transition ("case_2x2") {
+                    values ("0.0385, 0.6794", "0.0742, 0.6917") ;
                 }
             }
         }

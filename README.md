@@ -52,7 +52,7 @@ Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, a
 | tcllib | 2.0 (sha256 1.0.6) | Cache keys |
 | ngspice | 45 | Every delay, transition, truth table, pin capacitance and timed path |
 | OpenSTA (`sta`) | 3.1.0 | The off-grid interpolation check, the timed paths and reading the written Liberty |
-| Yosys | 0.69 | Reading Liberty during sign-off (mapping is not built yet) |
+| Yosys | 0.69 | The mapping check, and reading Liberty during sign-off |
 | `signoff` | 1.6c | Sign-off of the merged library |
 | GNU make, patch, sha256sum | as installed | Job steps, planted faults, hashes of model files and cache entries |
 
@@ -74,11 +74,60 @@ The project needs the `signoff` command, which is installed on the machine. `mak
 | Bands | `bin/geknee check bands` | An arc whose critical bands stay short after two band decks is not on `signoff/pending` as `bands:PROFILE:CORNER:ARC` with its count of loads, or such a row stands for an arc without a short band |
 | Gates | `bin/geknee check gates` | `signoff/pending` holds a row for the unseen points, the timed paths or the kit median, which are accuracy gates and never pending |
 | Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
+| Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
 The reports read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
 The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
+
+## Mapping
+
+The mapping check maps small combinational designs onto the merged library with Yosys and times each mapped netlist with OpenSTA, as a synthesis flow would use the library. The designs are in `tests/cases/mapping/`, one top module a file.
+
+| Design | Function | Inputs | Outputs |
+|---|---|---|---|
+| `adder4` | Four-bit adder with carry | `a[3:0]`, `b[3:0]`, `cin` | `sum[3:0]`, `cout` |
+| `mux2` | Four-bit two-to-one multiplexer | `a[3:0]`, `b[3:0]`, `select` | `y[3:0]` |
+| `parity8` | Even parity of eight bits | `data[7:0]` | `parity` |
+
+For each design the check copies the design and the library into `build/<profile>/mapping/<corner>/<design>/` as `design.v` and `library.lib` and runs `yosys -s yosys/map.ys` there. The script synthesises the flattened design to generic gates, maps them with `abc -liberty` and writes `mapped.v` and `mapped.json`. Its ABC script is ABC's default for `-liberty` without `scorr` and `dretime`, because both work on registers only and `scorr` warns on every combinational network. fa_1 is kept out with `-dont_use`, because ABC warns about its two outputs when it reads the library. On the library below, every design mapped to the same cells with fa_1 left in. The designs have no flops, so the script has no `dfflibmap`. Every cell of `mapped.json` must be a cell of the library, and a Yosys internal cell such as `$_AND_`, `$lut` or `$_DFF_P_` fails the check.
+
+OpenSTA then reads the library and `mapped.v` through `sta/mapping.tcl`. Every port is constrained to a virtual clock of 10 ns with an input and output delay of 0, an input transition of 0.05 ns and an output load of 0.005 pF. The check fails on any line that `check_setup -verbose` prints, on any line with a warning or an error, on an unparsed line, and when `report_checks` gives no startpoint, endpoint, data arrival time or slack, or an arrival of 0. It prints a line for each design with its cell counts and the arrival of its worst path, for example:
+
+```
+geknee: mapping mux2: 8 cell(s) (inv_1 4, mux2i_4 4), arrival 0.1999 ns
+```
+
+On the ci library of the run of 2026-12-20 07:36 UTC (`bin/geknee characterise -cells ci -j 6` on commit 0b04091 with a modified tree, 69 arcs written and 2 missed), the check mapped the designs as follows. The arrivals are OpenSTA's on Geknee's tables, and the suite compares one of them with a hand interpolation (`mapping-1.2`).
+
+| Design | Cells | Cells by type | Arrival (ns) |
+|---|---|---|---|
+| `adder4` | 28 | inv_1 4, nand2_1 12, nor2_1 8, xor3_1 4 | 0.6824 |
+| `mux2` | 8 | inv_1 4, mux2i_4 4 | 0.1999 |
+| `parity8` | 14 | inv_1 3, nand2_1 5, nor2_1 4, xor3_1 2 | 0.5197 |
+
+Each Yosys run gets a short folder of its own in `/tmp` as `TMPDIR`. ABC hangs on this machine when `TMPDIR` is long. Yosys 0.69 also keeps a Liberty-to-SCL cache under `TMPDIR`, keyed by the library's path and reused while the cache file is no older than the library in whole seconds, so a shared `/tmp` can hand ABC the cells of an earlier library that stood at the same path (`mapping-1.4`). To repeat a mapping by hand, give Yosys the same kind of folder:
+
+```
+cd build/ci/mapping/tt_025C_1v80/adder4
+TMPDIR=$(mktemp -d /tmp/yosys.XXXXXX) yosys -s ../../../../../yosys/map.ys
+```
+
+### Cells that ABC needs
+
+ABC's mapper (`&nf`) needs a buffer, an inverter and a two-input AND, NAND, OR or NOR gate in the library. When ABC reads a library it looks for these gates and warns about each that it cannot find. The first set holds an inverter (clkinv_8) but no buffer, and every other cell of it has three inputs or more. Without a buffer, `&nf` prints `Error: Cannot find buffer gate in the library.` and ABC then dies on a segmentation fault. With buf_1 added, `&nf` runs but stops on the assertion `pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY` in `Nf_ManCutMatch` (`giaNf.c`), which means that a cut of the design matched no cell in either polarity. ABC does not tie a spare input of a larger cell to a constant, so the two-input nodes of its AND-inverter graph need a two-input cell. Yosys shows the assertion line but none of ABC's other messages, because the output of the crashed ABC is lost. The status that Yosys prints matches the signal number in hexadecimal (`B` is 11, SIGSEGV, and `6` is SIGABRT), as the exit codes 139 and 134 of the direct runs show.
+
+This was reproduced on scratch libraries that `geknee::liberty::merge` built from the per-cell files of the run above, by mapping `adder4` with Yosys's default `abc -liberty` and with `map.ys`. For the first three libraries of the table, `abc -showtmp` kept ABC's script, which `yosys-abc -f` then ran directly with `&nf -v`.
+
+| Scratch library | Yosys (both scripts) | `yosys-abc` exit | ABC's own messages |
+|---|---|---|---|
+| First set | `ABC failed with status B` | 139 | No buffer, no AND2, NAND2, OR2 or NOR2, then `Cannot find buffer gate` |
+| First set and buf_1 | `ABC failed with status 6` | 134 | No AND2, NAND2, OR2 or NOR2, then the assertion in `Nf_ManCutMatch` |
+| First set and nand2_1 | `ABC failed with status B` | 139 | No buffer, then `Cannot find buffer gate` |
+| First set and inv_1, or nor2_1 | `ABC failed with status B` | not run | |
+| First set, nand2_1 and buf_1 | Maps `adder4` to 36 cells | not run | |
+| First set, nor2_1 and buf_1 | Maps `adder4` to 39 cells | not run | |
 
 ## Profiles
 
@@ -110,9 +159,10 @@ These stage times come from `.ci/run` on a fresh clone of commit 7c11f34 with an
 | `lib/geknee/` | The Tcl package, one file per part |
 | `decks/` | SPICE deck templates for arcs, truth tables, pin capacitance and timed paths |
 | `config/` | Corners, profiles, cell lists and timed paths |
-| `sta/` | Tcl for OpenSTA: the off-grid interpolation check and the timed paths |
+| `sta/` | Tcl for OpenSTA: the off-grid interpolation check, the timed paths and the timing of mapped netlists |
+| `yosys/` | `map.ys`, the Yosys script of the mapping check |
 | `signoff/` | The sign-off configuration and the pending list |
-| `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/`, planted faults in `faults/` |
+| `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/` (the designs of the mapping check in `cases/mapping/`), planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
 | `reports/` | Short committed reports, each naming the run that made it |
 | `samples/` | A small committed Liberty sample |
