@@ -79,10 +79,13 @@ proc geknee::optimise::assess {tables samples points pct floor} {
     variable kinds
     set index_1 [dict get $tables index_1]
     set index_2 [dict get $tables index_2]
+    set spices {}
     foreach point $points {
-        if {![dict exists $samples [key {*}$point]]} {
+        set point_key [key {*}$point]
+        if {![dict exists $samples $point_key]} {
             error "no sample at $point"
         }
+        lappend spices [dict get $samples $point_key]
     }
 
     # Interpolate each table at every point
@@ -91,18 +94,19 @@ proc geknee::optimise::assess {tables samples points pct floor} {
         set interpolated($kind) [geknee::table::$rule $index_1 $index_2 [dict get $tables $kind] $points]
     }
 
-    # Score each point by its worst table
+    # Score each point by its worst table, with the arithmetic of score inline
+    # because this loop carries the whole index search
+    set share [expr {$pct / 100.0}]
     set worst -1
     set where {}
     set scores {}
     set position 0
-    foreach point $points {
-        set spice [dict get $samples [key {*}$point]]
+    foreach point $points spice $spices {
         set point_worst -1
         foreach kind $kinds {
             set value [lindex $interpolated($kind) $position]
             set reference [dict get $spice $kind]
-            set score [score $value $reference $pct $floor]
+            set score [expr {abs($value - $reference) / max($share * abs($reference), $floor)}]
             if {$score > $point_worst} {
                 set point_worst $score
             }

@@ -4,9 +4,7 @@ namespace eval geknee::table {}
 
 # Interpolate a two-axis table as OpenSTA's TableModel does
 proc geknee::table::lookup {index_1 index_2 values x1 x2} {
-    Check $index_1 $index_2 $values
-    CheckPoint $x1 $x2
-    return [Interpolate $index_1 $index_2 $values $x1 $x2]
+    return [lindex [lookup_all $index_1 $index_2 $values [list [list $x1 $x2]]] 0]
 }
 
 # Interpolate one table at a list of {x1 x2} points, checking the table once
@@ -18,8 +16,17 @@ proc geknee::table::lookup_all {index_1 index_2 values points} {
             error "table: point \"$point\" is not an {x1 x2} pair"
         }
         lassign $point x1 x2
-        CheckPoint $x1 $x2
-        lappend results [Interpolate $index_1 $index_2 $values $x1 $x2]
+
+        # Place each coordinate once, because the points of a grid share them
+        if {![info exists along_1($x1)]} {
+            CheckCoordinate x1 $x1
+            set along_1($x1) [Place $index_1 $x1]
+        }
+        if {![info exists along_2($x2)]} {
+            CheckCoordinate x2 $x2
+            set along_2($x2) [Place $index_2 $x2]
+        }
+        lappend results [Interpolate $values $along_1($x1) $along_2($x2)]
     }
     return $results
 }
@@ -38,39 +45,46 @@ proc geknee::table::transition_all {index_1 index_2 values points} {
     return [lmap value [lookup_all $index_1 $index_2 $values $points] {expr {$value < 0.0 ? 0.0 : $value}}]
 }
 
-proc geknee::table::Interpolate {index_1 index_2 values x1 x2} {
-    set size_1 [llength $index_1]
-    set size_2 [llength $index_2]
+# Interpolate from each axis's lower breakpoint and fraction, where a
+# single-breakpoint axis has no fraction and drops out
+proc geknee::table::Interpolate {values place_1 place_2} {
+    lassign $place_1 i d1
+    lassign $place_2 j d2
+    set single_1 [expr {[llength $place_1] == 1}]
+    set single_2 [expr {[llength $place_2] == 1}]
 
     # Reduce single-breakpoint axes
-    if {$size_1 == 1 && $size_2 == 1} {
+    if {$single_1 && $single_2} {
         return [expr {double([lindex $values 0 0])}]
     }
-    if {$size_1 == 1} {
-        set j [Segment $index_2 $x2]
-        set d2 [Fraction $index_2 $j $x2]
+    if {$single_1} {
         set row [lindex $values 0]
         return [expr {(1 - $d2) * [lindex $row $j] + $d2 * [lindex $row $j+1]}]
     }
-    if {$size_2 == 1} {
-        set i [Segment $index_1 $x1]
-        set d1 [Fraction $index_1 $i $x1]
+    if {$single_2} {
         return [expr {(1 - $d1) * [lindex $values $i 0] + $d1 * [lindex $values $i+1 0]}]
     }
 
-    # Find the enclosing cell, or the edge cell outside the table
-    set i [Segment $index_1 $x1]
-    set j [Segment $index_2 $x2]
-    set d1 [Fraction $index_1 $i $x1]
-    set d2 [Fraction $index_2 $j $x2]
-
-    # Blend the four corners
-    set y00 [lindex $values $i $j]
-    set y01 [lindex $values $i $j+1]
-    set y10 [lindex $values $i+1 $j]
-    set y11 [lindex $values $i+1 $j+1]
+    # Blend the four corners of the enclosing cell, or of the edge cell outside the table
+    set lower [lindex $values $i]
+    set upper [lindex $values [expr {$i + 1}]]
+    set next [expr {$j + 1}]
+    set y00 [lindex $lower $j]
+    set y01 [lindex $lower $next]
+    set y10 [lindex $upper $j]
+    set y11 [lindex $upper $next]
     return [expr {(1 - $d1) * (1 - $d2) * $y00 + $d1 * (1 - $d2) * $y10
                   + $d1 * $d2 * $y11 + (1 - $d1) * $d2 * $y01}]
+}
+
+# Lower breakpoint of the interval used for a value and the value's fraction
+# across it, or only {0} on a single-breakpoint axis
+proc geknee::table::Place {axis value} {
+    if {[llength $axis] == 1} {
+        return 0
+    }
+    set lower [Segment $axis $value]
+    return [list $lower [Fraction $axis $lower $value]]
 }
 
 # Pick the lower breakpoint of the interval used for a value
@@ -130,11 +144,9 @@ proc geknee::table::Culprit {numbers} {
     return [lindex $numbers 0]
 }
 
-proc geknee::table::CheckPoint {x1 x2} {
-    foreach name {x1 x2} {
-        if {![Finite [set $name]]} {
-            error "table: $name \"[set $name]\" is not a number"
-        }
+proc geknee::table::CheckCoordinate {name value} {
+    if {![Finite $value]} {
+        error "table: $name \"$value\" is not a number"
     }
 }
 
