@@ -165,15 +165,25 @@ proc geknee::flow::characterise {cells corner profile_name} {
 
     # Choose each index and fill its breakpoints
     set jobs {}
+    set searched 0
+    set searches [llength [lmap state [dict values $states] {
+        expr {[llength [dict get $state failures]] ? [continue] : 1}
+    }]]
     dict for {key state} $states {
         if {[llength [dict get $state failures]]} {
             continue
         }
+        set start [clock milliseconds]
         set loads [dict get $state sets candidate_loads]
         set critical [find_critical states $key]
         dict set states $key coverage [geknee::optimise::coverage $critical [dict get $state slews]]
         set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
         dict set states $key choice $choice
+        incr searched
+        say [format "index search: %d/%d arcs (%s, %dx%d%s, %.1f s)" $searched $searches $key \
+            [llength [dict get $choice index_1]] [llength [dict get $choice index_2]] \
+            [expr {[dict get $choice met] ? "" : ", aim not met"}] \
+            [expr {([clock milliseconds] - $start) / 1000.0}]]
         set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
         if {[llength $missing]} {
             lappend jobs [list $key $missing]
