@@ -470,15 +470,14 @@ test paths-6.4 {the check finds the corner's merged library of the profile} -bod
     list $code $message
 } -match glob -result {1 {*/paths_scratch/build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib is missing}}
 
-test paths-6.5 {without the A&!B carry arc the whole check times the other state, names the arc and fails on made-up tables} -body {
-    puts "paths: whole check of carry4 on the made-up library without the A&!B carry arc"
-    set geknee::flow::build [file join $scratch build]
-    set out [file join $scratch build ci lib tt_025C_1v80]
-    file mkdir $out
-    file copy -force [variant no_ab.lib {timing \(\) \{} {when : "A&!B"}] [file join $out geknee_sky130_fd_sc_hd__tt_025C_1v80.lib]
-    set code [catch {geknee::paths::check ci tt_025C_1v80 [scratch ab_pending "$ab_row  worst 7.12%\n"]} message]
-    set geknee::flow::build ""
+# The made-up library holds only clkinv_8 and fa_1, so this case takes the carry4
+# path of config/paths.tcl alone
+test paths-6.5 {without the A&!B carry arc the check times the other state, names the arc and fails on made-up tables} -body {
+    puts "paths: check of carry4 on the made-up library without the A&!B carry arc"
+    regexp {\npath carry4 .*?\n\}\n} [slurp [file join $root config paths.tcl]] carry4
     set folder [file join $scratch build ci paths tt_025C_1v80]
+    set code [catch {geknee::paths::check_files [variant no_ab.lib {timing \(\) \{} {when : "A&!B"}] \
+        [scratch carry4.tcl $carry4] tt_025C_1v80 $folder [scratch ab_pending "$ab_row  worst 7.12%\n"]} message]
     list $code [lindex [split $message \n] 0] [file exists [file join $folder carry4.v]] [file exists [file join $folder carry4.tcl]]
 } -output {*paths: path carry4 stage 2 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
 paths: path carry4 stage 4 goes around sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, left out by misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B, and times sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B
