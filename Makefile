@@ -33,8 +33,10 @@ checks: merge
 	$(STAGE) check-paths $(TCLSH) bin/geknee check paths -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-dcalc $(TCLSH) sta/dcalc_check.tcl $(LIBRARY)
 
+# Run sign-off, then print the kit median of its report, which sign-off judges
 signoff: merge
 	$(STAGE) signoff signoff run signoff/hd_tt_025C.toml
+	$(STAGE) kit-median $(TCLSH) bin/geknee kit-median -corner tt_025C_1v80 -profile ci
 
 pending:
 	@echo "== signoff/pending"

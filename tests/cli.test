@@ -380,5 +380,60 @@ test cli-4.6 {a checkout with no commit yet gives commit none and still its tree
     geknee::flow::provenance $fresh
 } -result {commit {none (the checkout has no commit that HEAD names)} tree clean}
 
+# Kit median of sign-off's report
+
+set median_build [file join $scratch median_build]
+set median_library [file join $median_build ci lib tt_025C_1v80 geknee_sky130_fd_sc_hd__tt_025C_1v80.lib]
+spit $median_library "library (\"median\") \{\n\}\n"
+set median_hash [lindex [exec sha256sum $median_library] 0]
+set median_report [file join $scratch median report.json]
+
+# Write a sign-off report with one input and the given figures
+proc median_report {path hash figures} {
+    spit $::median_report "\{\"verdict\": \"OPEN\", \"figures\": \{$figures\}, \"inputs\": \{\"$path\": \"$hash\"\}\}"
+}
+proc kit_median {} {
+    return [geknee kit-median -build $::median_build -report $::median_report]
+}
+
+test cli-5.1 {the kit median is printed with its bound and the report it came from} -body {
+    median_report $median_library $median_hash {"kit_median_error_tt_plain_pct": 19.068146506500845}
+    string map [list $scratch SCRATCH] [kit_median]
+} -result {0 {geknee: kit_median_error_tt_plain_pct = 19.07%, against the bound of 25% that signoff run judges (SCRATCH/median/report.json)} {}}
+
+test cli-5.2 {a figure over the bound is printed with exit 0, because sign-off judges it} -body {
+    median_report $median_library $median_hash {"kit_median_error_tt_plain_pct": 25.01}
+    lrange [kit_median] 0 1
+} -match glob -result {0 {geknee: kit_median_error_tt_plain_pct = 25.01%, against the bound of 25% *}}
+
+test cli-5.3 {a missing report, a report of another or an earlier library, and a report without the figure fail in one line} -body {
+    set outcome {}
+    file delete $median_report
+    lappend outcome [one_line [kit_median]]
+    foreach case [list \
+            [list [file join $median_build ci lib tt_100C_1v80 other.lib] $median_hash {"kit_median_error_tt_plain_pct": 19.07}] \
+            [list $median_library [string repeat 0 64] {"kit_median_error_tt_plain_pct": 19.07}] \
+            [list $median_library $median_hash {"kit_median_error_tt_median_pct": 19.07}] \
+            [list $median_library $median_hash {"kit_median_error_tt_plain_pct": null}]] {
+        median_report {*}$case
+        lappend outcome [one_line [kit_median]]
+    }
+    spit $median_report "\{\"figures\": "
+    set result [one_line [kit_median]]
+    lappend outcome [lreplace $result 4 4 [regsub { \(.*\)$} [lindex $result 4] ""]]
+    string map [list $scratch SCRATCH $median_hash HASH] $outcome
+} -result {{1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json is missing: run signoff first}} {1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json did not judge SCRATCH/median_build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib}} {1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json judged another SCRATCH/median_build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib (SHA-256 0000000000000000000000000000000000000000000000000000000000000000, now HASH): run signoff again}} {1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json has no figure kit_median_error_tt_plain_pct}} {1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json has no figure kit_median_error_tt_plain_pct}} {1 1 1 0 {geknee: kit-median cannot read kit_median_error_tt_plain_pct: SCRATCH/median/report.json is not readable JSON}}}
+
+test cli-5.4 {without -report the corner's own sign-off report is read} -body {
+    list [string map [list $root ROOT] [lindex [one_line [geknee kit-median -build $median_build -corner tt_100C_1v80]] 4]] \
+        [geknee::check::signoff_report tt_025C_1v80] [catch {geknee::check::signoff_report nokit} message] $message
+} -result [list "geknee: kit-median cannot read kit_median_error_tt_plain_pct: ROOT/build/signoff/hd_tt_100C/report.json is missing: run signoff first" \
+    [file join $root build signoff hd_tt_025C report.json] 1 {corner nokit has no sign-off name}]
+
+test cli-5.5 {make prints the kit median right after sign-off} -body {
+    set text [slurp [file join $root Makefile]]
+    regexp {\nsignoff: merge\n\t\$\(STAGE\) signoff signoff run signoff/hd_tt_025C\.toml\n\t\$\(STAGE\) kit-median \$\(TCLSH\) bin/geknee kit-median -corner tt_025C_1v80 -profile ci\n} $text
+} -result 1
+
 removeDirectory cli_scratch
 cleanupTests

@@ -1,6 +1,9 @@
 # Own checks
 
-namespace eval geknee::check {}
+namespace eval geknee::check {
+    # Bound of kit_median_error_tt_plain_pct, which sign-off judges
+    variable kit_median_bound_pct 25
+}
 
 # Read the lines of a file that must exist
 proc geknee::check::lines {file} {
@@ -331,6 +334,14 @@ proc geknee::check::gates_file {pending_file} {
 
 proc geknee::check::gates {profile corner pending} {
     return [gates_file $pending]
+}
+
+# Sign-off's report of a corner's library (tt_025C_1v80 is judged by hd_tt_025C)
+proc geknee::check::signoff_report {corner} {
+    if {![regexp {^([a-z]+_[0-9]+C)_} $corner -> short]} {
+        error "corner $corner has no sign-off name"
+    }
+    return [geknee::path build signoff hd_$short report.json]
 }
 
 # Read a figure of sign-off's report, after checking that the report judged this library

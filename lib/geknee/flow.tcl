@@ -317,6 +317,7 @@ proc geknee::flow::usage {} {
     return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-j N? ?-build DIR?
        geknee merge ?-corner NAME? ?-profile NAME? ?-build DIR?
        geknee check arcs|bands|gates|misses|paths|unseen ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
+       geknee kit-median ?-corner NAME? ?-profile NAME? ?-report FILE? ?-build DIR?
        geknee help"
 }
 
@@ -510,6 +511,9 @@ proc geknee::flow::run_command {arguments} {
         merge {
             set allowed {-corner -profile -build}
         }
+        kit-median {
+            set allowed {-corner -profile -report -build}
+        }
         check {
             set allowed {-corner -profile -pending -build}
             set checks {arcs bands gates misses paths unseen}
@@ -528,7 +532,7 @@ proc geknee::flow::run_command {arguments} {
 
     # Read and check the settings
     set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -j 2 \
-        -pending [geknee::path signoff pending] -build ""]
+        -pending [geknee::path signoff pending] -report "" -build ""]
     set settings [read_options $name $arguments $allowed $defaults]
     set jobs [dict get $settings -j]
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -550,10 +554,32 @@ proc geknee::flow::run_command {arguments} {
         merge {
             return [run_merge $corner $profile]
         }
+        kit-median {
+            return [run_kit_median $corner $profile [dict get $settings -report]]
+        }
         check {
             return [run_check $which $corner $profile [dict get $settings -pending]]
         }
     }
+}
+
+# Print the kit median of sign-off's report of the merged library
+#
+# Sign-off judges the figure against its bound, so this only prints it.
+proc geknee::flow::run_kit_median {corner profile report} {
+    if {$report eq ""} {
+        set report [geknee::check::signoff_report $corner]
+    }
+    set figure kit_median_error_tt_plain_pct
+    if {[catch {geknee::check::signoff_figure $report [library $profile $corner] $figure} value options]} {
+        if {[dict get $options -errorcode] ne "NONE"} {
+            return -options $options $value
+        }
+        refuse "kit-median cannot read $figure: [lindex [split $value \n] 0]"
+    }
+    say [format "%s = %.2f%%, against the bound of %s%% that signoff run judges (%s)" \
+        $figure $value $geknee::check::kit_median_bound_pct [shown $report]]
+    return 0
 }
 
 # Characterise, record the run and print its last line

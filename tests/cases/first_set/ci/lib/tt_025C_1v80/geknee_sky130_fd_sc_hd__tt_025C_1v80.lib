@@ -1,0 +1,2 @@
+library ("first_set_case") {
+}
