@@ -24,7 +24,7 @@ First review
      - Per-state arcs leave the kit median little margin (23.9% against 25 in the first review's scratch library of per-state plain values, mux2i_4 at 27.6%).
      - serious
      - Kept, because the specification asks for a ``when`` per side state. Sign-off reports ``kit_median_error_tt_plain_pct`` at every run, and a cell that pushes it over is left out and listed.
-     - Sign-off's reference check at every landing; the first-cells report. mux2i_4 is not characterised yet (``hd_tt_025C:liberty:sky130_fd_sc_hd__mux2i_4/tt/present``)
+     - Sign-off's reference check at every landing, and the ``kit-median`` stage that prints the figure in CI's log; the first-set report. With all ten cells of the first and basic sets, mux2i_4 included, the figure was 19.17% (row 56)
    * - 3
      - A uniform index has breakpoints that no deck simulated, so the uniform fault would have crashed instead of breaching the bound.
      - serious
@@ -39,7 +39,7 @@ First review
      - The CI budget counted only the main job.
      - serious
      - ``.ci/run`` prints each stage's wall time, and the budget is checked at every landing.
-     - CI's log; the first-cells report
+     - CI's log; the run-time table of the README
    * - 6
      - Profiles shared build folders, the misses file and pending rows, so a miss of the study could be neither listed nor left off.
      - serious
@@ -63,8 +63,8 @@ First review
    * - 10
      - The Yosys mapping check would never run, because ABC needs a buffer and a two-input gate beside the first set.
      - moderate
-     - The basic set is characterised with the first set.
-     - Not built yet (``geknee:basic-set``, ``geknee:mapping``)
+     - The basic set is characterised with the first set. ABC needs a buffer and a two-input gate, and the first set holds neither, which the README's mapping section explains from ABC's own messages.
+     - ``bin/geknee check mapping`` in ``make checks``; the mapping suite. Mapping at tt_100C_1v80 is not built yet (``geknee:mapping``)
 
 Second reading
 --------------
@@ -138,8 +138,8 @@ Building the first two cells changed the plan in four places, and those changes 
    * - 16
      - By the review's arithmetic (1,000 points a minute, as the plan's budget assumes), the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes with band points, against the budget of 45.
      - moderate
-     - Not fixed here, because this issue builds two cells. The stage times of this issue's runs are in the first-cells report, and the budget must be recomputed with band points when the first set is added.
-     - The first-set rows of the pending list
+     - Recomputed with the first and basic sets (row 58). The shipped audit moved to the study profile, the index search was made twice as fast with the same choices, and the uniform fault builds fa_1 alone.
+     - CI's log at every landing; the run-time table of the README
    * - 17
      - In the review's computation, at 64 x 64 the overlay clash guard refuses the study's uniform audit, whose loads fall within 0.01% of an overlay load for o311ai_2, mux2i_4, a2111oi_1 and nor2_1.
      - minor
@@ -365,3 +365,43 @@ A run as a new user would make it, a read of the project against its rules and a
      - moderate
      - A progress line that cannot be printed is named on stderr, and the pool goes on.
      - ``pool-4.8``
+
+The first and basic sets
+------------------------
+
+Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) found the cases below, in the characterisation run of 2026-12-20 07:36 UTC (``bin/geknee characterise -cells ci -j 6`` on commit 0b04091 with the tree modified), its sign-off run and the CI runs that the README's run-time table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - Two of the three a2111oi_1 D1 to Y arcs miss the bound on one overlay point each, 5.01% (2.01 ps) with ``!A1&!A2&!B1&!C1`` and 5.10% (2.04 ps) with ``!A1&A2&!B1&!C1``, both on cell_fall at 1.09669 ns and 0.00181842 pF, with indices of 10 x 8. The third state passes at 4.97%. Every candidate met the aim. The overlay slew lies between the last two candidate slews, 0.951185 and 1.5 ns, where the aim has no point.
+     - moderate
+     - None in this issue. The arcs are left out of the library and stand on the pending list with their errors, and a refit from the overlay is refused (row 4). The study's 64 x 64 overlay measures the aim's margin between candidates, and its pending row names that work.
+     - ``check misses``; the two ``misses:ci:tt_025C_1v80:sky130_fd_sc_hd__a2111oi_1/D1-Y/...`` rows
+   * - 57
+     - The uniform fault's build characterised the whole ``ci`` list again in the fault's copy. With 71 arcs its follow-up decks and index searches made the five faults take 633 s of one sign-off run.
+     - moderate
+     - The fault builds fa_1 alone, which holds the arc that the fault must name. The check it runs still reads the whole pending list, so the copy fails on the fa_1 arc it names.
+     - The ``uniform_index`` fault, whose time CI's sign-off stage gives
+   * - 58
+     - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a run that took every deck from the cache (344 s in all). On two workers that is a fifth of CI's characterisation.
+     - moderate
+     - A line is printed as each arc's search ends. A table lookup places each coordinate once and the points are scored inline, which brought the search to 121 s (204 s in all) with every file of the run byte-identical, compared on the same cache. The ``swap_index`` fault now swaps the placement, through which every lookup goes.
+     - The table and optimise suites; the ``swap_index`` fault; the two cached runs, not committed
+   * - 59
+     - Yosys 0.69 keeps a Liberty-to-SCL cache under ``TMPDIR``, keyed by the library's path and reused while it is no older than the library in whole seconds. A library replaced at the same path was mapped with the cells of the earlier one.
+     - moderate
+     - Every Yosys run of the mapping check gets a short folder of its own in ``/tmp`` as ``TMPDIR``, which also keeps ABC from hanging on a long ``TMPDIR``.
+     - ``mapping-1.4``
+   * - 60
+     - The timed-path case that goes around a listed carry arc ran the whole check on the real path list with a made-up library of two cells, so the new path through the other cell kinds failed it (CI run of commit e569efd).
+     - minor
+     - The case takes the ``carry4`` path of the real list alone.
+     - ``paths-6.5``

@@ -29,20 +29,45 @@ A cell that `CELLS` names twice, directly or through a list, is refused. Every c
 When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc.
 
 ```
-geknee: commit 78d7751f58d0ea544dea778059f43a2ece9060ef, tree clean
-geknee: first decks: 19 deck(s), 4807 point(s)
-geknee: first decks: 7/19 decks, 1803/4807 points (sky130_fd_sc_hd__fa_1/A-SUM/B&CIN, 41.2 s)
+geknee: commit 63ff2257ddea6d583f98eba183d46c3869fb7dd8, tree clean
+geknee: first decks: 71 deck(s), 14768 point(s)
+geknee: first decks: 2/71 decks, 416/14768 points (sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN, 64.7 s)
+```
+
+When every deck has run, the index search of each arc prints a line with its index and the time it took:
+
+```
+geknee: index search: 21/71 arcs (sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1, 8x5, 1.6 s)
 ```
 
 A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, whose last line also names the library:
 
 ```
-geknee: 19 arc(s) written, 0 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
+geknee: 69 arc(s) written, 2 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
 ```
 
 When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written.
 
 Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the variable, for example `geknee: JOBS must be a whole number of 1 or more, not 'x'`. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs are missing prints `geknee: check NAME cannot run:` with the reason.
+
+## Cells
+
+The `ci` cell list holds the first set and the basic set, 71 arcs at tt_025C_1v80. The basic set is there because Yosys's ABC cannot map with the first set alone (see Mapping). An arc is single-stage when every transistor that its pin gates lies in the channel-connected component of its output, and multi-stage otherwise. The cell suite checks the class of each kind against the kit's transistor list, written into the test.
+
+| Cell | Set | Arcs | Stage class |
+|---|---|---|---|
+| clkinv_8 | first | 1 | single |
+| fa_1 | first | 18 | multi |
+| a2111oi_1 | first | 11 | single |
+| o311ai_2 | first | 17 | single |
+| mux2i_4 | first | 6 | A0 and A1 single, S multi |
+| xor3_1 | first | 12 | multi |
+| inv_1 | basic | 1 | single |
+| buf_1 | basic | 1 | multi (two inverters) |
+| nand2_1 | basic | 2 | single |
+| nor2_1 | basic | 2 | single |
+
+Two arcs miss the bound and are left out of the library: a2111oi_1 D1 to Y with `!A1&!A2&!B1&!C1` (5.01%, 2.01 ps) and with `!A1&A2&!B1&!C1` (5.10%, 2.04 ps), both on cell_fall at 1.09669 ns and 0.00181842 pF. Every candidate of both arcs met the optimiser's aim. The overlay slew lies between the last two candidate slews (0.951185 and 1.5 ns), where the aim has no point to see. Both arcs stand on `signoff/pending` with their errors. The figures come from the CI run named under Run time, and `reports/first_set_tt_025C.md` gives every arc.
 
 ## Tools
 
@@ -81,7 +106,7 @@ Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from si
 
 The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
-The first timed path is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF, at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
+The first timed path (`carry4`) is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF. The second (`gates8`) runs through one stage of every other cell kind in turn: inv_1, nand2_1, nor2_1, buf_1, a2111oi_1 (A1), o311ai_2 (A1), mux2i_4 (A0) and xor3_1 (A), into 0.01 pF. Both run at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
 
 ## Mapping
 
