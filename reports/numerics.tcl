@@ -6,7 +6,6 @@ package require geknee
 source [file join $root reports numerics_compare.tcl]
 
 set corner tt_025C_1v80
-set cells {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__fa_1}
 set timed_arc {sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN}
 set report [file join $root reports numerics.md]
 
@@ -24,12 +23,13 @@ proc say {text} {
 proc accept {output} {}
 
 proc usage {} {
-    puts stderr "usage: tclsh reports/numerics.tcl ?-jobs N? ?-work DIR? ?-try {OPTIONS TMAX}?..."
-    exit 2
+    puts stderr "usage: tclsh reports/numerics.tcl ?-jobs N? ?-cells LIST? ?-work DIR? ?-try {OPTIONS TMAX}?..."
+    exit 1
 }
 
 # Read the command line
 set jobs 4
+set list ci
 set work ""
 set tries {}
 if {[llength $argv] % 2} {
@@ -43,11 +43,12 @@ foreach {option value} $argv {
             }
             set jobs $value
         }
+        -cells { set list $value }
         -work { set work $value }
         -try {
             if {[llength $value] != 2 || ![string is double -strict [lindex $value 1]]} {
                 puts stderr "numerics: -try takes a list of an option line and a maximum step, not '$value'"
-                exit 2
+                exit 1
             }
             lappend tries [dict create name "Trial [expr {[llength $tries] + 1}]" \
                 options [lindex $value 0] tmax [lindex $value 1] tstep $geknee::deck::tstep]
@@ -56,6 +57,14 @@ foreach {option value} $argv {
     }
 }
 set command [string trim "tclsh reports/numerics.tcl $argv"]
+if {[catch {geknee::config::cells $list} cells]} {
+    puts stderr "numerics: $cells"
+    exit 1
+}
+if {[llength $cells] == 0} {
+    puts stderr "numerics: the cell list $list holds no cells"
+    exit 1
+}
 
 # Take a fresh work folder unless one is given, so no run shares a cache
 set own_work [expr {$work eq ""}]
@@ -64,7 +73,7 @@ if {$own_work} {
 }
 file mkdir $work
 geknee::pool::configure -cache [file join $work cache] -rundir [file join $work run] -jobs $jobs
-say "work folder $work, $jobs jobs"
+say "work folder $work, $jobs jobs, cell list $list ([llength $cells] cells)"
 
 set deck [dict create name Deck options $geknee::deck::options \
     tmax $geknee::deck::tmax tstep $geknee::deck::tstep]
@@ -137,9 +146,20 @@ set point_count [llength [concat {*}[concat {*}[lmap item $arcs {dict get $item 
 set deck_count [llength [concat {*}[lmap item $arcs {dict get $item parts}]]]
 say "[llength $arcs] arcs, $point_count points in $deck_count decks"
 
+# Find the timed arc before the long runs
+set timed_item [lsearch -inline -index 1 -exact [lmap item $arcs {list $item [dict get $item arc key]}] $timed_arc]
+if {$timed_item eq ""} {
+    puts stderr "numerics: the timed arc $timed_arc is not among the arcs of cell list $list"
+    exit 1
+}
+set timed_item [lindex $timed_item 0]
+set timed_points [sample_points [dict get $timed_item arc]]
+set count [llength $timed_points]
+
 # Run every setting over every arc
 set values [dict create]
 set parse_failures [dict create]
+set cpu [dict create]
 foreach setting $settings {
     set name [dict get $setting name]
     set batch {}
@@ -154,8 +174,22 @@ foreach setting $settings {
     }]
     say "$name: [llength $decks] decks, .option [dict get $setting options], tmax [dict get $setting tmax]"
     set clock [clock milliseconds]
-    set outputs [geknee::pool::run $decks [lrepeat [llength $decks] accept]]
-    say "$name: done in [format %.1f [expr {([clock milliseconds] - $clock) / 1000.0}]] s"
+    set runs [geknee::pool::run_each $decks [lrepeat [llength $decks] accept] -label $name \
+        -names [lmap job $batch {dict get $job arc key}] -points [lmap job $batch {llength [dict get $job points]}]]
+    set outputs {}
+    set seconds 0.0
+    foreach run $runs {
+        if {[dict get $run status] ne "ok"} {
+            puts stderr "numerics: $name: [dict get $run message]"
+            exit 1
+        }
+        lappend outputs [dict get $run output]
+        if {[dict exists $run cpu] && [dict get $run cpu] ne ""} {
+            set seconds [expr {$seconds + [dict get $run cpu]}]
+        }
+    }
+    dict set cpu $name $seconds
+    say [format "%s: done in %.1f s, %.1f s of CPU" $name [expr {([clock milliseconds] - $clock) / 1000.0}] $seconds]
 
     foreach cell $cells {
         dict set values $name $cell {}
@@ -294,19 +328,12 @@ proc timed_read {channel lane name folder lines limits work} {
 # do not depend on the load of the machine. The Reference deck runs once,
 # beside the others, which run one at a time and three times each, and the
 # least CPU time is kept because other work on the machine only ever adds to it.
-set item [lsearch -inline -index 1 -exact [lmap item $arcs {list $item [dict get $item arc key]}] $timed_arc]
-if {$item eq ""} {
-    error "arc $timed_arc is not among the arcs"
-}
-set item [lindex $item 0]
-set timed_points [sample_points [dict get $item arc]]
-set count [llength $timed_points]
 set queue {}
 foreach setting [list $reference {*}[lmap setting $settings {
     expr {[dict get $setting name] eq "Reference" ? [continue] : $setting}
 }]] {
     set name [dict get $setting name]
-    set text [geknee::deck::arc [dict get $item arc] $corner $timed_points \
+    set text [geknee::deck::arc [dict get $timed_item arc] $corner $timed_points \
         -options [dict get $setting options] -tmax [dict get $setting tmax] -tstep [dict get $setting tstep]]
     if {[regexp -all -line {^quit$} $text] != 1} {
         error "the arc deck has no single quit line to put rusage before"
@@ -334,6 +361,16 @@ foreach setting $settings {
         iterations [expr {double($iterations) / $count}] timepoints [expr {double($timepoints) / $count}]]
     say [format "%s: %.3f s CPU a point, %.0f Newton iterations and %.0f steps a point" $name \
         [dict get $costs $name point] [dict get $costs $name iterations] [dict get $costs $name timepoints]]
+}
+
+# Describe the machine
+proc machine {} {
+    set cores [exec getconf _NPROCESSORS_ONLN]
+    set model ""
+    if {[file readable /proc/cpuinfo]} {
+        regexp -line {^model name\s*:\s*(.*)$} [geknee::pool::slurp /proc/cpuinfo] -> model
+    }
+    return [string trim "$model, $cores cores" ", "]
 }
 
 # Write the report
@@ -369,7 +406,7 @@ foreach cell $cells {
 
 set md {}
 lappend md "# Numerics study" ""
-lappend md "This page is generated by reports/numerics.tcl. Rerun it whenever you change the transient settings of the arc deck (geknee::deck::options, tmax and tstep in lib/geknee/deck.tcl), the deck template or the simulator." ""
+lappend md "This page is generated by reports/numerics.tcl. Rerun it whenever you change the transient settings of the arc deck (geknee::deck::options, tmax and tstep in lib/geknee/deck.tcl), the deck template or the simulator, and whenever a new kind of cell joins the ci cell list, because the rule holds cell by cell. The study reads its cells from a cell list in config/cells (ci unless -cells names another)." ""
 lappend md "Every point of an arc deck is simulated with the same `.option` line and maximum time step. The study runs the same decks once with those settings and once with a reference maximum step of 0.1 ps and a tighter reltol, and compares every delay and transition. A value passes when it is within 0.5% of the reference value or 0.2 ps, whichever is larger. The deck's settings are fit for characterisation only when every value passes." ""
 
 lappend md "## Settings" ""
@@ -440,14 +477,16 @@ if {$deck_pass} {
 
 if {[llength $tries]} {
     lappend md "## Other settings tried" ""
-    lappend md "Each trial was compared with the same reference at the same points. The columns give the largest difference of each cell as a share of its allowance." ""
-    lappend md "| Setting | Share of allowance, [join [lmap cell $cells {string range $cell [string length sky130_fd_sc_hd__] end}] {, }] | Verdict |" "|---|---|---|"
-    foreach setting $tries {
-        set name [dict get $setting name]
-        set shares [lmap cell $cells {format %.2f [worst_share [dict get $results $name $cell]]}]
-        set pass [expr {[lsearch -exact [lmap cell $cells {dict get $results $name $cell pass}] 0] < 0}]
-        lappend md "| $name | [join $shares {, }] | [expr {$pass ? "pass" : "fail"}] |"
+    lappend md "Each trial was compared with the same reference at the same points as the Deck setting. The table gives the largest difference of each cell as a share of its allowance, delay and transition together, with the Deck setting for comparison." ""
+    set names [concat Deck [lmap setting $tries {dict get $setting name}]]
+    lappend md "| Cell | [join $names { | }] |" "|---[string repeat |--- [llength $names]]|"
+    foreach cell $cells {
+        lappend md "| $cell | [join [lmap name $names {format %.2f [worst_share [dict get $results $name $cell]]}] { | }] |"
     }
+    set verdicts [lmap name $names {
+        expr {[lsearch -exact [lmap cell $cells {dict get $results $name $cell pass}] 0] < 0 ? "pass" : "fail"}
+    }]
+    lappend md "| Verdict | [join $verdicts { | }] |"
     lappend md ""
 }
 
@@ -471,14 +510,19 @@ set touched [lmap line $changed {
 }]
 lappend md "| Item | Value |" "|---|---|"
 lappend md "| Command | `$command` |"
+lappend md "| Cell list | $list ([llength $cells] cells) |"
 lappend md "| Date | [clock format $started -format {%Y-%m-%d %H:%M %Z}] |"
 lappend md "| Commit | $commit |"
 lappend md "| Uncommitted changes in the tree | $dirty |"
 lappend md "| Uncommitted changes under lib/ or decks/ | [expr {[llength $touched] ? [join $touched {, }] : "none"}] |"
 lappend md "| Simulator | $version |"
 lappend md "| Corner | $corner |"
+lappend md "| Machine | [info hostname], [machine] |"
 lappend md "| Jobs | $jobs |"
 lappend md "| Wall time | [expr {([clock seconds] - $started + 30) / 60}] min |"
+lappend md "| CPU time of the study decks | [join [lmap setting $settings {
+    format "%s %.1f min" [dict get $setting name] [expr {[dict get $cpu [dict get $setting name]] / 60.0}]
+}] {, }] |"
 
 set channel [open $report w]
 puts $channel [join $md \n]
