@@ -167,16 +167,29 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 7c11f34 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 63ff225 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. A numerics study ran 3 ngspice jobs beside it for most of its characterisation. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
-| Install check | 1 s |
-| Test suites (503 tests) | 58 s |
-| Characterise clkinv_8 and fa_1 (19 arcs, 5,383 points) | 361 s |
-| Merge and the own checks, timed paths (4 s) and the dcalc check included | 6 s |
-| Sign-off, with its five planted faults | 73 s |
-| Whole run | 499 s |
+| Install check | 0 s |
+| Test suites (552 tests) | 157 s |
+| Characterise the ten cells (71 arcs, 17,024 points, 163 ngspice runs) | 1,628 s |
+| Merge and the own checks, timed paths (8 s), mapping (2 s) and the dcalc check (3 s) included | 16 s |
+| Sign-off, with its five planted faults (96 s) | 107 s |
+| Whole run | 1,908 s (31.8 minutes) |
+
+The `ci` profile is sized by its candidates (N = 12 a axis) and its overlay (M = 8 a axis), which together give each arc's first deck 208 points. Both pass the deck suite's overlay coordinate test. The shipped audit, which would add 49 points an arc, runs in the `study` profile only. The characterisation above is 2,807 s of ngspice CPU, 0.165 s a point on the shared machine, which the two workers split into about 1,404 s. The rest of the stage, about 224 s, is Tcl in the parent process (the index search took 107 s of it).
+
+On a machine with two cores of the same speed, the two workers take both cores. The sum below counts the parent's Tcl in full on top of the workers, as if it never ran beside them, and it keeps the CPU rate of the shared machine:
+
+| Part | Seconds |
+|---|---|
+| Test suites, one process at a time | 157 |
+| ngspice of the characterisation, 2,807 s of CPU on two cores | 1,404 |
+| Parent's Tcl, counted as if it never overlapped the workers | 224 |
+| Own checks | 16 |
+| Sign-off, with its faults | 107 |
+| Total | 1,908 (31.8 minutes) |
 
 ## First-set report
 
