@@ -388,10 +388,10 @@ Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) f
    * - 57
      - The uniform fault's build characterised the whole ``ci`` list again in the fault's copy. With 71 arcs its follow-up decks and index searches made the five faults take 633 s of one sign-off run.
      - moderate
-     - The fault builds fa_1 alone, which holds the arc that the fault must name. The check it runs still reads the whole pending list, so the copy fails on the fa_1 arc it names.
+     - The fault builds fa_1 alone, which holds the arc that the fault must name. In the copy, ``check misses`` names every fa_1 arc that the uniform index breaks, the named arc among them, and also the two a2111oi_1 rows, whose arcs the copy did not characterise. The faults took 96 s of sign-off in the CI run of commit 63ff225.
      - The ``uniform_index`` fault, whose time CI's sign-off stage gives
    * - 58
-     - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a run that took every deck from the cache (344 s in all). On two workers that is a fifth of CI's characterisation.
+     - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a run that took every deck from the cache (344 s in all).
      - moderate
      - A line is printed as each arc's search ends. A table lookup places each coordinate once and the points are scored inline, which brought the search to 121 s (204 s in all) with every file of the run byte-identical, compared on the same cache. The ``swap_index`` fault now swaps the placement, through which every lookup goes.
      - The table and optimise suites; the ``swap_index`` fault; the two cached runs, not committed

@@ -126,7 +126,7 @@ OpenSTA then reads the library and `mapped.v` through `sta/mapping.tcl`. Every p
 geknee: mapping mux2: 8 cell(s) (inv_1 4, mux2i_4 4), arrival 0.1999 ns
 ```
 
-On the ci library of the run of 2026-12-20 07:36 UTC (`bin/geknee characterise -cells ci -j 6` on commit 0b04091 with a modified tree, 69 arcs written and 2 missed), the check mapped the designs as follows. The arrivals are OpenSTA's on Geknee's tables, and the suite compares one of them with a hand interpolation (`mapping-1.2`).
+In the CI run of commit 63ff225 that the run-time table names (69 arcs written and 2 missed), the check mapped the designs as follows. The arrivals are OpenSTA's on Geknee's tables, and the suite compares one of them with a hand interpolation (`mapping-1.2`).
 
 | Design | Cells | Cells by type | Arrival (ns) |
 |---|---|---|---|
@@ -145,7 +145,7 @@ TMPDIR=$(mktemp -d /tmp/yosys.XXXXXX) yosys -s ../../../../../yosys/map.ys
 
 ABC's mapper (`&nf`) needs a buffer, an inverter and a two-input AND, NAND, OR or NOR gate in the library. When ABC reads a library it looks for these gates and warns about each that it cannot find. The first set holds an inverter (clkinv_8) but no buffer, and every other cell of it has three inputs or more. Without a buffer, `&nf` prints `Error: Cannot find buffer gate in the library.` and ABC then dies on a segmentation fault. With buf_1 added, `&nf` runs but stops on the assertion `pDp->D < SCL_INFINITY || pDn->D < SCL_INFINITY` in `Nf_ManCutMatch` (`giaNf.c`), which means that a cut of the design matched no cell in either polarity. ABC does not tie a spare input of a larger cell to a constant, so the two-input nodes of its AND-inverter graph need a two-input cell. Yosys shows the assertion line but none of ABC's other messages, because the output of the crashed ABC is lost. The status that Yosys prints matches the signal number in hexadecimal (`B` is 11, SIGSEGV, and `6` is SIGABRT), as the exit codes 139 and 134 of the direct runs show.
 
-This was reproduced on scratch libraries that `geknee::liberty::merge` built from the per-cell files of the run above, by mapping `adder4` with Yosys's default `abc -liberty` and with `map.ys`. For the first three libraries of the table, `abc -showtmp` kept ABC's script, which `yosys-abc -f` then ran directly with `&nf -v`.
+This was reproduced on scratch libraries that `geknee::liberty::merge` built from the per-cell files of a characterisation run of 2026-12-20 07:36 UTC (`bin/geknee characterise -cells ci -j 6` on commit 0b04091 with the tree modified, the same 69 arcs written), by mapping `adder4` with Yosys's default `abc -liberty` and with `map.ys`. For the first three libraries of the table, `abc -showtmp` kept ABC's script, which `yosys-abc -f` then ran directly with `&nf -v`.
 
 | Scratch library | Yosys (both scripts) | `yosys-abc` exit | ABC's own messages |
 |---|---|---|---|
