@@ -34,7 +34,7 @@ First review
      - The 2 ps floor was both the aim and the bound, and the numerics rule contradicted its own figure.
      - serious
      - The aim is 4.0% or 1.6 ps. The deck's settings must meet 0.5% or 0.2 ps against a 0.1 ps step at the table corners of every cell of the ``ci`` list, which the numerics study reran for the first and basic sets (4,112 values, worst 0.66 of the allowance).
-     - ``optimise-1.2``; ``reports/numerics.md`` and ``numerics.test``
+     - ``optimise-1.2``; the numerics study's report and ``numerics.test``
    * - 5
      - The CI budget counted only the main job.
      - serious

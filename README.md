@@ -67,7 +67,7 @@ The `ci` cell list holds the first set and the basic set, 71 arcs at tt_025C_1v8
 | nand2_1 | basic | 2 | single |
 | nor2_1 | basic | 2 | single |
 
-Two arcs miss the bound and are left out of the library: a2111oi_1 D1 to Y with `!A1&!A2&!B1&!C1` (5.01%, 2.01 ps) and with `!A1&A2&!B1&!C1` (5.10%, 2.04 ps), both on cell_fall at 1.09669 ns and 0.00181842 pF. Every candidate of both arcs met the optimiser's aim. The overlay slew lies between the last two candidate slews (0.951185 and 1.5 ns), where the aim has no point to see. Both arcs stand on `signoff/pending` with their errors. The figures come from the CI run named under Run time, and `reports/first_set_tt_025C.md` gives every arc.
+Two arcs miss the bound and are left out of the library: a2111oi_1 D1 to Y with `!A1&!A2&!B1&!C1` (5.01%, 2.01 ps) and with `!A1&A2&!B1&!C1` (5.10%, 2.04 ps), both on cell_fall at 1.09669 ns and 0.00181842 pF. Every candidate of both arcs met the optimiser's aim. The overlay slew lies between the last two candidate slews (0.951185 and 1.5 ns), where the aim has no point to see. Both arcs stand on `signoff/pending` with their errors. The figures come from the CI run named under Run time, and the first-set report gives every arc.
 
 ## Tools
 
