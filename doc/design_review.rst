@@ -391,9 +391,9 @@ Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) f
      - The fault builds fa_1 alone, which holds the arc that the fault must name. In the copy, ``check misses`` names every fa_1 arc that the uniform index breaks, the named arc among them, and also the two a2111oi_1 rows, whose arcs the copy did not characterise. The faults took 96 s of sign-off in the CI run of commit 63ff225.
      - The ``uniform_index`` fault, whose time CI's sign-off stage gives
    * - 58
-     - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a run that took every deck from the cache (344 s in all).
+     - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a scratch run of 2026-12-20 (``-cells ci -j 2 -build``) that took every deck from a copy of the 07:36 run's cache (344 s in all).
      - moderate
-     - A line is printed as each arc's search ends. A table lookup places each coordinate once and the points are scored inline, which brought the search to 121 s (204 s in all) with every file of the run byte-identical, compared on the same cache. The ``swap_index`` fault now swaps the placement, through which every lookup goes.
+     - A line is printed as each arc's search ends. A table lookup places each coordinate once and the points are scored inline, which brought the search to 121 s (204 s in all) in a second such run on the same cache, whose result and Liberty files were byte-identical to the first's. The ``swap_index`` fault now swaps the placement, through which every lookup goes.
      - The table and optimise suites; the ``swap_index`` fault; the two cached runs, not committed
    * - 59
      - Yosys 0.69 keeps a Liberty-to-SCL cache under ``TMPDIR``, keyed by the library's path and reused while it is no older than the library in whole seconds. A library replaced at the same path was mapped with the cells of the earlier one.

@@ -83,15 +83,8 @@ proc first_set::results {file} {
 # Read the misses, each an arc and its worst error with the point where it occurs
 proc first_set::misses {file results} {
     set misses [dict create]
-    foreach line [geknee::check::lines $file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2 || ![regexp {^([0-9]+(?:\.[0-9]+)?)%} [lindex $fields 1] -> percent]} {
-            error "$file: unreadable line '$line'"
-        }
-        lassign $fields key text
-        if {[dict exists $misses $key]} {
-            error "$file names $key twice"
-        }
+    dict for {key miss} [geknee::check::read_misses $file] {
+        lassign $miss percent text
         set row [lindex [lmap row $results {expr {[dict get $row key] eq $key ? $row : [continue]}}] 0]
         if {$row eq ""} {
             error "$file names $key, which the results lack"

@@ -398,7 +398,8 @@ proc kit_median {} {
 
 test cli-5.1 {the kit median is printed with its bound and the report it came from} -body {
     median_report $median_library $median_hash {"kit_median_error_tt_plain_pct": 19.068146506500845}
-    string map [list $scratch SCRATCH] [kit_median]
+    # Run alone, the suite's scratch folder lies below the working folder and is shown relative
+    string map [list $scratch SCRATCH [geknee::flow::shown $scratch] SCRATCH] [kit_median]
 } -result {0 {geknee: kit_median_error_tt_plain_pct = 19.07%, against the bound of 25% that signoff run judges (SCRATCH/median/report.json)} {}}
 
 test cli-5.2 {a figure over the bound is printed with exit 0, because sign-off judges it} -body {

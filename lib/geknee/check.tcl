@@ -137,19 +137,29 @@ proc geknee::check::unseen {profile corner pending} {
 
 # Misses against the list: every miss listed with its error, and no row without a miss
 proc geknee::check::misses_files {misses_file pending_file profile corner} {
-    set misses [dict create]
-    foreach line [lines $misses_file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2 || ![regexp {^([0-9]+(?:\.[0-9]+)?)%} [lindex $fields 1] -> percent]} {
-            error "$misses_file: unreadable line '$line'"
-        }
-        dict set misses [lindex $fields 0] $percent
-    }
+    set misses [dict map {key miss} [read_misses $misses_file] {lindex $miss 0}]
 
     # Compare the row's first percentage as a number, so 17.12% never passes for 7.12%
     held_to_list $misses $pending_file "misses:$profile:$corner:" {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} \
         "error in percent" "%"
     return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
+}
+
+# Read a misses file: each arc with its worst error in percent and the text that gives it
+proc geknee::check::read_misses {file} {
+    set misses [dict create]
+    foreach line [lines $file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2 || ![regexp {^([0-9]+(?:\.[0-9]+)?)%} [lindex $fields 1] -> percent]} {
+            error "$file: unreadable line '$line'"
+        }
+        lassign $fields key text
+        if {[dict exists $misses $key]} {
+            error "$file names $key twice"
+        }
+        dict set misses $key [list $percent $text]
+    }
+    return $misses
 }
 
 # Hold the measured figure of each arc to its row on the list, and fail on a row without a figure

@@ -696,14 +696,6 @@ proc geknee::flow::run_check {which corner profile pending} {
         }
     }
 
-    if {$which eq "mapping"} {
-        foreach tool {yosys sta} {
-            if {[auto_execok $tool] eq ""} {
-                refuse "check mapping cannot run: $tool is not on the PATH"
-            }
-        }
-    }
-
     set command [expr {$which in {paths mapping} ? "geknee::${which}::check" : "geknee::check::$which"}]
     if {[catch {$command $profile $corner $pending} message options]} {
         if {[dict get $options -errorcode] ne "NONE"} {

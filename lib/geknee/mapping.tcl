@@ -37,9 +37,6 @@ proc geknee::mapping::short {cell} {
 # the library's path and its mtime in whole seconds, so a shared cache can give ABC
 # an earlier library that stood at the same path.
 proc geknee::mapping::run_yosys {folder} {
-    if {[auto_execok yosys] eq ""} {
-        return -code error -errorcode {GEKNEE TOOL} "yosys is not on the PATH"
-    }
     set temporary [exec mktemp -d /tmp/geknee-yosys.XXXXXX]
     set here [pwd]
     cd $folder
