@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work, reviewers who had only the specification and Geknee's plan worked failing cases through it, and a second reading of the plan raised four more cases. The table gives each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that is not built yet points to its row in ``signoff/pending``.
+Before design work, failing cases were worked through the plan by reading it against the specification alone, and a second reading of the plan added four more cases. The table gives each failing case, its severity, the fix (or the reason for none) and the test or run that covers it. A part that is not built yet points to its row in ``signoff/pending``.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - The CI budget counted only the main job.
      - serious
      - ``.ci/run`` prints each stage's wall time, and the budget is checked at every landing.
-     - CI's log; the run-time table of the README
+     - CI's log; the table in the Run time section of the user guide *Geknee*
    * - 6
      - Profiles shared build folders, the misses file and pending rows, so a miss of the study could be neither listed nor left off.
      - serious
@@ -49,7 +49,7 @@ First review
      - The cache held parsed values, so a parser fix never reached cached decks. ngspice 45 exits 0 after a failed ``.measure`` in a loop.
      - moderate
      - The cache holds raw ngspice output and is parsed on every read. An empty or non-numeric field fails the point.
-     - ``measure-2.1`` to ``measure-2.8``; ``pool-1.3``, ``pool-1.4``
+     - ``measure-2.1`` to ``measure-2.8``; ``pool-1.3``, ``pool-2.4``
    * - 8
      - Band midpoints could land on overlay coordinates (N = 9 with M = 8 puts every first-round midpoint there).
      - moderate
@@ -63,7 +63,7 @@ First review
    * - 10
      - The Yosys mapping check would never run, because ABC needs a buffer and a two-input gate beside the first set.
      - moderate
-     - The basic set is characterised with the first set. ABC needs a buffer and a two-input gate, and the first set holds neither, which the README's mapping section explains from ABC's own messages.
+     - The basic set is characterised with the first set. ABC needs a buffer and a two-input gate, and the first set holds neither, which the Mapping section of the user guide *Geknee* explains from ABC's own messages.
      - ``bin/geknee check mapping`` in ``make checks``; the mapping suite. Mapping at tt_100C_1v80 is not built yet (``geknee:mapping``)
 
 Second reading
@@ -104,7 +104,7 @@ Each case was checked against the plan and, where it is built, with the shortest
 Changes made while building
 ---------------------------
 
-Building the first two cells changed the plan in four places, and those changes had a review of their own by a reviewer who had only the specification, the plan and a list of the changes. The reviewer worked clkinv_8 and fa_1 arcs through them with short ngspice runs.
+Building the first two cells changed the plan in four places. Those changes were read against the specification, the plan and a list of the changes alone, and clkinv_8 and fa_1 arcs were worked through them in short ngspice runs, which are not committed.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Building the first two cells changed the plan in four places, and those changes 
      - By the review's arithmetic (1,000 points a minute, as the plan's budget assumes), the first set, the basic set and the 100 C sample reach 47.6 to 52.7 minutes with band points, against the budget of 45.
      - moderate
      - Recomputed with the first and basic sets (row 58). The shipped audit moved to the study profile, the index search was made twice as fast with the same choices, and the uniform fault builds fa_1 alone.
-     - CI's log at every landing; the run-time table of the README
+     - CI's log at every landing; the table in the Run time section of the user guide *Geknee*
    * - 17
      - In the review's computation, at 64 x 64 the overlay clash guard refuses the study's uniform audit, whose loads fall within 0.01% of an overlay load for o311ai_2, mux2i_4, a2111oi_1 and nor2_1.
      - minor
@@ -164,7 +164,7 @@ Building the first two cells changed the plan in four places, and those changes 
 Repairs after the first landing
 -------------------------------
 
-A run with bad input, as a new user would make it, and a read of the project against its rules found rows 21 to 26, a review of the changed plan by a reviewer who had only the specification and that plan found row 27, and a probe of the built repairs in scratch clones found rows 28 to 33. Each fix is built with the test that covers it. The old behaviour of rows 21 to 23 was shown by planting each case on the pool of the first landing (commit da1fe81) in scratch runs of 2026-12-20.
+A run with bad input, as a new user would make it, and a read of the project against its rules found rows 21 to 26, a reading of the changed plan against the specification alone found row 27, and a probe of the built repairs in scratch clones found rows 28 to 33. Each fix is built with the test that covers it. The old behaviour of rows 21 to 23 was shown by planting each case on the pool of the first landing (commit da1fe81) in scratch runs of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ A run with bad input, as a new user would make it, and a read of the project aga
    * - 26
      - The timed-path gate stood on the pending list as not built while CI passed, though timed paths are an accuracy gate.
      - serious
-     - The gate is built. ``make checks`` times every path of ``config/paths.tcl`` in OpenSTA and in ngspice and fails when any path, slew or edge is more than 10% apart, and ``geknee check gates`` fails when the pending list holds a row for the unseen points, the timed paths or the kit median.
+     - The gate is built. ``make checks`` times every path of ``config/paths.tcl`` in OpenSTA and in ngspice and fails when any path, slew or edge is more than 10% apart, and ``geknee check gates`` fails when the pending list holds a row for the overlay points (``check unseen``), the timed paths or the kit median.
      - ``paths-3.1`` (a one-stage path at grid points against the table entries), ``paths-4.2`` (the path deck against the arc deck), ``paths-5.1`` to ``paths-6.5``, ``check-4.1`` to ``check-4.5``; the ``path_edge`` fault; ``make checks`` in CI
    * - 27
      - If an arc of a timed path stood on the list as a miss, it would be left out of the library, OpenSTA would find no path, and the gate, which can never be pending, would keep CI red with no code change.
@@ -369,7 +369,7 @@ A run as a new user would make it, a read of the project against its rules and a
 The first and basic sets
 ------------------------
 
-Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) found the cases below, in the characterisation run of 2026-12-20 07:36 UTC (``bin/geknee characterise -cells ci -j 6`` on commit 0b04091 with the tree modified), its sign-off run and the CI runs that the README's run-time table names.
+Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) found the cases below, in the characterisation run of 2026-12-20 07:36 UTC (``bin/geknee characterise -cells ci -j 6`` on commit 0b04091 with the tree modified), its sign-off run and the CI runs that the Run time section of the user guide *Geknee* names.
 
 .. list-table::
    :header-rows: 1

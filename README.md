@@ -104,6 +104,8 @@ Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from si
 | Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
+The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint or aim of the index search uses them. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of tied arcs in OpenSTA (below), which corrects OpenSTA's slews and leaves the tables alone.
+
 The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
 The first timed path (`carry4`) is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF. The second (`gates8`) runs through one stage of every other cell kind in turn: inv_1, nand2_1, nor2_1, buf_1, a2111oi_1 (A1), o311ai_2 (A1), mux2i_4 (A0) and xor3_1 (A), into 0.01 pF. Both run at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
@@ -167,7 +169,7 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 63ff225 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. A numerics study ran 3 ngspice jobs beside it for most of its characterisation. CI must end within 45 minutes on two workers. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 63ff225 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. A numerics study ran 3 ngspice jobs beside it for most of its characterisation. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
