@@ -136,6 +136,18 @@ test check-1.6 {the check reads the overlay files of the last run's cells, and n
     list [string match "2 arc(s), 4 overlay point(s)*" $passed] $missing [string match "*cells.txt is missing" $message]
 } -result {1 1 1}
 
+test check-1.7 {a garbled cell list fails the unseen check} -body {
+    set geknee::flow::build [file join $scratch build]
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    set channel [open [file join $out cells.txt] w]
+    puts $channel "sky130_fd_sc_hd__check_1 sky130_fd_sc_hd__clkinv_8"
+    close $channel
+    set failed [catch {geknee::check::unseen ci tt_025C_1v80 ""} message]
+    file delete [file join $out cells.txt]
+    set geknee::flow::build ""
+    list $failed [string match "*cells.txt: unreadable line *" $message]
+} -result {1 1}
+
 # Write a misses file and a pending list
 proc write {file text} {
     set channel [open $file w]
@@ -145,40 +157,91 @@ proc write {file text} {
 }
 set misses [file join $scratch misses.txt]
 set pending [file join $scratch pending]
+set run_cells [write [file join $scratch cells.txt] "sky130_fd_sc_hd__fa_1\nsky130_fd_sc_hd__clkinv_8\n"]
 set miss "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.12% (3.40 ps) at 0.0895447 ns, 0.0160169 pF on cell_rise\n"
 set row "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  worst 7.12% (3.40 ps) at 0.0895447 ns, 0.0160169 pF on cell_rise; bound 5.0% or 2 ps\n"
 
 test check-2.1 {a miss on the list with its error passes} -body {
-    geknee::check::misses_files [write $misses $miss] [write $pending "# Open items\n$row"] ci tt_025C_1v80
-} -result {1 miss(es) of ci at tt_025C_1v80, each on the list}
+    geknee::check::misses_files [write $misses $miss] $run_cells [write $pending "# Open items\n$row"] ci tt_025C_1v80
+} -result {1 miss(es) of ci at tt_025C_1v80 in a run of 2 cell(s), each on the list; 0 row(s) of other cells left out}
 
 test check-2.2 {a miss that is not on the list fails and is named} -body {
-    list [catch {geknee::check::misses_files [write $misses $miss] [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
+    list [catch {geknee::check::misses_files [write $misses $miss] $run_cells [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
 } -match glob -result {1 {misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN (7.12%) is not on *}}
 
 test check-2.3 {a row with another error, a row without a miss, and another profile's row} -body {
-    list [catch {geknee::check::misses_files [write $misses $miss] [write $pending [string map {7.12% 6.90%} $row]] ci tt_025C_1v80}] \
-        [catch {geknee::check::misses_files [write $misses ""] [write $pending $row] ci tt_025C_1v80}] \
-        [geknee::check::misses_files [write $misses ""] [write $pending [string map {misses:ci: misses:study:} $row]] ci tt_025C_1v80]
-} -result {1 1 {0 miss(es) of ci at tt_025C_1v80, each on the list}}
+    list [catch {geknee::check::misses_files [write $misses $miss] $run_cells [write $pending [string map {7.12% 6.90%} $row]] ci tt_025C_1v80}] \
+        [catch {geknee::check::misses_files [write $misses ""] $run_cells [write $pending $row] ci tt_025C_1v80}] \
+        [geknee::check::misses_files [write $misses ""] $run_cells [write $pending [string map {misses:ci: misses:study:} $row]] ci tt_025C_1v80]
+} -result {1 1 {0 miss(es) of ci at tt_025C_1v80 in a run of 2 cell(s), each on the list; 0 row(s) of other cells left out}}
 
 test check-2.4 {a missing or garbled misses file fails} -body {
-    list [catch {geknee::check::misses_files [file join $scratch none.txt] [write $pending ""] ci tt_025C_1v80}] \
-        [catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN worst\n"] [write $pending ""] ci tt_025C_1v80}]
+    list [catch {geknee::check::misses_files [file join $scratch none.txt] $run_cells [write $pending ""] ci tt_025C_1v80}] \
+        [catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN worst\n"] $run_cells [write $pending ""] ci tt_025C_1v80}]
 } -result {1 1}
 
 test check-2.5 {a row's error is compared as a number, not found as text} -body {
     lmap text {"worst 17.12% (3.40 ps)" "worst 7.120% (3.40 ps)" "worst 7.13% (3.40 ps)" "bound 5.0%, worst 7.12%" "worst 7.12 percent"} {
-        list [catch {geknee::check::misses_files [write $misses $miss] \
+        list [catch {geknee::check::misses_files [write $misses $miss] $run_cells \
             [write $pending "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN  $text\n"] ci tt_025C_1v80} message] \
             [regsub {^row \S+ } $message ""]
     }
-} -result {{1 {gives 17.12%, but the run measured 7.12%}} {0 {1 miss(es) of ci at tt_025C_1v80, each on the list}} {1 {gives 7.13%, but the run measured 7.12%}} {1 {gives 5.0%, but the run measured 7.12%}} {1 {gives no error in percent}}}
+} -result {{1 {gives 17.12%, but the run measured 7.12%}} {0 {1 miss(es) of ci at tt_025C_1v80 in a run of 2 cell(s), each on the list; 0 row(s) of other cells left out}} {1 {gives 7.13%, but the run measured 7.12%}} {1 {gives 5.0%, but the run measured 7.12%}} {1 {gives no error in percent}}}
 
 test check-2.6 {a misses file with a garbled error fails} -body {
-    catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.1.2% (3.40 ps)\n"] [write $pending $row] ci tt_025C_1v80} message
+    catch {geknee::check::misses_files [write $misses "sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN\t7.1.2% (3.40 ps)\n"] $run_cells [write $pending $row] ci tt_025C_1v80} message
     set message
 } -match glob -result {*unreadable line*}
+
+# Rows of another cell, as a run of fa_1 alone finds them on the list
+set other_rows "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&!A2&!B1&!C1  5.01% (2.01 ps) at 1.09669 ns, 0.00181842 pF on cell_fall\nmisses:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_16/A-Y  6.20% (2.50 ps) at 0.5 ns, 0.05 pF on cell_rise\n"
+set stale_row "misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN  5.30% (2.10 ps) at 0.5 ns, 0.05 pF on cell_rise\n"
+
+test check-2.7 {rows of cells outside the run are left out and counted, before or after the run's row} -body {
+    set cells [write [file join $scratch cells_fa.txt] "sky130_fd_sc_hd__clkinv_1\nsky130_fd_sc_hd__fa_1\n"]
+    list [geknee::check::misses_files [write $misses $miss] $cells [write $pending $other_rows$row] ci tt_025C_1v80] \
+        [geknee::check::misses_files [write $misses $miss] $cells [write $pending $row$other_rows] ci tt_025C_1v80]
+} -result [lrepeat 2 {1 miss(es) of ci at tt_025C_1v80 in a run of 2 cell(s), each on the list; 2 row(s) of other cells left out}]
+
+test check-2.8 {a row of a run cell without a miss still fails beside rows of other cells, in either order} -body {
+    set outcome {}
+    foreach text [list $other_rows$row$stale_row $stale_row$row$other_rows] {
+        lappend outcome [catch {geknee::check::misses_files [write $misses $miss] $run_cells [write $pending $text] ci tt_025C_1v80} message] $message
+    }
+    set outcome
+} -result [lrepeat 2 1 {row misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN stands, but the run measured no error in percent for that arc}]
+
+test check-2.9 {a miss of a cell that the run's list does not name fails, and so does a row that names no arc} -body {
+    set cells [write [file join $scratch cells_inv.txt] "sky130_fd_sc_hd__clkinv_8\n"]
+    list [catch {geknee::check::misses_files [write $misses $miss] $cells [write $pending $row] ci tt_025C_1v80} message] $message \
+        [catch {geknee::check::misses_files [write $misses $miss] $run_cells \
+            [write $pending "$row[string map {fa_1/A-SUM/!B&CIN fa_1} $row]"] ci tt_025C_1v80} message] $message
+} -result {1 {the run measured sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN, but its cell list does not name sky130_fd_sc_hd__fa_1} 1 {row misses:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1 names no arc (CELL/PIN-OUTPUT)}}
+
+test check-2.10 {a missing, empty or garbled cell list fails} -body {
+    set cells [file join $scratch cells_garbled.txt]
+    set outcome [list [catch {geknee::check::misses_files [write $misses $miss] [file join $scratch none.txt] [write $pending $row] ci tt_025C_1v80} message] \
+        [string match "*none.txt is missing" $message]]
+    foreach text {"" "\n\n" "sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8\n" "sky130_fd_sc_hd__fa_1\tdone\n"
+                  "sky130_fd_sc_hd__fa_1\nsky130_fd_sc_hd__fa_1\n" "sky130_fd_sc_hd__fa_1/A-SUM\n"} {
+        lappend outcome [catch {geknee::check::misses_files [write $misses $miss] [write $cells $text] [write $pending $row] ci tt_025C_1v80} message] \
+            [regsub {^\S+cells_garbled.txt:? } $message ""]
+    }
+    set outcome
+} -result {1 1 1 {names no cell} 1 {names no cell} 1 {unreadable line 'sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__clkinv_8' (one cell name a line)} 1 {unreadable line 'sky130_fd_sc_hd__fa_1	done' (one cell name a line)} 1 {names sky130_fd_sc_hd__fa_1 twice} 1 {unreadable line 'sky130_fd_sc_hd__fa_1/A-SUM' (one cell name a line)}}
+
+test check-2.11 {the check reads the cell list of the run folder, and fails without it} -body {
+    set geknee::flow::build [file join $scratch build_misses]
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    file mkdir $out
+    write [file join $out misses.txt] $miss
+    write [file join $out cells.txt] "sky130_fd_sc_hd__fa_1\n"
+    set passed [geknee::check::misses ci tt_025C_1v80 [write $pending $other_rows$row]]
+    file delete [file join $out cells.txt]
+    set missing [catch {geknee::check::misses ci tt_025C_1v80 $pending} message]
+    set geknee::flow::build ""
+    list $passed $missing [string match "*/build_misses/ci/lib/tt_025C_1v80/cells.txt is missing" $message]
+} -result {{1 miss(es) of ci at tt_025C_1v80 in a run of 1 cell(s), each on the list; 2 row(s) of other cells left out} 1 1}
 
 # Write a results file with one short arc and one covered arc
 set results [file join $scratch results.tsv]
@@ -189,36 +252,73 @@ set band_row "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y  8 of 12 loads
 
 test check-5.1 {an arc with short bands passes when listed with its count, and fails when not} -body {
     write $results $columns$short_row$covered_row
-    list [geknee::check::bands_files $results [write $pending "# Open items\n$band_row"] ci tt_025C_1v80] \
-        [catch {geknee::check::bands_files $results [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
-} -match glob -result {{2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y (8 load(s)) is not on *}}
+    list [geknee::check::bands_files $results $run_cells [write $pending "# Open items\n$band_row"] ci tt_025C_1v80] \
+        [catch {geknee::check::bands_files $results $run_cells [write $pending "# Open items\n"] ci tt_025C_1v80} message] $message
+} -match glob -result {{2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 0 row(s) of other cells left out} 1 {bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y (8 load(s)) is not on *}}
 
 test check-5.2 {a row's count is compared as a number, and a row without a short band fails} -body {
     write $results $columns$short_row$covered_row
     set outcome {}
     foreach text {"18 of 12 loads" "7 of 12 loads" "08 of 12 loads" "eight loads"} {
-        lappend outcome [catch {geknee::check::bands_files $results \
+        lappend outcome [catch {geknee::check::bands_files $results $run_cells \
             [write $pending "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__clkinv_8/A-Y  $text\n"] ci tt_025C_1v80} message] \
             [regsub {^row \S+ } $message ""]
     }
-    lappend outcome [catch {geknee::check::bands_files $results [write $pending \
+    lappend outcome [catch {geknee::check::bands_files $results $run_cells [write $pending \
         "$band_row[string map {clkinv_8/A-Y fa_1/A-COUT/!B&CIN} $band_row]"] ci tt_025C_1v80} message] [regsub {^row \S+ } $message ""]
-    lappend outcome [geknee::check::bands_files $results [write $pending "$band_row[string map {bands:ci: bands:study:} $band_row]"] ci tt_025C_1v80]
-} -result {1 {gives 18 load(s), but the run measured 8 load(s)} 1 {gives 7 load(s), but the run measured 8 load(s)} 0 {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list} 1 {gives no count of loads with a short band} 1 {stands, but the run measured no count of loads with a short band for that arc} {2 arc(s) of ci at tt_025C_1v80, 1 with a short band, each on the list}}
+    lappend outcome [geknee::check::bands_files $results $run_cells [write $pending "$band_row[string map {bands:ci: bands:study:} $band_row]"] ci tt_025C_1v80]
+} -result {1 {gives 18 load(s), but the run measured 8 load(s)} 1 {gives 7 load(s), but the run measured 8 load(s)} 0 {2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 0 row(s) of other cells left out} 1 {gives no count of loads with a short band} 1 {stands, but the run measured no count of loads with a short band for that arc} {2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 0 row(s) of other cells left out}}
 
 test check-5.3 {a missing, garbled or empty results file fails} -body {
     write $pending $band_row
     lmap text [list "" $columns [string map {short_bands shortbands} $columns$short_row] \
                    $columns[string map {\t8\t \teight\t} $short_row] $columns[string map {\t8\t \t} $short_row]] {
-        list [catch {geknee::check::bands_files [write $results $text] $pending ci tt_025C_1v80} message] \
+        list [catch {geknee::check::bands_files [write $results $text] $run_cells $pending ci tt_025C_1v80} message] \
             [regsub {^\S+results.tsv:? } $message ""]
     }
 } -result {{1 {is empty}} {1 {holds no arc}} {1 {the header has no short_bands column}} {1 {short_bands of sky130_fd_sc_hd__clkinv_8/A-Y is 'eight', not a whole number}} {1 {unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y	t1	single	9x10	3.33	0.5	4.0	1.0	0.01-0.6	0'}}}
 
 test check-5.4 {a results file that is missing fails} -body {
-    catch {geknee::check::bands_files [file join $scratch none.tsv] $pending ci tt_025C_1v80} message
+    catch {geknee::check::bands_files [file join $scratch none.tsv] $run_cells $pending ci tt_025C_1v80} message
     set message
 } -match glob -result {*none.tsv is missing}
+
+test check-5.5 {band rows of other cells are left out, and a row of a run cell without a short band fails, in either order} -body {
+    write $results $columns$short_row$covered_row
+    set other "bands:ci:tt_025C_1v80:sky130_fd_sc_hd__o311ai_2/A1-Y/!A2&!A3&B1&C1  5 of 12 loads keep a short band\n"
+    set stale [string map {clkinv_8/A-Y fa_1/A-COUT/!B&CIN} $band_row]
+    set outcome {}
+    foreach text [list $other$band_row $band_row$other] {
+        lappend outcome [geknee::check::bands_files $results $run_cells [write $pending $text] ci tt_025C_1v80]
+    }
+    foreach text [list $other$band_row$stale $stale$band_row$other] {
+        lappend outcome [catch {geknee::check::bands_files $results $run_cells [write $pending $text] ci tt_025C_1v80} message] $message
+    }
+    set outcome
+} -result [concat [lrepeat 2 {2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 1 row(s) of other cells left out}] \
+    [lrepeat 2 1 {row bands:ci:tt_025C_1v80:sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN stands, but the run measured no count of loads with a short band for that arc}]]
+
+test check-5.6 {an arc of a cell that the run's list does not name, and a missing or garbled cell list, fail the bands check} -body {
+    write $results $columns$short_row$covered_row
+    write $pending $band_row
+    list [catch {geknee::check::bands_files $results [write [file join $scratch cells_fa.txt] "sky130_fd_sc_hd__fa_1\n"] $pending ci tt_025C_1v80} message] $message \
+        [catch {geknee::check::bands_files $results [file join $scratch none.txt] $pending ci tt_025C_1v80} message] [string match "*none.txt is missing" $message] \
+        [catch {geknee::check::bands_files $results [write [file join $scratch cells_garbled.txt] "sky130_fd_sc_hd__fa_1 x\n"] $pending ci tt_025C_1v80} message] \
+        [string match "*unreadable line*" $message]
+} -result {1 {the run measured sky130_fd_sc_hd__clkinv_8/A-Y, but its cell list does not name sky130_fd_sc_hd__clkinv_8} 1 1 1 1}
+
+test check-5.7 {the bands check reads the cell list of the run folder, and fails without it} -body {
+    set geknee::flow::build [file join $scratch build_bands]
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    file mkdir $out
+    write [file join $out results.tsv] $columns$short_row$covered_row
+    write [file join $out cells.txt] "sky130_fd_sc_hd__clkinv_8\nsky130_fd_sc_hd__fa_1\n"
+    set passed [geknee::check::bands ci tt_025C_1v80 [write $pending $band_row]]
+    file delete [file join $out cells.txt]
+    set missing [catch {geknee::check::bands ci tt_025C_1v80 $pending} message]
+    set geknee::flow::build ""
+    list $passed $missing [string match "*/build_bands/ci/lib/tt_025C_1v80/cells.txt is missing" $message]
+} -result {{2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 0 row(s) of other cells left out} 1 1}
 
 set arcs [file join $scratch arcs.txt]
 
@@ -281,12 +381,20 @@ test check-4.5 {a missing list, a row without a reason and malformed keys fail} 
     set results [list [catch {geknee::check::gates_file [file join $scratch none]}] \
         [catch {geknee::check::gates_file [write $pending "geknee:timed-paths\n"]} message] $message]
     foreach key {geknee geknee: geknee::timed-paths misses:timed-paths misses:ci:tt_025C_1v80:kit-median
-                 tests:kit-median tests:pool-2.1x} {
+                 tests:pool-2.1x tests:pool tests:pool- tests:-2.1 tests:pool--2.1 tests:pool-2..1 tests:pool-2.1.
+                 tests:Pool-2.1 tests:pool-2.1/x tests:pool:2.1 tests:first-set-1.1 tests:nokit-1.1} {
         lappend results [catch {geknee::check::gates_file [write $pending "$key  not met yet\n"]} message] \
             [string match "*: key '$key' is not *" $message]
     }
     set results
-} -match glob -result {1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -match glob -result [list 1 1 {*: unreadable row 'geknee:timed-paths' (a key, then the reason)} {*}[lrepeat 17 1 1]]
+
+test check-4.6 {a listed test miss of each naming form passes} -body {
+    lmap name {cli-1.1 first_set-1.1 liberty-6.15 kit-open-1 cell-flat cell-truth-edge-high-exact
+               kit-header-100C kit-header-voltage_map cell-analyse-fa_1 cell-stage-kit-a2111oi_1-netlist} {
+        geknee::check::gates_file [write $pending "tests:$name  a listed miss\n"]
+    }
+} -match glob -result [lrepeat 10 {1 row(s) on *, none for an accuracy gate (*)}]
 
 # Write a library and a sign-off report that judged it
 set judged_library [write [file join $scratch judged.lib] "library (\"judged\") \{\n\}\n"]

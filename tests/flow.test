@@ -97,6 +97,20 @@ geknee: unknown check 'nothing' (known: arcs, bands, gates, mapping, misses, pat
 geknee: unknown option '-speed' for characterise; run geknee help for the usage
 " -result {1 1 1}
 
+test flow-5.1 {a path below the working folder is shown relative to it, and any other path as it stands} -setup {
+    set before [pwd]
+    file mkdir [file join $scratch here sub] [file join $scratch here2]
+    cd [file join $scratch here]
+    set here [pwd]
+} -body {
+    list [geknee::flow::shown [file join $here sub report.json]] [geknee::flow::shown [file join $here report.json]] \
+        [expr {[geknee::flow::shown $here] eq $here}] \
+        [expr {[geknee::flow::shown [file join [file dirname $here] here2 report.json]] eq [file join [file dirname $here] here2 report.json]}] \
+        [geknee::flow::shown /report.json] [geknee::flow::shown sub/report.json]
+} -cleanup {
+    cd $before
+} -result {sub/report.json report.json 1 1 /report.json sub/report.json}
+
 removeDirectory flow_scratch
 # Check the overlay guard of every batch, with the pool replaced by a recorder
 set clash_arc [dict create cell sky130_fd_sc_hd__clkinv_8 pin A output Y side {} sense negative_unate \

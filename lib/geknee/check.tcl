@@ -128,21 +128,41 @@ proc geknee::check::unseen_files {library overlay_files} {
     return "[dict size $arcs] arc(s), $count overlay point(s), worst [geknee::flow::percent $worst]% ($worst_text)"
 }
 
+# Read the cells of the last completed run
+proc geknee::check::run_cells {file} {
+    set cells [lines $file]
+    if {[llength $cells] == 0} {
+        error "$file names no cell"
+    }
+    set seen {}
+    foreach cell $cells {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+            error "$file: unreadable line '$cell' (one cell name a line)"
+        }
+        if {$cell in $seen} {
+            error "$file names $cell twice"
+        }
+        lappend seen $cell
+    }
+    return $cells
+}
+
 # Take the overlay files of the last run's cells only, as the merge takes their libraries
 proc geknee::check::unseen {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    set files [lmap cell [lines [file join $out cells.txt]] {file join $out overlay $cell.tsv}]
+    set files [lmap cell [run_cells [file join $out cells.txt]] {file join $out overlay $cell.tsv}]
     return [unseen_files [geknee::flow::library $profile $corner] $files]
 }
 
-# Misses against the list: every miss listed with its error, and no row without a miss
-proc geknee::check::misses_files {misses_file pending_file profile corner} {
+# Misses against the list: every miss listed with its error, and no row of a run cell without a miss
+proc geknee::check::misses_files {misses_file cells_file pending_file profile corner} {
+    set cells [run_cells $cells_file]
     set misses [dict map {key miss} [read_misses $misses_file] {lindex $miss 0}]
 
     # Compare the row's first percentage as a number, so 17.12% never passes for 7.12%
-    held_to_list $misses $pending_file "misses:$profile:$corner:" {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} \
-        "error in percent" "%"
-    return "[dict size $misses] miss(es) of $profile at $corner, each on the list"
+    set others [held_to_list $misses $cells $pending_file "misses:$profile:$corner:" \
+        {(?:^|[^0-9.])([0-9]+(?:\.[0-9]+)?)%} "error in percent" "%"]
+    return "[dict size $misses] miss(es) of $profile at $corner in a run of [llength $cells] cell(s), each on the list; $others row(s) of other cells left out"
 }
 
 # Read a misses file: each arc with its worst error in percent and the text that gives it
@@ -165,10 +185,27 @@ proc geknee::check::read_misses {file} {
 # Hold the measured figure of each arc to its row on the list, and fail on a row without a figure
 #
 # measured maps an arc key to its figure, and pattern takes the listed figure from a reason.
-proc geknee::check::held_to_list {measured pending_file prefix pattern what unit} {
-    set rows [listed $pending_file $prefix]
+# Rows of cells outside the run are left alone, since a run by cell list measures only its
+# own cells; their count is returned.
+proc geknee::check::held_to_list {measured cells pending_file prefix pattern what unit} {
     set problems {}
+    set rows [dict create]
+    set others 0
+    dict for {key reason} [listed $pending_file $prefix] {
+        if {![regexp {^([^/]+)/} $key -> cell]} {
+            lappend problems "row $prefix$key names no arc (CELL/PIN-OUTPUT)"
+        } elseif {$cell in $cells} {
+            dict set rows $key $reason
+        } else {
+            incr others
+        }
+    }
     dict for {key value} $measured {
+        set cell [lindex [split $key /] 0]
+        if {$cell ni $cells} {
+            lappend problems "the run measured $key, but its cell list does not name $cell"
+            continue
+        }
         if {![dict exists $rows $key]} {
             lappend problems "$prefix$key ($value$unit) is not on $pending_file"
         } elseif {![regexp $pattern [dict get $rows $key] -> listed]} {
@@ -185,6 +222,7 @@ proc geknee::check::held_to_list {measured pending_file prefix pattern what unit
     if {[llength $problems]} {
         error [join $problems \n]
     }
+    return $others
 }
 
 # Reasons of the rows on the list whose key starts with a prefix, by the rest of the key
@@ -206,11 +244,12 @@ proc geknee::check::listed {pending_file prefix} {
 
 proc geknee::check::misses {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    return [misses_files [file join $out misses.txt] $pending $profile $corner]
+    return [misses_files [file join $out misses.txt] [file join $out cells.txt] $pending $profile $corner]
 }
 
 # Short bands against the list: every arc whose critical bands stay short, listed with its count
-proc geknee::check::bands_files {results_file pending_file profile corner} {
+proc geknee::check::bands_files {results_file cells_file pending_file profile corner} {
+    set cells [run_cells $cells_file]
     lassign [table $results_file] columns rows
     foreach column {key short_bands} {
         if {$column ni $columns} {
@@ -232,13 +271,14 @@ proc geknee::check::bands_files {results_file pending_file profile corner} {
     }
 
     # Compare each row's count, the first word of its reason, as a number
-    held_to_list $short $pending_file "bands:$profile:$corner:" {^0*([0-9]+)\M} "count of loads with a short band" " load(s)"
-    return "[llength $rows] arc(s) of $profile at $corner, [dict size $short] with a short band, each on the list"
+    set others [held_to_list $short $cells $pending_file "bands:$profile:$corner:" {^0*([0-9]+)\M} \
+        "count of loads with a short band" " load(s)"]
+    return "[llength $rows] arc(s) of $profile at $corner in a run of [llength $cells] cell(s), [dict size $short] with a short band, each on the list; $others row(s) of other cells left out"
 }
 
 proc geknee::check::bands {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    return [bands_files [file join $out results.tsv] $pending $profile $corner]
+    return [bands_files [file join $out results.tsv] [file join $out cells.txt] $pending $profile $corner]
 }
 
 # Every analysed arc is written or missed, and the library holds exactly the written ones
@@ -290,10 +330,15 @@ proc geknee::check::arcs {profile corner pending} {
 # Arc misses and listed test misses are rows of their own shape and are not gates.
 namespace eval geknee::check {
     variable gates {reference arc unseen overlay timedpath path kitmedian median}
+
+    # Test case names as the suites give them (cli-1.1, kit-open-1, cell-truth-edge-high-exact,
+    # kit-header-100C), whose suite file is the part before the first dash
+    variable test_name {^tests:([a-z][a-z0-9_]*)-(?:[0-9]+(?:\.[0-9]+)*|[A-Za-z0-9_]+)(?:-(?:[0-9]+(?:\.[0-9]+)*|[A-Za-z0-9_]+))*$}
 }
 
 proc geknee::check::gates_file {pending_file} {
     variable gates
+    variable test_name
     set count 0
     set problems {}
     foreach line [lines $pending_file] {
@@ -318,8 +363,11 @@ proc geknee::check::gates_file {pending_file} {
                 continue
             }
             tests {
-                if {![regexp {^tests:[a-z]+-[0-9]+(\.[0-9]+)*$} $key]} {
-                    error "$pending_file: key '$key' is not tests:SUITE-NUMBER"
+                if {![regexp $test_name $key -> suite]} {
+                    error "$pending_file: key '$key' is not tests:SUITE-NAME (such as tests:cli-1.1 or tests:kit-open-1)"
+                }
+                if {![file isfile [geknee::path tests $suite.test]]} {
+                    error "$pending_file: key '$key' is not tests:SUITE-NAME of a suite, since tests/$suite.test is missing"
                 }
                 continue
             }
