@@ -359,11 +359,14 @@ proc geknee::dcalc::main {arguments} {
         Fail "usage: tclsh sta/dcalc_check.tcl LIBRARY"
     }
     set library_file [file normalize [lindex $arguments 0]]
+    if {![file isfile $library_file]} {
+        CannotRun "$library_file is missing"
+    }
     if {![file readable $library_file]} {
-        Fail "cannot read $library_file"
+        CannotRun "$library_file cannot be read"
     }
     if {[auto_execok sta] eq {}} {
-        Fail "sta is not on the PATH"
+        CannotRun "sta is not on the PATH"
     }
     if {[catch {geknee::liberty::read $library_file} library]} {
         Fail $library
@@ -440,6 +443,12 @@ proc geknee::dcalc::main {arguments} {
 # Stop with a failure line
 proc geknee::dcalc::Fail {message} {
     puts "dcalc: FAIL $message"
+    exit 1
+}
+
+# Stop in one line when an input or a tool is missing, which is no verdict
+proc geknee::dcalc::CannotRun {reason} {
+    puts stderr "geknee: check dcalc cannot run: $reason"
     exit 1
 }
 

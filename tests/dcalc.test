@@ -116,16 +116,27 @@ test dcalc-1.4 {interpolator with swapped indices fails} -body {
     list $code [regexp {\ndcalc: FAIL \d+ disagreements over 64 compared values} $text]
 } -result {1 1}
 
-test dcalc-1.5 {missing sta fails} -body {
-    file mkdir [file join $work empty]
-    lassign [check $check_script $case PATH [file join $work empty]] code text
-    list $code [string trim $text]
-} -result {1 {dcalc: FAIL sta is not on the PATH}}
+# Run the check with a PATH, keeping stdout and stderr apart; returns {code stdout stderr}
+proc check_apart {library path} {
+    set printed [file join $::work stdout.txt]
+    set errors [file join $::work stderr.txt]
+    set saved $::env(PATH)
+    set ::env(PATH) $path
+    set code [catch {exec [info nameofexecutable] $::check_script $library > $printed 2> $errors}]
+    set ::env(PATH) $saved
+    list $code [slurp $printed] [slurp $errors]
+}
 
-test dcalc-1.6 {missing library fails} -body {
-    lassign [check $check_script [file join $work none.lib]] code text
-    list $code [string match "dcalc: FAIL cannot read *none.lib" [string trim $text]]
-} -result {1 1}
+test dcalc-1.5 {without sta the check cannot run, in one line on stderr and no verdict} -body {
+    file mkdir [file join $work empty]
+    check_apart $case [file join $work empty]
+} -result {1 {} {geknee: check dcalc cannot run: sta is not on the PATH
+}}
+
+test dcalc-1.6 {a missing library means that the check cannot run, in one line on stderr} -body {
+    lassign [check_apart [file join $work none.lib] $env(PATH)] code printed errors
+    list $code $printed [string match "geknee: check dcalc cannot run: *none.lib is missing\n" $errors]
+} -result {1 {} 1}
 
 test dcalc-1.7 {garbled library fails naming the line} -body {
     spit [file join $work garbled.lib] [string map {{area : 10.0096 ;} {area : 10.0096}} [slurp $case]]
