@@ -388,5 +388,23 @@ test cell-analyse-fa_1 {fa_1 has 18 multi-stage arcs} -body {
         [llength [dict get $result arcs]] $count $senses $stages $sum
 } -result {{A B CIN} {COUT SUM} {COUT {(A&B) | (A&CIN) | (B&CIN)} SUM {(A&B&CIN) | (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN)}} 18 {COUT 6 SUM 12} {positive_unate 12 negative_unate 6} multi {{!B&!CIN positive_unate} {!B&CIN negative_unate} {B&!CIN negative_unate} {B&CIN positive_unate}}}
 
+# Kinds of cell that cannot be characterised yet, from the kit's own data
+
+test cell-kind-sequential {a flop, a latch and a clock gate are sequential, from the groups of the shipped Liberty} -body {
+    lmap cell {dfxtp_1 dlxtp_1 sdlclkp_1} {geknee::cell::unsupported sky130_fd_sc_hd__$cell}
+} -result {{a sequential cell (its shipped Liberty group holds ff)} {a sequential cell (its shipped Liberty group holds latch)} {a sequential cell (its shipped Liberty group holds statetable)}}
+
+test cell-kind-tie {conb_1 has outputs and no input, so it is a tie cell} -body {
+    geknee::cell::unsupported sky130_fd_sc_hd__conb_1
+} -result {a tie cell with no input pin in the shipped Liberty}
+
+test cell-kind-no-output {decap_3 and fill_1 have no signal port, and diode_2 has an input and no output} -body {
+    lmap cell {decap_3 fill_1 diode_2} {geknee::cell::unsupported sky130_fd_sc_hd__$cell}
+} -result {{a cell with no output (no signal port in the kit's netlist), such as a filler or decap} {a cell with no output (no signal port in the kit's netlist), such as a filler or decap} {a cell with no output pin in the shipped Liberty, such as a filler or decap}}
+
+test cell-kind-combinational {every cell of the ci list is taken} -body {
+    lmap cell [geknee::config::cells ci] {geknee::cell::unsupported $cell}
+} -result [lrepeat 10 {}]
+
 file delete -force $scratch
 cleanupTests

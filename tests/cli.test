@@ -42,13 +42,16 @@ proc geknee {args} {
     return [child [info nameofexecutable] [file join $::root bin geknee] {*}$args]
 }
 proc geknee_with {script args} {
+    return [geknee_under {} $script {*}$args]
+}
+proc geknee_under {prefix script args} {
     set file [file join $::scratch stand_in.tcl]
     spit $file "lappend auto_path [list [file join $::root lib]]
 package require geknee
 $script
 exit \[geknee::flow::main \$argv\]
 "
-    return [child [info nameofexecutable] $file {*}$args]
+    return [child {*}$prefix [info nameofexecutable] $file {*}$args]
 }
 
 # Judge an error: exit status, stderr lines, prefix, no stack trace, then the line
@@ -146,6 +149,33 @@ test cli-1.16 {help prints the usage on stdout with exit 0} -body {
     lassign [geknee help] status output errors
     list $status [string match "usage: geknee characterise *\n*geknee merge *\n*geknee check *\n*geknee help" $output] $errors
 } -result {0 1 {}}
+
+test cli-1.17 {the study profile is refused by characterise and merge in one line, before anything runs} -body {
+    set text "geknee: PROFILE study is not built yet (it stands on signoff/pending), so only ci can be characterised and merged"
+    list [expr {[one_line [geknee characterise -profile study -cells sky130_fd_sc_hd__inv_1 -build $build]] eq [list 1 1 1 0 $text]}] \
+        [expr {[one_line [geknee merge -profile study -build $build]] eq [list 1 1 1 0 $text]}] [file exists $build]
+} -result {1 1 0}
+
+# Leave a library and cell list as a completed run and merge leave them
+proc earlier_run {} {
+    set out [file join $::build ci lib tt_025C_1v80]
+    foreach name {geknee_sky130_fd_sc_hd__tt_025C_1v80.lib cells.txt} {
+        spit [file join $out $name] "left by an earlier run\n"
+    }
+    return $out
+}
+
+test cli-1.18 {a sequential cell, a tie cell and a decap are refused in one line that names the kind, before anything is removed} -body {
+    set out [earlier_run]
+    set results {}
+    foreach cell {dfxtp_1 conb_1 decap_3} {
+        lappend results [one_line [geknee characterise -cells sky130_fd_sc_hd__$cell -build $build]]
+    }
+    lappend results [file exists [file join $out geknee_sky130_fd_sc_hd__tt_025C_1v80.lib]] [file exists [file join $out cells.txt]] \
+        [glob -nocomplain -tails -directory $build *]
+    file delete -force $build
+    set results
+} -result {{1 1 1 0 {geknee: CELLS names sky130_fd_sc_hd__dfxtp_1, a sequential cell (its shipped Liberty group holds ff), which Geknee cannot characterise yet; it takes combinational cells with inputs and outputs}} {1 1 1 0 {geknee: CELLS names sky130_fd_sc_hd__conb_1, a tie cell with no input pin in the shipped Liberty, which Geknee cannot characterise yet; it takes combinational cells with inputs and outputs}} {1 1 1 0 {geknee: CELLS names sky130_fd_sc_hd__decap_3, a cell with no output (no signal port in the kit's netlist), such as a filler or decap, which Geknee cannot characterise yet; it takes combinational cells with inputs and outputs}} 1 1 ci}
 
 # Errors raised in the library
 
@@ -312,6 +342,61 @@ test cli-3.4 {a characterisation ends with its arcs and the library that merge w
     {geknee: 1 arc(s) written, 1 missed, 0 failed; geknee merge writes the library *build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib} \
     "sky130_fd_sc_hd__inv_1\n" [dict get [geknee::flow::provenance $root] commit] [dict get [geknee::flow::provenance $root] tree] 1 1]
 
+test cli-3.5 {a run records the cores that its affinity mask allows and the cells of the library it replaced, and removes stale run folders} -body {
+    set out [file join $build ci lib tt_025C_1v80]
+    spit [file join $out geknee_sky130_fd_sc_hd__tt_025C_1v80.lib] "library (x) \{\n  cell (\"a\") \{\n  \}\n  cell (\"b\") \{\n  \}\n  cell (\"c\") \{\n  \}\n\}\n"
+    set gone [exec [info nameofexecutable] << {puts [pid]}]
+    file mkdir [file join $build run $gone-w0]
+
+    # Pin the run to the first core that this process may use
+    regexp {:\s*(\d+)} [exec taskset -pc [pid]] -> first
+    with_env GEKNEE_TEST_ARCS "a/A-Y\twritten" {
+        lassign [geknee_under [list taskset -c $first] $characterise_stand_in characterise -cells sky130_fd_sc_hd__inv_1 -build $build] \
+            status output errors
+    }
+    set record [dict create {*}[split [string map {\n \t} [string trim [slurp [file join $out run.tsv]]]] \t]]
+    set lines [split [string trim $output] \n]
+    list $status $errors [dict get $record cores] [dict get $record library_cells_before] \
+        [string match "geknee: removed the run folder */run/$gone-w0, whose process no longer runs" [lindex $lines 1]] \
+        [file exists [file join $build run $gone-w0]] [lrange $lines 2 3]
+} -result {0 {} 1 3 1 0 {{geknee: steps: truth tables, first decks, band decks (2 rounds), index search, follow-up decks, validation on the overlay, pin capacitance} {geknee: a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends}}}
+
+test cli-3.6 {a missing nproc, or one that gives no count, fails in one line before anything is removed} -body {
+    set out [earlier_run]
+    set tools [file join $scratch tools]
+    file mkdir $tools
+    file link -symbolic [file join $tools ngspice] [auto_execok ngspice]
+    set results {}
+    with_env PATH $tools {
+        lappend results [one_line [geknee characterise -cells sky130_fd_sc_hd__inv_1 -build $build]]
+        spit [file join $tools nproc] "#!/bin/sh\necho 0\n"
+        file attributes [file join $tools nproc] -permissions 0755
+        lappend results [one_line [geknee characterise -cells sky130_fd_sc_hd__inv_1 -build $build]]
+    }
+    file delete -force $tools
+    lappend results [file exists [file join $out cells.txt]]
+} -result {{1 1 1 0 {geknee: nproc is not on the PATH, so the cores of the run cannot be recorded}} {1 1 1 0 {geknee: nproc gave '0', not a count of cores}} 1}
+
+test cli-3.7 {OMP_NUM_THREADS, which nproc obeys, leaves the count of cores alone} -body {
+    set alone [with_env OMP_NUM_THREADS -unset {exec nproc}]
+    expr {[with_env OMP_NUM_THREADS 1 {geknee::flow::cores}] == $alone}
+} -result 1
+
+test cli-3.8 {merge says how many cells the library held before the run and holds now} -body {
+    file delete -force $build
+    set out [file join $build ci lib tt_025C_1v80]
+    fake_run $out {written written written written written}
+    set results {}
+    foreach step {none again recorded} {
+        if {$step eq "recorded"} {
+            spit [file join $out run.tsv] "cores\t2\nlibrary_cells_before\t10\n"
+        }
+        lassign [geknee merge -build $build] status output errors
+        lappend results $status [lsearch -inline [split $output \n] "geknee: merged *"]
+    }
+    set results
+} -result {0 {geknee: merged 2 cell(s); there was no library before this run, and it holds 2 now} 0 {geknee: merged 2 cell(s); the library held 2 cell(s) before this run and holds 2 now} 0 {geknee: merged 2 cell(s); the library held 10 cell(s) before this run and holds 2 now}}
+
 # Provenance
 
 # Run git in a scratch checkout
@@ -379,6 +464,23 @@ test cli-4.6 {a checkout with no commit yet gives commit none and still its tree
     scratch_git $fresh init -q
     geknee::flow::provenance $fresh
 } -result {commit {none (the checkout has no commit that HEAD names)} tree clean}
+
+test cli-4.7 {a build folder inside the checkout is left out of the tree, unless git tracks a file in it} -body {
+    spit [file join $checkout out b1 cache x.out] "output\n"
+    set results [list [dict get [geknee::flow::provenance $checkout] tree] \
+        [dict get [geknee::flow::provenance $checkout [file join $checkout out b1]] tree]]
+    spit [file join $checkout out notes.txt] "new\n"
+    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout out b1]] tree]
+    file delete -force [file join $checkout out]
+    spit [file join $checkout kept keep.txt] "kept\n"
+    scratch_git $checkout add kept/keep.txt
+    scratch_git $checkout commit -q -m "Add a kept file"
+    spit [file join $checkout kept run.tsv] "output\n"
+    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout kept]] tree] \
+        [dict get [geknee::flow::provenance $checkout [file join $scratch elsewhere]] tree]
+    file delete [file join $checkout kept run.tsv]
+    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout kept]] tree]
+} -result {modified clean modified modified modified clean}
 
 # Kit median of sign-off's report
 

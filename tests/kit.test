@@ -380,6 +380,35 @@ test kit-breakpoints-text {a breakpoint that is not a number fails} -body {
     }
 } -returnCodes error -result {index_1 of cell_rise holds 'fast', not a number}
 
+# Groups and pin directions
+
+test kit-shape-1 {dfxtp_1, conb_1 and decap_3 in the shipped Liberty} -body {
+    lmap cell {dfxtp_1 conb_1 decap_3} {
+        set shape [geknee::kit::liberty_cell ${library}__$cell]
+        list [lsort -unique [dict get $shape groups]] [dict get $shape pins]
+    }
+} -result {{{ff leakage_power pg_pin pin} {CLK input D input Q output}} {{pg_pin pin} {HI output LO output}} {pg_pin {}}}
+
+test kit-shape-2 {a case cell gives its groups in order and every pin direction, internal included} -body {
+    with_root [fake_kit [file join $scratch kinds] -liberty [list ${library}__tt_025C_1v80.lib [file join $cases kit_kinds.lib]]] {
+        geknee::kit::open
+        geknee::kit::liberty_cell case_latch
+    }
+} -result {groups {latch pg_pin pin pin pin pin} pins {D input GATE input M0 internal Q output}}
+
+test kit-shape-3 {a cell missing from the shipped Liberty, a garbled line and an open group fail} -body {
+    with_root [fake_kit [file join $scratch kinds] -liberty [list ${library}__tt_025C_1v80.lib [file join $cases kit_kinds.lib]]] {
+        geknee::kit::open
+        lmap cell {case_none case_garbled case_open} {
+            catch {geknee::kit::liberty_cell $cell} message
+            regsub -all {/\S*/} $message {.../} message
+            set message
+        }
+    }
+} -result [list "cell case_none not found in .../${library}__tt_025C_1v80.lib" \
+    ".../${library}__tt_025C_1v80.lib cell case_garbled: cannot parse line 3: direction \"input\";" \
+    ".../${library}__tt_025C_1v80.lib: cell case_open group is not closed"]
+
 # LEF
 
 test kit-area-1 {clkinv_8 area from the LEF size} -body {

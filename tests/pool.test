@@ -315,6 +315,7 @@ test pool-4.3 {a batch of a hit, a run and a failed deck ends at its totals, nam
 } -match glob -output "geknee: mix: 1/3 decks, 3/9 points from the cache
 geknee: mix: 2/3 decks, 7/9 points (c, *.* s)
 geknee: mix: 3/3 decks, 9/9 points (broken, failed, *.* s)
+geknee: deck [string range [geknee::pool::key $broken] 0 11] failed, log *failed/[geknee::pool::key $broken].log: first ngspice error 'Error: unknown subckt: xbad a b nosuchcell'
 " -result {ok ok failed}
 
 test pool-4.4 {a deck that cannot start gets its line too, without a time} -setup {
@@ -365,6 +366,53 @@ test pool-4.8 {a progress line that cannot be printed leaves the pool going, and
 } -match glob -errorOutput "geknee: the progress line of deck * could not be printed: planted failure
 geknee: the progress line of deck * could not be printed: planted failure
 " -result {ok ok}
+
+# Failed decks and the first ngspice error
+
+# A deck whose control lines give a warning, an error and an unknown command
+set bad_control "* bad control line\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet y = nosuch\[2\]\nfrobnicate 2\nquit\n.endc\n.end\n"
+
+test pool-5.1 {a deck with a bad control line prints its log and first ngspice error once, passing over a warning} -body {
+    set deck $bad_control
+    file delete [entry_of $deck]
+    set results [geknee::pool::run_each [list $deck $deck] {{wants a} {wants a}}]
+    set result [lindex $results 0]
+    set log [slurp [dict get $result log]]
+    list [lmap result $results {dict get $result status}] [dict get $result error] \
+        [string match "*frobnicate: no such command available in ngspice*Circuit: \* bad control line*" $log] \
+        [file exists [entry_of $deck]]
+} -match glob -output "geknee: deck [string range [geknee::pool::key $bad_control] 0 11] failed, log *run/failed/[geknee::pool::key $bad_control].log: first ngspice error 'Error: RHS \"nosuch?2?\" invalid'\n" \
+  -result {{failed failed} {Error: RHS "nosuch?2?" invalid} 1 0}
+
+test pool-5.2 {a deck whose check fails with nothing on stderr says that ngspice wrote no error} -body {
+    set deck [lindex $small 1]
+    file delete [entry_of $deck]
+    dict get [lindex [geknee::pool::run_each [list $deck] {{wants a}}] 0] error
+} -match glob -output "geknee: deck * failed, log *: ngspice wrote no error\n" -result {}
+
+test pool-5.3 {the first error passes over warnings and notes, and takes a warning when nothing else is there} -body {
+    list [geknee::pool::first_error "\nWarning: one\nNote: two\ncompose: too many args.\nError: three\n"] \
+        [geknee::pool::first_error "  \nWarning from checkvalid: vector x\nWarning: two\n"] \
+        [geknee::pool::first_error ""] [geknee::pool::first_error "Warnings are off\n"]
+} -result {{compose: too many args.} {Warning from checkvalid: vector x} {} {Warnings are off}}
+
+# Run folders left by stopped runs
+
+test pool-6.1 {a run folder of a process that no longer runs is removed, and one of a process that runs is kept} -body {
+    set run [file join $scratch run]
+    set gone [exec [info nameofexecutable] << {puts [pid]}]
+    set live [exec sleep 60 &]
+    foreach folder [list $gone-w0 $gone-w1 $live-w0 [pid]-w3 failed] {
+        file mkdir [file join $run $folder]
+    }
+    set removed [lmap folder [geknee::pool::sweep] {file tail $folder}]
+    set left [lsort [glob -nocomplain -tails -directory $run *]]
+    exec kill $live
+    foreach folder [list $live-w0 [pid]-w3] {
+        file delete -force [file join $run $folder]
+    }
+    list [expr {$removed eq [list $gone-w0 $gone-w1]}] [expr {$left eq [lsort [list $live-w0 [pid]-w3 failed]]}]
+} -result {1 1}
 
 removeDirectory pool_scratch
 cleanupTests

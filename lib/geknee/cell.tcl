@@ -29,6 +29,37 @@ proc geknee::cell::analyse {cell corner runner} {
         functions $functions truth $truth arcs $arcs]
 }
 
+# Name the kind of a cell that Geknee cannot characterise yet, or return "" for a
+# combinational cell with inputs and outputs
+#
+# The kind comes from the kit's netlist ports and the cell's groups in the shipped
+# Liberty, never from its name. A cell with no signal port (a filler or tap cell)
+# may be missing from the shipped Liberty, so the netlist is read first.
+proc geknee::cell::unsupported {cell} {
+    variable supplies
+    set signals [lmap port [dict get [geknee::kit::subckt $cell] ports] {
+        expr {$port in $supplies ? [continue] : $port}
+    }]
+    if {[llength $signals] == 0} {
+        return "a cell with no output (no signal port in the kit's netlist), such as a filler or decap"
+    }
+    set shape [geknee::kit::liberty_cell $cell]
+    set state [lmap group [lsort -unique [dict get $shape groups]] {
+        expr {$group in {ff latch ff_bank latch_bank statetable} ? $group : [continue]}
+    }]
+    if {[llength $state]} {
+        return "a sequential cell (its shipped Liberty group holds [join $state {, }])"
+    }
+    set directions [dict values [dict get $shape pins]]
+    if {"output" ni $directions} {
+        return "a cell with no output pin in the shipped Liberty, such as a filler or decap"
+    }
+    if {"input" ni $directions} {
+        return "a tie cell with no input pin in the shipped Liberty"
+    }
+    return ""
+}
+
 # Split the signal ports into inputs and outputs, in .subckt order
 proc geknee::cell::Pins {cell subckt} {
     variable supplies

@@ -6,6 +6,9 @@ namespace eval geknee::flow {
 
     # Folder of the profiles' results
     variable build ""
+
+    # Profiles that characterise and merge refuse until they are built
+    variable unbuilt {study}
 }
 
 # Say what the flow does
@@ -447,12 +450,21 @@ proc geknee::flow::resolve_cells {names} {
             }
             refuse "[dict get $sources $cell] names $cell, which the kit cannot give ($message)"
         }
+        if {[catch {geknee::cell::unsupported $cell} kind]} {
+            refuse "[dict get $sources $cell] names $cell, which the kit cannot give ($kind)"
+        }
+        if {$kind ne ""} {
+            refuse "[dict get $sources $cell] names $cell, $kind, which Geknee cannot characterise yet; it takes combinational cells with inputs and outputs"
+        }
     }
     return $cells
 }
 
 # Commit and tree state of a checkout, for the record of a run
-proc geknee::flow::provenance {root} {
+#
+# A build folder inside the checkout is left out of the tree state unless git
+# tracks a file in it, since it holds only the outputs of runs.
+proc geknee::flow::provenance {root {build ""}} {
     if {[auto_execok git] eq ""} {
         return [dict create commit "none (git is not on the PATH)" tree unknown]
     }
@@ -465,12 +477,60 @@ proc geknee::flow::provenance {root} {
     if {[catch {exec git -C $root rev-parse --verify -q HEAD} commit] || ![regexp {^[0-9a-f]{40,64}$} $commit]} {
         set commit "none (the checkout has no commit that HEAD names)"
     }
-    if {[catch {exec git -C $root status --porcelain 2>/dev/null} changes]} {
+
+    # Leave out a build folder inside the checkout in which git tracks nothing
+    set paths {}
+    set top [file normalize $root]/
+    set folder [file normalize $build]
+    if {$build ne "" && [string first $top $folder] == 0} {
+        set inside [string range $folder [string length $top] end]
+        if {![catch {exec git -C $root ls-files -- ":(literal)$inside"} tracked] && $tracked eq ""} {
+            set paths [list -- . ":(exclude,literal)$inside"]
+        }
+    }
+    if {[catch {exec git -C $root status --porcelain {*}$paths 2>/dev/null} changes]} {
         set tree "unknown (git status --porcelain failed)"
     } else {
         set tree [expr {[string trim $changes] eq "" ? "clean" : "modified"}]
     }
     return [dict create commit $commit tree $tree]
+}
+
+# Refusal of a profile that is not built yet
+proc geknee::flow::unbuilt_text {profile} {
+    return "PROFILE $profile is not built yet (it stands on signoff/pending), so only ci can be characterised and merged"
+}
+
+# Cores that this process may use, which honours an affinity mask such as taskset's
+#
+# nproc also obeys OMP_NUM_THREADS and OMP_THREAD_LIMIT, so it runs without them.
+proc geknee::flow::cores {} {
+    if {[auto_execok nproc] eq ""} {
+        refuse "nproc is not on the PATH, so the cores of the run cannot be recorded"
+    }
+    set saved [dict create]
+    foreach name {OMP_NUM_THREADS OMP_THREAD_LIMIT} {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+            unset ::env($name)
+        }
+    }
+    set failed [catch {exec nproc} count]
+    dict for {name value} $saved {
+        set ::env($name) $value
+    }
+    if {$failed || ![string is integer -strict $count] || $count < 1} {
+        refuse "nproc gave '[lindex [split $count \n] 0]', not a count of cores"
+    }
+    return $count
+}
+
+# Count the cell groups of a merged library, or none when there is no library
+proc geknee::flow::cell_count {library} {
+    if {![file exists $library]} {
+        return none
+    }
+    return [regexp -all -line {^\s*cell\s*\(} [geknee::pool::slurp $library]]
 }
 
 # Count the arcs of a run by status
@@ -594,20 +654,31 @@ proc geknee::flow::run_kit_median {corner profile report} {
 
 # Characterise, record the run and print its last line
 proc geknee::flow::run_characterise {arguments names corner profile jobs} {
+    variable unbuilt
+    if {$profile in $unbuilt} {
+        refuse [unbuilt_text $profile]
+    }
     set cells [resolve_cells $names]
     if {[auto_execok ngspice] eq ""} {
         refuse "ngspice is not on the PATH"
     }
+    set cores [cores]
     geknee::pool::configure -jobs $jobs
     set start [clock milliseconds]
-    set origin [provenance [geknee::path]]
+    set origin [provenance [geknee::path] [build_root]]
     say "commit [dict get $origin commit], tree [dict get $origin tree]"
+    foreach folder [geknee::pool::sweep] {
+        say "removed the run folder [shown $folder], whose process no longer runs"
+    }
 
     # Drop the last run's library and cell list, so a failed run leaves neither in place
     set out [out_dir $profile $corner]
     set library [library $profile $corner]
+    set before [cell_count $library]
     file delete $library [file join $out cells.txt]
 
+    say "steps: truth tables, first decks, band decks ($geknee::flow::band_rounds rounds), index search, follow-up decks, validation on the overlay, pin capacitance"
+    say "a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends"
     characterise $cells $corner $profile
     set stats [geknee::pool::stats]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -616,8 +687,8 @@ proc geknee::flow::run_characterise {arguments names corner profile jobs} {
         "command\tbin/geknee characterise [join $arguments]" \
         "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
         "commit\t[dict get $origin commit]" "tree\t[dict get $origin tree]" \
-        "wall_s\t$wall" "jobs\t$jobs" "cores\t[exec getconf _NPROCESSORS_ONLN]" \
-        "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]"]
+        "wall_s\t$wall" "jobs\t$jobs" "cores\t$cores" \
+        "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]" "library_cells_before\t$before"]
     set counts [arc_counts [file join $out arcs.txt]]
     if {[dict get $counts failed]} {
         puts stderr "geknee: [dict get $counts failed] arc(s) failed to simulate or parse, so no library was written ([dict get $counts written] written, [dict get $counts miss] missed)"
@@ -630,9 +701,13 @@ proc geknee::flow::run_characterise {arguments names corner profile jobs} {
 
 # Merge the cells of the last completed run into the corner's library
 proc geknee::flow::run_merge {corner profile} {
+    variable unbuilt
     set out [out_dir $profile $corner]
     set list [file join $out cells.txt]
     if {![file exists $list]} {
+        if {$profile in $unbuilt} {
+            refuse [unbuilt_text $profile]
+        }
         refuse "no completed characterisation in [shown $out] ([file tail $list] is missing); run geknee characterise first"
     }
     set counts [arc_counts [file join $out arcs.txt]]
@@ -650,10 +725,27 @@ proc geknee::flow::run_merge {corner profile} {
     if {[llength $files] == 0} {
         refuse "no cell of [shown $list] has a written arc"
     }
+
+    # Take the size of the library before the run from its record, else from the library in place
     set target [library $profile $corner]
+    set before [cell_count $target]
+    set record [file join $out run.tsv]
+    if {[file exists $record]} {
+        foreach line [geknee::check::lines $record] {
+            lassign [split $line \t] name value
+            if {$name eq "library_cells_before"} {
+                set before $value
+            }
+        }
+    }
     geknee::liberty::merge $target $files \
         "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
-    say "merged [llength $files] cell(s)"
+    if {$before eq "none"} {
+        set was "there was no library before this run, and it holds"
+    } else {
+        set was "the library held $before cell(s) before this run and holds"
+    }
+    say "merged [llength $files] cell(s); $was [cell_count $target] now"
     say "[arc_text $counts]; library [shown $target]"
     return 0
 }

@@ -463,6 +463,20 @@ proc geknee::kit::breakpoints {cell output pin} {
 
 # Find the cell group in the shipped file and collect its cell_rise indexes
 proc geknee::kit::CellTiming {cell} {
+    lassign [CellGroup $cell] text path
+    variable found [dict create]
+    variable group [dict create]
+    set open [Walk $text "$path cell $cell" geknee::kit::TimingItem 1]
+    if {$open} {
+        error "$path: cell $cell group is not closed"
+    }
+    set result $found
+    unset found group
+    return $result
+}
+
+# Text of a cell's group in the shipped tt_025C_1v80 file, and the file
+proc geknee::kit::CellGroup {cell} {
     variable liberty_text
     variable library
     set path [file join [Kit liberty] ${library}__tt_025C_1v80.lib]
@@ -492,15 +506,33 @@ proc geknee::kit::CellTiming {cell} {
         set end [string length $liberty_text]
     }
 
-    variable found [dict create]
-    variable group [dict create]
-    set open [Walk [string range $liberty_text $start $end] "$path cell $cell" geknee::kit::TimingItem 1]
+    return [list [string range $liberty_text $start $end] $path]
+}
+
+# Groups and pin directions of a cell in the shipped tt_025C_1v80 file
+#
+# Returns a dict: groups (the name of each group right inside the cell group,
+# such as pin, ff or latch) and pins (pin -> direction).
+proc geknee::kit::liberty_cell {cell} {
+    lassign [CellGroup $cell] text path
+    variable shape [dict create groups {} pins [dict create]]
+    set open [Walk $text "$path cell $cell" geknee::kit::ShapeItem 1]
     if {$open} {
         error "$path: cell $cell group is not closed"
     }
-    set result $found
-    unset found group
+    set result $shape
+    unset shape
     return $result
+}
+
+proc geknee::kit::ShapeItem {kind stack name value} {
+    variable shape
+    set path [lmap level $stack {lindex $level 0}]
+    if {$kind eq "open" && [llength $path] == 2} {
+        dict lappend shape groups $name
+    } elseif {$kind eq "simple" && $path eq {cell pin} && $name eq "direction"} {
+        dict set shape pins [lindex $stack 1 1] $value
+    }
 }
 
 proc geknee::kit::TimingItem {kind stack name value} {

@@ -75,6 +75,31 @@ proc geknee::pool::worker_dir {worker} {
     return [file join [run_dir] [pid]-w$worker]
 }
 
+# Remove the run folders of processes that no longer run; returns the folders removed
+#
+# A folder is named PID-wN after the process that made it, which removes it at the
+# end of its batch unless it was stopped first. A process that still runs, or any
+# process that took over its id, keeps its folders.
+proc geknee::pool::sweep {} {
+    set removed {}
+    foreach folder [lsort [glob -nocomplain -types d -directory [run_dir] {[0-9]*-w[0-9]*}]] {
+        if {![regexp {^([0-9]+)-w[0-9]+$} [file tail $folder] -> owner] || [running $owner]} {
+            continue
+        }
+        file delete -force $folder
+        lappend removed $folder
+    }
+    return $removed
+}
+
+# Tell whether a process runs, from /proc where there is one, else from kill -0
+proc geknee::pool::running {process} {
+    if {[file isdirectory /proc/self]} {
+        return [file exists /proc/$process]
+    }
+    return [expr {![catch {exec kill -0 $process 2>@1}]}]
+}
+
 # Cache key of a deck
 proc geknee::pool::key {text} {
     return [geknee::deck::sha256 $text]
@@ -169,9 +194,11 @@ proc geknee::pool::fetch {key check} {
 # Run decks; each check is a command prefix called with the deck's output,
 # which raises an error unless the output parsed completely
 #
-# Each result is a dict with status ok (output, source) or failed (message, log).
-# With -label, a line is printed as each deck ends; -names and -points give each
-# deck's name and point count for those lines.
+# Each result is a dict with status ok (output, source) or failed (message, log,
+# and for a deck that ran, error: its first ngspice error). A deck that ran and
+# failed prints its log and that error in one line. With -label, a line is printed
+# as each deck ends; -names and -points give each deck's name and point count for
+# those lines.
 proc geknee::pool::run_each {decks checks args} {
     variable jobs
     variable queue
@@ -267,10 +294,11 @@ proc geknee::pool::start {worker} {
 # Start ngspice on a deck in a run folder; returns the pipe
 proc geknee::pool::launch {folder text} {
     prepare $folder $text
-    file delete [file join $folder ngspice.log] [file join $folder cpu.txt]
+    file delete [file join $folder ngspice.log] [file join $folder errors.log] [file join $folder cpu.txt]
 
-    # Time the run with the shell's own timer, which gives user and system seconds
-    set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1 ; } 2> cpu.txt"
+    # Time the run with the shell's own timer, which gives user and system seconds.
+    # ngspice writes its errors and warnings to stderr, kept apart to name the first.
+    set command "cd '$folder' && { TIMEFORMAT='%U %S'; time OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2> errors.log ; } 2> cpu.txt"
     set pipe [open [list | bash -c $command] r]
     fconfigure $pipe -blocking 0
     return $pipe
@@ -289,6 +317,11 @@ proc geknee::pool::record {key result} {
     # Keep the pool going when the progress line cannot be printed
     if {[catch {report_deck [dict get $waiting $key] $result} message]} {
         catch {puts stderr "geknee: the progress line of deck $key could not be printed: $message"}
+    }
+    if {[dict exists $result error]} {
+        set first [dict get $result error]
+        puts "geknee: deck [string range $key 0 11] failed, log [geknee::flow::shown [dict get $result log]]: [expr {$first eq "" ? "ngspice wrote no error" : "first ngspice error '$first'"}]"
+        flush stdout
     }
 }
 
@@ -415,18 +448,32 @@ proc geknee::pool::collect {key check folder started status message} {
         set problem $message
     }
     if {$problem ne ""} {
+        # Keep what ngspice wrote to stderr ahead of its output
+        set stderr [file join $folder errors.log]
+        set errors [expr {[file exists $stderr] ? [slurp_bytes $stderr] : ""}]
         set kept [file join [run_dir] failed $key.log]
-        file mkdir [file dirname $kept]
-        if {[file exists $log]} {
-            file copy -force $log $kept
-        }
+        geknee::replace_file $kept $errors$output binary
         set result [dict create status failed key $key log $kept cpu $cpu wall $wall \
-            message "$problem\n(deck $key, log $kept)"]
+            error [first_error $errors] message $problem]
     } else {
         store $key $output
         set result [dict create status ok output $output source run key $key cpu $cpu wall $wall]
     }
     return $result
+}
+
+# First error line of what ngspice wrote to stderr, passing over warnings and notes
+# unless nothing else is there
+proc geknee::pool::first_error {text} {
+    set lines [lmap line [split $text \n] {
+        expr {[string trim $line] eq "" ? [continue] : [string trim $line]}
+    }]
+    foreach line $lines {
+        if {![regexp -nocase {^(warning|note)\M} $line]} {
+            return $line
+        }
+    }
+    return [lindex $lines 0]
 }
 
 # Run decks and return their raw outputs, failing on any failed run
