@@ -15,18 +15,20 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
+On two cores `make` takes about 18 to 20 minutes with an empty cache, as in a run of the third review pinned to two cores. With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+
 `make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
 | Variable | Default | Meaning | Allowed values |
 |---|---|---|---|
-| `CELLS` | `ci` | The cells to characterise | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
+| `CELLS` | `ci` | The cells to characterise. A run replaces the library with its own cells, so `make CELLS=sky130_fd_sc_hd__inv_1` after a full run leaves a library of one cell. The own checks of misses, bands, timed paths and mapping then fail, because they expect the `ci` cells, until you run `make` again. | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
 | `CORNER` | `tt_025C_1v80` | The corner of the decks and of the library | A corner of `config/corners.tcl` (`tt_025C_1v80`, `tt_100C_1v80`) |
-| `PROFILE` | `ci` | The candidate and overlay density | A profile of `config/profiles.tcl` (`ci`, `study`) |
+| `PROFILE` | `ci` | The candidate and overlay density | `ci`. The `study` profile of `config/profiles.tcl` is not built yet, so `bin/geknee characterise` and `bin/geknee merge` refuse it. |
 | `JOBS` | `2` | The number of ngspice decks run at once | A whole number of 1 or more |
 
-A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build.
+A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build. A DIR inside the checkout is left out of the tree state below, unless git tracks a file in it.
 
-When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library. Git ignores `build/`, so the outputs of a run never count as changes. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc.
+When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library, together with the cores that the process may use (from `nproc`, so a run under `taskset -c 0,1` records 2). Git ignores `build/`, so the outputs of a run never count as changes. The run then names its steps in order: truth tables, first decks, band decks, index search, follow-up decks, validation on the overlay and pin capacitance. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc. Nothing is printed while the first deck of a batch runs, and a first deck of the `ci` cells takes about 30 s (a median of 28.7 s in `make merge` on commit b696c21 with four workers).
 
 ```
 geknee: commit 63ff2257ddea6d583f98eba183d46c3869fb7dd8, tree clean
@@ -40,15 +42,19 @@ When every deck has run, the index search of each arc prints a line with its ind
 geknee: index search: 21/71 arcs (sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1, 8x5, 1.6 s)
 ```
 
-A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, whose last line also names the library:
+A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, which says how many cells the library held before the run and holds now, and whose last line also names the library:
 
 ```
 geknee: 69 arc(s) written, 2 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
 ```
 
-When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written.
+When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written. Each deck that fails prints once where its log is kept (`build/run/failed/KEY.log`, KEY being the deck's SHA-256) and the first error that ngspice wrote to stderr. The log holds that stderr text followed by the deck's output.
 
-Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the variable, for example `geknee: JOBS must be a whole number of 1 or more, not 'x'`. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs are missing prints `geknee: check NAME cannot run:` with the reason.
+You stop a run with Ctrl-C. Every deck that ended and parsed stays in the cache, so the next run takes it from there, while the library was already removed when the run started. The run folders of a stopped run stay under `build/run` until the next run starts, which removes every run folder whose process no longer runs and names each one.
+
+`make test` prints its verdict as the last line of its signoff stage, where SIGNOFF PASS is the only pass (see Sign-off).
+
+Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the variable, for example `geknee: JOBS must be a whole number of 1 or more, not 'x'`. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs or tools are missing prints `geknee: check NAME cannot run:` with the reason, and so does `sta/dcalc_check.tcl`.
 
 ## Cells
 
