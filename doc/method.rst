@@ -33,7 +33,7 @@ The thresholds and the derate come from the shipped tt_025C_1v80 header. The oth
 Runs and the cache
 ------------------
 
-The decks run on ``JOBS`` workers (two by default), one ngspice thread each. Every worker of a process has a run folder of its own, ``build/run/<pid>-w<N>``, which is made afresh for the run and removed at its end, so two runs at once never share a folder. The log of a failed deck is kept in ``build/run/failed/``.
+The decks run on ``JOBS`` workers (two by default), one ngspice thread each. Every worker of a process has a run folder of its own, ``build/run/<pid>-w<N>``, which is made afresh for the run and removed at its end, so two runs at once never share a folder. A run that is stopped leaves its folders, and the next run removes every folder whose process no longer runs. The log of a failed deck is kept in ``build/run/failed/KEY.log``, with what ngspice wrote to stderr ahead of its output, and the run prints its path and the first error line once.
 
 The cache is ``build/cache/<sha256>.out``, named by the SHA-256 of the deck text. An output is stored only after it has parsed completely, with every point of the deck present and numeric. Its first line is ``sha256`` and the SHA-256 of the rest of the file, which is the raw ngspice output, and the entry is written under a temporary name and renamed. On every read the hash is recomputed and the output parsed again. An entry whose hash line is missing or wrong, or whose output no longer parses, is named on the terminal, moved to ``build/cache/bad/``, and its deck is simulated again. A run whose output lacks a point fails its arc and is never cached, so the next run simulates it again. You can check an entry yourself with ``tail -n +2 ENTRY | sha256sum``, and ``make clean-cache`` empties the cache.
 

@@ -274,6 +274,27 @@ test cli-2.11 {a package that cannot load is one line} -body {
     list {*}[lrange [one_line $result] 0 3] [string match "geknee: cannot load the geknee package from *copy/lib: can't find package geknee" [lindex [one_line $result] 4]]
 } -result {1 1 1 0 1}
 
+test cli-2.12 {the misses and bands checks cannot run without the run's cell list} -body {
+    set out [file join $scratch listless ci lib tt_025C_1v80]
+    file mkdir $out
+    spit [file join $out results.tsv] ""
+    spit [file join $out misses.txt] ""
+    list [one_line [geknee check bands -build [file join $scratch listless]]] \
+        [one_line [geknee check misses -build [file join $scratch listless]]]
+} -cleanup {
+    file delete -force [file join $scratch listless]
+} -match glob -result {{1 1 1 0 {geknee: check bands cannot run: */listless/ci/lib/tt_025C_1v80/cells.txt is missing}} {1 1 1 0 {geknee: check misses cannot run: */listless/ci/lib/tt_025C_1v80/cells.txt is missing}}}
+
+test cli-2.13 {a merge refuses a garbled cell list in one line} -body {
+    set out [file join $scratch garbled ci lib tt_025C_1v80]
+    file mkdir $out
+    spit [file join $out cells.txt] "sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1\n"
+    spit [file join $out arcs.txt] ""
+    one_line [geknee merge -build [file join $scratch garbled]]
+} -cleanup {
+    file delete -force [file join $scratch garbled]
+} -match glob -result {1 1 1 0 {geknee: */garbled/ci/lib/tt_025C_1v80/cells.txt: unreadable line 'sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1' (one cell name a line)}}
+
 # Last lines of a run
 
 # Write a run folder of two cells, as a completed characterisation leaves it

@@ -714,7 +714,7 @@ proc geknee::flow::run_merge {corner profile} {
 
     # Take the cells of the last run only, leaving out any other per-cell file
     set files {}
-    foreach cell [geknee::check::lines $list] {
+    foreach cell [geknee::check::run_cells $list] {
         set file [file join $out cells $cell.lib]
         if {[file exists $file]} {
             lappend files $file
@@ -760,10 +760,10 @@ proc geknee::flow::run_check {which corner profile pending} {
     set library [library $profile $corner]
     set inputs [dict get {
         arcs {arcs.txt}
-        bands {results.tsv pending}
+        bands {results.tsv cells.txt pending}
         gates {pending}
         mapping {library}
-        misses {misses.txt pending}
+        misses {misses.txt cells.txt pending}
         paths {library pending}
         unseen {cells.txt library}
     } $which]

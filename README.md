@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-On two cores `make` takes about 18 to 20 minutes with an empty cache, as in a run of the third review pinned to two cores. With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
@@ -231,6 +231,6 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | `reports/` | Short committed reports, each naming the run that made it |
 | `samples/` | A small committed Liberty sample |
 
-Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
+Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
 
 `make` merges only the cells of the run that has just ended. A characterisation that fails or is stopped removes the merged library, so no stale library stays in place.
