@@ -388,7 +388,7 @@ Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) f
    * - 57
      - The uniform fault's build characterised the whole ``ci`` list again in the fault's copy. With 71 arcs its follow-up decks and index searches made the five faults take 633 s of one sign-off run.
      - moderate
-     - The fault builds fa_1 alone, which holds the arc that the fault must name. In the copy, ``check misses`` names every fa_1 arc that the uniform index breaks, the named arc among them, and also the two a2111oi_1 rows, whose arcs the copy did not characterise. The faults took 96 s of sign-off in the CI run of commit 63ff225.
+     - The fault builds fa_1 alone, which holds the arc that the fault must name. In the copy, ``check misses`` names every fa_1 arc that the uniform index breaks, the named arc among them, and leaves out the rows of cells that the copy did not characterise (row 62). The faults took 96 s of sign-off in the CI run of commit 63ff225.
      - The ``uniform_index`` fault, whose time CI's sign-off stage gives
    * - 58
      - The index search printed nothing for minutes and took 254 s of serial Tcl over the 71 arcs, in a scratch run of 2026-12-20 (``-cells ci -j 2 -build``) that took every deck from a copy of the 07:36 run's cache (344 s in all).
@@ -405,3 +405,68 @@ Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) f
      - minor
      - The case takes the ``carry4`` path of the real list alone.
      - ``paths-6.5``
+
+Repairs from the third review
+-----------------------------
+
+The first and basic sets were measured from outside the project: ``.ci/run`` on a clean clone pinned to two cores, a run of random off-grid points, timed paths through every cell kind, a cache with bad entries, two runs at once, a random draw of planted bugs, a run with bad input as a new user would make it, and a read of the project against its rules. The cases below are what those runs and reads found, and each fix was shown in a scratch run of 2026-12-20 on the commit that built it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - OpenSTA 3.1.0 merges into a pin's slew the slews of arcs that constants disable, both the arcs of a tied side input and the arcs of the path's own pin whose ``when`` is false. A path through a stage whose disabled arc is slower hands the next stage a slew that no waveform has, and a path through three first-set cells came out 11.6% above ngspice. OpenSTA's change "dcalc: no slew merge for constant disabled arcs" fixes it, and the installed build predates it.
+     - serious
+     - ``sta/paths.tcl`` disables every arc from a tied input to the cell's outputs and every arc that the constants disable, so each stage passes on the slew of the path's own arc. The timed paths before and after are in the Timed paths section of the user guide *Geknee*.
+     - ``paths-3.6``, ``paths-3.7``; the ``dead_arc_slew`` fault
+   * - 62
+     - The ``uniform_index`` fault builds fa_1 alone, and ``check misses`` then failed on the two a2111oi_1 rows, whose cell the run did not hold, so the fault's command failed on a clean build too.
+     - moderate
+     - ``check misses`` and ``check bands`` judge only the rows of the cells in the run's ``cells.txt``, count the rows of other cells, and fail without a readable cell list. On a clean fa_1 build the command passes, and with the patch it names the fault's arc.
+     - ``check-2.7`` to ``check-2.11``, ``check-5.5`` to ``check-5.7``, ``cli-2.12``
+   * - 63
+     - ``check gates`` took only test names of the form ``suite-1.2``, so a failing case of the cell, kit or first-set suite (``cell-truth-edge-high-exact``, ``kit-open``, ``first_set-1.1``) could never be listed as a miss.
+     - moderate
+     - A listed test name may have word parts and dotted numbers after its suite, whose file must exist.
+     - ``check-4.5``, ``check-4.6``
+   * - 64
+     - ``geknee::flow::shown`` with its test turned round passed every suite, because ``cli-5.1`` takes both path forms.
+     - minor
+     - ``shown`` is tested directly with paths inside and outside the working folder, the folder itself and a sibling whose name starts with it.
+     - ``flow-5.1``
+   * - 65
+     - ``make PROFILE=study`` failed every point with "did not settle within 2% of its rail", while the deck's log held the cause (``compose: too many args.``), and the log's path was never printed.
+     - moderate
+     - The study profile is refused in one line until it is built. ngspice's stderr is kept apart, and each failed deck prints its log's path and the first error line once.
+     - ``cli-1.17``, ``pool-5.1`` to ``pool-5.3``
+   * - 66
+     - dfxtp_1, conb_1 and decap_3 failed only after the merged library had been removed, with messages about the shipped Liberty or the netlist.
+     - moderate
+     - A sequential cell, a tie cell and a cell with no output are refused before anything is removed, in one line that names the kind, read from the kit's netlist and the cell's groups in the shipped Liberty.
+     - ``cli-1.18``, ``kit-shape-1`` to ``kit-shape-3``, ``cell-kind-*``
+   * - 67
+     - A run stopped with Ctrl-C left its run folders until ``make clean``.
+     - minor
+     - A run removes, when it starts, the folders of processes that no longer run, and names each one.
+     - ``pool-6.1``, ``cli-3.5``
+   * - 68
+     - A ``-build`` folder inside the checkout made every later run record the tree as modified. A run pinned to two cores recorded 8 cores. ``make CELLS=...`` after a full run replaced the library without saying so.
+     - minor
+     - The build folder is left out of the tree state unless git tracks a file in it. ``run.tsv`` records the cores of the process's affinity mask, from ``nproc``. The merge says how many cells the library held before the run and holds now, and the ``CELLS`` row of the guide says what the own checks then do.
+     - ``cli-4.7``, ``cli-3.5`` to ``cli-3.8``
+   * - 69
+     - ``sta/dcalc_check.tcl`` printed a FAIL verdict when ``sta`` was missing.
+     - minor
+     - A missing tool or library means that the check cannot run, in one line with exit 1.
+     - ``dcalc-1.5``, ``dcalc-1.6``
+   * - 70
+     - The guide and this table called the overlay points unseen, although the overlay result chose N = 12 and the knee rule (row 54).
+     - minor
+     - The Own checks section of the guide says what the overlay is unseen by and which checks steered no choice of the method.
+     - The changed text
