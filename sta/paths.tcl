@@ -11,6 +11,20 @@ foreach {port level} $sides {
 }
 set_load $load [get_ports $output]
 
+# Disable the arcs from each tied input
+#
+# OpenSTA 3.1.0 merges into an output's slew the slews of arcs from pins that
+# set_case_analysis holds constant, so a tied input's slower arc would set the
+# slew that the next stage sees. Its change "dcalc: no slew merge for constant
+# disabled arcs" came later. The case analysis stays, because it selects the
+# when arc of the path's own pin.
+foreach item $tied {
+    lassign $item instance pin outputs
+    foreach to $outputs {
+        set_disable_timing -from $pin -to $to [get_cells $instance]
+    }
+}
+
 # Report the unclocked path of each slew and input edge
 #
 # The input port has no clock, so its arrival is 0 and the path end's data

@@ -293,6 +293,21 @@ test paths-3.5 {a missing sta fails} -body {
     list $code $message
 } -result {1 {sta is not on the PATH}}
 
+test paths-3.6 {a tied input's slower arc leaves the next stage the slew of the path's own arc} -body {
+    # The nand2_1 A arc at 0.1 ns and 0.006 pF (the inv_1 pin) gives cell_fall 0.0527 with
+    # fall_transition 0.048, and cell_rise 0.0619 with rise_transition 0.065. The inv_1 at
+    # 0.015 pF then gives cell_rise 0.0764 at 0.048 ns and cell_fall 0.0583 at 0.065 ns.
+    # The arc from the tied B would hand on about 0.26 and 0.31 ns, and add 0.04 ns or more.
+    puts "paths: OpenSTA on a two-stage path whose tied input has the slower arc"
+    set library [file join $root tests cases paths_tied.lib]
+    set plan [plan_on [dict create name tied slews 0.1 load 0.015 stages [list \
+        [list [list sky130_fd_sc_hd__nand2_1 A Y B 1]] [list [list sky130_fd_sc_hd__inv_1 A Y]]]] $library]
+    set arrivals [sta_arrivals $plan $library]
+    list [regexp -line {^set tied \{\{u1 B Y\}\}$} [slurp [file join $scratch sta tied.tcl]]] \
+        [near [dict get $arrivals {0.1 rise}] [expr {0.0527 + 0.0764}]] \
+        [near [dict get $arrivals {0.1 fall}] [expr {0.0619 + 0.0583}]]
+} -result {1 1 1}
+
 # ngspice
 
 set inverter_deck [geknee::paths::deck $inverter_plan tt_025C_1v80]

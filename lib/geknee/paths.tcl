@@ -162,7 +162,7 @@ proc geknee::paths::Arc {path number version} {
     if {$when ne ""} {
         append key /$when
     }
-    return [dict create cell $cell pin $pin output $output side $levels when $when key $key]
+    return [dict create cell $cell pin $pin output $output outputs $outputs side $levels when $when key $key]
 }
 
 # Arcs and cells that stand on the pending list as left out of a corner's library
@@ -454,9 +454,12 @@ proc geknee::paths::netlist {plan} {
 # Write the script that sets the variables of sta/paths.tcl and runs it
 proc geknee::paths::driver {plan library netlist} {
     set sides {}
+    set tied {}
     foreach stage [Active $plan] {
+        set number [dict get $stage number]
         dict for {pin level} [dict get $stage side] {
-            lappend sides s[dict get $stage number]_$pin $level
+            lappend sides s${number}_$pin $level
+            lappend tied [list u$number $pin [dict get $stage outputs]]
         }
     }
     set lines [list \
@@ -468,6 +471,7 @@ proc geknee::paths::driver {plan library netlist} {
         [list set load [dict get $plan load]] \
         [list set slews [dict get $plan slews]] \
         [list set sides $sides] \
+        [list set tied $tied] \
         [list source [geknee::path sta paths.tcl]]]
     return [join $lines \n]\n
 }
