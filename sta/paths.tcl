@@ -25,11 +25,26 @@ foreach item $tied {
     }
 }
 
+# Disable every arc that the constants hold off
+#
+# The same merge takes the slew of an arc from the path's own pin whose when
+# is false under the tied levels, so every such edge is disabled as well. The
+# count is printed for the check to read and show. Note that get_timing_edges
+# returns one list for each instance.
+set disabled 0
+foreach edge [concat {*}[get_timing_edges -of_objects [get_cells *]]] {
+    if {[$edge is_disabled_constant]} {
+        set_disable_timing $edge
+        incr disabled
+    }
+}
+
 # Report the unclocked path of each slew and input edge
 #
 # The input port has no clock, so its arrival is 0 and the path end's data
 # arrival time is the path delay. It is printed in seconds at full precision.
 puts "@@ begin"
+puts "@@ disabled $disabled"
 foreach slew $slews {
     set_input_transition $slew [get_ports $input]
     foreach edge {rise fall} {

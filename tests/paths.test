@@ -269,7 +269,7 @@ test paths-3.3 {a warning or an unparsed line in the OpenSTA output fails} -body
     list [catch {geknee::paths::parse_sta $inverter_plan "Warning: paths_cells.lib line 3, unknown attribute\n$canned"} first] $first \
         [catch {geknee::paths::parse_sta $inverter_plan [string map {"@@ path 0.5 rise 1\n" "@@ path 0.5 rise 1\nWarning: no case analysis\n"} $canned]} second] $second \
         [catch {geknee::paths::parse_sta $inverter_plan "$canned\nError: sta/paths.tcl, 12 unknown"} third] $third
-} -result {1 {path inv, OpenSTA line 1 is unparsed: Warning: paths_cells.lib line 3, unknown attribute} 1 {path inv, OpenSTA line 15 is unparsed: Warning: no case analysis} 1 {path inv, OpenSTA line 27 is unparsed: Error: sta/paths.tcl, 12 unknown}}
+} -result {1 {path inv, OpenSTA line 1 is unparsed: Warning: paths_cells.lib line 3, unknown attribute} 1 {path inv, OpenSTA line 16 is unparsed: Warning: no case analysis} 1 {path inv, OpenSTA line 28 is unparsed: Error: sta/paths.tcl, 12 unknown}}
 
 test paths-3.4 {an early end, a missing point, a second path, a wrong edge, wrong pins or a late start fail} -body {
     set start [string first "@@ path 0.5 fall" $canned]
@@ -307,6 +307,31 @@ test paths-3.6 {a tied input's slower arc leaves the next stage the slew of the 
         [near [dict get $arrivals {0.1 rise}] [expr {0.0527 + 0.0764}]] \
         [near [dict get $arrivals {0.1 fall}] [expr {0.0619 + 0.0583}]]
 } -result {1 1 1}
+
+test paths-3.7 {the path pin's slower arc of a state that the tied levels hold off leaves the next stage the path arc's slew} -body {
+    # The mux2i_1 !A1&!S arc at 0.1 ns and 0.006 pF (the inv_1 pin) gives cell_fall 0.0581 with
+    # fall_transition 0.054, and cell_rise 0.0734 with rise_transition 0.072. The inv_1 at
+    # 0.015 pF then gives cell_rise 0.0781 at 0.054 ns and cell_fall 0.0589 at 0.072 ns.
+    # The A1&!S arc would hand on 0.2468 and 0.3068 ns, and add 0.04 ns or more.
+    puts "paths: OpenSTA on a two-stage path whose pin has a slower arc in a state held off"
+    set library [file join $root tests cases paths_when.lib]
+    set plan [plan_on [dict create name when slews 0.1 load 0.015 stages [list \
+        [list [list sky130_fd_sc_hd__mux2i_1 A0 Y A1 0 S 0]] [list [list sky130_fd_sc_hd__inv_1 A Y]]]] $library]
+    set arrivals [geknee::paths::parse_sta $plan [sta_run $plan $library] disabled]
+    list [dict get [lindex [dict get $plan chosen] 0] key] $disabled \
+        [near [dict get $arrivals {0.1 rise}] [expr {0.0581 + 0.0781}]] \
+        [near [dict get $arrivals {0.1 fall}] [expr {0.0734 + 0.0589}]]
+} -result {sky130_fd_sc_hd__mux2i_1/A0-Y/!A1&!S 1 1 1}
+
+test paths-3.8 {the count of disabled edges is read, and a missing, garbled or repeated count fails} -body {
+    set count -1
+    geknee::paths::parse_sta $inverter_plan $canned count
+    list $count \
+        [catch {geknee::paths::parse_sta $inverter_plan [string map {"@@ disabled 0\n" ""} $canned]} missing] $missing \
+        [catch {geknee::paths::parse_sta $inverter_plan [string map {"@@ disabled 0" "@@ disabled -1"} $canned]} garbled] $garbled \
+        [catch {geknee::paths::parse_sta $inverter_plan [string map {"@@ done" "@@ disabled 0\n@@ done"} $canned]} repeated] $repeated \
+        [catch {geknee::paths::parse_sta $inverter_plan "@@ begin"} early] $early
+} -result {0 1 {path inv, OpenSTA line 2 is not the count of disabled edges: @@ path 0.05 rise 1} 1 {path inv, OpenSTA line 2 is not the count of disabled edges: @@ disabled -1} 1 {path inv, OpenSTA line 27 is unparsed: @@ disabled 0} 1 {path inv: the OpenSTA output ends early}}
 
 # ngspice
 

@@ -488,7 +488,13 @@ proc geknee::paths::Pins {plan} {
 }
 
 # Read the arrivals that sta/paths.tcl printed: a dict of {slew edge} -> ns
-proc geknee::paths::parse_sta {plan output} {
+#
+# The count of edges that the script disabled is put in the caller's variable
+# named by count, when one is given.
+proc geknee::paths::parse_sta {plan output {count ""}} {
+    if {$count ne ""} {
+        upvar 1 $count disabled
+    }
     set name [dict get $plan name]
     set expected [Pins $plan]
     set inverts [Inverts $plan]
@@ -502,6 +508,11 @@ proc geknee::paths::parse_sta {plan output} {
         if {$state eq "before"} {
             if {$line ne "@@ begin"} {
                 error "$where is unparsed: $line"
+            }
+            set state begun
+        } elseif {$state eq "begun"} {
+            if {![regexp {^@@ disabled (\d+)$} $line -> disabled]} {
+                error "$where is not the count of disabled edges: $line"
             }
             set state between
         } elseif {$state eq "done"} {
@@ -676,7 +687,8 @@ proc geknee::paths::check_files {library config corner folder pending} {
         Write $netlist [netlist $plan]
         Write $script [driver $plan [file normalize $library] $netlist]
         Say "OpenSTA on $name ($script)"
-        dict set arrivals $name [parse_sta $plan [geknee::run_sta $script]]
+        dict set arrivals $name [parse_sta $plan [geknee::run_sta $script] disabled]
+        Say "OpenSTA on $name disabled $disabled edge(s) that the tied levels hold off"
     }
 
     # Simulate the paths in ngspice
