@@ -162,7 +162,7 @@ proc geknee::paths::Arc {path number version} {
     if {$when ne ""} {
         append key /$when
     }
-    return [dict create cell $cell pin $pin output $output side $levels when $when key $key]
+    return [dict create cell $cell pin $pin output $output outputs $outputs side $levels when $when key $key]
 }
 
 # Arcs and cells that stand on the pending list as left out of a corner's library
@@ -454,9 +454,12 @@ proc geknee::paths::netlist {plan} {
 # Write the script that sets the variables of sta/paths.tcl and runs it
 proc geknee::paths::driver {plan library netlist} {
     set sides {}
+    set tied {}
     foreach stage [Active $plan] {
+        set number [dict get $stage number]
         dict for {pin level} [dict get $stage side] {
-            lappend sides s[dict get $stage number]_$pin $level
+            lappend sides s${number}_$pin $level
+            lappend tied [list u$number $pin [dict get $stage outputs]]
         }
     }
     set lines [list \
@@ -468,6 +471,7 @@ proc geknee::paths::driver {plan library netlist} {
         [list set load [dict get $plan load]] \
         [list set slews [dict get $plan slews]] \
         [list set sides $sides] \
+        [list set tied $tied] \
         [list source [geknee::path sta paths.tcl]]]
     return [join $lines \n]\n
 }
@@ -484,7 +488,13 @@ proc geknee::paths::Pins {plan} {
 }
 
 # Read the arrivals that sta/paths.tcl printed: a dict of {slew edge} -> ns
-proc geknee::paths::parse_sta {plan output} {
+#
+# The count of edges that the script disabled is put in the caller's variable
+# named by count, when one is given.
+proc geknee::paths::parse_sta {plan output {count ""}} {
+    if {$count ne ""} {
+        upvar 1 $count disabled
+    }
     set name [dict get $plan name]
     set expected [Pins $plan]
     set inverts [Inverts $plan]
@@ -498,6 +508,11 @@ proc geknee::paths::parse_sta {plan output} {
         if {$state eq "before"} {
             if {$line ne "@@ begin"} {
                 error "$where is unparsed: $line"
+            }
+            set state begun
+        } elseif {$state eq "begun"} {
+            if {![regexp {^@@ disabled (\d+)$} $line -> disabled]} {
+                error "$where is not the count of disabled edges: $line"
             }
             set state between
         } elseif {$state eq "done"} {
@@ -672,7 +687,8 @@ proc geknee::paths::check_files {library config corner folder pending} {
         Write $netlist [netlist $plan]
         Write $script [driver $plan [file normalize $library] $netlist]
         Say "OpenSTA on $name ($script)"
-        dict set arrivals $name [parse_sta $plan [geknee::run_sta $script]]
+        dict set arrivals $name [parse_sta $plan [geknee::run_sta $script] disabled]
+        Say "OpenSTA on $name disabled $disabled edge(s) that the tied levels hold off"
     }
 
     # Simulate the paths in ngspice
