@@ -110,11 +110,30 @@ Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from si
 | Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
-The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint or aim of the index search uses them. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of tied arcs in OpenSTA (below), which corrects OpenSTA's slews and leaves the tables alone.
+The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint or aim of the index search uses them. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of constant-disabled arcs in OpenSTA (see Timed paths), which corrects OpenSTA's slews and leaves the tables alone.
 
 The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
+### Timed paths
+
 The first timed path (`carry4`) is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF. The second (`gates8`) runs through one stage of every other cell kind in turn: inv_1, nand2_1, nor2_1, buf_1, a2111oi_1 (A1), o311ai_2 (A1), mux2i_4 (A0) and xor3_1 (A), into 0.01 pF. Both run at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
+
+OpenSTA 3.1.0, as installed, merges into an output's slew the slews of arcs that constants disable: the arcs from a tied side input, and the arcs from the path's own pin whose `when` is false under the tied levels. A stage whose disabled arc is slower would hand the next stage a slew that no waveform has. OpenSTA's change "dcalc: no slew merge for constant disabled arcs" fixes this, but the installed build predates it. `sta/paths.tcl` therefore keeps the case analysis, which selects the `when` arc of the path's pin, and disables with `set_disable_timing` every arc from a tied input to the cell's outputs and every other arc that the constants hold off, so each stage passes on the slew of the path's own arc. The check prints how many arcs it disabled on each path (64 on carry4 and 42 on gates8).
+
+The table gives the arrivals of OpenSTA before and after the disabling, on one library: the `ci` library of commit b696c21, built by `make merge JOBS=4` on 2026-12-20, timed with `bin/geknee check paths -build` on a copy of that build from commits 0f2e1ff (before, whose path code is that of b696c21) and 475acd3 (after). ngspice's delays are the same decks in both.
+
+| Path | Slew | Input edge | ngspice | OpenSTA before | Error before | OpenSTA after | Error after |
+|---|---|---|---|---|---|---|---|
+| carry4 | 0.05 ns | rise | 0.9854 ns | 1.0030 ns | 1.79% | 1.0027 ns | 1.75% |
+| carry4 | 0.05 ns | fall | 0.5108 ns | 0.5048 ns | 1.17% | 0.5035 ns | 1.41% |
+| carry4 | 0.5 ns | rise | 1.0028 ns | 1.0273 ns | 2.44% | 1.0269 ns | 2.40% |
+| carry4 | 0.5 ns | fall | 0.5869 ns | 0.5831 ns | 0.66% | 0.5818 ns | 0.88% |
+| gates8 | 0.05 ns | rise | 0.8230 ns | 0.8215 ns | 0.18% | 0.8127 ns | 1.24% |
+| gates8 | 0.05 ns | fall | 0.8291 ns | 0.8390 ns | 1.18% | 0.8322 ns | 0.37% |
+| gates8 | 0.5 ns | rise | 0.8590 ns | 0.8644 ns | 0.63% | 0.8582 ns | 0.09% |
+| gates8 | 0.5 ns | fall | 0.9626 ns | 0.9799 ns | 1.80% | 0.9732 ns | 1.10% |
+
+Before the arcs with a false `when` were disabled too, the mux2i_4 stage of gates8 handed xor3_1 a fall slew of 0.05784 ns instead of the 0.04355 ns of its own arc. The mapping check times netlists with no tied inputs, and the dcalc check reports single arcs at a set input slew, so neither needs the disabling.
 
 ## Mapping
 
