@@ -207,7 +207,7 @@ These stage times come from `.ci/run` on a fresh clone of commit 63ff225 with an
 
 A second run, on a fresh clone of commit 08b0c0a with everything pinned to two of the cores by `taskset -c 0,1` and no other work on the machine, stands for a 2-core machine. It ended in SIGNOFF PASS after 1,451 s (24.2 minutes): suites 115 s (558 tests), characterisation 1,184 s (2,007 s of ngspice CPU, 0.118 s a point, and an index search of 84 s), merge and own checks 19 s, and sign-off 132 s with its faults 113 s.
 
-The CI run of commit 17148ab, on a fresh clone with an empty cache and an empty HOME, 2 workers on the 8-core machine with no other run beside it, ended in SIGNOFF PASS after 1,569 s (26.2 minutes): suites 105 s (592 tests), characterisation 1,340 s (163 ngspice runs), merge and own checks 19 s, and sign-off 105 s with its six planted faults 94 s.
+The CI run of commit 17148ab, on a fresh clone with an empty cache and an empty HOME, 2 workers on the 8-core machine with no other ngspice run beside it (a cached fa_1 run of 23 s shared the machine during its suites), ended in SIGNOFF PASS after 1,569 s (26.2 minutes): suites 105 s (592 tests), characterisation 1,340 s (163 ngspice runs), merge and own checks 19 s, and sign-off 105 s with its six planted faults 94 s.
 
 The `ci` profile is sized by its candidates (N = 12 a axis) and its overlay (M = 8 a axis), which together give each arc's first deck 208 points. Both pass the deck suite's overlay coordinate test. The shipped audit, which would add 49 points an arc, runs in the `study` profile only. The characterisation above is 2,807 s of ngspice CPU, 0.165 s a point on the shared machine, which the two workers split into about 1,404 s. The rest of the stage, about 224 s, is Tcl in the parent process (the index search took 107 s of it).
 
