@@ -448,7 +448,7 @@ The first and basic sets were measured from outside the project: ``.ci/run`` on 
    * - 66
      - dfxtp_1, conb_1 and decap_3 failed only after the merged library had been removed, with messages about the shipped Liberty or the netlist.
      - moderate
-     - A sequential cell, a tie cell and a cell with no output are refused before anything is removed, in one line that names the kind, read from the kit's netlist and the cell's groups in the shipped Liberty.
+     - A sequential cell, a three-state cell (ebufn_1, whose analysis failed on its floating output), a tie cell and a cell with no output are refused before anything is removed, in one line that names the kind, read from the kit's netlist and the cell's groups in the shipped Liberty.
      - ``cli-1.18``, ``kit-shape-1`` to ``kit-shape-3``, ``cell-kind-*``
    * - 67
      - A run stopped with Ctrl-C left its run folders until ``make clean``.

@@ -402,6 +402,10 @@ test cell-kind-no-output {decap_3 and fill_1 have no signal port, and diode_2 ha
     lmap cell {decap_3 fill_1 diode_2} {geknee::cell::unsupported sky130_fd_sc_hd__$cell}
 } -result {{a cell with no output (no signal port in the kit's netlist), such as a filler or decap} {a cell with no output (no signal port in the kit's netlist), such as a filler or decap} {a cell with no output pin in the shipped Liberty, such as a filler or decap}}
 
+test cell-kind-three-state {ebufn_1 and einvp_1 have a three-state output, read from the shipped Liberty} -body {
+    lmap cell {ebufn_1 einvp_1} {geknee::cell::unsupported sky130_fd_sc_hd__$cell}
+} -result {{a three-state cell (its pin Z has three_state in the shipped Liberty)} {a three-state cell (its pin Z has three_state in the shipped Liberty)}}
+
 test cell-kind-combinational {every cell of the ci list is taken} -body {
     lmap cell [geknee::config::cells ci] {geknee::cell::unsupported $cell}
 } -result [lrepeat 10 {}]

@@ -382,19 +382,19 @@ test kit-breakpoints-text {a breakpoint that is not a number fails} -body {
 
 # Groups and pin directions
 
-test kit-shape-1 {dfxtp_1, conb_1 and decap_3 in the shipped Liberty} -body {
-    lmap cell {dfxtp_1 conb_1 decap_3} {
+test kit-shape-1 {dfxtp_1, conb_1, decap_3 and ebufn_1 in the shipped Liberty} -body {
+    lmap cell {dfxtp_1 conb_1 decap_3 ebufn_1} {
         set shape [geknee::kit::liberty_cell ${library}__$cell]
-        list [lsort -unique [dict get $shape groups]] [dict get $shape pins]
+        list [lsort -unique [dict get $shape groups]] [dict get $shape pins] [dict get $shape three_state]
     }
-} -result {{{ff leakage_power pg_pin pin} {CLK input D input Q output}} {{pg_pin pin} {HI output LO output}} {pg_pin {}}}
+} -result {{{ff leakage_power pg_pin pin} {CLK input D input Q output} {}} {{pg_pin pin} {HI output LO output} {}} {pg_pin {} {}} {{leakage_power pg_pin pin} {A input TE_B input Z output} Z}}
 
 test kit-shape-2 {a case cell gives its groups in order and every pin direction, internal included} -body {
     with_root [fake_kit [file join $scratch kinds] -liberty [list ${library}__tt_025C_1v80.lib [file join $cases kit_kinds.lib]]] {
         geknee::kit::open
         geknee::kit::liberty_cell case_latch
     }
-} -result {groups {latch pg_pin pin pin pin pin} pins {D input GATE input M0 internal Q output}}
+} -result {groups {latch pg_pin pin pin pin pin} pins {D input GATE input M0 internal Q output} three_state {}}
 
 test kit-shape-3 {a cell missing from the shipped Liberty, a garbled line and an open group fail} -body {
     with_root [fake_kit [file join $scratch kinds] -liberty [list ${library}__tt_025C_1v80.lib [file join $cases kit_kinds.lib]]] {

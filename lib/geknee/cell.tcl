@@ -50,6 +50,9 @@ proc geknee::cell::unsupported {cell} {
     if {[llength $state]} {
         return "a sequential cell (its shipped Liberty group holds [join $state {, }])"
     }
+    if {[llength [dict get $shape three_state]]} {
+        return "a three-state cell (its pin [join [dict get $shape three_state] {, }] has three_state in the shipped Liberty)"
+    }
     set directions [dict values [dict get $shape pins]]
     if {"output" ni $directions} {
         return "a cell with no output pin in the shipped Liberty, such as a filler or decap"

@@ -512,10 +512,11 @@ proc geknee::kit::CellGroup {cell} {
 # Groups and pin directions of a cell in the shipped tt_025C_1v80 file
 #
 # Returns a dict: groups (the name of each group right inside the cell group,
-# such as pin, ff or latch) and pins (pin -> direction).
+# such as pin, ff or latch), pins (pin -> direction) and three_state (the pins
+# that carry a three_state attribute).
 proc geknee::kit::liberty_cell {cell} {
     lassign [CellGroup $cell] text path
-    variable shape [dict create groups {} pins [dict create]]
+    variable shape [dict create groups {} pins [dict create] three_state {}]
     set open [Walk $text "$path cell $cell" geknee::kit::ShapeItem 1]
     if {$open} {
         error "$path: cell $cell group is not closed"
@@ -532,6 +533,8 @@ proc geknee::kit::ShapeItem {kind stack name value} {
         dict lappend shape groups $name
     } elseif {$kind eq "simple" && $path eq {cell pin} && $name eq "direction"} {
         dict set shape pins [lindex $stack 1 1] $value
+    } elseif {$kind eq "simple" && $path eq {cell pin} && $name eq "three_state"} {
+        dict lappend shape three_state [lindex $stack 1 1]
     }
 }
 

@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
