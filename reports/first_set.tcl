@@ -99,14 +99,7 @@ proc first_set::misses {file results} {
 
 # Read the record of the run
 proc first_set::run {file} {
-    set run [dict create]
-    foreach line [geknee::check::lines $file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2} {
-            error "$file: unreadable line '$line'"
-        }
-        dict set run {*}$fields
-    }
+    set run [geknee::flow::read_record $file]
     foreach name {command date commit tree wall_s jobs cores runs hits} {
         if {![dict exists $run $name]} {
             error "$file has no $name line"

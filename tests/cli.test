@@ -418,6 +418,14 @@ test cli-3.8 {merge says how many cells the library held before the run and hold
     set results
 } -result {0 {geknee: merged 2 cell(s); there was no library before this run, and it holds 2 now} 0 {geknee: merged 2 cell(s); the library held 2 cell(s) before this run and holds 2 now} 0 {geknee: merged 2 cell(s); the library held 10 cell(s) before this run and holds 2 now}}
 
+test cli-3.9 {merge refuses a garbled record of the run in one line} -body {
+    file delete -force $build
+    set out [file join $build ci lib tt_025C_1v80]
+    fake_run $out {written written written written written}
+    spit [file join $out run.tsv] "cores 2\nlibrary_cells_before\t10\n"
+    one_line [geknee merge -build $build]
+} -match glob -result {1 1 1 0 {geknee: */build/ci/lib/tt_025C_1v80/run.tsv: unreadable line 'cores 2'}}
+
 # Provenance
 
 # Run git in a scratch checkout

@@ -533,6 +533,19 @@ proc geknee::flow::cell_count {library} {
     return [regexp -all -line {^\s*cell\s*\(} [geknee::pool::slurp $library]]
 }
 
+# Read the record of a run, a name and a value a line, into a dict
+proc geknee::flow::read_record {file} {
+    set run [dict create]
+    foreach line [geknee::check::lines $file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2} {
+            error "$file: unreadable line '$line'"
+        }
+        dict set run {*}$fields
+    }
+    return $run
+}
+
 # Count the arcs of a run by status
 proc geknee::flow::arc_counts {file} {
     set counts [dict create written 0 miss 0 failed 0]
@@ -731,11 +744,9 @@ proc geknee::flow::run_merge {corner profile} {
     set before [cell_count $target]
     set record [file join $out run.tsv]
     if {[file exists $record]} {
-        foreach line [geknee::check::lines $record] {
-            lassign [split $line \t] name value
-            if {$name eq "library_cells_before"} {
-                set before $value
-            }
+        set run [read_record $record]
+        if {[dict exists $run library_cells_before]} {
+            set before [dict get $run library_cells_before]
         }
     }
     geknee::liberty::merge $target $files \

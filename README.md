@@ -118,7 +118,7 @@ The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` fro
 
 The first timed path (`carry4`) is clkinv_8 driving four fa_1 carry stages (CIN to COUT, with A and B held unequal in alternating states) into 0.01 pF. The second (`gates8`) runs through one stage of every other cell kind in turn: inv_1, nand2_1, nor2_1, buf_1, a2111oi_1 (A1), o311ai_2 (A1), mux2i_4 (A0) and xor3_1 (A), into 0.01 pF. Both run at input slews of 0.05 and 0.5 ns and both input edges. ngspice simulates it at transistor level from `decks/path.sp`, and OpenSTA times it with the side inputs held by `set_case_analysis` and no wire load (`sta/paths.tcl`). Each stage lists versions in order of preference. When an arc of a stage stands on the pending list as a miss (or its cell as absent from the library), the check times the next version (the other side state, or the input ramp driving the next stage directly) and names the arc it went around and the row that left it out. An arc that the library lacks with no such row fails the check, and so does a path with no complete version.
 
-OpenSTA 3.1.0, as installed, merges into an output's slew the slews of arcs that constants disable: the arcs from a tied side input, and the arcs from the path's own pin whose `when` is false under the tied levels. A stage whose disabled arc is slower would hand the next stage a slew that no waveform has. OpenSTA's change "dcalc: no slew merge for constant disabled arcs" fixes this, but the installed build predates it. `sta/paths.tcl` therefore keeps the case analysis, which selects the `when` arc of the path's pin, and disables with `set_disable_timing` every arc from a tied input to the cell's outputs and every other arc that the constants hold off, so each stage passes on the slew of the path's own arc. The check prints how many arcs it disabled on each path (64 on carry4 and 42 on gates8).
+OpenSTA 3.1.0, as installed, merges into an output's slew the slews of arcs that constants disable: the arcs from a tied side input, and the arcs from the path's own pin whose `when` is false under the tied levels. A stage whose disabled arc is slower would hand the next stage a slew that no waveform has. OpenSTA's change "dcalc: no slew merge for constant disabled arcs" fixes this, but the installed build predates it. `sta/paths.tcl` therefore keeps the case analysis, which selects the `when` arc of the path's pin, and disables with `set_disable_timing` every arc from a tied input to the cell's outputs and every other arc that the constants hold off, so each stage passes on the slew of the path's own arc. The check prints how many arcs it disabled on each path (64 on carry4 and 42 on gates8 in the CI run of commit d11f8c8).
 
 The table gives the arrivals of OpenSTA before and after the disabling, on one library: the `ci` library of commit b696c21, built by `make merge JOBS=4` on 2026-12-20, timed with `bin/geknee check paths -build` on a copy of that build from commits 0f2e1ff (before, whose path code is that of b696c21) and 475acd3 (after). ngspice's delays are the same decks in both.
 
@@ -133,7 +133,7 @@ The table gives the arrivals of OpenSTA before and after the disabling, on one l
 | gates8 | 0.5 ns | rise | 0.8590 ns | 0.8644 ns | 0.63% | 0.8582 ns | 0.09% |
 | gates8 | 0.5 ns | fall | 0.9626 ns | 0.9799 ns | 1.80% | 0.9732 ns | 1.10% |
 
-Before the arcs with a false `when` were disabled too, the mux2i_4 stage of gates8 handed xor3_1 a fall slew of 0.05784 ns instead of the 0.04355 ns of its own arc. The mapping check times netlists with no tied inputs, and the dcalc check reports single arcs at a set input slew, so neither needs the disabling.
+Before the arcs with a false `when` were disabled too (commit 6ea375a, on the same library), the mux2i_4 stage of gates8 handed xor3_1 a fall slew of 0.05784 ns instead of the 0.04355 ns of its own arc. The mapping check times netlists with no tied inputs, and the dcalc check reports single arcs at a set input slew, so neither needs the disabling.
 
 ## Mapping
 
