@@ -12,6 +12,9 @@ namespace eval geknee::deck {
     variable window_base 0.5
     variable window_per_maxload 5.0
 
+    # Clash guard of an overlay coordinate, as a share of it
+    variable guard 1e-4
+
     variable version ""
     variable hashes [dict create]
 }
@@ -139,20 +142,48 @@ proc geknee::deck::point_sets {arc profile} {
     return [dict merge $range $sets]
 }
 
-# Coordinates of a list within 0.01% of an overlay coordinate
+# Coordinates of a list within the clash guard (0.01%) of an overlay coordinate
 #
 # Points are written with six significant digits, so a coordinate that
 # differs only in the last digits is the same point.
 proc geknee::deck::clashes {values overlay} {
+    variable guard
     set found {}
     foreach value $values {
         foreach coordinate $overlay {
-            if {abs($value - $coordinate) <= 1e-4 * abs($coordinate)} {
+            if {abs($value - $coordinate) <= $guard * abs($coordinate)} {
                 lappend found [num $value]
             }
         }
     }
     return [lsort -real -unique $found]
+}
+
+# Move a coordinate between two breakpoints off the overlay
+#
+# A coordinate within the guard of an overlay coordinate goes toward the lower
+# breakpoint, to one guard width past the guard's edge (two guard widths below
+# the overlay coordinate): one guard width from the coordinate itself could
+# leave it on the edge, which still clashes, and six-digit rounding could take
+# it back in. Returns the coordinate, moved or not, and whether it moved.
+proc geknee::deck::off_overlay {value overlay low high} {
+    variable guard
+    set clash [clashes [list $value] $overlay]
+    if {[llength $clash] == 0} {
+        return [list $value 0]
+    }
+    foreach coordinate $overlay {
+        if {abs($value - $coordinate) <= $guard * abs($coordinate)} {
+            set moved [num [expr {$coordinate * (1.0 - 2.0 * $guard)}]]
+        }
+    }
+    if {!($moved > $low && $moved < $high)} {
+        error "the centre $value of $low and $high would leave its interval when moved off the overlay"
+    }
+    if {[llength [clashes [list $moved] $overlay]]} {
+        error "the centre $value of $low and $high still clashes when moved to $moved"
+    }
+    return [list $moved 1]
 }
 
 # All grid points of two axes

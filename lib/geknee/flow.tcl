@@ -111,17 +111,42 @@ proc geknee::flow::find_critical {statesVar key} {
 
 # Characterise cells at one corner in one profile
 #
-# Returns a dict: arcs (key -> state), failed (count). Writes the per-cell
-# Liberty, the misses file, the arc list and the overlay samples.
+# Each phase takes the arcs' states and returns them. Returns a dict: arcs
+# (key -> state), failed (count). Writes the per-cell Liberty, the misses
+# file, the arc list and the overlay samples.
 proc geknee::flow::characterise {cells corner profile_name} {
-    variable band_rounds
     set profile [geknee::config::profile $profile_name]
-    set corner_info [geknee::config::corner $corner]
-    set header [geknee::kit::header [dict get $corner_info liberty]]
+    set header [geknee::kit::header [dict get [geknee::config::corner $corner] liberty]]
     set out [out_dir $profile_name $corner]
     file mkdir [file join $out cells] [file join $out overlay]
 
-    # Analyse the cells
+    lassign [analyse $cells $corner $profile $header] infos states
+    set states [run_first_decks $states $corner $profile]
+    set states [run_band_decks $states $corner]
+    set states [search $states]
+    set states [run_follow_ups $states $corner]
+    set states [validate $states $profile]
+
+    write_results $out $infos $states $header $corner $profile_name
+    set failed [llength [lmap state [dict values $states] {
+        expr {[dict get $state status] eq "failed" ? 1 : [continue]}
+    }]]
+    return [dict create arcs $states failed $failed]
+}
+
+# Keys of the arcs that simulated and parsed without a failure
+proc geknee::flow::sound {states} {
+    set keys {}
+    dict for {key state} $states {
+        if {[llength [dict get $state failures]] == 0} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# Analyse the cells; returns the cells' infos and the arcs' first states
+proc geknee::flow::analyse {cells corner profile header} {
     set infos [dict create]
     set states [dict create]
     foreach cell $cells {
@@ -134,8 +159,11 @@ proc geknee::flow::characterise {cells corner profile_name} {
                 samples [dict create] failures {} decks {} slews [dict get $sets candidate_slews]]
         }
     }
+    return [list $infos $states]
+}
 
-    # Simulate candidates, overlay and shipped points
+# Simulate the candidates, the overlay and the shipped points of every arc
+proc geknee::flow::run_first_decks {states corner profile} {
     set jobs {}
     dict for {key state} $states {
         set sets [dict get $state sets]
@@ -147,14 +175,16 @@ proc geknee::flow::characterise {cells corner profile_name} {
         lappend jobs [list $key [geknee::deck::unique $points] $overlay]
     }
     simulate states $corner $jobs "first decks"
+    return $states
+}
 
-    # Refine the critical bands
+# Add band midpoints where a critical band holds too few slews, in at most band_rounds decks
+proc geknee::flow::run_band_decks {states corner} {
+    variable band_rounds
     for {set round 1} {$round <= $band_rounds} {incr round} {
         set jobs {}
-        dict for {key state} $states {
-            if {[llength [dict get $state failures]]} {
-                continue
-            }
+        foreach key [sound $states] {
+            set state [dict get $states $key]
             set loads [dict get $state sets candidate_loads]
             set critical [find_critical states $key]
             set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
@@ -165,17 +195,15 @@ proc geknee::flow::characterise {cells corner profile_name} {
         }
         simulate states $corner $jobs "band decks, round $round"
     }
+    return $states
+}
 
-    # Choose each index and fill its breakpoints
-    set jobs {}
+# Choose each sound arc's index on its candidate grid
+proc geknee::flow::search {states} {
+    set keys [sound $states]
     set searched 0
-    set searches [llength [lmap state [dict values $states] {
-        expr {[llength [dict get $state failures]] ? [continue] : 1}
-    }]]
-    dict for {key state} $states {
-        if {[llength [dict get $state failures]]} {
-            continue
-        }
+    foreach key $keys {
+        set state [dict get $states $key]
         set start [clock milliseconds]
         set loads [dict get $state sets candidate_loads]
         set critical [find_critical states $key]
@@ -183,22 +211,41 @@ proc geknee::flow::characterise {cells corner profile_name} {
         set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
         dict set states $key choice $choice
         incr searched
-        say [format "index search: %d/%d arcs (%s, %dx%d%s, %.1f s)" $searched $searches $key \
+        say [format "index search: %d/%d arcs (%s, %dx%d%s, %.1f s)" $searched [llength $keys] $key \
             [llength [dict get $choice index_1]] [llength [dict get $choice index_2]] \
             [expr {[dict get $choice met] ? "" : ", aim not met"}] \
             [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+    return $states
+}
+
+# Simulate the breakpoints of each chosen index that have no sample yet
+proc geknee::flow::run_follow_ups {states corner} {
+    set jobs {}
+    foreach key [sound $states] {
+        set state [dict get $states $key]
+        set choice [dict get $state choice]
         set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
         if {[llength $missing]} {
             lappend jobs [list $key $missing]
         }
     }
     simulate states $corner $jobs "follow-up decks"
+    return $states
+}
 
-    # Validate on the overlay
-    set failed 0
+# Decide whether an arc is written: its overlay within the bound and its search met the aim
+proc geknee::flow::verdict {validation choice} {
+    if {[dict get $validation worst] <= 1.0 && [dict get $choice met]} {
+        return written
+    }
+    return miss
+}
+
+# Validate each arc's tables on the overlay and decide its status
+proc geknee::flow::validate {states profile} {
     dict for {key state} $states {
         if {[llength [dict get $state failures]]} {
-            incr failed
             dict set states $key status failed
             set failures [dict get $state failures]
             foreach failure [lrange $failures 0 4] {
@@ -217,19 +264,13 @@ proc geknee::flow::characterise {cells corner profile_name} {
         set validation [geknee::optimise::validate $tables $samples $overlay]
         dict set states $key tables $tables
         dict set states $key validation $validation
-        if {[dict get $validation worst] <= 1.0 && [dict get $choice met]} {
-            dict set states $key status written
-        } else {
-            dict set states $key status miss
-        }
+        dict set states $key status [verdict $validation $choice]
         if {[dict get $profile audit]} {
             set shipped [geknee::optimise::tables $samples [dict get $sets shipped_slews] [dict get $sets shipped_loads]]
             dict set states $key audit [geknee::optimise::validate $shipped $samples $overlay]
         }
     }
-
-    write_results $out $infos $states $header $corner $profile_name
-    return [dict create arcs $states failed $failed]
+    return $states
 }
 
 # Error in percent of the larger of |SPICE| and 40 ps, from a share of the bound
