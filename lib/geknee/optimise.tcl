@@ -378,3 +378,69 @@ proc geknee::optimise::validate {tables samples overlay} {
     variable bound_ns
     return [assess $tables $samples $overlay $bound_pct $bound_ns]
 }
+
+# Centres of every cell of an index, moved off the overlay coordinates
+#
+# A centre is the geometric midpoint of two neighbouring index_1 breakpoints
+# crossed with that of two neighbouring index_2 breakpoints. A midpoint within
+# the clash guard of an overlay coordinate is moved off it, so no centre is an
+# overlay point. Returns a dict: points (each {slew load}), moved (the
+# centres with a moved coordinate on either axis) and moved_points (those
+# centres).
+proc geknee::optimise::centres {index_1 index_2 overlay_slews overlay_loads} {
+    foreach axis {1 2} index [list $index_1 $index_2] overlay [list $overlay_slews $overlay_loads] {
+        set index [lsort -real -unique $index]
+        if {[llength $index] < 2} {
+            error "an index of [llength $index] breakpoint(s) on axis $axis has no cell"
+        }
+        set mids($axis) {}
+        foreach low [lrange $index 0 end-1] high [lrange $index 1 end] {
+            lappend mids($axis) [geknee::deck::off_overlay [geknee::deck::midpoint $low $high] $overlay $low $high]
+        }
+    }
+    set points {}
+    set moved {}
+    foreach slew $mids(1) {
+        foreach load $mids(2) {
+            set point [list [lindex $slew 0] [lindex $load 0]]
+            lappend points $point
+            if {[lindex $slew 1] || [lindex $load 1]} {
+                lappend moved $point
+            }
+        }
+    }
+    return [dict create points $points moved [llength $moved] moved_points $moved]
+}
+
+# Judge an index's tables at its centres with the aim
+#
+# Returns the dict of assess (worst, point, kind, value, spice, median,
+# scores) with met (1 when every centre meets the aim) and misses (the
+# centres that do not, in the order given).
+proc geknee::optimise::judge_centres {samples index_1 index_2 centres} {
+    variable aim_pct
+    variable aim_ns
+    set tables [tables $samples $index_1 $index_2]
+    set result [assess $tables $samples $centres $aim_pct $aim_ns]
+    set misses {}
+    foreach point $centres score [dict get $result scores] {
+        if {$score > 1.0} {
+            lappend misses $point
+        }
+    }
+    return [dict merge $result [dict create met [expr {[llength $misses] == 0}] misses $misses]]
+}
+
+# Add the slew and load of each missed centre to the candidate axes
+#
+# Returns a dict: slews and loads (the larger axes), and the slews and loads
+# that were added.
+proc geknee::optimise::promote {slews loads misses} {
+    set added_slews [lsort -real -unique [lmap point $misses {lindex $point 0}]]
+    set added_loads [lsort -real -unique [lmap point $misses {lindex $point 1}]]
+    set added_slews [lmap slew $added_slews {expr {$slew in $slews ? [continue] : $slew}}]
+    set added_loads [lmap load $added_loads {expr {$load in $loads ? [continue] : $load}}]
+    return [dict create slews [lsort -real [concat $slews $added_slews]] \
+        loads [lsort -real [concat $loads $added_loads]] \
+        added_slews $added_slews added_loads $added_loads]
+}
