@@ -143,7 +143,7 @@ test cli-1.14 {a stray word is one line} -body {
 
 test cli-1.15 {a check with no name or an unknown name is one line} -body {
     list [one_line [geknee check]] [one_line [geknee check nothing]]
-} -result {{1 1 1 0 {geknee: check needs a name (arcs, bands, gates, mapping, misses, paths, unseen)}} {1 1 1 0 {geknee: unknown check 'nothing' (known: arcs, bands, gates, mapping, misses, paths, unseen)}}}
+} -result {{1 1 1 0 {geknee: check needs a name (arcs, bands, centres, gates, mapping, misses, paths, unseen)}} {1 1 1 0 {geknee: unknown check 'nothing' (known: arcs, bands, centres, gates, mapping, misses, paths, unseen)}}}
 
 test cli-1.16 {help prints the usage on stdout with exit 0} -body {
     lassign [geknee help] status output errors

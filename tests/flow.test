@@ -93,7 +93,7 @@ test flow-2.3 {unknown subcommands, checks and options are refused} -body {
     list [geknee::flow::main {frobnicate}] [geknee::flow::main {check nothing}] \
         [geknee::flow::main {characterise -speed 2}]
 } -errorOutput "geknee: unknown command 'frobnicate'; run geknee help for the usage
-geknee: unknown check 'nothing' (known: arcs, bands, gates, mapping, misses, paths, unseen)
+geknee: unknown check 'nothing' (known: arcs, bands, centres, gates, mapping, misses, paths, unseen)
 geknee: unknown option '-speed' for characterise; run geknee help for the usage
 " -result {1 1 1}
 
@@ -155,5 +155,102 @@ test flow-4.3 {overlay points of a first deck are simulated with its candidates,
     regexp {compose loads values ([^\n]*)} [lindex $::clash_decks 0] -> loads
     list $result [llength $::clash_decks] $slews $loads
 } -result {ok 1 {1e-11 5e-11 1.33352e-11} {5e-16 5e-16 5.9e-16}}
+
+# Run the centre phase on one made-up arc, with the simulator replaced by a surface
+set plane_arc [dict create cell sky130_fd_sc_hd__clkinv_8 pin A output Y side {} sense negative_unate \
+    when "" key sky130_fd_sc_hd__clkinv_8/A-Y]
+proc surface {points bump} {
+    set samples [dict create]
+    foreach point $points {
+        lassign $point s c
+        set key [geknee::optimise::key $s $c]
+        set d [expr {0.05 + 0.2 * $s + 3.0 * $c}]
+        set t [expr {0.02 + 0.5 * $s + 5.0 * $c}]
+        set fall [expr {0.9 * $d * ($key eq $bump ? 1.05 : 1.0)}]
+        dict set samples $key [dict create cell_rise $d cell_fall $fall rise_transition $t \
+            fall_transition [expr {0.8 * $t}]]
+    }
+    return $samples
+}
+proc centre_run {bump {judge ""}} {
+    set slews {0.01 0.1 0.5 1}
+    set loads {0.001 0.0316228 0.1}
+    set samples [surface [geknee::deck::grid $slews $loads] $bump]
+    set choice [geknee::optimise::choose $samples $slews $loads 0.1]
+    set sets [dict create overlay_slews {0.0133 0.75} overlay_loads {0.0015 0.05}]
+    set states [dict create k [dict create arc $::plane_arc sets $sets samples $samples failures {} \
+        decks {} slews $slews loads $loads choice $choice first_choice $choice]]
+    set ::surface_bump $bump
+    rename geknee::flow::simulate geknee::flow::Simulate
+    proc geknee::flow::simulate {statesVar corner jobs label} {
+        upvar $statesVar states
+        foreach job $jobs {
+            lassign $job key points
+            dict set states $key samples [dict merge [dict get $states $key samples] [surface $points $::surface_bump]]
+            extend states $key decks [list [list $label [llength $points]]]
+        }
+    }
+    if {$judge ne ""} {
+        rename geknee::optimise::judge_centres geknee::optimise::Judge
+        proc geknee::optimise::judge_centres {samples index_1 index_2 centres} $judge
+    }
+    try {
+        return [dict get [geknee::flow::run_centre_decks $states tt_025C_1v80] k]
+    } finally {
+        rename geknee::flow::simulate {}
+        rename geknee::flow::Simulate geknee::flow::simulate
+        if {$judge ne ""} {
+            rename geknee::optimise::judge_centres {}
+            rename geknee::optimise::Judge geknee::optimise::judge_centres
+        }
+    }
+}
+
+# The plane has no critical ramp, so the second search starts from the range ends alone
+test flow-6.1 {a centre that misses the aim is promoted, searched again and judged in a second centre deck} -body {
+    set state [centre_run {0.316228 0.01}]
+    set centre [dict get $state centre]
+    list [lmap deck [dict get $state decks] {lindex $deck 0}] [dict get $centre decks] [dict get $centre simulated] \
+        [dict get $centre moved] [dict get $centre first misses] [dict get $centre check met] \
+        [dict get $state choice index_1] [dict get $state choice index_2] [dict get $state first_choice index_1]
+} -result {{{centre decks, round 1} {promoted rows and columns, round 1} {centre decks, round 2}} 2 6 0 {{0.316228 0.01}} 1 {0.01 0.316228 1} {0.001 0.01 0.1} {0.01 0.1 1}}
+
+test flow-6.2 {an arc judged every time runs at most three centre decks, a limit by count, and is a miss naming its worst centre} -body {
+    # Every centre deck misses at its first centre, whatever the surface
+    set ::judged 0
+    set state [centre_run none {
+        incr ::judged
+        set result [geknee::optimise::Judge $samples $index_1 $index_2 $centres]
+        dict merge $result [dict create met 0 misses [lrange $centres 0 0] worst 1.5 point [lindex $centres 0]]
+    }]
+    set centre [dict get $state centre]
+    set validation [dict create worst 0.5 point {0.1 0.01} kind cell_rise value 0.1 spice 0.1]
+    list $::judged [dict get $centre decks] [dict get $centre check met] \
+        [geknee::flow::verdict $validation [dict get $state choice] [dict get $centre check]] \
+        [string match "6.00% (*) at [join [dict get $centre check point] " ns, "] pF on *, the worst centre of centre deck 3, over the aim*" \
+            [geknee::flow::miss_text $validation [dict get $state choice] $centre]]
+} -result {3 3 0 miss 1}
+
+test flow-6.3 {an arc is written at exactly the bound, and missed just past it, after a centre miss or a search out of candidates} -body {
+    set met [dict create met 1]
+    set missed [dict create met 0]
+    lmap case [list [list 1.0 $met $met] [list 1.0000001 $met $met] [list 1.0 $met $missed] \
+        [list 1.0 $missed $met] [list 0.5 $met ""]] {
+        lassign $case worst choice check
+        geknee::flow::verdict [dict create worst $worst] $choice $check
+    }
+} -result {written miss miss miss miss}
+
+test flow-6.4 {a miss's text starts with its error in percent, whichever reasons it has} -body {
+    set over [dict create worst 1.1 point {0.1 0.01} kind cell_fall value 0.105 spice 0.1]
+    set under [dict create worst 0.5 point {0.2 0.02} kind rise_transition value 0.1 spice 0.1]
+    set check [dict create met 0 worst 1.2 point {0.3 0.03} kind cell_rise value 0.1048 spice 0.1]
+    set centre [dict create decks 2 check $check]
+    set good [dict create decks 1 check [dict create met 1]]
+    lmap case [list [list $over 1 $good] [list $under 1 $centre] [list $under 0 $good] [list $over 0 $centre]] {
+        lassign $case validation met centre
+        regexp -inline {^[0-9.]+%} [geknee::flow::miss_text $validation [dict create met $met] $centre]
+    }
+} -result {5.50% 4.80% 2.50% 5.50%}
 
 cleanupTests

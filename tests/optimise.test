@@ -271,4 +271,79 @@ test optimise-6.2 {a bend of exactly half the peak widens the band on either sid
         [dict get $critical ramps] [dict get $critical bands]
 } -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
 
+# A plane with one bump of 5% on cell_fall at the point {0.316228 0.01}, which
+# is no candidate: the candidates all meet the aim, and the bump is a centre
+# of the plane's index. Next to it, interpolation carries at most about three
+# quarters of the bump, under the aim. At the bump the table is 0.05 / 1.05 of
+# SPICE off, a score of 1.25 / 1.05 = 1.190 against the aim.
+set bump_point {0.316228 0.01}
+proc bumped {points} {
+    set samples [samples [list] [list] {} {}]
+    foreach point $points {
+        lassign $point s c
+        set d [expr {0.05 + 0.2 * $s + 3.0 * $c}]
+        set t [expr {0.02 + 0.5 * $s + 5.0 * $c}]
+        set fall [expr {0.9 * $d * ([geknee::optimise::key {*}$point] eq $::bump_point ? 1.05 : 1.0)}]
+        dict set samples [geknee::optimise::key {*}$point] \
+            [dict create cell_rise $d cell_fall $fall rise_transition $t fall_transition [expr {0.8 * $t}]]
+    }
+    return $samples
+}
+set bump_slews {0.01 0.1 0.5 1}
+set bump_loads {0.001 0.0316228 0.1}
+set bump_overlay {{0.0133 0.75} {0.0015 0.05}}
+
+test optimise-8.1 {a centre that misses the aim adds its slew and load, and the search on the larger grid holds it} -body {
+    set samples [bumped [geknee::deck::grid $bump_slews $bump_loads]]
+    set choice [geknee::optimise::choose $samples $bump_slews $bump_loads 0.1]
+    set found [geknee::optimise::centres [dict get $choice index_1] [dict get $choice index_2] {*}$bump_overlay]
+    set samples [dict merge $samples [bumped [dict get $found points]]]
+    set check [geknee::optimise::judge_centres $samples [dict get $choice index_1] [dict get $choice index_2] \
+        [dict get $found points]]
+    set grown [geknee::optimise::promote $bump_slews $bump_loads [dict get $check misses]]
+    set samples [dict merge $samples [bumped [geknee::deck::grid [dict get $grown slews] [dict get $grown loads]]]]
+    set again [geknee::optimise::choose $samples [dict get $grown slews] [dict get $grown loads] 0.1]
+    set found_again [geknee::optimise::centres [dict get $again index_1] [dict get $again index_2] {*}$bump_overlay]
+    set samples [dict merge $samples [bumped [dict get $found_again points]]]
+    set check_again [geknee::optimise::judge_centres $samples [dict get $again index_1] [dict get $again index_2] \
+        [dict get $found_again points]]
+    list [dict get $choice index_1] [dict get $choice index_2] [dict get $choice met] \
+        [dict get $found points] [dict get $check met] [dict get $check misses] [dict get $check kind] \
+        [format %.3f [dict get $check worst]] [dict get $grown added_slews] [dict get $grown added_loads] \
+        [dict get $again index_1] [dict get $again index_2] [dict get $again met] [dict get $check_again met]
+} -result {{0.01 0.1 1} {0.001 0.1} 1 {{0.0316228 0.01} {0.316228 0.01}} 0 {{0.316228 0.01}} cell_fall 1.190 0.316228 0.01 {0.01 0.1 0.316228 0.5 1} {0.001 0.01 0.1} 1 1}
+
+test optimise-8.2 {a centre scored just past the aim misses and one just under it meets, in both orders} -body {
+    set samples [bumped [geknee::deck::grid {0.01 1} {0.001 0.1}]]
+    # The plane gives the centre's cell_fall exactly, so a SPICE value 4% off scores 1
+    set centres {{0.1 0.01} {0.0316228 0.00316228}}
+    set plane [expr {0.9 * (0.05 + 0.2 * 0.1 + 3.0 * 0.01)}]
+    set results {}
+    foreach factor {1.0401 1.0399} {
+        foreach order [list $centres [lreverse $centres]] {
+            set planted [dict merge $samples [bumped $centres]]
+            dict set planted {0.1 0.01} cell_fall [expr {$plane / $factor}]
+            set check [geknee::optimise::judge_centres $planted {0.01 1} {0.001 0.1} $order]
+            lappend results [dict get $check met] [dict get $check misses] [dict get $check point]
+        }
+    }
+    set results
+} -result {0 {{0.1 0.01}} {0.1 0.01} 0 {{0.1 0.01}} {0.1 0.01} 1 {} {0.1 0.01} 1 {} {0.1 0.01}}
+
+test optimise-8.3 {promotion adds only the slews and loads that are new, each once} -body {
+    geknee::optimise::promote {0.01 0.1 1} {0.001 0.1} {{0.316228 0.01} {0.316228 0.0316228} {0.1 0.01}}
+} -result {slews {0.01 0.1 0.316228 1} loads {0.001 0.01 0.0316228 0.1} added_slews 0.316228 added_loads {0.01 0.0316228}}
+
+test optimise-8.4 {centres cross the midpoints of both axes, and an index of one breakpoint has none} -body {
+    list [dict get [geknee::optimise::centres {0.01 0.1 1} {0.001 0.1} {0.0133 0.75} {0.0015 0.05}] points] \
+        [catch {geknee::optimise::centres {0.01} {0.001 0.1} {0.0133 0.75} {0.0015 0.05}}]
+} -result {{{0.0316228 0.01} {0.316228 0.01}} 1}
+
+test optimise-8.5 {judging centres needs a sample at each centre and at each breakpoint} -body {
+    set samples [bumped [geknee::deck::grid {0.01 1} {0.001 0.1}]]
+    list [catch {geknee::optimise::judge_centres $samples {0.01 1} {0.001 0.1} {{0.1 0.01}}}] \
+        [catch {geknee::optimise::judge_centres $samples {0.01 0.5 1} {0.001 0.1} {{0.1 0.01}}}] \
+        [catch {geknee::optimise::judge_centres $samples {0.01 1} {0.001 0.1} {}}]
+} -result {1 1 1}
+
 cleanupTests

@@ -4,6 +4,9 @@ namespace eval geknee::flow {
     # Extra decks an arc may get for its critical band
     variable band_rounds 2
 
+    # Centre decks an arc may get, a limit by count
+    variable centre_rounds 3
+
     # Folder of the profiles' results
     variable build ""
 
@@ -104,7 +107,7 @@ proc geknee::flow::find_critical {statesVar key} {
     upvar $statesVar states
     set state [dict get $states $key]
     set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] \
-        [dict get $state sets candidate_loads]]
+        [dict get $state loads]]
     dict set states $key critical $critical
     return $critical
 }
@@ -125,6 +128,7 @@ proc geknee::flow::characterise {cells corner profile_name} {
     set states [run_band_decks $states $corner]
     set states [search $states]
     set states [run_follow_ups $states $corner]
+    set states [run_centre_decks $states $corner]
     set states [validate $states $profile]
 
     write_results $out $infos $states $header $corner $profile_name
@@ -156,7 +160,8 @@ proc geknee::flow::analyse {cells corner profile header} {
         foreach arc [dict get $info arcs] {
             set sets [geknee::deck::point_sets $arc $profile]
             dict set states [dict get $arc key] [dict create arc $arc sets $sets header $header \
-                samples [dict create] failures {} decks {} slews [dict get $sets candidate_slews]]
+                samples [dict create] failures {} decks {} slews [dict get $sets candidate_slews] \
+                loads [dict get $sets candidate_loads]]
         }
     }
     return [list $infos $states]
@@ -185,7 +190,7 @@ proc geknee::flow::run_band_decks {states corner} {
         set jobs {}
         foreach key [sound $states] {
             set state [dict get $states $key]
-            set loads [dict get $state sets candidate_loads]
+            set loads [dict get $state loads]
             set critical [find_critical states $key]
             set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
             if {[llength $added]} {
@@ -198,18 +203,23 @@ proc geknee::flow::run_band_decks {states corner} {
     return $states
 }
 
-# Choose each sound arc's index on its candidate grid
-proc geknee::flow::search {states} {
-    set keys [sound $states]
+# Choose the index of each sound arc, or of the arcs named, on its candidate grid
+proc geknee::flow::search {states {keys all}} {
+    if {$keys eq "all"} {
+        set keys [sound $states]
+    }
     set searched 0
     foreach key $keys {
         set state [dict get $states $key]
         set start [clock milliseconds]
-        set loads [dict get $state sets candidate_loads]
         set critical [find_critical states $key]
         dict set states $key coverage [geknee::optimise::coverage $critical [dict get $state slews]]
-        set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] $loads [dict get $critical median]]
+        set choice [geknee::optimise::choose [dict get $state samples] [dict get $state slews] \
+            [dict get $state loads] [dict get $critical median]]
         dict set states $key choice $choice
+        if {![dict exists $state first_choice]} {
+            dict set states $key first_choice $choice
+        }
         incr searched
         say [format "index search: %d/%d arcs (%s, %dx%d%s, %.1f s)" $searched [llength $keys] $key \
             [llength [dict get $choice index_1]] [llength [dict get $choice index_2]] \
@@ -220,9 +230,12 @@ proc geknee::flow::search {states} {
 }
 
 # Simulate the breakpoints of each chosen index that have no sample yet
-proc geknee::flow::run_follow_ups {states corner} {
+proc geknee::flow::run_follow_ups {states corner {keys all}} {
+    if {$keys eq "all"} {
+        set keys [sound $states]
+    }
     set jobs {}
-    foreach key [sound $states] {
+    foreach key $keys {
         set state [dict get $states $key]
         set choice [dict get $state choice]
         set missing [geknee::optimise::unsampled [dict get $state samples] [dict get $choice index_1] [dict get $choice index_2]]
@@ -234,9 +247,101 @@ proc geknee::flow::run_follow_ups {states corner} {
     return $states
 }
 
-# Decide whether an arc is written: its overlay within the bound and its search met the aim
-proc geknee::flow::verdict {validation choice} {
-    if {[dict get $validation worst] <= 1.0 && [dict get $choice met]} {
+# Check each chosen index at the centres of its cells, in at most centre_rounds decks an arc
+#
+# An arc whose search met the aim gets a centre deck. When a centre misses the
+# aim, its slew and load join the candidate axes, the new rows and columns are
+# simulated, and the search runs again from the start on the larger grid.
+proc geknee::flow::run_centre_decks {states corner} {
+    variable centre_rounds
+    set open {}
+    foreach key [dict keys $states] {
+        dict set states $key centre [dict create decks 0 simulated 0 moved 0 check {} first {}]
+        if {[llength [dict get $states $key failures]] == 0 && [dict get $states $key choice met]} {
+            lappend open $key
+        }
+    }
+    for {set round 1} {$round <= $centre_rounds && [llength $open]} {incr round} {
+
+        # Simulate the centres that no deck of the arc has simulated
+        set jobs {}
+        foreach key $open {
+            set state [dict get $states $key]
+            set choice [dict get $state choice]
+            set sets [dict get $state sets]
+            set found [geknee::optimise::centres [dict get $choice index_1] [dict get $choice index_2] \
+                [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
+            set points [dict get $found points]
+            set samples [dict get $state samples]
+            set new [lmap point $points {
+                expr {[dict exists $samples [geknee::optimise::key {*}$point]] ? [continue] : $point}
+            }]
+            set centre [dict get $state centre]
+            dict set centre decks $round
+            dict set centre points $points
+            dict incr centre simulated [llength $new]
+            dict incr centre moved [llength [lmap point $new {
+                expr {$point in [dict get $found moved_points] ? 1 : [continue]}
+            }]]
+            dict set states $key centre $centre
+            if {[llength $new]} {
+                lappend jobs [list $key $new]
+            }
+        }
+        simulate states $corner $jobs "centre decks, round $round"
+
+        # Judge each index at its centres, and promote the centres that miss the aim
+        set jobs {}
+        set again {}
+        foreach key $open {
+            if {[llength [dict get $states $key failures]]} {
+                continue
+            }
+            set state [dict get $states $key]
+            set choice [dict get $state choice]
+            set check [geknee::optimise::judge_centres [dict get $state samples] \
+                [dict get $choice index_1] [dict get $choice index_2] [dict get $state centre points]]
+            dict set states $key centre check $check
+            if {$round == 1} {
+                dict set states $key centre first $check
+            }
+            if {[dict get $check met] || $round == $centre_rounds} {
+                continue
+            }
+            set grown [geknee::optimise::promote [dict get $state slews] [dict get $state loads] [dict get $check misses]]
+            dict set states $key slews [dict get $grown slews]
+            dict set states $key loads [dict get $grown loads]
+            set points [geknee::deck::unique [concat \
+                [geknee::deck::grid [dict get $grown added_slews] [dict get $grown loads]] \
+                [geknee::deck::grid [dict get $grown slews] [dict get $grown added_loads]]]]
+            set samples [dict get $state samples]
+            set points [lmap point $points {
+                expr {[dict exists $samples [geknee::optimise::key {*}$point]] ? [continue] : $point}
+            }]
+            if {[llength $points]} {
+                lappend jobs [list $key $points]
+            }
+            lappend again $key
+        }
+        say "centre decks, round $round: [llength $open] arc(s) judged, [llength $again] with a centre that missed the aim"
+        simulate states $corner $jobs "promoted rows and columns, round $round"
+
+        # Search again from the start on the larger grids
+        set again [lmap key $again {expr {[llength [dict get $states $key failures]] ? [continue] : $key}}]
+        set states [search $states $again]
+        set states [run_follow_ups $states $corner $again]
+        set open [lmap key $again {
+            expr {[llength [dict get $states $key failures]] == 0 && [dict get $states $key choice met] ? $key : [continue]}
+        }]
+    }
+    return $states
+}
+
+# Decide whether an arc is written: its overlay within the bound, its search met
+# the aim, and every centre of its last centre deck met the aim
+proc geknee::flow::verdict {validation choice check} {
+    if {[dict get $validation worst] <= 1.0 && [dict get $choice met]
+            && $check ne "" && [dict get $check met]} {
         return written
     }
     return miss
@@ -264,7 +369,7 @@ proc geknee::flow::validate {states profile} {
         set validation [geknee::optimise::validate $tables $samples $overlay]
         dict set states $key tables $tables
         dict set states $key validation $validation
-        dict set states $key status [verdict $validation $choice]
+        dict set states $key status [verdict $validation $choice [dict get $state centre check]]
         if {[dict get $profile audit]} {
             set shipped [geknee::optimise::tables $samples [dict get $sets shipped_slews] [dict get $sets shipped_loads]]
             dict set states $key audit [geknee::optimise::validate $shipped $samples $overlay]
@@ -278,20 +383,56 @@ proc geknee::flow::percent {score} {
     return [format %.2f [expr {$score * $geknee::optimise::bound_pct}]]
 }
 
-# Describe the worst point of a validation
-proc geknee::flow::worst_text {validation} {
+# Error in percent of the larger of |SPICE| and 40 ps, from a share of the aim
+proc geknee::flow::aim_percent {score} {
+    return [format %.2f [expr {$score * $geknee::optimise::aim_pct}]]
+}
+
+# Entries of an index, as index_1 by index_2
+proc geknee::flow::entries {choice} {
+    return "[llength [dict get $choice index_1]]x[llength [dict get $choice index_2]]"
+}
+
+# Describe the worst point of a validation, or of a centre check in shares of the aim
+proc geknee::flow::worst_text {validation {scale percent}} {
     lassign [dict get $validation point] slew load
     set value [dict get $validation value]
     set spice [dict get $validation spice]
-    return [format "%s%% (%.2f ps) at %s ns, %s pF on %s" [percent [dict get $validation worst]] \
+    return [format "%s%% (%.2f ps) at %s ns, %s pF on %s" [$scale [dict get $validation worst]] \
         [expr {abs($value - $spice) * 1000}] $slew $load [dict get $validation kind]]
+}
+
+# Say why an arc missed, starting with its error in percent
+#
+# The overlay over the bound comes first, then a centre over the aim, then a
+# search that ran out of candidates, which gives the overlay's worst.
+proc geknee::flow::miss_text {validation choice centre} {
+    set check [dict get $centre check]
+    set over [expr {[dict get $validation worst] > 1.0}]
+    set parts {}
+    if {$over} {
+        lappend parts "[worst_text $validation] on the overlay, over the bound of $geknee::optimise::bound_pct% or [expr {$geknee::optimise::bound_ns * 1000}] ps"
+    }
+    if {$check ne "" && ![dict get $check met]} {
+        lappend parts "[worst_text $check aim_percent], the worst centre of centre deck [dict get $centre decks], over the aim of $geknee::optimise::aim_pct% or [expr {$geknee::optimise::aim_ns * 1000}] ps"
+    }
+    if {![dict get $choice met]} {
+        if {!$over} {
+            lappend parts "[worst_text $validation] on the overlay"
+        }
+        lappend parts "the search took every candidate before the aim was met"
+    }
+    if {[llength $parts] == 0} {
+        error "miss_text: the arc met the bound, the aim and its centres"
+    }
+    return [join $parts "; "]
 }
 
 # Write Liberty, misses, the arc list and overlay samples
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads first_entries centres centre_decks centres_moved centre_worst_pct centre_met first_centre_pct} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -310,20 +451,22 @@ proc geknee::flow::write_results {out infos states header corner profile} {
             }
             set validation [dict get $state validation]
             set choice [dict get $state choice]
-            set entries "[llength [dict get $choice index_1]]x[llength [dict get $choice index_2]]"
+            set entries [entries $choice]
             set audit [expr {[dict exists $state audit] ? [dict get $state audit] : ""}]
+            set centre [dict get $state centre]
+            set check [dict get $centre check]
             lappend result_lines [join [list $key [dict get $arc template] [dict get $arc stage] $entries \
                 [percent [dict get $validation worst]] [percent [dict get $validation median]] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
                 [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
-                [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]]] \t]
+                [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]] \
+                [entries [dict get $state first_choice]] [dict get $centre simulated] [dict get $centre decks] \
+                [dict get $centre moved] [expr {$check eq "" ? "-" : [aim_percent [dict get $check worst]]}] \
+                [expr {$check eq "" ? "-" : [dict get $check met]}] \
+                [expr {[dict get $centre first] eq "" ? "-" : [aim_percent [dict get $centre first worst]]}]] \t]
             if {$status eq "miss"} {
-                set text [worst_text $validation]
-                if {![dict get $choice met]} {
-                    append text "; the search took every candidate before the aim was met"
-                }
-                lappend misses "$key\t$text"
+                lappend misses "$key\t[miss_text $validation $choice $centre]"
                 continue
             }
             lappend written $arc
@@ -640,7 +783,7 @@ proc geknee::flow::run_command {arguments} {
         }
         check {
             set allowed {-corner -profile -pending -build}
-            set checks {arcs bands gates mapping misses paths unseen}
+            set checks {arcs bands centres gates mapping misses paths unseen}
             set arguments [lassign $arguments which]
             if {$which eq ""} {
                 refuse "check needs a name ([join $checks {, }])"
@@ -731,7 +874,7 @@ proc geknee::flow::run_characterise {arguments names corner profile jobs} {
     set before [cell_count $library]
     file delete $library [file join $out cells.txt]
 
-    say "steps: truth tables, first decks, band decks ($geknee::flow::band_rounds rounds), index search, follow-up decks, validation on the overlay, pin capacitance"
+    say "steps: truth tables, first decks, band decks ($geknee::flow::band_rounds rounds), index search, follow-up decks, centre decks (at most $geknee::flow::centre_rounds rounds, each with promoted rows and columns and a new search), validation on the overlay, pin capacitance"
     say "a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends"
     characterise $cells $corner $profile
     set stats [geknee::pool::stats]
@@ -813,6 +956,7 @@ proc geknee::flow::run_check {which corner profile pending} {
     set inputs [dict get {
         arcs {arcs.txt}
         bands {results.tsv cells.txt pending}
+        centres {results.tsv arcs.txt cells.txt}
         gates {pending}
         mapping {library}
         misses {misses.txt cells.txt pending}
