@@ -271,4 +271,120 @@ test optimise-6.2 {a bend of exactly half the peak widens the band on either sid
         [dict get $critical ramps] [dict get $critical bands]
 } -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
 
+# Tables other than cell_rise as the worst
+
+# Build samples from an expression of slew and load for each table
+proc surfaces {slews loads expressions} {
+    set result [dict create]
+    foreach slew $slews {
+        foreach load $loads {
+            dict for {kind expression} $expressions {
+                dict set result [geknee::optimise::key $slew $load] $kind [apply [list {s c} $expression] $slew $load]
+            }
+        }
+    }
+    return $result
+}
+
+# Plant SPICE values off the corners and assess the corner tables against them
+proc planted {expressions plants points} {
+    global plane_slews plane_loads
+    set samples [surfaces $plane_slews $plane_loads $expressions]
+    set tables [geknee::optimise::tables $samples {0.01 1} {0.001 0.1}]
+    dict for {point values} $plants {
+        dict for {kind spice} $values {
+            dict set samples $point $kind $spice
+        }
+    }
+    set result [geknee::optimise::assess $tables $samples $points 5.0 0.002]
+    list [format %.3f [dict get $result worst]] [dict get $result kind] [dict get $result point] \
+        [format %.6g [dict get $result value]] [dict get $result spice] \
+        [lmap score [dict get $result scores] {format %.3f $score}]
+}
+
+# Four planes with no value shared on the 3 x 3 grid, so the corner tables are
+# exact and every error comes from a planted value. At {0.1 0.01} they give
+# 0.1, 0.085, 0.115 and 0.105 ns, and plane_a gives 0.082 ns at {0.01 0.01}.
+set plane_a {expr {0.05 + 0.2 * $s + 3.0 * $c}}
+set plane_b {expr {0.04 + 0.25 * $s + 2.0 * $c}}
+set plane_c {expr {0.02 + 0.5 * $s + 4.5 * $c}}
+set plane_d {expr {0.03 + 0.4 * $s + 3.5 * $c}}
+
+test optimise-7.1 {assess reports cell_fall where it is the worst, and cell_rise when the surfaces swap} -body {
+    # At {0.1 0.01} SPICE of 0.104 on plane_a scores 0.004 / 0.0052 = 0.769 and 0.10625 on
+    # plane_b scores 0.02125 / 0.0053125 = 4. At {0.01 0.01} 0.08 on plane_a scores 0.002 / 0.004 = 0.5.
+    set first [planted [dict create cell_rise $plane_a cell_fall $plane_b rise_transition $plane_c fall_transition $plane_d] \
+        {{0.01 0.01} {cell_rise 0.08} {0.1 0.01} {cell_rise 0.104 cell_fall 0.10625}} {{0.01 0.01} {0.1 0.01}}]
+    set second [planted [dict create cell_rise $plane_b cell_fall $plane_a rise_transition $plane_c fall_transition $plane_d] \
+        {{0.01 0.01} {cell_fall 0.08} {0.1 0.01} {cell_rise 0.10625 cell_fall 0.104}} {{0.01 0.01} {0.1 0.01}}]
+    list $first $second
+} -result {{4.000 cell_fall {0.1 0.01} 0.085 0.10625 {0.500 4.000}} {4.000 cell_rise {0.1 0.01} 0.085 0.10625 {0.500 4.000}}}
+
+test optimise-7.2 {assess reports rise_transition over a lesser cell_rise error, and cell_rise when they swap} -body {
+    # SPICE of 0.125 on plane_c scores 0.01 / 0.00625 = 1.6, and 0.104 on plane_a scores 0.769
+    set first [planted [dict create cell_rise $plane_a cell_fall $plane_b rise_transition $plane_c fall_transition $plane_d] \
+        {{0.1 0.01} {cell_rise 0.104 rise_transition 0.125}} {{0.1 0.01}}]
+    set second [planted [dict create cell_rise $plane_c cell_fall $plane_b rise_transition $plane_a fall_transition $plane_d] \
+        {{0.1 0.01} {cell_rise 0.125 rise_transition 0.104}} {{0.1 0.01}}]
+    list $first $second
+} -result {{1.600 rise_transition {0.1 0.01} 0.115 0.125 1.600} {1.600 cell_rise {0.1 0.01} 0.115 0.125 1.600}}
+
+test optimise-7.3 {assess reports fall_transition over a lesser cell_fall error, and cell_fall when they swap} -body {
+    # SPICE of 0.096 on plane_d scores 0.009 / 0.0048 = 1.875, and 0.08 on plane_b scores 1.25
+    set first [planted [dict create cell_rise $plane_a cell_fall $plane_b rise_transition $plane_c fall_transition $plane_d] \
+        {{0.1 0.01} {cell_fall 0.08 fall_transition 0.096}} {{0.1 0.01}}]
+    set second [planted [dict create cell_rise $plane_a cell_fall $plane_d rise_transition $plane_c fall_transition $plane_b] \
+        {{0.1 0.01} {cell_fall 0.096 fall_transition 0.08}} {{0.1 0.01}}]
+    list $first $second
+} -result {{1.875 fall_transition {0.1 0.01} 0.105 0.096 1.875} {1.875 cell_fall {0.1 0.01} 0.105 0.096 1.875}}
+
+# Kinks on slews exact in binary. A slope change k at slew s on the 0.5 ns step
+# bends by s k / 0.5, so the steep curve's change of 0.5 at 2 ns bends by 2.0,
+# and the mild curve's changes of 0.25 at 1.5 ns and 0.125 at 2 ns by 0.75 and
+# 0.5. The larger of the two is 0, 0.75, 2.0 and 0 at 1, 1.5, 2 and 2.5 ns, so
+# the peak is the steep curve's at 2 ns and 0.75 is under half of it.
+set kink_slews {0.5 1 1.5 2 2.5 3}
+set kink_mild {expr {0.125 + 0.0625 * $s + 0.25 * max(0.0, $s - 1.5) + 0.125 * max(0.0, $s - 2.0)}}
+set kink_steep {expr {0.25 + 0.03125 * $s + 0.5 * max(0.0, $s - 2.0)}}
+set kink_rise_transition {expr {0.0625 + 0.125 * $s + 2.0 * $c}}
+set kink_fall_transition {expr {0.09375 + 0.1875 * $s + 1.5 * $c}}
+
+test optimise-7.4 {the bend is the larger of cell_rise and cell_fall, with either one the steeper} -body {
+    set result {}
+    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
+        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
+            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
+        lappend result [lmap pair [dict get [geknee::optimise::bends $samples $kink_slews {0.001}] 0.001] {lindex $pair 1}]
+    }
+    set result
+} -result {{0.0 0.75 2.0 0.0} {0.0 0.75 2.0 0.0}}
+
+test optimise-7.5 {the critical ramp and band follow the steeper of cell_rise and cell_fall in both orders} -body {
+    set result {}
+    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
+        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
+            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
+        set critical [geknee::optimise::critical $samples $kink_slews {0.001}]
+        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical peaks]]
+    }
+    set result
+} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}}}
+
+test optimise-7.6 {a kink in cell_fall alone puts its slew in the index, and so does one in cell_rise} -body {
+    # Across 0.1 to 0.5 ns the kink at 0.3 ns leaves 0.1 ns of error at 0.3 ns, 15 to 19%
+    # of the delay there, and every other table is a plane, so only that slew is needed
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.1 0.2 0.3}
+    set plane {expr {0.5 + 0.27 * $s + 0.61 * $c}}
+    set kinked {expr {0.4 + 0.13 * $s + 0.77 * $c + max(0.0, $s - 0.3)}}
+    set result {}
+    foreach {rise fall} [list $plane $kinked $kinked $plane] {
+        set samples [surfaces $slews $loads [dict create cell_rise $rise cell_fall $fall \
+            rise_transition {expr {0.03 + 0.41 * $s + 0.93 * $c}} fall_transition {expr {0.02 + 0.37 * $s + 1.13 * $c}}]]
+        set choice [geknee::optimise::choose $samples $slews $loads 0.1]
+        lappend result [dict get $choice index_1] [dict get $choice index_2] [dict get $choice met]
+    }
+    set result
+} -result {{0.1 0.3 0.5} {0.1 0.3} 1 {0.1 0.3 0.5} {0.1 0.3} 1}
+
 cleanupTests
