@@ -29,6 +29,7 @@ checks: merge
 	$(STAGE) check-unseen $(TCLSH) bin/geknee check unseen -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-misses $(TCLSH) bin/geknee check misses -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-bands $(TCLSH) bin/geknee check bands -corner $(CORNER) -profile $(PROFILE)
+	$(STAGE) check-centres $(TCLSH) bin/geknee check centres -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-gates $(TCLSH) bin/geknee check gates
 	$(STAGE) check-paths $(TCLSH) bin/geknee check paths -corner $(CORNER) -profile $(PROFILE)
 	$(STAGE) check-mapping $(TCLSH) bin/geknee check mapping -corner $(CORNER) -profile $(PROFILE)

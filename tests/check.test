@@ -320,6 +320,182 @@ test check-5.7 {the bands check reads the cell list of the run folder, and fails
     list $passed $missing [string match "*/build_bands/ci/lib/tt_025C_1v80/cells.txt is missing" $message]
 } -result {{2 arc(s) of ci at tt_025C_1v80 in a run of 2 cell(s), 1 with a short band, each on the list; 0 row(s) of other cells left out} 1 1}
 
+# Write runs with the centre columns: two written arcs, a missed one and a failed one
+set centre_header [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns
+    short_bands knee_loads first_entries centres centre_decks centres_moved centre_worst_pct centre_met} \t]\n
+set inverter_key sky130_fd_sc_hd__clkinv_8/A-Y
+set carry_key {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN}
+set sum_key {sky130_fd_sc_hd__fa_1/CIN-SUM/A&B}
+set failed_key {sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN}
+set centre_rows [dict create \
+    $inverter_key {8x9 86 2 1 3.12 1} \
+    $carry_key {5x5 24 3 0 3.87 1} \
+    $sum_key {6x6 25 3 2 4.62 0}]
+set centre_arcs "$inverter_key\twritten\n$carry_key\twritten\n$sum_key\tmiss\n$failed_key\tfailed\n"
+set centre_arcs_file [file join $scratch centre_arcs.txt]
+set centre_pass "2 written arc(s) in a run of 2 cell(s) met the aim at every centre of their last centre deck, after 5 centre deck(s) for them with 2 needing a second and 1 a third, 110 centre(s) simulated and 1 moved off the overlay, worst 3.87% ($carry_key); 0 row(s) of other cells left out"
+
+# Change centre columns of one row by name
+proc edited {rows key args} {
+    set names {first_entries centres centre_decks centres_moved centre_worst_pct centre_met}
+    set fields [dict get $rows $key]
+    foreach {column value} $args {
+        lset fields [lsearch -exact $names $column] $value
+    }
+    dict set rows $key $fields
+    return $rows
+}
+
+# Write the results rows in their order and run the check; returns the status and the message
+proc centres_check {rows {arcs ""} {header ""}} {
+    if {$arcs eq ""} {
+        set arcs $::centre_arcs
+    }
+    if {$header eq ""} {
+        set header $::centre_header
+    }
+    set text $header
+    dict for {key fields} $rows {
+        append text [join [list $key t1 single 9x10 3.33 1.30 - - 0.01-0.6 0 0 {*}$fields] \t]\n
+    }
+    write $::results $text
+    write $::centre_arcs_file $arcs
+    set status [catch {geknee::check::centres_files $::results $::centre_arcs_file $::run_cells} message]
+    list $status [string map [list $::scratch SCRATCH] $message]
+}
+
+test check-7.1 {written arcs that met the aim at their centres pass, beside a missed and a failed arc} -body {
+    centres_check $centre_rows
+} -result [list 0 $centre_pass]
+
+test check-7.2 {a written arc whose last centre deck missed the aim fails and is named} -body {
+    centres_check [edited $centre_rows $carry_key centre_worst_pct 4.12 centre_met 0]
+} -result {1 {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN was written, but its last centre deck missed the aim at a centre (4.12%)}}
+
+test check-7.3 {a missed arc passes with met 0, met 1 or no centre deck} -body {
+    lmap edit {{centre_met 0} {centre_worst_pct 3.50 centre_met 1} {centres 0 centre_decks 0 centres_moved 0 centre_worst_pct - centre_met -}} {
+        centres_check [edited $centre_rows $sum_key {*}$edit]
+    }
+} -result [lrepeat 3 [list 0 $centre_pass]]
+
+test check-7.4 {met 1 beside a worst centre error of 4.00% passes, and beside 4.01% fails} -body {
+    list [lindex [centres_check [edited $centre_rows $carry_key centre_worst_pct 4.00]] 0] \
+        [centres_check [edited $centre_rows $carry_key centre_worst_pct 4.01]]
+} -result {0 {1 {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN gives centre_met 1 beside a worst centre error of 4.01%, over the aim of 4.0%}}}
+
+test check-7.5 {a written arc with no centre deck or four fails, and so does four on a missed arc} -body {
+    list [centres_check [edited $centre_rows $inverter_key centres 0 centre_decks 0 centres_moved 0 centre_worst_pct - centre_met -]] \
+        [centres_check [edited $centre_rows $carry_key centre_decks 4]] \
+        [centres_check [edited $centre_rows $sum_key centre_decks 4]]
+} -result {{1 {sky130_fd_sc_hd__clkinv_8/A-Y was written, but ran no centre deck}} {1 {SCRATCH/results.tsv: centre_decks of sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN is 4, over the limit of 3}} {1 {SCRATCH/results.tsv: centre_decks of sky130_fd_sc_hd__fa_1/CIN-SUM/A&B is 4, over the limit of 3}}}
+
+test check-7.6 {a dash beside centre decks, or a figure without one, fails} -body {
+    list [centres_check [edited $centre_rows $carry_key centre_met -]] \
+        [centres_check [edited $centre_rows $carry_key centre_worst_pct -]] \
+        [centres_check [edited $centre_rows $sum_key centre_decks 0]] \
+        [centres_check [edited $centre_rows $sum_key centre_decks 0 centre_worst_pct -]]
+} -result {{1 {SCRATCH/results.tsv: centre_met of sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN is '-' after 3 centre deck(s)}} {1 {SCRATCH/results.tsv: centre_worst_pct of sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN is '-' after 3 centre deck(s)}} {1 {SCRATCH/results.tsv: centre_worst_pct of sky130_fd_sc_hd__fa_1/CIN-SUM/A&B is '4.62' after 0 centre deck(s)}} {1 {SCRATCH/results.tsv: centre_met of sky130_fd_sc_hd__fa_1/CIN-SUM/A&B is '0' after 0 centre deck(s)}}}
+
+test check-7.7 {each missing column fails} -body {
+    lmap column {key first_entries centres centre_decks centres_moved centre_worst_pct centre_met} {
+        set names [split [string trimright $centre_header \n] \t]
+        lset names [lsearch -exact $names $column] other
+        centres_check $centre_rows "" [join $names \t]\n
+    }
+} -result {{1 {SCRATCH/results.tsv: the header has no key column}} {1 {SCRATCH/results.tsv: the header has no first_entries column}} {1 {SCRATCH/results.tsv: the header has no centres column}} {1 {SCRATCH/results.tsv: the header has no centre_decks column}} {1 {SCRATCH/results.tsv: the header has no centres_moved column}} {1 {SCRATCH/results.tsv: the header has no centre_worst_pct column}} {1 {SCRATCH/results.tsv: the header has no centre_met column}}}
+
+test check-7.8 {a garbled value in any centre column of any row fails} -body {
+    set outcome {}
+    foreach {column value} {first_entries 6x first_entries 1x6 first_entries 6x6x6 centres many centres -1 centres 2.0
+                            centres "" centre_decks two centre_decks 1.0 centres_moved x centres_moved +1
+                            centre_worst_pct 4.6 centre_worst_pct 4.620 centre_worst_pct 4.62% centre_worst_pct -4.62
+                            centre_met yes centre_met 2 centre_met ""} {
+        lassign [centres_check [edited $centre_rows $sum_key $column $value]] status message
+        lappend outcome [list $status [string match "SCRATCH/results.tsv: $column of $sum_key *" $message]]
+    }
+    lsort -unique $outcome
+} -result {{1 1}}
+
+test check-7.9 {a missing or empty results, arc or cell file fails} -body {
+    set outcome {}
+    set files [dict create results $results arcs $centre_arcs_file cells $run_cells]
+    dict for {which file} $files {
+        centres_check $centre_rows
+        file delete $file
+        lappend outcome [catch {geknee::check::centres_files $results $centre_arcs_file $run_cells} message] \
+            [string map [list $scratch SCRATCH] $message]
+        centres_check $centre_rows
+        write $file ""
+        lappend outcome [catch {geknee::check::centres_files $results $centre_arcs_file $run_cells} message] \
+            [string map [list $scratch SCRATCH] $message]
+    }
+    write $run_cells "sky130_fd_sc_hd__fa_1\nsky130_fd_sc_hd__clkinv_8\n"
+    lappend outcome {*}[centres_check {}]
+} -result {1 {SCRATCH/results.tsv is missing} 1 {SCRATCH/results.tsv is empty} 1 {SCRATCH/centre_arcs.txt is missing} 1 {SCRATCH/centre_arcs.txt names no arc} 1 {SCRATCH/cells.txt is missing} 1 {SCRATCH/cells.txt names no cell} 1 {SCRATCH/results.tsv holds no arc}}
+
+test check-7.10 {a written arc without a row fails, and every problem is listed} -body {
+    list [centres_check [dict remove $centre_rows $inverter_key]] \
+        [centres_check [edited [dict remove $centre_rows $inverter_key] $carry_key centre_worst_pct 4.12 centre_met 0]]
+} -result {{1 {sky130_fd_sc_hd__clkinv_8/A-Y was written, but SCRATCH/results.tsv has no row for it}} {1 {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN was written, but its last centre deck missed the aim at a centre (4.12%)
+sky130_fd_sc_hd__clkinv_8/A-Y was written, but SCRATCH/results.tsv has no row for it}}}
+
+test check-7.11 {a row of another cell is left out and counted, before or after the run's rows, but not when garbled} -body {
+    set other_key sky130_fd_sc_hd__nand2_1/A-Y
+    set other [dict create $other_key {5x4 12 2 0 4.50 0}]
+    list [centres_check [dict merge $other $centre_rows] "$centre_arcs$other_key\twritten\n"] \
+        [centres_check [dict merge $centre_rows $other]] \
+        [centres_check [dict merge $centre_rows [edited $other $other_key centre_met maybe]]]
+} -result [list [list 0 [string map {{0 row(s)} {1 row(s)}} $centre_pass]] [list 0 [string map {{0 row(s)} {1 row(s)}} $centre_pass]] \
+    {1 {SCRATCH/results.tsv: centre_met of sky130_fd_sc_hd__nand2_1/A-Y is 'maybe', not 0, 1 or -}}]
+
+test check-7.12 {the worst centre error names its arc, for either arc and in either row order} -body {
+    set outcome {}
+    foreach {inverter carry} {3.12 3.87 3.87 3.12} {
+        set rows [edited [edited $centre_rows $inverter_key centre_worst_pct $inverter] $carry_key centre_worst_pct $carry]
+        foreach order [list $rows [dict merge [dict create $carry_key {}] $rows]] {
+            regexp {worst (\S+) \((\S+)\)} [lindex [centres_check $order] 1] -> percent key
+            lappend outcome [list $percent $key]
+        }
+    }
+    set outcome
+} -result {{3.87% sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN} {3.87% sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN} {3.87% sky130_fd_sc_hd__clkinv_8/A-Y} {3.87% sky130_fd_sc_hd__clkinv_8/A-Y}}
+
+test check-7.13 {unreadable lines, repeated arcs and rows without a written or missed status fail} -body {
+    set short "$centre_header$inverter_key\tt1\tsingle\t9x10\t3.33\t1.30\t-\t-\t0.01-0.6\t0\t0\t8x9\t86\t2\t1\t3.12\n"
+    set outcome [list [catch {geknee::check::centres_files [write $results $short] $centre_arcs_file $run_cells} message] \
+        [string match "*results.tsv: unreadable line '*'" $message]]
+    foreach arcs [list "$centre_arcs$inverter_key written\n" "$centre_arcs$inverter_key\tdone\n" "$centre_arcs$inverter_key\tmiss\n"] {
+        lappend outcome {*}[centres_check $centre_rows $arcs]
+    }
+    lappend outcome {*}[centres_check [dict merge $centre_rows [dict create $failed_key {6x6 25 1 0 2.00 1}]]]
+    lappend outcome {*}[centres_check $centre_rows [string map [list "$sum_key\tmiss\n" ""] $centre_arcs]]
+    write $results "$centre_header[join [list $inverter_key t1 single 9x10 3.33 1.30 - - 0.01-0.6 0 0 8x9 86 2 1 3.12 1] \t]\n"
+    set text [geknee::pool::slurp $results]
+    write $results $text[lindex [split $text \n] 1]\n
+    write $centre_arcs_file $centre_arcs
+    lappend outcome [catch {geknee::check::centres_files $results $centre_arcs_file $run_cells} message] \
+        [string map [list $scratch SCRATCH] $message]
+} -result {1 1 1 {SCRATCH/centre_arcs.txt: unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y written'} 1 {SCRATCH/centre_arcs.txt: unreadable line 'sky130_fd_sc_hd__clkinv_8/A-Y	done'} 1 {SCRATCH/centre_arcs.txt names sky130_fd_sc_hd__clkinv_8/A-Y twice} 1 {SCRATCH/results.tsv holds sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN, which SCRATCH/centre_arcs.txt gives as neither written nor missed} 1 {SCRATCH/results.tsv holds sky130_fd_sc_hd__fa_1/CIN-SUM/A&B, which SCRATCH/centre_arcs.txt gives as neither written nor missed} 1 {SCRATCH/results.tsv holds sky130_fd_sc_hd__clkinv_8/A-Y twice}}
+
+test check-7.14 {a run with no written arc of its cells fails} -body {
+    centres_check [dict create $sum_key {6x6 25 3 2 4.62 0}] "$sum_key\tmiss\n$failed_key\tfailed\n"
+} -result {1 {SCRATCH/centre_arcs.txt names no written arc of the run's cells, so no centre was judged}}
+
+test check-7.15 {the centres check reads the run folder, and fails without its cell list} -body {
+    set geknee::flow::build [file join $scratch build_centres]
+    set out [geknee::flow::out_dir ci tt_025C_1v80]
+    file mkdir $out
+    centres_check $centre_rows
+    file copy -force $results [file join $out results.tsv]
+    file copy -force $centre_arcs_file [file join $out arcs.txt]
+    write [file join $out cells.txt] "sky130_fd_sc_hd__clkinv_8\nsky130_fd_sc_hd__fa_1\n"
+    set passed [geknee::check::centres ci tt_025C_1v80 $pending]
+    file delete [file join $out cells.txt]
+    set missing [catch {geknee::check::centres ci tt_025C_1v80 $pending} message]
+    set geknee::flow::build ""
+    list [expr {$passed eq $centre_pass}] $missing [string match "*/build_centres/ci/lib/tt_025C_1v80/cells.txt is missing" $message]
+} -result {1 1 1}
+
 set arcs [file join $scratch arcs.txt]
 
 test check-3.1 {every written arc is in the library, and nothing else is} -body {

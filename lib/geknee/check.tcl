@@ -281,6 +281,158 @@ proc geknee::check::bands {profile corner pending} {
     return [bands_files [file join $out results.tsv] [file join $out cells.txt] $pending $profile $corner]
 }
 
+# Centre columns of the results, and the limit of centre decks an arc (by count)
+namespace eval geknee::check {
+    variable centre_columns {first_entries centres centre_decks centres_moved centre_worst_pct centre_met}
+    variable centre_deck_limit 3
+}
+
+proc geknee::check::whole {file what value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        error "$file: $what is '$value', not a whole number"
+    }
+    return [scan $value %d]
+}
+
+# Check the centre columns of a results row
+proc geknee::check::centre_fields {file row} {
+    variable centre_deck_limit
+    set key [dict get $row key]
+    set first [dict get $row first_entries]
+    if {![regexp {^([0-9]+)x([0-9]+)$} $first -> count_1 count_2] || $count_1 < 2 || $count_2 < 2} {
+        error "$file: first_entries of $key are '$first', not N1xN2 with two or more a side"
+    }
+    foreach column {centres centres_moved} {
+        whole $file "$column of $key" [dict get $row $column]
+    }
+    set decks [whole $file "centre_decks of $key" [dict get $row centre_decks]]
+    if {$decks > $centre_deck_limit} {
+        error "$file: centre_decks of $key is $decks, over the limit of $centre_deck_limit"
+    }
+    set worst [dict get $row centre_worst_pct]
+    if {$worst ne "-" && ![regexp {^[0-9]+\.[0-9]{2}$} $worst]} {
+        error "$file: centre_worst_pct of $key is '$worst', not - or a percentage with two decimals"
+    }
+    set met [dict get $row centre_met]
+    if {$met ni {0 1 -}} {
+        error "$file: centre_met of $key is '$met', not 0, 1 or -"
+    }
+
+    # A dash stands exactly where no centre deck ran
+    foreach column {centre_worst_pct centre_met} {
+        if {($decks == 0) != ([dict get $row $column] eq "-")} {
+            error "$file: $column of $key is '[dict get $row $column]' after $decks centre deck(s)"
+        }
+    }
+}
+
+# Centres: every written arc met the aim at every centre of its last centre deck
+proc geknee::check::centres_files {results_file arcs_file cells_file} {
+    variable centre_columns
+    set cells [run_cells $cells_file]
+
+    # Read the status of every analysed arc
+    set status [dict create]
+    foreach line [lines $arcs_file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2 || [lindex $fields 1] ni {written miss failed}} {
+            error "$arcs_file: unreadable line '$line'"
+        }
+        lassign $fields key state
+        if {[dict exists $status $key]} {
+            error "$arcs_file names $key twice"
+        }
+        dict set status $key $state
+    }
+    if {[dict size $status] == 0} {
+        error "$arcs_file names no arc"
+    }
+
+    lassign [table $results_file] columns rows
+    foreach column [list key {*}$centre_columns] {
+        if {$column ni $columns} {
+            error "$results_file: the header has no $column column"
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$results_file holds no arc"
+    }
+
+    # Judge the written arcs of the run's cells
+    set aim $geknee::optimise::aim_pct
+    set problems {}
+    set seen [dict create]
+    set others 0
+    set judged 0
+    set decks_run 0
+    set second 0
+    set third 0
+    set simulated 0
+    set moved 0
+    set worst -1
+    set worst_key ""
+    foreach row $rows {
+        centre_fields $results_file $row
+        set key [dict get $row key]
+        if {[dict exists $seen $key]} {
+            error "$results_file holds $key twice"
+        }
+        dict set seen $key 1
+        if {[lindex [split $key /] 0] ni $cells} {
+            incr others
+            continue
+        }
+        if {![dict exists $status $key] || [dict get $status $key] eq "failed"} {
+            lappend problems "$results_file holds $key, which $arcs_file gives as neither written nor missed"
+            continue
+        }
+        if {[dict get $status $key] ne "written"} {
+            continue
+        }
+        set decks [scan [dict get $row centre_decks] %d]
+        set met [dict get $row centre_met]
+        set percent [dict get $row centre_worst_pct]
+        if {$decks == 0} {
+            lappend problems "$key was written, but ran no centre deck"
+            continue
+        }
+        if {$met ne "1"} {
+            lappend problems "$key was written, but its last centre deck missed the aim at a centre ($percent%)"
+        } elseif {$percent > $aim} {
+            lappend problems "$key gives centre_met 1 beside a worst centre error of $percent%, over the aim of $aim%"
+        }
+        incr judged
+        incr decks_run $decks
+        incr second [expr {$decks >= 2}]
+        incr third [expr {$decks >= 3}]
+        incr simulated [scan [dict get $row centres] %d]
+        incr moved [scan [dict get $row centres_moved] %d]
+        if {$percent > $worst} {
+            set worst $percent
+            set worst_key $key
+        }
+    }
+
+    # Find written arcs without a row
+    dict for {key state} $status {
+        if {$state eq "written" && [lindex [split $key /] 0] in $cells && ![dict exists $seen $key]} {
+            lappend problems "$key was written, but $results_file has no row for it"
+        }
+    }
+    if {$judged == 0 && [llength $problems] == 0} {
+        lappend problems "$arcs_file names no written arc of the run's cells, so no centre was judged"
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return "$judged written arc(s) in a run of [llength $cells] cell(s) met the aim at every centre of their last centre deck, after $decks_run centre deck(s) for them with $second needing a second and $third a third, $simulated centre(s) simulated and $moved moved off the overlay, worst $worst% ($worst_key); $others row(s) of other cells left out"
+}
+
+proc geknee::check::centres {profile corner pending} {
+    set out [geknee::flow::out_dir $profile $corner]
+    return [centres_files [file join $out results.tsv] [file join $out arcs.txt] [file join $out cells.txt]]
+}
+
 # Every analysed arc is written or missed, and the library holds exactly the written ones
 proc geknee::check::arcs_files {arcs_file library} {
     set written {}
