@@ -253,4 +253,10 @@ test flow-6.4 {a miss's text starts with its error in percent, whichever reasons
     }
 } -result {5.50% 4.80% 2.50% 5.50%}
 
+test flow-6.5 {a figure of the results keeps its two decimals, and a missing result is a dash} -body {
+    list [geknee::flow::figure [dict create worst 0.95] worst aim_percent] \
+        [geknee::flow::figure [dict create worst 0.76] worst percent] \
+        [geknee::flow::figure [dict create met 1] met] [geknee::flow::figure "" worst aim_percent]
+} -result {3.80 3.80 1 -}
+
 cleanupTests

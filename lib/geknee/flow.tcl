@@ -388,6 +388,21 @@ proc geknee::flow::aim_percent {score} {
     return [format %.2f [expr {$score * $geknee::optimise::aim_pct}]]
 }
 
+# A field of a result for the results table, or - when there is no result
+#
+# An if and not expr's ?: keeps the text of the figure, since expr would
+# give 3.80 back as 3.8.
+proc geknee::flow::figure {result field {scale ""}} {
+    if {$result eq ""} {
+        return -
+    }
+    set value [dict get $result $field]
+    if {$scale eq ""} {
+        return $value
+    }
+    return [$scale $value]
+}
+
 # Entries of an index, as index_1 by index_2
 proc geknee::flow::entries {choice} {
     return "[llength [dict get $choice index_1]]x[llength [dict get $choice index_2]]"
@@ -457,14 +472,14 @@ proc geknee::flow::write_results {out infos states header corner profile} {
             set check [dict get $centre check]
             lappend result_lines [join [list $key [dict get $arc template] [dict get $arc stage] $entries \
                 [percent [dict get $validation worst]] [percent [dict get $validation median]] \
-                [expr {$audit eq "" ? "-" : [percent [dict get $audit worst]]}] \
-                [expr {$audit eq "" ? "-" : [percent [dict get $audit median]]}] \
+                [figure $audit worst percent] \
+                [figure $audit median percent] \
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
                 [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]] \
                 [entries [dict get $state first_choice]] [dict get $centre simulated] [dict get $centre decks] \
-                [dict get $centre moved] [expr {$check eq "" ? "-" : [aim_percent [dict get $check worst]]}] \
-                [expr {$check eq "" ? "-" : [dict get $check met]}] \
-                [expr {[dict get $centre first] eq "" ? "-" : [aim_percent [dict get $centre first worst]]}]] \t]
+                [dict get $centre moved] [figure $check worst aim_percent] \
+                [figure $check met] \
+                [figure [dict get $centre first] worst aim_percent]] \t]
             if {$status eq "miss"} {
                 lappend misses "$key\t[miss_text $validation $choice $centre]"
                 continue
