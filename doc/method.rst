@@ -48,14 +48,16 @@ Set               Placement
 Candidates        N geometric slews by N geometric loads, both ends included
 Overlay           M x M points at the geometric centres of M equal steps on each axis
 Shipped audit     The shipped 7 x 7 breakpoints of the same cell and pin
+Centres           Geometric midpoints of neighbouring breakpoints of the chosen index, off
+                  the overlay, and the rows and columns of those that miss the aim
 ================  =========================================================================
 
-Band decks then add slews around the critical input ramp (see the critical input ramp guide), and a follow-up deck simulates any breakpoint that no earlier deck has run.
+Band decks then add slews around the critical input ramp (see the critical input ramp guide), a follow-up deck simulates any breakpoint that no earlier deck has run, and centre decks run the centres of the chosen index's cells with any rows and columns that they promote (see Centre check).
 
 Errors
 ------
 
-The error of a value v against a SPICE value s is given as a percentage of the larger of |s| and 40 ps:
+The error of a value v against a SPICE value s is given as a percentage of the larger of ``|s|`` and 40 ps::
 
    error = |v - s| / max(|s|, 0.040 ns) x 100%
 
@@ -67,6 +69,15 @@ Index search
 The search starts with both ends of each axis and the median critical slew on index_1. At each step it tries every candidate slew and load not yet in the index, interpolates every candidate point that is not a breakpoint, and adds the breakpoint with the lowest worst error. Equal worst errors go to the lower mean error, then to index_1, then to the lower value. The search stops when every candidate point meets the aim. An arc whose search takes every candidate is a miss.
 
 Interpolation follows OpenSTA: bilinear inside the table, the edge interval's linear formula outside it, and a negative transition clipped to 0.
+
+Centre check
+------------
+
+The aim is checked only at candidates, and interpolation error peaks near the middle of a table cell, where a sparse index may have no candidate at all. After the follow-up deck, each arc whose search met the aim therefore gets a centre deck. A centre is the geometric midpoint of two neighbouring index_1 breakpoints crossed with that of two neighbouring index_2 breakpoints, and the deck runs every centre of the index that no deck of the arc has run before.
+
+No centre is ever an overlay point. A midpoint within the clash guard (0.01%) of an overlay coordinate, on either axis, is moved toward the lower breakpoint to 0.02% below that coordinate. That is one guard width outside the guard: a move of one guard width from the coordinate itself could leave the centre on the guard's edge, which still counts as a clash, and the six digits of a deck could round it back in. The ``centres_moved`` column of ``results.tsv`` counts the centres moved.
+
+The chosen table is judged at every centre with the aim. When every centre meets it, the arc goes on to validation. Each centre that misses adds its slew to the candidate slews and its load to the candidate loads, a deck runs the new rows and columns of the candidate grid, and the search starts again from both ends on the larger grid, which now holds the failed centre as a candidate point. The critical ramp that starts the search is found again on the larger grid too. Then the next centre deck judges the new index at its own centres. An arc gets at most three centre decks, a limit by count. An arc whose third centre deck still misses the aim is a miss, and its line in ``misses.txt`` names the worst centre with its error.
 
 Validation
 ----------
@@ -85,13 +96,13 @@ File             Contents
 ``arcs.txt``     Every arc of the cell analysis, as written, miss or failed
 ``misses.txt``   Each missed arc with its worst error and where it occurs
 ``overlay/``     The SPICE values at the overlay points of each written arc
-``results.tsv``  Stage class, entries, worst and median error, the shipped grid's errors (``-`` without the audit), region, short bands and knees
+``results.tsv``  Stage class, entries, worst and median error, the shipped grid's errors (``-`` without the audit), region, short bands and knees; the entries after the first search, the centres run, the centre decks, the centres moved off the overlay, the worst centre error of the last centre deck and whether it met the aim, and the worst centre error of the first centre deck
 ``decks.tsv``    Each deck of each arc, with its points and its CPU time
 ``run.tsv``      The command, date, commit, tree state, worker count and cache use of the run
 ``cells.txt``    The cell list of the run, written only when no arc failed
 ===============  ====================================================================
 
-``geknee merge`` joins the cell files of the cells in ``cells.txt`` into ``geknee_sky130_fd_sc_hd__<corner>.lib``, and takes no other per-cell file, so a cell characterised earlier on its own never lands in the library. ``geknee characterise`` removes the merged library and ``cells.txt`` when it starts, so a run that fails or is stopped leaves no library in place and the merge refuses to run. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, ``check bands`` holds the arcs with short critical bands to the pending list, ``check gates`` keeps every accuracy gate off the pending list, ``check paths`` holds OpenSTA's arrival over the timed paths of ``config/paths.tcl`` within 10% of ngspice's, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
+``geknee merge`` joins the cell files of the cells in ``cells.txt`` into ``geknee_sky130_fd_sc_hd__<corner>.lib``, and takes no other per-cell file, so a cell characterised earlier on its own never lands in the library. ``geknee characterise`` removes the merged library and ``cells.txt`` when it starts, so a run that fails or is stopped leaves no library in place and the merge refuses to run. ``geknee check arcs``, ``check unseen`` and ``check misses`` hold the merged library to the arc list, the overlay and the pending list, ``check bands`` holds the arcs with short critical bands to the pending list, ``check centres`` fails when a written arc's last centre deck missed the aim, ``check gates`` keeps every accuracy gate off the pending list, ``check paths`` holds OpenSTA's arrival over the timed paths of ``config/paths.tcl`` within 10% of ngspice's, and ``sta/dcalc_check.tcl`` compares the interpolation with OpenSTA's ``report_dcalc`` at off-grid points.
 
 Pin capacitance
 ---------------

@@ -380,7 +380,7 @@ test cli-3.5 {a run records the cores that its affinity mask allows and the cell
     list $status $errors [dict get $record cores] [dict get $record library_cells_before] \
         [string match "geknee: removed the run folder */run/$gone-w0, whose process no longer runs" [lindex $lines 1]] \
         [file exists [file join $build run $gone-w0]] [lrange $lines 2 3]
-} -result {0 {} 1 3 1 0 {{geknee: steps: truth tables, first decks, band decks (2 rounds), index search, follow-up decks, validation on the overlay, pin capacitance} {geknee: a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends}}}
+} -result {0 {} 1 3 1 0 {{geknee: steps: truth tables, first decks, band decks (2 rounds), index search, follow-up decks, centre decks (at most 3 rounds, each with promoted rows and columns and a new search), validation on the overlay, pin capacitance} {geknee: a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends}}}
 
 test cli-3.6 {a missing nproc, or one that gives no count, fails in one line before anything is removed} -body {
     set out [earlier_run]

@@ -323,7 +323,8 @@ proc geknee::flow::run_centre_decks {states corner} {
             }
             lappend again $key
         }
-        say "centre decks, round $round: [llength $open] arc(s) judged, [llength $again] with a centre that missed the aim"
+        set moved [tcl::mathop::+ 0 {*}[lmap key $open {dict get $states $key centre moved}]]
+        say "centre decks, round $round: [llength $open] arc(s) judged, [llength $again] with a centre that missed the aim; $moved centre(s) of these arcs moved off the overlay so far"
         simulate states $corner $jobs "promoted rows and columns, round $round"
 
         # Search again from the start on the larger grids

@@ -28,7 +28,7 @@ On two cores `make` takes about 20 minutes with an empty cache (its characterisa
 
 A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build. A DIR inside the checkout is left out of the tree state below, unless git tracks a file in it.
 
-When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library, together with the cores that the process may use (from `nproc`, so a run under `taskset -c 0,1` records 2). Git ignores `build/`, so the outputs of a run never count as changes. The run then names its steps in order: truth tables, first decks, band decks, index search, follow-up decks, validation on the overlay and pin capacitance. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc. Nothing is printed while the first deck of a batch runs, and a first deck of the `ci` cells takes about 30 s (a median of 28.7 s in `make merge` on commit b696c21 with four workers).
+When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library, together with the cores that the process may use (from `nproc`, so a run under `taskset -c 0,1` records 2). Git ignores `build/`, so the outputs of a run never count as changes. The run then names its steps in order: truth tables, first decks, band decks, index search, follow-up decks, centre decks (up to three rounds, each with the promoted rows and columns and a new search), validation on the overlay and pin capacitance. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc. Nothing is printed while the first deck of a batch runs, and a first deck of the `ci` cells takes about 30 s (a median of 28.7 s in `make merge` on commit b696c21 with four workers).
 
 ```
 geknee: commit 63ff2257ddea6d583f98eba183d46c3869fb7dd8, tree clean
@@ -105,12 +105,13 @@ Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from si
 | Unseen points | `bin/geknee check unseen` | A written arc is more than 5.0% or 2 ps from SPICE at an overlay point |
 | Misses | `bin/geknee check misses` | A missed arc is not on `signoff/pending` with its error, or a miss row stands without a miss |
 | Bands | `bin/geknee check bands` | An arc whose critical bands stay short after two band decks is not on `signoff/pending` as `bands:PROFILE:CORNER:ARC` with its count of loads, or such a row stands for an arc without a short band |
+| Centres | `bin/geknee check centres` | A written arc's last centre deck missed the aim (4.0% or 1.6 ps) at a centre, or ran no centre deck at all |
 | Gates | `bin/geknee check gates` | `signoff/pending` holds a row for the unseen points, the timed paths or the kit median, which are accuracy gates and never pending |
 | Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
 | Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
-The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint or aim of the index search uses them. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of constant-disabled arcs in OpenSTA (see Timed paths), which corrects OpenSTA's slews and leaves the tables alone.
+The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint, centre or aim of the index search uses them, and a centre that falls within the clash guard of an overlay coordinate is moved off it. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of constant-disabled arcs in OpenSTA (see Timed paths), which corrects OpenSTA's slews and leaves the tables alone.
 
 The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
@@ -190,7 +191,7 @@ This was reproduced on scratch libraries that `geknee::liberty::merge` built fro
 | `ci` | 12 | 8 x 8 | no | `make`, `make test` and CI |
 | `study` | 17 | 64 x 64 | yes | `make study`, not built yet |
 
-The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate in either profile. With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
+The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks that no candidate, band midpoint, quarter point, shipped breakpoint, centre or promoted row or column through the third centre deck lands on an overlay coordinate in either profile. With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
 
 ## Run time
 
