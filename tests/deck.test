@@ -107,6 +107,150 @@ test deck-3.3 {a coordinate 0.99e-4 of an overlay coordinate away clashes and on
     }
 } -result {0 1 1 0}
 
+# Find the centre of a pair on one axis, with the pair {1 4} and no overlay on the other
+proc axis_centre {a b overlay axis} {
+    if {$axis eq "slew"} {
+        set result [geknee::optimise::centres [list $a $b] {1 4} $overlay {}]
+        set centre [lindex [dict get $result points] 0 0]
+    } else {
+        set result [geknee::optimise::centres {1 4} [list $a $b] {} $overlay]
+        set centre [lindex [dict get $result points] 0 1]
+    }
+    return [list $centre [dict get $result moved]]
+}
+
+# Shipped breakpoints are left out because they are audit points and never enter an index.
+# Rounds 2 and 3 pair a centre only with the two ends of the pair that gave it, so a
+# promoted coordinate beside some other breakpoint (the ci case of deck-3.5) is not covered.
+test deck-3.4 {no centre of the first three centre decks of either cell lands on the overlay, in every profile} -body {
+    set clashes {}
+    set outside {}
+    foreach profile {ci study} {
+        set settings [geknee::config::profile $profile]
+        foreach round {1 2 3} {
+            set moves($profile,$round) 0
+            set splits($profile,$round) 0
+        }
+        foreach arc [list $inverter $adder] {
+            set range [geknee::deck::range $arc]
+            dict with range {}
+            foreach axis {slew load} {
+                set low [set ${axis}_low]
+                set high [set ${axis}_high]
+                set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
+                set values [lsort -real -unique [simulated $low $high [dict get $settings candidates] {}]]
+
+                # Form every pair of index coordinates
+                set pairs {}
+                foreach a $values {
+                    foreach b $values {
+                        if {$a < $b} {
+                            lappend pairs [list $a $b]
+                        }
+                    }
+                }
+
+                # Split each pair at its centre for the next round
+                foreach round {1 2 3} {
+                    set next [dict create]
+                    set centres {}
+                    foreach pair $pairs {
+                        lassign $pair a b
+                        lassign [axis_centre $a $b $overlay $axis] centre shifted
+                        incr moves($profile,$round) $shifted
+                        incr splits($profile,$round)
+                        if {!($centre > $a && $centre < $b)} {
+                            lappend outside [list $profile [dict get $arc cell] $axis $a $b $centre]
+                        }
+                        lappend centres $centre
+                        dict set next [list $a $centre] 1
+                        dict set next [list $centre $b] 1
+                    }
+                    lappend clashes {*}[geknee::deck::clashes $centres $overlay]
+                    set pairs [dict keys $next]
+                }
+            }
+        }
+        foreach round {1 2 3} {
+            puts "deck-3.4: $profile round $round: $moves($profile,$round) of $splits($profile,$round) centres moved off the overlay"
+        }
+    }
+    list $clashes $outside [expr {$moves(study,1) + $moves(study,2) + $moves(study,3) > 0}]
+} -result {{} {} 1}
+
+# In ci the first candidate step is 0.01 to 0.0157698 ns and overlay slew 0.0136775 ns sits at
+# 11/16 of it. The quarter point 0.0112062 and the half point 0.0125578 give the eighth-step
+# centre 0.0118628 (3/8), and once promoted its centre with 0.0157698 is 0.0136775.
+# Moved values by hand: 0.0103992 x 0.9998 = 0.0103971 and 0.0136775 x 0.9998 = 0.0136748.
+test deck-3.5 {the study centre of 0.01 and 0.0108144 ns and the ci centre beside 0.0157698 ns move two guard widths below their overlay slews} -body {
+    set study [geknee::deck::centres 0.01 1.5 [dict get [geknee::config::profile study] overlay]]
+    set ci [geknee::deck::centres 0.01 1.5 [dict get [geknee::config::profile ci] overlay]]
+    set half [geknee::deck::midpoint 0.01 0.0157698]
+    set quarter [geknee::deck::midpoint 0.01 $half]
+    set eighth [geknee::deck::midpoint $quarter $half]
+    list [lindex $study 0] [geknee::deck::midpoint 0.01 0.0108144] \
+        [dict get [geknee::optimise::centres {0.01 0.0108144} {1 4} $study {}] points] \
+        [lindex $ci 0] $half $quarter $eighth [geknee::deck::midpoint $eighth 0.0157698] \
+        [dict get [geknee::optimise::centres [list $eighth 0.0157698] {1 4} $ci {}] points]
+} -result {0.0103992 0.0103992 {{0.0103971 2}} 0.0136775 0.0125578 0.0112062 0.0118628 0.0136775 {{0.0136748 2}}}
+
+# Moved value by hand: 0.316228 x 0.9998 = 0.316165
+test deck-3.6 {a centre 0.99e-4 of an overlay coordinate away on either side is moved and one 1.01e-4 away is kept} -body {
+    set coordinate 0.316228
+    lmap share {-1.01e-4 -0.99e-4 0.99e-4 1.01e-4} {
+        set value [expr {$coordinate * (1.0 + $share)}]
+        lassign [geknee::deck::off_overlay $value [list 0.01 $coordinate 1.5] 0.1 1.0] result moved
+        list $moved [expr {$result == $value ? "kept" : $result}]
+    }
+} -result {{0 kept} {1 0.316165} {1 0.316165} {0 kept}}
+
+test deck-3.7 {a centre moved onto or below its lower breakpoint, one above its upper breakpoint, or one moved onto an overlay coordinate fails} -body {
+    set results {}
+    foreach low {0.316164 0.316165 0.3162} {
+        lappend results [catch {geknee::deck::off_overlay 0.316228 {0.316228} $low 1.0} message] $message
+    }
+    lappend results [catch {geknee::deck::off_overlay 0.316228 {0.316228} 0.1 0.3} message] $message
+    lappend results [catch {geknee::deck::off_overlay 0.316228 {0.316165 0.316228} 0.1 1.0} message] $message
+} -result {0 {0.316165 1} 1 {the centre 0.316228 of 0.316165 and 1.0 would leave its interval when moved off the overlay} 1 {the centre 0.316228 of 0.3162 and 1.0 would leave its interval when moved off the overlay} 1 {the centre 0.316228 of 0.1 and 0.3 would leave its interval when moved off the overlay} 1 {the centre 0.316228 of 0.1 and 1.0 still clashes when moved to 0.316165}}
+
+test deck-3.8 {every overlay coordinate of both cells, moved as a centre, lands off the overlay} -body {
+    set landed {}
+    foreach profile {ci study} {
+        set size [dict get [geknee::config::profile $profile] overlay]
+        foreach arc [list $inverter $adder] {
+            set range [geknee::deck::range $arc]
+            dict with range {}
+            foreach axis {slew load} {
+                set overlay [geknee::deck::centres [set ${axis}_low] [set ${axis}_high] $size]
+                foreach coordinate $overlay {
+                    lassign [geknee::deck::off_overlay $coordinate $overlay [expr {$coordinate / 2}] [expr {$coordinate * 2}]] moved
+                    if {$moved in $overlay || [llength [geknee::deck::clashes [list $moved] $overlay]]} {
+                        lappend landed [list $profile [dict get $arc cell] $axis $coordinate $moved]
+                    }
+                }
+            }
+        }
+    }
+    set landed
+} -result {}
+
+# Moved values by hand: 0.2 x 0.9998 = 0.19996 and 0.02 x 0.9998 = 0.019996
+test deck-3.9 {a centre moved on both axes counts once, in either breakpoint order} -body {
+    lmap order {increasing decreasing} {
+        set index_1 [lsort -real -$order {0.1 0.4 1.6}]
+        set index_2 [lsort -real -$order {0.01 0.04 0.16}]
+        geknee::optimise::centres $index_1 $index_2 {0.2} {0.02}
+    }
+} -result [lrepeat 2 {points {{0.19996 0.019996} {0.19996 0.08} {0.8 0.019996} {0.8 0.08}} moved 3 moved_points {{0.19996 0.019996} {0.19996 0.08} {0.8 0.019996}}}]
+
+test deck-3.10 {centres need two breakpoints on each axis and numbers} -body {
+    set results {}
+    foreach {index_1 index_2} {{0.1} {0.01 0.04} {0.1 0.4} {0.04} {0.1 0.1} {0.01 0.04} {0.1 abc} {0.01 0.04}} {
+        lappend results [catch {geknee::optimise::centres $index_1 $index_2 {0.2} {0.02}} message] $message
+    }
+    set results
+} -result {1 {an index of 1 breakpoint(s) on axis 1 has no cell} 1 {an index of 1 breakpoint(s) on axis 2 has no cell} 1 {an index of 1 breakpoint(s) on axis 1 has no cell} 1 {expected floating-point number but got "abc"}}
+
 # Run one clkinv_8 deck with a given settling window and parse it
 proc settled_run {base points} {
     set saved $geknee::deck::window_base
