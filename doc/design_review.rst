@@ -383,8 +383,8 @@ Adding a2111oi_1, o311ai_2, mux2i_4, xor3_1 and the basic set (71 arcs in all) f
    * - 56
      - Two of the three a2111oi_1 D1 to Y arcs miss the bound on one overlay point each, 5.01% (2.01 ps) with ``!A1&!A2&!B1&!C1`` and 5.10% (2.04 ps) with ``!A1&A2&!B1&!C1``, both on cell_fall at 1.09669 ns and 0.00181842 pF, with indices of 10 x 8. The third state passes at 4.97%. Every candidate met the aim. The overlay slew lies between the last two candidate slews, 0.951185 and 1.5 ns, where the aim has no point.
      - moderate
-     - None in this issue. The arcs are left out of the library and stand on the pending list with their errors, and a refit from the overlay is refused (row 4). The study's 64 x 64 overlay measures the aim's margin between candidates, and its pending row names that work.
-     - ``check misses``; the two ``misses:ci:tt_025C_1v80:sky130_fd_sc_hd__a2111oi_1/D1-Y/...`` rows
+     - At first none: the arcs were left out of the library and stood on the pending list with their errors, and a refit from the overlay is refused (row 4). The centre check (row 72) now judges the index between candidates, and both arcs are written.
+     - ``check misses``; row 72
    * - 57
      - The uniform fault's build characterised the whole ``ci`` list again in the fault's copy. With 71 arcs its follow-up decks and index searches made the five faults take 633 s of one sign-off run.
      - moderate
@@ -470,3 +470,48 @@ The first and basic sets were measured from outside the project: ``.ci/run`` on 
      - minor
      - The Own checks section of the guide says what the overlay is unseen by and which checks steered no choice of the method.
      - The changed text
+
+The centre check
+----------------
+
+The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of row 56 led to the centre check of the index search. Working on it found the other cases below. The runs named are ``.ci/run`` on clean clones with an empty HOME, before (commit e14bd10) and after (commit @AFTER@), and a scratch run of 2026-12-20 that took the decks of the first search from a copy of the cache of the run before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 71
+     - Centres could land on overlay points. With N = 17 and M = 64 every overlay slew is an odd eighth step, so the centre of 0.01 ns and the quarter-step band slew 0.0108144 ns is 0.0103992 ns, an overlay slew, and the flow's guard would stop the run. With N = 12 and M = 8 a promoted eighth-step centre (0.0118628 ns) next to 0.0157698 ns gives 0.0136775 ns, an overlay slew.
+     - serious
+     - A centre within the clash guard (0.01%) of an overlay coordinate on either axis is moved toward the lower breakpoint to 0.02% below it, one guard width outside the guard, so no centre is an overlay point. ``results.tsv`` counts the centres moved. The deck suite's clash test covers centres and promoted rows and columns through the third centre deck in the ``ci`` and ``study`` profiles. Constraint grids have no clash case yet, because no constraint arc is built.
+     - ``deck-3.4`` to ``deck-3.10``; the ``centres_moved`` column (@MOVED@ in the run after)
+   * - 72
+     - The aim is checked only at candidates, and interpolation error peaks near the middle of a table cell. Both a2111oi_1 D1 arcs of row 56 met the aim at every candidate and missed the bound between the last two candidate slews.
+     - serious
+     - Each arc whose search met the aim gets a centre deck at the centres of its index's cells. A centre that misses the aim adds its slew and load to the candidate axes, a deck runs the new rows and columns, and the search starts again on the larger grid, in at most three centre decks an arc. An arc whose last centre deck misses is a miss naming its worst centre, and ``check centres`` fails on a written arc whose last centre deck missed. In the run after, the two arcs are written at @D1A@ and @D1B@.
+     - ``optimise-8.1`` to ``optimise-8.5``, ``flow-6.1``, ``flow-6.2``, ``check-7.1`` to ``check-7.15``; the ``centre_skipped`` fault; the Centre check section of the user guide *Geknee*
+   * - 73
+     - Every optimiser case had cell_rise as the worst table, so a planted change that read cell_rise alone in ``assess`` and ``bends`` passed all 29 cases.
+     - moderate
+     - Cases in which cell_fall, then each transition, is the worst, and in which cell_fall bends more than cell_rise, each in both orders, and a search that needs a breakpoint for cell_fall alone. Under the planted change all six fail.
+     - ``optimise-7.1`` to ``optimise-7.6``
+   * - 74
+     - A random draw of planted bugs turned ``worst <= 1.0`` in the written-or-missed decision into ``< 1.0`` with every suite passing.
+     - moderate
+     - The decision is a procedure of its own, ``geknee::flow::verdict``, with a case at exactly the bound, one just past it, and the misses of a centre deck and of a search out of candidates.
+     - ``flow-6.3``
+   * - 75
+     - The figures of ``results.tsv`` went through ``expr``'s ``?:``, which gives 3.80 back as 3.8. ``check centres`` refused such a worst centre error in the scratch run. The shipped grid's columns had the same form, in the ``study`` profile only.
+     - minor
+     - The figures go through ``geknee::flow::figure``, which keeps the text.
+     - ``flow-6.5``; ``check-7.8``
+   * - 76
+     - The characterisation was one procedure of 118 lines and would have grown by two phases.
+     - minor
+     - One procedure a phase (analyse, first decks, band decks, search, follow-up decks, centre decks, validation), each taking and returning the arcs' states. Before the centre phase was added, a cached run of the ``ci`` list gave files identical to those of commit e14bd10, except the date, tree state and wall time of ``run.tsv``.
+     - The cached run on commit c528733, not committed

@@ -181,7 +181,7 @@ test deck-3.4 {no centre of the first three centre decks of either cell lands on
 # In ci the first candidate step is 0.01 to 0.0157698 ns and overlay slew 0.0136775 ns sits at
 # 11/16 of it. The quarter point 0.0112062 and the half point 0.0125578 give the eighth-step
 # centre 0.0118628 (3/8), and once promoted its centre with 0.0157698 is 0.0136775.
-# Moved values by hand: 0.0103992 x 0.9998 = 0.0103971 and 0.0136775 x 0.9998 = 0.0136748.
+# Moved values, two guard widths below the overlay coordinate: 0.0103992 x 0.9998 = 0.0103971 and 0.0136775 x 0.9998 = 0.0136748.
 test deck-3.5 {the study centre of 0.01 and 0.0108144 ns and the ci centre beside 0.0157698 ns move two guard widths below their overlay slews} -body {
     set study [geknee::deck::centres 0.01 1.5 [dict get [geknee::config::profile study] overlay]]
     set ci [geknee::deck::centres 0.01 1.5 [dict get [geknee::config::profile ci] overlay]]
@@ -194,7 +194,7 @@ test deck-3.5 {the study centre of 0.01 and 0.0108144 ns and the ci centre besid
         [dict get [geknee::optimise::centres [list $eighth 0.0157698] {1 4} $ci {}] points]
 } -result {0.0103992 0.0103992 {{0.0103971 2}} 0.0136775 0.0125578 0.0112062 0.0118628 0.0136775 {{0.0136748 2}}}
 
-# Moved value by hand: 0.316228 x 0.9998 = 0.316165
+# Moved value, two guard widths below the overlay coordinate: 0.316228 x 0.9998 = 0.316165
 test deck-3.6 {a centre 0.99e-4 of an overlay coordinate away on either side is moved and one 1.01e-4 away is kept} -body {
     set coordinate 0.316228
     lmap share {-1.01e-4 -0.99e-4 0.99e-4 1.01e-4} {
@@ -234,7 +234,7 @@ test deck-3.8 {every overlay coordinate of both cells, moved as a centre, lands 
     set landed
 } -result {}
 
-# Moved values by hand: 0.2 x 0.9998 = 0.19996 and 0.02 x 0.9998 = 0.019996
+# Moved values, two guard widths below the overlay coordinate: 0.2 x 0.9998 = 0.19996 and 0.02 x 0.9998 = 0.019996
 test deck-3.9 {a centre moved on both axes counts once, in either breakpoint order} -body {
     lmap order {increasing decreasing} {
         set index_1 [lsort -real -$order {0.1 0.4 1.6}]

@@ -281,12 +281,12 @@ proc geknee::check::bands {profile corner pending} {
     return [bands_files [file join $out results.tsv] [file join $out cells.txt] $pending $profile $corner]
 }
 
-# Centre columns of the results, and the limit of centre decks an arc (by count)
+# Centre columns of the results
 namespace eval geknee::check {
     variable centre_columns {first_entries centres centre_decks centres_moved centre_worst_pct centre_met}
-    variable centre_deck_limit 3
 }
 
+# Read a whole number of a results field, or fail naming it
 proc geknee::check::whole {file what value} {
     if {![regexp {^[0-9]+$} $value]} {
         error "$file: $what is '$value', not a whole number"
@@ -296,7 +296,7 @@ proc geknee::check::whole {file what value} {
 
 # Check the centre columns of a results row
 proc geknee::check::centre_fields {file row} {
-    variable centre_deck_limit
+    set centre_deck_limit $geknee::flow::centre_rounds
     set key [dict get $row key]
     set first [dict get $row first_entries]
     if {![regexp {^([0-9]+)x([0-9]+)$} $first -> count_1 count_2] || $count_1 < 2 || $count_2 < 2} {

@@ -247,6 +247,14 @@ proc geknee::flow::run_follow_ups {states corner {keys all}} {
     return $states
 }
 
+# Points that no deck of an arc has simulated yet
+proc geknee::flow::unsimulated {state points} {
+    set samples [dict get $state samples]
+    return [lmap point $points {
+        expr {[dict exists $samples [geknee::optimise::key {*}$point]] ? [continue] : $point}
+    }]
+}
+
 # Check each chosen index at the centres of its cells, in at most centre_rounds decks an arc
 #
 # An arc whose search met the aim gets a centre deck. When a centre misses the
@@ -272,10 +280,7 @@ proc geknee::flow::run_centre_decks {states corner} {
             set found [geknee::optimise::centres [dict get $choice index_1] [dict get $choice index_2] \
                 [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
             set points [dict get $found points]
-            set samples [dict get $state samples]
-            set new [lmap point $points {
-                expr {[dict exists $samples [geknee::optimise::key {*}$point]] ? [continue] : $point}
-            }]
+            set new [unsimulated $state $points]
             set centre [dict get $state centre]
             dict set centre decks $round
             dict set centre points $points
@@ -314,10 +319,7 @@ proc geknee::flow::run_centre_decks {states corner} {
             set points [geknee::deck::unique [concat \
                 [geknee::deck::grid [dict get $grown added_slews] [dict get $grown loads]] \
                 [geknee::deck::grid [dict get $grown slews] [dict get $grown added_loads]]]]
-            set samples [dict get $state samples]
-            set points [lmap point $points {
-                expr {[dict exists $samples [geknee::optimise::key {*}$point]] ? [continue] : $point}
-            }]
+            set points [unsimulated $state $points]
             if {[llength $points]} {
                 lappend jobs [list $key $points]
             }
