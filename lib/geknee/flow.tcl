@@ -298,6 +298,7 @@ proc geknee::flow::run_centre_decks {states corner} {
         # Judge each index at its centres, and promote the centres that miss the aim
         set jobs {}
         set again {}
+        set missed 0
         foreach key $open {
             if {[llength [dict get $states $key failures]]} {
                 continue
@@ -310,7 +311,11 @@ proc geknee::flow::run_centre_decks {states corner} {
             if {$round == 1} {
                 dict set states $key centre first $check
             }
-            if {[dict get $check met] || $round == $centre_rounds} {
+            if {[dict get $check met]} {
+                continue
+            }
+            incr missed
+            if {$round == $centre_rounds} {
                 continue
             }
             set grown [geknee::optimise::promote [dict get $state slews] [dict get $state loads] [dict get $check misses]]
@@ -326,7 +331,7 @@ proc geknee::flow::run_centre_decks {states corner} {
             lappend again $key
         }
         set moved [tcl::mathop::+ 0 {*}[lmap key $open {dict get $states $key centre moved}]]
-        say "centre decks, round $round: [llength $open] arc(s) judged, [llength $again] with a centre that missed the aim; $moved centre(s) of these arcs moved off the overlay so far"
+        say "centre decks, round $round: [llength $open] arc(s) judged, $missed with a centre that missed the aim; $moved centre(s) of these arcs moved off the overlay so far"
         simulate states $corner $jobs "promoted rows and columns, round $round"
 
         # Search again from the start on the larger grids
