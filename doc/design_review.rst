@@ -474,7 +474,7 @@ The first and basic sets were measured from outside the project: ``.ci/run`` on 
 The centre check
 ----------------
 
-The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of row 56 led to the centre check of the index search. Working on it found the other cases below. The runs named are ``.ci/run`` on clean clones with an empty HOME, before (commit e14bd10) and after (commit @AFTER@), and a scratch run of 2026-12-20 that took the decks of the first search from a copy of the cache of the run before.
+The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of row 56 led to the centre check of the index search. Working on it found the other cases below. The runs named are ``.ci/run`` on clean clones with an empty HOME, before (commit e14bd10) and after (commit 53fa011), and a scratch run of 2026-12-20 that took the decks of the first search from a copy of the cache of the run before.
 
 .. list-table::
    :header-rows: 1
@@ -489,11 +489,11 @@ The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of r
      - Centres could land on overlay points. With N = 17 and M = 64 every overlay slew is an odd eighth step, so the centre of 0.01 ns and the quarter-step band slew 0.0108144 ns is 0.0103992 ns, an overlay slew, and the flow's guard would stop the run. With N = 12 and M = 8 a promoted eighth-step centre (0.0118628 ns) next to 0.0157698 ns gives 0.0136775 ns, an overlay slew.
      - serious
      - A centre within the clash guard (0.01%) of an overlay coordinate on either axis is moved toward the lower breakpoint to 0.02% below it, one guard width outside the guard, so no centre is an overlay point. ``results.tsv`` counts the centres moved. The deck suite's clash test covers centres and promoted rows and columns through the third centre deck in the ``ci`` and ``study`` profiles. Constraint grids have no clash case yet, because no constraint arc is built.
-     - ``deck-3.4`` to ``deck-3.10``; the ``centres_moved`` column (@MOVED@ in the run after)
+     - ``deck-3.4`` to ``deck-3.10``; the ``centres_moved`` column (0 in the run after, where no centre fell within the guard)
    * - 72
      - The aim is checked only at candidates, and interpolation error peaks near the middle of a table cell. Both a2111oi_1 D1 arcs of row 56 met the aim at every candidate and missed the bound between the last two candidate slews.
      - serious
-     - Each arc whose search met the aim gets a centre deck at the centres of its index's cells. A centre that misses the aim adds its slew and load to the candidate axes, a deck runs the new rows and columns, and the search starts again on the larger grid, in at most three centre decks an arc. An arc whose last centre deck misses is a miss naming its worst centre, and ``check centres`` fails on a written arc whose last centre deck missed. In the run after, the two arcs are written at @D1A@ and @D1B@.
+     - Each arc whose search met the aim gets a centre deck at the centres of its index's cells. A centre that misses the aim adds its slew and load to the candidate axes, a deck runs the new rows and columns, and the search starts again on the larger grid, in at most three centre decks an arc. An arc whose last centre deck misses is a miss naming its worst centre, and ``check centres`` fails on a written arc whose last centre deck missed. In the run after, the two arcs are written with 11 x 9 indices, at 3.33% and 3.32% on the overlay and 3.81% and 3.76% at the centres of their second centre deck.
      - ``optimise-8.1`` to ``optimise-8.5``, ``flow-6.1``, ``flow-6.2``, ``check-7.1`` to ``check-7.15``; the ``centre_skipped`` fault; the Centre check section of the user guide *Geknee*
    * - 73
      - Every optimiser case had cell_rise as the worst table, so a planted change that read cell_rise alone in ``assess`` and ``bends`` passed all 29 cases.
@@ -515,3 +515,8 @@ The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of r
      - minor
      - One procedure a phase (analyse, first decks, band decks, search, follow-up decks, centre decks, validation), each taking and returning the arcs' states. Before the centre phase was added, a cached run of the ``ci`` list gave files identical to those of commit e14bd10, except the date, tree state and wall time of ``run.tsv``.
      - The cached run on commit c528733, not committed
+   * - 77
+     - The ``uniform_index`` fault's build of fa_1 runs the centre decks too, and every centre of its evenly spaced indices misses the aim, so the build promotes 1,224 points in its first round alone. Sign-off's seven faults took 483 s in the run after, against 105 s for six before, and the whole run 2,299 s against the project's budget of 2,700 s.
+     - moderate
+     - None in this issue. The fault still builds fa_1 alone (row 57), which holds the arc that it must name, and the Run time section of the user guide gives the margin left.
+     - The sign-off stage's time in CI's log

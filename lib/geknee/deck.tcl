@@ -168,14 +168,13 @@ proc geknee::deck::clashes {values overlay} {
 # it back in. Returns the coordinate, moved or not, and whether it moved.
 proc geknee::deck::off_overlay {value overlay low high} {
     variable guard
-    set clash [clashes [list $value] $overlay]
-    if {[llength $clash] == 0} {
-        return [list $value 0]
-    }
     foreach coordinate $overlay {
         if {abs($value - $coordinate) <= $guard * abs($coordinate)} {
             set moved [num [expr {$coordinate * (1.0 - 2.0 * $guard)}]]
         }
+    }
+    if {![info exists moved]} {
+        return [list $value 0]
     }
     if {!($moved > $low && $moved < $high)} {
         error "the centre $value of $low and $high would leave its interval when moved off the overlay"

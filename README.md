@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Both figures are from before the centre check, which made the characterisation of the CI run 150 s longer (see Centre check). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
@@ -31,22 +31,30 @@ A cell that `CELLS` names twice, directly or through a list, is refused. Every c
 When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library, together with the cores that the process may use (from `nproc`, so a run under `taskset -c 0,1` records 2). Git ignores `build/`, so the outputs of a run never count as changes. The run then names its steps in order: truth tables, first decks, band decks, index search, follow-up decks, centre decks (up to three rounds, each with the promoted rows and columns and a new search), validation on the overlay and pin capacitance. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc. Nothing is printed while the first deck of a batch runs, and a first deck of the `ci` cells takes about 30 s (a median of 28.7 s in `make merge` on commit b696c21 with four workers).
 
 ```
-geknee: commit 63ff2257ddea6d583f98eba183d46c3869fb7dd8, tree clean
+geknee: commit 53fa011da9d1640e89701137921a274a6e9194c4, tree clean
 geknee: first decks: 71 deck(s), 14768 point(s)
-geknee: first decks: 2/71 decks, 416/14768 points (sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN, 64.7 s)
+geknee: first decks: 2/71 decks, 416/14768 points (sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN, 41.9 s)
 ```
 
 When every deck has run, the index search of each arc prints a line with its index and the time it took:
 
 ```
-geknee: index search: 21/71 arcs (sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1, 8x5, 1.6 s)
+geknee: index search: 21/71 arcs (sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1, 8x5, 0.9 s)
+```
+
+Each round of centre decks ends with a line that counts the arcs judged, those with a centre that missed the aim and the centres moved off the overlay. The arcs that missed are searched again, each with an index search line, before the next round:
+
+```
+geknee: centre decks, round 1: 71 arc(s) judged, 18 with a centre that missed the aim; 0 centre(s) of these arcs moved off the overlay so far
 ```
 
 A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, which says how many cells the library held before the run and holds now, and whose last line also names the library:
 
 ```
-geknee: 69 arc(s) written, 2 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
+geknee: 71 arc(s) written, 0 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
 ```
+
+The sample lines above come from the CI run of commit 53fa011.
 
 When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written. Each deck that fails prints once where its log is kept (`build/run/failed/KEY.log`, KEY being the deck's SHA-256) and the first error that ngspice wrote to stderr. The log holds that stderr text followed by the deck's output.
 
@@ -73,7 +81,7 @@ The `ci` cell list holds the first set and the basic set, 71 arcs at tt_025C_1v8
 | nand2_1 | basic | 2 | single |
 | nor2_1 | basic | 2 | single |
 
-Two arcs miss the bound and are left out of the library: a2111oi_1 D1 to Y with `!A1&!A2&!B1&!C1` (5.01%, 2.01 ps) and with `!A1&A2&!B1&!C1` (5.10%, 2.04 ps), both on cell_fall at 1.09669 ns and 0.00181842 pF. Every candidate of both arcs met the optimiser's aim. The overlay slew lies between the last two candidate slews (0.951185 and 1.5 ns), where the aim has no point to see. Both arcs stand on `signoff/pending` with their errors. The figures come from the CI run named under Run time, and the first-set report gives every arc.
+All 71 arcs are written. Before the centre check, two a2111oi_1 D1 to Y arcs missed the bound between the last two candidate slews, where the search saw no point, and were left out; the centre check now writes both (see Centre check). The figures come from the CI run named under Run time, and the first-set report gives every arc.
 
 ## Tools
 
@@ -136,6 +144,40 @@ The table gives the arrivals of OpenSTA before and after the disabling, on one l
 
 Before the arcs with a false `when` were disabled too (commit 6ea375a, on the same library), the mux2i_4 stage of gates8 handed xor3_1 a fall slew of 0.05784 ns instead of the 0.04355 ns of its own arc. The mapping check times netlists with no tied inputs, and the dcalc check reports single arcs at a set input slew, so neither needs the disabling.
 
+### Centre check
+
+The optimiser's aim (4.0% or 1.6 ps) is checked only at the candidates, and interpolation error peaks near the middle of a table cell. After the index search, each arc therefore gets a centre deck at the centres of its index's cells (the geometric midpoints of neighbouring breakpoints, crossed over both axes), and the chosen table is judged there with the aim. A centre that misses adds its slew and load to the candidate axes, the new rows and columns are simulated, and the search runs again on the larger grid, in at most three centre decks an arc. The method guide's section Centre check gives the rules, including the move of a centre off the overlay. `bin/geknee check centres` fails when a written arc's last centre deck missed the aim, and the planted fault `centre_skipped`, which holds no centre to the aim, fails the optimiser suite in sign-off.
+
+The two a2111oi_1 D1 arcs that missed before, in the CI runs of commits e14bd10 (before) and 53fa011 (after). The centre error before is that of the first centre deck of the run after, which judges the index that the first search chose in both runs.
+
+| Arc | Index before | Overlay before | Centre before | Index after | Overlay after | Last centre deck | Verdict after |
+|---|---|---|---|---|---|---|---|
+| a2111oi_1 D1-Y `!A1&!A2&!B1&!C1` | 10 x 8 | 5.01%, missed | 5.74% | 11 x 9 | 3.33% | 3.81% (deck 2) | written |
+| a2111oi_1 D1-Y `!A1&A2&!B1&!C1` | 10 x 8 | 5.10%, missed | 5.86% | 11 x 9 | 3.32% | 3.76% (deck 2) | written |
+
+Over all 71 arcs of the same two runs:
+
+| Figure | Before (e14bd10) | After (53fa011) |
+|---|---|---|
+| Arcs written | 69 of 71 | 71 of 71 |
+| Centres simulated | none | 2,959 |
+| Centre decks | none | 90: 71 first, 18 second, 1 third (inv_1) |
+| Centres moved off the overlay | none | 0 |
+| Arcs searched again | none | 18: 15 grew, nor2_1 B-Y shrank from 9 x 12 to 10 x 10, and o311ai_2 A1-Y (8 x 5) and C1-Y (10 x 7) kept their entry counts |
+| Entries of the written arcs | 3,409 on 69 arcs (as in commit 63ff225) | 3,706 on 71 arcs; 3,508 on the same 69 |
+| Shipped grid, same arcs | 3,381 | 3,479; 3,381 on the same 69 |
+| Worst overlay error | 5.10% (missed); 4.97% written | 3.92% (xor3_1 A-X `!B&C`) |
+| Median of the arcs' worst overlay errors | 3.49% | 3.34% |
+| Median of the arcs' median overlay errors | 1.24% | 1.16% |
+| Points simulated | 17,024 | 20,552 |
+| ngspice CPU, s a point | 2,686 s, 0.158 | 2,874 s, 0.140 |
+| Characterisation stage | 1,523 s | 1,673 s |
+| Whole CI run | 1,775 s | 2,299 s |
+
+The plan expected the first centre round to add about 2,700 points, about 2.5 minutes on two workers. It added 2,391 points and 340 s of ngspice CPU, about 2.8 minutes on two workers: fewer points than planned, because most chosen indices are smaller than the plan's 9 x 8, at a cost a point a little above the plan's (0.142 s against about 0.12 s). The promoted rows and columns and the second and third centre decks added 1,137 points and 111 s of CPU. The CPU a point of the same decks differs between runs on the shared machine (the 17,024 points of the first and band decks took 0.158 s a point before and 0.142 after), so the characterisation grew by 150 s against 188 s more CPU. Most of the whole run's growth is sign-off's: its seven planted faults took 483 s against 105 s for six before, because the `uniform_index` fault's build of fa_1 now runs the centre decks too, and with an evenly spaced index every centre of its 18 arcs misses the aim, which promotes 1,224 points in the first round alone (a build of that fault on a copy took 7.5 minutes on two workers with the other decks in the cache). With N = 12 and M = 8 no centre of these runs fell within the clash guard. The deck suite shows that the guard does move centres from the second round on in `ci` and from the first in `study`.
+
+The short bands are now counted on the grid of the last search, so inv_1, whose centre decks promoted four loads, counts 8 of 16 loads where it counted 7 of 12.
+
 ## Mapping
 
 The mapping check maps small combinational designs onto the merged library with Yosys and times each mapped netlist with OpenSTA, as a synthesis flow would use the library. The designs are in `tests/cases/mapping/`, one top module a file.
@@ -154,7 +196,7 @@ OpenSTA then reads the library and `mapped.v` through `sta/mapping.tcl`. Every p
 geknee: mapping mux2: 8 cell(s) (inv_1 4, mux2i_4 4), arrival 0.1999 ns
 ```
 
-In the CI run of commit 63ff225 that the run-time table names (69 arcs written and 2 missed), the check mapped the designs as follows. The arrivals are OpenSTA's on Geknee's tables, and the suite compares one of them with a hand interpolation (`mapping-1.2`).
+In the CI run of commit 53fa011 that the run-time table names (all 71 arcs written), the check mapped the designs as follows, with the same cells and arrivals as in the CI run of commit 63ff225, which had 69 arcs written. The arrivals are OpenSTA's on Geknee's tables, and the suite compares one of them with a hand interpolation (`mapping-1.2`).
 
 | Design | Cells | Cells by type | Arrival (ns) |
 |---|---|---|---|
@@ -195,37 +237,44 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 63ff225 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. A numerics study ran 3 ngspice jobs beside it for most of its characterisation. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 53fa011 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. For its first 11 minutes the own checks and sign-off of an earlier build shared the machine (about 2 ngspice or Tcl processes). The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
 | Install check | 0 s |
-| Test suites (552 tests) | 157 s |
-| Characterise the ten cells (71 arcs, 17,024 points, 163 ngspice runs) | 1,628 s |
-| Merge and the own checks, timed paths (8 s), mapping (2 s) and the dcalc check (3 s) included | 16 s |
-| Sign-off, with its five planted faults (96 s) | 107 s |
-| Whole run | 1,908 s (31.8 minutes) |
+| Test suites (635 tests) | 111 s |
+| Characterise the ten cells (71 arcs, 20,552 points, 272 ngspice runs) | 1,673 s |
+| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (3 s) included | 18 s |
+| Sign-off, with its seven planted faults (483 s) | 495 s |
+| Whole run | 2,299 s (38.3 minutes) |
 
-A second run, on a fresh clone of commit 08b0c0a with everything pinned to two of the cores by `taskset -c 0,1` and no other work on the machine, stands for a 2-core machine. It ended in SIGNOFF PASS after 1,451 s (24.2 minutes): suites 115 s (558 tests), characterisation 1,184 s (2,007 s of ngspice CPU, 0.118 s a point, and an index search of 84 s), merge and own checks 19 s, and sign-off 132 s with its faults 113 s.
+Earlier runs, each on a fresh clone with an empty cache and an empty HOME and 2 workers:
 
-The CI run of commit 17148ab, on a fresh clone with an empty cache and an empty HOME, 2 workers on the 8-core machine with no other ngspice run beside it (a cached fa_1 run of 23 s shared the machine during its suites), ended in SIGNOFF PASS after 1,569 s (26.2 minutes): suites 105 s (592 tests), characterisation 1,340 s (163 ngspice runs), merge and own checks 19 s, and sign-off 105 s with its six planted faults 94 s.
+| Commit | Whole run | Suites | Characterisation | Own checks | Sign-off (faults) | Machine |
+|---|---|---|---|---|---|---|
+| 63ff225 | 1,908 s | 157 s (552 tests) | 1,628 s (17,024 points) | 16 s | 107 s (five faults, 96 s) | 8 cores, a numerics study of 3 ngspice jobs beside it |
+| 08b0c0a | 1,451 s | 115 s (558 tests) | 1,184 s (2,007 s of ngspice CPU, 0.118 s a point) | 19 s | 132 s (113 s) | pinned to two cores by `taskset -c 0,1`, nothing beside it |
+| 17148ab | 1,569 s | 105 s (592 tests) | 1,340 s | 19 s | 105 s (six faults, 94 s) | 8 cores, a cached fa_1 run of 23 s beside its suites |
+| e14bd10 | 1,775 s | 114 s (594 tests) | 1,523 s (17,024 points, 2,686 s of CPU) | 20 s | 116 s (six faults, 105 s) | 8 cores, the last run before the centre check |
 
-The `ci` profile is sized by its candidates (N = 12 a axis) and its overlay (M = 8 a axis), which together give each arc's first deck 208 points. Both pass the deck suite's overlay coordinate test. The shipped audit, which would add 49 points an arc, runs in the `study` profile only. The characterisation above is 2,807 s of ngspice CPU, 0.165 s a point on the shared machine, which the two workers split into about 1,404 s. The rest of the stage, about 224 s, is Tcl in the parent process (the index search took 107 s of it).
+The `ci` profile is sized by its candidates (N = 12 a axis) and its overlay (M = 8 a axis), which together give each arc's first deck 208 points. Both pass the deck suite's overlay coordinate test. The shipped audit, which would add 49 points an arc, runs in the `study` profile only. The characterisation of the run of commit 53fa011 is 2,874 s of ngspice CPU, 0.140 s a point on the shared machine, which the two workers split into about 1,437 s. The rest of the stage, about 236 s, is Tcl in the parent process (the 90 index searches, 19 of them after promotions, took 106 s of it).
 
 On a machine with two cores of the same speed, the two workers take both cores. The sum below counts the parent's Tcl in full on top of the workers, as if it never ran beside them, and it keeps the CPU rate of the shared machine:
 
 | Part | Seconds |
 |---|---|
-| Test suites, one process at a time | 157 |
-| ngspice of the characterisation, 2,807 s of CPU on two cores | 1,404 |
-| Parent's Tcl, counted as if it never overlapped the workers | 224 |
-| Own checks | 16 |
-| Sign-off, with its faults | 107 |
-| Total | 1,908 (31.8 minutes) |
+| Test suites, one process at a time | 111 |
+| ngspice of the characterisation, 2,874 s of CPU on two cores | 1,437 |
+| Parent's Tcl, counted as if it never overlapped the workers | 236 |
+| Merge and own checks | 18 |
+| Sign-off, with its faults | 495 |
+| Total | 2,297 (38.3 minutes) |
+
+That leaves 6.7 minutes of the project's 45-minute budget, and most of the growth since commit e14bd10 is the `uniform_index` fault's build (see Centre check).
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, and the short bands, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, and the kit median from sign-off's report. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 53fa011. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 
