@@ -248,7 +248,7 @@ These stage times come from `.ci/run` on a fresh clone of commit 53fa011 with an
 | Sign-off, with its seven planted faults (483 s) | 495 s |
 | Whole run | 2,299 s (38.3 minutes) |
 
-A second run of the same code, on a fresh clone of commit 031b04f (which changed only the documents and the report) with nothing else on the machine, took 2,566 s (42.8 minutes): suites 149 s, characterisation 1,901 s (3,270 s of ngspice CPU, 0.159 s a point, on the same 20,552 points with the same results), own checks 17 s, and sign-off 498 s with its faults 488 s. A third, on commit 204e8f1 (which changed only this section), took 2,716 s (45.3 minutes): suites 156 s, characterisation 2,005 s (3,349 s of ngspice CPU, 0.163 s a point, same results), own checks 17 s, and sign-off 534 s with its faults 521 s. The CPU a point of the same decks varied by 16% over the three runs, so the margin to the project's budget of 45 minutes went from 6.7 minutes to none: that run was 16 s over it. A fourth run, on commit 668c542, took 2,692 s, 8 s within it. The budget stands on `signoff/pending` until runs meet it with a margin larger than that spread. The specification's limit of 60 minutes was met by all three.
+A second run of the same code, on a fresh clone of commit 031b04f (which changed only the documents and the report) with nothing else on the machine, took 2,566 s (42.8 minutes): suites 149 s, characterisation 1,901 s (3,270 s of ngspice CPU, 0.159 s a point, on the same 20,552 points with the same results), own checks 17 s, and sign-off 498 s with its faults 488 s. A third, on commit 204e8f1 (which changed only this section), took 2,716 s (45.3 minutes): suites 156 s, characterisation 2,005 s (3,349 s of ngspice CPU, 0.163 s a point, same results), own checks 17 s, and sign-off 534 s with its faults 521 s. The CPU a point of the same decks varied by 16% over the three runs, so the margin to the project's budget of 45 minutes went from 6.7 minutes to none: that run was 16 s over it. A fourth run, on commit 668c542, took 2,692 s, 8 s within it, with sign-off's faults at 555 s. A fifth, on commit 05b50c5 (which changed only this section and the list), took 2,589 s: suites 148 s, characterisation 1,966 s, own checks 21 s, and sign-off 453 s with its faults 441 s. The budget stands on `signoff/pending` until runs meet it with a margin larger than that spread. The specification's limit of 60 minutes was met by all five.
 
 Earlier runs, each on a fresh clone with an empty cache and an empty HOME and 2 workers:
 
