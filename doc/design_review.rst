@@ -516,7 +516,7 @@ The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of r
      - One procedure a phase (analyse, first decks, band decks, search, follow-up decks, centre decks, validation), each taking and returning the arcs' states. Before the centre phase was added, a cached run of the ``ci`` list gave files identical to those of commit e14bd10, except the date, tree state and wall time of ``run.tsv``.
      - The cached run on commit c528733, not committed
    * - 77
-     - The ``uniform_index`` fault's build of fa_1 runs the centre decks too, and every centre of its evenly spaced indices misses the aim, so the build promotes 1,224 points in its first round alone. Sign-off's seven faults took 483 s in the run after, against 105 s for six before, and the whole run 2,299 s against the project's budget of 2,700 s (2,566 s and 2,716 s in two more runs of the same code, commits 031b04f and 204e8f1, whose decks took 0.159 s and 0.163 s of CPU a point against 0.140). The last run was over the budget.
+     - The ``uniform_index`` fault's build of fa_1 runs the centre decks too, and every centre of its evenly spaced indices misses the aim, so the build promotes 1,224 points in its first round alone. Sign-off's seven faults took 483 s in the run after, against 105 s for six before, and the whole run 2,299 s against the project's budget of 2,700 s (2,566 s and 2,716 s in two more runs of the same code, commits 031b04f and 204e8f1, whose decks took 0.159 s and 0.163 s of CPU a point against 0.140). The run of 204e8f1 was over the budget, and the runs of commits 668c542 and 05b50c5 took 2,692 s and 2,589 s, with the faults at 555 s and 441 s.
      - moderate
      - None in this issue. The fault still builds fa_1 alone (row 57), which holds the arc that it must name. The budget stands on the pending list as ``geknee:ci-budget``, and the Run time section of the user guide gives each run's time.
      - The sign-off stage's time in CI's log
