@@ -259,4 +259,12 @@ test flow-6.5 {a figure of the results keeps its two decimals, and a missing res
         [geknee::flow::figure [dict create met 1] met] [geknee::flow::figure "" worst aim_percent]
 } -result {3.80 3.80 1 -}
 
+test flow-6.6 {the narrowest short band is given in e-folds, whichever load comes first, and a dash when none is short} -body {
+    # ln(0.2 / 0.1) = 0.693 and ln(0.3 / 0.1) = 1.099; the load of 0.03 pF is covered and wider
+    set critical [dict create bands {0.001 {0.1 0.3} 0.01 {0.1 0.2} 0.03 {0.01 1}}]
+    list [geknee::flow::narrowest_short $critical {short {0.001 0.01}}] \
+        [geknee::flow::narrowest_short $critical {short {0.01 0.001}}] \
+        [geknee::flow::narrowest_short $critical {short {}}]
+} -result {0.693 0.693 -}
+
 cleanupTests

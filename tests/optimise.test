@@ -113,44 +113,74 @@ test optimise-3.5 {a band with three slews inside gets none} -body {
     geknee::optimise::band_midpoints $critical $knee_slews
 } -result {}
 
-test optimise-3.6 {a knee on a geometric axis is found at the knee, not at the first inner slew} -body {
-    # Slope turns from 0 to 0.3 around 0.1 ns: s times the second derivative peaks at 0.1 / sqrt(2)
-    # (0.116), is above half of that from 0.025 to 0.154 ns, and is under half at 0.0158 and 0.243 ns
+test optimise-3.6 {a knee on a geometric axis is found at the knee, and its band holds half the bend} -body {
+    # Slope 0.3 s / sqrt(s^2 + 0.01) turns from 0.03 to 0.3 around 0.1 ns, so the total bend is
+    # 0.2606 and half of it lies below 0.0666 ns, nearest to the candidate 0.0618 ns. The
+    # shortest half runs from 0.0353 to 0.1225 ns, which round outward to 0.0249 and 0.1538 ns.
     set slews [geknee::deck::geometric 0.01 1.5 12]
     set loads {0.001 0.01}
     set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
     set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
     set critical [geknee::optimise::critical $samples $slews $loads]
-    list [dict get $critical median] [dict get $critical bands]
-} -result {0.0618452 {0.001 {0.0157698 0.242541} 0.01 {0.0157698 0.242541}}}
+    list [dict get $critical median] [dict get $critical bands] [format %.4f [dict get $critical totals 0.001]]
+} -result {0.0618452 {0.001 {0.0248687 0.153801} 0.01 {0.0248687 0.153801}} 0.2606}
 
-test optimise-3.7 {a straight delay has no critical ramp, and a bend just past the floor has one} -body {
-    # A kink of slope change k at 0.3 ns on an even grid gives a bend of 0.3 k / 0.1 there
+test optimise-3.7 {a straight delay has no critical ramp, and a total bend just past the floor has one} -body {
+    # A kink of slope change k at 0.3 ns bends by k there and nowhere else
     set slews {0.1 0.2 0.3 0.4 0.5}
     set loads {0.001}
     set result {}
-    foreach change {0.0 0.0066 0.0067} {
+    foreach change {0.0 0.0199 0.0201} {
         set kink [list expr "0.05 + 0.1 * \$s + ((\$s > 0.3) ? $change * (\$s - 0.3) : 0.0)"]
         set samples [samples $slews $loads $kink {expr {0.02}}]
         set critical [geknee::optimise::critical $samples $slews $loads]
-        lappend result [dict get $critical median] [format %.4f [dict get $critical peaks 0.001]]
+        lappend result [dict get $critical median] [format %.4f [dict get $critical totals 0.001]]
     }
     set result
-} -result {{} 0.0000 {} 0.0198 0.3 0.0201}
+} -result {{} 0.0000 {} 0.0199 0.3 0.0201}
 
-test optimise-3.8 {the band is the run above half the peak that holds the peak} -body {
-    # Second differences 0.05 at 0.2, 0.005 at 0.4 and 0.011667 at 0.6 (0 elsewhere) give bends
-    # of 1.0, 0.2 and 0.7: the second run above half the peak does not join the band
-    set slews {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
-    set loads {0.001}
-    set values {0.0 0.0 0.05 0.1 0.155 0.21 0.276667 0.343333}
+# Slews 1, 2, 4, 8 and 16 ns, so the bends of 2, 4 and 8 ns are spread over
+# stretches of ln 2 between the interval middles 1.41, 2.83, 5.66 and 11.3 ns.
+# The delays rise from 0 with slope 0 and bend by b2, b4 and b8.
+proc doubling {b2 b4 b8} {
+    set slews {1 2 4 8 16}
+    set slope 0.0
+    set value 0.0
+    set values [list $value]
+    foreach a {1 2 4 8} b {2 4 8 16} bend [list 0.0 $b2 $b4 $b8] {
+        set slope [expr {$slope + $bend}]
+        set value [expr {$value + $slope * ($b - $a)}]
+        lappend values $value
+    }
     set samples [dict create]
     foreach slew $slews value $values {
         dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
     }
-    set critical [geknee::optimise::critical $samples $slews $loads]
+    return [geknee::optimise::critical $samples $slews {0.001}]
+}
+
+test optimise-3.8 {the ramp is the simulated slew nearer the half-bend point, on both sides of the middle} -body {
+    # Bends of 0.5, 0.375 and 0.125 put half of the bend exactly at 2.83 ns, halfway in ln s
+    # between 2 and 4 ns, so the lower slew is taken; 1/64 more at 2 ns or at 4 ns moves the
+    # half point just below or just above it
+    list [dict get [doubling 0.5 0.375 0.125] ramps] [dict get [doubling 0.515625 0.359375 0.125] ramps] \
+        [dict get [doubling 0.484375 0.390625 0.125] ramps]
+} -result {{0.001 2} {0.001 2} {0.001 4}}
+
+test optimise-3.13 {a band reaching the middle of the first or last interval reaches the range end} -body {
+    # Bends of 0.4, 0.3 and 0.3: the shortest half takes all of 2 ns's stretch from 1.41 ns and a
+    # third of 4 ns's, to 3.56 ns, so it runs from 1 to 4 ns. Reversed, it runs from 4.49 to 11.3 ns,
+    # and so from 4 to 16 ns, a knee at the range end
+    list [dict get [doubling 0.4 0.3 0.3] bands] [dict get [doubling 0.3 0.3 0.4] bands] \
+        [dict get [geknee::optimise::coverage [doubling 0.3 0.3 0.4] {1 2 4 8 16}] knees]
+} -result {{0.001 {1 4}} {0.001 {4 16}} 0.001}
+
+test optimise-3.14 {the band is the shortest stretch holding half the bend, not the stretch around the ramp} -body {
+    # Bends of 0.3, 0 and 0.7: half the bend lies 2/7 into 8 ns's stretch (6.90 ns, nearest
+    # 8 ns), and the shortest half lies in that stretch alone, from 5.66 to 9.28 ns
+    set critical [doubling 0.3 0.0 0.7]
     list [dict get $critical ramps] [dict get $critical bands]
-} -result {{0.001 0.2} {0.001 {0.1 0.3}}}
+} -result {{0.001 8} {0.001 {4 16}}}
 
 test optimise-3.9 {an even count of critical slews takes the lower median} -body {
     set slews {0.1 0.2 0.3 0.4 0.5}
@@ -242,34 +272,35 @@ test optimise-5.1 {validation uses the bound, not the aim} -body {
 
 # Band edges and the least slew count of the bend
 
-test optimise-6.1 {three slews give one bend, and two are refused} -body {
+test optimise-6.1 {three slews give one bend, and two slews, a missing sample and a garbled one are refused} -body {
+    # Slopes of 0.09 from 0.1 to 0.2 ns and 0.18 from 0.2 to 0.4 ns bend by 0.09 at 0.2 ns
     set slews {0.1 0.2 0.4}
     set samples [samples $slews {0.001} {expr {0.05 + 0.3 * $s * $s}} {expr {0.02}}]
     set bends [dict get [geknee::optimise::bends $samples $slews {0.001}] 0.001]
-    list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
-        [catch {geknee::optimise::bends $samples {0.1 0.2} {0.001}} message] $message
-} -result {1 0.2 0.1200 1 {the bend needs three slews or more}}
-
-# Slews and delays are exact in binary, so a bend of exactly half the peak is
-# held equal, not rounded to either side. At 0.001 pF the bends are 0, 1.5, 0.75
-# and 0 (half the peak above it), at 0.002 pF they are 0.75, 1.5, 0 and 0 (half
-# the peak below it).
-test optimise-6.2 {a bend of exactly half the peak widens the band on either side} -body {
-    set slews {0.5 1 1.5 2 2.5 3}
-    set loads {0.001 0.002}
-    set delays {0.001 {0 0 0 0.25 0.59375 0.9375} 0.002 {0 0 0.1875 0.625 1.0625 1.5}}
-    set samples [dict create]
-    dict for {load values} $delays {
-        foreach slew $slews value $values {
-            dict set samples [geknee::optimise::key $slew $load] \
-                [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
-        }
+    set result [list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
+        [catch {geknee::optimise::bends $samples {0.1 0.2} {0.001}} message] $message]
+    set missing $samples
+    dict unset missing {0.2 0.001} cell_fall
+    lappend result [catch {geknee::optimise::critical $missing $slews {0.001}} message] $message
+    foreach garbled {0.1x NaN {}} {
+        set planted $samples
+        dict set planted {0.4 0.001} cell_rise $garbled
+        lappend result [catch {geknee::optimise::critical $planted $slews {0.001}} message] $message
     }
-    set bends [geknee::optimise::bends $samples $slews $loads]
-    set critical [geknee::optimise::critical $samples $slews $loads]
-    list [lmap pair [dict get $bends 0.001] {lindex $pair 1}] [lmap pair [dict get $bends 0.002] {lindex $pair 1}] \
-        [dict get $critical ramps] [dict get $critical bands]
-} -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
+    set result
+} -result {1 0.2 0.0900 1 {the bend needs three slews or more} 1 {no cell_fall sample at 0.2 0.001} 1 {cell_rise at 0.4 0.001 is '0.1x', not a number} 1 {cell_rise at 0.4 0.001 is 'NaN', not a number} 1 {cell_rise at 0.4 0.001 is '', not a number}}
+
+test optimise-6.2 {the bend is the same on a finer grid across a kink, so the band does not narrow} -body {
+    # A slope change of 0.25 at 2 ns bends by 0.25 wherever the slews fall around it: on the
+    # half-ns grid and with the midpoints 1.73 and 2.24 ns added, the total stays 0.25
+    set result {}
+    foreach slews {{0.5 1 1.5 2 2.5 3} {0.5 1 1.5 1.73205 2 2.23607 2.5 3}} {
+        set samples [samples $slews {0.001} {expr {0.1 + 0.25 * max(0.0, $s - 2.0)}} {expr {0.1}}]
+        set critical [geknee::optimise::critical $samples $slews {0.001}]
+        lappend result [format %.4f [dict get $critical totals 0.001]] [dict get $critical ramps]
+    }
+    set result
+} -result {0.2500 {0.001 2} 0.2500 {0.001 2}}
 
 # Tables other than cell_rise as the worst
 
@@ -338,11 +369,11 @@ test optimise-7.3 {assess reports fall_transition over a lesser cell_fall error,
     list $first $second
 } -result {{1.875 fall_transition {0.1 0.01} 0.105 0.096 1.875} {1.875 cell_fall {0.1 0.01} 0.105 0.096 1.875}}
 
-# Kinks on slews exact in binary. A slope change k at slew s on the 0.5 ns step
-# bends by s k / 0.5, so the steep curve's change of 0.5 at 2 ns bends by 2.0,
-# and the mild curve's changes of 0.25 at 1.5 ns and 0.125 at 2 ns by 0.75 and
-# 0.5. The larger of the two is 0, 0.75, 2.0 and 0 at 1, 1.5, 2 and 2.5 ns, so
-# the peak is the steep curve's at 2 ns and 0.75 is under half of it.
+# Kinks on slews exact in binary. The mild curve's slope changes by 0.25 at
+# 1.5 ns and by 0.125 at 2 ns, the steep curve's by 0.5 at 2 ns, so the larger
+# bend is 0, 0.25, 0.5 and 0 at 1, 1.5, 2 and 2.5 ns, and neither curve alone
+# gives it. The earlier bend, s times the second divided difference, is 0,
+# 0.75, 2.0 and 0 there.
 set kink_slews {0.5 1 1.5 2 2.5 3}
 set kink_mild {expr {0.125 + 0.0625 * $s + 0.25 * max(0.0, $s - 1.5) + 0.125 * max(0.0, $s - 2.0)}}
 set kink_steep {expr {0.25 + 0.03125 * $s + 0.5 * max(0.0, $s - 2.0)}}
@@ -357,18 +388,21 @@ test optimise-7.4 {the bend is the larger of cell_rise and cell_fall, with eithe
         lappend result [lmap pair [dict get [geknee::optimise::bends $samples $kink_slews {0.001}] 0.001] {lindex $pair 1}]
     }
     set result
-} -result {{0.0 0.75 2.0 0.0} {0.0 0.75 2.0 0.0}}
+} -result {{0.0 0.25 0.5 0.0} {0.0 0.25 0.5 0.0}}
 
-test optimise-7.5 {the critical ramp and band follow the steeper of cell_rise and cell_fall in both orders} -body {
+test optimise-7.5 {the critical ramp and band follow the larger bend of cell_rise and cell_fall in both orders} -body {
+    # Total 0.75 with half of it a quarter into 2 ns's stretch (1.85 ns, nearest 2 ns); the
+    # shortest half lies in that stretch, from 1.73 to 2.10 ns. The mild curve alone would put
+    # the ramp at 1.5 ns with a total of 0.375, and the steep one alone gives a total of 0.5
     set result {}
     foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
         set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
             rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
         set critical [geknee::optimise::critical $samples $kink_slews {0.001}]
-        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical peaks]]
+        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical totals]]
     }
     set result
-} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}}}
+} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 0.75}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 0.75}}}
 
 test optimise-7.6 {a kink in cell_fall alone puts its slew in the index, and so does one in cell_rise} -body {
     # Across 0.1 to 0.5 ns the kink at 0.3 ns leaves 0.1 ns of error at 0.3 ns, 15 to 19%
@@ -461,5 +495,124 @@ test optimise-8.5 {judging centres needs a sample at each centre and at each bre
         [catch {geknee::optimise::judge_centres $samples {0.01 0.5 1} {0.001 0.1} {{0.1 0.01}}}] \
         [catch {geknee::optimise::judge_centres $samples {0.01 1} {0.001 0.1} {}}]
 } -result {1 1 1}
+
+# Convergence of the band between a coarse and a dense slew grid
+
+test optimise-3.15 {bands overlap only when they share a stretch of slew, in either order} -body {
+    list [geknee::optimise::overlap {0.1 0.2} {0.2 0.4}] [geknee::optimise::overlap {0.2 0.4} {0.1 0.2}] \
+        [geknee::optimise::overlap {0.1 0.2} {0.19999 0.4}] [geknee::optimise::overlap {0.19999 0.4} {0.1 0.2}] \
+        [geknee::optimise::overlap {0.1 0.4} {0.2 0.3}] [geknee::optimise::overlap {} {0.2 0.3}]
+} -result {0 0 1 1 1 0}
+
+test optimise-3.16 {convergence compares each load's band on both grids, and names a ramp on one grid only} -body {
+    # At 0.001 pF the knee of 3.6's curve gives bands on both grids. At 0.002 pF a bump of
+    # 3.8 ps at the dense slew 0.397 ns, which no coarse slew sees, bends the dense grid's delay
+    # by 0.115 in all, past the floor, and the coarse grid's not at all. At 0.003 pF the delay
+    # is straight
+    set coarse {0.01 0.04 0.2 0.6 1.5}
+    set dense [geknee::deck::geometric 0.01 1.5 16]
+    set samples [dict create]
+    foreach slew [lsort -real -unique [concat $coarse $dense]] {
+        foreach load {0.001 0.002 0.003} delay [list [expr {0.3 * sqrt($slew * $slew + 0.01)}] \
+                [expr {0.1 * $slew + 0.01 * max(0.0, 1.0 - abs(log($slew / 0.35)) / 0.2)}] [expr {0.1 * $slew}]] {
+            dict set samples [geknee::optimise::key $slew $load] \
+                [dict create cell_rise $delay cell_fall $delay rise_transition 0.1 fall_transition 0.1]
+        }
+    }
+    lmap row [geknee::optimise::converge $samples $coarse $dense {0.001 0.002 0.003}] {lindex $row 3}
+} -result {overlap {one ramp} none}
+
+# The earlier definition, kept for the convergence report: the bend was s times
+# the second divided difference, the ramp the slew of greatest bend, and the
+# band the run above half of it
+
+test optimise-9.1 {the earlier definition: a knee on a geometric axis is found at the knee, not at the first inner slew} -body {
+    # Slope turns from 0 to 0.3 around 0.1 ns: s times the second derivative peaks at 0.1 / sqrt(2)
+    # (0.116), is above half of that from 0.025 to 0.154 ns, and is under half at 0.0158 and 0.243 ns
+    set slews [geknee::deck::geometric 0.01 1.5 12]
+    set loads {0.001 0.01}
+    set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
+    set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
+    set critical [geknee::optimise::peak_critical $samples $slews $loads]
+    list [dict get $critical median] [dict get $critical bands]
+} -result {0.0618452 {0.001 {0.0157698 0.242541} 0.01 {0.0157698 0.242541}}}
+
+test optimise-9.2 {the earlier definition: a straight delay has no critical ramp, and a bend just past the floor has one} -body {
+    # A kink of slope change k at 0.3 ns on an even grid gives a bend of 0.3 k / 0.1 there
+    set slews {0.1 0.2 0.3 0.4 0.5}
+    set loads {0.001}
+    set result {}
+    foreach change {0.0 0.0066 0.0067} {
+        set kink [list expr "0.05 + 0.1 * \$s + ((\$s > 0.3) ? $change * (\$s - 0.3) : 0.0)"]
+        set samples [samples $slews $loads $kink {expr {0.02}}]
+        set critical [geknee::optimise::peak_critical $samples $slews $loads]
+        lappend result [dict get $critical median] [format %.4f [dict get $critical peaks 0.001]]
+    }
+    set result
+} -result {{} 0.0000 {} 0.0198 0.3 0.0201}
+
+test optimise-9.3 {the earlier definition: the band is the run above half the peak that holds the peak} -body {
+    # Second differences 0.05 at 0.2, 0.005 at 0.4 and 0.011667 at 0.6 (0 elsewhere) give bends
+    # of 1.0, 0.2 and 0.7: the second run above half the peak does not join the band
+    set slews {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+    set loads {0.001}
+    set values {0.0 0.0 0.05 0.1 0.155 0.21 0.276667 0.343333}
+    set samples [dict create]
+    foreach slew $slews value $values {
+        dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+    }
+    set critical [geknee::optimise::peak_critical $samples $slews $loads]
+    list [dict get $critical ramps] [dict get $critical bands]
+} -result {{0.001 0.2} {0.001 {0.1 0.3}}}
+
+test optimise-9.4 {the earlier definition: three slews give one bend, and two are refused} -body {
+    set slews {0.1 0.2 0.4}
+    set samples [samples $slews {0.001} {expr {0.05 + 0.3 * $s * $s}} {expr {0.02}}]
+    set bends [dict get [geknee::optimise::peak_bends $samples $slews {0.001}] 0.001]
+    list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
+        [catch {geknee::optimise::peak_bends $samples {0.1 0.2} {0.001}} message] $message
+} -result {1 0.2 0.1200 1 {the bend needs three slews or more}}
+
+# Slews and delays are exact in binary, so a bend of exactly half the peak is
+# held equal, not rounded to either side. At 0.001 pF the bends are 0, 1.5, 0.75
+# and 0 (half the peak above it), at 0.002 pF they are 0.75, 1.5, 0 and 0 (half
+# the peak below it).
+test optimise-9.5 {the earlier definition: a bend of exactly half the peak widens the band on either side} -body {
+    set slews {0.5 1 1.5 2 2.5 3}
+    set loads {0.001 0.002}
+    set delays {0.001 {0 0 0 0.25 0.59375 0.9375} 0.002 {0 0 0.1875 0.625 1.0625 1.5}}
+    set samples [dict create]
+    dict for {load values} $delays {
+        foreach slew $slews value $values {
+            dict set samples [geknee::optimise::key $slew $load] \
+                [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+        }
+    }
+    set bends [geknee::optimise::peak_bends $samples $slews $loads]
+    set critical [geknee::optimise::peak_critical $samples $slews $loads]
+    list [lmap pair [dict get $bends 0.001] {lindex $pair 1}] [lmap pair [dict get $bends 0.002] {lindex $pair 1}] \
+        [dict get $critical ramps] [dict get $critical bands]
+} -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
+
+test optimise-9.6 {the earlier definition: the bend is the larger of cell_rise and cell_fall, with either one the steeper} -body {
+    set result {}
+    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
+        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
+            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
+        lappend result [lmap pair [dict get [geknee::optimise::peak_bends $samples $kink_slews {0.001}] 0.001] {lindex $pair 1}]
+    }
+    set result
+} -result {{0.0 0.75 2.0 0.0} {0.0 0.75 2.0 0.0}}
+
+test optimise-9.7 {the earlier definition: the critical ramp and band follow the steeper of cell_rise and cell_fall in both orders} -body {
+    set result {}
+    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
+        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
+            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
+        set critical [geknee::optimise::peak_critical $samples $kink_slews {0.001}]
+        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical peaks]]
+    }
+    set result
+} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}}}
 
 cleanupTests

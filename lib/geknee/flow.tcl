@@ -103,10 +103,13 @@ proc geknee::flow::labelled {label decks checks} {
 }
 
 # Find an arc's critical input ramp on every slew simulated so far
-proc geknee::flow::find_critical {statesVar key} {
+#
+# The definition is the command that finds it; the convergence report also
+# passes the earlier one.
+proc geknee::flow::find_critical {statesVar key {definition geknee::optimise::critical}} {
     upvar $statesVar states
     set state [dict get $states $key]
-    set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] \
+    set critical [{*}$definition [dict get $state samples] [dict get $state slews] \
         [dict get $state loads]]
     dict set states $key critical $critical
     return $critical
@@ -184,14 +187,14 @@ proc geknee::flow::run_first_decks {states corner profile} {
 }
 
 # Add band midpoints where a critical band holds too few slews, in at most band_rounds decks
-proc geknee::flow::run_band_decks {states corner} {
+proc geknee::flow::run_band_decks {states corner {definition geknee::optimise::critical}} {
     variable band_rounds
     for {set round 1} {$round <= $band_rounds} {incr round} {
         set jobs {}
         foreach key [sound $states] {
             set state [dict get $states $key]
             set loads [dict get $state loads]
-            set critical [find_critical states $key]
+            set critical [find_critical states $key $definition]
             set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
             if {[llength $added]} {
                 dict set states $key slews [lsort -real -unique [concat [dict get $state slews] $added]]
@@ -451,11 +454,23 @@ proc geknee::flow::miss_text {validation choice centre} {
     return [join $parts "; "]
 }
 
+# Width in e-folds of an arc's narrowest short band, or - when none is short
+proc geknee::flow::narrowest_short {critical coverage} {
+    set widths [lmap load [dict get $coverage short] {
+        lassign [dict get $critical bands $load] low high
+        expr {log(double($high) / $low)}
+    }]
+    if {[llength $widths] == 0} {
+        return -
+    }
+    return [format %.3f [tcl::mathfunc::min {*}$widths]]
+}
+
 # Write Liberty, misses, the arc list and overlay samples
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads first_entries centres centre_decks centres_moved centre_worst_pct centre_met first_centre_pct} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads short_band_efolds first_entries centres centre_decks centres_moved centre_worst_pct centre_met first_centre_pct} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -484,6 +499,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 [figure $audit median percent] \
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
                 [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]] \
+                [narrowest_short [dict get $state critical] [dict get $state coverage]] \
                 [entries [dict get $state first_choice]] [dict get $centre simulated] [dict get $centre decks] \
                 [dict get $centre moved] [figure $check worst aim_percent] \
                 [figure $check met] \

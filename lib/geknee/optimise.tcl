@@ -139,11 +139,209 @@ proc geknee::optimise::median {values} {
 
 # Bend of delay against slew at each inner slew of each load
 #
-# The bend is the change of the slope dD/ds per e-fold of slew, s times the
+# The slope of interval k is m_k = (D_(k+1) - D_k) / (s_(k+1) - s_k), and the
+# bend at an inner slew s_k is |m_k - m_(k-1)|, the change of slope across it
+# in ns per ns, the larger over cell_rise and cell_fall. It uses first
+# differences only, so an added slew moves bend between neighbours and does
+# not sharpen it. Returns a dict load -> list of {slew bend}.
+proc geknee::optimise::bends {samples slews loads} {
+    variable delays
+    set slews [lsort -real -unique $slews]
+    if {[llength $slews] < 3} {
+        error "the bend needs three slews or more"
+    }
+    set result [dict create]
+    foreach load $loads {
+        # Read every delay, or fail naming the point
+        set values [dict create]
+        foreach slew $slews {
+            set point [key $slew $load]
+            foreach kind $delays {
+                if {![dict exists $samples $point $kind]} {
+                    error "no $kind sample at $point"
+                }
+                set value [dict get $samples $point $kind]
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                    error "$kind at $point is '$value', not a number"
+                }
+                dict lappend values $kind $value
+            }
+        }
+
+        # Take the change of slope across each inner slew
+        set list {}
+        for {set i 1} {$i < [llength $slews] - 1} {incr i} {
+            set s0 [lindex $slews [expr {$i - 1}]]
+            set s1 [lindex $slews $i]
+            set s2 [lindex $slews [expr {$i + 1}]]
+            set bend 0.0
+            foreach kind $delays {
+                lassign [lrange [dict get $values $kind] [expr {$i - 1}] [expr {$i + 1}]] d0 d1 d2
+                set change [expr {abs(($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0))}]
+                set bend [expr {max($bend, $change)}]
+            }
+            lappend list [list $s1 $bend]
+        }
+        dict set result $load $list
+    }
+    return $result
+}
+
+# Lowest ln s at which the cumulative bend reaches a value
+#
+# Edges are the ln s of the interval middles, and weight i (from 1) is spread
+# evenly from edge i-1 to edge i. Tolerance is relative to the total.
+proc geknee::optimise::Rise_to {edges weights value tolerance} {
+    set below 0.0
+    set i 1
+    foreach weight $weights {
+        set above [expr {$below + $weight}]
+        if {$above >= $value - $tolerance && $weight > 0} {
+            set low [lindex $edges [expr {$i - 1}]]
+            set high [lindex $edges $i]
+            set share [expr {min(1.0, max(0.0, ($value - $below) / $weight))}]
+            return [expr {$low + $share * ($high - $low)}]
+        }
+        set below $above
+        incr i
+    }
+    return [lindex $edges end]
+}
+
+# Highest ln s at which the cumulative bend is still at or under a value
+proc geknee::optimise::Fall_to {edges weights value tolerance} {
+    set above [tcl::mathop::+ 0.0 {*}$weights]
+    for {set i [llength $weights]} {$i >= 1} {incr i -1} {
+        set weight [lindex $weights [expr {$i - 1}]]
+        set below [expr {$above - $weight}]
+        if {$below <= $value + $tolerance && $weight > 0} {
+            set low [lindex $edges [expr {$i - 1}]]
+            set high [lindex $edges $i]
+            set share [expr {min(1.0, max(0.0, ($value - $below) / $weight))}]
+            return [expr {$low + $share * ($high - $low)}]
+        }
+        set above $below
+    }
+    return [lindex $edges 0]
+}
+
+# Shortest stretch of ln s that holds half of the total bend
+#
+# The bend is spread with a constant density over each stretch, so a shortest
+# stretch can always be slid until one of its ends is an edge: the search
+# tries every edge as the low end and as the high end. Equal widths keep the
+# lower stretch. Returns {low high} in ln s.
+proc geknee::optimise::Half_band {edges weights total} {
+    set half [expr {0.5 * $total}]
+    set tolerance [expr {1e-12 * $total}]
+    set cumulative 0.0
+    set best {}
+    foreach edge $edges weight [concat $weights 0.0] {
+        set tries {}
+        if {$cumulative + $half <= $total + $tolerance} {
+            lappend tries [list $edge [Rise_to $edges $weights [expr {$cumulative + $half}] $tolerance]]
+        }
+        if {$cumulative - $half >= -$tolerance} {
+            lappend tries [list [Fall_to $edges $weights [expr {$cumulative - $half}] $tolerance] $edge]
+        }
+        foreach try $tries {
+            lassign $try low high
+            set width [expr {$high - $low}]
+            if {$best eq "" || $width < [lindex $best 2] - 1e-12
+                || ($width <= [lindex $best 2] + 1e-12 && $low < [lindex $best 0] - 1e-12)} {
+                set best [list $low $high $width]
+            }
+        }
+        set cumulative [expr {$cumulative + $weight}]
+    }
+    return [lrange $best 0 1]
+}
+
+# Critical input ramp of each load, its band, and the arc's region
+#
+# The bend of each inner slew is spread evenly in ln s between the geometric
+# middles of its two intervals. A load whose total bend is under the floor has
+# a straight delay against slew and no critical ramp. The ramp is the
+# simulated slew nearest in ln s to the point below which half of the total
+# bend lies, equal distances going to the lower slew. The band is the
+# shortest stretch holding half of the total bend, each edge rounded outward
+# to a simulated slew. Returns a dict: ramps (load -> slew), bands (load ->
+# {low high}), region ({low high}, or empty), median (the lower median of the
+# ramps, or empty) and totals (load -> total bend).
+proc geknee::optimise::critical {samples slews loads} {
+    variable bend_floor
+    set slews [lsort -real -unique $slews]
+    set bends [bends $samples $slews $loads]
+    set logs [lmap slew $slews {expr {log($slew)}}]
+    set edges [lmap a [lrange $logs 0 end-1] b [lrange $logs 1 end] {expr {0.5 * ($a + $b)}}]
+    set ramps [dict create]
+    set bands [dict create]
+    set totals [dict create]
+    set criticals {}
+    dict for {load list} $bends {
+        set weights [lmap pair $list {lindex $pair 1}]
+        set total [tcl::mathop::+ 0.0 {*}$weights]
+        dict set totals $load $total
+        if {$total < $bend_floor} {
+            continue
+        }
+
+        # Take the simulated slew nearest the half-bend point
+        set middle [Rise_to $edges $weights [expr {0.5 * $total}] [expr {1e-12 * $total}]]
+        set ramp ""
+        foreach slew $slews value $logs {
+            set distance [expr {abs($value - $middle)}]
+            if {$ramp eq "" || $distance < $nearest - 1e-12} {
+                set ramp $slew
+                set nearest $distance
+            }
+        }
+
+        # Round the band's edges outward to simulated slews
+        lassign [Half_band $edges $weights $total] low high
+        set low_slew [lindex $slews 0]
+        set high_slew [lindex $slews end]
+        foreach slew $slews value $logs {
+            if {$value <= $low + 1e-9} {
+                set low_slew $slew
+            }
+        }
+        foreach slew [lreverse $slews] value [lreverse $logs] {
+            if {$value >= $high - 1e-9} {
+                set high_slew $slew
+            }
+        }
+        dict set ramps $load $ramp
+        dict set bands $load [list $low_slew $high_slew]
+        lappend criticals $ramp
+    }
+    return [dict create ramps $ramps bands $bands totals $totals {*}[Region $bands $criticals]]
+}
+
+# Region and median critical slew of an arc's bands and ramps
+proc geknee::optimise::Region {bands criticals} {
+    if {[llength $criticals] == 0} {
+        return [dict create region {} median {}]
+    }
+    set lows {}
+    set highs {}
+    foreach band [dict values $bands] {
+        lappend lows [lindex $band 0]
+        lappend highs [lindex $band 1]
+    }
+    set sorted [lsort -real $criticals]
+    return [dict create median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]] \
+        region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]]
+}
+
+# Earlier bend: s times the second divided difference at each inner slew
+#
+# The convergence report compares it with the bend of the Critical input ramp
+# section. The bend is the change of the slope dD/ds per e-fold of slew, s times the
 # second divided difference of delay against slew, taken over both delay
 # tables. It is a property of the delay surface, so refining the grid does not
 # scale it. Returns a dict load -> list of {slew bend}.
-proc geknee::optimise::bends {samples slews loads} {
+proc geknee::optimise::peak_bends {samples slews loads} {
     variable delays
     set slews [lsort -real -unique $slews]
     if {[llength $slews] < 3} {
@@ -176,16 +374,16 @@ proc geknee::optimise::bends {samples slews loads} {
     return $result
 }
 
-# Critical input ramp of each load, its band, and the arc's region
+# Earlier critical ramp: the slew of greatest bend, and the run above half of it
 #
-# A load whose greatest bend is under the floor has a straight delay against
-# slew and no critical ramp. Returns a dict: ramps (load -> slew), bands
+# Kept for the convergence report. A load whose greatest bend is under the
+# floor has a straight delay against slew and no critical ramp. Returns a dict: ramps (load -> slew), bands
 # (load -> {low high}), region ({low high}, or empty), median (the lower
 # median of the critical slews, or empty) and peaks (load -> greatest bend).
-proc geknee::optimise::critical {samples slews loads} {
+proc geknee::optimise::peak_critical {samples slews loads} {
     variable bend_floor
     set slews [lsort -real -unique $slews]
-    set bends [bends $samples $slews $loads]
+    set bends [peak_bends $samples $slews $loads]
     set ramps [dict create]
     set bands [dict create]
     set peaks [dict create]
@@ -225,19 +423,46 @@ proc geknee::optimise::critical {samples slews loads} {
         dict set bands $load [list $low $high]
         lappend criticals $ramp
     }
-    if {[llength $criticals] == 0} {
-        return [dict create ramps $ramps bands $bands region {} median {} peaks $peaks]
+    return [dict create ramps $ramps bands $bands peaks $peaks {*}[Region $bands $criticals]]
+}
+
+# Whether two bands share a stretch of slew; bands that only touch do not
+proc geknee::optimise::overlap {band other} {
+    if {[llength $band] != 2 || [llength $other] != 2} {
+        return 0
     }
-    set lows {}
-    set highs {}
-    foreach band [dict values $bands] {
-        lappend lows [lindex $band 0]
-        lappend highs [lindex $band 1]
+    lassign $band low high
+    lassign $other other_low other_high
+    return [expr {max($low, $other_low) < min($high, $other_high)}]
+}
+
+# Band of each load on two slew grids, and whether they overlap
+#
+# The definition is the command that finds the critical ramp. Returns one
+# list a load: load, band on the first grid, band on the second (each empty
+# without a ramp), and a verdict: overlap, apart, one ramp (a ramp on one grid
+# only) or none (no ramp on either).
+proc geknee::optimise::converge {samples slews dense loads {definition geknee::optimise::critical}} {
+    set rows {}
+    foreach load $loads {
+        set bands {}
+        foreach grid [list $slews $dense] {
+            set critical [{*}$definition $samples $grid [list $load]]
+            lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
+        }
+        lassign $bands band other
+        if {$band eq "" && $other eq ""} {
+            set verdict none
+        } elseif {$band eq "" || $other eq ""} {
+            set verdict "one ramp"
+        } elseif {[overlap $band $other]} {
+            set verdict overlap
+        } else {
+            set verdict apart
+        }
+        lappend rows [list $load $band $other $verdict]
     }
-    set sorted [lsort -real $criticals]
-    set median [lindex $sorted [expr {([llength $sorted] - 1) / 2}]]
-    return [dict create ramps $ramps bands $bands peaks $peaks median $median \
-        region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]]
+    return $rows
 }
 
 # Coverage of each band by the simulated slews

@@ -1,0 +1,182 @@
+# Band convergence report
+#
+# Runs a dense deck of 64 geometric slews at the candidate loads of every arc
+# of its cells, through the pool and the cache, and compares each load's
+# critical band on the ci slews (candidates and band midpoints) with the band
+# on the dense slews, for the definition of the Critical input ramp section and
+# for the earlier one. Writes reports/band_convergence.md unless told otherwise.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require geknee
+
+set corner tt_025C_1v80
+set profile_name ci
+set dense_count 64
+set definitions [list \
+    new geknee::optimise::critical "Total bend (Critical input ramp section)" \
+    old geknee::optimise::peak_critical "Peak of s times the second divided difference (earlier)"]
+
+proc say {text} {
+    puts "band convergence: $text"
+    flush stdout
+}
+
+proc refuse {text} {
+    puts stderr "band convergence: $text"
+    exit 1
+}
+
+proc usage {} {
+    refuse "usage: tclsh reports/band_convergence.tcl ?-j N? ?-cells LIST? ?-build DIR? ?-output FILE?"
+}
+
+# Read the command line
+set jobs 2
+set list {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__fa_1}
+set build [file join $root build]
+set output [file join $root reports band_convergence.md]
+if {[llength $argv] % 2} {
+    usage
+}
+foreach {option value} $argv {
+    switch -- $option {
+        -j {
+            if {![string is integer -strict $value] || $value < 1} {
+                refuse "-j takes a whole number of 1 or more, not '$value'"
+            }
+            set jobs $value
+        }
+        -cells { set list $value }
+        -build { set build [file normalize $value] }
+        -output { set output [file normalize $value] }
+        default { usage }
+    }
+}
+set command [string trim "tclsh reports/band_convergence.tcl $argv"]
+if {[catch {geknee::flow::resolve_cells $list} cells]} {
+    refuse [lindex [split $cells \n] 0]
+}
+if {[auto_execok ngspice] eq ""} {
+    refuse "ngspice is not on the PATH"
+}
+set geknee::flow::build $build
+geknee::pool::configure -cache [file join $build cache] -rundir [file join $build run] -jobs $jobs
+set origin [geknee::flow::provenance $root $build]
+set started [clock milliseconds]
+say "commit [dict get $origin commit], tree [dict get $origin tree], [llength $cells] cell(s), $jobs job(s), cache [file join $build cache]"
+
+# Simulate the first decks and each definition's band decks
+set profile [geknee::config::profile $profile_name]
+set header [geknee::kit::header [dict get [geknee::config::corner $corner] liberty]]
+lassign [geknee::flow::analyse $cells $corner $profile $header] infos first
+set first [geknee::flow::run_first_decks $first $corner $profile]
+set runs [dict create]
+foreach {name definition title} $definitions {
+    say "band decks of the $name definition"
+    dict set runs $name [geknee::flow::run_band_decks $first $corner $definition]
+}
+
+# Simulate the dense slews at the candidate loads of every arc
+set dense_states $first
+set jobs_list {}
+set dense [dict create]
+dict for {key state} $first {
+    set sets [dict get $state sets]
+    set slews [dict get $sets candidate_slews]
+    dict set dense $key [geknee::deck::geometric [lindex $slews 0] [lindex $slews end] $dense_count]
+    lappend jobs_list [list $key [geknee::deck::grid [dict get $dense $key] [dict get $sets candidate_loads]]]
+}
+geknee::flow::simulate dense_states $corner $jobs_list "dense decks of $dense_count slews"
+
+# Stop on any deck that failed, because a band needs every sample
+foreach states [list $dense_states {*}[dict values $runs]] {
+    dict for {key state} $states {
+        if {[llength [dict get $state failures]]} {
+            refuse "$key: [lindex [dict get $state failures] 0]"
+        }
+    }
+}
+
+# Compare the bands of every load
+set rows [dict create]
+set summary {}
+foreach {name definition title} $definitions {
+    set counts [dict create overlap 0 apart 0 {one ramp} 0 none 0]
+    set added 0
+    dict for {key state} [dict get $runs $name] {
+        set first_slews [dict get $first $key slews]
+        set slews [dict get $state slews]
+        incr added [expr {([llength $slews] - [llength $first_slews]) * [llength [dict get $state loads]]}]
+        set samples [dict merge [dict get $dense_states $key samples] [dict get $state samples]]
+        foreach row [geknee::optimise::converge $samples $slews [dict get $dense $key] \
+                [dict get $state loads] $definition] {
+            dict lappend rows $key $name $row
+            dict incr counts [lindex $row 3]
+        }
+    }
+    lappend summary [list $title $counts $added]
+}
+set stats [geknee::pool::stats]
+set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# Write a band as its edges in ns, or a dash without a ramp
+proc band_text {band} {
+    if {$band eq ""} {
+        return -
+    }
+    lassign $band low high
+    return [format "%.4g to %.4g" $low $high]
+}
+
+# Write the report
+set lines [list "# Band convergence" "" \
+    "Generated by \`reports/band_convergence.tcl\`; do not edit by hand. Command: \`$command\`, run on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1] at commit [string range [dict get $origin commit] 0 6] (tree [dict get $origin tree]), $jobs job(s), $cells at $corner in the \`$profile_name\` profile. [dict get $stats runs] ngspice run(s) and [dict get $stats hits] cache hit(s), [format %.0f $wall] s." "" \
+    "For every arc and candidate load, the critical band is found twice: on the \`ci\` slews (the 12 candidates and the midpoints of that definition's band decks, at most two) and on $dense_count geometric slews across the same range, from one dense deck an arc. Two bands overlap when they share a stretch of slew; bands that only touch at one slew do not. A load with a ramp on one grid only is counted apart from both. The earlier definition's \`ci\` slews hold its own band midpoints, so each definition is judged on the grid that it would have built." "" \
+    "## Summary" "" \
+    "| Definition | Loads compared | Overlap | Apart | Ramp on one grid only | No ramp on either | Band-deck points |" \
+    "|---|---|---|---|---|---|---|"]
+foreach item $summary {
+    lassign $item title counts added
+    set compared [expr {[dict get $counts overlap] + [dict get $counts apart] + [dict get $counts {one ramp}]}]
+    lappend lines "| $title | $compared | [dict get $counts overlap] | [dict get $counts apart] | [dict get $counts {one ramp}] | [dict get $counts none] | $added |"
+}
+lappend lines "" "Loads compared are those with a ramp on either grid. Band-deck points count the slews that the band decks added, times the arc's candidate loads." ""
+
+# List every load whose bands do not overlap
+foreach {name definition title} $definitions {
+    set misses {}
+    dict for {key items} $rows {
+        foreach {which row} $items {
+            lassign $row load band other verdict
+            if {$which eq $name && $verdict in {apart {one ramp}}} {
+                lappend misses "- $key at $load pF: [band_text $band] ns on the \`ci\` slews, [band_text $other] ns on the dense slews"
+            }
+        }
+    }
+    lappend lines "## Loads whose bands do not overlap: $title" ""
+    if {[llength $misses] == 0} {
+        lappend lines "None." ""
+    } else {
+        lappend lines {*}$misses ""
+    }
+}
+
+# Give every load of every arc
+lappend lines "## Every load" "" \
+    "Bands are in ns. \"New\" is the total-bend definition and \"old\" the earlier one." "" \
+    "| Arc | Load (pF) | New, ci slews | New, dense | New | Old, ci slews | Old, dense | Old |" \
+    "|---|---|---|---|---|---|---|---|"
+dict for {key items} $rows {
+    set by [dict create]
+    foreach {which row} $items {
+        dict lappend by [lindex $row 0] $which $row
+    }
+    dict for {load pair} $by {
+        set new [dict get $pair new]
+        set old [dict get $pair old]
+        lappend lines "| $key | $load | [band_text [lindex $new 1]] | [band_text [lindex $new 2]] | [lindex $new 3] | [band_text [lindex $old 1]] | [band_text [lindex $old 2]] | [lindex $old 3] |"
+    }
+}
+geknee::flow::write_lines $output $lines
+say "wrote $output ([format %.0f $wall] s)"
