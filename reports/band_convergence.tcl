@@ -143,6 +143,28 @@ foreach item $summary {
 }
 lappend lines "" "Loads compared are those with a ramp on either grid. Band-deck points count the slews that the band decks added, times the arc's candidate loads." ""
 
+# Compare the total bend of the two grids, where the bands overlap and where they do not
+lappend lines "The total bend of a load is the sum of the changes of slope, which is the same on both grids where the slope turns one way only. Measurement noise of size e adds about 2e/h at a slew with spacing h, which is largest at the small slews of the dense grid. The ratio of the dense grid's total to that of the \`ci\` slews, under the total-bend definition:" "" \
+    "| Loads | Count | Least ratio | Median ratio | Greatest ratio |" "|---|---|---|---|---|"
+foreach {verdicts label} {overlap "Bands overlap" {apart {one ramp}} "Bands apart"} {
+    set ratios {}
+    dict for {key items} $rows {
+        foreach {which row} $items {
+            if {$which eq "new" && [lindex $row 3] in $verdicts && [lindex $row 4] > 0} {
+                lappend ratios [expr {[lindex $row 5] / [lindex $row 4]}]
+            }
+        }
+    }
+    if {[llength $ratios] == 0} {
+        lappend lines "| $label | 0 | - | - | - |"
+        continue
+    }
+    set ratios [lsort -real $ratios]
+    lappend lines [format "| %s | %d | %.2f | %.2f | %.2f |" $label [llength $ratios] [lindex $ratios 0] \
+        [geknee::optimise::median $ratios] [lindex $ratios end]]
+}
+lappend lines ""
+
 # List every load whose bands do not overlap
 foreach {name definition title} $definitions {
     set misses {}
@@ -150,7 +172,8 @@ foreach {name definition title} $definitions {
         foreach {which row} $items {
             lassign $row load band other verdict
             if {$which eq $name && $verdict in {apart {one ramp}}} {
-                lappend misses "- $key at $load pF: [band_text $band] ns on the \`ci\` slews, [band_text $other] ns on the dense slews"
+                lappend misses [format "- %s at %s pF: %s ns on the \`ci\` slews, %s ns on the dense slews; total bend %.3f and %.3f" \
+                    $key $load [band_text $band] [band_text $other] [lindex $row 4] [lindex $row 5]]
             }
         }
     }
@@ -164,9 +187,9 @@ foreach {name definition title} $definitions {
 
 # Give every load of every arc
 lappend lines "## Every load" "" \
-    "Bands are in ns. \"New\" is the total-bend definition and \"old\" the earlier one." "" \
-    "| Arc | Load (pF) | New, ci slews | New, dense | New | Old, ci slews | Old, dense | Old |" \
-    "|---|---|---|---|---|---|---|---|"
+    "Bands are in ns. \"New\" is the total-bend definition and \"old\" the earlier one. Totals are the total bend on the \`ci\` slews and on the dense slews." "" \
+    "| Arc | Load (pF) | New, ci slews | New, dense | New | Totals | Old, ci slews | Old, dense | Old |" \
+    "|---|---|---|---|---|---|---|---|---|"
 dict for {key items} $rows {
     set by [dict create]
     foreach {which row} $items {
@@ -175,7 +198,9 @@ dict for {key items} $rows {
     dict for {load pair} $by {
         set new [dict get $pair new]
         set old [dict get $pair old]
-        lappend lines "| $key | $load | [band_text [lindex $new 1]] | [band_text [lindex $new 2]] | [lindex $new 3] | [band_text [lindex $old 1]] | [band_text [lindex $old 2]] | [lindex $old 3] |"
+        lappend lines [format "| %s | %s | %s | %s | %s | %.3f, %.3f | %s | %s | %s |" $key $load \
+            [band_text [lindex $new 1]] [band_text [lindex $new 2]] [lindex $new 3] [lindex $new 4] [lindex $new 5] \
+            [band_text [lindex $old 1]] [band_text [lindex $old 2]] [lindex $old 3]]
     }
 }
 geknee::flow::write_lines $output $lines

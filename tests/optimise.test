@@ -505,10 +505,10 @@ test optimise-3.15 {bands overlap only when they share a stretch of slew, in eit
 } -result {0 0 1 1 1 0}
 
 test optimise-3.16 {convergence compares each load's band on both grids, and names a ramp on one grid only} -body {
-    # At 0.001 pF the knee of 3.6's curve gives bands on both grids. At 0.002 pF a bump of
-    # 3.8 ps at the dense slew 0.397 ns, which no coarse slew sees, bends the dense grid's delay
-    # by 0.115 in all, past the floor, and the coarse grid's not at all. At 0.003 pF the delay
-    # is straight
+    # At 0.001 pF the knee of 3.6's curve gives bands on both grids, with total bends of 0.226
+    # and 0.263. At 0.002 pF a bump of 4.0 ps at the dense slew 0.394 ns, which no coarse slew
+    # sees, bends the dense grid's delay by 0.124 in all, past the floor, and the coarse grid's
+    # not at all. At 0.003 pF the delay is straight
     set coarse {0.01 0.04 0.2 0.6 1.5}
     set dense [geknee::deck::geometric 0.01 1.5 16]
     set samples [dict create]
@@ -519,8 +519,10 @@ test optimise-3.16 {convergence compares each load's band on both grids, and nam
                 [dict create cell_rise $delay cell_fall $delay rise_transition 0.1 fall_transition 0.1]
         }
     }
-    lmap row [geknee::optimise::converge $samples $coarse $dense {0.001 0.002 0.003}] {lindex $row 3}
-} -result {overlap {one ramp} none}
+    lmap row [geknee::optimise::converge $samples $coarse $dense {0.001 0.002 0.003}] {
+        list [lindex $row 3] [format %.3f [lindex $row 4]] [format %.3f [lindex $row 5]]
+    }
+} -result {{overlap 0.226 0.263} {{one ramp} 0.000 0.124} {none 0.000 0.000}}
 
 # The earlier definition, kept for the convergence report: the bend was s times
 # the second divided difference, the ramp the slew of greatest bend, and the

@@ -440,15 +440,17 @@ proc geknee::optimise::overlap {band other} {
 #
 # The definition is the command that finds the critical ramp. Returns one
 # list a load: load, band on the first grid, band on the second (each empty
-# without a ramp), and a verdict: overlap, apart, one ramp (a ramp on one grid
-# only) or none (no ramp on either).
+# without a ramp), a verdict (overlap, apart, one ramp for a ramp on one grid
+# only, or none for no ramp on either), and the total bend on each grid.
 proc geknee::optimise::converge {samples slews dense loads {definition geknee::optimise::critical}} {
     set rows {}
     foreach load $loads {
         set bands {}
+        set totals {}
         foreach grid [list $slews $dense] {
             set critical [{*}$definition $samples $grid [list $load]]
             lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
+            lappend totals [total_bend $samples $grid $load]
         }
         lassign $bands band other
         if {$band eq "" && $other eq ""} {
@@ -460,9 +462,15 @@ proc geknee::optimise::converge {samples slews dense loads {definition geknee::o
         } else {
             set verdict apart
         }
-        lappend rows [list $load $band $other $verdict]
+        lappend rows [list $load $band $other $verdict {*}$totals]
     }
     return $rows
+}
+
+# Total bend of a load: the sum over its inner slews of the change of slope
+proc geknee::optimise::total_bend {samples slews load} {
+    set bends [dict get [bends $samples $slews [list $load]] $load]
+    return [tcl::mathop::+ 0.0 {*}[lmap pair $bends {lindex $pair 1}]]
 }
 
 # Coverage of each band by the simulated slews
