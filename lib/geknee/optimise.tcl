@@ -145,6 +145,17 @@ proc geknee::optimise::median {values} {
 # differences only, so an added slew moves bend between neighbours and does
 # not sharpen it. Returns a dict load -> list of {slew bend}.
 proc geknee::optimise::bends {samples slews loads} {
+    return [Bend_lists $samples $slews $loads {{s0 s1 s2 d0 d1 d2} {
+        expr {abs(($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0))}
+    }}]
+}
+
+# Bend at each inner slew of each load by a measure of three slews and delays
+#
+# The measure is a lambda of s0 s1 s2 d0 d1 d2, taken over both delay tables,
+# the larger of the two kept. Fails naming the point of a missing sample or of
+# one that is not a finite number.
+proc geknee::optimise::Bend_lists {samples slews loads measure} {
     variable delays
     set slews [lsort -real -unique $slews]
     if {[llength $slews] < 3} {
@@ -168,19 +179,15 @@ proc geknee::optimise::bends {samples slews loads} {
             }
         }
 
-        # Take the change of slope across each inner slew
+        # Measure each inner slew with its two neighbours
         set list {}
         for {set i 1} {$i < [llength $slews] - 1} {incr i} {
-            set s0 [lindex $slews [expr {$i - 1}]]
-            set s1 [lindex $slews $i]
-            set s2 [lindex $slews [expr {$i + 1}]]
             set bend 0.0
             foreach kind $delays {
-                lassign [lrange [dict get $values $kind] [expr {$i - 1}] [expr {$i + 1}]] d0 d1 d2
-                set change [expr {abs(($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0))}]
-                set bend [expr {max($bend, $change)}]
+                set bend [expr {max($bend, [apply $measure {*}[lrange $slews [expr {$i - 1}] [expr {$i + 1}]] \
+                    {*}[lrange [dict get $values $kind] [expr {$i - 1}] [expr {$i + 1}]]])}]
             }
-            lappend list [list $s1 $bend]
+            lappend list [list [lindex $slews $i] $bend]
         }
         dict set result $load $list
     }
@@ -337,41 +344,12 @@ proc geknee::optimise::Region {bands criticals} {
 # Earlier bend: s times the second divided difference at each inner slew
 #
 # The convergence report compares it with the bend of the Critical input ramp
-# section. The bend is the change of the slope dD/ds per e-fold of slew, s times the
-# second divided difference of delay against slew, taken over both delay
-# tables. It is a property of the delay surface, so refining the grid does not
-# scale it. Returns a dict load -> list of {slew bend}.
+# section. It is the change of the slope dD/ds per e-fold of slew, taken over
+# both delay tables. Returns a dict load -> list of {slew bend}.
 proc geknee::optimise::peak_bends {samples slews loads} {
-    variable delays
-    set slews [lsort -real -unique $slews]
-    if {[llength $slews] < 3} {
-        error "the bend needs three slews or more"
-    }
-    set result [dict create]
-    foreach load $loads {
-        foreach slew $slews {
-            if {![dict exists $samples [key $slew $load]]} {
-                error "no sample at [key $slew $load]"
-            }
-        }
-        set list {}
-        for {set i 1} {$i < [llength $slews] - 1} {incr i} {
-            set s0 [lindex $slews [expr {$i - 1}]]
-            set s1 [lindex $slews $i]
-            set s2 [lindex $slews [expr {$i + 1}]]
-            set bend 0.0
-            foreach kind $delays {
-                set d0 [dict get $samples [key $s0 $load] $kind]
-                set d1 [dict get $samples [key $s1 $load] $kind]
-                set d2 [dict get $samples [key $s2 $load] $kind]
-                set second [expr {2.0 * (($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0)) / ($s2 - $s0)}]
-                set bend [expr {max($bend, $s1 * abs($second))}]
-            }
-            lappend list [list $s1 $bend]
-        }
-        dict set result $load $list
-    }
-    return $result
+    return [Bend_lists $samples $slews $loads {{s0 s1 s2 d0 d1 d2} {
+        expr {$s1 * abs(2.0 * (($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0)) / ($s2 - $s0))}
+    }}]
 }
 
 # Earlier critical ramp: the slew of greatest bend, and the run above half of it
