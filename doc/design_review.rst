@@ -520,3 +520,43 @@ The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of r
      - moderate
      - None in this issue. The fault still builds fa_1 alone (row 57), which holds the arc that it must name. The budget stands on the pending list as ``geknee:ci-budget``, and the Run time section of the user guide gives each run's time.
      - The sign-off stage's time in CI's log
+
+A critical band that converges
+------------------------------
+
+The third review of the plan (*Design review of the first plan*, section Third review, row 22) and the eleven arcs whose bands stayed short led to the total-bend definition of the critical input ramp guide. Building it found the other cases below. The runs named are ``.ci/run`` on clean clones with an empty HOME, before (commit d38a5aa) and after (commit 88f9075), and the band convergence report of commit de0c545.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 78
+     - The plan's new critical ramp was not a simulated slew (review row 22): on clkinv_8 the half-bend point fell at 0.0357 ns (0.0005 pF) and 0.1295 ns (0.0263 pF), so the search could not start from it, and bands spread between interval middles could never reach the range ends.
+     - serious
+     - The ramp is the simulated slew nearest the half-bend point in ln s, equal distances going to the lower slew, and each band edge is rounded outward to a simulated slew, so a band that reaches the middle of the first or last interval reaches the range end. On clkinv_8 at 0.0005 pF the half-bend point now falls at 0.0314 ns on the slews of the first and band decks, and the ramp is the band midpoint 0.0312296 ns (a scratch run of those decks from the convergence report's cache, not committed).
+     - ``optimise-3.8`` (the half-bend point just below, at and just above the middle of two slews), ``optimise-3.13`` (a band at each range end); ``optimise-3.6``
+   * - 79
+     - With the bend taken as s times the second divided difference, each band deck sharpened the peak at a sharp knee and the band narrowed again, so eleven arcs (63 loads) stayed short after the two band decks in the run before.
+     - serious
+     - The bend is the change of slope across a slew, from first differences, spread in ln s between interval middles, and the band is the shortest stretch holding half the total bend. In the run after, two arcs (nand2_1 A to Y and B to Y, one load each, 0.342 e-fold wide) stay short and stand on the list with their widths, which ``results.tsv`` gives as ``short_band_efolds``.
+     - ``optimise-3.6``, ``optimise-3.7``, ``optimise-6.2`` (the same total on a finer grid), ``optimise-7.4``, ``optimise-7.5``, ``flow-6.6``; ``check bands`` in both runs
+   * - 80
+     - The new band and the band on 64 dense slews lie apart at 68 of the 228 loads of clkinv_8 and fa_1, against the rule of every load with a ramp. At each of them the dense band lies between 0.01 and 0.118 ns, where neighbouring dense delays differ by about 1 ps or less and the noise of the slopes adds to the bend (the dense total is a median 2.68 times that of the ``ci`` slews there).
+     - moderate
+     - None in this issue, because the definition is the plan's and a rule for the noise would change it. The loads are listed in the report and the figure stands on ``signoff/pending`` as ``geknee:band-convergence``. The earlier definition lies apart at 89 loads on the same decks.
+     - The band convergence report; ``optimise-3.15`` and ``optimise-3.16`` for the comparison it makes
+   * - 81
+     - The bend read its samples without a check. A missing sample or text failed with a message from ``expr``, and an Inf sample was taken as a bend of Inf. Tcl's ``string is double`` takes NaN and Inf as numbers.
+     - minor
+     - ``bends`` refuses a missing delay and any sample that is not a finite number, naming the table and the point, in one line.
+     - ``optimise-6.1``
+   * - 82
+     - The convergence report needs the earlier definition's band decks, which the flow no longer builds.
+     - minor
+     - The earlier definition stays in the optimiser as ``peak_critical`` with its old cases, and the flow's band-deck phase takes the definition as an argument, the flow's own by default.
+     - ``optimise-9.1`` to ``optimise-9.7``

@@ -96,7 +96,7 @@ File             Contents
 ``arcs.txt``     Every arc of the cell analysis, as written, miss or failed
 ``misses.txt``   Each missed arc with its worst error and where it occurs
 ``overlay/``     The SPICE values at the overlay points of each written arc
-``results.tsv``  Stage class, entries, worst and median error, the shipped grid's errors (``-`` without the audit), region, short bands and knees; the entries after the first search, the centres run, the centre decks, the centres moved off the overlay, the worst centre error of the last centre deck and whether it met the aim, and the worst centre error of the first centre deck
+``results.tsv``  Stage class, entries, worst and median error, the shipped grid's errors (``-`` without the audit), region, short bands, knees and the width of the narrowest short band in e-folds; the entries after the first search, the centres run, the centre decks, the centres moved off the overlay, the worst centre error of the last centre deck and whether it met the aim, and the worst centre error of the first centre deck
 ``decks.tsv``    Each deck of each arc, with its points and its CPU time
 ``run.tsv``      The command, date, commit, tree state, worker count and cache use of the run
 ``cells.txt``    The cell list of the run, written only when no arc failed

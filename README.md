@@ -178,6 +178,30 @@ The plan expected the first centre round to add about 2,700 points, about 2.5 mi
 
 The short bands are now counted on the grid of the last search, so inv_1, whose centre decks promoted four loads, counts 8 of 16 loads where it counted 7 of 12.
 
+### Critical band
+
+The index search covers each arc's critical input ramp, the region where the slope of delay against input slew changes most. The bend at a slew is the change of slope across it, spread in ln s between the middles of its two intervals, and a load's critical band is the shortest stretch holding half of its total bend, with its edges rounded outward to simulated slews. Band decks add midpoints to a band that holds fewer than three slews, in at most two decks an arc. The critical input ramp guide gives the rules and the earlier definitions. `bin/geknee check bands` holds the arcs whose bands stay short to `signoff/pending`.
+
+The earlier definition (s times the second divided difference, with the band at half its peak) against this one, in the CI runs of commits d38a5aa (before) and 88f9075 (after):
+
+| Figure | Before (d38a5aa) | After (88f9075) |
+|---|---|---|
+| Arcs with a short band | 11 | 2 (nand2_1 A-Y and B-Y) |
+| Loads with a short band | 63 | 2, each 0.342 e-fold wide |
+| Band decks and their points | 56 decks, 2,256 points | 50 decks, 2,508 points |
+| Band-deck points of clkinv_8 and fa_1 | 576 | 96 |
+| Arcs written | 71 of 71 | 71 of 71 |
+| Entries of the written arcs | 3,706 | 3,558 |
+| Worst overlay error | 3.92% (xor3_1 A-X `!B&C`) | 3.95% (mux2i_4 A0-Y `A1&!S`) |
+| Centres simulated, centre rounds | 2,959, 90 | 2,619, 89 (88 decks: the second round of xor3_1 A-X `B&!C` found every centre simulated already) |
+| Worst centre error of a last centre deck | 3.96% (o311ai_2 C1-Y `!A1&A2&A3&B1`) | 3.98% (nand2_1 B-Y `A`) |
+
+The band convergence report (`reports/band_convergence.md`) tests whether a definition's band stays in place as slews are added. It runs a deck of 64 geometric slews at the candidate loads of every clkinv_8 and fa_1 arc, and compares each load's band on those slews with the band on the `ci` slews. In its run at commit de0c545, the bands of this definition overlap at 160 of the 228 loads and those of the earlier one at 139. At the other 68 loads the dense band lies at the smallest slews, where the dense spacing is about 1 ps and the noise of the slopes adds to the bend. The plan's rule asks for every load, so the figure stands on `signoff/pending` as `geknee:band-convergence`. You regenerate the report with this command, which takes the decks from the cache when they are there (when they are not, its 19 dense decks of 768 points took 1,065 s on 4 workers in its first run, with another characterisation on the machine for part of it):
+
+```
+tclsh reports/band_convergence.tcl -j 4
+```
+
 ## Mapping
 
 The mapping check maps small combinational designs onto the merged library with Yosys and times each mapped netlist with OpenSTA, as a synthesis flow would use the library. The designs are in `tests/cases/mapping/`, one top module a file.
@@ -276,7 +300,7 @@ That leaves 6.7 minutes of the project's 45-minute budget, 2.2 minutes in the ru
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 53fa011. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 88f9075, whose sign-off failed only its `rebuilt` check, because the committed sample still held the clkinv_8 cell of the earlier definition (see Where things are). The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 
@@ -301,8 +325,8 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | `signoff/` | The sign-off configuration and the pending list |
 | `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/` (the designs of the mapping check in `cases/mapping/`), planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
-| `reports/` | Short committed reports, each naming the run that made it |
-| `samples/` | A small committed Liberty sample |
+| `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study and the band convergence |
+| `samples/` | A small committed Liberty sample, the clkinv_8 cell of the CI run of commit 88f9075. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
 
 Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
 
