@@ -182,7 +182,7 @@ The short bands are now counted on the grid of the last search, so inv_1, whose 
 
 The index search covers each arc's critical input ramp, the region where the slope of delay against input slew changes most. The bend at a slew is the change of slope across it, spread in ln s between the middles of its two intervals, and a load's critical band is the shortest stretch holding half of its total bend, with its edges rounded outward to simulated slews. Band decks add midpoints to a band that holds fewer than three slews, in at most two decks an arc. The critical input ramp guide gives the rules and the earlier definitions. `bin/geknee check bands` holds the arcs whose bands stay short to `signoff/pending`.
 
-The earlier definition (s times the second divided difference, with the band at half its peak) against this one, in the CI runs of commits d38a5aa (before) and 88f9075 (after):
+The earlier definition (s times the second divided difference, with the band at half its peak) against this one, in the CI runs of commits d38a5aa (before) and 88f9075 (after). The CI run of commit d612725 gave the same `results.tsv` as that of 88f9075:
 
 | Figure | Before (d38a5aa) | After (88f9075) |
 |---|---|---|
@@ -261,18 +261,22 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 53fa011 with an empty cache and an empty HOME, on 2026-12-20, with 2 workers on an 8-core machine. For its first 11 minutes the own checks and sign-off of an earlier build shared the machine (about 2 ngspice or Tcl processes). The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit d612725 with an empty cache and an empty HOME, on 2026-12-20 and 21, with 2 workers on an 8-core machine and no other run on it. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
 | Install check | 0 s |
-| Test suites (635 tests) | 111 s |
-| Characterise the ten cells (71 arcs, 20,552 points, 272 ngspice runs) | 1,673 s |
-| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (3 s) included | 18 s |
-| Sign-off, with its seven planted faults (483 s) | 495 s |
-| Whole run | 2,299 s (38.3 minutes) |
+| Test suites (648 tests) | 161 s |
+| Characterise the ten cells (71 arcs, 20,419 points run in 263 ngspice runs, 3,420 s of ngspice CPU, 0.167 s a point) | 2,031 s |
+| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (4 s) included | 20 s |
+| Sign-off, with its seven planted faults (496 s) | 509 s |
+| Whole run | 2,721 s (45.4 minutes) |
 
-A second run of the same code, on a fresh clone of commit 031b04f (which changed only the documents and the report) with nothing else on the machine, took 2,566 s (42.8 minutes): suites 149 s, characterisation 1,901 s (3,270 s of ngspice CPU, 0.159 s a point, on the same 20,552 points with the same results), own checks 17 s, and sign-off 498 s with its faults 488 s. A third, on commit 204e8f1 (which changed only this section), took 2,716 s (45.3 minutes): suites 156 s, characterisation 2,005 s (3,349 s of ngspice CPU, 0.163 s a point, same results), own checks 17 s, and sign-off 534 s with its faults 521 s. The CPU a point of the same decks varied by 16% over the three runs, so the margin to the project's budget of 45 minutes went from 6.7 minutes to none: that run was 16 s over it. A fourth run, on commit 668c542, took 2,692 s, 8 s within it, with sign-off's faults at 555 s. A fifth, on commit 05b50c5 (which changed only this section and the list), took 2,589 s: suites 148 s, characterisation 1,966 s, own checks 21 s, and sign-off 453 s with its faults 441 s. The budget stands on `signoff/pending` until runs meet it with a margin larger than that spread. The specification's limit of 60 minutes was met by all five.
+That run was 21 s over the project's budget. The run before it, on commit 88f9075, gave the same results. Its code differed only in commit de0c545, which reads the delays of both bend measures in one procedure with the same arithmetic. That run took 2,589 s: suites 168 s, characterisation 1,926 s (3,265 s of ngspice CPU, 0.160 s a point), own checks 16 s and sign-off 477 s with its faults 465 s. Its sign-off failed its `rebuilt` check, because the committed sample still held the clkinv_8 cell of the earlier definition. The critical band of this definition (see Critical band) cut the points from 20,552 to 20,419, and the time went with the CPU a point of the shared machine.
+
+The runs before the critical band of this definition had the same code as commit 53fa011, first in its own CI run. That run took 2,299 s, with suites 111 s (635 tests), characterisation 1,673 s (20,552 points, 272 ngspice runs), own checks 18 s and sign-off 495 s with its faults 483 s. For its first 11 minutes the own checks and sign-off of an earlier build shared the machine (about 2 ngspice or Tcl processes).
+
+A second run of the same code, on a fresh clone of commit 031b04f (which changed only the documents and the report) with nothing else on the machine, took 2,566 s (42.8 minutes): suites 149 s, characterisation 1,901 s (3,270 s of ngspice CPU, 0.159 s a point, on the same 20,552 points with the same results), own checks 17 s, and sign-off 498 s with its faults 488 s. A third, on commit 204e8f1 (which changed only this section), took 2,716 s (45.3 minutes): suites 156 s, characterisation 2,005 s (3,349 s of ngspice CPU, 0.163 s a point, same results), own checks 17 s, and sign-off 534 s with its faults 521 s. The CPU a point of the same decks varied by 16% over the three runs, so the margin to the project's budget of 45 minutes went from 6.7 minutes to none: that run was 16 s over it. A fourth run, on commit 668c542, took 2,692 s, 8 s within it, with sign-off's faults at 555 s. A fifth, on commit 05b50c5 (which changed only this section and the list), took 2,589 s: suites 148 s, characterisation 1,966 s, own checks 21 s, and sign-off 453 s with its faults 441 s. A sixth, on commit d38a5aa (which changed only the documents), took 2,558 s: suites 136 s, characterisation 1,918 s, own checks 19 s, and sign-off 484 s with its faults 472 s. The budget stands on `signoff/pending` until runs meet it with a margin larger than that spread. The specification's limit of 60 minutes was met by all of these runs and by the two of this definition.
 
 Earlier runs, each on a fresh clone with an empty cache and an empty HOME and 2 workers:
 
