@@ -355,9 +355,10 @@ proc geknee::optimise::peak_bends {samples slews loads} {
 # Earlier critical ramp: the slew of greatest bend, and the run above half of it
 #
 # Kept for the convergence report. A load whose greatest bend is under the
-# floor has a straight delay against slew and no critical ramp. Returns a dict: ramps (load -> slew), bands
-# (load -> {low high}), region ({low high}, or empty), median (the lower
-# median of the critical slews, or empty) and peaks (load -> greatest bend).
+# floor has a straight delay against slew and no critical ramp. Returns a
+# dict: ramps (load -> slew), bands (load -> {low high}), region ({low high},
+# or empty), median (the lower median of the critical slews, or empty) and
+# peaks (load -> greatest bend).
 proc geknee::optimise::peak_critical {samples slews loads} {
     variable bend_floor
     set slews [lsort -real -unique $slews]
