@@ -6,23 +6,27 @@ The slides of *Non-Linear Delay Table Optimization* mark a critical input ramp b
 Definition
 ----------
 
-At one load c, take the simulated slews s(0) < s(1) < ... < s(n) and a delay table D. The slope of interval k is
+The bend is measured on a fixed lattice of slews, because a bend between simulated slews a picosecond apart is mostly measurement noise, and a measure that takes every simulated slew would change each time slews are added. The lattice of an arc is the 12 geometric slews L(0) < L(1) < ... < L(11) across its slew range, 0.01 to 1.5 ns for every sky130_fd_sc_hd arc, a step of 0.456 in ln s. In the ``ci`` profile they are the candidate slews. At one load c and for one delay table D, the value at a lattice slew is read from the simulated slews by linear interpolation in s, as a table lookup does, so it equals the simulated value where a simulated slew lies on the lattice. The slope of lattice interval k is
 
-   m(k) = (D(k+1) - D(k)) / (s(k+1) - s(k))
+   m(k) = (D(k+1) - D(k)) / (L(k+1) - L(k))
 
-and the bend at an inner slew s(k) is the change of slope across it,
+and the raw bend at an inner lattice slew L(k) is the change of slope across it, | m(k) - m(k-1) |, in ns per ns.
 
-   b(k) = | m(k) - m(k-1) |
+Every delay of the deck may be off by e(k) = max(0.5% of D(k), 0.2 ps), the numerics rule (see the report *Numerics study*), and an error of e(k) at L(k) alone turns the slope there by
 
-in ns per ns. The arc's bend at s(k) is the larger of the values for cell_rise and cell_fall. The change of slope happens between the middles of the two intervals, so b(k) is spread evenly in ln s from the geometric midpoint of s(k-1) and s(k) to that of s(k) and s(k+1). The total bend T of the load is the sum of all b(k). A load whose total bend is under 0.02 has a straight delay against slew and no critical ramp.
+   e(k) x ( 1 / (L(k) - L(k-1)) + 1 / (L(k+1) - L(k)) )
 
-1. The critical input ramp of a load is the simulated slew nearest, in ln s, to the point below which half of T lies. Equal distances go to the lower slew. Only a simulated slew can start an index.
-2. The critical band of a load is the shortest stretch of ln s that holds half of T, with each edge rounded outward to the nearest simulated slew. The bend lies only between interval middles, so a band that reaches the middle of the first or last interval is rounded to the range end, and the rule for a knee at the range end then applies. Equal widths go to the lower stretch.
+so the bend b(k) is the raw bend less that turn, and never below zero. The arc's bend at L(k) is the larger of the values for cell_rise and cell_fall. The change of slope happens between the middles of the two intervals, so b(k) is spread evenly in ln s over the stretch of L(k), from the middle of the lattice interval below to the middle of the one above. The total bend T of the load is the sum of all b(k). A load whose total bend is under 0.02 has a straight delay against slew and no critical ramp.
+
+1. The half-bend point of a load is the point in ln s below which half of T lies. The critical input ramp is the simulated slew nearest to it in ln s, equal distances going to the lower slew, because only a simulated slew can start an index.
+2. The critical band of a load is the shortest stretch of ln s that holds half of T. When the stretch of one lattice slew holds half of T alone, the band is that whole stretch, so that a kink between two lattice slews stays inside it. Each edge is then rounded outward to the nearest simulated slew, and a simulated slew within 1e-5 in ln s of an edge counts as on it, because deck values carry six digits and the band decks put their midpoints on the edges. A band that reaches the middle of the first or last lattice interval is rounded to the range end, and the rule for a knee at the range end then applies. Equal widths go to the lower stretch.
 3. The arc's critical region runs from the lowest to the highest band edge over all loads. The median critical slew is the lower median of the ramps over the loads that have one.
 
-Where the slope turns one way only, as it does across a knee, the bends add up to the change of slope over the range whatever the slews, and an added slew only moves bend between its neighbours. A kink of slope 0.25 at 2 ns bends by 0.25 on the half-ns grid and on the same grid with 1.73 and 2.24 ns added (``optimise-6.2``). Measurement noise of size e adds about 2e/h at a slew with spacing h, which is where this definition meets its limit (see Convergence).
+Added slews change the measure only through the interpolated lattice values. In the ``ci`` profile the lattice is simulated, so the midpoints of the band decks and the rows that centre decks promote move no bend, only the rounding of the band's edges (``optimise-6.2``). A kink between two lattice slews turns the two lattice slopes around it, and the stretch that holds it keeps it inside the band through both band decks (``optimise-10.5``). Noise of up to 0.2 ps on 64 dense slews leaves the band around the half-bend point of the noiseless curve (``optimise-10.6``).
 
-The optimiser suite holds the cases: a knee on a geometric axis (``optimise-3.6``), a total just under and just past the floor (``optimise-3.7``), the half-bend point just below, at and just above the middle between two simulated slews (``optimise-3.8``), a band reaching each range end (``optimise-3.13``), a band that is not centred on the ramp (``optimise-3.14``), cell_rise and cell_fall each with the larger bend at a different slew, in both orders (``optimise-7.4`` and ``optimise-7.5``), and a missing or garbled sample, which fails (``optimise-6.1``).
+The allowance weighs most at the small slews, where the lattice is finest (0.0058 ns between its first two slews). On the smooth knee of ``optimise-3.6`` it removes 63% of the raw bend at 0.001 pF, and a delay 0.09 ns longer at 0.01 pF loses its ramp. A bend that counts is therefore one that a deck within the numerics rule cannot have made.
+
+The optimiser suite holds the cases: the lattice and its shifts (``optimise-10.1``), a lattice slew read between simulated slews (``optimise-10.2``), a raw bend just under and just over its allowance, on the 0.5% term and on the 0.2 ps floor (``optimise-10.3``), a band edge just inside and just outside the rounding tolerance (``optimise-10.4``), a knee on a geometric axis (``optimise-3.6``), a total just under and just past the floor (``optimise-3.7``), the half-bend point just below, at and just above the middle between two simulated slews (``optimise-3.8``), a band reaching each range end (``optimise-3.13``), a stretch that holds half the bend alone (``optimise-3.14``), cell_rise and cell_fall each with the larger bend at a different slew, in both orders (``optimise-7.4`` and ``optimise-7.5``), the region's lowest and highest edge in both orders (``optimise-10.7``), and a missing or garbled sample, which fails (``optimise-6.1``).
 
 Coverage
 --------

@@ -1,10 +1,4 @@
 # Band convergence report
-#
-# Runs a dense deck of 64 geometric slews at the candidate loads of every arc
-# of its cells, through the pool and the cache, and compares each load's
-# critical band on the ci slews (candidates and band midpoints) with the band
-# on the dense slews, for the definition of the Critical input ramp section and
-# for the earlier one. Writes reports/band_convergence.md unless told otherwise.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -13,9 +7,8 @@ package require geknee
 set corner tt_025C_1v80
 set profile_name ci
 set dense_count 64
-set definitions [list \
-    new geknee::optimise::critical "Total bend (Critical input ramp section)" \
-    old geknee::optimise::peak_critical "Peak of s times the second divided difference (earlier)"]
+set shifts {0.25 0.5 0.75}
+set heavy_count 3
 
 proc say {text} {
     puts "band convergence: $text"
@@ -66,56 +59,64 @@ set origin [geknee::flow::provenance $root $build]
 set started [clock milliseconds]
 say "commit [dict get $origin commit], tree [dict get $origin tree], [llength $cells] cell(s), $jobs job(s), cache [file join $build cache]"
 
-# Simulate the first decks and each definition's band decks
+# Simulate the first decks and the band decks, as the flow does
 set profile [geknee::config::profile $profile_name]
 set header [geknee::kit::header [dict get [geknee::config::corner $corner] liberty]]
 lassign [geknee::flow::analyse $cells $corner $profile $header] infos first
 set first [geknee::flow::run_first_decks $first $corner $profile]
-set runs [dict create]
-foreach {name definition title} $definitions {
-    say "band decks of the $name definition"
-    dict set runs $name [geknee::flow::run_band_decks $first $corner $definition]
-}
+set states [geknee::flow::run_band_decks $first $corner]
 
 # Simulate the dense slews at the candidate loads of every arc
 set dense_states $first
-set jobs_list {}
+set dense_jobs {}
 set dense [dict create]
 dict for {key state} $first {
     set sets [dict get $state sets]
-    set slews [dict get $sets candidate_slews]
-    dict set dense $key [geknee::deck::geometric [lindex $slews 0] [lindex $slews end] $dense_count]
-    lappend jobs_list [list $key [geknee::deck::grid [dict get $dense $key] [dict get $sets candidate_loads]]]
+    dict set dense $key [geknee::deck::geometric [dict get $sets slew_low] [dict get $sets slew_high] $dense_count]
+    lappend dense_jobs [list $key [geknee::deck::grid [dict get $dense $key] [dict get $sets candidate_loads]]]
 }
-geknee::flow::simulate dense_states $corner $jobs_list "dense decks of $dense_count slews"
+geknee::flow::simulate dense_states $corner $dense_jobs "dense decks of $dense_count slews"
+
+# Simulate the lattice at the heaviest candidate loads with the numerics study's reference settings
+set reference_states [dict map {key state} $first {
+    dict merge $state [dict create samples [dict create] failures {} decks {}]
+}]
+set reference_jobs {}
+set heavy [dict create]
+dict for {key state} $first {
+    set sets [dict get $state sets]
+    set lattice [geknee::optimise::lattice [dict get $sets slew_low] [dict get $sets slew_high]]
+    dict set heavy $key [lrange [dict get $sets candidate_loads] end-[expr {$heavy_count - 1}] end]
+    foreach load [dict get $heavy $key] {
+        lappend reference_jobs [list $key [geknee::deck::grid $lattice [list $load]]]
+    }
+}
+geknee::flow::simulate reference_states $corner $reference_jobs "reference decks" \
+    -options $geknee::deck::reference_options -tmax $geknee::deck::reference_tmax
 
 # Stop on any deck that failed, because a band needs every sample
-foreach states [list $dense_states {*}[dict values $runs]] {
-    dict for {key state} $states {
-        if {[llength [dict get $state failures]]} {
-            refuse "$key: [lindex [dict get $state failures] 0]"
-        }
+foreach batch [list $states $dense_states $reference_states] {
+    set failure [geknee::flow::first_failure $batch]
+    if {$failure ne ""} {
+        refuse $failure
     }
 }
 
-# Compare the bands of every load
-set rows [dict create]
-set summary {}
-foreach {name definition title} $definitions {
-    set counts [dict create overlap 0 apart 0 {one ramp} 0 none 0]
-    set added 0
-    dict for {key state} [dict get $runs $name] {
-        set first_slews [dict get $first $key slews]
-        set slews [dict get $state slews]
-        incr added [expr {([llength $slews] - [llength $first_slews]) * [llength [dict get $state loads]]}]
-        set samples [dict merge [dict get $dense_states $key samples] [dict get $state samples]]
-        foreach row [geknee::optimise::converge $samples $slews [dict get $dense $key] \
-                [dict get $state loads] $definition] {
-            dict lappend rows $key $name $row
-            dict incr counts [lindex $row 3]
-        }
-    }
-    lappend summary [list $title $counts $added]
+# Judge every load on the shifted lattices, and the heaviest loads against the reference settings
+set shifted_rows [dict create]
+set reference_rows [dict create]
+set band_points 0
+set short 0
+dict for {key state} $states {
+    set slews [dict get $state slews]
+    set loads [dict get $state loads]
+    incr band_points [expr {([llength $slews] - [llength [dict get $first $key slews]]) * [llength $loads]}]
+    set critical [geknee::optimise::critical [dict get $state samples] $slews $loads]
+    incr short [llength [dict get [geknee::optimise::coverage $critical $slews] short]]
+    set samples [dict merge [dict get $dense_states $key samples] [dict get $state samples]]
+    dict set shifted_rows $key [geknee::optimise::converge $samples $slews [dict get $dense $key] $loads $shifts]
+    dict set reference_rows $key [geknee::optimise::agree [dict get $state samples] $slews \
+        [dict get $reference_states $key samples] [dict get $heavy $key]]
 }
 set stats [geknee::pool::stats]
 set wall [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -129,29 +130,53 @@ proc band_text {band} {
     return [format "%.4g to %.4g" $low $high]
 }
 
+# Count the verdicts of a set of rows, whose verdict is the last field
+proc count_verdicts {rows_by_arc names} {
+    set counts [dict create]
+    foreach name $names {
+        dict set counts $name 0
+    }
+    dict for {key rows} $rows_by_arc {
+        foreach row $rows {
+            dict incr counts [lindex $row end]
+        }
+    }
+    return $counts
+}
+
 # Write the report
+set shifted_counts [count_verdicts $shifted_rows {within apart {one ramp} none}]
+set reference_counts [count_verdicts $reference_rows {overlap apart {one ramp} none}]
 set lines [list "# Band convergence" "" \
     "This report is generated by \`reports/band_convergence.tcl\`, which writes it whole. Command: \`$command\`, run on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1] at commit [string range [dict get $origin commit] 0 6] (tree [dict get $origin tree]), $jobs job(s), $cells at $corner in the \`$profile_name\` profile. [dict get $stats runs] ngspice run(s) and [dict get $stats hits] cache hit(s), [format %.0f $wall] s." "" \
-    "For every arc and candidate load, the critical band is found twice: on the \`ci\` slews (the 12 candidates and the midpoints of that definition's band decks, at most two) and on $dense_count geometric slews across the same range, from one dense deck an arc. Two bands overlap when they share a stretch of slew; bands that only touch at one slew do not. A load with a ramp on one grid only is counted apart from both. The earlier definition's \`ci\` slews hold its own band midpoints, so each definition is judged on the grid that it would have built." "" \
+    "The critical band of each arc and candidate load is found on the \`ci\` slews, the 12 candidates with the midpoints of the flow's own band decks, as the flow finds it. Two tests then ask whether it stays in place when the slews change." "" \
+    "1. Shifted lattices. One dense deck an arc runs $dense_count geometric slews across the same range at the candidate loads. On those slews the half-bend point is found three times, with the lattice shifted by [join $shifts {, }] of a step. A load is within when all three lie within half a lattice step, in ln s, of its band on the \`ci\` slews. A load with a ramp on one grid only is counted apart from both." \
+    "2. Reference settings. At the $heavy_count heaviest candidate loads of every arc, the 12 lattice slews are simulated with the numerics study's reference settings (\`.option $geknee::deck::reference_options\` and a maximum step of $geknee::deck::reference_tmax s). The band found on them must overlap the band on the \`ci\` slews. Bands that only touch at one slew do not overlap." "" \
     "## Summary" "" \
-    "| Definition | Loads compared | Overlap | Apart | Ramp on one grid only | No ramp on either | Band-deck points |" \
-    "|---|---|---|---|---|---|---|"]
-foreach item $summary {
-    lassign $item title counts added
-    set compared [expr {[dict get $counts overlap] + [dict get $counts apart] + [dict get $counts {one ramp}]}]
-    lappend lines "| $title | $compared | [dict get $counts overlap] | [dict get $counts apart] | [dict get $counts {one ramp}] | [dict get $counts none] | $added |"
-}
-lappend lines "" "Loads compared are those with a ramp on either grid. Band-deck points count the slews that the band decks added, times the arc's candidate loads." ""
+    "| Test | Loads with a ramp on both grids | Pass | Fail | Ramp on one grid only | No ramp on either |" \
+    "|---|---|---|---|---|---|" \
+    [format "| Shifted lattices | %d | %d | %d | %d | %d |" \
+        [expr {[dict get $shifted_counts within] + [dict get $shifted_counts apart]}] \
+        [dict get $shifted_counts within] [dict get $shifted_counts apart] \
+        [dict get $shifted_counts {one ramp}] [dict get $shifted_counts none]] \
+    [format "| Reference settings | %d | %d | %d | %d | %d |" \
+        [expr {[dict get $reference_counts overlap] + [dict get $reference_counts apart]}] \
+        [dict get $reference_counts overlap] [dict get $reference_counts apart] \
+        [dict get $reference_counts {one ramp}] [dict get $reference_counts none]] \
+    "" "The band decks of these arcs added $band_points point(s), and $short load(s) keep a short band after them." ""]
 
-# Compare the total bend of the two grids, where the bands overlap and where they do not
-lappend lines "The total bend of a load is the sum of the changes of slope, which is the same on both grids where the slope turns one way only. Measurement noise of size e adds about 2e/h at a slew with spacing h, which is largest at the small slews of the dense grid. The ratio of the dense grid's total to that of the \`ci\` slews, under the total-bend definition:" "" \
-    "| Loads | Count | Least ratio | Median ratio | Greatest ratio |" "|---|---|---|---|---|"
-foreach {verdicts label} {overlap "Bands overlap" {apart {one ramp}} "Bands apart"} {
+# Compare the totals of the shifted lattices with those of the ci slews
+lappend lines "The total bend of a load is the sum of its net bends. The shifted lattices read the dense slews, so their totals show how much the bend depends on where the lattice falls. The ratio of each shifted lattice's total to that of the \`ci\` slews:" "" \
+    "| Loads | Ratios | Least | Median | Greatest |" "|---|---|---|---|---|"
+foreach {verdicts label} {within "Within" {apart {one ramp}} "Apart or one ramp"} {
     set ratios {}
-    dict for {key items} $rows {
-        foreach {which row} $items {
-            if {$which eq "new" && [lindex $row 3] in $verdicts && [lindex $row 4] > 0} {
-                lappend ratios [expr {[lindex $row 5] / [lindex $row 4]}]
+    dict for {key rows} $shifted_rows {
+        foreach row $rows {
+            lassign $row load band total points totals verdict
+            if {$verdict in $verdicts && $total > 0} {
+                foreach value $totals {
+                    lappend ratios [expr {$value / $total}]
+                }
             }
         }
     }
@@ -159,48 +184,59 @@ foreach {verdicts label} {overlap "Bands overlap" {apart {one ramp}} "Bands apar
         lappend lines "| $label | 0 | - | - | - |"
         continue
     }
-    set ratios [lsort -real $ratios]
-    lappend lines [format "| %s | %d | %.2f | %.2f | %.2f |" $label [llength $ratios] [lindex $ratios 0] \
-        [geknee::optimise::median $ratios] [lindex $ratios end]]
+    lappend lines [format "| %s | %d | %.2f | %.2f | %.2f |" $label [llength $ratios] {*}[geknee::optimise::spread $ratios]]
 }
 lappend lines ""
 
-# List every load whose bands do not overlap
-foreach {name definition title} $definitions {
-    set misses {}
-    dict for {key items} $rows {
-        foreach {which row} $items {
-            lassign $row load band other verdict
-            if {$which eq $name && $verdict in {apart {one ramp}}} {
-                lappend misses [format "- %s at %s pF: %s ns on the \`ci\` slews, %s ns on the dense slews; total bend %.3f and %.3f" \
-                    $key $load [band_text $band] [band_text $other] [lindex $row 4] [lindex $row 5]]
-            }
+# List every load that fails either test
+lappend lines "## Loads that fail" ""
+set failing {}
+dict for {key rows} $shifted_rows {
+    foreach row $rows {
+        lassign $row load band total points totals verdict
+        if {$verdict in {apart {one ramp}}} {
+            lappend failing [format "- %s at %s pF, shifted lattices (%s): band %s ns on the \`ci\` slews, half-bend points %s ns; totals %.3f and %s" \
+                $key $load $verdict [band_text $band] [join [lmap point $points {expr {$point eq "" ? "-" : $point}}] {, }] \
+                $total [join [lmap value $totals {format %.3f $value}] {, }]]
         }
     }
-    lappend lines "## Loads whose bands do not overlap: $title" ""
-    if {[llength $misses] == 0} {
-        lappend lines "None." ""
-    } else {
-        lappend lines {*}$misses ""
+}
+dict for {key rows} $reference_rows {
+    foreach row $rows {
+        lassign $row load band other total other_total verdict
+        if {$verdict in {apart {one ramp}}} {
+            lappend failing [format "- %s at %s pF, reference settings (%s): band %s ns on the \`ci\` slews, %s ns with the reference settings; totals %.3f and %.3f" \
+                $key $load $verdict [band_text $band] [band_text $other] $total $other_total]
+        }
     }
+}
+if {[llength $failing] == 0} {
+    lappend lines "None." ""
+} else {
+    lappend lines {*}$failing ""
 }
 
 # Give every load of every arc
-lappend lines "## Every load" "" \
-    "Bands are in ns. \"New\" is the total-bend definition and \"old\" the earlier one. Totals are the total bend on the \`ci\` slews and on the dense slews." "" \
-    "| Arc | Load (pF) | New, ci slews | New, dense | New | Totals | Old, ci slews | Old, dense | Old |" \
-    "|---|---|---|---|---|---|---|---|---|"
-dict for {key items} $rows {
-    set by [dict create]
-    foreach {which row} $items {
-        dict lappend by [lindex $row 0] $which $row
+lappend lines "## Shifted lattices, every load" "" \
+    "Bands and half-bend points are in ns, in the order of the shifts [join $shifts {, }]." "" \
+    "| Arc | Load (pF) | Band, ci slews | Total | Half-bend points, dense slews | Totals | Verdict |" \
+    "|---|---|---|---|---|---|---|"
+dict for {key rows} $shifted_rows {
+    foreach row $rows {
+        lassign $row load band total points totals verdict
+        lappend lines [format "| %s | %s | %s | %.3f | %s | %s | %s |" $key $load [band_text $band] $total \
+            [join [lmap point $points {expr {$point eq "" ? "-" : [format %.4g $point]}}] {, }] \
+            [join [lmap value $totals {format %.3f $value}] {, }] $verdict]
     }
-    dict for {load pair} $by {
-        set new [dict get $pair new]
-        set old [dict get $pair old]
-        lappend lines [format "| %s | %s | %s | %s | %s | %.3f, %.3f | %s | %s | %s |" $key $load \
-            [band_text [lindex $new 1]] [band_text [lindex $new 2]] [lindex $new 3] [lindex $new 4] [lindex $new 5] \
-            [band_text [lindex $old 1]] [band_text [lindex $old 2]] [lindex $old 3]]
+}
+lappend lines "" "## Reference settings, the heaviest loads" "" \
+    "| Arc | Load (pF) | Band, ci slews | Band, reference settings | Totals | Verdict |" \
+    "|---|---|---|---|---|---|"
+dict for {key rows} $reference_rows {
+    foreach row $rows {
+        lassign $row load band other total other_total verdict
+        lappend lines [format "| %s | %s | %s | %s | %.3f, %.3f | %s |" $key $load [band_text $band] \
+            [band_text $other] $total $other_total $verdict]
     }
 }
 geknee::flow::write_lines $output $lines

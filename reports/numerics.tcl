@@ -10,8 +10,8 @@ set timed_arc {sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN}
 set report [file join $root reports numerics.md]
 
 # Reference run, with the step the rule names and a tenfold tighter reltol
-set reference [dict create name Reference options {method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16} \
-    tmax 1e-13 tstep $geknee::deck::tstep]
+set reference [dict create name Reference options $geknee::deck::reference_options \
+    tmax $geknee::deck::reference_tmax tstep $geknee::deck::tstep]
 
 proc say {text} {
     puts "numerics: $text"

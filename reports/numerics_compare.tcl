@@ -2,8 +2,8 @@
 
 namespace eval numerics {
     # Allowed difference from the reference, as a share of its value or a floor in ns
-    variable share 0.005
-    variable floor 0.0002
+    variable share $geknee::deck::rule_share
+    variable floor $geknee::deck::rule_floor
 
     variable kinds {cell_rise delay cell_fall delay rise_transition transition fall_transition transition}
 }

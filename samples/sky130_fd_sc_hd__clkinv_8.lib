@@ -37,8 +37,8 @@ library ("geknee_sky130_fd_sc_hd__tt_025C_1v80") {
     lu_table_template ("clkinv_8_Y_A") {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
-        index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
-        index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+        index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
+        index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
     }
     cell ("sky130_fd_sc_hd__clkinv_8") {
         area : 16.2656 ;
@@ -77,56 +77,56 @@ library ("geknee_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
                 cell_rise ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0110733, 0.0123229, 0.0153336, 0.019821, 0.0234495, 0.0356845, 0.060318, 0.110613, 0.213767, 0.425667, 0.860515", \
-                            "0.0171173, 0.0187923, 0.0220299, 0.0263605, 0.0299626, 0.0422586, 0.0670082, 0.117366, 0.22064, 0.432369, 0.867543", \
-                            "0.0264303, 0.029221, 0.0348574, 0.0416771, 0.0463554, 0.059195, 0.0839238, 0.134409, 0.237641, 0.449795, 0.884744", \
-                            "0.0414874, 0.0462643, 0.0559504, 0.0675899, 0.0755071, 0.0965654, 0.126772, 0.177172, 0.280503, 0.492574, 0.927909", \
-                            "0.0590774, 0.0659961, 0.0802386, 0.0976106, 0.10949, 0.140986, 0.185465, 0.24772, 0.351082, 0.563063, 0.998032", \
-                            "0.0759463, 0.0846094, 0.10267, 0.124988, 0.140371, 0.181573, 0.239684, 0.320102, 0.433535, 0.645336, 1.08029", \
-                            "0.0992699, 0.109975, 0.132502, 0.160753, 0.180444, 0.233773, 0.309713, 0.414489, 0.558511, 0.775524, 1.21027", \
-                            "0.114303, 0.126146, 0.151205, 0.182819, 0.204969, 0.265388, 0.352003, 0.471838, 0.635724, 0.866692, 1.30102", \
-                            "0.153922, 0.168248, 0.19897, 0.238232, 0.265957, 0.342586, 0.454533, 0.610939, 0.824342, 1.11598, 1.55935") ;
+                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
+                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+                    values ("0.0110733, 0.0123229, 0.0153336, 0.019821, 0.0234495, 0.0356845, 0.0458467, 0.060318, 0.110613, 0.213767, 0.425667, 0.860515", \
+                            "0.0236559, 0.026097, 0.0310441, 0.0370466, 0.0411827, 0.0533521, 0.063587, 0.0781288, 0.128621, 0.231798, 0.443827, 0.878996", \
+                            "0.0370177, 0.0412066, 0.0496637, 0.0598397, 0.0667521, 0.0852207, 0.097352, 0.112144, 0.162589, 0.265962, 0.478017, 0.913097", \
+                            "0.0465657, 0.0519947, 0.0630588, 0.0763798, 0.08544, 0.109516, 0.125143, 0.143754, 0.195558, 0.298771, 0.510902, 0.94617", \
+                            "0.0590774, 0.0659961, 0.0802386, 0.0976106, 0.10949, 0.140986, 0.161355, 0.185465, 0.24772, 0.351082, 0.563063, 0.998032", \
+                            "0.0759463, 0.0846094, 0.10267, 0.124988, 0.140371, 0.181573, 0.208234, 0.239684, 0.320102, 0.433535, 0.645336, 1.08029", \
+                            "0.0926915, 0.102862, 0.124209, 0.15088, 0.169403, 0.219464, 0.252039, 0.290521, 0.388512, 0.523747, 0.737212, 1.17224", \
+                            "0.122887, 0.135324, 0.161715, 0.195136, 0.218574, 0.282776, 0.325139, 0.375295, 0.503383, 0.678341, 0.920628, 1.35509", \
+                            "0.153922, 0.168248, 0.19897, 0.238232, 0.265957, 0.342586, 0.393577, 0.454533, 0.610939, 0.824342, 1.11598, 1.55935") ;
                 }
                 cell_fall ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0116218, 0.012988, 0.0162896, 0.0211776, 0.0250847, 0.038093, 0.0639755, 0.116599, 0.224468, 0.445995, 0.900955", \
-                            "0.015707, 0.0174227, 0.0210624, 0.0258604, 0.0298024, 0.0430107, 0.06915, 0.121989, 0.229938, 0.451559, 0.90659", \
-                            "0.0208536, 0.0235871, 0.029388, 0.0367317, 0.0418966, 0.0561756, 0.0824588, 0.135522, 0.243682, 0.465246, 0.920429", \
-                            "0.0254956, 0.0299639, 0.0393962, 0.0512625, 0.05957, 0.082444, 0.116152, 0.16984, 0.278098, 0.499963, 0.955217", \
-                            "0.0255826, 0.0320222, 0.0456278, 0.0627472, 0.0747457, 0.107581, 0.155918, 0.225623, 0.335235, 0.556855, 1.01222", \
-                            "0.0215831, 0.0297457, 0.046967, 0.0687251, 0.0839714, 0.125898, 0.187462, 0.275999, 0.402547, 0.623798, 1.0788", \
-                            "0.0116511, 0.0218722, 0.0435222, 0.0709188, 0.0902244, 0.143544, 0.222015, 0.334812, 0.495033, 0.729818, 1.18433", \
-                            "0.00336244, 0.0147506, 0.0389378, 0.0695863, 0.0912269, 0.151156, 0.239631, 0.366898, 0.547629, 0.804596, 1.2583", \
-                            "-0.0232298, -0.00922665, 0.0206522, 0.0588248, 0.0858611, 0.161097, 0.273306, 0.435486, 0.665583, 0.990741, 1.46891") ;
+                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
+                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+                    values ("0.0116218, 0.012988, 0.0162896, 0.0211776, 0.0250847, 0.038093, 0.0487724, 0.0639755, 0.116599, 0.224468, 0.445995, 0.900955", \
+                            "0.0195062, 0.0219299, 0.0270891, 0.0336259, 0.0382203, 0.0515773, 0.0624711, 0.0778658, 0.130902, 0.238951, 0.460536, 0.915733", \
+                            "0.0245866, 0.0285374, 0.0368756, 0.047379, 0.0547506, 0.0750211, 0.0885863, 0.105009, 0.158066, 0.26631, 0.48814, 0.943294", \
+                            "0.0260588, 0.0311251, 0.0417794, 0.0551855, 0.0645764, 0.0903818, 0.107565, 0.12839, 0.184718, 0.292949, 0.514737, 0.970067", \
+                            "0.0255826, 0.0320222, 0.0456278, 0.0627472, 0.0747457, 0.107581, 0.129502, 0.155918, 0.225623, 0.335235, 0.556855, 1.01222", \
+                            "0.0215831, 0.0297457, 0.046967, 0.0687251, 0.0839714, 0.125898, 0.153872, 0.187462, 0.275999, 0.402547, 0.623798, 1.0788", \
+                            "0.0148699, 0.024539, 0.0450006, 0.070883, 0.0891029, 0.139284, 0.172803, 0.21325, 0.319282, 0.47034, 0.698526, 1.15323", \
+                            "-0.00188375, 0.0101436, 0.0356371, 0.0680665, 0.0909642, 0.154384, 0.197012, 0.248372, 0.383703, 0.575707, 0.847912, 1.30218", \
+                            "-0.0232298, -0.00922665, 0.0206522, 0.0588248, 0.0858611, 0.161097, 0.211838, 0.273306, 0.435486, 0.665583, 0.990741, 1.46891") ;
                 }
                 rise_transition ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0049666, 0.00637491, 0.00998285, 0.0157426, 0.0206019, 0.0375421, 0.0723232, 0.143823, 0.290732, 0.592633, 1.21316", \
-                            "0.00796242, 0.00862728, 0.0111093, 0.0160072, 0.0206046, 0.0375423, 0.0723282, 0.143817, 0.290728, 0.592594, 1.21296", \
-                            "0.0133357, 0.0150103, 0.0186258, 0.0231161, 0.0261685, 0.0395991, 0.0723319, 0.143813, 0.290741, 0.59266, 1.21301", \
-                            "0.0242218, 0.0270332, 0.0326464, 0.0394966, 0.0442903, 0.0578378, 0.0823287, 0.145371, 0.290672, 0.592683, 1.21297", \
-                            "0.0378225, 0.0420633, 0.0507003, 0.060947, 0.0677999, 0.0863916, 0.114173, 0.16464, 0.293969, 0.5927, 1.21309", \
-                            "0.051011, 0.0564257, 0.0677024, 0.081372, 0.0905705, 0.114656, 0.148976, 0.200342, 0.31241, 0.593435, 1.21304", \
-                            "0.0694048, 0.0761482, 0.0904523, 0.108418, 0.120581, 0.152529, 0.19687, 0.259573, 0.360611, 0.610669, 1.21297", \
-                            "0.0814095, 0.088794, 0.104837, 0.125112, 0.139034, 0.175768, 0.226636, 0.297144, 0.40205, 0.633993, 1.21381", \
-                            "0.113611, 0.12227, 0.141723, 0.167227, 0.184962, 0.23367, 0.301209, 0.392544, 0.520407, 0.72745, 1.24648") ;
+                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
+                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+                    values ("0.0049666, 0.00637491, 0.00998285, 0.0157426, 0.0206019, 0.0375421, 0.0518299, 0.0723232, 0.143823, 0.290732, 0.592633, 1.21316", \
+                            "0.0115952, 0.0131375, 0.0164766, 0.0201428, 0.0236793, 0.0382372, 0.0518374, 0.0723241, 0.143798, 0.290737, 0.59256, 1.21283", \
+                            "0.0208478, 0.0232662, 0.0281888, 0.0343614, 0.0386513, 0.0508048, 0.0609564, 0.0775382, 0.143936, 0.290739, 0.592678, 1.21294", \
+                            "0.0281284, 0.0313657, 0.0378267, 0.0455885, 0.0509746, 0.0658097, 0.0761487, 0.0898152, 0.148711, 0.290764, 0.592692, 1.21313", \
+                            "0.0378225, 0.0420633, 0.0507003, 0.060947, 0.0677999, 0.0863916, 0.0987572, 0.114173, 0.16464, 0.293969, 0.5927, 1.21309", \
+                            "0.051011, 0.0564257, 0.0677024, 0.081372, 0.0905705, 0.114656, 0.130106, 0.148976, 0.200342, 0.31241, 0.593435, 1.21304", \
+                            "0.0641519, 0.0705496, 0.0841704, 0.100878, 0.112258, 0.142058, 0.161078, 0.183351, 0.243097, 0.344521, 0.603402, 1.213", \
+                            "0.0883178, 0.0960419, 0.112895, 0.134291, 0.149333, 0.18892, 0.21411, 0.243598, 0.31832, 0.427976, 0.65013, 1.21637", \
+                            "0.113611, 0.12227, 0.141723, 0.167227, 0.184962, 0.23367, 0.264874, 0.301209, 0.392544, 0.520407, 0.72745, 1.24648") ;
                 }
                 fall_transition ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.00432613, 0.0056845, 0.00915825, 0.0147136, 0.0194052, 0.0357814, 0.0694323, 0.138584, 0.280719, 0.572823, 1.17324", \
-                            "0.00640418, 0.00757355, 0.0101339, 0.0149643, 0.0194076, 0.0357815, 0.0694366, 0.138589, 0.280678, 0.572848, 1.17321", \
-                            "0.0112467, 0.0131453, 0.0170785, 0.0220438, 0.0254895, 0.038265, 0.0695183, 0.138592, 0.280731, 0.5729, 1.17323", \
-                            "0.0205705, 0.0237389, 0.0301278, 0.0378869, 0.0432572, 0.0581296, 0.0823739, 0.141432, 0.280742, 0.572845, 1.17314", \
-                            "0.0324964, 0.0371642, 0.0465319, 0.0578104, 0.0655018, 0.0863216, 0.117216, 0.166553, 0.287051, 0.572927, 1.17299", \
-                            "0.0445499, 0.05042, 0.0623619, 0.0768361, 0.0867014, 0.113179, 0.151824, 0.208697, 0.312546, 0.575806, 1.17327", \
-                            "0.0617947, 0.0690512, 0.0840239, 0.102392, 0.115073, 0.149023, 0.198114, 0.268654, 0.373393, 0.603871, 1.17305", \
-                            "0.0731757, 0.0811731, 0.0978122, 0.118456, 0.132713, 0.171196, 0.226535, 0.305532, 0.421201, 0.635112, 1.17792", \
-                            "0.103873, 0.11338, 0.13366, 0.159248, 0.177329, 0.226309, 0.297205, 0.397917, 0.541146, 0.754086, 1.2315") ;
+                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
+                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+                    values ("0.00432613, 0.0056845, 0.00915825, 0.0147136, 0.0194052, 0.0357814, 0.0496081, 0.0694323, 0.138584, 0.280719, 0.572823, 1.17324", \
+                            "0.00969587, 0.0113819, 0.0149162, 0.0193027, 0.0227039, 0.0366527, 0.0497337, 0.069437, 0.138591, 0.28075, 0.572895, 1.1733", \
+                            "0.0176798, 0.020459, 0.0260833, 0.0329703, 0.0377703, 0.0511978, 0.0608421, 0.0763239, 0.139164, 0.28075, 0.572801, 1.17329", \
+                            "0.0239333, 0.0275481, 0.0348148, 0.0435773, 0.0496216, 0.0661928, 0.0774378, 0.0913528, 0.146167, 0.280709, 0.572849, 1.17309", \
+                            "0.0324964, 0.0371642, 0.0465319, 0.0578104, 0.0655018, 0.0863216, 0.100225, 0.117216, 0.166553, 0.287051, 0.572927, 1.17299", \
+                            "0.0445499, 0.05042, 0.0623619, 0.0768361, 0.0867014, 0.113179, 0.130766, 0.151824, 0.208697, 0.312546, 0.575806, 1.17327", \
+                            "0.0568554, 0.0637438, 0.0779022, 0.0952219, 0.107119, 0.139162, 0.160091, 0.185298, 0.252041, 0.353659, 0.593228, 1.17319", \
+                            "0.0797191, 0.0880836, 0.105641, 0.127473, 0.142619, 0.18351, 0.21029, 0.242431, 0.326374, 0.448108, 0.656956, 1.18515", \
+                            "0.103873, 0.11338, 0.13366, 0.159248, 0.177329, 0.226309, 0.258743, 0.297205, 0.397917, 0.541146, 0.754086, 1.2315") ;
                 }
             }
         }

@@ -267,4 +267,12 @@ test flow-6.6 {the narrowest short band is given in e-folds, whichever load come
         [geknee::flow::narrowest_short $critical {short {}}]
 } -result {0.693 0.693 -}
 
+test flow-6.7 {a report refuses the first arc whose deck failed, and nothing when none did} -body {
+    set sound [dict create failures {}]
+    set failed [dict create failures {{deck 1a2b failed: no point 3} {second line}}]
+    list [geknee::flow::first_failure [dict create a/A-Y $sound b/B-Y $sound]] \
+        [geknee::flow::first_failure [dict create a/A-Y $sound b/B-Y $failed]] \
+        [geknee::flow::first_failure [dict create b/B-Y $failed a/A-Y $sound]]
+} -result {{} {b/B-Y: deck 1a2b failed: no point 3} {b/B-Y: deck 1a2b failed: no point 3}}
+
 cleanupTests

@@ -114,50 +114,73 @@ test optimise-3.5 {a band with three slews inside gets none} -body {
 } -result {}
 
 test optimise-3.6 {a knee on a geometric axis is found at the knee, and its band holds half the bend} -body {
-    # Slope 0.3 s / sqrt(s^2 + 0.01) turns from 0.03 to 0.3 around 0.1 ns, so the total bend is
-    # 0.2606 and half of it lies below 0.0666 ns, nearest to the candidate 0.0618 ns. The
-    # shortest half runs from 0.0353 to 0.1225 ns, which round outward to 0.0249 and 0.1538 ns.
+    # Slope 0.3 s / sqrt(s^2 + 0.01) turns from 0.03 to 0.3 around 0.1 ns. On the candidates,
+    # which are the lattice, the bends less their allowances total 0.0959 (0.261 before them,
+    # most of the difference at the small slews, where the lattice is finest). Half of it lies
+    # below 0.0933 ns, nearest to the candidate 0.0975 ns, and the shortest half rounds outward
+    # to 0.0392 and 0.1538 ns. At 0.01 pF the same bends sit on a delay 0.09 ns longer, whose
+    # allowance of 0.5% leaves a total of 0.0185, under the floor, so that load has no ramp
     set slews [geknee::deck::geometric 0.01 1.5 12]
     set loads {0.001 0.01}
     set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
     set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
     set critical [geknee::optimise::critical $samples $slews $loads]
-    list [dict get $critical median] [dict get $critical bands] [format %.4f [dict get $critical totals 0.001]]
-} -result {0.0618452 {0.001 {0.0248687 0.153801} 0.01 {0.0248687 0.153801}} 0.2606}
+    list [dict get $critical median] [dict get $critical bands] [dict get $critical halves] \
+        [format %.4f [dict get $critical totals 0.001]] [format %.4f [dict get $critical totals 0.01]]
+} -result {0.0975287 {0.001 {0.0392175 0.153801}} {0.001 0.0932678} 0.0959 0.0185}
+
+# Lattice of 1 to 2048 ns by doubling, whose stretches are ln 2 wide between
+# the interval middles 1.41, 2.83, 5.66 ... 1448 ns
+set doubling_slews {1 2 4 8 16 32 64 128 256 512 1024 2048}
+
+# Delays that bend by the given amounts at lattice slews, after the allowance
+#
+# Each bend is planted with the turn that a numerics error at its slew could
+# make added to it, so the measure leaves exactly the bend given. The delay
+# starts at 0 with slope 0.
+proc planted_delays {slews bends} {
+    set share $geknee::deck::rule_share
+    set floor $geknee::deck::rule_floor
+    set values [list 0.0]
+    set slope 0.0
+    for {set k 0} {$k < [llength $slews] - 1} {incr k} {
+        lassign [lrange $slews [expr {$k - 1}] [expr {$k + 1}]] below slew above
+        set value [lindex $values end]
+        if {$k > 0 && [dict exists $bends $slew]} {
+            set turn [expr {max($share * abs($value), $floor) * (1.0 / ($slew - $below) + 1.0 / ($above - $slew))}]
+            set slope [expr {$slope + [dict get $bends $slew] + $turn}]
+        }
+        lappend values [expr {$value + $slope * ([lindex $slews [expr {$k + 1}]] - [lindex $slews $k])}]
+    }
+    return $values
+}
+
+# Samples of one load from lists of cell_rise and cell_fall values
+proc delay_samples {slews load rises falls} {
+    set samples [dict create]
+    foreach slew $slews rise $rises fall $falls {
+        dict set samples [geknee::optimise::key $slew $load] \
+            [dict create cell_rise $rise cell_fall $fall rise_transition 0.1 fall_transition 0.1]
+    }
+    return $samples
+}
+
+# Critical ramp of the doubling lattice with net bends at 2, 4 and 8 ns
+proc doubling {b2 b4 b8} {
+    set delays [planted_delays $::doubling_slews [dict create 2 $b2 4 $b4 8 $b8]]
+    return [geknee::optimise::critical [delay_samples $::doubling_slews 0.001 $delays $delays] $::doubling_slews {0.001}]
+}
 
 test optimise-3.7 {a straight delay has no critical ramp, and a total bend just past the floor has one} -body {
-    # A kink of slope change k at 0.3 ns bends by k there and nowhere else
-    set slews {0.1 0.2 0.3 0.4 0.5}
-    set loads {0.001}
     set result {}
-    foreach change {0.0 0.0199 0.0201} {
-        set kink [list expr "0.05 + 0.1 * \$s + ((\$s > 0.3) ? $change * (\$s - 0.3) : 0.0)"]
-        set samples [samples $slews $loads $kink {expr {0.02}}]
-        set critical [geknee::optimise::critical $samples $slews $loads]
+    foreach bend {0.0 0.0199 0.0201} {
+        set delays [planted_delays $doubling_slews [dict create 32 $bend]]
+        set critical [geknee::optimise::critical [delay_samples $doubling_slews 0.001 $delays $delays] \
+            $doubling_slews {0.001}]
         lappend result [dict get $critical median] [format %.4f [dict get $critical totals 0.001]]
     }
     set result
-} -result {{} 0.0000 {} 0.0199 0.3 0.0201}
-
-# Slews 1, 2, 4, 8 and 16 ns, so the bends of 2, 4 and 8 ns are spread over
-# stretches of ln 2 between the interval middles 1.41, 2.83, 5.66 and 11.3 ns.
-# The delays rise from 0 with slope 0 and bend by b2, b4 and b8.
-proc doubling {b2 b4 b8} {
-    set slews {1 2 4 8 16}
-    set slope 0.0
-    set value 0.0
-    set values [list $value]
-    foreach a {1 2 4 8} b {2 4 8 16} bend [list 0.0 $b2 $b4 $b8] {
-        set slope [expr {$slope + $bend}]
-        set value [expr {$value + $slope * ($b - $a)}]
-        lappend values $value
-    }
-    set samples [dict create]
-    foreach slew $slews value $values {
-        dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
-    }
-    return [geknee::optimise::critical $samples $slews {0.001}]
-}
+} -result {{} 0.0000 {} 0.0199 32 0.0201}
 
 test optimise-3.8 {the ramp is the simulated slew nearer the half-bend point, on both sides of the middle} -body {
     # Bends of 0.5, 0.375 and 0.125 put half of the bend exactly at 2.83 ns, halfway in ln s
@@ -167,20 +190,24 @@ test optimise-3.8 {the ramp is the simulated slew nearer the half-bend point, on
         [dict get [doubling 0.484375 0.390625 0.125] ramps]
 } -result {{0.001 2} {0.001 2} {0.001 4}}
 
-test optimise-3.13 {a band reaching the middle of the first or last interval reaches the range end} -body {
-    # Bends of 0.4, 0.3 and 0.3: the shortest half takes all of 2 ns's stretch from 1.41 ns and a
-    # third of 4 ns's, to 3.56 ns, so it runs from 1 to 4 ns. Reversed, it runs from 4.49 to 11.3 ns,
-    # and so from 4 to 16 ns, a knee at the range end
-    list [dict get [doubling 0.4 0.3 0.3] bands] [dict get [doubling 0.3 0.3 0.4] bands] \
-        [dict get [geknee::optimise::coverage [doubling 0.3 0.3 0.4] {1 2 4 8 16}] knees]
-} -result {{0.001 {1 4}} {0.001 {4 16}} 0.001}
+test optimise-3.13 {a band reaching the middle of the first or last lattice interval reaches the range end} -body {
+    # Bends of 0.4, 0.3 and 0.3 at 2, 4 and 8 ns: the shortest half takes all of 2 ns's stretch
+    # from 1.41 ns and a third of 4 ns's, to 3.56 ns, so it runs from 1 to 4 ns. Bends of 0.3,
+    # 0.3 and 0.4 at 256, 512 and 1024 ns put it from 575 to 1448 ns, the middle of the last
+    # interval, so it runs from 512 to 2048 ns, a knee at the range end
+    set delays [planted_delays $doubling_slews [dict create 256 0.3 512 0.3 1024 0.4]]
+    set top [geknee::optimise::critical [delay_samples $doubling_slews 0.001 $delays $delays] $doubling_slews {0.001}]
+    list [dict get [doubling 0.4 0.3 0.3] bands] [dict get $top bands] \
+        [dict get [geknee::optimise::coverage $top $doubling_slews] knees]
+} -result {{0.001 {1 4}} {0.001 {512 2048}} 0.001}
 
-test optimise-3.14 {the band is the shortest stretch holding half the bend, not the stretch around the ramp} -body {
+test optimise-3.14 {a stretch that holds half the bend alone is the whole band, with the ramp off its centre} -body {
     # Bends of 0.3, 0 and 0.7: half the bend lies 2/7 into 8 ns's stretch (6.90 ns, nearest
-    # 8 ns), and the shortest half lies in that stretch alone, from 5.66 to 9.28 ns
+    # 8 ns). That stretch alone holds more than half, so the band is all of it, 5.66 to
+    # 11.3 ns, rounded outward to 4 and 16 ns
     set critical [doubling 0.3 0.0 0.7]
-    list [dict get $critical ramps] [dict get $critical bands]
-} -result {{0.001 8} {0.001 {4 16}}}
+    list [dict get $critical ramps] [dict get $critical bands] [dict get $critical halves]
+} -result {{0.001 8} {0.001 {4 16}} {0.001 6.89578}}
 
 test optimise-3.9 {an even count of critical slews takes the lower median} -body {
     set slews {0.1 0.2 0.3 0.4 0.5}
@@ -270,14 +297,16 @@ test optimise-5.1 {validation uses the bound, not the aim} -body {
     expr {[dict get $result worst] < 1.0 && [geknee::optimise::score [dict get $result value] [dict get $result spice] 4.0 0.0016] > 1.0}
 } -result 1
 
-# Band edges and the least slew count of the bend
+# Bends of few slews
 
-test optimise-6.1 {three slews give one bend, and two slews, a missing sample and a garbled one are refused} -body {
-    # Slopes of 0.09 from 0.1 to 0.2 ns and 0.18 from 0.2 to 0.4 ns bend by 0.09 at 0.2 ns
+test optimise-6.1 {the lattice bends of three slews, and two slews, a missing sample and a garbled one are refused} -body {
+    # Slopes of 0.09 from 0.1 to 0.2 ns and 0.18 from 0.2 to 0.4 ns. The lattice interval from
+    # 0.187786 to 0.213008 ns holds 0.2 ns and has a slope of 0.13642, so the raw bends on its
+    # ends are 0.04642 and 0.04358, less allowances of 0.02577 and 0.02400
     set slews {0.1 0.2 0.4}
     set samples [samples $slews {0.001} {expr {0.05 + 0.3 * $s * $s}} {expr {0.02}}]
     set bends [dict get [geknee::optimise::bends $samples $slews {0.001}] 0.001]
-    set result [list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
+    set result [list [llength $bends] [lmap pair $bends {format %.4f [lindex $pair 1]}] \
         [catch {geknee::optimise::bends $samples {0.1 0.2} {0.001}} message] $message]
     set missing $samples
     dict unset missing {0.2 0.001} cell_fall
@@ -288,19 +317,21 @@ test optimise-6.1 {three slews give one bend, and two slews, a missing sample an
         lappend result [catch {geknee::optimise::critical $planted $slews {0.001}} message] $message
     }
     set result
-} -result {1 0.2 0.0900 1 {the bend needs three slews or more} 1 {no cell_fall sample at 0.2 0.001} 1 {cell_rise at 0.4 0.001 is '0.1x', not a number} 1 {cell_rise at 0.4 0.001 is 'NaN', not a number} 1 {cell_rise at 0.4 0.001 is '', not a number}}
+} -result {10 {0.0000 0.0000 0.0000 0.0000 0.0206 0.0196 0.0000 0.0000 0.0000 0.0000} 1 {the bend needs three slews or more} 1 {no cell_fall sample at 0.2 0.001} 1 {cell_rise at 0.4 0.001 is '0.1x', not a number} 1 {cell_rise at 0.4 0.001 is 'NaN', not a number} 1 {cell_rise at 0.4 0.001 is '', not a number}}
 
-test optimise-6.2 {the bend is the same on a finer grid across a kink, so the band does not narrow} -body {
-    # A slope change of 0.25 at 2 ns bends by 0.25 wherever the slews fall around it: on the
-    # half-ns grid and with the midpoints 1.73 and 2.24 ns added, the total stays 0.25
+test optimise-6.2 {band midpoints on a lattice that was simulated move no bend, so the band stays} -body {
+    # The candidates of the ci profile are the lattice, so the lattice reads simulated values
+    # only, and the midpoints that band decks add change neither the bends nor the band
+    set slews [geknee::deck::geometric 0.01 1.5 12]
+    set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01) + 0.01 * sin(40.0 * $s)}}
     set result {}
-    foreach slews {{0.5 1 1.5 2 2.5 3} {0.5 1 1.5 1.73205 2 2.23607 2.5 3}} {
-        set samples [samples $slews {0.001} {expr {0.1 + 0.25 * max(0.0, $s - 2.0)}} {expr {0.1}}]
-        set critical [geknee::optimise::critical $samples $slews {0.001}]
-        lappend result [format %.4f [dict get $critical totals 0.001]] [dict get $critical ramps]
+    foreach grid [list $slews [lsort -real [concat $slews {0.0279 0.0440 0.0777 0.122474}]]] {
+        set samples [samples $grid {0.001} $curve {expr {0.02 + 0.3 * $s}}]
+        set critical [geknee::optimise::critical $samples $grid {0.001}]
+        lappend result [format %.6f [dict get $critical totals 0.001]] [dict get $critical halves]
     }
     set result
-} -result {0.2500 {0.001 2} 0.2500 {0.001 2}}
+} -result {1.235142 {0.001 0.0960938} 1.235142 {0.001 0.0960938}}
 
 # Tables other than cell_rise as the worst
 
@@ -369,40 +400,37 @@ test optimise-7.3 {assess reports fall_transition over a lesser cell_fall error,
     list $first $second
 } -result {{1.875 fall_transition {0.1 0.01} 0.105 0.096 1.875} {1.875 cell_fall {0.1 0.01} 0.105 0.096 1.875}}
 
-# Kinks on slews exact in binary. The mild curve's slope changes by 0.25 at
-# 1.5 ns and by 0.125 at 2 ns, the steep curve's by 0.5 at 2 ns, so the larger
-# bend is 0, 0.25, 0.5 and 0 at 1, 1.5, 2 and 2.5 ns, and neither curve alone
-# gives it. The earlier bend, s times the second divided difference, is 0,
-# 0.75, 2.0 and 0 there.
-set kink_slews {0.5 1 1.5 2 2.5 3}
-set kink_mild {expr {0.125 + 0.0625 * $s + 0.25 * max(0.0, $s - 1.5) + 0.125 * max(0.0, $s - 2.0)}}
-set kink_steep {expr {0.25 + 0.03125 * $s + 0.5 * max(0.0, $s - 2.0)}}
-set kink_rise_transition {expr {0.0625 + 0.125 * $s + 2.0 * $c}}
-set kink_fall_transition {expr {0.09375 + 0.1875 * $s + 1.5 * $c}}
+# Net bends on the doubling lattice, planted in two curves. The mild curve
+# bends by 0.25 at 4 ns and 0.125 at 8 ns, the steep one by 0.5 at 8 ns, so
+# the larger bend is 0.25 at 4 ns and 0.5 at 8 ns, and neither curve alone
+# gives it
+set kink_mild [planted_delays $doubling_slews {4 0.25 8 0.125}]
+set kink_steep [planted_delays $doubling_slews {8 0.5}]
 
 test optimise-7.4 {the bend is the larger of cell_rise and cell_fall, with either one the steeper} -body {
     set result {}
     foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
-        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
-            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
-        lappend result [lmap pair [dict get [geknee::optimise::bends $samples $kink_slews {0.001}] 0.001] {lindex $pair 1}]
+        set samples [delay_samples $doubling_slews 0.001 $rise $fall]
+        lappend result [lmap pair [dict get [geknee::optimise::bends $samples $doubling_slews {0.001}] 0.001] {
+            format %.4f [lindex $pair 1]
+        }]
     }
     set result
-} -result {{0.0 0.25 0.5 0.0} {0.0 0.25 0.5 0.0}}
+} -result {{0.0000 0.2500 0.5000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000} {0.0000 0.2500 0.5000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000}}
 
 test optimise-7.5 {the critical ramp and band follow the larger bend of cell_rise and cell_fall in both orders} -body {
-    # Total 0.75 with half of it a quarter into 2 ns's stretch (1.85 ns, nearest 2 ns); the
-    # shortest half lies in that stretch, from 1.73 to 2.10 ns. The mild curve alone would put
-    # the ramp at 1.5 ns with a total of 0.375, and the steep one alone gives a total of 0.5
+    # Total 0.75 with half of it a quarter into 8 ns's stretch (6.73 ns, nearest 8 ns); that
+    # stretch holds two thirds of the bend alone, so the band is all of it, 5.66 to 11.3 ns,
+    # rounded outward to 4 and 16 ns. The mild curve alone would give a total of 0.375
     set result {}
     foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
-        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
-            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
-        set critical [geknee::optimise::critical $samples $kink_slews {0.001}]
-        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical totals]]
+        set samples [delay_samples $doubling_slews 0.001 $rise $fall]
+        set critical [geknee::optimise::critical $samples $doubling_slews {0.001}]
+        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical halves] \
+            [format %.4f [dict get $critical totals 0.001]]]
     }
     set result
-} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 0.75}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 0.75}}}
+} -result {{{0.001 8} {0.001 {4 16}} {0.001 6.72717} 0.7500} {{0.001 8} {0.001 {4 16}} {0.001 6.72717} 0.7500}}
 
 test optimise-7.6 {a kink in cell_fall alone puts its slew in the index, and so does one in cell_rise} -body {
     # Across 0.1 to 0.5 ns the kink at 0.3 ns leaves 0.1 ns of error at 0.3 ns, 15 to 19%
@@ -496,7 +524,7 @@ test optimise-8.5 {judging centres needs a sample at each centre and at each bre
         [catch {geknee::optimise::judge_centres $samples {0.01 1} {0.001 0.1} {}}]
 } -result {1 1 1}
 
-# Convergence of the band between a coarse and a dense slew grid
+# Convergence of the band between the ci slews, dense slews and other deck settings
 
 test optimise-3.15 {bands overlap only when they share a stretch of slew, in either order} -body {
     list [geknee::optimise::overlap {0.1 0.2} {0.2 0.4}] [geknee::optimise::overlap {0.2 0.4} {0.1 0.2}] \
@@ -504,117 +532,186 @@ test optimise-3.15 {bands overlap only when they share a stretch of slew, in eit
         [geknee::optimise::overlap {0.1 0.4} {0.2 0.3}] [geknee::optimise::overlap {} {0.2 0.3}]
 } -result {0 0 1 1 1 0}
 
-test optimise-3.16 {convergence compares each load's band on both grids, and names a ramp on one grid only} -body {
-    # At 0.001 pF the knee of 3.6's curve gives bands on both grids, with total bends of 0.226
-    # and 0.263. At 0.002 pF a bump of 4.0 ps at the dense slew 0.394 ns, which no coarse slew
-    # sees, bends the dense grid's delay by 0.124 in all, past the floor, and the coarse grid's
-    # not at all. At 0.003 pF the delay is straight
-    set coarse {0.01 0.04 0.2 0.6 1.5}
-    set dense [geknee::deck::geometric 0.01 1.5 16]
+test optimise-3.16 {a half-bend point within half a lattice step of a band is near it, and one just past is not} -body {
+    # A step of ln 2 puts the limits at 4 / sqrt(2) = 2.82843 and 16 x sqrt(2) = 22.6274 ns
+    set result {}
+    foreach point {2.8285 2.8283 22.627 22.628 8} {
+        lappend result [geknee::optimise::near_band {4 16} $point [expr {log(2.0)}]]
+    }
+    set result
+} -result {1 0 1 0 1}
+
+# Samples of one curve on the ci slews and another on 64 dense slews, a load each
+proc two_grids {coarse dense curves} {
     set samples [dict create]
-    foreach slew [lsort -real -unique [concat $coarse $dense]] {
-        foreach load {0.001 0.002 0.003} delay [list [expr {0.3 * sqrt($slew * $slew + 0.01)}] \
-                [expr {0.1 * $slew + 0.01 * max(0.0, 1.0 - abs(log($slew / 0.35)) / 0.2)}] [expr {0.1 * $slew}]] {
-            dict set samples [geknee::optimise::key $slew $load] \
+    foreach {load coarse_curve dense_curve} $curves {
+        foreach grid [list $coarse $dense] curve [list $coarse_curve $dense_curve] {
+            foreach slew $grid {
+                set delay [apply [list s $curve] $slew]
+                dict set samples [geknee::optimise::key $slew $load] \
+                    [dict create cell_rise $delay cell_fall $delay rise_transition 0.1 fall_transition 0.1]
+            }
+        }
+    }
+    return $samples
+}
+
+test optimise-3.17 {convergence puts half-bend points within, below and above a band, and names one ramp and none} -body {
+    # At 0.001 pF both grids hold the knee of 3.6. At 0.002 pF the ci slews hold a kink of 0.5 at
+    # 0.02 ns and the dense ones a kink of 0.5 at 0.3 ns, so the dense half points lie above the
+    # band; at 0.003 pF the two kinks swap, so they lie below it. At 0.004 pF the ci slews hold
+    # the kink and the dense ones a straight delay, and at 0.005 pF both are straight. The range
+    # ends lie on both grids, so both curves meet there
+    set coarse [geknee::deck::geometric 0.01 1.5 12]
+    set dense [geknee::deck::geometric 0.01 1.5 64]
+    set knee {expr {0.02 + 0.3 * sqrt($s * $s + 0.01)}}
+    set low {expr {0.03 + 0.5 * max(0.0, $s - 0.02) - 0.5 * 1.48 * ($s - 0.01) / 1.49}}
+    set high {expr {0.03 + 0.5 * max(0.0, $s - 0.3) - 0.5 * 1.2 * ($s - 0.01) / 1.49}}
+    set straight {expr {0.03}}
+    set samples [two_grids $coarse $dense [list 0.001 $knee $knee 0.002 $low $high 0.003 $high $low \
+        0.004 $low $straight 0.005 $straight $straight]]
+    lmap row [geknee::optimise::converge $samples $coarse $dense {0.001 0.002 0.003 0.004 0.005}] {
+        lassign $row load band total points totals verdict
+        list $load $band [format %.3f $total] $points [lmap value $totals {format %.3f $value}] $verdict
+    }
+} -result {{0.001 {0.0392175 0.153801} 0.110 {0.090199 0.0909621 0.0899738} {0.109 0.108 0.110} within} {0.002 {0.01 0.0248687} 0.407 {0.285311 0.301735 0.305559} {0.490 0.486 0.489} apart} {0.003 {0.153801 0.382483} 0.490 {0.0186856 0.0198034 0.0212591} {0.417 0.416 0.386} apart} {0.004 {0.01 0.0248687} 0.407 {{} {} {}} {0.000 0.000 0.000} {one ramp}} {0.005 {} 0.000 {{} {} {}} {0.000 0.000 0.000} none}}
+
+test optimise-3.18 {the bands of the ci slews and of other settings on the lattice overlap, lie apart, or one is straight} -body {
+    # The other samples hold the lattice only. At 0.001 pF both hold the knee of 3.6, at 0.002
+    # and 0.003 pF the kinks of 3.17 lie at 0.02 and 0.3 ns in either order, at 0.004 pF the
+    # other settings give a straight delay, and at 0.005 pF both are straight
+    set slews [lsort -real [concat [geknee::deck::geometric 0.01 1.5 12] {0.0279 0.0440}]]
+    set lattice [geknee::optimise::lattice 0.01 1.5]
+    set knee {expr {0.02 + 0.3 * sqrt($s * $s + 0.01)}}
+    set low {expr {0.03 + 0.5 * max(0.0, $s - 0.02) - 0.5 * 1.48 * ($s - 0.01) / 1.49}}
+    set high {expr {0.03 + 0.5 * max(0.0, $s - 0.3) - 0.5 * 1.2 * ($s - 0.01) / 1.49}}
+    set straight {expr {0.03}}
+    set curves [list 0.001 $knee $knee 0.002 $low $high 0.003 $high $low 0.004 $low $straight 0.005 $straight $straight]
+    set samples [two_grids $slews {} [concat {*}[lmap {load first second} $curves {list $load $first {}}]]]
+    set other [two_grids $lattice {} [concat {*}[lmap {load first second} $curves {list $load $second {}}]]]
+    lmap row [geknee::optimise::agree $samples $slews $other {0.001 0.002 0.003 0.004 0.005}] {
+        lassign $row load band other_band total other_total verdict
+        list $load $band $other_band [format %.3f $total] [format %.3f $other_total] $verdict
+    }
+} -result {{0.001 {0.0440 0.153801} {0.0392175 0.153801} 0.110 0.110 overlap} {0.002 {0.01 0.0248687} {0.153801 0.382483} 0.407 0.490 apart} {0.003 {0.153801 0.382483} {0.01 0.0248687} 0.490 0.407 apart} {0.004 {0.01 0.0248687} {} 0.407 0.000 {one ramp}} {0.005 {} {} 0.000 0.000 none}}
+
+# The lattice of the bend
+
+test optimise-10.1 {the lattice is the ci candidates, and a shifted lattice keeps both range ends} -body {
+    list [expr {[geknee::optimise::lattice 0.01 1.5] eq [geknee::deck::geometric 0.01 1.5 12]}] \
+        [geknee::optimise::lattice 1 2048 0.5] [llength [geknee::optimise::lattice 0.01 1.5 0.25]] \
+        [catch {geknee::optimise::lattice 1 2048 1.0} message] $message \
+        [catch {geknee::optimise::lattice 1 2048 -0.25}] [catch {geknee::optimise::lattice 1 2048 x}]
+} -result {1 {1 1.41421 2.82843 5.65685 11.3137 22.6274 45.2548 90.5097 181.019 362.039 724.077 1448.15 2048} 13 1 {a lattice shift lies between 0 and 1 step, not 1.0} 1 1}
+
+test optimise-10.2 {a lattice slew between simulated slews reads their linear interpolation in s} -body {
+    # On slews 1, 3 and 2048 ns with delays 0.1, 0.5 and 0.2 ns, the lattice slew 2 ns reads
+    # 0.3 ns and 4 ns reads 0.5 - 0.3 / 2045 ns. The lattice slopes are 0.2, 0.099927 and
+    # -0.000147, so the raw bends at 2 and 4 ns are both 0.100073, less allowances of
+    # 0.0015 x 1.5 and 0.0024993 x 0.75
+    set samples [delay_samples {1 3 2048} 0.001 {0.1 0.5 0.2} {0.1 0.5 0.2}]
+    set bends [dict get [geknee::optimise::bends $samples {1 3 2048} {0.001}] 0.001]
+    lmap pair [lrange $bends 0 2] {format "%s %.6f" {*}$pair}
+} -result {{2 0.097823} {4 0.098199} {8 0.000000}}
+
+test optimise-10.3 {a raw bend just under its allowance counts nothing and one just over counts the excess} -body {
+    # A bump of height h at 32 ns on a flat delay of 0.1 ns turns the slope there by
+    # h (1/16 + 1/32) = 3h/32, against an allowance of max(0.005 (0.1 + h), 0.0002) x 3/32, so
+    # the bump reaches it at h = 0.0005 / 0.995 = 0.000502513 ns, and 1% past that it leaves
+    # (0.000507538 - 0.000502538) x 3/32 = 4.69e-7. On a flat delay of 0.02 ns the floor of
+    # 0.2 ps governs, h = 0.0002 ns reaches it, and 1% past it leaves 2e-6 x 3/32 = 1.88e-7.
+    # The turns of the same bump at 16 and 64 ns stay under their allowances
+    set result {}
+    foreach base {0.1 0.02} reach {0.000502513 0.0002} {
+        foreach factor {0.99 1.01} {
+            set delays [lrepeat 12 $base]
+            lset delays 5 [expr {$base + $factor * $reach}]
+            set samples [delay_samples $doubling_slews 0.001 $delays $delays]
+            lappend result [format %.3e [dict get [geknee::optimise::critical $samples $doubling_slews {0.001}] totals 0.001]]
+        }
+    }
+    set result
+} -result {0.000e+00 4.688e-07 0.000e+00 1.875e-07}
+
+test optimise-10.4 {a band edge takes a slew within 1e-5 in ln s as on it, and rounds past one farther off} -body {
+    # Bends of 0.3 at 16 ns and 0.7 at 64 ns make 64 ns's stretch, 45.2548 to 90.5097 ns, the
+    # band. Slews 0.8e-5 inside each edge count as on it and become the edges; slews 1.2e-5
+    # inside do not, so the edges round out to 32 and 128 ns. Six digits at 45 and 90 ns
+    # resolve about 2e-6 in ln s, and the result gives each slew's distance from its edge
+    set delays [planted_delays $doubling_slews {16 0.3 64 0.7}]
+    set result {}
+    foreach offset {0.8e-5 1.2e-5} {
+        set low [geknee::deck::num [expr {sqrt(32.0 * 64.0) * exp($offset)}]]
+        set high [geknee::deck::num [expr {sqrt(64.0 * 128.0) * exp(-$offset)}]]
+        set slews [lsort -real [concat $doubling_slews [list $low $high]]]
+        set samples [delay_samples $doubling_slews 0.001 $delays $delays]
+
+        # Give each added slew the delay of the straight piece it lies on
+        foreach slew [list $low $high] below {32 64} above {64 128} {
+            set d0 [lindex $delays [lsearch $doubling_slews $below]]
+            set d1 [lindex $delays [lsearch $doubling_slews $above]]
+            set delay [expr {$d0 + ($d1 - $d0) * ($slew - $below) / double($above - $below)}]
+            dict set samples [geknee::optimise::key $slew 0.001] \
                 [dict create cell_rise $delay cell_fall $delay rise_transition 0.1 fall_transition 0.1]
         }
-    }
-    lmap row [geknee::optimise::converge $samples $coarse $dense {0.001 0.002 0.003}] {
-        list [lindex $row 3] [format %.3f [lindex $row 4]] [format %.3f [lindex $row 5]]
-    }
-} -result {{overlap 0.226 0.263} {{one ramp} 0.000 0.124} {none 0.000 0.000}}
-
-# The earlier definition, kept for the convergence report: the bend was s times
-# the second divided difference, the ramp the slew of greatest bend, and the
-# band the run above half of it
-
-test optimise-9.1 {the earlier definition: a knee on a geometric axis is found at the knee, not at the first inner slew} -body {
-    # Slope turns from 0 to 0.3 around 0.1 ns: s times the second derivative peaks at 0.1 / sqrt(2)
-    # (0.116), is above half of that from 0.025 to 0.154 ns, and is under half at 0.0158 and 0.243 ns
-    set slews [geknee::deck::geometric 0.01 1.5 12]
-    set loads {0.001 0.01}
-    set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
-    set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
-    set critical [geknee::optimise::peak_critical $samples $slews $loads]
-    list [dict get $critical median] [dict get $critical bands]
-} -result {0.0618452 {0.001 {0.0157698 0.242541} 0.01 {0.0157698 0.242541}}}
-
-test optimise-9.2 {the earlier definition: a straight delay has no critical ramp, and a bend just past the floor has one} -body {
-    # A kink of slope change k at 0.3 ns on an even grid gives a bend of 0.3 k / 0.1 there
-    set slews {0.1 0.2 0.3 0.4 0.5}
-    set loads {0.001}
-    set result {}
-    foreach change {0.0 0.0066 0.0067} {
-        set kink [list expr "0.05 + 0.1 * \$s + ((\$s > 0.3) ? $change * (\$s - 0.3) : 0.0)"]
-        set samples [samples $slews $loads $kink {expr {0.02}}]
-        set critical [geknee::optimise::peak_critical $samples $slews $loads]
-        lappend result [dict get $critical median] [format %.4f [dict get $critical peaks 0.001]]
+        lappend result [format %.2e [expr {log($low / sqrt(32.0 * 64.0))}]] \
+            [format %.2e [expr {log(sqrt(64.0 * 128.0) / $high)}]] \
+            [dict get [geknee::optimise::critical $samples $slews {0.001}] bands 0.001]
     }
     set result
-} -result {{} 0.0000 {} 0.0198 0.3 0.0201}
+} -result {8.09e-06 8.49e-06 {45.2552 90.5089} 1.25e-05 1.18e-05 {32 128}}
 
-test optimise-9.3 {the earlier definition: the band is the run above half the peak that holds the peak} -body {
-    # Second differences 0.05 at 0.2, 0.005 at 0.4 and 0.011667 at 0.6 (0 elsewhere) give bends
-    # of 1.0, 0.2 and 0.7: the second run above half the peak does not join the band
-    set slews {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8}
+test optimise-10.5 {a kink between two lattice slews stays inside the band through both band decks} -body {
+    # A slope change of 0.5 at 0.046 ns, between the lattice slews 0.0392 and 0.0618 ns, turns
+    # the lattice slope by 70% of it at 0.0392 ns, whose stretch runs from 0.0312 to 0.0492 ns
+    # and holds the kink. Each round adds the band's midpoints, as the flow's band decks do
+    set slews [geknee::deck::geometric 0.01 1.5 12]
     set loads {0.001}
-    set values {0.0 0.0 0.05 0.1 0.155 0.21 0.276667 0.343333}
-    set samples [dict create]
-    foreach slew $slews value $values {
-        dict set samples [geknee::optimise::key $slew 0.001] [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+    set curve {expr {0.03 + 0.05 * $s + 0.5 * max(0.0, $s - 0.046)}}
+    set result {}
+    for {set round 0} {$round <= 2} {incr round} {
+        set samples [samples $slews $loads $curve {expr {0.02 + 0.3 * $s}}]
+        set critical [geknee::optimise::critical $samples $slews $loads]
+        lassign [dict get $critical bands 0.001] low high
+        set coverage [geknee::optimise::coverage $critical $slews]
+        lappend result [list $low $high [expr {$low < 0.046 && 0.046 < $high}] [dict get $coverage inside 0.001]]
+        set slews [lsort -real -unique [concat $slews [geknee::optimise::band_midpoints $critical $slews]]]
     }
-    set critical [geknee::optimise::peak_critical $samples $slews $loads]
-    list [dict get $critical ramps] [dict get $critical bands]
-} -result {{0.001 0.2} {0.001 {0.1 0.3}}}
+    set result
+} -result {{0.0248687 0.0618452 1 1} {0.0312296 0.0492485 1 1} {0.0312296 0.0492485 1 3}}
 
-test optimise-9.4 {the earlier definition: three slews give one bend, and two are refused} -body {
-    set slews {0.1 0.2 0.4}
-    set samples [samples $slews {0.001} {expr {0.05 + 0.3 * $s * $s}} {expr {0.02}}]
-    set bends [dict get [geknee::optimise::peak_bends $samples $slews {0.001}] 0.001]
-    list [llength $bends] [lindex $bends 0 0] [format %.4f [lindex $bends 0 1]] \
-        [catch {geknee::optimise::peak_bends $samples {0.1 0.2} {0.001}} message] $message
-} -result {1 0.2 0.1200 1 {the bend needs three slews or more}}
-
-# Slews and delays are exact in binary, so a bend of exactly half the peak is
-# held equal, not rounded to either side. At 0.001 pF the bends are 0, 1.5, 0.75
-# and 0 (half the peak above it), at 0.002 pF they are 0.75, 1.5, 0 and 0 (half
-# the peak below it).
-test optimise-9.5 {the earlier definition: a bend of exactly half the peak widens the band on either side} -body {
-    set slews {0.5 1 1.5 2 2.5 3}
-    set loads {0.001 0.002}
-    set delays {0.001 {0 0 0 0.25 0.59375 0.9375} 0.002 {0 0 0.1875 0.625 1.0625 1.5}}
-    set samples [dict create]
-    dict for {load values} $delays {
-        foreach slew $slews value $values {
-            dict set samples [geknee::optimise::key $slew $load] \
-                [dict create cell_rise $value cell_fall $value rise_transition 0.1 fall_transition 0.1]
+test optimise-10.6 {noise of 0.2 ps on 64 slews leaves the band around the half-bend point of the noiseless curve} -body {
+    # The knee of 3.6 sampled at 64 geometric slews, with a seeded noise of up to 0.2 ps added
+    # to every delay. A raw measure would see the turns of the noise at the small slews, where
+    # neighbours lie a picosecond apart
+    set dense [geknee::deck::geometric 0.01 1.5 64]
+    set curve {expr {0.02 + 10.0 * $c + 0.3 * sqrt($s * $s + 0.01)}}
+    set clean [samples $dense {0.001} $curve {expr {0.02 + 0.3 * $s}}]
+    set noisy $clean
+    expr {srand(20261221)}
+    foreach slew $dense {
+        set point [geknee::optimise::key $slew 0.001]
+        foreach kind {cell_rise cell_fall} {
+            dict set noisy $point $kind [expr {[dict get $noisy $point $kind] + 0.0002 * (2.0 * rand() - 1.0)}]
         }
     }
-    set bends [geknee::optimise::peak_bends $samples $slews $loads]
-    set critical [geknee::optimise::peak_critical $samples $slews $loads]
-    list [lmap pair [dict get $bends 0.001] {lindex $pair 1}] [lmap pair [dict get $bends 0.002] {lindex $pair 1}] \
-        [dict get $critical ramps] [dict get $critical bands]
-} -result {{0.0 1.5 0.75 0.0} {0.75 1.5 0.0 0.0} {0.001 1.5 0.002 1.5} {0.001 {1 2.5} 0.002 {0.5 2}}}
+    set half [dict get [geknee::optimise::critical $clean $dense {0.001}] halves 0.001]
+    set band [dict get [geknee::optimise::critical $noisy $dense {0.001}] bands 0.001]
+    list $half $band [expr {[lindex $band 0] < $half && $half < [lindex $band 1]}]
+} -result {0.0931522 {0.0730345 0.18968} 1}
 
-test optimise-9.6 {the earlier definition: the bend is the larger of cell_rise and cell_fall, with either one the steeper} -body {
+test optimise-10.7 {the region runs from the lowest to the highest band edge over the loads, in either order} -body {
     set result {}
-    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
-        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
-            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
-        lappend result [lmap pair [dict get [geknee::optimise::peak_bends $samples $kink_slews {0.001}] 0.001] {lindex $pair 1}]
+    foreach bands {{0.001 {0.02 0.1} 0.002 {0.01 0.05}} {0.001 {0.01 0.05} 0.002 {0.02 0.1}}
+            {0.001 {0.01 0.3} 0.002 {0.02 0.1}} {0.001 {0.02 0.1} 0.002 {0.01 0.3}}} {
+        lappend result [dict get [geknee::optimise::Region $bands {0.03 0.02}] region]
     }
     set result
-} -result {{0.0 0.75 2.0 0.0} {0.0 0.75 2.0 0.0}}
+} -result {{0.01 0.1} {0.01 0.1} {0.01 0.3} {0.01 0.3}}
 
-test optimise-9.7 {the earlier definition: the critical ramp and band follow the steeper of cell_rise and cell_fall in both orders} -body {
-    set result {}
-    foreach {rise fall} [list $kink_mild $kink_steep $kink_steep $kink_mild] {
-        set samples [surfaces $kink_slews {0.001} [dict create cell_rise $rise cell_fall $fall \
-            rise_transition $kink_rise_transition fall_transition $kink_fall_transition]]
-        set critical [geknee::optimise::peak_critical $samples $kink_slews {0.001}]
-        lappend result [list [dict get $critical ramps] [dict get $critical bands] [dict get $critical peaks]]
-    }
-    set result
-} -result {{{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}} {{0.001 2} {0.001 {1.5 2.5}} {0.001 2.0}}}
+test optimise-10.8 {least, median and greatest of a spread, in any order} -body {
+    list [geknee::optimise::spread {1.19 2.68 0.95}] [geknee::optimise::spread {0.95 1.19 2.68}] \
+        [geknee::optimise::spread {2.68 0.95}] [catch {geknee::optimise::spread {}}]
+} -result {{0.95 1.19 2.68} {0.95 1.19 2.68} {0.95 1.815 2.68} 1}
 
 cleanupTests

@@ -8,6 +8,14 @@ namespace eval geknee::deck {
     variable tmax 100e-12
     variable tstep 1e-12
 
+    # Reference settings of the numerics study, with the step its rule names
+    variable reference_options {method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16}
+    variable reference_tmax 1e-13
+
+    # Numerics rule: a value within this share of the reference or this floor (ns)
+    variable rule_share 0.005
+    variable rule_floor 0.0002
+
     # Settling window after the input ramp, as a base plus a share of the largest load
     variable window_base 0.5
     variable window_per_maxload 5.0

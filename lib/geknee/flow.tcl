@@ -35,7 +35,9 @@ proc geknee::flow::library {profile corner} {
 # jobs is a list of {arc_key points ?overlay?}; states is the dict of arc
 # states. The overlay points of a job are simulated too, and only they may
 # sit on an overlay coordinate.
-proc geknee::flow::simulate {statesVar corner jobs label} {
+#
+# Further arguments go to the deck generator, such as -options and -tmax.
+proc geknee::flow::simulate {statesVar corner jobs label args} {
     upvar $statesVar states
     if {[llength $jobs] == 0} {
         return
@@ -60,7 +62,7 @@ proc geknee::flow::simulate {statesVar corner jobs label} {
         set points [geknee::deck::unique [concat $points $overlay_points]]
         lappend merged [list $key $points]
 
-        set deck [geknee::deck::arc $arc $corner $points]
+        set deck [geknee::deck::arc $arc $corner $points {*}$args]
         lappend decks $deck
         lappend names "[dict get $arc key] ([string range [geknee::pool::key $deck] 0 11])"
         lappend checks [list geknee::measure::complete_arc $points [dict get $arc sense] \
@@ -103,13 +105,10 @@ proc geknee::flow::labelled {label decks checks} {
 }
 
 # Find an arc's critical input ramp on every slew simulated so far
-#
-# The definition is the command that finds it; the convergence report also
-# passes the earlier one.
-proc geknee::flow::find_critical {statesVar key {definition geknee::optimise::critical}} {
+proc geknee::flow::find_critical {statesVar key} {
     upvar $statesVar states
     set state [dict get $states $key]
-    set critical [{*}$definition [dict get $state samples] [dict get $state slews] \
+    set critical [geknee::optimise::critical [dict get $state samples] [dict get $state slews] \
         [dict get $state loads]]
     dict set states $key critical $critical
     return $critical
@@ -139,6 +138,16 @@ proc geknee::flow::characterise {cells corner profile_name} {
         expr {[dict get $state status] eq "failed" ? 1 : [continue]}
     }]]
     return [dict create arcs $states failed $failed]
+}
+
+# First failure among the arcs' states, as the arc key and its message, or empty
+proc geknee::flow::first_failure {states} {
+    dict for {key state} $states {
+        if {[llength [dict get $state failures]]} {
+            return "$key: [lindex [dict get $state failures] 0]"
+        }
+    }
+    return ""
 }
 
 # Keys of the arcs that simulated and parsed without a failure
@@ -187,14 +196,14 @@ proc geknee::flow::run_first_decks {states corner profile} {
 }
 
 # Add band midpoints where a critical band holds too few slews, in at most band_rounds decks
-proc geknee::flow::run_band_decks {states corner {definition geknee::optimise::critical}} {
+proc geknee::flow::run_band_decks {states corner} {
     variable band_rounds
     for {set round 1} {$round <= $band_rounds} {incr round} {
         set jobs {}
         foreach key [sound $states] {
             set state [dict get $states $key]
             set loads [dict get $state loads]
-            set critical [find_critical states $key $definition]
+            set critical [find_critical states $key]
             set added [geknee::optimise::band_midpoints $critical [dict get $state slews]]
             if {[llength $added]} {
                 dict set states $key slews [lsort -real -unique [concat [dict get $state slews] $added]]

@@ -10,8 +10,12 @@ namespace eval geknee::optimise {
     variable kinds {cell_rise cell_fall rise_transition fall_transition}
     variable delays {cell_rise cell_fall}
 
-    # Least bend of a critical input ramp (slope change per e-fold of slew)
+    # Least total bend of a critical input ramp (slope change in ns per ns)
     variable bend_floor 0.02
+
+    # Lattice of the bend, and the distance in ln s at which a slew is on a band edge
+    variable lattice_count 12
+    variable edge_tolerance 1e-5
 }
 
 # Error of a value against SPICE as a share of the allowed error (1 is at the limit)
@@ -137,37 +141,47 @@ proc geknee::optimise::median {values} {
     return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
-# Bend of delay against slew at each inner slew of each load
+# Lattice of the bend across a slew range, shifted by a share of its step
 #
-# The slope of interval k is m_k = (D_(k+1) - D_k) / (s_(k+1) - s_k), and the
-# bend at an inner slew s_k is |m_k - m_(k-1)|, the change of slope across it
-# in ns per ns, the larger over cell_rise and cell_fall. It uses first
-# differences only, so an added slew moves bend between neighbours and does
-# not sharpen it. Returns a dict load -> list of {slew bend}.
-proc geknee::optimise::bends {samples slews loads} {
-    return [Bend_lists $samples $slews $loads {{s0 s1 s2 d0 d1 d2} {
-        expr {abs(($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0))}
-    }}]
+# Unshifted, it is the lattice_count geometric slews from low to high, which
+# are the candidate slews of the ci profile. A shifted lattice moves every
+# slew up by that share of a step and keeps both range ends, so its first and
+# last intervals are part of a step.
+proc geknee::optimise::lattice {low high {shift 0.0}} {
+    variable lattice_count
+    if {$shift == 0.0} {
+        return [geknee::deck::geometric $low $high $lattice_count]
+    }
+    if {!($shift > 0.0 && $shift < 1.0)} {
+        error "a lattice shift lies between 0 and 1 step, not $shift"
+    }
+    set step [expr {log(double($high) / $low) / ($lattice_count - 1)}]
+    set slews [list [geknee::deck::num $low]]
+    for {set i 0} {$i < $lattice_count - 1} {incr i} {
+        lappend slews [geknee::deck::num [expr {$low * exp(($i + $shift) * $step)}]]
+    }
+    lappend slews [geknee::deck::num $high]
+    return $slews
 }
 
-# Bend at each inner slew of each load by a measure of three slews and delays
+# Delays of each load at the lattice slews, read from the simulated slews
 #
-# The measure is a lambda of s0 s1 s2 d0 d1 d2, taken over both delay tables,
-# the larger of the two kept. Fails naming the point of a missing sample or of
-# one that is not a finite number.
-proc geknee::optimise::Bend_lists {samples slews loads measure} {
+# Each lattice value is the table lookup of one load's simulated delays, so it
+# equals the simulated value where a simulated slew lies on the lattice.
+# Returns a dict load -> kind -> delays. Fails naming the point of a missing
+# sample or of one that is not a finite number.
+proc geknee::optimise::Lattice_delays {samples slews loads lattice} {
     variable delays
-    set slews [lsort -real -unique $slews]
     if {[llength $slews] < 3} {
         error "the bend needs three slews or more"
     }
     set result [dict create]
     foreach load $loads {
-        # Read every delay, or fail naming the point
-        set values [dict create]
-        foreach slew $slews {
-            set point [key $slew $load]
-            foreach kind $delays {
+        set points [lmap slew $lattice {list $slew $load}]
+        foreach kind $delays {
+            set column {}
+            foreach slew $slews {
+                set point [key $slew $load]
                 if {![dict exists $samples $point $kind]} {
                     error "no $kind sample at $point"
                 }
@@ -175,19 +189,42 @@ proc geknee::optimise::Bend_lists {samples slews loads measure} {
                 if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                     error "$kind at $point is '$value', not a number"
                 }
-                dict lappend values $kind $value
+                lappend column [list $value]
             }
+            dict set result $load $kind [geknee::table::lookup_all $slews [list $load] $column $points]
         }
+    }
+    return $result
+}
 
-        # Measure each inner slew with its two neighbours
+# Bend at each inner lattice slew of each load, less the turn of a numerics error
+#
+# The slope of lattice interval k is m_k = (D_(k+1) - D_k) / (L_(k+1) - L_k).
+# The deck is held to the numerics rule, so D_k may be off by e_k, the larger
+# of 0.5% of D_k and 0.2 ps, and that alone turns the slope at L_k by
+# e_k (1 / (L_k - L_(k-1)) + 1 / (L_(k+1) - L_k)). The bend is |m_k - m_(k-1)|
+# less that turn, never below zero, in ns per ns, and the larger of cell_rise
+# and cell_fall. Returns a dict load -> list of {lattice slew, bend}.
+proc geknee::optimise::bends {samples slews loads {shift 0.0}} {
+    variable delays
+    set share $geknee::deck::rule_share
+    set floor $geknee::deck::rule_floor
+    set slews [lsort -real -unique $slews]
+    set lattice [lattice [lindex $slews 0] [lindex $slews end] $shift]
+    set values [Lattice_delays $samples $slews $loads $lattice]
+    set result [dict create]
+    foreach load $loads {
         set list {}
-        for {set i 1} {$i < [llength $slews] - 1} {incr i} {
+        for {set k 1} {$k < [llength $lattice] - 1} {incr k} {
+            lassign [lrange $lattice [expr {$k - 1}] [expr {$k + 1}]] s0 s1 s2
             set bend 0.0
             foreach kind $delays {
-                set bend [expr {max($bend, [apply $measure {*}[lrange $slews [expr {$i - 1}] [expr {$i + 1}]] \
-                    {*}[lrange [dict get $values $kind] [expr {$i - 1}] [expr {$i + 1}]]])}]
+                lassign [lrange [dict get $values $load $kind] [expr {$k - 1}] [expr {$k + 1}]] d0 d1 d2
+                set raw [expr {abs(($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0))}]
+                set turn [expr {max($share * abs($d1), $floor) * (1.0 / ($s1 - $s0) + 1.0 / ($s2 - $s1))}]
+                set bend [expr {max($bend, $raw - $turn)}]
             }
-            lappend list [list [lindex $slews $i] $bend]
+            lappend list [list $s1 $bend]
         }
         dict set result $load $list
     }
@@ -234,15 +271,33 @@ proc geknee::optimise::Fall_to {edges weights value tolerance} {
 
 # Shortest stretch of ln s that holds half of the total bend
 #
-# The bend is spread with a constant density over each stretch, so a shortest
+# When one lattice slew's stretch holds half the bend alone, the band is that
+# whole stretch, so a kink between two lattice slews stays inside it. Otherwise
+# the bend is spread with a constant density over each stretch, so a shortest
 # stretch can always be slid until one of its ends is an edge: the search
 # tries every edge as the low end and as the high end. Equal widths keep the
 # lower stretch. Returns {low high} in ln s.
 proc geknee::optimise::Half_band {edges weights total} {
     set half [expr {0.5 * $total}]
     set tolerance [expr {1e-12 * $total}]
-    set cumulative 0.0
     set best {}
+    set i 0
+    foreach weight $weights {
+        if {$weight >= $half - $tolerance} {
+            set low [lindex $edges $i]
+            set high [lindex $edges [expr {$i + 1}]]
+            set width [expr {$high - $low}]
+            if {$best eq "" || $width < [lindex $best 2] - 1e-12} {
+                set best [list $low $high $width]
+            }
+        }
+        incr i
+    }
+    if {$best ne ""} {
+        return [lrange $best 0 1]
+    }
+
+    set cumulative 0.0
     foreach edge $edges weight [concat $weights 0.0] {
         set tries {}
         if {$cumulative + $half <= $total + $tolerance} {
@@ -266,23 +321,30 @@ proc geknee::optimise::Half_band {edges weights total} {
 
 # Critical input ramp of each load, its band, and the arc's region
 #
-# The bend of each inner slew is spread evenly in ln s between the geometric
-# middles of its two intervals. A load whose total bend is under the floor has
-# a straight delay against slew and no critical ramp. The ramp is the
-# simulated slew nearest in ln s to the point below which half of the total
-# bend lies, equal distances going to the lower slew. The band is the
-# shortest stretch holding half of the total bend, each edge rounded outward
-# to a simulated slew. Returns a dict: ramps (load -> slew), bands (load ->
-# {low high}), region ({low high}, or empty), median (the lower median of the
-# ramps, or empty) and totals (load -> total bend).
-proc geknee::optimise::critical {samples slews loads} {
+# The bend of each inner lattice slew is spread evenly in ln s between the
+# middles of its two lattice intervals. A load whose total bend is under the
+# floor has a straight delay against slew and no critical ramp. The ramp is
+# the simulated slew nearest in ln s to the half-bend point, below which half
+# of the total lies, equal distances going to the lower slew. The band is the
+# shortest stretch holding half of the total, each edge rounded outward to a
+# simulated slew, where a slew within the edge tolerance counts as on it, and
+# a band that reaches the middle of the first or last lattice interval reaches
+# the range end. Returns a dict: ramps (load -> slew), bands (load -> {low
+# high}), halves (load -> half-bend point as a slew), region ({low high}, or
+# empty), median (the lower median of the ramps, or empty) and totals (load ->
+# total bend).
+proc geknee::optimise::critical {samples slews loads {shift 0.0}} {
     variable bend_floor
+    variable edge_tolerance
     set slews [lsort -real -unique $slews]
-    set bends [bends $samples $slews $loads]
+    set bends [bends $samples $slews $loads $shift]
     set logs [lmap slew $slews {expr {log($slew)}}]
-    set edges [lmap a [lrange $logs 0 end-1] b [lrange $logs 1 end] {expr {0.5 * ($a + $b)}}]
+    set lattice [lattice [lindex $slews 0] [lindex $slews end] $shift]
+    set lattice_logs [lmap slew $lattice {expr {log($slew)}}]
+    set edges [lmap a [lrange $lattice_logs 0 end-1] b [lrange $lattice_logs 1 end] {expr {0.5 * ($a + $b)}}]
     set ramps [dict create]
     set bands [dict create]
+    set halves [dict create]
     set totals [dict create]
     set criticals {}
     dict for {load list} $bends {
@@ -304,25 +366,30 @@ proc geknee::optimise::critical {samples slews loads} {
             }
         }
 
-        # Round the band's edges outward to simulated slews
+        # Round the band's edges outward to simulated slews or to the range ends
         lassign [Half_band $edges $weights $total] low high
         set low_slew [lindex $slews 0]
         set high_slew [lindex $slews end]
-        foreach slew $slews value $logs {
-            if {$value <= $low + 1e-9} {
-                set low_slew $slew
+        if {$low > [lindex $edges 0] + $edge_tolerance} {
+            foreach slew $slews value $logs {
+                if {$value <= $low + $edge_tolerance} {
+                    set low_slew $slew
+                }
             }
         }
-        foreach slew [lreverse $slews] value [lreverse $logs] {
-            if {$value >= $high - 1e-9} {
-                set high_slew $slew
+        if {$high < [lindex $edges end] - $edge_tolerance} {
+            foreach slew [lreverse $slews] value [lreverse $logs] {
+                if {$value >= $high - $edge_tolerance} {
+                    set high_slew $slew
+                }
             }
         }
         dict set ramps $load $ramp
+        dict set halves $load [geknee::deck::num [expr {exp($middle)}]]
         dict set bands $load [list $low_slew $high_slew]
         lappend criticals $ramp
     }
-    return [dict create ramps $ramps bands $bands totals $totals {*}[Region $bands $criticals]]
+    return [dict create ramps $ramps bands $bands halves $halves totals $totals {*}[Region $bands $criticals]]
 }
 
 # Region and median critical slew of an arc's bands and ramps
@@ -341,70 +408,6 @@ proc geknee::optimise::Region {bands criticals} {
         region [list [tcl::mathfunc::min {*}$lows] [tcl::mathfunc::max {*}$highs]]]
 }
 
-# Earlier bend: s times the second divided difference at each inner slew
-#
-# The convergence report compares it with the bend of the Critical input ramp
-# section. It is the change of the slope dD/ds per e-fold of slew, taken over
-# both delay tables. Returns a dict load -> list of {slew bend}.
-proc geknee::optimise::peak_bends {samples slews loads} {
-    return [Bend_lists $samples $slews $loads {{s0 s1 s2 d0 d1 d2} {
-        expr {$s1 * abs(2.0 * (($d2 - $d1) / ($s2 - $s1) - ($d1 - $d0) / ($s1 - $s0)) / ($s2 - $s0))}
-    }}]
-}
-
-# Earlier critical ramp: the slew of greatest bend, and the run above half of it
-#
-# Kept for the convergence report. A load whose greatest bend is under the
-# floor has a straight delay against slew and no critical ramp. Returns a
-# dict: ramps (load -> slew), bands (load -> {low high}), region ({low high},
-# or empty), median (the lower median of the critical slews, or empty) and
-# peaks (load -> greatest bend).
-proc geknee::optimise::peak_critical {samples slews loads} {
-    variable bend_floor
-    set slews [lsort -real -unique $slews]
-    set bends [peak_bends $samples $slews $loads]
-    set ramps [dict create]
-    set bands [dict create]
-    set peaks [dict create]
-    set criticals {}
-    dict for {load list} $bends {
-        set peak -1
-        set peak_index 0
-        set i 0
-        foreach pair $list {
-            lassign $pair slew bend
-            if {$bend > $peak} {
-                set peak $bend
-                set peak_index $i
-            }
-            incr i
-        }
-        dict set peaks $load $peak
-        if {$peak < $bend_floor} {
-            continue
-        }
-
-        # Widen the band from the peak while the bend stays at half the peak or more
-        set first $peak_index
-        while {$first > 0 && [lindex $list [expr {$first - 1}] 1] >= 0.5 * $peak} {
-            incr first -1
-        }
-        set last $peak_index
-        while {$last < [llength $list] - 1 && [lindex $list [expr {$last + 1}] 1] >= 0.5 * $peak} {
-            incr last
-        }
-
-        # The bend at an inner slew belongs to the intervals on both sides of it
-        set low [lindex $slews $first]
-        set high [lindex $slews [expr {$last + 2}]]
-        set ramp [lindex $list $peak_index 0]
-        dict set ramps $load $ramp
-        dict set bands $load [list $low $high]
-        lappend criticals $ramp
-    }
-    return [dict create ramps $ramps bands $bands peaks $peaks {*}[Region $bands $criticals]]
-}
-
 # Whether two bands share a stretch of slew; bands that only touch do not
 proc geknee::optimise::overlap {band other} {
     if {[llength $band] != 2 || [llength $other] != 2} {
@@ -415,41 +418,92 @@ proc geknee::optimise::overlap {band other} {
     return [expr {max($low, $other_low) < min($high, $other_high)}]
 }
 
-# Band of each load on two slew grids, and whether they overlap
+# Half-bend points of dense slews on shifted lattices, against each load's band
 #
-# The definition is the command that finds the critical ramp. Returns one
-# list a load: load, band on the first grid, band on the second (each empty
-# without a ramp), a verdict (overlap, apart, one ramp for a ramp on one grid
-# only, or none for no ramp on either), and the total bend on each grid.
-proc geknee::optimise::converge {samples slews dense loads {definition geknee::optimise::critical}} {
+# A load is within when the half-bend point of every shifted lattice lies
+# within half a lattice step, in ln s, of its band on the first grid. Returns
+# one list a load: the load, its band on the first grid and that grid's total,
+# the half-bend point of each shift (empty without a ramp), the total of each
+# shift, and a verdict: within, apart, one ramp (a ramp on one grid and not
+# on the other, or on some shifts only) or none.
+proc geknee::optimise::converge {samples slews dense loads {shifts {0.25 0.5 0.75}}} {
+    variable lattice_count
+    set slews [lsort -real -unique $slews]
+    set step [expr {log(double([lindex $slews end]) / [lindex $slews 0]) / ($lattice_count - 1)}]
+    set first [critical $samples $slews $loads]
+    foreach shift $shifts {
+        set shifted($shift) [critical $samples $dense $loads $shift]
+    }
     set rows {}
     foreach load $loads {
-        set bands {}
+        set band [expr {[dict exists $first bands $load] ? [dict get $first bands $load] : ""}]
+        set points {}
         set totals {}
-        foreach grid [list $slews $dense] {
-            set critical [{*}$definition $samples $grid [list $load]]
-            lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
-            lappend totals [total_bend $samples $grid $load]
+        foreach shift $shifts {
+            lappend points [expr {[dict exists $shifted($shift) halves $load] ? [dict get $shifted($shift) halves $load] : ""}]
+            lappend totals [dict get $shifted($shift) totals $load]
         }
-        lassign $bands band other
-        if {$band eq "" && $other eq ""} {
+        set ramps [llength [lsearch -all -not -exact $points ""]]
+        if {$band eq "" && $ramps == 0} {
             set verdict none
-        } elseif {$band eq "" || $other eq ""} {
+        } elseif {$band eq "" || $ramps < [llength $shifts]} {
             set verdict "one ramp"
-        } elseif {[overlap $band $other]} {
-            set verdict overlap
         } else {
-            set verdict apart
+            set verdict within
+            foreach point $points {
+                if {![near_band $band $point $step]} {
+                    set verdict apart
+                }
+            }
         }
-        lappend rows [list $load $band $other $verdict {*}$totals]
+        lappend rows [list $load $band [dict get $first totals $load] $points $totals $verdict]
     }
     return $rows
 }
 
-# Total bend of a load: the sum over its inner slews of the change of slope
-proc geknee::optimise::total_bend {samples slews load} {
-    set bends [dict get [bends $samples $slews [list $load]] $load]
-    return [tcl::mathop::+ 0.0 {*}[lmap pair $bends {lindex $pair 1}]]
+# Whether a slew lies within half a lattice step, in ln s, of a band
+proc geknee::optimise::near_band {band slew step} {
+    lassign $band low high
+    set value [expr {log($slew)}]
+    return [expr {$value >= log($low) - 0.5 * $step && $value <= log($high) + 0.5 * $step}]
+}
+
+# Bands on the first grid against those of other samples on the lattice
+#
+# The other samples hold the lattice slews of the first grid's range, such
+# as a run with other deck settings. Returns one list a load: the load, the
+# band on each (empty without a ramp), the total on each, and a verdict:
+# overlap, apart, one ramp or none.
+proc geknee::optimise::agree {samples slews other loads} {
+    set slews [lsort -real -unique $slews]
+    set lattice [lattice [lindex $slews 0] [lindex $slews end]]
+    set first [critical $samples $slews $loads]
+    set second [critical $other $lattice $loads]
+    set rows {}
+    foreach load $loads {
+        set bands {}
+        foreach critical [list $first $second] {
+            lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
+        }
+        lassign $bands band other_band
+        if {$band eq "" && $other_band eq ""} {
+            set verdict none
+        } elseif {$band eq "" || $other_band eq ""} {
+            set verdict "one ramp"
+        } elseif {[overlap $band $other_band]} {
+            set verdict overlap
+        } else {
+            set verdict apart
+        }
+        lappend rows [list $load $band $other_band [dict get $first totals $load] [dict get $second totals $load] $verdict]
+    }
+    return $rows
+}
+
+# Least, median and greatest of a list of numbers
+proc geknee::optimise::spread {values} {
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [median $sorted] [lindex $sorted end]]
 }
 
 # Coverage of each band by the simulated slews
