@@ -26,7 +26,7 @@ Settling                      The output must end within 2% of its rail. An edge
                               settled is run once more with a doubled window, and then fails
 ============================  ==================================================================
 
-Each edge starts from the DC operating point of its start state. ``tran`` runs without ``uic``, and the pin holds its start level for the first 10 ps. A weakly held internal node keeps the charge of the last transition long after the edge, so in a running circuit an edge starts anywhere between just after the opposite edge and a long idle. The DC operating point is the long-idle end of that range, and it is the state that sign-off re-simulates first. The report *Start state* gives both ends at two points (section Results), from its run of 2026-12-21 on commit 6385a9f in a tree that held uncommitted changes. At mux2i_4 A1 to Y (A0 at 0, S at 1, 0.0572 ns, 0.00091 pF) the rise transition is 53.37 ps when the edge starts 0.25 ns after the end of the opposite edge, 56.53 ps when it starts 20 ns after it and 58.52 ps from DC. At fa_1 A to COUT (!B&CIN, 0.01 ns, 0.0005 pF) cell_rise is 53.16 ps, 76.80 ps and 77.21 ps. The opposite edge of that fa_1 arc has a delay of 221.40 ps, so 0.25 ns after it the output is still 18.5 mV from its rail (section Output at the start of the same report), and the 53.16 ps also reflects the end of that edge, not the held charge alone. At both points the value from DC is that of the arc deck to the report's 0.01 ps. An NLDM table holds one value a point, so this spread is a limit of the model and not of the grid.
+Each edge starts from the DC operating point of its start state. ``tran`` runs without ``uic``, and the pin holds its start level for the first 10 ps. A weakly held internal node keeps the charge of the last transition long after the edge, so in a running circuit an edge starts anywhere between just after the opposite edge and a long idle. The DC operating point is the long-idle end of that range, and it is the state that sign-off re-simulates first. The report *Start state* gives both ends at two points (section Results), from its run of 2026-12-21 at commit 6c6304e. At mux2i_4 A1 to Y (A0 at 0, S at 1, 0.0572 ns, 0.00091 pF) the rise transition is 53.37 ps when the edge starts 0.25 ns after the end of the opposite edge, 56.53 ps when it starts 20 ns after it and 58.52 ps from DC. At fa_1 A to COUT (!B&CIN, 0.01 ns, 0.0005 pF) cell_rise is 53.16 ps, 76.80 ps and 77.21 ps. The opposite edge of that fa_1 arc has a delay of 221.40 ps, so 0.25 ns after it the output is still 18.5 mV from its rail (section Output at the start of the same report), and the 53.16 ps also reflects the end of that edge, not the held charge alone. At both points the value from DC is that of the arc deck to the report's 0.01 ps. An NLDM table holds one value a point, so this spread is a limit of the model and not of the grid.
 
 The thresholds and the derate come from the shipped tt_025C_1v80 header. The other outputs carry the smallest load of the range, and the side inputs sit at the arc's state. ngspice exits 0 after a failed measurement in a loop, so the parser fails any point whose line is missing, empty or not a number, and names the deck and the point.
 
