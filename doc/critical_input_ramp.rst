@@ -38,42 +38,51 @@ The index search covers the region in two ways.
 
 The band midpoints join the candidates, so the optimiser can choose them and the aim is checked at them. ``results.tsv`` gives each arc's region.
 
-Two band decks give a quarter of the candidate step, 0.114 e-fold with 12 candidates across 0.01 to 1.5 ns. A band three quarter steps wide with its edges on simulated slews, 0.342 e-fold, therefore holds two slews inside and stays short.
+In the ``ci`` profile the lattice is the candidates, and every band is at least one lattice step wide, because a stretch that holds half the bend alone is taken whole. The first band deck puts midpoints on the edges of such a band and the second puts quarter points inside it, so it holds three slews after two band decks, and a wider band holds them after one. A band can therefore stay short only where the candidates are not the lattice, as in the ``study`` profile.
 
 Short bands
 -----------
 
-The table compares the two definitions over the whole ``ci`` list at tt_025C_1v80, in the CI runs of commit d38a5aa (the earlier definition) and commit 88f9075 (this one), each on a fresh clone with an empty cache.
+The table compares three definitions over the whole ``ci`` list at tt_025C_1v80, each in a CI run on a fresh clone with an empty cache: the peak of s times the second divided difference (commit d38a5aa), the total bend of first differences over every simulated slew (commit 88f9075) and the lattice of this guide (commit 834c9c8).
 
-==========================================  =====================  =====================
-Figure                                      Earlier (d38a5aa)      Total bend (88f9075)
-==========================================  =====================  =====================
-Arcs with a short band                      11                     2
-Loads with a short band                     63                     2
-Band decks and their points                 56 decks, 2,256        50 decks, 2,508
-Band-deck points of clkinv_8 and fa_1       576                    96
-==========================================  =====================  =====================
+==========================================  ===============  ===============  ===============
+Figure                                      Peak (d38a5aa)   Total bend       Lattice
+                                                             (88f9075)        (834c9c8)
+==========================================  ===============  ===============  ===============
+Arcs with a short band                      11               2                0
+Loads with a short band                     63               2                0
+Band decks and their points                 56, 2,256        50, 2,508        132, 7,332
+Band-deck points of clkinv_8 and fa_1       576              96               1,728
+==========================================  ===============  ===============  ===============
 
-The two arcs still short are nand2_1 A to Y and B to Y, each at one load, with bands of 0.342 e-fold at the smallest slews (0.0112 to 0.0158 ns at 0.0983 pF and 0.0126 to 0.0177 ns at 0.167 pF). The bands are wider under this definition, so fewer stay short and fewer arcs need a band deck (35 against 44 in the first round). A wide band that is short spans more intervals, though, and each of them gets a midpoint, so the band-deck points of the whole list grew by 252, most of it on o311ai_2 (1,056 points against 612). clkinv_8 needs one band deck of 96 points and fa_1 none, where they needed 144 and 432 points.
+No band stays short, and the band decks cost almost three times the points. On the first decks alone, 485 of the 836 loads with a ramp have a short band (counted on the cached first decks of the same deck text by a scratch script, not committed): 175 bands span two lattice steps once rounded, with one slew inside, and 310 span three steps, with two inside. Another 67 of three steps are knees at the range end, which two slews cover, and 284 span four steps or five. Every arc gets a first band deck (71 decks, 4,452 points), and the bands of two steps need the second (61 decks, 2,880 points). The allowance removes most of the bend at the smallest slews, where the lattice is finest, so what is left gathers in fewer stretches and the bands are narrower in steps. The region of every fa_1 arc now starts at 0.0975 ns or above and reaches 1.5 ns.
 
 Convergence
 -----------
 
-A definition is accepted only when the band that the flow finds on the ``ci`` slews (the candidates and the band midpoints) and the band found on dense slews at the same load overlap. The report *Band convergence* (``reports/band_convergence.md``, written by ``reports/band_convergence.tcl``) runs a deck of 64 geometric slews at the 12 candidate loads of each of the 19 arcs of clkinv_8 and fa_1 through the pool and the cache, and compares the bands of both definitions, each on the ``ci`` slews that its own band decks build. Two bands overlap when they share a stretch of slew. The committed report comes from the generator's run at commit de0c545 with a clean tree, which took every deck from the cache. The generator's first run had simulated them, on the tree of commit d38a5aa with this definition's code not yet committed (19 ngspice runs of 768 points, 1,065 s on 4 jobs), and the cache keys each deck by its text, so both runs read the same decks.
+A definition is accepted only when its band stays in place as slews are added and as the deck's settings tighten. The report *Band convergence* (written by ``reports/band_convergence.tcl``) holds the band that the flow finds on the ``ci`` slews, the candidates with the midpoints of the flow's own band decks, to two tests, at every candidate load of the 19 arcs of clkinv_8 and fa_1.
 
-=====================================  ============  =========  =======
-Definition                             Loads         Overlap    Apart
-=====================================  ============  =========  =======
-Total bend (this one)                  228           160        68
-Peak of s x second difference          228           139        89
-=====================================  ============  =========  =======
+1. Shifted lattices. A dense deck an arc runs 64 geometric slews at the candidate loads. On them the half-bend point is found with the lattice shifted by a quarter, a half and three quarters of a step, each shifted lattice keeping both range ends. All three must lie within half a lattice step, in ln s, of the band on the ``ci`` slews. Half a step is the lattice's own resolution, and a band that reaches a range end has its half-bend point near its inner edge, so a point just outside such a band is no disagreement.
+2. Reference settings. At the three heaviest candidate loads of each arc, the 12 lattice slews are simulated with the reference settings of the numerics study (a maximum step of 0.1 ps). The band found on them must overlap the band on the ``ci`` slews.
 
-Every load had a ramp on both grids. The total-bend definition is therefore not accepted by its own rule: at 68 loads the bands lie apart, and those loads are listed in the report and stand on ``signoff/pending`` as ``geknee:band-convergence``. They are three loads of clkinv_8 (0.0774, 0.159 and 0.327 pF), the two heaviest candidate loads of five of the six fa_1 COUT arcs, and five to seven loads of nine of the twelve fa_1 SUM arcs. At every one of them the dense band lies between 0.01 and 0.118 ns, where the dense spacing is 0.8 to 10 ps, and the band on the ``ci`` slews starts at 0.0975 ns or above. At those small slews neighbouring dense delays differ by about 1 ps or less, and the slopes of those intervals are noisy. At clkinv_8's load of 0.327 pF, for example, the steps of cell_rise between neighbouring dense slews below 0.03 ns grow from 0.37 to 1.0 ps, but not smoothly: 0.42 ps is followed by 0.39 ps and then 0.53 ps. Each such turn adds to the bend. On the 68 loads the dense grid's total bend is a median 2.68 times that of the ``ci`` slews, against 1.19 times on the loads whose bands overlap. The definition itself is as the plan states it, and a rule for the noise (a floor on the spacing, or on the step of delay that a slope may rest on) would be a change of the plan that this issue does not make.
+A load with a ramp on one grid and not on the other sits near the floor of 0.02 and is counted apart, with its totals. The committed report comes from the generator's run at commit b7d3b98 with a clean tree, which took all 134 decks from the cache. The first and band decks had been simulated by a characterisation of the ``ci`` list on the same deck text, and the dense and reference decks by a scratch run of the same deck builder on 2026-12-21 (the 57 reference decks of 12 points took 74 minutes on 4 workers, about 26 s of a worker a point, and the 19 dense decks of 768 points 26 minutes on 3). The cache keys each deck by its text, so the report reads the same decks.
+
+========================  ======================  ======  ======  ====================  =================
+Test                      Loads with a ramp on    Pass    Fail    Ramp on one grid      No ramp on
+                          both grids                              only                  either
+========================  ======================  ======  ======  ====================  =================
+Shifted lattices          213                     213     0       8                     7
+Reference settings        50                      50      0       0                     7
+========================  ======================  ======  ======  ====================  =================
+
+The lattice definition is therefore accepted by both tests, and ``geknee:band-convergence`` has left the pending list. The eight loads with a ramp on one grid only are clkinv_8 at 0.672217 pF and the heaviest load (0.15565 pF) of seven fa_1 SUM arcs, whose totals lie between 0.013 and 0.033. The totals of the shifted lattices are a median 1.00 times those of the ``ci`` slews at the loads that pass (0.69 to 1.08), so the bend no longer grows as slews are added. Under the total bend of every simulated slew the dense total was a median 2.68 times the ``ci`` total at the loads whose bands lay apart (see Other definitions).
 
 Other definitions
 -----------------
 
-The first plan measured the bend as the distance of a delay from the chord of its neighbours, divided by the delay at that point. That figure grows with the width of the interval, so on a geometric grid it favours the widest intervals. The second divided difference alone, over one fixed delay per load, does not depend on the spacing, but on a geometric axis it grows as 1/s² and so favours the smallest slews. The flow then used s times the second divided difference, the change of the slope per e-fold of slew, with the critical ramp at the slew of greatest bend and the band as the run of neighbouring slews whose bend is at least half the greatest, widened by one slew on each side. The optimiser suite still holds that definition's cases (``optimise-9.1`` to ``optimise-9.7``), because the convergence report compares it.
+Before the lattice, the bend was the change of slope across every simulated slew, with the allowance left out (commits 747b33a to 6385a9f). Where the slope turns one way only the bends add up to the change of slope over the range whatever the slews, but measurement noise of size e adds about 2e/h at a slew with spacing h. In that definition's convergence report, at commit de0c545, its band on the ``ci`` slews and the band on 64 dense slews overlapped at 160 of 228 loads and lay apart at 68. At every one of the 68 the dense band lay between 0.01 and 0.118 ns, where neighbouring dense delays differ by about 1 ps or less, and the dense total bend was a median 2.68 times that of the ``ci`` slews. The earlier peak of s times the second divided difference lay apart at 89 loads on the same decks. Both are gone from the optimiser, and their figures stay here with the runs that made them.
+
+The first plan measured the bend as the distance of a delay from the chord of its neighbours, divided by the delay at that point. That figure grows with the width of the interval, so on a geometric grid it favours the widest intervals. The second divided difference alone, over one fixed delay per load, does not depend on the spacing, but on a geometric axis it grows as 1/s² and so favours the smallest slews. The flow then used s times the second divided difference, the change of the slope per e-fold of slew, with the critical ramp at the slew of greatest bend and the band as the run of neighbouring slews whose bend is at least half the greatest, widened by one slew on each side.
 
 The table compares the first three on the clkinv_8 and fa_1 arcs of the ``ci`` run of 2026-12-19 at commit 20572f9 (12 candidates per axis, 228 loads in all). The comparison script read that run's cached decks and was not committed.
 

@@ -559,4 +559,54 @@ The third review of the plan (*Design review of the first plan*, section Third r
      - The convergence report needs the earlier definition's band decks, which the flow no longer builds.
      - minor
      - The earlier definition stays in the optimiser as ``peak_critical`` with its old cases, and the flow's band-deck phase takes the definition as an argument, the flow's own by default.
-     - ``optimise-9.1`` to ``optimise-9.7``
+     - ``optimise-9.1`` to ``optimise-9.7``, removed with the definition (row 87)
+
+A critical band on a fixed lattice
+----------------------------------
+
+The fifth review of the plan (*Design review of the first plan*, section Fifth review, rows 27 to 30) measured the bend on a fixed lattice of 12 slews, less the turn that an error within the numerics rule could make. Building it found the other cases below. The runs named are the CI runs of commits 88f9075 (before) and 834c9c8 (after), on clean clones with an empty HOME, and the band convergence report of commit b7d3b98.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 83
+     - Noise set the band at heavy loads (review row 27): on clkinv_8 at 0.672217 pF raw bends of 0.009 to 0.026 between 0.0158 and 0.0618 ns put the band at the smallest slews, where a run with a 0.1 ps step finds none.
+     - serious
+     - A bend counts only by what it exceeds the turn that an error of max(0.5% of the delay, 0.2 ps) at its lattice slew could make. On the first decks of the run after (read from the cache by a scratch script, not committed), clkinv_8 at 0.672217 pF keeps one bend, 0.026 at 0.951 ns, and its band runs from 0.6032 to 1.5 ns, or 0.7574 to 1.5 ns once the band decks have run. At the three heaviest loads of every clkinv_8 and fa_1 arc the band overlaps the band of the lattice simulated with the reference settings, 50 loads of 50.
+     - ``optimise-10.3`` (a raw bend just under and just over its allowance, on both terms), ``optimise-10.6`` (seeded noise of 0.2 ps on 64 slews); the band convergence report, reference settings
+   * - 84
+     - The dense check compared the lattice with itself (review row 28), and a kink between two lattice slews could fall out of a band that the band decks narrowed.
+     - moderate
+     - A stretch that holds half the bend alone is the whole band. The report finds the half-bend point on 64 dense slews with the lattice shifted by a quarter, a half and three quarters of a step, and requires each within half a step of the band on the ``ci`` slews: 213 loads of 213 with a ramp on both grids pass, and 8 near the floor have a ramp on one grid only.
+     - ``optimise-10.5`` (a kink at 0.046 ns through both band decks), ``optimise-3.14``, ``optimise-3.16``, ``optimise-3.17``; the band convergence report, shifted lattices
+   * - 85
+     - Whether a band was short hung on the sixth digit of a midpoint (review row 30).
+     - moderate
+     - A simulated slew within 1e-5 in ln s of a band edge counts as on it.
+     - ``optimise-10.4`` (slews 0.8e-5 and 1.2e-5 inside each edge)
+   * - 86
+     - The plan's review counted 103 loads short before any band deck and 2,184 band-deck points on the first decks. The run after, which follows the plan's rules, counted 485 short loads of 836 with a ramp, 175 of them two lattice steps wide once rounded with one slew inside, and ran 132 band decks of 7,332 points against 50 decks of 2,508 before, about 24% of all its points.
+     - moderate
+     - None in this issue, because the coverage rule and the band decks are the plan's. The allowance removes most of the bend at the small slews, so what is left gathers in fewer stretches. No load stays short after the band decks. The cost stands in the budget row of ``signoff/pending``, which the issue on the cost of an arc owns.
+     - ``decks.tsv`` of the CI run after; the Run time section of the user guide *Geknee*
+   * - 87
+     - The convergence report kept the earlier definitions (row 82), which the report no longer needs once it judges the lattice by its own two tests.
+     - minor
+     - The peak of s times the second divided difference and the total bend of every simulated slew are removed from the optimiser with their cases. The critical input ramp guide keeps their figures with the runs that made them.
+     - The critical input ramp guide, section Other definitions
+   * - 88
+     - Figures of the band had no test: the convergence verdict "apart", the least, median and greatest ratio of the report, its refusal of a failed deck, and the critical region's lowest and highest band edge.
+     - minor
+     - A case each, with unequal values in both orders and a hand-made table.
+     - ``optimise-3.17`` and ``optimise-3.18`` (within, apart on both sides, one ramp, none), ``optimise-10.8``, ``flow-6.7``, ``optimise-10.7``
+   * - 89
+     - The method guide gave the start-state spread of two weakly held nodes from the plan, not from a run of this project.
+     - minor
+     - The report *Start state* measures both points 0.25 ns and 20 ns after the opposite edge and from DC. At mux2i_4 A1 to Y the rise transition is 53.37 ps and 56.53 ps after the opposite edge and 58.52 ps from DC. At fa_1 A to COUT the edge 0.25 ns after the opposite one gives 53.16 ps against 77.21 ps from DC, because the opposite edge's delay is 221.40 ps and the output is still 18.5 mV from its rail there.
+     - ``start_state-5.2`` (a second simulation of the DC start with the arc deck at one point, to 0.2 ps), ``start_state-1.1`` to ``start_state-4.3``

@@ -180,23 +180,25 @@ The short bands are now counted on the grid of the last search, so inv_1, whose 
 
 ### Critical band
 
-The index search covers each arc's critical input ramp, the region where the slope of delay against input slew changes most. The bend at a slew is the change of slope across it, spread in ln s between the middles of its two intervals, and a load's critical band is the shortest stretch holding half of its total bend, with its edges rounded outward to simulated slews. Band decks add midpoints to a band that holds fewer than three slews, in at most two decks an arc. The critical input ramp guide gives the rules and the earlier definitions. `bin/geknee check bands` holds the arcs whose bands stay short to `signoff/pending`.
+The index search covers each arc's critical input ramp, the region where the slope of delay against input slew changes most. The bend is measured on a fixed lattice of 12 geometric slews across the arc's slew range, which in the `ci` profile are the candidates, with the delay at each lattice slew read from the simulated slews as a table lookup does. At each inner lattice slew the bend is the change of slope across it, less the turn that an error within the numerics rule (0.5% or 0.2 ps) could make there. A load's critical band is the shortest stretch of ln s holding half of its total bend, or the whole stretch of one lattice slew when that alone holds half, with its edges rounded outward to simulated slews. Band decks add midpoints to a band that holds fewer than three slews, in at most two decks an arc. The critical input ramp guide gives the rules, the tests that accepted them and the earlier definitions. `bin/geknee check bands` holds the arcs whose bands stay short to `signoff/pending`.
 
-The earlier definition (s times the second divided difference, with the band at half its peak) against this one, in the CI runs of commits d38a5aa (before) and 88f9075 (after). The CI run of commit d612725 gave the same `results.tsv` as that of 88f9075:
+The total bend of every simulated slew against the lattice, in the CI runs of commits 88f9075 (before) and 834c9c8 (after):
 
-| Figure | Before (d38a5aa) | After (88f9075) |
+| Figure | Before (88f9075) | After (834c9c8) |
 |---|---|---|
-| Arcs with a short band | 11 | 2 (nand2_1 A-Y and B-Y) |
-| Loads with a short band | 63 | 2, each 0.342 e-fold wide |
-| Band decks and their points | 56 decks, 2,256 points | 50 decks, 2,508 points |
-| Band-deck points of clkinv_8 and fa_1 | 576 | 96 |
+| Arcs with a short band | 2 (nand2_1 A-Y and B-Y) | 0 |
+| Loads with a short band | 2, each 0.342 e-fold wide | 0 |
+| Band decks and their points | 50 decks, 2,508 points | 132 decks, 7,332 points |
+| Band-deck points of clkinv_8 and fa_1 | 96 | 1,728 |
 | Arcs written | 71 of 71 | 71 of 71 |
-| Entries of the written arcs | 3,706 | 3,558 |
-| Worst overlay error | 3.92% (xor3_1 A-X `!B&C`) | 3.95% (mux2i_4 A0-Y `A1&!S`) |
-| Centres simulated, centre rounds | 2,959, 90 | 2,619, 89 (88 decks: the second round of xor3_1 A-X `B&!C` found every centre simulated already) |
-| Worst centre error of a last centre deck | 3.96% (o311ai_2 C1-Y `!A1&A2&A3&B1`) | 3.98% (nand2_1 B-Y `A`) |
+| Entries of the written arcs | 3,558 | 3,544 |
+| Worst overlay error | 3.95% (mux2i_4 A0-Y `A1&!S`) | 3.85% (fa_1 CIN-SUM `A&B`) |
+| Centres simulated, centre decks | 2,619, 88 | 2,646, 87 (71 first, 11 second, 5 third) |
+| Worst centre error of a last centre deck | 3.98% (nand2_1 B-Y `A`) | 3.98% (a2111oi_1 B1-Y `A1&!A2&!C1&!D1`) |
 
-The band convergence report (`reports/band_convergence.md`) tests whether a definition's band stays in place as slews are added. It runs a deck of 64 geometric slews at the candidate loads of every clkinv_8 and fa_1 arc, and compares each load's band on those slews with the band on the `ci` slews. In its run at commit de0c545, the bands of this definition overlap at 160 of the 228 loads and those of the earlier one at 139. At the other 68 loads the dense band lies at the smallest slews, where the dense spacing is about 1 ps and the noise of the slopes adds to the bend. The plan's rule asks for every load, so the figure stands on `signoff/pending` as `geknee:band-convergence`. You regenerate the report with this command, which takes the decks from the cache when they are there (when they are not, its 19 dense decks of 768 points took 1,065 s on 4 workers in its first run, with another characterisation on the machine for part of it):
+The band decks now cost almost three times the points, about 4,800 more or 24% of all the points of the run, because most bands span two or three lattice steps once rounded, with one or two slews inside, and need both band decks or one. The critical input ramp guide gives the counts.
+
+The report *Band convergence* tests whether the band stays in place as slews are added and as the deck's settings tighten. For every candidate load of the clkinv_8 and fa_1 arcs it finds the half-bend point on 64 dense slews with the lattice shifted by a quarter, a half and three quarters of a step, and requires each to lie within half a lattice step of the band on the `ci` slews. At the three heaviest loads of each arc it simulates the lattice with the numerics study's reference settings and requires the band found there to overlap. In its run at commit b7d3b98 all 213 loads with a ramp on both grids pass the first test and all 50 pass the second. Eight loads near the floor of 0.02 have a ramp on one grid only, and the report lists them. You regenerate the report with this command, which takes the decks from the cache when they are there (when they are not, its 19 dense decks of 768 points took 26 minutes on 3 workers and its 57 reference decks of 12 points 74 minutes on 4, in scratch runs of 2026-12-21 that shared the machine):
 
 ```
 tclsh reports/band_convergence.tcl -j 4
@@ -261,16 +263,20 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit d612725 with an empty cache and an empty HOME, on 2026-12-20 and 21, with 2 workers on an 8-core machine and no other run on it. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit 834c9c8 with an empty cache and an empty HOME, on 2026-12-21, with 2 workers on an 8-core machine. For its first 15 minutes the scratch runs of the band convergence report's reference decks (4 ngspice jobs) and, for 4 of them, its dense decks (3 jobs) shared the machine, so the suites and the first decks took longer than they would alone. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
-| Install check | 0 s |
-| Test suites (648 tests) | 161 s |
-| Characterise the ten cells (71 arcs, 20,419 points run in 263 ngspice runs, 3,420 s of ngspice CPU, 0.167 s a point) | 2,031 s |
-| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (4 s) included | 20 s |
-| Sign-off, with its seven planted faults (496 s) | 509 s |
-| Whole run | 2,721 s (45.4 minutes) |
+| Install check | 1 s |
+| Test suites (670 tests) | 181 s |
+| Characterise the ten cells (71 arcs, 25,300 points run in 342 ngspice runs, 4,148 s of ngspice CPU, 0.164 s a point) | 2,556 s |
+| Merge and the own checks, timed paths (9 s), mapping (2 s) and the dcalc check (3 s) included | 18 s |
+| Sign-off, with its seven planted faults (448 s) | 459 s |
+| Whole run | 3,215 s (53.6 minutes) |
+
+The critical band on a fixed lattice (see Critical band) added 4,881 points to the run of commit d612725 below, 4,824 of them in band decks, and the run took 494 s more. It met the specification's 60 minutes by 6.4 minutes and is 515 s over the project's budget, which stands on `signoff/pending`.
+
+The run before the lattice, on a fresh clone of commit d612725 on 2026-12-20 and 21 with no other run on the machine, took 2,721 s (45.4 minutes): suites 161 s (648 tests), characterisation 2,031 s (71 arcs, 20,419 points run in 263 ngspice runs, 3,420 s of ngspice CPU, 0.167 s a point), merge and own checks 20 s, and sign-off 509 s with its faults 496 s.
 
 That run was 21 s over the project's budget. The run before it, on commit 88f9075, gave the same results. Its code differed only in commit de0c545, which reads the delays of both bend measures in one procedure with the same arithmetic. That run took 2,589 s: suites 168 s, characterisation 1,926 s (3,265 s of ngspice CPU, 0.160 s a point), own checks 16 s and sign-off 477 s with its faults 465 s. Its sign-off failed its `rebuilt` check, because the committed sample still held the clkinv_8 cell of the earlier definition. The critical band of this definition (see Critical band) cut the points from 20,552 to 20,419, and the time went with the CPU a point of the shared machine.
 
@@ -304,7 +310,7 @@ That leaves 6.7 minutes of the project's 45-minute budget, 2.2 minutes in the ru
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 88f9075, whose sign-off failed only its `rebuilt` check, because the committed sample still held the clkinv_8 cell of the earlier definition (see Where things are). The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 834c9c8, which ended in SIGNOFF PASS with a kit median of 19.57%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 
@@ -329,8 +335,8 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | `signoff/` | The sign-off configuration and the pending list |
 | `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/` (the designs of the mapping check in `cases/mapping/`), planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
-| `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study and the band convergence |
-| `samples/` | A small committed Liberty sample, the clkinv_8 cell of the CI run of commit 88f9075. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
+| `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study, the band convergence and the start state |
+| `samples/` | A small committed Liberty sample, the clkinv_8 cell of the lattice definition, which the CI run of commit 834c9c8 rebuilt byte for byte. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
 
 Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
 

@@ -11,106 +11,106 @@ A missed arc has a row in its table but no table in the library, because the wri
 | Item | Value |
 |---|---|
 | Command | `bin/geknee characterise -corner tt_025C_1v80 -profile ci -cells ci -j 2` |
-| Date | 2026-12-20 23:12 UTC |
-| Commit | 88f9075 (tree clean) |
+| Date | 2026-12-21 05:51 UTC |
+| Commit | 834c9c8 (tree clean) |
 | Machine | 8 cores, 2 workers |
-| ngspice runs | 263, with 0 cache hits |
-| Wall time of characterisation | 1925 s |
+| ngspice runs | 342, with 0 cache hits |
+| Wall time of characterisation | 2556 s |
 
 ## Single-stage arcs
 
 | Arc | Entries | Worst | Median | Critical region (ns) | Short bands | Centres | Centre decks | Moved | Worst centre error | Library |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8/A-Y | 9 x 11 | 3.27% | 1.08% | 0.01-1.5 | 0 | 112 | 2 | 0 | 3.92% | written |
-| sky130_fd_sc_hd__a2111oi_1/A1-Y/A2&!B1&!C1&!D1 | 8 x 5 | 3.42% | 0.97% | 0.01-1.19448 | 0 | 22 | 1 | 0 | 3.53% | written |
-| sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1 | 8 x 5 | 3.27% | 0.99% | 0.0392175-1.5 | 0 | 26 | 1 | 0 | 3.48% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&!A2&!C1&!D1 | 9 x 6 | 2.96% | 1.37% | 0.01-0.757446 | 0 | 54 | 2 | 0 | 3.52% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&A2&!C1&!D1 | 9 x 6 | 3.09% | 1.35% | 0.01-0.757446 | 0 | 50 | 2 | 0 | 3.56% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/A1&!A2&!C1&!D1 | 9 x 6 | 2.79% | 1.31% | 0.01-0.757446 | 0 | 40 | 2 | 0 | 3.52% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&!A2&!B1&!D1 | 9 x 7 | 2.95% | 1.49% | 0.01-0.67592 | 0 | 83 | 3 | 0 | 3.64% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&A2&!B1&!D1 | 9 x 7 | 3.41% | 1.54% | 0.01-0.757446 | 0 | 81 | 2 | 0 | 3.56% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/A1&!A2&!B1&!D1 | 8 x 7 | 3.85% | 1.73% | 0.01-0.757446 | 0 | 36 | 1 | 0 | 3.94% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&!A2&!B1&!C1 | 10 x 9 | 3.12% | 1.36% | 0.01-0.757446 | 0 | 78 | 2 | 0 | 3.71% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&A2&!B1&!C1 | 10 x 9 | 3.32% | 1.02% | 0.01-0.757446 | 0 | 92 | 2 | 0 | 3.76% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/A1&!A2&!B1&!C1 | 11 x 8 | 3.50% | 1.45% | 0.01-0.757446 | 0 | 93 | 2 | 0 | 3.72% | written |
-| sky130_fd_sc_hd__o311ai_2/A1-Y/!A2&!A3&B1&C1 | 7 x 5 | 3.40% | 1.06% | 0.01-1.5 | 0 | 30 | 2 | 0 | 3.87% | written |
-| sky130_fd_sc_hd__o311ai_2/A2-Y/!A1&!A3&B1&C1 | 7 x 6 | 3.17% | 0.97% | 0.01-1.5 | 0 | 28 | 1 | 0 | 3.22% | written |
-| sky130_fd_sc_hd__o311ai_2/A3-Y/!A1&!A2&B1&C1 | 8 x 7 | 2.86% | 1.00% | 0.01-1.5 | 0 | 42 | 2 | 0 | 3.70% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&!A2&A3&C1 | 8 x 7 | 3.06% | 1.47% | 0.0248687-1.5 | 0 | 36 | 1 | 0 | 3.77% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&!A3&C1 | 8 x 6 | 3.03% | 1.20% | 0.0392175-1.5 | 0 | 19 | 1 | 0 | 3.03% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&A3&C1 | 9 x 7 | 3.45% | 1.04% | 0.0248687-1.5 | 0 | 36 | 1 | 0 | 3.58% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&!A3&C1 | 7 x 6 | 3.14% | 1.33% | 0.0392175-1.5 | 0 | 18 | 1 | 0 | 3.13% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&A3&C1 | 9 x 7 | 3.45% | 1.04% | 0.0248687-1.5 | 0 | 36 | 1 | 0 | 3.58% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&!A3&C1 | 8 x 6 | 2.90% | 0.97% | 0.0392175-1.5 | 0 | 11 | 1 | 0 | 3.23% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&A3&C1 | 9 x 8 | 3.55% | 1.16% | 0.0248687-1.5 | 0 | 50 | 1 | 0 | 3.89% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&!A2&A3&B1 | 10 x 7 | 3.49% | 0.67% | 0.0248687-1.5 | 0 | 39 | 1 | 0 | 3.73% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&!A3&B1 | 9 x 6 | 3.15% | 1.20% | 0.0248687-1.19448 | 0 | 36 | 1 | 0 | 3.62% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&A3&B1 | 10 x 8 | 3.39% | 0.73% | 0.0248687-1.19448 | 0 | 62 | 2 | 0 | 3.95% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&!A3&B1 | 9 x 6 | 2.82% | 1.09% | 0.0248687-1.33855 | 0 | 28 | 1 | 0 | 3.22% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&A3&B1 | 10 x 8 | 3.39% | 0.73% | 0.0248687-1.19448 | 0 | 62 | 2 | 0 | 3.95% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&!A3&B1 | 9 x 7 | 3.08% | 0.86% | 0.0248687-1.06591 | 0 | 42 | 1 | 0 | 3.73% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&A3&B1 | 10 x 8 | 3.43% | 0.74% | 0.0157698-1.19448 | 0 | 53 | 1 | 0 | 3.89% | written |
-| sky130_fd_sc_hd__mux2i_4/A0-Y/!A1&!S | 10 x 7 | 3.12% | 1.05% | 0.01-1.19448 | 0 | 51 | 1 | 0 | 3.70% | written |
-| sky130_fd_sc_hd__mux2i_4/A0-Y/A1&!S | 9 x 10 | 3.95% | 1.18% | 0.01-1.19448 | 0 | 72 | 1 | 0 | 3.75% | written |
-| sky130_fd_sc_hd__mux2i_4/A1-Y/!A0&S | 10 x 7 | 3.11% | 1.05% | 0.01-1.06591 | 0 | 51 | 1 | 0 | 3.70% | written |
-| sky130_fd_sc_hd__mux2i_4/A1-Y/A0&S | 9 x 10 | 3.95% | 1.18% | 0.01-1.19448 | 0 | 72 | 1 | 0 | 3.75% | written |
-| sky130_fd_sc_hd__inv_1/A-Y | 11 x 13 | 2.63% | 1.05% | 0.01-1.5 | 0 | 153 | 2 | 0 | 3.38% | written |
-| sky130_fd_sc_hd__nand2_1/A-Y/B | 9 x 11 | 2.75% | 0.88% | 0.01-1.19448 | 1 | 76 | 1 | 0 | 3.26% | written |
-| sky130_fd_sc_hd__nand2_1/B-Y/A | 10 x 10 | 3.09% | 0.70% | 0.01-1.5 | 1 | 73 | 1 | 0 | 3.98% | written |
-| sky130_fd_sc_hd__nor2_1/A-Y/!B | 12 x 8 | 3.20% | 0.75% | 0.0157698-1.5 | 0 | 67 | 1 | 0 | 3.65% | written |
-| sky130_fd_sc_hd__nor2_1/B-Y/!A | 10 x 10 | 3.53% | 1.11% | 0.01-1.19448 | 0 | 76 | 1 | 0 | 3.82% | written |
+| sky130_fd_sc_hd__clkinv_8/A-Y | 9 x 12 | 3.50% | 0.69% | 0.01-1.5 | 0 | 114 | 2 | 0 | 3.56% | written |
+| sky130_fd_sc_hd__a2111oi_1/A1-Y/A2&!B1&!C1&!D1 | 9 x 5 | 2.35% | 1.01% | 0.0392175-0.848806 | 0 | 54 | 2 | 0 | 2.86% | written |
+| sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1 | 9 x 5 | 3.01% | 0.78% | 0.0975287-1.5 | 0 | 32 | 1 | 0 | 3.27% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&!A2&!C1&!D1 | 11 x 5 | 3.24% | 1.30% | 0.0248687-0.603168 | 0 | 82 | 3 | 0 | 3.45% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&A2&!C1&!D1 | 10 x 6 | 2.43% | 1.00% | 0.0248687-0.603168 | 0 | 82 | 3 | 0 | 3.35% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/A1&!A2&!C1&!D1 | 9 x 6 | 3.25% | 1.32% | 0.0248687-0.603168 | 0 | 69 | 2 | 0 | 3.98% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&!A2&!B1&!D1 | 8 x 8 | 3.35% | 1.01% | 0.0248687-0.757446 | 0 | 48 | 2 | 0 | 3.66% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&A2&!B1&!D1 | 9 x 7 | 3.52% | 0.92% | 0.0248687-0.757446 | 0 | 46 | 2 | 0 | 3.71% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/A1&!A2&!B1&!D1 | 8 x 8 | 3.34% | 1.00% | 0.0248687-0.757446 | 0 | 48 | 2 | 0 | 3.60% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&!A2&!B1&!C1 | 10 x 9 | 3.32% | 1.80% | 0.01-0.757446 | 0 | 148 | 3 | 0 | 3.71% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&A2&!B1&!C1 | 10 x 9 | 3.32% | 1.08% | 0.01-0.757446 | 0 | 96 | 3 | 0 | 3.51% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/A1&!A2&!B1&!C1 | 11 x 7 | 2.89% | 0.96% | 0.0157698-0.757446 | 0 | 118 | 3 | 0 | 3.55% | written |
+| sky130_fd_sc_hd__o311ai_2/A1-Y/!A2&!A3&B1&C1 | 7 x 5 | 2.95% | 0.97% | 0.153801-1.5 | 0 | 9 | 1 | 0 | 3.21% | written |
+| sky130_fd_sc_hd__o311ai_2/A2-Y/!A1&!A3&B1&C1 | 7 x 5 | 3.20% | 1.07% | 0.153801-1.5 | 0 | 9 | 1 | 0 | 3.93% | written |
+| sky130_fd_sc_hd__o311ai_2/A3-Y/!A1&!A2&B1&C1 | 9 x 7 | 2.79% | 0.78% | 0.153801-1.5 | 0 | 40 | 1 | 0 | 3.15% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&!A2&A3&C1 | 9 x 7 | 3.60% | 1.25% | 0.0392175-1.5 | 0 | 38 | 1 | 0 | 3.91% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&!A3&C1 | 9 x 7 | 2.14% | 0.49% | 0.0618452-1.5 | 0 | 42 | 1 | 0 | 2.98% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&A3&C1 | 8 x 7 | 3.47% | 1.59% | 0.0392175-1.5 | 0 | 37 | 1 | 0 | 3.81% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&!A3&C1 | 9 x 5 | 3.03% | 1.00% | 0.0618452-1.5 | 0 | 30 | 1 | 0 | 3.59% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&A3&C1 | 8 x 7 | 3.47% | 1.59% | 0.0392175-1.5 | 0 | 37 | 1 | 0 | 3.81% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&!A3&C1 | 8 x 7 | 2.92% | 0.79% | 0.0618452-1.5 | 0 | 36 | 1 | 0 | 3.21% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&A3&C1 | 9 x 8 | 3.55% | 1.22% | 0.0392175-1.5 | 0 | 50 | 1 | 0 | 3.89% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&!A2&A3&B1 | 9 x 9 | 3.65% | 1.19% | 0.0248687-1.5 | 0 | 62 | 1 | 0 | 3.89% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&!A3&B1 | 9 x 7 | 2.88% | 1.01% | 0.0248687-1.5 | 0 | 44 | 1 | 0 | 3.22% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&A3&B1 | 10 x 8 | 3.39% | 0.81% | 0.0248687-1.5 | 0 | 49 | 1 | 0 | 3.83% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&!A3&B1 | 9 x 5 | 3.44% | 1.17% | 0.0392175-1.5 | 0 | 29 | 1 | 0 | 3.94% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&A3&B1 | 10 x 8 | 3.39% | 0.82% | 0.0248687-1.5 | 0 | 49 | 1 | 0 | 3.83% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&!A3&B1 | 9 x 6 | 2.63% | 1.37% | 0.0248687-1.5 | 0 | 32 | 1 | 0 | 3.35% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&A3&B1 | 10 x 8 | 3.43% | 0.88% | 0.0248687-1.5 | 0 | 49 | 1 | 0 | 3.89% | written |
+| sky130_fd_sc_hd__mux2i_4/A0-Y/!A1&!S | 10 x 7 | 3.52% | 1.03% | 0.0248687-1.5 | 0 | 51 | 1 | 0 | 3.76% | written |
+| sky130_fd_sc_hd__mux2i_4/A0-Y/A1&!S | 9 x 10 | 3.34% | 0.93% | 0.0157698-1.5 | 0 | 72 | 1 | 0 | 3.77% | written |
+| sky130_fd_sc_hd__mux2i_4/A1-Y/!A0&S | 9 x 8 | 3.42% | 1.22% | 0.0248687-1.5 | 0 | 56 | 1 | 0 | 3.52% | written |
+| sky130_fd_sc_hd__mux2i_4/A1-Y/A0&S | 9 x 10 | 2.89% | 1.13% | 0.0248687-1.5 | 0 | 72 | 1 | 0 | 3.06% | written |
+| sky130_fd_sc_hd__inv_1/A-Y | 11 x 12 | 2.98% | 0.86% | 0.01-1.5 | 0 | 110 | 1 | 0 | 3.48% | written |
+| sky130_fd_sc_hd__nand2_1/A-Y/B | 11 x 10 | 3.58% | 0.89% | 0.0157698-1.5 | 0 | 83 | 1 | 0 | 3.96% | written |
+| sky130_fd_sc_hd__nand2_1/B-Y/A | 8 x 11 | 3.06% | 0.71% | 0.0392175-1.5 | 0 | 65 | 1 | 0 | 3.67% | written |
+| sky130_fd_sc_hd__nor2_1/A-Y/!B | 11 x 8 | 3.20% | 1.01% | 0.0248687-1.5 | 0 | 64 | 1 | 0 | 3.65% | written |
+| sky130_fd_sc_hd__nor2_1/B-Y/!A | 9 x 10 | 3.16% | 1.22% | 0.0157698-1.5 | 0 | 69 | 1 | 0 | 3.98% | written |
 
 ## Multi-stage arcs
 
 | Arc | Entries | Worst | Median | Critical region (ns) | Short bands | Centres | Centre decks | Moved | Worst centre error | Library |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN | 6 x 5 | 2.56% | 1.26% | 0.0975287-0.951185 | 0 | 20 | 1 | 0 | 3.25% | written |
-| sky130_fd_sc_hd__fa_1/A-COUT/B&!CIN | 5 x 5 | 3.73% | 1.59% | 0.0975287-0.951185 | 0 | 13 | 1 | 0 | 3.24% | written |
-| sky130_fd_sc_hd__fa_1/B-COUT/!A&CIN | 7 x 5 | 3.07% | 1.28% | 0.01-0.0975287 | 0 | 21 | 1 | 0 | 3.17% | written |
-| sky130_fd_sc_hd__fa_1/B-COUT/A&!CIN | 6 x 5 | 3.44% | 1.55% | 0.0975287-0.603168 | 0 | 14 | 1 | 0 | 3.90% | written |
-| sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B | 6 x 6 | 2.54% | 0.94% | 0.0975287-0.951185 | 0 | 19 | 1 | 0 | 3.23% | written |
-| sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B | 6 x 6 | 2.34% | 1.22% | 0.0975287-1.5 | 0 | 21 | 1 | 0 | 3.04% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/!B&!CIN | 6 x 5 | 2.75% | 1.19% | 0.0975287-0.951185 | 0 | 18 | 1 | 0 | 2.74% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN | 4 x 5 | 2.31% | 1.34% | 0.153801-1.5 | 0 | 6 | 1 | 0 | 2.40% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/B&!CIN | 4 x 5 | 3.17% | 1.41% | 0.0975287-1.5 | 0 | 10 | 1 | 0 | 3.36% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/B&CIN | 5 x 4 | 3.50% | 2.10% | 0.01-1.5 | 0 | 12 | 1 | 0 | 3.35% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/!A&!CIN | 6 x 5 | 3.51% | 1.18% | 0.01-1.5 | 0 | 18 | 1 | 0 | 3.46% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/!A&CIN | 5 x 5 | 3.28% | 1.15% | 0.01-0.0975287 | 0 | 22 | 2 | 0 | 2.57% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN | 4 x 5 | 3.11% | 1.42% | 0.0975287-0.603168 | 0 | 10 | 1 | 0 | 3.30% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/A&CIN | 5 x 4 | 3.34% | 2.01% | 0.0975287-0.951185 | 0 | 12 | 1 | 0 | 3.41% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&!B | 6 x 5 | 3.15% | 1.13% | 0.01-0.0975287 | 0 | 20 | 1 | 0 | 3.77% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&B | 4 x 5 | 3.02% | 1.27% | 0.0975287-1.5 | 0 | 10 | 1 | 0 | 3.78% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/A&!B | 4 x 5 | 2.78% | 1.13% | 0.01-1.5 | 0 | 6 | 1 | 0 | 2.76% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/A&B | 6 x 5 | 3.68% | 1.29% | 0.0975287-0.603168 | 0 | 20 | 1 | 0 | 3.88% | written |
-| sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 | 9 x 6 | 3.14% | 1.04% | 0.0248687-1.5 | 0 | 41 | 2 | 0 | 3.83% | written |
-| sky130_fd_sc_hd__mux2i_4/S-Y/A0&!A1 | 5 x 4 | 3.24% | 0.68% | 0.0975287-0.603168 | 0 | 12 | 1 | 0 | 3.30% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/!B&!C | 4 x 5 | 3.46% | 1.81% | 0.153801-1.5 | 0 | 10 | 1 | 0 | 3.61% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/!B&C | 4 x 5 | 3.92% | 1.34% | 0.0618452-0.603168 | 0 | 10 | 1 | 0 | 3.96% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/B&!C | 4 x 5 | 3.77% | 1.45% | 0.0618452-0.382483 | 0 | 10 | 2 | 0 | 3.80% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/B&C | 4 x 5 | 3.54% | 1.84% | 0.153801-1.5 | 0 | 10 | 1 | 0 | 3.68% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/!A&!C | 6 x 4 | 3.58% | 1.85% | 0.0975287-1.5 | 0 | 13 | 1 | 0 | 3.92% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/!A&C | 5 x 5 | 3.87% | 1.78% | 0.0618452-0.382483 | 0 | 13 | 1 | 0 | 3.73% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/A&!C | 5 x 5 | 3.50% | 1.24% | 0.0975287-0.382483 | 0 | 14 | 1 | 0 | 3.63% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/A&C | 6 x 4 | 3.74% | 1.80% | 0.0975287-0.951185 | 0 | 13 | 1 | 0 | 3.93% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/!A&!B | 7 x 6 | 3.56% | 1.03% | 0.0618452-0.603168 | 0 | 30 | 1 | 0 | 3.86% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/!A&B | 5 x 5 | 3.87% | 1.77% | 0.0975287-0.951185 | 0 | 16 | 1 | 0 | 3.66% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/A&!B | 6 x 5 | 3.49% | 1.36% | 0.0618452-0.951185 | 0 | 20 | 1 | 0 | 3.64% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/A&B | 7 x 6 | 3.69% | 0.99% | 0.0392175-0.951185 | 0 | 28 | 1 | 0 | 3.78% | written |
-| sky130_fd_sc_hd__buf_1/A-X | 7 x 5 | 3.26% | 0.69% | 0.0248687-0.382483 | 0 | 21 | 1 | 0 | 3.80% | written |
+| sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN | 5 x 5 | 2.78% | 1.58% | 0.19314-1.5 | 0 | 10 | 1 | 0 | 3.03% | written |
+| sky130_fd_sc_hd__fa_1/A-COUT/B&!CIN | 5 x 5 | 2.94% | 1.75% | 0.19314-1.5 | 0 | 16 | 1 | 0 | 2.98% | written |
+| sky130_fd_sc_hd__fa_1/B-COUT/!A&CIN | 5 x 5 | 3.56% | 1.46% | 0.382483-1.5 | 0 | 10 | 1 | 0 | 3.67% | written |
+| sky130_fd_sc_hd__fa_1/B-COUT/A&!CIN | 5 x 5 | 3.44% | 1.90% | 0.122475-1.5 | 0 | 7 | 1 | 0 | 3.90% | written |
+| sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B | 5 x 6 | 3.09% | 1.18% | 0.122475-1.5 | 0 | 14 | 1 | 0 | 3.95% | written |
+| sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B | 5 x 6 | 3.20% | 1.14% | 0.122475-1.5 | 0 | 14 | 1 | 0 | 3.26% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/!B&!CIN | 5 x 5 | 3.12% | 1.48% | 0.19314-1.5 | 0 | 10 | 1 | 0 | 3.18% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN | 4 x 5 | 3.24% | 1.35% | 0.304578-1.5 | 0 | 11 | 1 | 0 | 3.59% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/B&!CIN | 5 x 5 | 2.89% | 1.33% | 0.304578-1.5 | 0 | 15 | 1 | 0 | 2.85% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/B&CIN | 5 x 4 | 3.65% | 1.79% | 0.382483-1.5 | 0 | 10 | 1 | 0 | 3.64% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/!A&!CIN | 5 x 5 | 3.51% | 1.63% | 0.0975287-1.5 | 0 | 10 | 1 | 0 | 3.46% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/!A&CIN | 4 x 5 | 2.27% | 1.43% | 0.603168-1.5 | 0 | 9 | 1 | 0 | 2.49% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN | 5 x 7 | 1.54% | 0.95% | 0.19314-1.5 | 0 | 24 | 1 | 0 | 1.97% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/A&CIN | 5 x 4 | 3.70% | 1.69% | 0.19314-1.5 | 0 | 12 | 1 | 0 | 3.67% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&!B | 7 x 5 | 2.91% | 1.18% | 0.242541-1.5 | 0 | 18 | 1 | 0 | 3.03% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&B | 4 x 5 | 3.43% | 1.80% | 0.304578-1.5 | 0 | 6 | 1 | 0 | 3.02% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/A&!B | 4 x 5 | 2.30% | 1.44% | 0.480314-1.5 | 0 | 6 | 1 | 0 | 2.40% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/A&B | 6 x 4 | 3.85% | 2.19% | 0.122475-1.5 | 0 | 7 | 1 | 0 | 3.81% | written |
+| sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 | 9 x 5 | 3.83% | 1.14% | 0.0618452-1.5 | 0 | 20 | 1 | 0 | 3.76% | written |
+| sky130_fd_sc_hd__mux2i_4/S-Y/A0&!A1 | 5 x 3 | 3.36% | 1.16% | 0.0975287-0.951185 | 0 | 7 | 1 | 0 | 3.07% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/!B&!C | 5 x 5 | 3.46% | 1.47% | 0.304578-1.5 | 0 | 16 | 1 | 0 | 2.63% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/!B&C | 5 x 5 | 2.82% | 1.28% | 0.0975287-1.5 | 0 | 14 | 1 | 0 | 2.63% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/B&!C | 5 x 5 | 2.86% | 1.30% | 0.0975287-1.5 | 0 | 14 | 1 | 0 | 2.69% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/B&C | 6 x 5 | 2.64% | 1.20% | 0.242541-1.5 | 0 | 18 | 1 | 0 | 2.89% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/!A&!C | 5 x 5 | 2.81% | 1.69% | 0.19314-1.5 | 0 | 12 | 1 | 0 | 2.92% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/!A&C | 5 x 5 | 3.74% | 1.40% | 0.122475-0.304578 | 0 | 14 | 1 | 0 | 3.89% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/A&!C | 5 x 5 | 3.50% | 1.64% | 0.122475-0.242541 | 0 | 15 | 1 | 0 | 3.63% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/A&C | 5 x 5 | 2.91% | 1.69% | 0.0975287-1.5 | 0 | 12 | 1 | 0 | 3.03% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/!A&!B | 6 x 6 | 3.56% | 1.02% | 0.0618452-1.5 | 0 | 13 | 1 | 0 | 3.90% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/!A&B | 5 x 5 | 3.64% | 1.69% | 0.122475-0.304578 | 0 | 13 | 1 | 0 | 3.76% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/A&!B | 5 x 5 | 3.51% | 1.72% | 0.122475-0.304578 | 0 | 14 | 1 | 0 | 3.64% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/A&B | 7 x 6 | 3.66% | 0.86% | 0.0618452-1.5 | 0 | 18 | 1 | 0 | 3.95% | written |
+| sky130_fd_sc_hd__buf_1/A-X | 6 x 5 | 3.67% | 1.12% | 0.0392175-0.757446 | 0 | 16 | 1 | 0 | 3.83% | written |
 
 ## Totals
 
 | Figure | Value |
 |---|---|
 | Arcs | 71, of which 71 written and 0 missed |
-| Entries a table, summed over the written arcs | 3558, against 3479 for the shipped grid's 49 |
-| Centres simulated over all arcs | 2619 |
-| Centre decks run over all arcs | 89 |
-| Arcs that needed a second centre deck | 17 |
-| Arcs that needed a third centre deck | 1 |
+| Entries a table, summed over the written arcs | 3544, against 3479 for the shipped grid's 49 |
+| Centres simulated over all arcs | 2646 |
+| Centre decks run over all arcs | 87 |
+| Arcs that needed a second centre deck | 11 |
+| Arcs that needed a third centre deck | 5 |
 | Centres moved off the overlay | 0 |
-| Arcs whose entries changed after the first search | 16 |
-| Kit median (kit_median_error_tt_plain_pct, sign-off) | 19.22%, against the bound of 25% for plain netlists |
+| Arcs whose entries changed after the first search | 10 |
+| Kit median (kit_median_error_tt_plain_pct, sign-off) | 19.57%, against the bound of 25% for plain netlists |
 
 No arc missed.
 
@@ -120,14 +120,14 @@ These are measurements of this run on a shared machine, not timed tests. A point
 
 | Cell | Decks run | Decks from the cache | Points run | CPU time (s) | Points per CPU-second |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 5 | 0 | 480 | 54 | 9.0 |
-| sky130_fd_sc_hd__fa_1 | 38 | 0 | 4047 | 1122 | 3.6 |
-| sky130_fd_sc_hd__a2111oi_1 | 50 | 0 | 3669 | 283 | 12.9 |
-| sky130_fd_sc_hd__o311ai_2 | 64 | 0 | 5312 | 724 | 7.3 |
-| sky130_fd_sc_hd__mux2i_4 | 22 | 0 | 1917 | 464 | 4.1 |
-| sky130_fd_sc_hd__xor3_1 | 26 | 0 | 2740 | 550 | 5.0 |
-| sky130_fd_sc_hd__inv_1 | 5 | 0 | 517 | 10 | 50.7 |
-| sky130_fd_sc_hd__buf_1 | 2 | 0 | 229 | 8 | 27.4 |
-| sky130_fd_sc_hd__nand2_1 | 8 | 0 | 805 | 26 | 31.2 |
-| sky130_fd_sc_hd__nor2_1 | 7 | 0 | 703 | 23 | 30.7 |
-| All cells | 227 | 0 | 20419 | 3265 | 6.3 |
+| sky130_fd_sc_hd__clkinv_8 | 6 | 0 | 585 | 61 | 9.6 |
+| sky130_fd_sc_hd__fa_1 | 71 | 0 | 5525 | 1544 | 3.6 |
+| sky130_fd_sc_hd__a2111oi_1 | 67 | 0 | 4422 | 323 | 13.7 |
+| sky130_fd_sc_hd__o311ai_2 | 68 | 0 | 6374 | 884 | 7.2 |
+| sky130_fd_sc_hd__mux2i_4 | 24 | 0 | 2246 | 510 | 4.4 |
+| sky130_fd_sc_hd__xor3_1 | 47 | 0 | 3725 | 749 | 5.0 |
+| sky130_fd_sc_hd__inv_1 | 4 | 0 | 474 | 11 | 45.0 |
+| sky130_fd_sc_hd__buf_1 | 3 | 0 | 284 | 11 | 25.5 |
+| sky130_fd_sc_hd__nand2_1 | 8 | 0 | 816 | 28 | 29.2 |
+| sky130_fd_sc_hd__nor2_1 | 8 | 0 | 849 | 27 | 31.1 |
+| All cells | 306 | 0 | 25300 | 4148 | 6.1 |
