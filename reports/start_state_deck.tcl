@@ -74,16 +74,7 @@ proc start_state::deck {arc corner point quantity starts} {
     lassign $point slew load
 
     # Side inputs and other outputs, as the arc deck holds them
-    set sides {}
-    dict for {side value} [dict get $arc side] {
-        lappend sides "vside_[string tolower $side] [string tolower $side] 0 [expr {$value ? $vdd : 0}]"
-    }
-    set others {}
-    dict for {port direction} [geknee::kit::directions $cell] {
-        if {$direction ne "input" && $port ne $output} {
-            lappend others "cother_[string tolower $port] [string tolower $port] 0 [dict get $range load_low]p"
-        }
-    }
+    lassign [geknee::deck::fixture $arc $vdd $range] sides others
 
     # Edges, levels and thresholds
     set out_edge [output_edge $quantity]
@@ -104,9 +95,7 @@ proc start_state::deck {arc corner point quantity starts} {
         set slew_to [geknee::deck::fraction $header slew_lower_threshold_pct_fall]
     }
 
-    # Settling window after the measured ramp, as the arc deck scales it
-    set window [geknee::deck::num [expr {($geknee::deck::window_base \
-        + $geknee::deck::window_per_maxload * $load / [dict get $range load_high]) * 1e-9}]]
+    set window [geknee::deck::window $load $range]
 
     set state [expr {[dict get $arc when] eq "" ? "" : "when [dict get $arc when]"}]
     return [string map [list \

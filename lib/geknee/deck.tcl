@@ -222,8 +222,6 @@ proc geknee::deck::unique {points} {
 proc geknee::deck::arc {arc corner points args} {
     variable tmax
     variable tstep
-    variable window_base
-    variable window_per_maxload
     set settings [dict merge [dict create -options "" -tmax $tmax -tstep $tstep] $args]
     if {[llength $points] == 0} {
         error "no points for [dict get $arc key]"
@@ -238,28 +236,17 @@ proc geknee::deck::arc {arc corner points args} {
     set output [dict get $arc output]
 
     # Side inputs and other outputs
-    set sides {}
-    dict for {side value} [dict get $arc side] {
-        lappend sides "vside_[string tolower $side] [string tolower $side] 0 [expr {$value ? $vdd : 0}]"
-    }
-    set others {}
-    set directions [geknee::kit::directions $cell]
-    dict for {port direction} $directions {
-        if {$direction ne "input" && $port ne $output} {
-            lappend others "cother_[string tolower $port] [string tolower $port] 0 [dict get $range load_low]p"
-        }
-    }
+    lassign [fixture $arc $vdd $range] sides others
 
     # Points, in seconds and farads, with windows scaled to the largest load
     set slews {}
     set loads {}
     set windows {}
-    set load_high [dict get $range load_high]
     foreach point $points {
         lassign $point slew load
         lappend slews [num [expr {$slew * 1e-9}]]
         lappend loads [num [expr {$load * 1e-12}]]
-        lappend windows [num [expr {($window_base + $window_per_maxload * $load / $load_high) * 1e-9}]]
+        lappend windows [window $load $range]
     }
 
     # Repeat a lone point, because compose makes a scalar of one value; the loop still runs once
@@ -310,6 +297,28 @@ proc geknee::deck::arc {arc corner points args} {
         @FINAL_RISE@ [expr {$positive ? $vdd : 0}] \
         @FINAL_FALL@ [expr {$positive ? 0 : $vdd}] \
         @MEAS_RISE@ $measure_rise @MEAS_FALL@ $measure_fall] $template]
+}
+
+# Side-input sources at the arc's state, and the smallest load on every other output
+proc geknee::deck::fixture {arc vdd range} {
+    set sides {}
+    dict for {side value} [dict get $arc side] {
+        lappend sides "vside_[string tolower $side] [string tolower $side] 0 [expr {$value ? $vdd : 0}]"
+    }
+    set others {}
+    dict for {port direction} [geknee::kit::directions [dict get $arc cell]] {
+        if {$direction ne "input" && $port ne [dict get $arc output]} {
+            lappend others "cother_[string tolower $port] [string tolower $port] 0 [dict get $range load_low]p"
+        }
+    }
+    return [list $sides $others]
+}
+
+# Settling window of a point in seconds, a base plus a share of the arc's largest load
+proc geknee::deck::window {load range} {
+    variable window_base
+    variable window_per_maxload
+    return [num [expr {($window_base + $window_per_maxload * $load / [dict get $range load_high]) * 1e-9}]]
 }
 
 # Full ramp time per ns of Liberty slew, from the derate and the slew thresholds
