@@ -47,7 +47,7 @@ foreach {option value} $argv {
     }
 }
 set command [string trim "tclsh reports/band_convergence.tcl $argv"]
-if {[catch {geknee::flow::resolve_cells $list} cells]} {
+if {[catch {geknee::cli::resolve_cells $list} cells]} {
     refuse [lindex [split $cells \n] 0]
 }
 if {[auto_execok ngspice] eq ""} {
@@ -55,7 +55,7 @@ if {[auto_execok ngspice] eq ""} {
 }
 set geknee::flow::build $build
 geknee::pool::configure -cache [file join $build cache] -rundir [file join $build run] -jobs $jobs
-set origin [geknee::flow::provenance $root $build]
+set origin [geknee::cli::provenance $root $build]
 set started [clock milliseconds]
 say "commit [dict get $origin commit], tree [dict get $origin tree], [llength $cells] cell(s), $jobs job(s), cache [file join $build cache]"
 

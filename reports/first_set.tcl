@@ -100,7 +100,7 @@ proc first_set::misses {file results} {
 
 # Read the record of the run
 proc first_set::run {file} {
-    set run [geknee::flow::read_record $file]
+    set run [geknee::cli::read_record $file]
     foreach name {command date commit tree wall_s jobs cores runs hits} {
         if {![dict exists $run $name]} {
             error "$file has no $name line"

@@ -79,7 +79,7 @@ if {[auto_execok ngspice] eq ""} {
 
 set geknee::flow::build $build
 geknee::pool::configure -cache [file join $build cache] -rundir [file join $build run] -jobs $jobs
-set origin [geknee::flow::provenance $root $build]
+set origin [geknee::cli::provenance $root $build]
 set version [geknee::deck::ngspice_version]
 set started [clock milliseconds]
 say "commit [dict get $origin commit], tree [dict get $origin tree], [llength $chosen] arc(s), $jobs job(s), cache [file join $build cache]"

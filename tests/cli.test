@@ -49,7 +49,7 @@ proc geknee_under {prefix script args} {
     spit $file "lappend auto_path [list [file join $::root lib]]
 package require geknee
 $script
-exit \[geknee::flow::main \$argv\]
+exit \[geknee::cli::main \$argv\]
 "
     return [child {*}$prefix [info nameofexecutable] $file {*}$args]
 }
@@ -354,14 +354,14 @@ test cli-3.4 {a characterisation ends with its arcs and the library that merge w
     }
     set lines [split [string trim $output] \n]
     set record [dict create {*}[split [string map {\n \t} [string trim [slurp [file join $out run.tsv]]]] \t]]
-    set origin [geknee::flow::provenance $root]
+    set origin [geknee::cli::provenance $root]
     list $status $errors [lindex $lines 0] [lindex $lines end] [slurp [file join $out cells.txt]] \
         [dict get $record commit] [dict get $record tree] \
         [expr {[dict get $origin commit] eq [exec git -C $root rev-parse HEAD]}] \
         [expr {[dict get $origin tree] eq ([exec git -C $root status --porcelain] eq "" ? "clean" : "modified")}]
-} -match glob -result [list 0 {} "geknee: commit [dict get [geknee::flow::provenance $root] commit], tree [dict get [geknee::flow::provenance $root] tree]" \
+} -match glob -result [list 0 {} "geknee: commit [dict get [geknee::cli::provenance $root] commit], tree [dict get [geknee::cli::provenance $root] tree]" \
     {geknee: 1 arc(s) written, 1 missed, 0 failed; geknee merge writes the library *build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib} \
-    "sky130_fd_sc_hd__inv_1\n" [dict get [geknee::flow::provenance $root] commit] [dict get [geknee::flow::provenance $root] tree] 1 1]
+    "sky130_fd_sc_hd__inv_1\n" [dict get [geknee::cli::provenance $root] commit] [dict get [geknee::cli::provenance $root] tree] 1 1]
 
 test cli-3.5 {a run records the cores that its affinity mask allows and the cells of the library it replaced, and removes stale run folders} -body {
     set out [file join $build ci lib tt_025C_1v80]
@@ -400,7 +400,7 @@ test cli-3.6 {a missing nproc, or one that gives no count, fails in one line bef
 
 test cli-3.7 {OMP_NUM_THREADS, which nproc obeys, leaves the count of cores alone} -body {
     set alone [with_env OMP_NUM_THREADS -unset {exec nproc}]
-    expr {[with_env OMP_NUM_THREADS 1 {geknee::flow::cores}] == $alone}
+    expr {[with_env OMP_NUM_THREADS 1 {geknee::cli::cores}] == $alone}
 } -result 1
 
 test cli-3.8 {merge says how many cells the library held before the run and holds now} -body {
@@ -441,23 +441,23 @@ test cli-4.1 {a clean checkout gives its commit and tree clean, and the run's ow
     spit [file join $checkout Makefile] "all:\n"
     scratch_git $checkout add .gitignore Makefile
     scratch_git $checkout commit -q -m "Add the files"
-    set clean [geknee::flow::provenance $checkout]
+    set clean [geknee::cli::provenance $checkout]
     foreach file {ci/lib/tt_025C_1v80/run.tsv ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib cache/x.out run/1-w0/deck.sp error.txt} {
         spit [file join $checkout build $file] "output\n"
     }
-    set built [geknee::flow::provenance $checkout]
+    set built [geknee::cli::provenance $checkout]
     list [expr {[dict get $clean commit] eq [scratch_git $checkout rev-parse HEAD]}] [dict get $clean tree] \
         [dict get $built tree]
 } -result {1 clean clean}
 
 test cli-4.2 {a changed or new file makes the tree modified} -body {
     spit [file join $checkout Makefile] "all:\n\ttrue\n"
-    set changed [dict get [geknee::flow::provenance $checkout] tree]
+    set changed [dict get [geknee::cli::provenance $checkout] tree]
     scratch_git $checkout checkout -q Makefile
     spit [file join $checkout notes.txt] "new\n"
-    set added [dict get [geknee::flow::provenance $checkout] tree]
+    set added [dict get [geknee::cli::provenance $checkout] tree]
     file delete [file join $checkout notes.txt]
-    list $changed $added [dict get [geknee::flow::provenance $checkout] tree]
+    list $changed $added [dict get [geknee::cli::provenance $checkout] tree]
 } -result {modified modified clean}
 
 test cli-4.3 {the project's own build folder is ignored by git} -body {
@@ -469,9 +469,9 @@ test cli-4.3 {the project's own build folder is ignored by git} -body {
 test cli-4.4 {a folder that is not a checkout, or one inside another checkout, gives commit none with the reason} -body {
     # Take a folder outside any checkout, which the suite's own scratch folder need not be
     set plain [exec mktemp -d]
-    set outside [geknee::flow::provenance $plain]
+    set outside [geknee::cli::provenance $plain]
     file delete -force $plain
-    set inside [geknee::flow::provenance [file join $checkout build]]
+    set inside [geknee::cli::provenance [file join $checkout build]]
     list [dict get $outside tree] [string match "none ($plain is not a git checkout: fatal: *)" [dict get $outside commit]] \
         [dict get $inside tree] [string match "none (*build is not the top of a git checkout but its folder build/)" [dict get $inside commit]]
 } -result {unknown 1 unknown 1}
@@ -481,7 +481,7 @@ test cli-4.5 {without git on the PATH the commit is none with the reason} -body 
     file mkdir $empty
     unset -nocomplain ::auto_execs(git)
     with_env PATH $empty {
-        set origin [geknee::flow::provenance $root]
+        set origin [geknee::cli::provenance $root]
     }
     unset -nocomplain ::auto_execs(git)
     set origin
@@ -491,24 +491,24 @@ test cli-4.6 {a checkout with no commit yet gives commit none and still its tree
     set fresh [file join $scratch fresh]
     file mkdir $fresh
     scratch_git $fresh init -q
-    geknee::flow::provenance $fresh
+    geknee::cli::provenance $fresh
 } -result {commit {none (the checkout has no commit that HEAD names)} tree clean}
 
 test cli-4.7 {a build folder inside the checkout is left out of the tree, unless git tracks a file in it} -body {
     spit [file join $checkout out b1 cache x.out] "output\n"
-    set results [list [dict get [geknee::flow::provenance $checkout] tree] \
-        [dict get [geknee::flow::provenance $checkout [file join $checkout out b1]] tree]]
+    set results [list [dict get [geknee::cli::provenance $checkout] tree] \
+        [dict get [geknee::cli::provenance $checkout [file join $checkout out b1]] tree]]
     spit [file join $checkout out notes.txt] "new\n"
-    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout out b1]] tree]
+    lappend results [dict get [geknee::cli::provenance $checkout [file join $checkout out b1]] tree]
     file delete -force [file join $checkout out]
     spit [file join $checkout kept keep.txt] "kept\n"
     scratch_git $checkout add kept/keep.txt
     scratch_git $checkout commit -q -m "Add a kept file"
     spit [file join $checkout kept run.tsv] "output\n"
-    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout kept]] tree] \
-        [dict get [geknee::flow::provenance $checkout [file join $scratch elsewhere]] tree]
+    lappend results [dict get [geknee::cli::provenance $checkout [file join $checkout kept]] tree] \
+        [dict get [geknee::cli::provenance $checkout [file join $scratch elsewhere]] tree]
     file delete [file join $checkout kept run.tsv]
-    lappend results [dict get [geknee::flow::provenance $checkout [file join $checkout kept]] tree]
+    lappend results [dict get [geknee::cli::provenance $checkout [file join $checkout kept]] tree]
 } -result {modified clean modified modified modified clean}
 
 # Kit median of sign-off's report

@@ -37,7 +37,7 @@ test flow-2.1 {an arc that fails to simulate or parse fails the command, stays i
         puts $channel "left by an earlier run"
         close $channel
     }
-    set status [geknee::flow::main {characterise -cells sky130_fd_sc_hd__clkinv_8 -j 2}]
+    set status [geknee::cli::main {characterise -cells sky130_fd_sc_hd__clkinv_8 -j 2}]
     set channel [open [file join $out arcs.txt]]
     set arcs [string trim [read $channel]]
     close $channel
@@ -45,11 +45,11 @@ test flow-2.1 {an arc that fails to simulate or parse fails the command, stays i
         [catch {geknee::check::arcs_files [file join $out arcs.txt] [file join $out cells sky130_fd_sc_hd__clkinv_8.lib]} message] \
         [string match "*A-Y failed to simulate or parse*" $message] \
         [file exists [geknee::flow::library ci tt_025C_1v80]] [file exists [file join $out cells.txt]] \
-        [geknee::flow::main {merge}]
+        [geknee::cli::main {merge}]
 } -result [list 1 "sky130_fd_sc_hd__clkinv_8/A-Y\tfailed" 0 1 1 0 0 1]
 
 test flow-2.2 {merge with no cell library fails} -body {
-    geknee::flow::main {merge}
+    geknee::cli::main {merge}
 } -result 1
 
 # Write two per-cell libraries, as if the second were left from an earlier run
@@ -69,7 +69,7 @@ test flow-3.1 {merge takes the cells of the last run's list, and no other per-ce
     geknee::flow::write_lines [file join $out arcs.txt] [list "sky130_fd_sc_hd__xor2_1/A-X/!B\twritten" \
         "sky130_fd_sc_hd__xor2_1/A-X/B\twritten" "sky130_fd_sc_hd__xor2_1/B-X/!A\twritten" \
         "sky130_fd_sc_hd__xor2_1/B-X/A\twritten" "sky130_fd_sc_hd__nand2_1/A-Y\tmiss" "sky130_fd_sc_hd__nand2_1/B-Y\tmiss"]
-    set status [geknee::flow::main {merge -profile study}]
+    set status [geknee::cli::main {merge -profile study}]
     list $status [dict keys [dict get [geknee::liberty::read [geknee::flow::library study tt_025C_1v80]] cells]]
 } -output "*sky130_fd_sc_hd__nand2_1 has no written arc, so it is not merged*merged 1 cell(s)*" \
   -match glob -result {0 sky130_fd_sc_hd__xor2_1}
@@ -79,19 +79,19 @@ test flow-3.3 {a cell listed twice is refused before anything runs} -body {
     set channel [open [file join $out cells.txt] w]
     puts $channel "left by an earlier run"
     close $channel
-    list [geknee::flow::main {characterise -cells {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8}}] \
+    list [geknee::cli::main {characterise -cells {sky130_fd_sc_hd__clkinv_8 sky130_fd_sc_hd__clkinv_8}}] \
         [file exists [file join $out cells.txt]]
 } -result {1 1}
 
 test flow-3.2 {merge with no record of a completed run fails} -body {
     set out [geknee::flow::out_dir study tt_025C_1v80]
     file delete [file join $out cells.txt]
-    geknee::flow::main {merge -profile study}
+    geknee::cli::main {merge -profile study}
 } -result 1
 
 test flow-2.3 {unknown subcommands, checks and options are refused} -body {
-    list [geknee::flow::main {frobnicate}] [geknee::flow::main {check nothing}] \
-        [geknee::flow::main {characterise -speed 2}]
+    list [geknee::cli::main {frobnicate}] [geknee::cli::main {check nothing}] \
+        [geknee::cli::main {characterise -speed 2}]
 } -errorOutput "geknee: unknown command 'frobnicate'; run geknee help for the usage
 geknee: unknown check 'nothing' (known: arcs, bands, centres, gates, mapping, misses, paths, unseen)
 geknee: unknown option '-speed' for characterise; run geknee help for the usage

@@ -47,7 +47,7 @@ proc geknee::run_sta {script} {
 }
 
 # Load the parts
-foreach part {config kit cell deck pool measure table optimise liberty pincap flow check paths mapping} {
+foreach part {config kit cell deck pool measure table optimise liberty pincap flow check paths mapping cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part
