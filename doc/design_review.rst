@@ -488,7 +488,7 @@ The review of the changed plan (its row 21) and the two a2111oi_1 D1 misses of r
    * - 71
      - Centres could land on overlay points. With N = 17 and M = 64 every overlay slew is an odd eighth step, so the centre of 0.01 ns and the quarter-step band slew 0.0108144 ns is 0.0103992 ns, an overlay slew, and the flow's guard would stop the run. With N = 12 and M = 8 a promoted eighth-step centre (0.0118628 ns) next to 0.0157698 ns gives 0.0136775 ns, an overlay slew.
      - serious
-     - A centre within the clash guard (0.01%) of an overlay coordinate on either axis is moved toward the lower breakpoint to 0.02% below it, one guard width outside the guard, so no centre is an overlay point. ``results.tsv`` counts the centres moved. The deck suite's clash test covers centres and promoted rows and columns through the third centre deck in the ``ci`` and ``study`` profiles. Constraint grids have no clash case yet, because no constraint arc is built.
+     - A centre within the clash guard (0.01%) of an overlay coordinate on either axis is moved toward the lower breakpoint to 0.02% below it, one guard width outside the guard, so no centre is an overlay point. ``results.tsv`` counts the centres moved. The deck suite's clash test takes any two coordinates of an axis as neighbours, adds every centre to the coordinates as a promoted row or column would, and finds no clash through the third round on the ranges of the clkinv_8 and fa_1 arcs in the ``ci`` and ``study`` profiles (row 94). Constraint grids have no clash case yet, because no constraint arc is built.
      - ``deck-3.4`` to ``deck-3.10``; the ``centres_moved`` column (0 in the run after, where no centre fell within the guard)
    * - 72
      - The aim is checked only at candidates, and interpolation error peaks near the middle of a table cell. Both a2111oi_1 D1 arcs of row 56 met the aim at every candidate and missed the bound between the last two candidate slews.
@@ -610,3 +610,73 @@ The fifth review of the plan (*Design review of the first plan*, section Fifth r
      - minor
      - The report *Start state* measures both points 0.25 ns and 20 ns after the opposite edge and from DC. At mux2i_4 A1 to Y the rise transition is 53.37 ps and 56.53 ps after the opposite edge and 58.52 ps from DC. At fa_1 A to COUT the edge 0.25 ns after the opposite one gives 53.16 ps against 77.21 ps from DC, because the opposite edge's delay is 221.40 ps and the output is still 18.5 mV from its rail there.
      - ``start_state-5.2`` (a second simulation of the DC start with the arc deck at one point, to 0.2 ps), ``start_state-1.1`` to ``start_state-4.3``
+
+Repairs from the fourth review
+------------------------------
+
+The fourth review of commit 6385a9f ran the project as a new user would, drew 24 planted one-token bugs at random in ``lib/geknee`` (seed 20261221) and read the own checks against the project's rules. The rows below are its faults and those found while mending them. The damaged inputs were run through ``bin/geknee`` on copies of a complete ``ci`` build of this tree, made with the decks of the cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 90
+     - ``check bands`` passed on a ``results.tsv`` that had lost 59 of its 71 rows, and ``check unseen`` passed with an arc's overlay cut from 64 points to 2.
+     - serious
+     - Both checks hold their input to the run's arc list. The bands and centres checks share one comparison that counts the rows against the written and missed arcs and names the first arc without a row and the first row of no such arc. The unseen check requires the overlay of every written arc and of no other, each on the profile's full grid of M by M distinct points (64 in ``ci``).
+     - ``check-1.8`` to ``check-1.11``, ``check-5.8`` to ``check-5.10``
+   * - 91
+     - ``check centres`` judged written arcs only, so a missed arc whose row gave the figures of a written one passed.
+     - moderate
+     - A missed arc's row must allow a miss under the flow's own verdict, reading each two-decimal figure as covering half a hundredth, and ``centre_met`` must agree with the worst centre error.
+     - ``check-7.16`` to ``check-7.20``
+   * - 92
+     - ``centre_decks`` counted a round whose centres were all simulated before as a deck.
+     - minor
+     - The flow counts rounds and decks apart. ``results.tsv`` gains ``centre_rounds``, the limit of three applies to rounds, and the first-set report gives both. In the ``ci`` build of this tree the 71 arcs had 87 rounds and 87 decks.
+     - ``flow-6.8``, ``check-7.5``, ``first_set-1.6``, ``first_set-1.7``
+   * - 93
+     - A planted change of the loop of centre rounds from ``&&`` to ``||`` survived, because no case looked past the last round.
+     - minor
+     - Cases count the rounds that the flow announces after an arc meets the aim in round 2, for an arc whose centres were all simulated before, and for limits of 1 to 4 rounds on an arc that always misses.
+     - ``flow-6.1``, ``flow-6.8``, ``flow-6.9``
+   * - 94
+     - The deck suite's clash test paired a centre only with the two ends of the pair that gave it, while the guide and row 71 said that it covered every promoted row and column through the third centre deck.
+     - moderate
+     - The test takes any two coordinates of an axis as neighbours and adds every centre to the coordinates, as a promoted row or column would, through three rounds, on both axes of the clkinv_8 and fa_1 ranges in ``ci`` and ``study``. No centre clashes. The same closure finds pairs of coordinates one unit of the sixth digit apart whose centre is one of their ends, 177 and 859 in rounds 2 and 3 of ``ci``.
+     - ``deck-3.4``; ``deck-3.11``, a listed miss on ``signoff/pending``
+   * - 95
+     - ``geknee merge`` with a per-cell file deleted, or with ``cells.txt`` cut to 3 cells, wrote a partial library, exited 0 and reported all 71 arcs.
+     - serious
+     - The merge holds ``cells.txt`` to the cells of ``arcs.txt``, requires the per-cell library of each cell with a written arc, writes the library under a temporary name, and takes it only when it holds every written arc and no other.
+     - ``cli-3.10``, ``cli-3.11``
+   * - 96
+     - Two runs in one build folder overwrote each other, and a library was removed when a run started, so a run that failed or was stopped left none.
+     - serious
+     - A run and a merge take a lock on the build folder, and a second one is refused in one line that names the first. A run never removes the library. ``run.tsv`` records whether the run is going, completed or failed, and the merge writes the library's SHA-256 into it. The own checks refuse the results of a run that did not complete and a library that the record does not name.
+     - ``cli-3.12``, ``cli-3.13``, ``flow-2.1``
+   * - 97
+     - ``sta/dcalc_check.tcl`` printed a FAIL verdict on a usage error and when ``sta`` crashed.
+     - moderate
+     - Both, and output that cannot be parsed, give one "cannot run" line with exit 1.
+     - ``dcalc-1.9`` to ``dcalc-1.14``, ``dcalc-2.12``
+   * - 98
+     - Smaller faults of the command line: ``help`` left out ``check centres``, an empty make variable named the option only, ``kit-median`` at a corner without a sign-off configuration asked for sign-off and ignored ``-build``, a garbled ``run.tsv`` was repeated back, a job count of 20 digits was called not a whole number, and ``check mapping`` on a library without a buffer or a two-input gate gave ABC's error.
+     - minor
+     - Each gives one line that names its cause. A job count above the cores that the process may use is refused.
+     - ``cli-1.16``, ``cli-1.19``, ``cli-2.10``, ``cli-3.9``, ``cli-5.4``, ``mapping-5.1`` to ``mapping-5.6``
+   * - 99
+     - Planted changes survived in the Liberty reader (``||`` to ``&&`` where it passes over groups of a timing group other than tables) and in the recorded wall time (``-`` to ``+``).
+     - minor
+     - A case reads a timing group that holds receiver capacitance and OCV sigma groups, and another refuses an attribute with the name of a table kind. A run's recorded wall time is held between a pause planted in the run and the time that the command took.
+     - ``liberty-7.2`` to ``liberty-7.4``, ``cli-3.14``
+   * - 100
+     - The numerics suite wrote ``reports/numerics.md`` in the tree.
+     - minor
+     - The report script takes ``-output FILE``, and the suite runs it in a temporary folder.
+     - ``numerics-3.1`` to ``numerics-3.3``

@@ -23,7 +23,7 @@ proc say {text} {
 proc accept {output} {}
 
 proc usage {} {
-    puts stderr "usage: tclsh reports/numerics.tcl ?-jobs N? ?-cells LIST? ?-work DIR? ?-try {OPTIONS TMAX}?..."
+    puts stderr "usage: tclsh reports/numerics.tcl ?-jobs N? ?-cells LIST? ?-work DIR? ?-output FILE? ?-try {OPTIONS TMAX}?..."
     exit 1
 }
 
@@ -45,6 +45,7 @@ foreach {option value} $argv {
         }
         -cells { set list $value }
         -work { set work $value }
+        -output { set report [file normalize $value] }
         -try {
             if {[llength $value] != 2 || ![string is double -strict [lindex $value 1]]} {
                 puts stderr "numerics: -try takes a list of an option line and a maximum step, not '$value'"

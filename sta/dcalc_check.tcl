@@ -189,6 +189,9 @@ proc geknee::dcalc::script {plan library_file netlist_file} {
 # Compare OpenSTA's table values with the Tcl interpolator
 proc geknee::dcalc::evaluate {plan output} {
     variable kinds
+    if {[string trim $output] eq {}} {
+        error "OpenSTA printed nothing"
+    }
     set checks [dict get $plan checks]
     set judged 0
     set failures {}
@@ -356,7 +359,7 @@ proc geknee::dcalc::main {arguments} {
     variable digits
     fconfigure stdout -buffering line
     if {[llength $arguments] != 1} {
-        Fail "usage: tclsh sta/dcalc_check.tcl LIBRARY"
+        CannotRun "give it one library file, as in tclsh sta/dcalc_check.tcl LIBRARY, not [llength $arguments] arguments"
     }
     set library_file [file normalize [lindex $arguments 0]]
     if {![file isfile $library_file]} {
@@ -405,10 +408,14 @@ proc geknee::dcalc::main {arguments} {
         set cell [dict get $plan cell]
         set netlist_file [file join $folder $cell.v]
         set script_file [file join $folder $cell.tcl]
+        set log_file [file join $folder $cell.out]
         Write $netlist_file [netlist $plan]
         Write $script_file [script $plan $library_file $netlist_file]
-        if {[catch {evaluate $plan [geknee::run_sta $script_file]} result]} {
-            Fail "$cell: $result (files kept in $folder)"
+        if {[catch {Run $script_file $log_file} problem]} {
+            CannotRun "$cell: $problem (files kept in $folder)"
+        }
+        if {[catch {evaluate $plan [Read $log_file]} result]} {
+            CannotRun "$cell: $result (OpenSTA output in $log_file)"
         }
         set count [expr {[llength [dict get $plan checks]] / 4}]
         incr arcs $count
@@ -446,10 +453,42 @@ proc geknee::dcalc::Fail {message} {
     exit 1
 }
 
-# Stop in one line when an input or a tool is missing, which is no verdict
+# Stop in one line when the check cannot run, which is no verdict
 proc geknee::dcalc::CannotRun {reason} {
     puts stderr "geknee: check dcalc cannot run: $reason"
     exit 1
+}
+
+# Run OpenSTA on a script, keeping what it prints in a file
+#
+# Send the output to a file rather than into the error, so that a crash or an
+# exit status gives one line and the whole output is still there to read.
+proc geknee::dcalc::Run {script log} {
+    if {![catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message options]} {
+        return
+    }
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS { set what "sta exited with status [lindex $code 2]" }
+        CHILDKILLED { set what "sta was killed by [lindex $code 2]" }
+        default { set what "sta could not run ([lindex [split $message \n] 0])" }
+    }
+    set last {}
+    if {[file isfile $log]} {
+        set last [lindex [split [string trim [Read $log]] \n] end]
+    }
+    if {$last ne {}} {
+        append what ", last line \"$last\""
+    }
+    error $what
+}
+
+# Read a whole file
+proc geknee::dcalc::Read {file} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Write a generated file

@@ -116,25 +116,36 @@ test dcalc-1.4 {interpolator with swapped indices fails} -body {
     list $code [regexp {\ndcalc: FAIL \d+ disagreements over 64 compared values} $text]
 } -result {1 1}
 
-# Run the check with a PATH, keeping stdout and stderr apart; returns {code stdout stderr}
-proc check_apart {library path} {
+# Run the check with a PATH and arguments, keeping stdout and stderr apart; returns {code stdout stderr}
+proc check_apart {path args} {
     set printed [file join $::work stdout.txt]
     set errors [file join $::work stderr.txt]
-    set saved $::env(PATH)
+    set saved [array get ::env]
     set ::env(PATH) $path
-    set code [catch {exec [info nameofexecutable] $::check_script $library > $printed 2> $errors}]
-    set ::env(PATH) $saved
+    set ::env(TMPDIR) $::work
+    set code [catch {exec [info nameofexecutable] $::check_script {*}$args > $printed 2> $errors}]
+    array unset ::env TMPDIR
+    array set ::env $saved
     list $code [slurp $printed] [slurp $errors]
+}
+
+# Put a stand-in sta first on the PATH
+proc stand_in {name body} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    spit [file join $folder sta] "#!/bin/sh\n$body\n"
+    file attributes [file join $folder sta] -permissions 0755
+    return $folder:$::env(PATH)
 }
 
 test dcalc-1.5 {without sta the check cannot run, in one line on stderr and no verdict} -body {
     file mkdir [file join $work empty]
-    check_apart $case [file join $work empty]
+    check_apart [file join $work empty] $case
 } -result {1 {} {geknee: check dcalc cannot run: sta is not on the PATH
 }}
 
 test dcalc-1.6 {a missing library means that the check cannot run, in one line on stderr} -body {
-    lassign [check_apart [file join $work none.lib] $env(PATH)] code printed errors
+    lassign [check_apart $env(PATH) [file join $work none.lib]] code printed errors
     list $code $printed [string match "geknee: check dcalc cannot run: *none.lib is missing\n" $errors]
 } -result {1 {} 1}
 
@@ -149,6 +160,45 @@ test dcalc-1.8 {library in picoseconds fails} -body {
     lassign [check $check_script [file join $work ps.lib]] code text
     list $code [string trim $text]
 } -result {1 {dcalc: FAIL time_unit must be 1ns}}
+
+# Check the usage errors and the failures of sta, which give no verdict
+test dcalc-1.9 {no argument means that the check cannot run} -body {
+    check_apart $env(PATH)
+} -result {1 {} {geknee: check dcalc cannot run: give it one library file, as in tclsh sta/dcalc_check.tcl LIBRARY, not 0 arguments
+}}
+
+test dcalc-1.10 {two arguments mean that the check cannot run} -body {
+    check_apart $env(PATH) $case $case
+} -result {1 {} {geknee: check dcalc cannot run: give it one library file, as in tclsh sta/dcalc_check.tcl LIBRARY, not 2 arguments
+}}
+
+test dcalc-1.11 {sta that exits with status 139 means that the check cannot run} -body {
+    set path [stand_in sta_status "echo 'Segmentation fault'\nexit 139"]
+    lassign [check_apart $path $case] code printed errors
+    list $code [regexp {FAIL} $printed] [llength [split [string trim $errors] \n]] \
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta exited with status 139, last line "Segmentation fault" (files kept in *)} [string trim $errors]]
+} -result {1 0 1 1}
+
+test dcalc-1.12 {sta killed by a signal means that the check cannot run} -body {
+    set path [stand_in sta_killed "echo 'Segmentation fault (core dumped)'\nkill -SEGV \$\$"]
+    lassign [check_apart $path $case] code printed errors
+    list $code [regexp {FAIL} $printed] [llength [split [string trim $errors] \n]] \
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta was killed by SIGSEGV, last line "Segmentation fault (core dumped)" (files kept in *)} [string trim $errors]]
+} -result {1 0 1 1}
+
+test dcalc-1.13 {sta that prints garbage means that the check cannot run} -body {
+    set path [stand_in sta_garbage "echo 'banana split'"]
+    lassign [check_apart $path $case] code printed errors
+    list $code [regexp {FAIL} $printed] [llength [split [string trim $errors] \n]] \
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: unparsed line 1 before the first report: banana split (OpenSTA output in *sky130_fd_sc_hd__mux2i_1.out)} [string trim $errors]]
+} -result {1 0 1 1}
+
+test dcalc-1.14 {sta that prints nothing means that the check cannot run} -body {
+    set path [stand_in sta_silent "exit 0"]
+    lassign [check_apart $path $case] code printed errors
+    list $code [regexp {FAIL} $printed] \
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: OpenSTA printed nothing (OpenSTA output in *)} [string trim $errors]]
+} -result {1 0 1}
 
 # Check the judgement on canned OpenSTA output
 test dcalc-2.1 {unaltered output agrees} -body {
@@ -202,6 +252,10 @@ test dcalc-2.11 {a missing point fails} -body {
     set end [string first "@@ point 3\n" $output]
     geknee::dcalc::evaluate $plan [string replace $output $start [expr {$end - 1}]]
 } -returnCodes error -result {OpenSTA reported 15 of 16 points}
+
+test dcalc-2.12 {empty output fails} -body {
+    geknee::dcalc::evaluate $plan "\n"
+} -returnCodes error -result {OpenSTA printed nothing}
 
 # Check the side-input states
 test dcalc-3.1 {conjunction in Liberty or OpenSTA form} -body {

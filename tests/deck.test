@@ -119,14 +119,110 @@ proc axis_centre {a b overlay axis} {
     return [list $centre [dict get $result moved]]
 }
 
-# Shipped breakpoints are left out because they are audit points and never enter an index.
-# Rounds 2 and 3 pair a centre only with the two ends of the pair that gave it, so a
-# promoted coordinate beside some other breakpoint (the ci case of deck-3.5) is not covered.
+# Coordinates that an index may hold before the first centre deck: the candidates, and on
+# the slew axis the half and quarter points that band decks add
+proc index_values {low high count axis} {
+    if {$axis eq "slew"} {
+        return [lsort -real -unique [simulated $low $high $count {}]]
+    }
+    return [geknee::deck::geometric $low $high $count]
+}
+
+# Take the centre of every pair of coordinates in one round
+#
+# The optimiser's centre of a pair depends on the pair only through its midpoint, apart
+# from the check that a moved centre stays inside the pair. So the pairs are grouped by
+# midpoint, and the centres run for the pair of each midpoint with the highest lower end
+# and for the one with the lowest upper end, which bound every other pair of that midpoint.
+proc centre_round {values overlay axis} {
+    set pairs 0
+    set rest $values
+    foreach a $values {
+        set rest [lrange $rest 1 end]
+        foreach b $rest {
+            set middle [geknee::deck::midpoint $a $b]
+            incr shared($middle)
+            set by_low($middle) [list $a $b]
+            if {![info exists least($middle)] || $b < $least($middle)} {
+                set least($middle) $b
+                set by_high($middle) [list $a $b]
+            }
+            incr pairs
+        }
+    }
+
+    # Run the optimiser's centres for the bounding pairs of each midpoint
+    set centres {}
+    set moved 0
+    set outside {}
+    set failed {}
+    foreach middle [array names shared] {
+        set found {}
+        foreach pair [lsort -unique [list $by_low($middle) $by_high($middle)]] {
+            lassign $pair a b
+            if {[catch {axis_centre $a $b $overlay $axis} result]} {
+                lappend failed [list $axis $a $b $result]
+                continue
+            }
+            lassign $result centre shifted
+            if {!($centre > $a && $centre < $b)} {
+                lappend outside [list $centre $a $b]
+            }
+            lappend found $centre
+        }
+        set found [lsort -unique $found]
+        if {[llength $found] > 1} {
+            lappend failed [list $axis $middle "pairs of one midpoint gave the centres $found"]
+        }
+        if {[llength $found]} {
+            lappend centres [lindex $found 0]
+            incr moved [expr {$shifted * $shared($middle)}]
+        }
+    }
+    set centres [lsort -real -unique $centres]
+    return [dict create coordinates [llength $values] pairs $pairs centres $centres moved $moved \
+        clashes [geknee::deck::clashes $centres $overlay] outside [lsort -unique $outside] failed $failed]
+}
+
+# Take three rounds on one axis of a profile, each round's centres joining the coordinates
+# of the next, and keep the rounds for the other cell and deck-3.11, since both cells share
+# the slew range
+proc centre_rounds {profile axis low high} {
+    global closures
+    set key [list $profile $axis $low $high]
+    if {[info exists closures($key)]} {
+        return $closures($key)
+    }
+    set settings [geknee::config::profile $profile]
+    set values [index_values $low $high [dict get $settings candidates] $axis]
+    set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
+    set unit [expr {$axis eq "slew" ? "ns" : "pF"}]
+    set rounds {}
+    foreach round {1 2 3} {
+        set start [clock milliseconds]
+        set result [centre_round $values $overlay $axis]
+        lappend rounds $result
+        puts [format "deck-3.4: %s %ss %s to %s %s, round %d: %d coordinates, %d pairs, %d centres, %d pair centre(s) moved off the overlay (%.1f s)" \
+            $profile $axis $low $high $unit $round [dict get $result coordinates] [dict get $result pairs] \
+            [llength [dict get $result centres]] [dict get $result moved] [expr {([clock milliseconds] - $start) / 1000.0}]]
+        flush stdout
+        set values [lsort -real -unique [concat $values [dict get $result centres]]]
+    }
+    set closures($key) $rounds
+    return $rounds
+}
+
+# Before the first centre deck an index may hold the candidates of both axes and the band
+# half and quarter slews. Shipped breakpoints are left out because they are audit points
+# and never enter an index. Any two coordinates may be neighbours in an index, so round 1
+# takes the centre of every pair of them. Every centre of a round then joins the
+# coordinates, as if it had missed the aim and been promoted, and the next round takes
+# every pair of the larger set. The three rounds hold every centre that the first three
+# centre decks of these two arcs can run, on both axes and in both profiles.
 test deck-3.4 {no centre of the first three centre decks of either cell lands on the overlay, in every profile} -body {
     set clashes {}
-    set outside {}
+    set failed {}
     foreach profile {ci study} {
-        set settings [geknee::config::profile $profile]
         foreach round {1 2 3} {
             set moves($profile,$round) 0
             set splits($profile,$round) 0
@@ -135,39 +231,14 @@ test deck-3.4 {no centre of the first three centre decks of either cell lands on
             set range [geknee::deck::range $arc]
             dict with range {}
             foreach axis {slew load} {
-                set low [set ${axis}_low]
-                set high [set ${axis}_high]
-                set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
-                set values [lsort -real -unique [simulated $low $high [dict get $settings candidates] {}]]
-
-                # Form every pair of index coordinates
-                set pairs {}
-                foreach a $values {
-                    foreach b $values {
-                        if {$a < $b} {
-                            lappend pairs [list $a $b]
-                        }
+                set rounds [centre_rounds $profile $axis [set ${axis}_low] [set ${axis}_high]]
+                foreach round {1 2 3} result $rounds {
+                    incr moves($profile,$round) [dict get $result moved]
+                    incr splits($profile,$round) [dict get $result pairs]
+                    foreach clash [dict get $result clashes] {
+                        lappend clashes [list $profile [dict get $arc cell] $axis $round $clash]
                     }
-                }
-
-                # Split each pair at its centre for the next round
-                foreach round {1 2 3} {
-                    set next [dict create]
-                    set centres {}
-                    foreach pair $pairs {
-                        lassign $pair a b
-                        lassign [axis_centre $a $b $overlay $axis] centre shifted
-                        incr moves($profile,$round) $shifted
-                        incr splits($profile,$round)
-                        if {!($centre > $a && $centre < $b)} {
-                            lappend outside [list $profile [dict get $arc cell] $axis $a $b $centre]
-                        }
-                        lappend centres $centre
-                        dict set next [list $a $centre] 1
-                        dict set next [list $centre $b] 1
-                    }
-                    lappend clashes {*}[geknee::deck::clashes $centres $overlay]
-                    set pairs [dict keys $next]
+                    lappend failed {*}[dict get $result failed]
                 }
             }
         }
@@ -175,7 +246,7 @@ test deck-3.4 {no centre of the first three centre decks of either cell lands on
             puts "deck-3.4: $profile round $round: $moves($profile,$round) of $splits($profile,$round) centres moved off the overlay"
         }
     }
-    list $clashes $outside [expr {$moves(study,1) + $moves(study,2) + $moves(study,3) > 0}]
+    list $clashes $failed [expr {$moves(study,1) + $moves(study,2) + $moves(study,3) > 0}]
 } -result {{} {} 1}
 
 # In ci the first candidate step is 0.01 to 0.0157698 ns and overlay slew 0.0136775 ns sits at
@@ -250,6 +321,45 @@ test deck-3.10 {centres need two breakpoints on each axis and numbers} -body {
     }
     set results
 } -result {1 {an index of 1 breakpoint(s) on axis 1 has no cell} 1 {an index of 1 breakpoint(s) on axis 2 has no cell} 1 {an index of 1 breakpoint(s) on axis 1 has no cell} 1 {expected floating-point number but got "abc"}}
+
+# The centres of deck-3.4 must also lie strictly inside every pair that gives them. In ci
+# the quarter points 0.0112062 and 0.0349964 ns give the centre 0.0198035, one unit of the
+# sixth digit above the half point 0.0198034. Promoting compares written values, so it
+# keeps both, and the centre of those two is 0.0198034, its own lower end.
+test deck-3.11 {every centre of the first three centre decks lies strictly inside each pair that gives it, in every profile} -body {
+    set counts {}
+    foreach profile {ci study} {
+        foreach round {1 2 3} {
+            set outside($round) {}
+        }
+        foreach arc [list $inverter $adder] {
+            set range [geknee::deck::range $arc]
+            dict with range {}
+            foreach axis {slew load} {
+                set rounds [centre_rounds $profile $axis [set ${axis}_low] [set ${axis}_high]]
+                foreach round {1 2 3} result $rounds {
+                    foreach found [dict get $result outside] {
+                        lappend outside($round) [list $axis {*}$found]
+                    }
+                }
+            }
+        }
+
+        # Count the pairs of each round and name the first
+        set row {}
+        foreach round {1 2 3} {
+            lappend row [llength $outside($round)]
+            if {[llength $outside($round)] == 0} {
+                puts "deck-3.11: $profile round $round: every centre strictly inside its pairs"
+                continue
+            }
+            lassign [lindex $outside($round) 0] axis centre a b
+            puts "deck-3.11: $profile round $round: [llength $outside($round)] pair(s) without their centre strictly inside, the first the ${axis}s $a and $b with the centre $centre"
+        }
+        lappend counts $profile $row
+    }
+    set counts
+} -result {ci {0 0 0} study {0 0 0}}
 
 # Run one clkinv_8 deck with a given settling window and parse it
 proc settled_run {base points} {

@@ -127,25 +127,27 @@ test first_set-1.4 {the run is named from its record} -body {
 test first_set-1.5 {no shipped-grid column is given} -body {
     set lines [made_up_report]
     list [llength [lsearch -all -glob $lines "*hipped grid worst*"]] [lindex [section_rows $lines "Single-stage arcs"] 0]
-} -result {0 {Arc Entries Worst Median {Critical region (ns)} {Short bands} Centres {Centre decks} Moved {Worst centre error} Library}}
+} -result {0 {Arc Entries Worst Median {Critical region (ns)} {Short bands} Centres {Centre rounds (decks)} Moved {Worst centre error} Library}}
 
 test first_set-1.6 {the centre totals equal a hand count of the made-up run} -body {
     set lines [made_up_report]
-    lmap name {"Centres simulated over all arcs" "Centre decks run over all arcs" "Arcs that needed a second centre deck"
-               "Arcs that needed a third centre deck" "Centres moved off the overlay" "Arcs whose entries changed after the first search"} {
+    lmap name {"Centres simulated over all arcs" "Centre rounds over all arcs" "Centre decks run over all arcs"
+               "Arcs that needed a second centre round" "Arcs that needed a third centre round" "Centres moved off the overlay"
+               "Arcs whose entries changed after the first search"} {
         value $lines $name
     }
-} -result {209 10 3 1 4 3}
-# Centres 86 + 12 + 47 + 15 + 24 + 25 = 209, decks 2 + 1 + 3 + 1 + 2 + 1 = 10, the missed mux2i_4 S
-# arc included. Second deck: clkinv_8, mux2i_4 S and fa_1 A-COUT; third: mux2i_4 S. Moved 1 + 2 + 1.
+} -result {209 10 9 3 1 4 3}
+# Centres 86 + 12 + 47 + 15 + 24 + 25 = 209, rounds 2 + 1 + 3 + 1 + 2 + 1 = 10 and decks 2 + 1 + 2 + 1 + 2 + 1 = 9,
+# the missed mux2i_4 S arc included, whose third round ran no deck. Second round: clkinv_8, mux2i_4 S
+# and fa_1 A-COUT; third: mux2i_4 S. Moved 1 + 2 + 1.
 # Entries changed: clkinv_8 8x9 to 9x10, mux2i_4 S 6x6 to 7x7, fa_1 A-COUT 5x5 to 6x5.
 
-test first_set-1.7 {each arc row gives its centres, centre decks, moves and worst centre error} -body {
+test first_set-1.7 {each arc row gives its centres, centre rounds and decks, moves and worst centre error} -body {
     set lines [made_up_report]
     lmap row [concat [lrange [section_rows $lines "Single-stage arcs"] 1 end] [lrange [section_rows $lines "Multi-stage arcs"] 1 end]] {
         list [lindex $row 0] {*}[lrange $row 6 9]
     }
-} -result {{sky130_fd_sc_hd__clkinv_8/A-Y 86 2 1 3.12%} {sky130_fd_sc_hd__nand2_1/A-Y 12 1 0 2.45%} {sky130_fd_sc_hd__mux2i_4/A0-Y/!S 15 1 0 1.98%} {sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 47 3 2 3.95%} {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN 24 2 0 3.87%} {sky130_fd_sc_hd__fa_1/CIN-SUM/A&B 25 1 1 2.60%}}
+} -result {{sky130_fd_sc_hd__clkinv_8/A-Y 86 {2 (2)} 1 3.12%} {sky130_fd_sc_hd__nand2_1/A-Y 12 {1 (1)} 0 2.45%} {sky130_fd_sc_hd__mux2i_4/A0-Y/!S 15 {1 (1)} 0 1.98%} {sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 47 {3 (2)} 2 3.95%} {sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN 24 {2 (2)} 0 3.87%} {sky130_fd_sc_hd__fa_1/CIN-SUM/A&B 25 {1 (1)} 1 2.60%}}
 
 # Stage classes
 
@@ -186,22 +188,23 @@ test first_set-2.2 {a run with no arc of a class says so under its heading} -bod
         [llength [section_rows $lines "Multi-stage arcs"]] [value $lines Arcs]
 } -result {0 3 {The run has no single-stage arc.} 4 {3, of which 2 written and 1 missed}}
 
-test first_set-2.3 {an arc with no centre deck keeps its dashes and drops out of the centre totals} -body {
+test first_set-2.3 {an arc never judged at its centres keeps its dashes and drops out of the centre totals} -body {
     set folder [broken_copy]
     set results [file join $folder results.tsv]
-    spit $results [string map [list "\t7x7\t5.41\t2.02\t-\t-\t0.0618452-1.5\t2\t1\t6x6\t47\t3\t2\t3.95\t1" \
-        "\t7x7\t5.41\t2.02\t-\t-\t0.0618452-1.5\t2\t1\t7x7\t0\t0\t0\t-\t-"] [geknee::pool::slurp $results]]
+    spit $results [string map [list "\t7x7\t5.41\t2.02\t-\t-\t0.0618452-1.5\t2\t1\t6x6\t47\t3\t2\t2\t3.95\t1" \
+        "\t7x7\t5.41\t2.02\t-\t-\t0.0618452-1.5\t2\t1\t7x7\t0\t0\t0\t0\t-\t-"] [geknee::pool::slurp $results]]
     set output [file join $::scratch dashes.md]
     lassign [generate [file join $::scratch broken] [copy_report $folder] $output] status
     set lines [split [geknee::pool::slurp $output] \n]
     list $status [lrange [lsearch -inline -index 0 -exact [section_rows $lines "Multi-stage arcs"] {sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1}] 6 9] \
-        {*}[lmap name {"Centres simulated over all arcs" "Centre decks run over all arcs" "Arcs that needed a second centre deck"
-                       "Arcs that needed a third centre deck" "Centres moved off the overlay" "Arcs whose entries changed after the first search"} {
+        {*}[lmap name {"Centres simulated over all arcs" "Centre rounds over all arcs" "Centre decks run over all arcs"
+                       "Arcs that needed a second centre round" "Arcs that needed a third centre round" "Centres moved off the overlay"
+                       "Arcs whose entries changed after the first search"} {
             value $lines $name
         }]
-} -result {0 {0 0 0 -} 162 7 2 0 2 2}
-# Without mux2i_4 S: centres 209 - 47, decks 10 - 3, moved 4 - 2, and only clkinv_8 and fa_1 A-COUT
-# needed a second deck or changed their entries.
+} -result {0 {0 {0 (0)} 0 -} 162 7 7 2 0 2 2}
+# Without mux2i_4 S: centres 209 - 47, rounds 10 - 3, decks 9 - 2, moved 4 - 2, and only clkinv_8 and
+# fa_1 A-COUT needed a second round or changed their entries.
 
 # Inputs
 
@@ -230,18 +233,21 @@ test first_set-3.2 {each garbled input file fails in one line} -body {
         results.tsv {\tcentres_moved\t} {\tmoved\t}
         results.tsv {\t8x9\t86\t} {\t8x\t86\t}
         results.tsv {\t8x9\t86\t} {\t8x9\teighty\t}
-        results.tsv {\t86\t2\t1\t} {\t86\t4\t1\t}
-        results.tsv {\t86\t2\t1\t} {\t86\t2\tone\t}
+        results.tsv {\t86\t2\t2\t1\t} {\t86\t4\t2\t1\t}
+        results.tsv {\t86\t2\t2\t1\t} {\t86\t2\tone\t1\t}
+        results.tsv {\t86\t2\t2\t1\t} {\t86\t2\t3\t1\t}
+        results.tsv {\t86\t2\t2\t1\t} {\t86\ttwo\t2\t1\t}
         results.tsv {\t3.12\t1} {\t3.12%\t1}
         results.tsv {\t3.12\t1} {\t3.1\t1}
         results.tsv {\t3.12\t1} {\t3.12\tyes}
-        results.tsv {\t12\t1\t0\t2.45\t1} {\t12\t1\t0\t-\t1}
-        results.tsv {\t12\t1\t0\t2.45\t1} {\t12\t0\t0\t2.45\t1}
+        results.tsv {\t12\t1\t1\t0\t2.45\t1} {\t12\t1\t1\t0\t-\t1}
+        results.tsv {\t12\t1\t1\t0\t2.45\t1} {\t12\t0\t0\t0\t2.45\t1}
         decks.tsv {\trun\t25.0} {\tran\t25.0}
         decks.tsv {\t25.0\t} {\t\t}
         decks.tsv {sky130_fd_sc_hd__nand2_1/A-Y\t} {sky130_fd_sc_hd__nand2_1/B-Y\t}
         run.tsv {jobs\t2} {jobs\ttwo}
         run.tsv {hits\t2} {hits 2}
+        run.tsv {state\tcomplete} {state\tdone}
         misses.txt {\t5.41%} {\t5.14%}
         misses.txt {\t5.41%} { 5.41%}
         misses.txt {mux2i_4/S-Y} {mux2i_4/S-X}

@@ -28,7 +28,7 @@ proc geknee::pool::run_each {decks checks args} {
     return $results
 }
 
-test flow-2.1 {an arc that fails to simulate or parse fails the command, stays in the arc list and removes the last library} -body {
+test flow-2.1 {an arc that fails to simulate or parse fails the command, stays in the arc list and leaves the earlier library, which merge refuses to replace} -body {
     puts "flow: clkinv_8 with its arc deck's output emptied, so the FAILED lines below are planted"
     set out [geknee::flow::out_dir ci tt_025C_1v80]
     file mkdir $out
@@ -45,8 +45,9 @@ test flow-2.1 {an arc that fails to simulate or parse fails the command, stays i
         [catch {geknee::check::arcs_files [file join $out arcs.txt] [file join $out cells sky130_fd_sc_hd__clkinv_8.lib]} message] \
         [string match "*A-Y failed to simulate or parse*" $message] \
         [file exists [geknee::flow::library ci tt_025C_1v80]] [file exists [file join $out cells.txt]] \
-        [geknee::cli::main {merge}]
-} -result [list 1 "sky130_fd_sc_hd__clkinv_8/A-Y\tfailed" 0 1 1 0 0 1]
+        [geknee::cli::main {merge}] [dict get [geknee::cli::read_record [file join $out run.tsv]] state] \
+        [string trim [geknee::pool::slurp [geknee::flow::library ci tt_025C_1v80]]]
+} -result [list 1 "sky130_fd_sc_hd__clkinv_8/A-Y\tfailed" 0 1 1 1 0 1 failed "left by an earlier run"]
 
 test flow-2.2 {merge with no cell library fails} -body {
     geknee::cli::main {merge}
@@ -69,6 +70,8 @@ test flow-3.1 {merge takes the cells of the last run's list, and no other per-ce
     geknee::flow::write_lines [file join $out arcs.txt] [list "sky130_fd_sc_hd__xor2_1/A-X/!B\twritten" \
         "sky130_fd_sc_hd__xor2_1/A-X/B\twritten" "sky130_fd_sc_hd__xor2_1/B-X/!A\twritten" \
         "sky130_fd_sc_hd__xor2_1/B-X/A\twritten" "sky130_fd_sc_hd__nand2_1/A-Y\tmiss" "sky130_fd_sc_hd__nand2_1/B-Y\tmiss"]
+    geknee::cli::write_record [file join $out run.tsv] [dict create command "bin/geknee characterise" \
+        commit none tree unknown state complete pid 1]
     set status [geknee::cli::main {merge -profile study}]
     list $status [dict keys [dict get [geknee::liberty::read [geknee::flow::library study tt_025C_1v80]] cells]]
 } -output "*sky130_fd_sc_hd__nand2_1 has no written arc, so it is not merged*merged 1 cell(s)*" \
@@ -156,6 +159,22 @@ test flow-4.3 {overlay points of a first deck are simulated with its candidates,
     list $result [llength $::clash_decks] $slews $loads
 } -result {ok 1 {1e-11 5e-11 1.33352e-11} {5e-16 5e-16 5.9e-16}}
 
+# Run a script and return the lines that the flow said
+proc capture {script} {
+    set ::said {}
+    rename geknee::flow::say geknee::flow::Say
+    proc geknee::flow::say {text} {
+        lappend ::said $text
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename geknee::flow::say {}
+        rename geknee::flow::Say geknee::flow::say
+    }
+    return $::said
+}
+
 # Run the centre phase on one made-up arc, with the simulator replaced by a surface
 set plane_arc [dict create cell sky130_fd_sc_hd__clkinv_8 pin A output Y side {} sense negative_unate \
     when "" key sky130_fd_sc_hd__clkinv_8/A-Y]
@@ -172,12 +191,19 @@ proc surface {points bump} {
     }
     return $samples
 }
-proc centre_run {bump {judge ""}} {
+proc centre_run {bump {judge ""} {seeded 0}} {
     set slews {0.01 0.1 0.5 1}
     set loads {0.001 0.0316228 0.1}
     set samples [surface [geknee::deck::grid $slews $loads] $bump]
     set choice [geknee::optimise::choose $samples $slews $loads 0.1]
     set sets [dict create overlay_slews {0.0133 0.75} overlay_loads {0.0015 0.05}]
+
+    # Simulate the first centres beforehand when asked, as an earlier deck may have
+    if {$seeded} {
+        set found [geknee::optimise::centres [dict get $choice index_1] [dict get $choice index_2] \
+            [dict get $sets overlay_slews] [dict get $sets overlay_loads]]
+        set samples [dict merge $samples [surface [dict get $found points] $bump]]
+    }
     set states [dict create k [dict create arc $::plane_arc sets $sets samples $samples failures {} \
         decks {} slews $slews loads $loads choice $choice first_choice $choice]]
     set ::surface_bump $bump
@@ -195,7 +221,8 @@ proc centre_run {bump {judge ""}} {
         proc geknee::optimise::judge_centres {samples index_1 index_2 centres} $judge
     }
     try {
-        return [dict get [geknee::flow::run_centre_decks $states tt_025C_1v80] k]
+        set ::centre_said [capture {set states [geknee::flow::run_centre_decks $states tt_025C_1v80]}]
+        return [dict get $states k]
     } finally {
         rename geknee::flow::simulate {}
         rename geknee::flow::Simulate geknee::flow::simulate
@@ -207,13 +234,40 @@ proc centre_run {bump {judge ""}} {
 }
 
 # The plane has no critical ramp, so the second search starts from the range ends alone
-test flow-6.1 {a centre that misses the aim is promoted, searched again and judged in a second centre deck} -body {
+test flow-6.1 {a centre that misses the aim is promoted, searched again and judged in a second centre round, and no third round starts} -body {
     set state [centre_run {0.316228 0.01}]
     set centre [dict get $state centre]
-    list [lmap deck [dict get $state decks] {lindex $deck 0}] [dict get $centre decks] [dict get $centre simulated] \
-        [dict get $centre moved] [dict get $centre first misses] [dict get $centre check met] \
-        [dict get $state choice index_1] [dict get $state choice index_2] [dict get $state first_choice index_1]
-} -result {{{centre decks, round 1} {promoted rows and columns, round 1} {centre decks, round 2}} 2 6 0 {{0.316228 0.01}} 1 {0.01 0.316228 1} {0.001 0.01 0.1} {0.01 0.1 1}}
+    list [lmap deck [dict get $state decks] {lindex $deck 0}] [dict get $centre rounds] [dict get $centre decks] \
+        [dict get $centre simulated] [dict get $centre moved] [dict get $centre first misses] [dict get $centre check met] \
+        [dict get $state choice index_1] [dict get $state choice index_2] [dict get $state first_choice index_1] \
+        [lsearch -all -inline $::centre_said "centre decks, round *"]
+} -result {{{centre decks, round 1} {promoted rows and columns, round 1} {centre decks, round 2}} 2 2 6 0 {{0.316228 0.01}} 1 {0.01 0.316228 1} {0.001 0.01 0.1} {0.01 0.1 1} {{centre decks, round 1: 1 arc(s) judged, 1 with a centre that missed the aim; 0 centre(s) of these arcs moved off the overlay so far} {centre decks, round 2: 1 arc(s) judged, 0 with a centre that missed the aim; 0 centre(s) of these arcs moved off the overlay so far}}}
+
+test flow-6.8 {a round whose centres were all simulated before is judged and counted as a round, but not as a deck} -body {
+    set state [centre_run none "" 1]
+    set centre [dict get $state centre]
+    list [dict get $state decks] [dict get $centre rounds] [dict get $centre decks] [dict get $centre simulated] \
+        [dict get $centre check met] [llength [lsearch -all $::centre_said "centre decks, round *"]]
+} -result {{} 1 0 0 1 1}
+
+test flow-6.9 {the limit of centre rounds is a count: an arc that always misses is judged exactly as often as the limit allows} -body {
+    set results {}
+    foreach limit {1 2 3 4} {
+        set geknee::flow::centre_rounds $limit
+        set ::judged 0
+        try {
+            set state [centre_run none {
+                incr ::judged
+                set result [geknee::optimise::Judge $samples $index_1 $index_2 $centres]
+                dict merge $result [dict create met 0 misses [lrange $centres 0 0] worst 1.5 point [lindex $centres 0]]
+            }]
+        } finally {
+            set geknee::flow::centre_rounds 3
+        }
+        lappend results [list $::judged [dict get $state centre rounds] [llength [lsearch -all $::centre_said "centre decks, round *"]]]
+    }
+    set results
+} -result {{1 1 1} {2 2 2} {3 3 3} {4 4 4}}
 
 test flow-6.2 {an arc judged every time runs at most three centre decks, a limit by count, and is a miss naming its worst centre} -body {
     # Every centre deck misses at its first centre, whatever the surface
@@ -225,9 +279,9 @@ test flow-6.2 {an arc judged every time runs at most three centre decks, a limit
     }]
     set centre [dict get $state centre]
     set validation [dict create worst 0.5 point {0.1 0.01} kind cell_rise value 0.1 spice 0.1]
-    list $::judged [dict get $centre decks] [dict get $centre check met] \
+    list $::judged [dict get $centre rounds] [dict get $centre check met] \
         [geknee::flow::verdict $validation [dict get $state choice] [dict get $centre check]] \
-        [string match "6.00% (*) at [join [dict get $centre check point] " ns, "] pF on *, the worst centre of centre deck 3, over the aim*" \
+        [string match "6.00% (*) at [join [dict get $centre check point] " ns, "] pF on *, the worst centre of centre round 3, over the aim*" \
             [geknee::flow::miss_text $validation [dict get $state choice] $centre]]
 } -result {3 3 0 miss 1}
 
@@ -245,8 +299,8 @@ test flow-6.4 {a miss's text starts with its error in percent, whichever reasons
     set over [dict create worst 1.1 point {0.1 0.01} kind cell_fall value 0.105 spice 0.1]
     set under [dict create worst 0.5 point {0.2 0.02} kind rise_transition value 0.1 spice 0.1]
     set check [dict create met 0 worst 1.2 point {0.3 0.03} kind cell_rise value 0.1048 spice 0.1]
-    set centre [dict create decks 2 check $check]
-    set good [dict create decks 1 check [dict create met 1]]
+    set centre [dict create rounds 2 check $check]
+    set good [dict create rounds 1 check [dict create met 1]]
     lmap case [list [list $over 1 $good] [list $under 1 $centre] [list $under 0 $good] [list $over 0 $centre]] {
         lassign $case validation met centre
         regexp -inline {^[0-9.]+%} [geknee::flow::miss_text $validation [dict create met $met] $centre]

@@ -393,6 +393,39 @@ test liberty-7.1 {quoted names, comments and a table-level index_2} -body {
         [dict get $single index_1] [dict get $single values]
 } -result {geknee_dcalc_case A1&!S {0.01 0.3 1.2} {0.003 0.05} {{0.020 0.238} {0.047 0.259} {0.161 0.359}} 0.1 {{0.054 0.139 0.344}}}
 
+# Read the arc of the case whose timing group holds other groups between its tables
+proc other_groups {text} {
+    set file [file join $::work other_groups.lib]
+    spit $file $text
+    set timing [dict get [geknee::liberty::read $file] cells sky130_fd_sc_hd__inv_1 timing]
+    if {[llength $timing] != 1} {
+        error "[llength $timing] arcs, not 1"
+    }
+    set arc [lindex $timing 0]
+    set tables [dict get $arc tables]
+    list [dict get $arc pin] [dict get $arc sense] [lsort [dict keys $tables]] \
+        [lsort -unique [lmap {kind table} $tables {list [dict get $table index_1] [dict get $table index_2]}]] \
+        [lmap kind {cell_rise cell_fall rise_transition fall_transition} {lindex [dict get $tables $kind values] end end}]
+}
+
+set other_groups_text [slurp [file join $root tests cases liberty_other_groups.lib]]
+set other_groups_tables {A negative_unate {cell_fall cell_rise fall_transition rise_transition} {{{0.01 0.3 1.5} {0.0005 0.01 0.05}}} {0.464 0.362 0.458 0.331}}
+
+test liberty-7.2 {receiver capacitance and OCV sigma groups in a timing group are passed over} -body {
+    other_groups $other_groups_text
+} -result $other_groups_tables
+
+test liberty-7.3 {other groups are passed over also when their template is an lu_table_template} -body {
+    other_groups [damage $other_groups_text {ocv_table_template ("sigma_2x2")} {lu_table_template ("sigma_2x2")}]
+} -result $other_groups_tables
+
+test liberty-7.4 {a simple attribute in a timing group with the name of a table kind is refused, naming its line} -body {
+    set text [damage $other_groups_text {timing_type : "combinational" ;} {timing_type : "combinational" ;
+                cell_fall : 0.5 ;}]
+    list [catch {other_groups $text} message] \
+        [string match "liberty: *other_groups.lib:[line_of $text {cell_fall : 0.5}]: cell_fall is an attribute, not a table group" $message]
+} -result {1 1}
+
 # Check that OpenSTA reads the written files cleanly
 foreach {number file count} [list 1 $xor2_file 1 2 $inv_file 1 3 $merged 2] {
     test liberty-8.$number "OpenSTA reads [file tail $file] without a warning or error" -body {

@@ -39,15 +39,18 @@ proc case {name} {
     return [file join $::cases mapping_$name.v]
 }
 
-# Place a library where bin/geknee check mapping looks for it
+# Place a library where bin/geknee check mapping looks for it, with the record of a completed run that merged it
 proc build_with {name library} {
     set build [file join $::scratch $name]
     file delete -force $build
     set folder [file join $build ci lib tt_025C_1v80]
     file mkdir $folder
+    set record "command\tbin/geknee characterise -cells ci\ncommit\tnone\ntree\tclean\nstate\tcomplete\npid\t[pid]\n"
     if {$library ne ""} {
         file copy $library [file join $folder $::library_name]
+        append record "library\t[geknee::pool::digest [geknee::pool::slurp_bytes $library]]\n"
     }
+    spit [file join $folder run.tsv] $record
     return $build
 }
 
@@ -227,9 +230,17 @@ test mapping-4.1 {a missing library cannot run, in one line} -body {
 
 test mapping-4.2 {missing tools cannot run, in one line} -body {
     set build [build_with cli_tools $library]
-    lassign [geknee [file join $scratch nothing] check mapping -build $build] status output errors
-    list $status $output $errors
+    set tools [file join $scratch only_sha256sum]
+    file mkdir $tools
+    file link -symbolic [file join $tools sha256sum] [auto_execok sha256sum]
+    set results {}
+    foreach path [list $tools [file join $scratch nothing]] {
+        lassign [geknee $path check mapping -build $build] status output errors
+        lappend results $status $output [string map [list $build BUILD] $errors]
+    }
+    set results
 } -result {1 {} {geknee: check mapping cannot run: yosys is not on the PATH
+} 1 {} {geknee: check mapping cannot run: sha256sum is not on the PATH, so BUILD/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib cannot be held to the last run's record
 }}
 
 test mapping-4.3 {a garbled library fails} -body {
@@ -263,6 +274,76 @@ test mapping-4.7 {a Yosys that exits with an error fails the check with its ERRO
     lassign [geknee $path check mapping -build $build] status output errors
     list $status [lindex [split $errors \n] 0]
 } -result {1 {geknee check mapping: FAIL: adder4: yosys exited with status 1: ERROR: ABC: execution of command failed: return code 6.}}
+
+# Cells that ABC needs
+
+# Write the made-up library without some cells, with some functions changed
+proc library_without {name cells {functions {}}} {
+    set text [slurp $::library]
+    foreach cell $cells {
+        set start [string first "    cell (\"$cell\")" $text]
+        set end [string first "\n    cell (" $text $start+1]
+        if {$end < 0} {
+            set end [string last "\}" $text]
+        } else {
+            incr end
+        }
+        set text [string replace $text $start $end-1]
+    }
+    return [spit [file join $::scratch $name.lib] [string map $functions $text]]
+}
+
+# Read a library and name what it lacks; returns the status and the message
+proc lacking {library} {
+    list [catch {geknee::mapping::lacking [geknee::liberty::read $library]} message] $message
+}
+
+test mapping-5.1 {bin/geknee check mapping on a library without a buffer cannot run, in one line, before Yosys} -body {
+    set build [build_with cli_no_buffer [library_without no_buffer sky130_fd_sc_hd__buf_1]]
+    lassign [geknee $env(PATH) check mapping -build $build] status output errors
+    list $status $output [string trim [string map [list $build BUILD] $errors]] [llength [split [string trim $errors] \n]] \
+        [file exists [file join $build ci mapping]]
+} -result {1 {} {geknee: check mapping cannot run: BUILD/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib has no buffer, which ABC needs to map onto it} 1 0}
+
+test mapping-5.2 {a library without an inverter, without a two-input gate, or without both a buffer and an inverter cannot run} -body {
+    lmap {name cells} {no_inverter sky130_fd_sc_hd__inv_1 no_gate {sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
+                       no_single {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1}} {
+        set status [catch {geknee::mapping::check_files [library_without $name $cells] [geknee::mapping::designs] \
+            [file join $scratch $name]} message options]
+        list $status [dict get $options -errorcode] [string map [list $scratch SCRATCH] $message] \
+            [file exists [file join $scratch $name]]
+    }
+} -result {{1 {GEKNEE INPUT} {SCRATCH/no_inverter.lib has no inverter, which ABC needs to map onto it} 0} {1 {GEKNEE INPUT} {SCRATCH/no_gate.lib has no two-input AND, NAND, OR or NOR gate, which ABC needs to map onto it} 0} {1 {GEKNEE INPUT} {SCRATCH/no_single.lib has no buffer and no inverter, which ABC needs to map onto it} 0}}
+
+test mapping-5.3 {one two-input gate of either kind is enough, and the whole library lacks nothing} -body {
+    list [lacking [library_without only_nor sky130_fd_sc_hd__nand2_1]] \
+        [lacking [library_without only_nand sky130_fd_sc_hd__nor2_1]] [lacking $library]
+} -result {{0 {}} {0 {}} {0 {}}}
+
+test mapping-5.4 {cells just short of a buffer or a two-input gate do not count} -body {
+    # A buffer of two inputs, an inverter named as a buffer, a two-input XOR and an AND with one input inverted
+    list [lacking [library_without two_input_buffer sky130_fd_sc_hd__buf_1 {{function : "!(A|B)" ;} {function : "A" ;}}]] \
+        [lacking [library_without inverted_buffer {} {{function : "A" ;} {function : "!A" ;}}]] \
+        [lacking [library_without xor_gate sky130_fd_sc_hd__nor2_1 {{function : "!(A&B)" ;} {function : "A^B" ;}}]] \
+        [lacking [library_without and_not sky130_fd_sc_hd__nor2_1 {{function : "!(A&B)" ;} {function : "A&!B" ;}}]]
+} -result {{0 buffer} {0 buffer} {0 {{two-input AND, NAND, OR or NOR gate}}} {0 {{two-input AND, NAND, OR or NOR gate}}}}
+
+test mapping-5.5 {Liberty functions give their truth tables, with each operator and its precedence} -body {
+    lmap {function inputs} {A A (!A) A A' A "!(A&B)" {A B} "(!A) | (!B)" {A B} "(!A&!B)" {A B} "A B" {A B}
+                            "A*B" {A B} "A+B" {A B} "A^B" {A B} "A^B&A" {A B} "A&B^A" {A B} "!A|B'" {A B}
+                            "(A|B)&1" {A B} "A|0" {A B} "A&!B" {B A}} {
+        geknee::mapping::truth $function $inputs
+    }
+} -result {{0 1} {1 0} {1 0} {1 1 1 0} {1 1 1 0} {1 0 0 0} {0 0 0 1} {0 0 0 1} {0 1 1 1} {0 1 1 0} {0 0 1 0} {0 0 1 0} {1 1 1 0} {0 1 1 1} {0 0 1 1} {0 1 0 0}}
+
+test mapping-5.6 {a garbled function fails, and a library with one fails the check} -body {
+    set outcome [lmap function {"!(A|B" "A C" "A B)" "" "A &" "A||B"} {
+        list [catch {geknee::mapping::truth $function {A B}} message] $message
+    }]
+    set garbled [library_without garbled_function {} {{function : "!(A&B)" ;} {function : "!(A&C)" ;}}]
+    set status [catch {geknee::mapping::check_files $garbled [geknee::mapping::designs] [file join $scratch garbled_function]} message options]
+    lappend outcome [list $status [dict get $options -errorcode] $message]
+} -result {{1 {unreadable function '!(A|B': a bracket that is not closed}} {1 {unreadable function 'A C': 'C' is not an input of the cell}} {1 {unreadable function 'A B)': ')' where an operator or the end should be}} {1 {unreadable function '': it ends where an input should be}} {1 {unreadable function 'A &': it ends where an input should be}} {1 {unreadable function 'A||B': '|' where an input should be}} {1 NONE {cell sky130_fd_sc_hd__nand2_1: unreadable function '!(A&C)': 'C' is not an input of the cell}}}
 
 removeDirectory mapping_scratch
 cleanupTests

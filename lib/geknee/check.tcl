@@ -64,12 +64,17 @@ proc geknee::check::library_arcs {library} {
 }
 
 # Unseen points: every written arc within the bound at every overlay point
-proc geknee::check::unseen_files {library overlay_files} {
+#
+# Each written arc of the run's cells has the profile's whole overlay grid in the
+# overlay files, and no other arc has a point there.
+proc geknee::check::unseen_files {library overlay_files arcs_file cells profile} {
+    set side [dict get [geknee::config::profile $profile] overlay]
     set arcs [library_arcs $library]
     if {[dict size $arcs] == 0} {
         error "$library holds no timing arc"
     }
     set points [dict create]
+    set sources [dict create]
     foreach file $overlay_files {
         foreach line [lines $file] {
             set fields [split $line \t]
@@ -82,8 +87,38 @@ proc geknee::check::unseen_files {library overlay_files} {
                     error "$file: unreadable line '$line'"
                 }
             }
-            dict lappend points [lindex $fields 0] $values
+            set key [lindex $fields 0]
+            dict lappend points $key $values
+            dict lappend sources $key $file
         }
+    }
+
+    # Hold the overlay to the run's written arcs
+    set problem [held_to_arcs [dict keys $points] [run_arcs $arcs_file] written $cells \
+        "the overlay of the run's cells" points $arcs_file]
+    if {$problem ne ""} {
+        error $problem
+    }
+
+    # Hold each arc's points to the profile's grid
+    set short {}
+    dict for {key rows} $points {
+        set slews [lsort -unique -real [lmap row $rows {lindex $row 0}]]
+        set loads [lsort -unique -real [lmap row $rows {lindex $row 1}]]
+        set distinct [llength [lsort -unique [lmap row $rows {lrange $row 0 1}]]]
+        if {[llength $rows] != $side * $side || $distinct != [llength $rows]
+                || [llength $slews] != $side || [llength $loads] != $side} {
+            lappend short [format "%s holds %d overlay point(s) of %s (%d apart) on %d slew(s) and %d load(s)" \
+                [lindex [dict get $sources $key] 0] [llength $rows] $key $distinct \
+                [llength $slews] [llength $loads]]
+        }
+    }
+    if {[llength $short]} {
+        set more ""
+        if {[llength $short] > 1} {
+            set more ", and [expr {[llength $short] - 1}] more arc(s) are off the grid"
+        }
+        error "[lindex $short 0], not the [expr {$side * $side}] of the $side by $side grid of profile $profile$more"
     }
 
     set worst -1
@@ -123,9 +158,9 @@ proc geknee::check::unseen_files {library overlay_files} {
         }
     }
     if {[llength $failures]} {
-        error "[llength $failures] overlay value(s) over 5.0% or 2 ps:\n[join [lrange $failures 0 19] \n]"
+        error "[llength $failures] overlay value(s) over [limit_text bound]:\n[join [lrange $failures 0 19] \n]"
     }
-    return "[dict size $arcs] arc(s), $count overlay point(s), worst [geknee::flow::percent $worst]% ($worst_text)"
+    return "[dict size $arcs] arc(s), $count overlay point(s) on $side by $side grids, worst [geknee::flow::percent $worst]% ($worst_text)"
 }
 
 # Read the cells of the last completed run
@@ -147,11 +182,76 @@ proc geknee::check::run_cells {file} {
     return $cells
 }
 
+# Read the run's arc list: the status of each analysed arc, by arc key
+proc geknee::check::run_arcs {file} {
+    set status [dict create]
+    foreach line [lines $file] {
+        set fields [split $line \t]
+        if {[llength $fields] != 2 || [lindex $fields 1] ni {written miss failed}} {
+            error "$file: unreadable line '$line'"
+        }
+        lassign $fields key state
+        if {[dict exists $status $key]} {
+            error "$file names $key twice"
+        }
+        dict set status $key $state
+    }
+    if {[dict size $status] == 0} {
+        error "$file names no arc"
+    }
+    return $status
+}
+
+# Hold the arcs that a file gives figures for to the run's arcs of the wanted statuses
+#
+# keys are the arcs that the file gives, in its order. Returns one line that counts and
+# names the first wanted arc of the run's cells without figures and the first arc with
+# figures that is not wanted, or nothing when they agree.
+proc geknee::check::held_to_arcs {keys status wanted cells where noun arcs_file} {
+    set seen [dict create]
+    foreach key $keys {
+        if {[dict exists $seen $key]} {
+            error "$where holds $key twice"
+        }
+        dict set seen $key 1
+    }
+    set expected [dict create]
+    dict for {key state} $status {
+        if {$state in $wanted && [lindex [split $key /] 0] in $cells} {
+            dict set expected $key 1
+        }
+    }
+    set missing [lmap key [dict keys $expected] {expr {[dict exists $seen $key] ? [continue] : $key}}]
+    set extra [lmap key $keys {expr {[dict exists $expected $key] ? [continue] : $key}}]
+    if {[llength $missing] == 0 && [llength $extra] == 0} {
+        return ""
+    }
+
+    # Count and name the first of each kind
+    set kinds [join [lmap state $wanted {dict get {written written miss missed} $state}] " or "]
+    set parts {}
+    if {[llength $missing]} {
+        lappend parts "no $noun for [llength $missing] of them, the first [lindex $missing 0]"
+    }
+    if {[llength $extra]} {
+        set first [lindex $extra 0]
+        set given [expr {[dict exists $status $first] ? "gives as [dict get $status $first]" : "does not name"}]
+        lappend parts "$noun of [llength $extra] other arc(s), the first $first, which $arcs_file $given"
+    }
+    return "$where holds $noun of [llength $keys] arc(s), while $arcs_file gives [dict size $expected] $kinds arc(s) of the run's cells: [join $parts {, and }]"
+}
+
+# Bound or aim of the flow, as the misses give it
+proc geknee::check::limit_text {which} {
+    return "[set geknee::optimise::${which}_pct]% or [format %g [expr {[set geknee::optimise::${which}_ns] * 1000}]] ps"
+}
+
 # Take the overlay files of the last run's cells only, as the merge takes their libraries
 proc geknee::check::unseen {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    set files [lmap cell [run_cells [file join $out cells.txt]] {file join $out overlay $cell.tsv}]
-    return [unseen_files [geknee::flow::library $profile $corner] $files]
+    set cells [run_cells [file join $out cells.txt]]
+    set files [lmap cell $cells {file join $out overlay $cell.tsv}]
+    return [unseen_files [geknee::flow::library $profile $corner] $files [file join $out arcs.txt] $cells $profile]
 }
 
 # Misses against the list: every miss listed with its error, and no row of a run cell without a miss
@@ -248,8 +348,9 @@ proc geknee::check::misses {profile corner pending} {
 }
 
 # Short bands against the list: every arc whose critical bands stay short, listed with its count
-proc geknee::check::bands_files {results_file cells_file pending_file profile corner} {
+proc geknee::check::bands_files {results_file arcs_file cells_file pending_file profile corner} {
     set cells [run_cells $cells_file]
+    set status [run_arcs $arcs_file]
     lassign [table $results_file] columns rows
     foreach column {key short_bands} {
         if {$column ni $columns} {
@@ -259,6 +360,15 @@ proc geknee::check::bands_files {results_file cells_file pending_file profile co
     if {[llength $rows] == 0} {
         error "$results_file holds no arc"
     }
+
+    # Hold the rows of the run's cells to its written and missed arcs
+    set run_rows [lmap row $rows {expr {[lindex [split [dict get $row key] /] 0] in $cells ? $row : [continue]}}]
+    set problem [held_to_arcs [lmap row $run_rows {dict get $row key}] $status {written miss} $cells \
+        $results_file rows $arcs_file]
+    if {$problem ne ""} {
+        error $problem
+    }
+
     set short [dict create]
     foreach row $rows {
         set value [dict get $row short_bands]
@@ -273,17 +383,18 @@ proc geknee::check::bands_files {results_file cells_file pending_file profile co
     # Compare each row's count, the first word of its reason, as a number
     set others [held_to_list $short $cells $pending_file "bands:$profile:$corner:" {^0*([0-9]+)\M} \
         "count of loads with a short band" " load(s)"]
-    return "[llength $rows] arc(s) of $profile at $corner in a run of [llength $cells] cell(s), [dict size $short] with a short band, each on the list; $others row(s) of other cells left out"
+    return "[llength $run_rows] written or missed arc(s) of $profile at $corner in a run of [llength $cells] cell(s), a row each, [dict size $short] with a short band, each on the list; $others row(s) of other cells left out"
 }
 
 proc geknee::check::bands {profile corner pending} {
     set out [geknee::flow::out_dir $profile $corner]
-    return [bands_files [file join $out results.tsv] [file join $out cells.txt] $pending $profile $corner]
+    return [bands_files [file join $out results.tsv] [file join $out arcs.txt] [file join $out cells.txt] \
+        $pending $profile $corner]
 }
 
 # Centre columns of the results
 namespace eval geknee::check {
-    variable centre_columns {first_entries centres centre_decks centres_moved centre_worst_pct centre_met}
+    variable centre_columns {first_entries centres centre_rounds centre_decks centres_moved centre_worst_pct centre_met}
 }
 
 # Read a whole number of a results field, or fail naming it
@@ -294,9 +405,9 @@ proc geknee::check::whole {file what value} {
     return [scan $value %d]
 }
 
-# Check the centre columns of a results row
+# Check the overlay worst and the centre columns of a results row
 proc geknee::check::centre_fields {file row} {
-    set centre_deck_limit $geknee::flow::centre_rounds
+    set round_limit $geknee::flow::centre_rounds
     set key [dict get $row key]
     set first [dict get $row first_entries]
     if {![regexp {^([0-9]+)x([0-9]+)$} $first -> count_1 count_2] || $count_1 < 2 || $count_2 < 2} {
@@ -305,9 +416,13 @@ proc geknee::check::centre_fields {file row} {
     foreach column {centres centres_moved} {
         whole $file "$column of $key" [dict get $row $column]
     }
+    set rounds [whole $file "centre_rounds of $key" [dict get $row centre_rounds]]
+    if {$rounds > $round_limit} {
+        error "$file: centre_rounds of $key is $rounds, over the limit of $round_limit"
+    }
     set decks [whole $file "centre_decks of $key" [dict get $row centre_decks]]
-    if {$decks > $centre_deck_limit} {
-        error "$file: centre_decks of $key is $decks, over the limit of $centre_deck_limit"
+    if {$decks > $rounds} {
+        error "$file: centre_decks of $key is $decks, more than its $rounds centre round(s)"
     }
     set worst [dict get $row centre_worst_pct]
     if {$worst ne "-" && ![regexp {^[0-9]+\.[0-9]{2}$} $worst]} {
@@ -317,39 +432,64 @@ proc geknee::check::centre_fields {file row} {
     if {$met ni {0 1 -}} {
         error "$file: centre_met of $key is '$met', not 0, 1 or -"
     }
+    set overlay [dict get $row worst_pct]
+    if {![regexp {^[0-9]+\.[0-9]{2}$} $overlay]} {
+        error "$file: worst_pct of $key is '$overlay', not a percentage with two decimals"
+    }
 
-    # A dash stands exactly where no centre deck ran
+    # Put a dash exactly where the arc was never judged at its centres
     foreach column {centre_worst_pct centre_met} {
-        if {($decks == 0) != ([dict get $row $column] eq "-")} {
-            error "$file: $column of $key is '[dict get $row $column]' after $decks centre deck(s)"
+        if {($rounds == 0) != ([dict get $row $column] eq "-")} {
+            error "$file: $column of $key is '[dict get $row $column]' after $rounds centre round(s)"
         }
     }
 }
 
-# Centres: every written arc met the aim at every centre of its last centre deck
+# Verdicts that a row's figures allow under the flow's rule
+#
+# A percentage of two decimals stands for any error within half a hundredth of it, so a
+# row allows each verdict that an error of that range gives. A centre round runs only
+# after a search that met the aim, and a last centre round that met the aim ends the
+# search, so centre_met 1 shows that the search met the aim.
+proc geknee::check::row_verdicts {row} {
+    set met [dict get $row centre_met]
+    set check [expr {$met eq "-" ? "" : [dict create met $met]}]
+    set verdicts {}
+    foreach edge {-0.005 0.005} {
+        set worst [expr {([dict get $row worst_pct] + $edge) / $geknee::optimise::bound_pct}]
+        lappend verdicts [geknee::flow::verdict [dict create worst $worst] [dict create met [expr {$met eq "1"}]] $check]
+    }
+    return [lsort -unique $verdicts]
+}
+
+# Find where centre_met contradicts the worst centre error of its row, or nothing
+#
+# A centre round met the aim when every centre is within it, a share of 1 or less.
+proc geknee::check::met_problem {row} {
+    set met [dict get $row centre_met]
+    set percent [dict get $row centre_worst_pct]
+    if {$met eq "-"} {
+        return ""
+    }
+    set low [expr {($percent - 0.005) / $geknee::optimise::aim_pct}]
+    set high [expr {($percent + 0.005) / $geknee::optimise::aim_pct}]
+    if {$met eq "1" && $low > 1.0} {
+        return "[dict get $row key] gives centre_met 1 beside a worst centre error of $percent%, over the aim of [limit_text aim]"
+    }
+    if {$met eq "0" && $high <= 1.0} {
+        return "[dict get $row key] gives centre_met 0 beside a worst centre error of $percent%, within the aim of [limit_text aim]"
+    }
+    return ""
+}
+
+# Centres: every written arc met the aim at every centre of its last centre round, and
+# every missed arc's figures give a miss
 proc geknee::check::centres_files {results_file arcs_file cells_file} {
     variable centre_columns
     set cells [run_cells $cells_file]
-
-    # Read the status of every analysed arc
-    set status [dict create]
-    foreach line [lines $arcs_file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2 || [lindex $fields 1] ni {written miss failed}} {
-            error "$arcs_file: unreadable line '$line'"
-        }
-        lassign $fields key state
-        if {[dict exists $status $key]} {
-            error "$arcs_file names $key twice"
-        }
-        dict set status $key $state
-    }
-    if {[dict size $status] == 0} {
-        error "$arcs_file names no arc"
-    }
-
+    set status [run_arcs $arcs_file]
     lassign [table $results_file] columns rows
-    foreach column [list key {*}$centre_columns] {
+    foreach column [list key worst_pct {*}$centre_columns] {
         if {$column ni $columns} {
             error "$results_file: the header has no $column column"
         }
@@ -358,19 +498,9 @@ proc geknee::check::centres_files {results_file arcs_file cells_file} {
         error "$results_file holds no arc"
     }
 
-    # Judge the written arcs of the run's cells
-    set aim $geknee::optimise::aim_pct
-    set problems {}
+    # Read every row, and hold the rows of the run's cells to its written and missed arcs
     set seen [dict create]
-    set others 0
-    set judged 0
-    set decks_run 0
-    set second 0
-    set third 0
-    set simulated 0
-    set moved 0
-    set worst -1
-    set worst_key ""
+    set run_rows {}
     foreach row $rows {
         centre_fields $results_file $row
         set key [dict get $row key]
@@ -378,45 +508,69 @@ proc geknee::check::centres_files {results_file arcs_file cells_file} {
             error "$results_file holds $key twice"
         }
         dict set seen $key 1
-        if {[lindex [split $key /] 0] ni $cells} {
-            incr others
+        if {[lindex [split $key /] 0] in $cells} {
+            lappend run_rows $row
+        }
+    }
+    set others [expr {[llength $rows] - [llength $run_rows]}]
+    set problems {}
+    set problem [held_to_arcs [lmap row $run_rows {dict get $row key}] $status {written miss} $cells \
+        $results_file rows $arcs_file]
+    if {$problem ne ""} {
+        lappend problems $problem
+    }
+
+    # Judge each row by its verdict
+    set judged 0
+    set missed 0
+    set rounds_run 0
+    set decks_run 0
+    set second 0
+    set third 0
+    set simulated 0
+    set moved 0
+    set worst -1
+    set worst_key ""
+    foreach row $run_rows {
+        set key [dict get $row key]
+        set state [expr {[dict exists $status $key] ? [dict get $status $key] : ""}]
+        if {$state ni {written miss}} {
             continue
         }
-        if {![dict exists $status $key] || [dict get $status $key] eq "failed"} {
-            lappend problems "$results_file holds $key, which $arcs_file gives as neither written nor missed"
-            continue
-        }
-        if {[dict get $status $key] ne "written"} {
-            continue
-        }
+        set rounds [scan [dict get $row centre_rounds] %d]
         set decks [scan [dict get $row centre_decks] %d]
         set met [dict get $row centre_met]
         set percent [dict get $row centre_worst_pct]
-        if {$decks == 0} {
-            lappend problems "$key was written, but ran no centre deck"
+        set problem [met_problem $row]
+        if {$problem ne ""} {
+            lappend problems $problem
+        }
+        if {$state eq "miss"} {
+            if {"miss" ni [row_verdicts $row]} {
+                lappend problems "$key was missed, but its row gives an overlay worst of [dict get $row worst_pct]%, within the bound of [limit_text bound], and a last centre round that met the aim at every centre ($percent%)"
+            }
+            incr missed
+            continue
+        }
+        if {$rounds == 0} {
+            lappend problems "$key was written, but was never judged at its centres"
             continue
         }
         if {$met ne "1"} {
-            lappend problems "$key was written, but its last centre deck missed the aim at a centre ($percent%)"
-        } elseif {$percent > $aim} {
-            lappend problems "$key gives centre_met 1 beside a worst centre error of $percent%, over the aim of $aim%"
+            lappend problems "$key was written, but its last centre round missed the aim at a centre ($percent%)"
+        } elseif {"written" ni [row_verdicts $row]} {
+            lappend problems "$key was written, but its row gives an overlay worst of [dict get $row worst_pct]%, over the bound of [limit_text bound]"
         }
         incr judged
+        incr rounds_run $rounds
         incr decks_run $decks
-        incr second [expr {$decks >= 2}]
-        incr third [expr {$decks >= 3}]
+        incr second [expr {$rounds >= 2}]
+        incr third [expr {$rounds >= 3}]
         incr simulated [scan [dict get $row centres] %d]
         incr moved [scan [dict get $row centres_moved] %d]
         if {$percent > $worst} {
             set worst $percent
             set worst_key $key
-        }
-    }
-
-    # Find written arcs without a row
-    dict for {key state} $status {
-        if {$state eq "written" && [lindex [split $key /] 0] in $cells && ![dict exists $seen $key]} {
-            lappend problems "$key was written, but $results_file has no row for it"
         }
     }
     if {$judged == 0 && [llength $problems] == 0} {
@@ -425,7 +579,7 @@ proc geknee::check::centres_files {results_file arcs_file cells_file} {
     if {[llength $problems]} {
         error [join $problems \n]
     }
-    return "$judged written arc(s) in a run of [llength $cells] cell(s) met the aim at every centre of their last centre deck, after $decks_run centre deck(s) for them with $second needing a second and $third a third, $simulated centre(s) simulated and $moved moved off the overlay, worst $worst% ($worst_key); $others row(s) of other cells left out"
+    return "$judged written arc(s) in a run of [llength $cells] cell(s) met the aim at every centre of their last centre round, after $rounds_run centre round(s) for them, which ran $decks_run centre deck(s), with $second needing a second round and $third a third, $simulated centre(s) simulated and $moved moved off the overlay, worst $worst% ($worst_key); $missed missed arc(s) with figures that give a miss; $others row(s) of other cells left out"
 }
 
 proc geknee::check::centres {profile corner pending} {
@@ -438,17 +592,11 @@ proc geknee::check::arcs_files {arcs_file library} {
     set written {}
     set missed 0
     set problems {}
-    foreach line [lines $arcs_file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2} {
-            error "$arcs_file: unreadable line '$line'"
-        }
-        lassign $fields key status
+    dict for {key status} [run_arcs $arcs_file] {
         switch -- $status {
             written { lappend written $key }
             miss { incr missed }
             failed { lappend problems "$key failed to simulate or parse" }
-            default { error "$arcs_file: unknown status '$status' for $key" }
         }
     }
     if {[catch {dict keys [library_arcs $library]} present]} {

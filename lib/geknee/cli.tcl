@@ -5,13 +5,36 @@ namespace eval geknee::cli {
 
     # Profiles that characterise and merge refuse until they are built
     variable unbuilt {study}
+
+    # Make's variables for the options that it passes
+    variable make_names {-corner CORNER -profile PROFILE -cells CELLS -j JOBS}
+
+    # Fields of a run's record, in order, with the form of each value
+    variable record_forms {
+        command {^\S.*$}
+        date {^[0-9]{4}-[0-9]{2}-[0-9]{2} [0-9]{2}:[0-9]{2} UTC$}
+        commit {^\S.*$}
+        tree {^\S.*$}
+        state {^(running|complete|failed)$}
+        pid {^[1-9][0-9]{0,9}$}
+        jobs {^[1-9][0-9]{0,9}$}
+        cores {^[1-9][0-9]{0,9}$}
+        wall_s {^[0-9]+(\.[0-9]+)?$}
+        runs {^[0-9]{1,12}$}
+        hits {^[0-9]{1,12}$}
+        library {^[0-9a-f]{64}$}
+        merged_arcs {^[0-9]{1,12}$}
+    }
+
+    # Lock file that this process holds
+    variable locked ""
 }
 
 # Usage of the command line
 proc geknee::cli::usage {} {
     return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-j N? ?-build DIR?
        geknee merge ?-corner NAME? ?-profile NAME? ?-build DIR?
-       geknee check arcs|bands|gates|mapping|misses|paths|unseen ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
+       geknee check [join [checks] |] ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
        geknee kit-median ?-corner NAME? ?-profile NAME? ?-report FILE? ?-build DIR?
        geknee help"
 }
@@ -63,19 +86,28 @@ proc geknee::cli::read_options {command arguments allowed settings} {
         }
         set value [lindex $arguments $index+1]
         if {$index + 1 >= $count || $value eq "" || $value in $allowed} {
-            refuse "option $name of $command needs a value; run geknee help for the usage"
+            refuse "[setting $name] of $command needs a value; run geknee help for the usage"
         }
         dict set settings $name $value
     }
     return $settings
 }
 
+# Name an option with the make variable that passes it
+proc geknee::cli::setting {option} {
+    variable make_names
+    if {[dict exists $make_names $option]} {
+        return "[dict get $make_names $option] (option $option)"
+    }
+    return "option $option"
+}
+
 # Check a corner or profile name against the configuration
-proc geknee::cli::known {setting table name} {
+proc geknee::cli::known {option table name} {
     geknee::config::load
     set names [dict keys [set geknee::config::$table]]
     if {$name ni $names} {
-        refuse "$setting must be one of [join $names {, }], not '$name'"
+        refuse "[setting $option] must be one of [join $names {, }], not '$name'"
     }
 }
 
@@ -92,9 +124,9 @@ proc geknee::cli::resolve_cells {names} {
             set source "cell list $name"
         } elseif {[string match sky130_fd_sc_hd__?* $name]} {
             set found [list $name]
-            set source CELLS
+            set source [setting -cells]
         } else {
-            refuse "CELLS must be a cell list ([join $lists {, }]) or a full cell name such as sky130_fd_sc_hd__inv_1, not '$name'"
+            refuse "[setting -cells] must be a cell list ([join $lists {, }]) or a full cell name such as sky130_fd_sc_hd__inv_1, not '$name'"
         }
         foreach cell $found {
             if {$cell in $cells} {
@@ -105,15 +137,15 @@ proc geknee::cli::resolve_cells {names} {
         }
     }
     if {[llength $cells] == 0} {
-        refuse "CELLS names no cell"
+        refuse "[setting -cells] names no cell"
     }
 
     # Look each cell up in the kit before anything runs
     geknee::kit::open
     foreach cell $cells {
         if {[catch {geknee::kit::subckt $cell} message]} {
-            if {[dict get $sources $cell] eq "CELLS"} {
-                refuse "CELLS must be a cell list ([join $lists {, }]) or a cell of the kit, not '$cell' ($message)"
+            if {[dict get $sources $cell] eq [setting -cells]} {
+                refuse "[setting -cells] must be a cell list ([join $lists {, }]) or a cell of the kit, not '$cell' ($message)"
             }
             refuse "[dict get $sources $cell] names $cell, which the kit cannot give ($message)"
         }
@@ -165,7 +197,7 @@ proc geknee::cli::provenance {root {build ""}} {
 
 # Refusal of a profile that is not built yet
 proc geknee::cli::unbuilt_text {profile} {
-    return "PROFILE $profile is not built yet (it stands on signoff/pending), so only ci can be characterised and merged"
+    return "[setting -profile] $profile is not built yet (it stands on signoff/pending), so only ci can be characterised and merged"
 }
 
 # Cores that this process may use, which honours an affinity mask such as taskset's
@@ -201,27 +233,142 @@ proc geknee::cli::cell_count {library} {
 }
 
 # Read the record of a run, a name and a value a line, into a dict
+#
+# Every name has its form, so a damaged record is refused rather than repeated back.
 proc geknee::cli::read_record {file} {
+    variable record_forms
     set run [dict create]
     foreach line [geknee::check::lines $file] {
         set fields [split $line \t]
-        if {[llength $fields] != 2} {
+        lassign $fields name value
+        if {[llength $fields] != 2 || ![dict exists $record_forms $name]} {
             error "$file: unreadable line '$line'"
         }
-        dict set run {*}$fields
+        if {[dict exists $run $name]} {
+            error "$file: $name is given twice"
+        }
+        if {![regexp -- [dict get $record_forms $name] $value]} {
+            error "$file: $name is '$value', which is not what a run records there"
+        }
+        dict set run $name $value
+    }
+    foreach name {command commit tree state pid} {
+        if {![dict exists $run $name]} {
+            error "$file has no $name line"
+        }
     }
     return $run
+}
+
+# Write the record of a run in the order of its fields
+proc geknee::cli::write_record {file run} {
+    variable record_forms
+    set lines {}
+    foreach name [dict keys $record_forms] {
+        if {[dict exists $run $name]} {
+            lappend lines "$name\t[dict get $run $name]"
+        }
+    }
+    write_lines $file $lines
+}
+
+# Read the last run's record and refuse unless the run completed
+proc geknee::cli::last_run {out action} {
+    set file [file join $out run.tsv]
+    if {![file exists $file]} {
+        refuse "$action: no run is recorded in [shown $out] ([file tail $file] is missing); run geknee characterise first"
+    }
+    if {[catch {read_record $file} run]} {
+        refuse "$action: the record of the last run is damaged ([shown $run]); run geknee characterise again"
+    }
+    set pid [dict get $run pid]
+    switch -- [dict get $run state] {
+        complete {
+            return $run
+        }
+        failed {
+            refuse "$action: the last run in [shown $out] failed, so its results are incomplete; run geknee characterise again"
+        }
+        running {
+            if {[geknee::pool::running $pid] && $pid != [pid]} {
+                refuse "$action: the last run in [shown $out] is still going (pid $pid); wait for it to end"
+            }
+            refuse "$action: the last run in [shown $out] (pid $pid) stopped before it ended, so its results are incomplete; run geknee characterise again"
+        }
+    }
+}
+
+# Refuse a library that the last run's record does not name
+proc geknee::cli::held_library {run library action} {
+    if {![dict exists $run library]} {
+        refuse "$action: [shown $library] is not the last run's, which geknee merge has not merged yet"
+    }
+    if {[auto_execok sha256sum] eq ""} {
+        refuse "$action: sha256sum is not on the PATH, so [shown $library] cannot be held to the last run's record"
+    }
+    set hash [geknee::pool::digest [geknee::pool::slurp_bytes $library]]
+    if {$hash ne [dict get $run library]} {
+        refuse "$action: [shown $library] is not the library that the last run merged (SHA-256 [string range $hash 0 11], recorded [string range [dict get $run library] 0 11])"
+    }
+}
+
+# Take the lock of the build folder, or refuse while another run holds it
+#
+# A lock left by a stopped run names a process that no longer runs, and is taken over.
+proc geknee::cli::lock {command} {
+    variable locked
+    set root [build_root]
+    set file [file join $root lock]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $file {WRONLY CREAT EXCL}} channel]} {
+            puts $channel "pid\t[pid]\ncommand\t$command\nstarted\t[now]"
+            close $channel
+            set locked $file
+            return
+        }
+        if {![file exists $file]} {
+            refuse "cannot take the lock of [shown $root] ([lindex [split $channel \n] 0])"
+        }
+        set holder [dict create]
+        foreach line [split [geknee::pool::slurp $file] \n] {
+            if {[regexp {^(pid|command|started)\t(.+)$} $line -> name value]} {
+                dict set holder $name $value
+            }
+        }
+        if {![dict exists $holder pid] || ![string is integer -strict [dict get $holder pid]]} {
+            refuse "the lock [shown $file] is unreadable; remove it if no run uses [shown $root]"
+        }
+        set pid [dict get $holder pid]
+        if {[geknee::pool::running $pid]} {
+            set started [expr {[dict exists $holder started] ? ", started [dict get $holder started]" : ""}]
+            set holding [expr {[dict exists $holder command] ? " ([dict get $holder command])" : ""}]
+            refuse "[shown $root] is in use by the run of pid $pid$started$holding; wait for it to end or give this run another -build folder"
+        }
+        say "took over the lock of [shown $root] from pid $pid, whose process no longer runs"
+        file delete $file
+    }
+    refuse "cannot take the lock of [shown $root]"
+}
+
+# Release the lock that this process holds
+proc geknee::cli::unlock {} {
+    variable locked
+    if {$locked ne ""} {
+        file delete $locked
+        set locked ""
+    }
+}
+
+# Date and time of day, in UTC
+proc geknee::cli::now {} {
+    return "[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
 }
 
 # Count the arcs of a run by status
 proc geknee::cli::arc_counts {file} {
     set counts [dict create written 0 miss 0 failed 0]
-    foreach line [geknee::check::lines $file] {
-        set fields [split $line \t]
-        if {[llength $fields] != 2 || ![dict exists $counts [lindex $fields 1]]} {
-            error "$file: unreadable line '$line'"
-        }
-        dict incr counts [lindex $fields 1]
+    foreach status [dict values [geknee::check::run_arcs $file]] {
+        dict incr counts $status
     }
     return $counts
 }
@@ -235,11 +382,15 @@ proc geknee::cli::arc_text {counts} {
 proc geknee::cli::main {arguments} {
     upvar ::geknee::flow::build build
     set saved [list $build $geknee::pool::cache $geknee::pool::rundir]
-    if {[catch {run_command $arguments} status options]} {
-        complain $status $options
+    try {
+        set status [run_command $arguments]
+    } on error {message options} {
+        complain $message $options
         set status 1
+    } finally {
+        unlock
+        lassign $saved build geknee::pool::cache geknee::pool::rundir
     }
-    lassign $saved build geknee::pool::cache geknee::pool::rundir
     return $status
 }
 
@@ -266,7 +417,7 @@ proc geknee::cli::run_command {arguments} {
         }
         check {
             set allowed {-corner -profile -pending -build}
-            set checks {arcs bands centres gates mapping misses paths unseen}
+            set checks [checks]
             set arguments [lassign $arguments which]
             if {$which eq ""} {
                 refuse "check needs a name ([join $checks {, }])"
@@ -285,13 +436,14 @@ proc geknee::cli::run_command {arguments} {
         -pending [geknee::path signoff pending] -report "" -build ""]
     set settings [read_options $name $arguments $allowed $defaults]
     set jobs [dict get $settings -j]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        refuse "JOBS must be a whole number of 1 or more, not '$jobs'"
+    if {![regexp {^0*([0-9]+)$} $jobs -> count] || $count < 1} {
+        refuse "[setting -j] must be a whole number of 1 or more, not '$jobs'"
     }
+    set jobs $count
     set corner [dict get $settings -corner]
     set profile [dict get $settings -profile]
-    known CORNER corners $corner
-    known PROFILE profiles $profile
+    known -corner corners $corner
+    known -profile profiles $profile
     if {[dict get $settings -build] ne ""} {
         set build [file normalize [dict get $settings -build]]
         geknee::pool::configure -cache [file join $build cache] -rundir [file join $build run]
@@ -302,10 +454,10 @@ proc geknee::cli::run_command {arguments} {
             return [run_characterise $arguments [dict get $settings -cells] $corner $profile $jobs]
         }
         merge {
-            return [run_merge $corner $profile]
+            return [run_merge $arguments $corner $profile]
         }
         kit-median {
-            return [run_kit_median $corner $profile [dict get $settings -report]]
+            return [run_kit_median $corner $profile [dict get $settings -report] [dict get $settings -build]]
         }
         check {
             return [run_check $which $corner $profile [dict get $settings -pending]]
@@ -315,10 +467,20 @@ proc geknee::cli::run_command {arguments} {
 
 # Print the kit median of sign-off's report of the merged library
 #
-# Sign-off judges the figure against its bound, so this only prints it.
-proc geknee::cli::run_kit_median {corner profile report} {
+# Sign-off judges the figure against its bound, so this only prints it. Its
+# configurations read the library of the project's own build folder, so a report
+# of a library in another build folder must be named with -report.
+proc geknee::cli::run_kit_median {corner profile report build} {
     if {$report eq ""} {
+        if {$build ne "" && [file normalize $build] ne [geknee::path build]} {
+            refuse "kit-median reads sign-off's report of the library in [shown [geknee::path build]], not of [shown [file normalize $build]]; give that library's report with -report FILE"
+        }
         set report [geknee::check::signoff_report $corner]
+        set name [file tail [file dirname $report]]
+        if {![file exists [geknee::path signoff $name.toml]]} {
+            set configured [lmap file [lsort [glob -nocomplain -directory [geknee::path signoff] *.toml]] {file rootname [file tail $file]}]
+            refuse "kit-median: corner $corner has no sign-off configuration (signoff/$name.toml is missing; there is [join $configured {, }])"
+        }
     }
     set figure kit_median_error_tt_plain_pct
     if {[catch {geknee::check::signoff_figure $report [library $profile $corner] $figure} value options]} {
@@ -333,6 +495,9 @@ proc geknee::cli::run_kit_median {corner profile report} {
 }
 
 # Characterise, record the run and print its last line
+#
+# The library in place is left alone: merge replaces it, and until then the
+# record names no library, so the own checks refuse the earlier one.
 proc geknee::cli::run_characterise {arguments names corner profile jobs} {
     variable unbuilt
     if {$profile in $unbuilt} {
@@ -343,6 +508,11 @@ proc geknee::cli::run_characterise {arguments names corner profile jobs} {
         refuse "ngspice is not on the PATH"
     }
     set cores [cores]
+    if {$jobs > $cores} {
+        refuse "[setting -j] must be at most the $cores core(s) that this process may use, not $jobs, since each worker runs one ngspice on one thread"
+    }
+    file mkdir [build_root]
+    lock "bin/geknee characterise [join $arguments]"
     geknee::pool::configure -jobs $jobs
     set start [clock milliseconds]
     set origin [provenance [geknee::path] [build_root]]
@@ -351,101 +521,180 @@ proc geknee::cli::run_characterise {arguments names corner profile jobs} {
         say "removed the run folder [shown $folder], whose process no longer runs"
     }
 
-    # Drop the last run's library and cell list, so a failed run leaves neither in place
+    # Record the run as going, and drop the cell list of the last completed run
     set out [out_dir $profile $corner]
     set library [library $profile $corner]
-    set before [cell_count $library]
-    file delete $library [file join $out cells.txt]
+    set record [file join $out run.tsv]
+    set run [dict create command "bin/geknee characterise [join $arguments]" date [now] \
+        commit [dict get $origin commit] tree [dict get $origin tree] jobs $jobs cores $cores \
+        pid [pid] state running]
+    file mkdir $out
+    file delete [file join $out cells.txt]
+    write_record $record $run
 
     say "steps: truth tables, first decks, band decks ($geknee::flow::band_rounds rounds), index search, follow-up decks, centre decks (at most $geknee::flow::centre_rounds rounds, each with promoted rows and columns and a new search), validation on the overlay, pin capacitance"
     say "a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends"
-    characterise $cells $corner $profile
+    try {
+        characterise $cells $corner $profile
+    } on error {message options} {
+        dict set run state failed
+        write_record $record $run
+        if {[file exists $library]} {
+            set lines [split $message \n]
+            lset lines 0 "[lindex $lines 0]; the library of an earlier run stays at [shown $library], and the own checks refuse it"
+            set message [join $lines \n]
+        }
+        return -options $options $message
+    }
     set stats [geknee::pool::stats]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
-    write_lines [file join $out run.tsv] [list \
-        "command\tbin/geknee characterise [join $arguments]" \
-        "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" \
-        "commit\t[dict get $origin commit]" "tree\t[dict get $origin tree]" \
-        "wall_s\t$wall" "jobs\t$jobs" "cores\t$cores" \
-        "runs\t[dict get $stats runs]" "hits\t[dict get $stats hits]" "library_cells_before\t$before"]
     set counts [arc_counts [file join $out arcs.txt]]
+    dict set run wall_s $wall
+    dict set run runs [dict get $stats runs]
+    dict set run hits [dict get $stats hits]
     if {[dict get $counts failed]} {
-        puts stderr "geknee: [dict get $counts failed] arc(s) failed to simulate or parse, so no library was written ([dict get $counts written] written, [dict get $counts miss] missed)"
+        dict set run state failed
+        write_record $record $run
+        set kept [expr {[file exists $library] ? "; the library of an earlier run stays at [shown $library], and the own checks refuse it" : ""}]
+        puts stderr "geknee: [dict get $counts failed] arc(s) failed to simulate or parse, so no library can be merged ([dict get $counts written] written, [dict get $counts miss] missed)$kept"
         return 1
     }
     write_lines [file join $out cells.txt] $cells
+    dict set run state complete
+    write_record $record $run
     say "[arc_text $counts]; geknee merge writes the library [shown $library]"
     return 0
 }
 
 # Merge the cells of the last completed run into the corner's library
-proc geknee::cli::run_merge {corner profile} {
+#
+# The library is written under a temporary name and takes the library's name only
+# once it holds every written arc of the run, so a merge that fails leaves the
+# earlier library in place.
+proc geknee::cli::run_merge {arguments corner profile} {
     variable unbuilt
     set out [out_dir $profile $corner]
     set list [file join $out cells.txt]
-    if {![file exists $list]} {
-        if {$profile in $unbuilt} {
-            refuse [unbuilt_text $profile]
-        }
-        refuse "no completed characterisation in [shown $out] ([file tail $list] is missing); run geknee characterise first"
+    set record [file join $out run.tsv]
+    if {$profile in $unbuilt && ![file exists $record]} {
+        refuse [unbuilt_text $profile]
     }
-    set counts [arc_counts [file join $out arcs.txt]]
+    if {[file isdirectory [build_root]]} {
+        lock "bin/geknee merge [join $arguments]"
+    }
+    set run [last_run $out "merge cannot run"]
+    if {![file exists $list]} {
+        refuse "merge cannot run: the last run in [shown $out] has no cell list ([file tail $list] is missing); run geknee characterise again"
+    }
 
-    # Take the cells of the last run only, leaving out any other per-cell file
-    set files {}
-    foreach cell [geknee::check::run_cells $list] {
-        set file [file join $out cells $cell.lib]
-        if {[file exists $file]} {
-            lappend files $file
-        } else {
-            say "$cell has no written arc, so it is not merged"
+    # Hold the cell list to the arcs of the run
+    set arcs_file [file join $out arcs.txt]
+    set arcs [geknee::check::run_arcs $arcs_file]
+    set cells [geknee::check::run_cells $list]
+    set written [dict create]
+    set listed [dict create]
+    dict for {key status} $arcs {
+        set cell [lindex [split $key /] 0]
+        dict incr listed $cell
+        if {$status eq "written"} {
+            dict lappend written $cell $key
         }
+    }
+    foreach cell [dict keys $listed] {
+        if {$cell ni $cells} {
+            refuse "merge cannot run: [shown $list] leaves out $cell, of which [file tail $arcs_file] lists [dict get $listed $cell] arc(s)"
+        }
+    }
+    foreach cell $cells {
+        if {![dict exists $listed $cell]} {
+            refuse "merge cannot run: [shown $list] names $cell, of which [file tail $arcs_file] lists no arc"
+        }
+    }
+
+    # Take the per-cell library of each cell with a written arc
+    set files {}
+    foreach cell $cells {
+        if {![dict exists $written $cell]} {
+            say "$cell has no written arc, so it is not merged"
+            continue
+        }
+        set file [file join $out cells $cell.lib]
+        if {![file exists $file]} {
+            refuse "merge cannot run: [shown $file] is missing, while [file tail $arcs_file] lists [llength [dict get $written $cell]] written arc(s) of $cell"
+        }
+        lappend files $file
     }
     if {[llength $files] == 0} {
-        refuse "no cell of [shown $list] has a written arc"
+        refuse "merge cannot run: no cell of [shown $list] has a written arc"
     }
 
-    # Take the size of the library before the run from its record, else from the library in place
+    # Merge under a temporary name and hold the result to the written arcs
     set target [library $profile $corner]
     set before [cell_count $target]
-    set record [file join $out run.tsv]
-    if {[file exists $record]} {
-        set run [read_record $record]
-        if {[dict exists $run library_cells_before]} {
-            set before [dict get $run library_cells_before]
+    set temporary $target.[pid].new
+    set wanted [concat {*}[dict values $written]]
+    try {
+        geknee::liberty::merge $temporary $files \
+            "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
+        set merged [dict keys [geknee::check::library_arcs $temporary]]
+        set missing [lmap key $wanted {expr {$key in $merged ? [continue] : $key}}]
+        set extra [lmap key $merged {expr {$key in $wanted ? [continue] : $key}}]
+        if {[llength $missing]} {
+            refuse "merge failed: the merged library lacks [llength $missing] of the [llength $wanted] written arc(s) of the run, the first [lindex $missing 0]"
         }
+        if {[llength $extra]} {
+            refuse "merge failed: the merged library holds [llength $extra] arc(s) that the run did not write, the first [lindex $extra 0]"
+        }
+    } on error {message options} {
+        file delete $temporary
+        if {[file exists $target]} {
+            append message "; the earlier library stays at [shown $target]"
+        }
+        return -options $options $message
     }
-    geknee::liberty::merge $target $files \
-        "Geknee: bin/geknee merge -corner $corner -profile $profile, [llength $files] cell(s)"
+    file rename -force $temporary $target
+    dict set run library [geknee::pool::digest [geknee::pool::slurp_bytes $target]]
+    dict set run merged_arcs [llength $merged]
+    write_record $record $run
+
     if {$before eq "none"} {
-        set was "there was no library before this run, and it holds"
+        set was "there was no library before, and it holds"
     } else {
-        set was "the library held $before cell(s) before this run and holds"
+        set was "the library held $before cell(s) before and holds"
     }
-    say "merged [llength $files] cell(s); $was [cell_count $target] now"
-    say "[arc_text $counts]; library [shown $target]"
+    say "merged [llength $files] cell(s) and [llength $merged] arc(s); $was [cell_count $target] now"
+    say "[arc_text [arc_counts $arcs_file]]; library [shown $target]"
     return 0
+}
+
+# Names of the own checks
+proc geknee::cli::checks {} {
+    return {arcs bands centres gates mapping misses paths unseen}
 }
 
 # Run one own check
 #
 # A check's own error is its verdict and is printed whole, since its lines list the
-# failures. An input that is missing before it starts, or an error of Tcl or the
+# failures. An input that is missing before it starts, a record of a run that did
+# not complete, a library that the record does not name, or an error of Tcl or the
 # system inside it, means that it could not run, which is one line like any other error.
 proc geknee::cli::run_check {which corner profile pending} {
     set out [out_dir $profile $corner]
     set library [library $profile $corner]
     set inputs [dict get {
-        arcs {arcs.txt}
-        bands {results.tsv cells.txt pending}
+        arcs {arcs.txt library}
+        bands {results.tsv arcs.txt cells.txt pending}
         centres {results.tsv arcs.txt cells.txt}
         gates {pending}
         mapping {library}
         misses {misses.txt cells.txt pending}
         paths {library pending}
-        unseen {cells.txt library}
+        unseen {cells.txt arcs.txt library}
     } $which]
+    if {$which ne "gates" && [file exists [file join $out run.tsv]]} {
+        last_run $out "check $which cannot run"
+    }
     foreach input $inputs {
         set file [switch -- $input {
             pending { set pending }
@@ -454,6 +703,14 @@ proc geknee::cli::run_check {which corner profile pending} {
         }]
         if {![file isfile $file]} {
             refuse "check $which cannot run: [shown $file] is missing"
+        }
+    }
+
+    # Hold the inputs to the last completed run and its merged library
+    if {$which ne "gates"} {
+        set run [last_run $out "check $which cannot run"]
+        if {"library" in $inputs} {
+            held_library $run $library "check $which cannot run"
         }
     }
     if {$which eq "paths"} {

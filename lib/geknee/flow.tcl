@@ -264,16 +264,18 @@ proc geknee::flow::unsimulated {state points} {
     }]
 }
 
-# Check each chosen index at the centres of its cells, in at most centre_rounds decks an arc
+# Check each chosen index at the centres of its cells, in at most centre_rounds rounds an arc
 #
-# An arc whose search met the aim gets a centre deck. When a centre misses the
-# aim, its slew and load join the candidate axes, the new rows and columns are
-# simulated, and the search runs again from the start on the larger grid.
+# An arc whose search met the aim is judged at its centres, and a centre deck
+# simulates those that no deck has simulated yet; a round whose centres were all
+# simulated before runs no deck. When a centre misses the aim, its slew and load
+# join the candidate axes, the new rows and columns are simulated, and the search
+# runs again from the start on the larger grid.
 proc geknee::flow::run_centre_decks {states corner} {
     variable centre_rounds
     set open {}
     foreach key [dict keys $states] {
-        dict set states $key centre [dict create decks 0 simulated 0 moved 0 check {} first {}]
+        dict set states $key centre [dict create rounds 0 decks 0 simulated 0 moved 0 check {} first {}]
         if {[llength [dict get $states $key failures]] == 0 && [dict get $states $key choice met]} {
             lappend open $key
         }
@@ -291,16 +293,17 @@ proc geknee::flow::run_centre_decks {states corner} {
             set points [dict get $found points]
             set new [unsimulated $state $points]
             set centre [dict get $state centre]
-            dict set centre decks $round
+            dict set centre rounds $round
             dict set centre points $points
             dict incr centre simulated [llength $new]
             dict incr centre moved [llength [lmap point $new {
                 expr {$point in [dict get $found moved_points] ? 1 : [continue]}
             }]]
-            dict set states $key centre $centre
             if {[llength $new]} {
+                dict incr centre decks
                 lappend jobs [list $key $new]
             }
+            dict set states $key centre $centre
         }
         simulate states $corner $jobs "centre decks, round $round"
 
@@ -355,7 +358,7 @@ proc geknee::flow::run_centre_decks {states corner} {
 }
 
 # Decide whether an arc is written: its overlay within the bound, its search met
-# the aim, and every centre of its last centre deck met the aim
+# the aim, and every centre of its last centre round met the aim
 proc geknee::flow::verdict {validation choice check} {
     if {[dict get $validation worst] <= 1.0 && [dict get $choice met]
             && $check ne "" && [dict get $check met]} {
@@ -446,7 +449,7 @@ proc geknee::flow::miss_text {validation choice centre} {
         lappend parts "[worst_text $validation] on the overlay, over the bound of $geknee::optimise::bound_pct% or [expr {$geknee::optimise::bound_ns * 1000}] ps"
     }
     if {$check ne "" && ![dict get $check met]} {
-        lappend parts "[worst_text $check aim_percent], the worst centre of centre deck [dict get $centre decks], over the aim of $geknee::optimise::aim_pct% or [expr {$geknee::optimise::aim_ns * 1000}] ps"
+        lappend parts "[worst_text $check aim_percent], the worst centre of centre round [dict get $centre rounds], over the aim of $geknee::optimise::aim_pct% or [expr {$geknee::optimise::aim_ns * 1000}] ps"
     }
     if {![dict get $choice met]} {
         if {!$over} {
@@ -476,7 +479,7 @@ proc geknee::flow::narrowest_short {critical coverage} {
 proc geknee::flow::write_results {out infos states header corner profile} {
     set misses {}
     set arcs_lines {}
-    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads short_band_efolds first_entries centres centre_decks centres_moved centre_worst_pct centre_met first_centre_pct} \t]]
+    set result_lines [list [join {key template stage entries worst_pct median_pct shipped_worst_pct shipped_median_pct region_ns short_bands knee_loads short_band_efolds first_entries centres centre_rounds centre_decks centres_moved centre_worst_pct centre_met first_centre_pct} \t]]
     foreach cell [dict keys $infos] {
         set info [dict get $infos $cell]
         set written {}
@@ -506,7 +509,7 @@ proc geknee::flow::write_results {out infos states header corner profile} {
                 [expr {[dict get $state critical region] eq "" ? "none" : [join [dict get $state critical region] -]}] \
                 [llength [dict get $state coverage short]] [llength [dict get $state coverage knees]] \
                 [narrowest_short [dict get $state critical] [dict get $state coverage]] \
-                [entries [dict get $state first_choice]] [dict get $centre simulated] [dict get $centre decks] \
+                [entries [dict get $state first_choice]] [dict get $centre simulated] [dict get $centre rounds] [dict get $centre decks] \
                 [dict get $centre moved] [figure $check worst aim_percent] \
                 [figure $check met] \
                 [figure [dict get $centre first] worst aim_percent]] \t]

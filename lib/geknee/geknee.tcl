@@ -39,7 +39,9 @@ proc geknee::run_sta {script} {
     if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} {
-            error "sta exited with status [lindex $code 2] on $script: [lindex [split [string trim $output] \n] end]"
+            # Take sta's own last line, not the line that Tcl adds after it
+            set lines [split [string trim [regsub {\s*child process exited abnormally$} $output ""]] \n]
+            error "sta exited with status [lindex $code 2] on $script: [lindex $lines end]"
         }
         error "sta could not run on $script: $output"
     }

@@ -215,6 +215,9 @@ proc geknee::liberty::Timing {file templates output group} {
     }
     foreach table [dict get $group body] {
         set kind [dict get $table name]
+        if {$kind in $table_kinds && [dict get $table type] ne "group"} {
+            error "liberty: $file:[dict get $table line]: $kind is an attribute, not a table group"
+        }
         if {$kind ni $table_kinds || [dict get $table type] ne "group"} {
             continue
         }

@@ -13,6 +13,17 @@ namespace eval geknee::mapping {
         {Printing statistics} {^[0-9.]+ Printing statistics}
         {End of script} {^End of script\.}
     }
+
+    # Cells that ABC needs to map, by their count of inputs and the truth tables that serve
+    #
+    # A truth table gives the output for each input pattern in counting order, with the
+    # first input as the high bit. ABC finds these cells by their functions, and without
+    # one of them it stops inside its mapper with an assertion or a crash.
+    variable needs {
+        buffer {1 {{0 1}}}
+        inverter {1 {{1 0}}}
+        {two-input AND, NAND, OR or NOR gate} {2 {{0 0 0 1} {1 1 1 0} {0 1 1 1} {1 0 0 0}}}
+    }
 }
 
 # Designs of the check, one top module a file
@@ -23,6 +34,141 @@ proc geknee::mapping::designs {} {
 # Cell names of a library
 proc geknee::mapping::library_cells {library} {
     return [dict keys [dict get [geknee::liberty::read $library] cells]]
+}
+
+# Truth table of a Liberty function over its inputs, in the order of needs
+proc geknee::mapping::truth {function inputs} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $function]
+    set count [llength $inputs]
+    set table {}
+    for {set pattern 0} {$pattern < (1 << $count)} {incr pattern} {
+        set values [dict create 0 0 1 1]
+        set shift $count
+        foreach input $inputs {
+            incr shift -1
+            dict set values $input [expr {($pattern >> $shift) & 1}]
+        }
+        set position 0
+        if {[catch {Or $tokens position $values} value]} {
+            error "unreadable function '$function': $value"
+        }
+        if {$position != [llength $tokens]} {
+            error "unreadable function '$function': '[lindex $tokens $position]' where an operator or the end should be"
+        }
+        lappend table $value
+    }
+    return $table
+}
+
+# Read the terms of an OR, the lowest precedence of a Liberty function
+proc geknee::mapping::Or {tokens positionName values} {
+    upvar 1 $positionName position
+    set value [And $tokens position $values]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set value [expr {$value | [And $tokens position $values]}]
+    }
+    return $value
+}
+
+# Read the factors of an AND, written with & or * or side by side
+proc geknee::mapping::And {tokens positionName values} {
+    upvar 1 $positionName position
+    set value [Xor $tokens position $values]
+    while 1 {
+        set token [lindex $tokens $position]
+        if {$token in {& *}} {
+            incr position
+        } elseif {$token eq "" || $token in {| + ^ ) '}} {
+            return $value
+        }
+        set value [expr {$value & [Xor $tokens position $values]}]
+    }
+}
+
+# Read the factors of an XOR, which binds more tightly than AND
+proc geknee::mapping::Xor {tokens positionName values} {
+    upvar 1 $positionName position
+    set value [Factor $tokens position $values]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set value [expr {$value ^ [Factor $tokens position $values]}]
+    }
+    return $value
+}
+
+# Read an input, a constant, a negation with ! or a bracket, each maybe negated with '
+proc geknee::mapping::Factor {tokens positionName values} {
+    upvar 1 $positionName position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        set value [expr {![Factor $tokens position $values]}]
+    } elseif {$token eq "("} {
+        set value [Or $tokens position $values]
+        if {[lindex $tokens $position] ne ")"} {
+            error "a bracket that is not closed"
+        }
+        incr position
+    } elseif {$token eq ""} {
+        error "it ends where an input should be"
+    } elseif {[dict exists $values $token]} {
+        set value [dict get $values $token]
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        error "'$token' is not an input of the cell"
+    } else {
+        error "'$token' where an input should be"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        incr position
+        set value [expr {!$value}]
+    }
+    return $value
+}
+
+# Name the cells of needs that a read library lacks
+proc geknee::mapping::lacking {parsed} {
+    variable needs
+
+    # Find the truth table of each cell of one output and at most two inputs
+    set found {}
+    dict for {cell data} [dict get $parsed cells] {
+        set pins [dict get $data pins]
+        set inputs {}
+        set outputs {}
+        dict for {pin attributes} $pins {
+            if {[dict exists $attributes direction]} {
+                switch -- [dict get $attributes direction] {
+                    input { lappend inputs $pin }
+                    output { lappend outputs $pin }
+                }
+            }
+        }
+        if {[llength $outputs] != 1 || [llength $inputs] > 2 || ![dict exists $pins [lindex $outputs 0] function]} {
+            continue
+        }
+        if {[catch {truth [dict get $pins [lindex $outputs 0] function] $inputs} table]} {
+            error "cell $cell: $table"
+        }
+        lappend found [list [llength $inputs] $table]
+    }
+
+    set lacking {}
+    dict for {name need} $needs {
+        lassign $need count tables
+        set present 0
+        foreach cell $found {
+            lassign $cell inputs table
+            if {$inputs == $count && $table in $tables} {
+                set present 1
+                break
+            }
+        }
+        if {!$present} {
+            lappend lacking $name
+        }
+    }
+    return $lacking
 }
 
 # Short cell name for the progress lines
@@ -262,7 +408,15 @@ proc geknee::mapping::check_files {library designs root} {
             return -code error -errorcode {GEKNEE TOOL} "$tool is not on the PATH"
         }
     }
-    set cells [library_cells $library]
+    set parsed [geknee::liberty::read $library]
+    set cells [dict keys [dict get $parsed cells]]
+
+    # Refuse a library that ABC cannot map onto before it crashes on it
+    set lacking [lacking $parsed]
+    if {[llength $lacking]} {
+        return -code error -errorcode {GEKNEE INPUT} \
+            "[geknee::flow::shown $library] has no [join $lacking { and no }], which ABC needs to map onto it"
+    }
 
     set failures {}
     set summary {}

@@ -21,10 +21,10 @@ On two cores `make` takes about 20 minutes with an empty cache (its characterisa
 
 | Variable | Default | Meaning | Allowed values |
 |---|---|---|---|
-| `CELLS` | `ci` | The cells to characterise. A run replaces the library with its own cells, so `make CELLS=sky130_fd_sc_hd__inv_1` after a full run leaves a library of one cell. The own checks of misses, bands, timed paths and mapping then fail, because they expect the `ci` cells, until you run `make` again. | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
+| `CELLS` | `ci` | The cells to characterise. The merge replaces the library with the run's own cells, so `make CELLS=sky130_fd_sc_hd__inv_1` after a full run leaves a library of one cell. On such a library the timed-path check fails, because its paths need cells that the library lacks, and the mapping check cannot run, because ABC needs a buffer and a two-input gate. The other own checks judge the run's own cells and pass. | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
 | `CORNER` | `tt_025C_1v80` | The corner of the decks and of the library | A corner of `config/corners.tcl` (`tt_025C_1v80`, `tt_100C_1v80`) |
 | `PROFILE` | `ci` | The candidate and overlay density | `ci`. The `study` profile of `config/profiles.tcl` is not built yet, so `bin/geknee characterise` and `bin/geknee merge` refuse it. |
-| `JOBS` | `2` | The number of ngspice decks run at once | A whole number of 1 or more |
+| `JOBS` | `2` | The number of ngspice decks run at once | A whole number from 1 to the cores that the process may use |
 
 A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build. A DIR inside the checkout is left out of the tree state below, unless git tracks a file in it.
 
@@ -48,7 +48,7 @@ Each round of centre decks ends with a line that counts the arcs judged, those w
 geknee: centre decks, round 1: 71 arc(s) judged, 18 with a centre that missed the aim; 0 centre(s) of these arcs moved off the overlay so far
 ```
 
-A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, which says how many cells the library held before the run and holds now, and whose last line also names the library:
+A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, which says how many cells the library held before and holds now, and whose last line also names the library:
 
 ```
 geknee: 71 arc(s) written, 0 missed, 0 failed; library build/ci/lib/tt_025C_1v80/geknee_sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -56,13 +56,15 @@ geknee: 71 arc(s) written, 0 missed, 0 failed; library build/ci/lib/tt_025C_1v80
 
 The sample lines above come from the CI run of commit 53fa011.
 
-When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library was written. Each deck that fails prints once where its log is kept (`build/run/failed/KEY.log`, KEY being the deck's SHA-256) and the first error that ngspice wrote to stderr. The log holds that stderr text followed by the deck's output.
+When an arc fails to simulate or parse, `bin/geknee characterise` ends instead with the number of failed arcs and a note that no library can be merged. Each deck that fails prints once where its log is kept (`build/run/failed/KEY.log`, KEY being the deck's SHA-256) and the first error that ngspice wrote to stderr. The log holds that stderr text followed by the deck's output.
 
-You stop a run with Ctrl-C. Every deck that ended and parsed stays in the cache, so the next run takes it from there, while the library was already removed when the run started. The run folders of a stopped run stay under `build/run` until the next run starts, which removes every run folder whose process no longer runs and names each one.
+A run never removes the library. `bin/geknee merge` writes the new library under a temporary name and gives it the library's name only once it holds every written arc of `arcs.txt`, so a run or a merge that fails, or that you stop, leaves the earlier library in place. The merge fails in one line when a per-cell library of a cell with a written arc is missing, when `cells.txt` and `arcs.txt` name different cells, or when the merged library lacks a written arc or holds one that the run did not write. `run.tsv` records whether the run is going, completed or failed, and the merge writes the SHA-256 of the library into it. The own checks refuse, as unable to run, the results of a run that did not complete and a library that the record does not name, so the earlier library is never judged against a later run's results.
+
+A run takes the lock `build/lock` (or `DIR/lock` with `-build DIR`), and so does a merge. A second run or merge in the same build folder is refused in one line that names the process, the start time and the command of the first. You stop a run with Ctrl-C. Every deck that ended and parsed stays in the cache, so the next run takes it from there. The lock and the run folders of a stopped run stay until the next run starts, which takes over a lock whose process no longer runs and removes every such run folder, naming each. The merge and the own checks then say that the last run stopped before it ended.
 
 `make test` prints its verdict as the last line of its signoff stage, where SIGNOFF PASS is the only pass (see Sign-off).
 
-Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the variable, for example `geknee: JOBS must be a whole number of 1 or more, not 'x'`. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs or tools are missing prints `geknee: check NAME cannot run:` with the reason, and so does `sta/dcalc_check.tcl`.
+Every error of `bin/geknee` is one line on stderr that begins with `geknee: `, and the exit status is 1 (`make` then adds a line of its own and exits with 2). An error about a setting names the make variable and the option, for example `geknee: JOBS (option -j) must be a whole number of 1 or more, not 'x'`. `JOBS` may not exceed the cores that the process may use, because each worker runs one ngspice on one thread. When an error raised inside Geknee holds more than one line, or comes from Tcl itself, its line gives the first line of the message and names `build/error.txt`, which holds the whole text and the Tcl stack. A check that runs and fails gives a verdict, not an error. It prints `geknee check NAME: FAIL:` and then one line for each failure it found. A check whose inputs or tools are missing, or whose inputs belong to a run that did not complete, prints `geknee: check NAME cannot run:` with the reason. `sta/dcalc_check.tcl` does the same on a wrong command line, a missing library, an `sta` that exits with an error or is killed, and output that it cannot parse.
 
 ## Cells
 
@@ -110,16 +112,16 @@ Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from si
 | Check | Command | Fails when |
 |---|---|---|
 | Arcs | `bin/geknee check arcs` | An arc failed to simulate or parse, or the library and the arc list differ |
-| Unseen points | `bin/geknee check unseen` | A written arc is more than 5.0% or 2 ps from SPICE at an overlay point |
+| Unseen points | `bin/geknee check unseen` | A written arc is more than 5.0% or 2 ps from SPICE at an overlay point, or the overlay points of a written arc are not the profile's full grid (8 x 8 in `ci`) |
 | Misses | `bin/geknee check misses` | A missed arc is not on `signoff/pending` with its error, or a miss row stands without a miss |
-| Bands | `bin/geknee check bands` | An arc whose critical bands stay short after two band decks is not on `signoff/pending` as `bands:PROFILE:CORNER:ARC` with its count of loads, or such a row stands for an arc without a short band |
-| Centres | `bin/geknee check centres` | A written arc's last centre deck missed the aim (4.0% or 1.6 ps) at a centre, or ran no centre deck at all |
+| Bands | `bin/geknee check bands` | An arc whose critical bands stay short after two band decks is not on `signoff/pending` as `bands:PROFILE:CORNER:ARC` with its count of loads, such a row stands for an arc without a short band, or `results.tsv` lacks a row of a written or missed arc of the arc list or holds another |
+| Centres | `bin/geknee check centres` | A written arc's last centre round missed the aim (4.0% or 1.6 ps) at a centre, or the arc was never judged at its centres, a missed arc's row gives figures that would have written it, or `results.tsv` and the arc list differ |
 | Gates | `bin/geknee check gates` | `signoff/pending` holds a row for the unseen points, the timed paths or the kit median, which are accuracy gates and never pending |
 | Timed paths | `bin/geknee check paths` | OpenSTA's arrival over a path of `config/paths.tcl` is more than 10% from ngspice's, at any listed slew and input edge |
-| Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing |
+| Mapping | `bin/geknee check mapping` | Yosys leaves a cell of a design unmapped or maps it to a cell that the library lacks, Yosys or OpenSTA prints a warning or an error, or a section of either's output is missing. A library without a buffer, an inverter or a two-input AND, NAND, OR or NOR gate cannot be mapped by ABC, so the check cannot run on it. |
 | Off-grid interpolation | `tclsh sta/dcalc_check.tcl LIBRARY` | OpenSTA's `report_dcalc` and Geknee's interpolation differ by more than 1e-6 ns |
 
-The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint, centre or aim of the index search uses them, and a centre that falls within the clash guard of an overlay coordinate is moved off it. They are not unseen by the method, because two of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of constant-disabled arcs in OpenSTA (see Timed paths), which corrects OpenSTA's slews and leaves the tables alone.
+The overlay points are unseen by the run that judges them: no breakpoint, candidate, band midpoint, centre or aim of the index search uses them, and a centre that falls within the clash guard of an overlay coordinate is moved off it. They are not unseen by the method, because three of its choices were made after overlay results had been read. The `ci` profile takes 12 candidates a axis because 10 left clkinv_8 at 5.05% on the overlay, and the knee rule of the critical band was settled after a build that lacked one band slew missed at 5.41% (design review, row 54). The centre check (see Centre check) was added after two a2111oi_1 D1 to Y arcs missed the bound at one overlay point each (design review, row 56). The checks whose points steered no choice of the method are sign-off's direct runs of delay and slew on and off the grid, at points that sign-off picks, and the timed paths, which led to one change only, the disabling of constant-disabled arcs in OpenSTA (see Timed paths), which corrects OpenSTA's slews and leaves the tables alone.
 
 The reports and `bin/geknee kit-median` read `kit_median_error_tt_plain_pct` from sign-off's `report.json` only when the report's inputs hold the merged library with the SHA-256 that the library has now, so a report of an earlier library is refused.
 
@@ -146,7 +148,7 @@ Before the arcs with a false `when` were disabled too (commit 6ea375a, on the sa
 
 ### Centre check
 
-The optimiser's aim (4.0% or 1.6 ps) is checked only at the candidates, and interpolation error peaks near the middle of a table cell. After the index search, each arc therefore gets a centre deck at the centres of its index's cells (the geometric midpoints of neighbouring breakpoints, crossed over both axes), and the chosen table is judged there with the aim. A centre that misses adds its slew and load to the candidate axes, the new rows and columns are simulated, and the search runs again on the larger grid, in at most three centre decks an arc. The method guide's section Centre check gives the rules, including the move of a centre off the overlay. `bin/geknee check centres` fails when a written arc's last centre deck missed the aim, and the planted fault `centre_skipped`, which holds no centre to the aim, fails the optimiser suite in sign-off.
+The optimiser's aim (4.0% or 1.6 ps) is checked only at the candidates, and interpolation error peaks near the middle of a table cell. After the index search, each arc's chosen table is therefore judged with the aim at the centres of its index's cells (the geometric midpoints of neighbouring breakpoints, crossed over both axes), and a centre deck simulates the centres that no deck has simulated yet. A centre that misses adds its slew and load to the candidate axes, the new rows and columns are simulated, and the search runs again on the larger grid, in at most three centre rounds an arc. A round whose centres were all simulated before runs no deck, so `results.tsv` and the first-set report count the rounds and the decks apart (`centre_rounds`, `centre_decks`). The method guide's section Centre check gives the rules, including the move of a centre off the overlay. `bin/geknee check centres` fails when a written arc's last centre round missed the aim, and the planted fault `centre_skipped`, which holds no centre to the aim, fails the optimiser suite in sign-off.
 
 The two a2111oi_1 D1 arcs that missed before, in the CI runs of commits e14bd10 (before) and 53fa011 (after). The centre error before is that of the first centre deck of the run after, which judges the index that the first search chose in both runs.
 
@@ -259,7 +261,7 @@ This was reproduced on scratch libraries that `geknee::liberty::merge` built fro
 | `ci` | 12 | 8 x 8 | no | `make`, `make test` and CI |
 | `study` | 17 | 64 x 64 | yes | `make study`, not built yet |
 
-The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks that no candidate, band midpoint, quarter point, shipped breakpoint, centre or promoted row or column through the third centre deck lands on an overlay coordinate in either profile. With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
+The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks, on the ranges of the clkinv_8 and fa_1 arcs in both profiles, that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate. It also takes any two coordinates of an axis as neighbours in some index and adds every centre to the coordinates, as a promoted row or column would, and no centre that the first three centre rounds could judge lands on the overlay. The load ranges of other cells are not checked. The same closure finds pairs of promoted coordinates one unit of the sixth digit apart, whose centre is one of their ends (`deck-3.11`, a listed miss). With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
 
 ## Run time
 
@@ -327,7 +329,7 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | Path | Contents |
 |---|---|
 | `bin/geknee` | The command line: `characterise`, `merge`, `check`, `kit-median` |
-| `lib/geknee/` | The Tcl package, one file per part |
+| `lib/geknee/` | The Tcl package, one file per part. `cli.tcl` holds the command line and `flow.tcl` the phases of a run |
 | `decks/` | SPICE deck templates for arcs, truth tables, pin capacitance and timed paths |
 | `config/` | Corners, profiles, cell lists and timed paths |
 | `sta/` | Tcl for OpenSTA: the off-grid interpolation check, the timed paths and the timing of mapped netlists |
@@ -340,4 +342,4 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 
 Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
 
-`make` merges only the cells of the run that has just ended. A characterisation that fails or is stopped removes the merged library, so no stale library stays in place.
+`make` merges only the cells of the run that has just ended. A characterisation that fails or is stopped leaves the earlier library in place, and the own checks refuse it until a run completes and is merged (see Running).
