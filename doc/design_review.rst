@@ -614,7 +614,7 @@ The fifth review of the plan (*Design review of the first plan*, section Fifth r
 Repairs from the fourth review
 ------------------------------
 
-The fourth review of commit 6385a9f ran the project as a new user would, drew 24 planted one-token bugs at random in ``lib/geknee`` (seed 20261221) and read the own checks against the project's rules. The rows below are its faults and those found while mending them. The damaged inputs were run through ``bin/geknee`` on copies of a complete ``ci`` build of this tree, made with the decks of the cache.
+The fourth review of commit 6385a9f ran the project as a new user would, drew 24 planted one-token bugs at random in ``lib/geknee`` (seed 20261221) and read the own checks against the project's rules. The rows below are its faults and those found while mending them. The damaged inputs were run through ``bin/geknee`` on copies of a complete ``ci`` build of the tree before commit d63c2a6, made with the decks of the cache, whose library is byte for byte that of the CI run of commit d63c2a6.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +638,7 @@ The fourth review of commit 6385a9f ran the project as a new user would, drew 24
    * - 92
      - ``centre_decks`` counted a round whose centres were all simulated before as a deck.
      - minor
-     - The flow counts rounds and decks apart. ``results.tsv`` gains ``centre_rounds``, the limit of three applies to rounds, and the first-set report gives both. In the ``ci`` build of this tree the 71 arcs had 87 rounds and 87 decks.
+     - The flow counts rounds and decks apart. ``results.tsv`` gains ``centre_rounds``, the limit of three applies to rounds, and the first-set report gives both. In the CI run of commit d63c2a6 the 71 arcs had 87 rounds and 87 decks, so no round of that run found its centres simulated before.
      - ``flow-6.8``, ``check-7.5``, ``first_set-1.6``, ``first_set-1.7``
    * - 93
      - A planted change of the loop of centre rounds from ``&&`` to ``||`` survived, because no case looked past the last round.

@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-On two cores `make` takes about 20 minutes with an empty cache (its characterisation took 1,184 s in the CI run of commit 08b0c0a pinned to two cores, see Run time). With a full cache it takes about 2 minutes (104 s for `taskset -c 0,1 make` on commit 84e96ea at 2026-12-20 12:27 UTC, with all 163 decks in the cache). Both figures are from before the centre check, which made the characterisation of the CI run 150 s longer (see Centre check). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+With two workers `make` takes about 40 minutes with an empty cache (its characterisation took 2,422 s in the CI run of commit d63c2a6, see Run time). With a full cache it takes about 7 minutes (411 s for `taskset -c 0,1 make` on commit d63c2a6 on 2026-12-21, with all 342 decks of the run in the cache), nearly all of it Tcl in the parent process, of which the 88 index searches took 255 s. Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
@@ -265,18 +265,20 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit 834c9c8 with an empty cache and an empty HOME, on 2026-12-21, with 2 workers on an 8-core machine. For its first 15 minutes the scratch runs of the band convergence report's reference decks (4 ngspice jobs) and, for 4 of them, its dense decks (3 jobs) shared the machine, so the suites and the first decks took longer than they would alone. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
+These stage times come from `.ci/run` on a fresh clone of commit d63c2a6 with an empty cache and an empty HOME, on 2026-12-21, with 2 workers on an 8-core machine and no other run on it. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
 
 | Stage | Wall time |
 |---|---|
-| Install check | 1 s |
-| Test suites (670 tests) | 181 s |
-| Characterise the ten cells (71 arcs, 25,300 points run in 342 ngspice runs, 4,148 s of ngspice CPU, 0.164 s a point) | 2,556 s |
-| Merge and the own checks, timed paths (9 s), mapping (2 s) and the dcalc check (3 s) included | 18 s |
-| Sign-off, with its seven planted faults (448 s) | 459 s |
-| Whole run | 3,215 s (53.6 minutes) |
+| Install check | 0 s |
+| Test suites (709 tests) | 155 s |
+| Characterise the ten cells (71 arcs, 25,300 points run in 342 ngspice runs, 3,902 s of ngspice CPU, 0.154 s a point) | 2,422 s |
+| Merge and the own checks, timed paths (12 s), mapping (3 s) and the dcalc check (3 s) included | 23 s |
+| Sign-off, with its seven planted faults (470 s) | 483 s |
+| Whole run | 3,084 s (51.4 minutes) |
 
-The critical band on a fixed lattice (see Critical band) added 4,881 points to the run of commit d612725 below, 4,824 of them in band decks, and the run took 494 s more. It met the specification's 60 minutes by 6.4 minutes and is 515 s over the project's budget, which stands on `signoff/pending`.
+The run met the specification's 60 minutes by 8.6 minutes and is 384 s over the project's budget, which stands on `signoff/pending`. It ran as many decks and points as the run of commit 834c9c8, which took 3,215 s (53.6 minutes): suites 181 s (670 tests), characterisation 2,556 s (4,148 s of ngspice CPU, 0.164 s a point), merge and own checks 18 s, and sign-off 459 s with its faults 448 s. For its first 15 minutes the scratch runs of the band convergence report's reference decks (4 ngspice jobs) and, for 4 of them, its dense decks (3 jobs) shared the machine.
+
+The critical band on a fixed lattice (see Critical band) added 4,881 points to the run of commit d612725 below, 4,824 of them in band decks, and the run of commit 834c9c8 took 494 s more.
 
 The run before the lattice, on a fresh clone of commit d612725 on 2026-12-20 and 21 with no other run on the machine, took 2,721 s (45.4 minutes): suites 161 s (648 tests), characterisation 2,031 s (71 arcs, 20,419 points run in 263 ngspice runs, 3,420 s of ngspice CPU, 0.167 s a point), merge and own checks 20 s, and sign-off 509 s with its faults 496 s.
 
@@ -312,7 +314,7 @@ That leaves 6.7 minutes of the project's 45-minute budget, 2.2 minutes in the ru
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre decks, the centres moved off the overlay and the worst error at the centres of its last centre deck, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 834c9c8, which ended in SIGNOFF PASS with a kit median of 19.57%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre rounds with the centre decks that they ran, the centres moved off the overlay and the worst error at the centres of its last centre round, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre rounds, decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit d63c2a6, which ended in SIGNOFF PASS with a kit median of 19.57%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 
