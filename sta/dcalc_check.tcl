@@ -411,10 +411,10 @@ proc geknee::dcalc::main {arguments} {
         set log_file [file join $folder $cell.out]
         Write $netlist_file [netlist $plan]
         Write $script_file [script $plan $library_file $netlist_file]
-        if {[catch {Run $script_file $log_file} problem]} {
-            CannotRun "$cell: $problem (files kept in $folder)"
+        if {[catch {geknee::run_sta $script_file $log_file} output]} {
+            CannotRun "$cell: $output (files kept in $folder)"
         }
-        if {[catch {evaluate $plan [Read $log_file]} result]} {
+        if {[catch {evaluate $plan $output} result]} {
             CannotRun "$cell: $result (OpenSTA output in $log_file)"
         }
         set count [expr {[llength [dict get $plan checks]] / 4}]
@@ -457,38 +457,6 @@ proc geknee::dcalc::Fail {message} {
 proc geknee::dcalc::CannotRun {reason} {
     puts stderr "geknee: check dcalc cannot run: $reason"
     exit 1
-}
-
-# Run OpenSTA on a script, keeping what it prints in a file
-#
-# Send the output to a file rather than into the error, so that a crash or an
-# exit status gives one line and the whole output is still there to read.
-proc geknee::dcalc::Run {script log} {
-    if {![catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message options]} {
-        return
-    }
-    set code [dict get $options -errorcode]
-    switch -- [lindex $code 0] {
-        CHILDSTATUS { set what "sta exited with status [lindex $code 2]" }
-        CHILDKILLED { set what "sta was killed by [lindex $code 2]" }
-        default { set what "sta could not run ([lindex [split $message \n] 0])" }
-    }
-    set last {}
-    if {[file isfile $log]} {
-        set last [lindex [split [string trim [Read $log]] \n] end]
-    }
-    if {$last ne {}} {
-        append what ", last line \"$last\""
-    }
-    error $what
-}
-
-# Read a whole file
-proc geknee::dcalc::Read {file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Write a generated file

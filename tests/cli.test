@@ -570,18 +570,25 @@ test cli-3.14 {a run records the wall time that it took} -body {
     list [expr {$wall >= 0.4}] [expr {$wall <= $took}]
 } -result {1 1}
 
-test cli-3.15 {an sta that exits with an error is named with its own last line} -body {
+test cli-3.15 {an sta that exits with an error or is killed is named in one line with its own last line, and its output is kept} -body {
     set tools [file join $scratch sta_tools]
-    spit [file join $tools sta] "#!/bin/sh\necho 'Warning: first'\necho 'Error: last words'\nexit 3\n"
-    file attributes [file join $tools sta] -permissions 0755
-    unset -nocomplain ::auto_execs(sta)
-    with_env PATH $tools:$::env(PATH) {
-        catch {geknee::run_sta script.tcl} message
+    set log [file join $scratch sta.out]
+    set results {}
+    foreach ending {{exit 3} {kill -TERM $$}} {
+        spit [file join $tools sta] "#!/bin/sh\necho 'Warning: first'\necho 'Error: last words'\n$ending\n"
+        file attributes [file join $tools sta] -permissions 0755
+        unset -nocomplain ::auto_execs(sta)
+        with_env PATH $tools:$::env(PATH) {
+            catch {geknee::run_sta script.tcl $log} message
+        }
+        lappend results $message [slurp $log]
     }
     unset -nocomplain ::auto_execs(sta)
     file delete -force $tools
-    set message
-} -result {sta exited with status 3 on script.tcl: Error: last words}
+    set results
+} -result {{sta exited with status 3 on script.tcl: Error: last words} {Warning: first
+Error: last words} {sta was killed by SIGTERM on script.tcl: Error: last words} {Warning: first
+Error: last words}}
 
 # Provenance
 

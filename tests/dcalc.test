@@ -176,14 +176,14 @@ test dcalc-1.11 {sta that exits with status 139 means that the check cannot run}
     set path [stand_in sta_status "echo 'Segmentation fault'\nexit 139"]
     lassign [check_apart $path $case] code printed errors
     list $code [regexp {FAIL} $printed] [llength [split [string trim $errors] \n]] \
-        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta exited with status 139, last line "Segmentation fault" (files kept in *)} [string trim $errors]]
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta exited with status 139 on *sky130_fd_sc_hd__mux2i_1.tcl: Segmentation fault (files kept in *)} [string trim $errors]]
 } -result {1 0 1 1}
 
 test dcalc-1.12 {sta killed by a signal means that the check cannot run} -body {
     set path [stand_in sta_killed "echo 'Segmentation fault (core dumped)'\nkill -SEGV \$\$"]
     lassign [check_apart $path $case] code printed errors
     list $code [regexp {FAIL} $printed] [llength [split [string trim $errors] \n]] \
-        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta was killed by SIGSEGV, last line "Segmentation fault (core dumped)" (files kept in *)} [string trim $errors]]
+        [string match {geknee: check dcalc cannot run: sky130_fd_sc_hd__mux2i_1: sta was killed by SIGSEGV on *sky130_fd_sc_hd__mux2i_1.tcl: Segmentation fault (core dumped) (files kept in *)} [string trim $errors]]
 } -result {1 0 1 1}
 
 test dcalc-1.13 {sta that prints garbage means that the check cannot run} -body {

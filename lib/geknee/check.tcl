@@ -158,7 +158,7 @@ proc geknee::check::unseen_files {library overlay_files arcs_file cells profile}
         }
     }
     if {[llength $failures]} {
-        error "[llength $failures] overlay value(s) over [limit_text bound]:\n[join [lrange $failures 0 19] \n]"
+        error "[llength $failures] overlay value(s) over [geknee::flow::limit_text bound]:\n[join [lrange $failures 0 19] \n]"
     }
     return "[dict size $arcs] arc(s), $count overlay point(s) on $side by $side grids, worst [geknee::flow::percent $worst]% ($worst_text)"
 }
@@ -239,11 +239,6 @@ proc geknee::check::held_to_arcs {keys status wanted cells where noun arcs_file}
         lappend parts "$noun of [llength $extra] other arc(s), the first $first, which $arcs_file $given"
     }
     return "$where holds $noun of [llength $keys] arc(s), while $arcs_file gives [dict size $expected] $kinds arc(s) of the run's cells: [join $parts {, and }]"
-}
-
-# Bound or aim of the flow, as the misses give it
-proc geknee::check::limit_text {which} {
-    return "[set geknee::optimise::${which}_pct]% or [format %g [expr {[set geknee::optimise::${which}_ns] * 1000}]] ps"
 }
 
 # Take the overlay files of the last run's cells only, as the merge takes their libraries
@@ -474,10 +469,10 @@ proc geknee::check::met_problem {row} {
     set low [expr {($percent - 0.005) / $geknee::optimise::aim_pct}]
     set high [expr {($percent + 0.005) / $geknee::optimise::aim_pct}]
     if {$met eq "1" && $low > 1.0} {
-        return "[dict get $row key] gives centre_met 1 beside a worst centre error of $percent%, over the aim of [limit_text aim]"
+        return "[dict get $row key] gives centre_met 1 beside a worst centre error of $percent%, over the aim of [geknee::flow::limit_text aim]"
     }
     if {$met eq "0" && $high <= 1.0} {
-        return "[dict get $row key] gives centre_met 0 beside a worst centre error of $percent%, within the aim of [limit_text aim]"
+        return "[dict get $row key] gives centre_met 0 beside a worst centre error of $percent%, within the aim of [geknee::flow::limit_text aim]"
     }
     return ""
 }
@@ -547,7 +542,7 @@ proc geknee::check::centres_files {results_file arcs_file cells_file} {
         }
         if {$state eq "miss"} {
             if {"miss" ni [row_verdicts $row]} {
-                lappend problems "$key was missed, but its row gives an overlay worst of [dict get $row worst_pct]%, within the bound of [limit_text bound], and a last centre round that met the aim at every centre ($percent%)"
+                lappend problems "$key was missed, but its row gives an overlay worst of [dict get $row worst_pct]%, within the bound of [geknee::flow::limit_text bound], and a last centre round that met the aim at every centre ($percent%)"
             }
             incr missed
             continue
@@ -559,7 +554,7 @@ proc geknee::check::centres_files {results_file arcs_file cells_file} {
         if {$met ne "1"} {
             lappend problems "$key was written, but its last centre round missed the aim at a centre ($percent%)"
         } elseif {"written" ni [row_verdicts $row]} {
-            lappend problems "$key was written, but its row gives an overlay worst of [dict get $row worst_pct]%, over the bound of [limit_text bound]"
+            lappend problems "$key was written, but its row gives an overlay worst of [dict get $row worst_pct]%, over the bound of [geknee::flow::limit_text bound]"
         }
         incr judged
         incr rounds_run $rounds

@@ -365,9 +365,9 @@ proc geknee::cli::now {} {
 }
 
 # Count the arcs of a run by status
-proc geknee::cli::arc_counts {file} {
+proc geknee::cli::arc_counts {arcs} {
     set counts [dict create written 0 miss 0 failed 0]
-    foreach status [dict values [geknee::check::run_arcs $file]] {
+    foreach status [dict values $arcs] {
         dict incr counts $status
     }
     return $counts
@@ -549,7 +549,7 @@ proc geknee::cli::run_characterise {arguments names corner profile jobs} {
     set stats [geknee::pool::stats]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
-    set counts [arc_counts [file join $out arcs.txt]]
+    set counts [arc_counts [geknee::check::run_arcs [file join $out arcs.txt]]]
     dict set run wall_s $wall
     dict set run runs [dict get $stats runs]
     dict set run hits [dict get $stats hits]
@@ -664,7 +664,7 @@ proc geknee::cli::run_merge {arguments corner profile} {
         set was "the library held $before cell(s) before and holds"
     }
     say "merged [llength $files] cell(s) and [llength $merged] arc(s); $was [cell_count $target] now"
-    say "[arc_text [arc_counts $arcs_file]]; library [shown $target]"
+    say "[arc_text [arc_counts $arcs]]; library [shown $target]"
     return 0
 }
 
@@ -692,8 +692,10 @@ proc geknee::cli::run_check {which corner profile pending} {
         paths {library pending}
         unseen {cells.txt arcs.txt library}
     } $which]
+    # Read the record first, since a run that failed or stopped leaves its other files half written
+    set run ""
     if {$which ne "gates" && [file exists [file join $out run.tsv]]} {
-        last_run $out "check $which cannot run"
+        set run [last_run $out "check $which cannot run"]
     }
     foreach input $inputs {
         set file [switch -- $input {
@@ -706,12 +708,12 @@ proc geknee::cli::run_check {which corner profile pending} {
         }
     }
 
-    # Hold the inputs to the last completed run and its merged library
-    if {$which ne "gates"} {
+    # Refuse a missing record, and hold the library to the record
+    if {$which ne "gates" && $run eq ""} {
         set run [last_run $out "check $which cannot run"]
-        if {"library" in $inputs} {
-            held_library $run $library "check $which cannot run"
-        }
+    }
+    if {"library" in $inputs} {
+        held_library $run $library "check $which cannot run"
     }
     if {$which eq "paths"} {
         foreach tool {sta ngspice} {

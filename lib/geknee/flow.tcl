@@ -428,6 +428,11 @@ proc geknee::flow::entries {choice} {
     return "[llength [dict get $choice index_1]]x[llength [dict get $choice index_2]]"
 }
 
+# Give the bound or the aim in percent and picoseconds
+proc geknee::flow::limit_text {which} {
+    return "[set geknee::optimise::${which}_pct]% or [format %g [expr {[set geknee::optimise::${which}_ns] * 1000}]] ps"
+}
+
 # Describe the worst point of a validation, or of a centre check in shares of the aim
 proc geknee::flow::worst_text {validation {scale percent}} {
     lassign [dict get $validation point] slew load
@@ -446,10 +451,10 @@ proc geknee::flow::miss_text {validation choice centre} {
     set over [expr {[dict get $validation worst] > 1.0}]
     set parts {}
     if {$over} {
-        lappend parts "[worst_text $validation] on the overlay, over the bound of $geknee::optimise::bound_pct% or [expr {$geknee::optimise::bound_ns * 1000}] ps"
+        lappend parts "[worst_text $validation] on the overlay, over the bound of [limit_text bound]"
     }
     if {$check ne "" && ![dict get $check met]} {
-        lappend parts "[worst_text $check aim_percent], the worst centre of centre round [dict get $centre rounds], over the aim of $geknee::optimise::aim_pct% or [expr {$geknee::optimise::aim_ns * 1000}] ps"
+        lappend parts "[worst_text $check aim_percent], the worst centre of centre round [dict get $centre rounds], over the aim of [limit_text aim]"
     }
     if {![dict get $choice met]} {
         if {!$over} {

@@ -31,21 +31,34 @@ proc geknee::replace_file {file text {translation auto}} {
     return $file
 }
 
-# Run OpenSTA on a script and return what it printed
-proc geknee::run_sta {script} {
+# Run OpenSTA on a script and return what it printed, keeping it in a log file when one is named
+proc geknee::run_sta {script {log ""}} {
     if {[auto_execok sta] eq {}} {
         error "sta is not on the PATH"
     }
-    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            # Take sta's own last line, not the line that Tcl adds after it
-            set lines [split [string trim [regsub {\s*child process exited abnormally$} $output ""]] \n]
-            error "sta exited with status [lindex $code 2] on $script: [lindex $lines end]"
-        }
-        error "sta could not run on $script: $output"
+    set failed [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
+
+    # Drop the line that Tcl adds after a failed child's own output
+    if {$failed} {
+        set output [regsub {\n?(child process exited abnormally|child killed: [^\n]*)$} $output ""]
     }
-    return $output
+    if {$log ne ""} {
+        geknee::replace_file $log $output
+    }
+    if {!$failed} {
+        return $output
+    }
+    set code [dict get $options -errorcode]
+    set last [lindex [split [string trim $output] \n] end]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {
+            error "sta exited with status [lindex $code 2] on $script: $last"
+        }
+        CHILDKILLED {
+            error "sta was killed by [lindex $code 2] on $script: $last"
+        }
+    }
+    error "sta could not run on $script: [lindex [split [string trim $output] \n] 0]"
 }
 
 # Load the parts
