@@ -3,6 +3,7 @@
 PROFILE ?= ci
 CORNER ?= tt_025C_1v80
 CELLS ?= ci
+ARCS ?=
 JOBS ?= 2
 TCLSH ?= tclsh
 OUT := build/$(PROFILE)/lib/$(CORNER)
@@ -15,7 +16,7 @@ all: merge
 
 # Characterise the cells and merge them into the corner's library
 characterise:
-	$(STAGE) characterise $(TCLSH) bin/geknee characterise -corner $(CORNER) -profile $(PROFILE) -cells "$(CELLS)" -j $(JOBS)
+	$(STAGE) characterise $(TCLSH) bin/geknee characterise -corner $(CORNER) -profile $(PROFILE) -cells "$(CELLS)" $(if $(ARCS),-arcs '$(ARCS)') -j $(JOBS)
 
 merge: characterise
 	$(STAGE) merge $(TCLSH) bin/geknee merge -corner $(CORNER) -profile $(PROFILE)

@@ -45,7 +45,8 @@ The range of an arc is the shipped tt_025C_1v80 range of that cell and pin, at e
 ================  =========================================================================
 Set               Placement
 ================  =========================================================================
-Candidates        N geometric slews by N geometric loads, both ends included
+Candidates        N geometric slews by N geometric loads, both ends included (``ci``
+                  takes 12 slews, its critical-ramp lattice, and 8 loads)
 Overlay           M x M points at the geometric centres of M equal steps on each axis
 Shipped audit     The shipped 7 x 7 breakpoints of the same cell and pin
 Centres           Geometric midpoints of neighbouring breakpoints of the chosen index, off
@@ -67,6 +68,8 @@ Index search
 ------------
 
 The search starts with both ends of each axis and the median critical slew on index_1. At each step it tries every candidate slew and load not yet in the index, interpolates every candidate point that is not a breakpoint, and adds the breakpoint with the lowest worst error. Equal worst errors go to the lower mean error, then to index_1, then to the lower value. The search stops when every candidate point meets the aim. An arc whose search takes every candidate is a miss.
+
+A trial breakpoint changes the interpolation only between its two neighbours in the index, so the search scores again only the candidate rows or columns there. Every other point keeps the score that it has under the index as it stands, and the points are summed in the grid's own order, so the search chooses the same index as one that scores every point at every trial. A full-cache run of the ``ci`` list on commit 22ebd4b's decks gave the same ``results.tsv`` and the same per-cell libraries both ways.
 
 Interpolation follows OpenSTA: bilinear inside the table, the edge interval's linear formula outside it, and a negative transition clipped to 0.
 

@@ -47,7 +47,7 @@ foreach {option value} $argv {
         -work { set work $value }
         -output { set report [file normalize $value] }
         -try {
-            if {[llength $value] != 2 || ![string is double -strict [lindex $value 1]]} {
+            if {[catch {llength $value} count] || $count != 2 || ![string is double -strict [lindex $value 1]]} {
                 puts stderr "numerics: -try takes a list of an option line and a maximum step, not '$value'"
                 exit 1
             }

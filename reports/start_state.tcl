@@ -91,7 +91,7 @@ set arcs [dict create]
 foreach key $chosen {
     set cell [lindex [split $key /] 0]
     say "analyse $cell"
-    set info [geknee::cell::analyse $cell $corner [list geknee::flow::labelled "truth table of $cell"]]
+    set info [geknee::cell::analyse $cell $corner [list geknee::flow::labelled {truth tables} "truth table of $cell"]]
     set found [lsearch -inline -exact -index 1 [lmap arc [dict get $info arcs] {list $arc [dict get $arc key]}] $key]
     if {$found eq ""} {
         refuse "cell analysis of $cell finds no arc $key"

@@ -2,15 +2,20 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pattern *.test
+set match ""
 foreach {option value} $argv {
     switch -- $option {
         -file { set pattern $value }
+        -match { set match $value }
         default {
-            puts stderr "usage: tclsh tests/all.tcl ?-file PATTERN?"
+            puts stderr "usage: tclsh tests/all.tcl ?-file PATTERN? ?-match TESTS?"
             exit 2
         }
     }
 }
+
+# Pass a choice of tests on, and have each test skipped for another reason say so
+set choice [expr {$match eq "" ? {} : [list -match $match -verbose bs]}]
 
 # Read the listed misses (rows tests:NAME of the pending list)
 set listed [dict create]
@@ -30,6 +35,7 @@ set scratch [exec mktemp -d]
 
 # Run each suite in its own process and collect its failures
 set totals [dict create Total 0 Passed 0 Skipped 0 Failed 0]
+set skips {}
 set failed {}
 set broken {}
 set files [lsort [glob -nocomplain -directory [file join $root tests] {*}$pattern]]
@@ -41,13 +47,16 @@ foreach file $files {
     set name [file tail $file]
     puts "== $name"
     flush stdout
-    set pipe [open [list | [info nameofexecutable] $file -tmpdir $scratch 2>@1] r]
+    set pipe [open [list | [info nameofexecutable] $file -tmpdir $scratch {*}$choice 2>@1] r]
     set summary 0
     while {[gets $pipe line] >= 0} {
         puts $line
         flush stdout
         if {[regexp {^==== (\S+) .*FAILED$} $line -> test] && $test ni $failed} {
             lappend failed $test
+        }
+        if {[regexp {^\+\+\+\+ (\S+) SKIPPED:} $line -> test]} {
+            lappend skips $test
         }
         if {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $line -> total passed skipped failures]} {
             dict incr totals Total $total
@@ -69,7 +78,7 @@ set unlisted [lmap test $failed {expr {[dict exists $listed $test] ? [continue] 
 set stale {}
 dict for {test reason} $listed {
     set suite [lindex [split $test -] 0].test
-    if {[string match $pattern $suite] && $test ni $failed} {
+    if {[string match $pattern $suite] && ($match eq "" || [string match $match $test]) && $test ni $failed} {
         lappend stale $test
     }
 }
@@ -88,8 +97,26 @@ foreach line $broken {
     puts "all.tcl: $line"
 }
 
+# Count the tests that a choice left out as not run, and any other skip as a failure
+set ran [expr {[dict get $totals Passed] + [dict get $totals Failed]}]
+if {$match ne ""} {
+    foreach test $skips {
+        puts "all.tcl: $test was skipped"
+    }
+    if {$ran == 0} {
+        puts "all.tcl: no test matches $match"
+    }
+    set left_out [llength $skips]
+} else {
+    set left_out [dict get $totals Skipped]
+}
+
 # Print the closing line
-puts "[dict get $totals Passed] passed, [dict get $totals Failed] failed, [dict get $totals Skipped] skipped"
-if {[llength $unlisted] || [llength $stale] || [llength $broken] || [dict get $totals Skipped] > 0 || [dict get $totals Total] == 0} {
+if {$match eq ""} {
+    puts "[dict get $totals Passed] passed, [dict get $totals Failed] failed, [dict get $totals Skipped] skipped"
+} else {
+    puts "[dict get $totals Passed] passed, [dict get $totals Failed] failed, $left_out skipped, [expr {[dict get $totals Skipped] - $left_out}] not chosen by -match"
+}
+if {[llength $unlisted] || [llength $stale] || [llength $broken] || $left_out > 0 || $ran == 0} {
     exit 1
 }

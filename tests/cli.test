@@ -131,6 +131,14 @@ test cli-1.19 {a job count above the cores that the process may use is refused a
     string map [list "the $cores core" "the CORES core" "not [expr {$cores + 1}]," "not MORE,"] $results
 } -result {{geknee: JOBS (option -j) must be at most the CORES core(s) that this process may use, not MORE, since each worker runs one ngspice on one thread} {geknee: JOBS (option -j) must be at most the CORES core(s) that this process may use, not 99999999999999999999, since each worker runs one ngspice on one thread} {geknee: JOBS (option -j) must be at most the CORES core(s) that this process may use, not MORE, since each worker runs one ngspice on one thread} 0}
 
+test cli-1.20 {an empty, padded or repeated arc key names ARCS in one line, before anything runs, and merge takes no -arcs} -body {
+    set results {}
+    foreach arcs {{a/A-Y,,b/A-Y} {a/A-Y, b/A-Y} {a/A-Y,a/A-Y}} {
+        lappend results [lindex [one_line [geknee characterise -cells sky130_fd_sc_hd__inv_1 -arcs $arcs -build $build]] 4]
+    }
+    lappend results [lindex [one_line [geknee merge -arcs a/A-Y -build $build]] 4] [file exists $build]
+} -result {{geknee: ARCS (option -arcs) holds an empty key in 'a/A-Y,,b/A-Y'; give arc keys separated by commas} {geknee: ARCS (option -arcs) holds the key ' b/A-Y', which starts or ends with a space} {geknee: ARCS (option -arcs) names an arc twice in 'a/A-Y,a/A-Y'} {geknee: unknown option '-arcs' for merge; run geknee help for the usage} 0}
+
 test cli-1.8 {an unknown corner names CORNER and the known corners} -body {
     one_line [geknee characterise -corner ff_n40C_1v95 -build $build]
 } -result {1 1 1 0 {geknee: CORNER (option -corner) must be one of tt_025C_1v80, tt_100C_1v80, not 'ff_n40C_1v95'}}
@@ -354,7 +362,7 @@ test cli-3.2 {merge fails in one line when the run's arc list is missing or garb
 
 # Stand in for characterisation with a run that writes only its arc list
 set characterise_stand_in {
-    proc geknee::flow::characterise {cells corner profile} {
+    proc geknee::flow::characterise {cells corner profile {arcs {}}} {
         set out [geknee::flow::out_dir $profile $corner]
         file mkdir $out
         geknee::flow::write_lines [file join $out arcs.txt] [split $::env(GEKNEE_TEST_ARCS) ,]
@@ -444,21 +452,21 @@ test cli-3.8 {merge says how many cells the library in place held and holds now}
     set results
 } -result {0 {geknee: merged 2 cell(s) and 5 arc(s); there was no library before, and it holds 2 now} 0 {geknee: merged 2 cell(s) and 5 arc(s); the library held 2 cell(s) before and holds 2 now} 0 {geknee: merged 2 cell(s) and 5 arc(s); the library held 10 cell(s) before and holds 2 now}}
 
-test cli-3.9 {merge refuses a garbled record of the run in one line, and never repeats its values back} -body {
+test cli-3.9 {merge refuses a garbled record of the run in one line, a phase line included} -body {
     file delete -force $build
     set out [file join $build ci lib tt_025C_1v80]
     fake_run $out {written written written written written}
     set good [slurp [file join $out run.tsv]]
     set results {}
     foreach damage [list "cores 2\n" "library_cells_before\t10\n" "cores\tbanana\n" "state\tdone\n" "tree\tclean\n" \
-            "pid\t99999999999999999999\n"] {
+            "pid\t99999999999999999999\n" "phase candidates\t71 0 10224 1505.2\n" "phase Candidates\t71 0 10224 1505.2 1.0\n"] {
         spit [file join $out run.tsv] $good$damage
         lappend results [lindex [one_line [geknee merge -build $build]] 4]
     }
     spit [file join $out run.tsv] [string map [list "state\tcomplete\n" ""] $good]
     lappend results [lindex [one_line [geknee merge -build $build]] 4]
     string map [list $out OUT] $results
-} -result {{geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: unreadable line 'cores 2'); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: unreadable line 'library_cells_before	10'); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: cores is 'banana', which is not what a run records there); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: state is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: tree is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: pid is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv has no state line); run geknee characterise again}}
+} -result {{geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: unreadable line 'cores 2'); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: unreadable line 'library_cells_before	10'); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: cores is 'banana', which is not what a run records there); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: state is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: tree is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: pid is given twice); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: phase candidates is '71 0 10224 1505.2', which is not what a run records there); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv: unreadable line 'phase Candidates	71 0 10224 1505.2 1.0'); run geknee characterise again} {geknee: merge cannot run: the record of the last run is damaged (OUT/run.tsv has no state line); run geknee characterise again}}
 
 test cli-3.10 {merge refuses a run whose per-cell library is gone or whose cell list is cut, and keeps the earlier library} -body {
     file delete -force $build

@@ -59,6 +59,14 @@ test deck-1.5 {an arc's range runs from the first to the last shipped breakpoint
     }
 } -result {{0.01 1.5 0.0005 1.38154 7 7} {0.01 1.5 0.0005 0.15565 7 7}}
 
+test deck-2.2 {a profile may have fewer candidate loads than slews, and gives its one count to both axes otherwise} -body {
+    set fewer [dict create candidates 12 candidate_loads 8 overlay 8]
+    set same [dict create candidates 17 overlay 64]
+    list [geknee::deck::candidate_count $fewer slew] [geknee::deck::candidate_count $fewer load] \
+        [geknee::deck::candidate_count $same slew] [geknee::deck::candidate_count $same load] \
+        [catch {geknee::deck::candidate_count $same time} message] $message
+} -result {12 8 17 17 1 {unknown axis time}}
+
 test deck-2.1 {the geometric axis and the overlay centres} -body {
     list [geknee::deck::geometric 0.01 1.0 3] [geknee::deck::centres 0.01 1.0 2] [geknee::deck::midpoint 0.01 1.0]
 } -result {{0.01 0.1 1} {0.0316228 0.316228} 0.1}
@@ -85,7 +93,7 @@ test deck-3.1 {no simulated coordinate of either cell equals an overlay coordina
                 set low [set ${axis}_low]
                 set high [set ${axis}_high]
                 set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
-                set values [simulated $low $high [dict get $settings candidates] [set shipped_${axis}s]]
+                set values [simulated $low $high [geknee::deck::candidate_count $settings $axis] [set shipped_${axis}s]]
                 lappend clashes {*}[geknee::deck::clashes $values $overlay]
             }
         }
@@ -194,7 +202,7 @@ proc centre_rounds {profile axis low high} {
         return $closures($key)
     }
     set settings [geknee::config::profile $profile]
-    set values [index_values $low $high [dict get $settings candidates] $axis]
+    set values [index_values $low $high [geknee::deck::candidate_count $settings $axis] $axis]
     set overlay [geknee::deck::centres $low $high [dict get $settings overlay]]
     set unit [expr {$axis eq "slew" ? "ns" : "pF"}]
     set rounds {}

@@ -329,4 +329,76 @@ test flow-6.7 {a report refuses the first arc whose deck failed, and nothing whe
         [geknee::flow::first_failure [dict create b/B-Y $failed a/A-Y $sound]]
 } -result {{} {b/B-Y: deck 1a2b failed: no point 3} {b/B-Y: deck 1a2b failed: no point 3}}
 
+
+# Account of a run
+
+# The first decks ran 400 points, 300 of them candidates, in 20 s of wall time, so the
+# candidates take 15 s and the overlay 5 s. The phases then hold 2 + 15 + 5 + 5 = 27 s,
+# and the other 13 s of the run's 40 s are the parent's own. Worker-seconds add up to
+# 1.5 + 30 + 10 = 41.5, points to 400, and the decks are the pool's 4 runs and 1 hit.
+test flow-7.1 {the account splits the first decks by points, gives the rest of the wall time as other, and sums by hand} -body {
+    set account [dict create \
+        {truth tables} [dict create decks 2 hits 1 points 0 cpu 1.5 wall 2.0] \
+        candidates [dict create decks 3 hits 0 points 300 cpu 30.0 wall 0.0] \
+        overlay [dict create decks 3 hits 0 points 100 cpu 10.0 wall 0.0] \
+        {first decks} [dict create wall 20.0] \
+        {index search} [dict create wall 5.0]]
+    lmap row [geknee::flow::account_rows $account 40.0 4 1] {
+        lassign $row phase decks hits points cpu wall
+        format "%s %d %d %d %.1f %.1f" $phase $decks $hits $points $cpu $wall
+    }
+} -result {{truth tables 2 1 0 1.5 2.0} {candidates 3 0 300 30.0 15.0} {overlay 3 0 100 10.0 5.0} {index search 0 0 0 0.0 5.0} {other 0 0 0 0.0 13.0} {total 5 1 400 41.5 40.0}}
+
+# A first deck of 208 points, 64 of them overlay, ran in 20.8 s, so the candidates take
+# 144 / 208 of it (14.4 s) and the overlay 64 / 208 (6.4 s); a cached deck adds a hit and no time.
+test flow-7.2 {a deck's worker-seconds follow its points between phases, and a cached deck counts as a hit} -body {
+    geknee::flow::open_account
+    geknee::flow::charge_decks [list [dict create source run cpu 20.8] [dict create source cache]] \
+        [list [dict create candidates 144 overlay 64] [dict create {band decks} 36]]
+    lmap phase {candidates overlay {band decks}} {
+        set entry [dict get $geknee::flow::account $phase]
+        format "%d %d %d %.1f" [dict get $entry decks] [dict get $entry hits] [dict get $entry points] [dict get $entry cpu]
+    }
+} -result {{1 0 144 14.4} {1 0 64 6.4} {1 1 36 0.0}}
+
+test flow-7.3 {a phase inside another charges its own wall time, and the outer phase only the rest} -body {
+    geknee::flow::open_account
+    geknee::flow::phase outer {
+        after 200
+        geknee::flow::phase inner {
+            after 300
+        }
+    }
+    set outer [dict get $geknee::flow::account outer wall]
+    set inner [dict get $geknee::flow::account inner wall]
+    list [expr {$inner >= 0.3}] [expr {$outer >= 0.2 && $outer < 0.45}]
+} -result {1 1}
+
+test flow-7.4 {a phase whose script fails still charges its time and passes the error on} -body {
+    geknee::flow::open_account
+    list [catch {geknee::flow::phase broken {error "no deck"}} message] $message \
+        [dict exists $geknee::flow::account broken wall]
+} -result {1 {no deck} 1}
+
+# Selection of arcs
+
+set pick_infos [dict create cell_a [dict create arcs {{key a/A-Y} {key a/B-Y}}] cell_b [dict create arcs {{key b/A-X}}]]
+set pick_states [dict create a/A-Y 1 a/B-Y 2 b/A-X 3]
+
+test flow-8.1 {the arcs named are kept, with every arc of the cell beside them, and no name keeps all} -body {
+    lassign [geknee::flow::select $pick_infos $pick_states {a/B-Y b/A-X}] infos states
+    lassign [geknee::flow::select $pick_infos $pick_states {}] all_infos all_states
+    list [dict keys $states] [dict get $infos cell_a arcs] [dict get $infos cell_a all_arcs] \
+        [dict keys $all_states] [dict exists $all_infos cell_a all_arcs]
+} -result {{a/B-Y b/A-X} {{key a/B-Y}} {{key a/A-Y} {key a/B-Y}} {a/A-Y a/B-Y b/A-X} 0}
+
+test flow-8.2 {a key that no cell has, and a cell of which no arc is named, are refused as the user's errors} -body {
+    set results {}
+    foreach keys {{a/A-Y nokit/A-Y} {a/A-Y}} {
+        lappend results [catch {geknee::flow::select $pick_infos $pick_states $keys} message options] \
+            [dict get $options -errorcode] $message
+    }
+    set results
+} -result {1 {GEKNEE USER} {ARCS (option -arcs) names 'nokit/A-Y', which no arc of the cells has (their arcs are named as in arcs.txt, such as a/A-Y)} 1 {GEKNEE USER} {ARCS (option -arcs) names no arc of cell_b; name one of its arcs or leave the cell out}}
+
 cleanupTests

@@ -200,4 +200,37 @@ test table-7.3 {garbled table fails in the list form} -body {
     geknee::table::lookup_all {1 2 2} $index_2 $values {{1.5 0.5}}
 } -returnCodes error -match glob -result {*index_1 is not increasing*}
 
+
+# Grid form, which the index search uses
+
+# The grid crosses off-grid points of both axes (1.5, 3 and 4.5 off index_1; 0.5, 2 and
+# 4.5 off index_2) with the last interval of each (2 to 4, and 3 to 6), a breakpoint
+# and points outside the table on both sides, where the edge formula continues.
+test table-8.1 {the grid form gives the values of the list form exactly, off the grid in both axes, in the last interval and outside} -body {
+    set xs {0.5 1.5 2 3 4.5}
+    set ys {-1 0.5 2 4.5 7}
+    set rows [geknee::table::lookup_grid $index_1 $index_2 $values $xs $ys]
+    set points [concat {*}[lmap x $xs {lmap y $ys {list $x $y}}]]
+    list [expr {[concat {*}$rows] eq [geknee::table::lookup_all $index_1 $index_2 $values $points]}] \
+        [llength $rows] [llength [lindex $rows 0]]
+} -result {1 5 5}
+
+# 10.75 at (1.5, 0.5) and 44 at (2.5, 2), as in table-2.1 and table-2.2; at (3, 4.5),
+# in the last interval of both axes: a=2 b=4 c=3 d=6, 3 + 6*3 - 8 + 2*4.5 + 9*4.5 - 18 + 5*13.5 = 112
+test table-8.2 {the grid form meets the hand values off the grid and in the last interval of both axes} -body {
+    set rows [geknee::table::lookup_grid $index_1 $index_2 $values {1.5 2.5 3} {0.5 2 4.5}]
+    list [near 10.75 [lindex $rows 0 0]] [near 44 [lindex $rows 1 1]] [near 112 [lindex $rows 2 2]]
+} -result {1 1 1}
+
+test table-8.3 {the grid form on a single-breakpoint axis gives the list form's values} -body {
+    set rows [geknee::table::lookup_grid {2} $index_2 {{7 20 52 115}} {1 3} {0.5 4.5}]
+    set listed [geknee::table::lookup_all {2} $index_2 {{7 20 52 115}} {{1 0.5} {1 4.5} {3 0.5} {3 4.5}}]
+    expr {[concat {*}$rows] eq $listed}
+} -result 1
+
+test table-8.4 {the grid form fails on a garbled table or coordinate} -body {
+    list [catch {geknee::table::lookup_grid {1 2 2} $index_2 $values {1.5} {0.5}} message] $message \
+        [catch {geknee::table::lookup_grid $index_1 $index_2 $values {1.5} {x}} message] $message
+} -result {1 {table: index_1 is not increasing at 2} 1 {table: x2 "x" is not a number}}
+
 cleanupTests

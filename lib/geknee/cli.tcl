@@ -7,7 +7,7 @@ namespace eval geknee::cli {
     variable unbuilt {study}
 
     # Make's variables for the options that it passes
-    variable make_names {-corner CORNER -profile PROFILE -cells CELLS -j JOBS}
+    variable make_names {-corner CORNER -profile PROFILE -cells CELLS -arcs ARCS -j JOBS}
 
     # Fields of a run's record, in order, with the form of each value
     variable record_forms {
@@ -26,13 +26,16 @@ namespace eval geknee::cli {
         merged_arcs {^[0-9]{1,12}$}
     }
 
+    # Form of a phase line of the record: decks, cache hits, points, worker-seconds, wall time
+    variable phase_form {^[0-9]{1,12} [0-9]{1,12} [0-9]{1,12} [0-9]+\.[0-9] [0-9]+\.[0-9]$}
+
     # Lock file that this process holds
     variable locked ""
 }
 
 # Usage of the command line
 proc geknee::cli::usage {} {
-    return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-j N? ?-build DIR?
+    return "usage: geknee characterise ?-corner NAME? ?-profile NAME? ?-cells LIST|CELL ...? ?-arcs KEY,...? ?-j N? ?-build DIR?
        geknee merge ?-corner NAME? ?-profile NAME? ?-build DIR?
        geknee check [join [checks] |] ?-corner NAME? ?-profile NAME? ?-pending FILE? ?-build DIR?
        geknee kit-median ?-corner NAME? ?-profile NAME? ?-report FILE? ?-build DIR?
@@ -237,17 +240,19 @@ proc geknee::cli::cell_count {library} {
 # Every name has its form, so a damaged record is refused rather than repeated back.
 proc geknee::cli::read_record {file} {
     variable record_forms
+    variable phase_form
     set run [dict create]
     foreach line [geknee::check::lines $file] {
         set fields [split $line \t]
         lassign $fields name value
-        if {[llength $fields] != 2 || ![dict exists $record_forms $name]} {
+        if {[llength $fields] != 2 || !([dict exists $record_forms $name] || [regexp {^phase [a-z -]+$} $name])} {
             error "$file: unreadable line '$line'"
         }
         if {[dict exists $run $name]} {
             error "$file: $name is given twice"
         }
-        if {![regexp -- [dict get $record_forms $name] $value]} {
+        set form [expr {[dict exists $record_forms $name] ? [dict get $record_forms $name] : $phase_form}]
+        if {![regexp -- $form $value]} {
             error "$file: $name is '$value', which is not what a run records there"
         }
         dict set run $name $value
@@ -267,6 +272,11 @@ proc geknee::cli::write_record {file run} {
     foreach name [dict keys $record_forms] {
         if {[dict exists $run $name]} {
             lappend lines "$name\t[dict get $run $name]"
+        }
+    }
+    dict for {name value} $run {
+        if {[string match "phase *" $name]} {
+            lappend lines "$name\t$value"
         }
     }
     write_lines $file $lines
@@ -359,6 +369,26 @@ proc geknee::cli::unlock {} {
     }
 }
 
+# Split the arc keys of option -arcs, which are separated by commas
+proc geknee::cli::arc_keys {text} {
+    if {$text eq ""} {
+        return {}
+    }
+    set keys [split $text ,]
+    foreach key $keys {
+        if {[string trim $key] eq ""} {
+            refuse "[setting -arcs] holds an empty key in '$text'; give arc keys separated by commas"
+        }
+        if {[string trim $key] ne $key} {
+            refuse "[setting -arcs] holds the key '$key', which starts or ends with a space"
+        }
+    }
+    if {[llength [lsort -unique $keys]] != [llength $keys]} {
+        refuse "[setting -arcs] names an arc twice in '$text'"
+    }
+    return $keys
+}
+
 # Date and time of day, in UTC
 proc geknee::cli::now {} {
     return "[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
@@ -407,7 +437,7 @@ proc geknee::cli::run_command {arguments} {
             refuse "no command given; run geknee help for the usage"
         }
         characterise {
-            set allowed {-corner -profile -cells -j -build}
+            set allowed {-corner -profile -cells -arcs -j -build}
         }
         merge {
             set allowed {-corner -profile -build}
@@ -432,7 +462,7 @@ proc geknee::cli::run_command {arguments} {
     }
 
     # Read and check the settings
-    set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -j 2 \
+    set defaults [dict create -corner tt_025C_1v80 -profile ci -cells ci -arcs "" -j 2 \
         -pending [geknee::path signoff pending] -report "" -build ""]
     set settings [read_options $name $arguments $allowed $defaults]
     set jobs [dict get $settings -j]
@@ -451,7 +481,8 @@ proc geknee::cli::run_command {arguments} {
 
     switch -- $name {
         characterise {
-            return [run_characterise $arguments [dict get $settings -cells] $corner $profile $jobs]
+            set arcs [arc_keys [dict get $settings -arcs]]
+            return [run_characterise $arguments [dict get $settings -cells] $arcs $corner $profile $jobs]
         }
         merge {
             return [run_merge $arguments $corner $profile]
@@ -498,7 +529,7 @@ proc geknee::cli::run_kit_median {corner profile report build} {
 #
 # The library in place is left alone: merge replaces it, and until then the
 # record names no library, so the own checks refuse the earlier one.
-proc geknee::cli::run_characterise {arguments names corner profile jobs} {
+proc geknee::cli::run_characterise {arguments names arcs corner profile jobs} {
     variable unbuilt
     if {$profile in $unbuilt} {
         refuse [unbuilt_text $profile]
@@ -534,8 +565,9 @@ proc geknee::cli::run_characterise {arguments names corner profile jobs} {
 
     say "steps: truth tables, first decks, band decks ($geknee::flow::band_rounds rounds), index search, follow-up decks, centre decks (at most $geknee::flow::centre_rounds rounds, each with promoted rows and columns and a new search), validation on the overlay, pin capacitance"
     say "a batch of decks prints a line as each deck ends, so nothing is printed until its first deck ends"
+    open_account
     try {
-        characterise $cells $corner $profile
+        characterise $cells $corner $profile $arcs
     } on error {message options} {
         dict set run state failed
         write_record $record $run
@@ -549,6 +581,16 @@ proc geknee::cli::run_characterise {arguments names corner profile jobs} {
     set stats [geknee::pool::stats]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     say [format "%d ngspice run(s), %d cache hit(s), %.1f s" [dict get $stats runs] [dict get $stats hits] $wall]
+
+    # Give the cost of each phase
+    set rows [account_rows $geknee::flow::account $wall [dict get $stats runs] [dict get $stats hits]]
+    foreach line [account_lines $rows] {
+        say "cost: $line"
+    }
+    foreach row $rows {
+        lassign $row phase decks hits points cpu phase_wall
+        dict set run "phase $phase" [format "%d %d %d %.1f %.1f" $decks $hits $points $cpu $phase_wall]
+    }
     set counts [arc_counts [geknee::check::run_arcs [file join $out arcs.txt]]]
     dict set run wall_s $wall
     dict set run runs [dict get $stats runs]

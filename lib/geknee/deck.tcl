@@ -1,10 +1,8 @@
 # Deck generator
 
-package require sha256
-
 namespace eval geknee::deck {
     # Transient settings, chosen by the numerics study
-    variable options {method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16}
+    variable options {method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16}
     variable tmax 100e-12
     variable tstep 1e-12
 
@@ -27,9 +25,9 @@ namespace eval geknee::deck {
     variable hashes [dict create]
 }
 
-# Hash a text
+# Hash a text with the system tool, since Tcl's own takes a sixth of a second on a deck
 proc geknee::deck::sha256 {text} {
-    return [::sha2::sha256 -hex [encoding convertto utf-8 $text]]
+    return [geknee::pool::digest [encoding convertto utf-8 $text]]
 }
 
 # Hash files with the system tool, in one call, which is far faster than Tcl's
@@ -134,15 +132,30 @@ proc geknee::deck::range {arc} {
         shipped_slews [lmap v $slews {num $v}] shipped_loads [lmap v $loads {num $v}]]
 }
 
+# Count of a profile's candidates on one axis, slew or load
+#
+# The slews are the critical-ramp lattice in ci, so only the loads may be fewer.
+proc geknee::deck::candidate_count {profile axis} {
+    switch -- $axis {
+        slew { return [dict get $profile candidates] }
+        load {
+            if {[dict exists $profile candidate_loads]} {
+                return [dict get $profile candidate_loads]
+            }
+            return [dict get $profile candidates]
+        }
+        default { error "unknown axis $axis" }
+    }
+}
+
 # Point sets of an arc for a profile
 proc geknee::deck::point_sets {arc profile} {
     set range [range $arc]
     dict with range {}
-    set candidates [dict get $profile candidates]
     set overlay [dict get $profile overlay]
     set sets [dict create]
-    dict set sets candidate_slews [geometric $slew_low $slew_high $candidates]
-    dict set sets candidate_loads [geometric $load_low $load_high $candidates]
+    dict set sets candidate_slews [geometric $slew_low $slew_high [candidate_count $profile slew]]
+    dict set sets candidate_loads [geometric $load_low $load_high [candidate_count $profile load]]
     dict set sets overlay_slews [centres $slew_low $slew_high $overlay]
     dict set sets overlay_loads [centres $load_low $load_high $overlay]
     dict set sets shipped_slews $shipped_slews

@@ -9,6 +9,18 @@ namespace eval geknee::flow {
 
     # Folder of the profiles' results
     variable build ""
+
+    # Phases of a run's account, in order
+    variable phases {
+        {truth tables} candidates overlay {band decks} {index search} {follow-up decks}
+        {centre decks} {promoted rows and columns} validation {pin capacitance} writing
+    }
+
+    # Decks, cache hits, points, worker-seconds and wall time of each phase so far
+    variable account [dict create]
+
+    # Wall time that phases nested in the running phase have taken
+    variable nested 0.0
 }
 
 # Say what the flow does
@@ -43,6 +55,8 @@ proc geknee::flow::simulate {statesVar corner jobs label args} {
     set names {}
     set checks {}
     set merged {}
+    set shares {}
+    regsub {, round [0-9]+$} $label "" phase
     foreach job $jobs {
         lassign $job key points overlay_points
         set arc [dict get $states $key arc]
@@ -58,6 +72,12 @@ proc geknee::flow::simulate {statesVar corner jobs label args} {
         }
         set points [geknee::deck::unique [concat $points $overlay_points]]
         lappend merged [list $key $points]
+        if {$phase eq "first decks"} {
+            set overlay_count [llength $overlay_points]
+            lappend shares [dict create candidates [expr {[llength $points] - $overlay_count}] overlay $overlay_count]
+        } else {
+            lappend shares [dict create $phase [llength $points]]
+        }
 
         set deck [geknee::deck::arc $arc $corner $points {*}$args]
         lappend decks $deck
@@ -69,6 +89,7 @@ proc geknee::flow::simulate {statesVar corner jobs label args} {
     say "$label: [llength $decks] deck(s), [llength [concat {*}[lmap job $jobs {lindex $job 1}]]] point(s)"
     set results [geknee::pool::run_each $decks $checks -label $label \
         -names [lmap job $jobs {lindex $job 0}] -points [lmap job $jobs {llength [lindex $job 1]}]]
+    charge_decks $results $shares
     foreach job $jobs result $results name $names {
         lassign $job key points
         set arc [dict get $states $key arc]
@@ -96,9 +117,118 @@ proc geknee::flow::extend {statesVar key field items} {
     dict set states $key $field [concat $list $items]
 }
 
-# Run decks with a progress line as each ends
-proc geknee::flow::labelled {label decks checks} {
-    return [geknee::pool::run $decks $checks -label $label]
+# Clear the account of a run
+proc geknee::flow::open_account {} {
+    variable account
+    variable nested
+    set account [dict create]
+    set nested 0.0
+}
+
+# Add decks, hits, points, worker-seconds or wall time to a phase
+proc geknee::flow::charge {phase args} {
+    variable account
+    if {![dict exists $account $phase]} {
+        dict set account $phase [dict create decks 0 hits 0 points 0 cpu 0.0 wall 0.0]
+    }
+    foreach {field amount} $args {
+        dict set account $phase $field [expr {[dict get $account $phase $field] + $amount}]
+    }
+}
+
+# Run a script in the caller's frame and charge its wall time to a phase
+#
+# A phase run inside another charges its own time, and the outer phase only the rest.
+proc geknee::flow::phase {name script} {
+    variable nested
+    set outer $nested
+    set nested 0.0
+    set start [clock milliseconds]
+    catch {uplevel 1 $script} result options
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    charge $name wall [expr {max(0.0, $wall - $nested)}]
+    set nested [expr {$outer + $wall}]
+    return -options $options $result
+}
+
+# Charge the decks of a batch to a phase, from the pool's results
+#
+# shares gives each deck's split of its points between phases, as a dict of
+# phase -> points; the deck's worker-seconds follow the points.
+proc geknee::flow::charge_decks {results shares} {
+    foreach result $results split $shares {
+        set total [tcl::mathop::+ 0 {*}[dict values $split]]
+        set hit [expr {[dict exists $result source] && [dict get $result source] eq "cache"}]
+        set cpu [expr {[dict exists $result cpu] && [dict get $result cpu] ne "" ? [dict get $result cpu] : 0.0}]
+        dict for {phase points} $split {
+            set share [expr {$total > 0 ? double($points) / $total : 1.0}]
+            charge $phase decks 1 hits $hit points $points cpu [expr {$cpu * $share}]
+        }
+    }
+}
+
+# Rows of the account: phase, decks, cache hits, points, worker-seconds and wall time
+#
+# The candidates and the overlay share the first decks, whose wall time is split
+# by their points, as their worker-seconds are. A deck that serves two phases
+# counts in each, so the total gives the pool's own count of runs and hits.
+proc geknee::flow::account_rows {account total_wall runs hits} {
+    variable phases
+    set first [dict create]
+    foreach phase {candidates overlay} {
+        if {[dict exists $account $phase]} {
+            dict set first $phase [dict get $account $phase points]
+        }
+    }
+    set points [tcl::mathop::+ 0 {*}[dict values $first]]
+    if {[dict exists $account {first decks}] && $points > 0} {
+        set wall [dict get $account {first decks} wall]
+        dict for {phase part} $first {
+            dict set account $phase wall [expr {$wall * $part / $points}]
+        }
+        dict unset account {first decks}
+    }
+    set rows {}
+    set sums [dict create points 0 cpu 0.0 wall 0.0]
+    foreach phase [concat $phases [lsort [dict keys $account]]] {
+        if {![dict exists $account $phase] || [lsearch -exact [lmap row $rows {lindex $row 0}] $phase] >= 0} {
+            continue
+        }
+        set entry [dict merge [dict create decks 0 hits 0 points 0 cpu 0.0 wall 0.0] [dict get $account $phase]]
+        lappend rows [list $phase [dict get $entry decks] [dict get $entry hits] [dict get $entry points] \
+            [dict get $entry cpu] [dict get $entry wall]]
+        foreach field {points cpu wall} {
+            dict set sums $field [expr {[dict get $sums $field] + [dict get $entry $field]}]
+        }
+    }
+    set other [expr {$total_wall - [dict get $sums wall]}]
+    lappend rows [list other 0 0 0 0.0 [expr {max(0.0, $other)}]]
+    lappend rows [list total [expr {$runs + $hits}] $hits [dict get $sums points] \
+        [dict get $sums cpu] [expr {[dict get $sums wall] + max(0.0, $other)}]]
+    return $rows
+}
+
+# Lines of the account as a table
+proc geknee::flow::account_lines {rows} {
+    set lines [list [format "%-26s %6s %6s %7s %10s %8s" phase decks cached points worker-s wall-s]]
+    foreach row $rows {
+        lassign $row phase decks hits points cpu wall
+        lappend lines [format "%-26s %6d %6d %7d %10.1f %8.1f" $phase $decks $hits $points $cpu $wall]
+    }
+    return $lines
+}
+
+# Run decks with a progress line as each ends, and charge them to a phase
+proc geknee::flow::labelled {phase label decks checks} {
+    set results [geknee::pool::run_each $decks $checks -label $label]
+    charge_decks $results [lmap result $results {dict create $phase 0}]
+    set failures [lmap result $results {
+        expr {[dict get $result status] eq "ok" ? [continue] : [dict get $result message]}
+    }]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return [lmap result $results {dict get $result output}]
 }
 
 # Find an arc's critical input ramp on every slew simulated so far
@@ -113,24 +243,37 @@ proc geknee::flow::find_critical {statesVar key} {
 
 # Characterise cells at one corner in one profile
 #
-# Each phase takes the arcs' states and returns them. Returns a dict: arcs
+# Each step takes the arcs' states and returns them. With a list of arc keys,
+# only those arcs of the cells are characterised. Returns a dict: arcs
 # (key -> state), failed (count). Writes the per-cell Liberty, the misses
 # file, the arc list and the overlay samples.
-proc geknee::flow::characterise {cells corner profile_name} {
+proc geknee::flow::characterise {cells corner profile_name {arcs {}}} {
     set profile [geknee::config::profile $profile_name]
     set header [geknee::kit::header [dict get [geknee::config::corner $corner] liberty]]
     set out [out_dir $profile_name $corner]
     file mkdir [file join $out cells] [file join $out overlay]
 
-    lassign [analyse $cells $corner $profile $header] infos states
-    set states [run_first_decks $states $corner $profile]
-    set states [run_band_decks $states $corner]
+    phase {truth tables} {
+        lassign [analyse $cells $corner $profile $header] infos states
+    }
+    lassign [select $infos $states $arcs] infos states
+    phase {first decks} {
+        set states [run_first_decks $states $corner $profile]
+    }
+    phase {band decks} {
+        set states [run_band_decks $states $corner]
+    }
     set states [search $states]
     set states [run_follow_ups $states $corner]
-    set states [run_centre_decks $states $corner]
-    set states [validate $states $profile]
-
-    write_results $out $infos $states $header $corner $profile_name
+    phase {centre decks} {
+        set states [run_centre_decks $states $corner]
+    }
+    phase validation {
+        set states [validate $states $profile]
+    }
+    phase writing {
+        write_results $out $infos $states $header $corner $profile_name
+    }
     set failed [llength [lmap state [dict values $states] {
         expr {[dict get $state status] eq "failed" ? 1 : [continue]}
     }]]
@@ -164,7 +307,7 @@ proc geknee::flow::analyse {cells corner profile header} {
     set states [dict create]
     foreach cell $cells {
         say "analyse $cell"
-        set info [geknee::cell::analyse $cell $corner [list geknee::flow::labelled "truth table of $cell"]]
+        set info [geknee::cell::analyse $cell $corner [list geknee::flow::labelled {truth tables} "truth table of $cell"]]
         dict set infos $cell $info
         foreach arc [dict get $info arcs] {
             set sets [geknee::deck::point_sets $arc $profile]
@@ -173,6 +316,35 @@ proc geknee::flow::analyse {cells corner profile header} {
                 loads [dict get $sets candidate_loads]]
         }
     }
+    return [list $infos $states]
+}
+
+# Keep only the arcs named, refusing a key that no cell of the run has
+#
+# An empty list keeps every arc. A cell of which no arc is named is refused too,
+# since the run would write nothing for it.
+proc geknee::flow::select {infos states keys} {
+    if {[llength $keys] == 0} {
+        return [list $infos $states]
+    }
+    foreach key $keys {
+        if {![dict exists $states $key]} {
+            return -code error -errorcode {GEKNEE USER} \
+                "ARCS (option -arcs) names '$key', which no arc of the cells has (their arcs are named as in arcs.txt, such as [lindex [dict keys $states] 0])"
+        }
+    }
+    dict for {cell info} $infos {
+        set kept [lmap arc [dict get $info arcs] {
+            expr {[dict get $arc key] in $keys ? $arc : [continue]}
+        }]
+        if {[llength $kept] == 0} {
+            return -code error -errorcode {GEKNEE USER} \
+                "ARCS (option -arcs) names no arc of $cell; name one of its arcs or leave the cell out"
+        }
+        dict set infos $cell all_arcs [dict get $info arcs]
+        dict set infos $cell arcs $kept
+    }
+    set states [dict filter $states script {key state} {expr {$key in $keys}}]
     return [list $infos $states]
 }
 
@@ -217,6 +389,11 @@ proc geknee::flow::search {states {keys all}} {
     if {$keys eq "all"} {
         set keys [sound $states]
     }
+    return [phase {index search} {Search_each $states $keys}]
+}
+
+# Search the index of each arc named
+proc geknee::flow::Search_each {states keys} {
     set searched 0
     foreach key $keys {
         set state [dict get $states $key]
@@ -252,7 +429,9 @@ proc geknee::flow::run_follow_ups {states corner {keys all}} {
             lappend jobs [list $key $missing]
         }
     }
-    simulate states $corner $jobs "follow-up decks"
+    phase {follow-up decks} {
+        simulate states $corner $jobs "follow-up decks"
+    }
     return $states
 }
 
@@ -344,7 +523,9 @@ proc geknee::flow::run_centre_decks {states corner} {
         }
         set moved [tcl::mathop::+ 0 {*}[lmap key $open {dict get $states $key centre moved}]]
         say "centre decks, round $round: [llength $open] arc(s) judged, $missed with a centre that missed the aim; $moved centre(s) of these arcs moved off the overlay so far"
-        simulate states $corner $jobs "promoted rows and columns, round $round"
+        phase {promoted rows and columns} {
+            simulate states $corner $jobs "promoted rows and columns, round $round"
+        }
 
         # Search again from the start on the larger grids
         set again [lmap key $again {expr {[llength [dict get $states $key failures]] ? [continue] : $key}}]
@@ -490,13 +671,16 @@ proc geknee::flow::write_results {out infos states header corner profile} {
         set written {}
         set tables [dict create]
         set overlay_lines {}
+        # Take each output's largest load from every arc of the cell, named or not
         set max_capacitance [dict create]
+        foreach arc [dict get $info [expr {[dict exists $info all_arcs] ? "all_arcs" : "arcs"}]] {
+            dict set max_capacitance [dict get $arc output] [dict get [geknee::deck::range $arc] load_high]
+        }
         foreach arc [dict get $info arcs] {
             set key [dict get $arc key]
             set state [dict get $states $key]
             set status [dict get $state status]
             set sets [dict get $state sets]
-            dict set max_capacitance [dict get $arc output] [dict get $sets load_high]
             lappend arcs_lines "$key\t$status"
             if {$status eq "failed"} {
                 continue
@@ -538,7 +722,10 @@ proc geknee::flow::write_results {out infos states header corner profile} {
             set cellinfo [dict create cell $cell area [geknee::kit::area $cell] \
                 inputs [dict get $info inputs] outputs [dict get $info outputs] \
                 functions [dict get $info functions] max_capacitance $max_capacitance arcs $written]
-            set pincaps [geknee::pincap::measure $cell $corner [list geknee::flow::labelled "pin capacitance of $cell"]]
+            phase {pin capacitance} {
+                set pincaps [geknee::pincap::measure $cell $corner \
+                    [list geknee::flow::labelled {pin capacitance} "pin capacitance of $cell"]]
+            }
             set comment "Geknee: bin/geknee characterise -corner $corner -profile $profile, from [geknee::deck::ngspice_version] runs of the kit's plain netlist; [llength $written] of [llength [dict get $info arcs]] arcs written"
             geknee::liberty::write_cell $file [dict merge $header [dict create corner $corner comment $comment]] \
                 $cellinfo $tables $pincaps

@@ -500,6 +500,36 @@ proc geknee::optimise::agree {samples slews other loads} {
     return $rows
 }
 
+# Bands of two runs, each found on that run's own simulated slews
+#
+# The two runs may hold different slews, as when other deck settings move the
+# band decks' midpoints. Returns one list a load, as agree does: the load, the
+# band of each run (empty without a ramp), the total of each, and a verdict:
+# overlap, apart, one ramp or none.
+proc geknee::optimise::compare_bands {samples slews other other_slews loads} {
+    set first [critical $samples $slews $loads]
+    set second [critical $other $other_slews $loads]
+    set rows {}
+    foreach load $loads {
+        set bands {}
+        foreach critical [list $first $second] {
+            lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
+        }
+        lassign $bands band other_band
+        if {$band eq "" && $other_band eq ""} {
+            set verdict none
+        } elseif {$band eq "" || $other_band eq ""} {
+            set verdict "one ramp"
+        } elseif {[overlap $band $other_band]} {
+            set verdict overlap
+        } else {
+            set verdict apart
+        }
+        lappend rows [list $load $band $other_band [dict get $first totals $load] [dict get $second totals $load] $verdict]
+    }
+    return $rows
+}
+
 # Least, median and greatest of a list of numbers
 proc geknee::optimise::spread {values} {
     set sorted [lsort -real $values]
@@ -566,6 +596,7 @@ proc geknee::optimise::band_midpoints {critical slews} {
 # candidate points) and met (1 when the aim is met before every candidate
 # is taken).
 proc geknee::optimise::choose {samples slews loads start_slew} {
+    variable kinds
     variable aim_pct
     variable aim_ns
     set slews [lsort -real -unique $slews]
@@ -573,8 +604,38 @@ proc geknee::optimise::choose {samples slews loads start_slew} {
     set index_1 [lsort -real -unique [concat [list [lindex $slews 0] [lindex $slews end]] $start_slew]]
     set index_2 [list [lindex $loads 0] [lindex $loads end]]
 
+    # Read the SPICE value and the allowed error of every candidate point once, a row a slew
+    set share [expr {$aim_pct / 100.0}]
+    set spice [dict create]
+    foreach kind $kinds {
+        dict set spice $kind values {}
+        dict set spice $kind allowed {}
+    }
+    foreach slew $slews {
+        set rows [dict create]
+        foreach load $loads {
+            set point_key [key $slew $load]
+            if {![dict exists $samples $point_key]} {
+                error "no sample at [list $slew $load]"
+            }
+            foreach kind $kinds {
+                set reference [dict get $samples $point_key $kind]
+                dict lappend rows $kind,values $reference
+                dict lappend rows $kind,allowed [expr {max($share * abs($reference), $aim_ns)}]
+            }
+        }
+        foreach kind $kinds {
+            foreach part {values allowed} {
+                dict set spice $kind $part [linsert [dict get $spice $kind $part] end [dict get $rows $kind,$part]]
+            }
+        }
+    }
+
+    set rows [llength $slews]
+    set columns [llength $loads]
     while 1 {
-        lassign [Worst $samples $slews $loads $index_1 $index_2] worst
+        set base [Point_scores $samples $spice $index_1 $index_2 $slews $loads 0 $rows 0 $columns]
+        lassign [Summary $base $slews $loads $index_1 $index_2] worst
         if {[llength $index_1] == [llength $slews] && [llength $index_2] == [llength $loads]} {
             return [dict create index_1 $index_1 index_2 $index_2 worst $worst met 0]
         }
@@ -583,6 +644,10 @@ proc geknee::optimise::choose {samples slews loads start_slew} {
         }
 
         # Try each breakpoint not yet in the index
+        #
+        # A new breakpoint changes the interpolation only between its two neighbours,
+        # so only the rows or columns there are scored again, and every other point
+        # keeps the score that it has under the index as it stands.
         set best ""
         foreach axis {1 2} {
             set pool [expr {$axis == 1 ? $slews : $loads}]
@@ -592,10 +657,17 @@ proc geknee::optimise::choose {samples slews loads start_slew} {
                     continue
                 }
                 set trial [lsort -real [concat $current [list $value]]]
+                set position [lsearch -exact $trial $value]
+                set first [lsearch -exact $pool [lindex $trial $position-1]]
+                set last [lsearch -exact $pool [lindex $trial $position+1]]
                 if {$axis == 1} {
-                    set score [Worst $samples $slews $loads $trial $index_2]
+                    set part [Point_scores $samples $spice $trial $index_2 $slews $loads $first $last 0 $columns]
+                    set scores [lreplace $base $first $last {*}$part]
+                    set score [Summary $scores $slews $loads $trial $index_2]
                 } else {
-                    set score [Worst $samples $slews $loads $index_1 $trial]
+                    set part [Point_scores $samples $spice $index_1 $trial $slews $loads 0 $rows $first $last]
+                    set scores [lmap base_row $base part_row $part {lreplace $base_row $first $last {*}$part_row}]
+                    set score [Summary $scores $slews $loads $index_1 $trial]
                 }
 
                 # Equal scores keep the first, so ties go to index_1 and then to the lower value
@@ -609,33 +681,70 @@ proc geknee::optimise::choose {samples slews loads start_slew} {
     }
 }
 
+# Aim scores of the candidate points in some rows and columns of the grid
+#
+# The rows first to last of the slews and the columns first to last of the loads
+# are scored, each point by its worst table, as assess reckons it. spice holds each
+# kind's SPICE values and allowed errors, a row a slew. Returns the scores a row a slew.
+proc geknee::optimise::Point_scores {samples spice index_1 index_2 slews loads first_row last_row first_column last_column} {
+    variable kinds
+    set tables [tables $samples $index_1 $index_2]
+    set some_slews [lrange $slews $first_row $last_row]
+    set some_loads [lrange $loads $first_column $last_column]
+    set matrices {}
+    foreach kind $kinds {
+        set grid [geknee::table::lookup_grid $index_1 $index_2 [dict get $tables $kind] $some_slews $some_loads]
+        set references [lmap row [lrange [dict get $spice $kind values] $first_row $last_row] {
+            lrange $row $first_column $last_column
+        }]
+        set allowances [lmap row [lrange [dict get $spice $kind allowed] $first_row $last_row] {
+            lrange $row $first_column $last_column
+        }]
+        if {[string match *transition $kind]} {
+            lappend matrices [lmap values $grid spices $references allowed $allowances {
+                lmap value $values reference $spices allowance $allowed {
+                    expr {abs(($value < 0.0 ? 0.0 : $value) - $reference) / $allowance}
+                }
+            }]
+        } else {
+            lappend matrices [lmap values $grid spices $references allowed $allowances {
+                lmap value $values reference $spices allowance $allowed {
+                    expr {abs($value - $reference) / $allowance}
+                }
+            }]
+        }
+    }
+    lassign $matrices a b c d
+    return [lmap row_a $a row_b $b row_c $c row_d $d {
+        lmap w $row_a x $row_b y $row_c z $row_d {tcl::mathfunc::max $w $x $y $z}
+    }]
+}
+
+# Worst and mean of the point scores over the candidates that are not breakpoints
+#
+# The points are taken in the grid's own order, so the mean is the same sum for
+# every trial that gives the same scores, and ties between trials fall the same way.
+proc geknee::optimise::Summary {scores slews loads index_1 index_2} {
+    set on_2 [lmap load $loads {expr {$load in $index_2}}]
+    set list {}
+    foreach slew $slews row $scores {
+        if {$slew in $index_1} {
+            lappend list {*}[lmap score $row on $on_2 {expr {$on ? [continue] : $score}}]
+        } else {
+            lappend list {*}$row
+        }
+    }
+    if {[llength $list] == 0} {
+        return {0.0 0.0}
+    }
+    return [list [tcl::mathfunc::max {*}$list] [expr {[tcl::mathop::+ {*}$list] / [llength $list]}]]
+}
+
 # Rank two {worst mean} scores: the lower worst, then the lower mean
 proc geknee::optimise::better {score other} {
     lassign $score worst mean
     lassign $other other_worst other_mean
     return [expr {$worst < $other_worst || ($worst == $other_worst && $mean < $other_mean)}]
-}
-
-# Worst and mean aim score over the candidate points that are not breakpoints
-proc geknee::optimise::Worst {samples slews loads index_1 index_2} {
-    variable aim_pct
-    variable aim_ns
-    set tables [tables $samples $index_1 $index_2]
-    set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            if {$slew in $index_1 && $load in $index_2} {
-                continue
-            }
-            lappend points [list $slew $load]
-        }
-    }
-    if {[llength $points] == 0} {
-        return {0.0 0.0}
-    }
-    set result [assess $tables $samples $points $aim_pct $aim_ns]
-    set scores [dict get $result scores]
-    return [list [dict get $result worst] [expr {[tcl::mathop::+ {*}$scores] / [llength $scores]}]]
 }
 
 # Validate tables on the overlay against the bound

@@ -45,6 +45,43 @@ proc geknee::table::transition_all {index_1 index_2 values points} {
     return [lmap value [lookup_all $index_1 $index_2 $values $points] {expr {$value < 0.0 ? 0.0 : $value}}]
 }
 
+# Interpolate one table at every point of a grid, checking the table once
+#
+# Returns a row for each coordinate of xs, holding a value for each coordinate
+# of ys. The index search calls this for most of its time, so the bilinear blend
+# of Interpolate is written out here for tables of two breakpoints or more a axis,
+# with the same arithmetic in the same order.
+proc geknee::table::lookup_grid {index_1 index_2 values xs ys} {
+    Check $index_1 $index_2 $values
+    set places_2 {}
+    foreach x2 $ys {
+        CheckCoordinate x2 $x2
+        lappend places_2 [Place $index_2 $x2]
+    }
+    set single [expr {[llength $index_1] == 1 || [llength $index_2] == 1}]
+    set rows {}
+    foreach x1 $xs {
+        CheckCoordinate x1 $x1
+        set place_1 [Place $index_1 $x1]
+        if {$single} {
+            lappend rows [lmap place_2 $places_2 {Interpolate $values $place_1 $place_2}]
+            continue
+        }
+        lassign $place_1 i d1
+        set lower [lindex $values $i]
+        set upper [lindex $values [expr {$i + 1}]]
+        set row {}
+        foreach place_2 $places_2 {
+            lassign $place_2 j d2
+            set next [expr {$j + 1}]
+            lappend row [expr {(1 - $d1) * (1 - $d2) * [lindex $lower $j] + $d1 * (1 - $d2) * [lindex $upper $j]
+                               + $d1 * $d2 * [lindex $upper $next] + (1 - $d1) * $d2 * [lindex $lower $next]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Interpolate from each axis's lower breakpoint and fraction, where a
 # single-breakpoint axis has no fraction and drops out
 proc geknee::table::Interpolate {values place_1 place_2} {

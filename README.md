@@ -17,16 +17,17 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 With two workers `make` takes about 40 minutes with an empty cache (its characterisation took 2,422 s in the CI run of commit d63c2a6, see Run time). With a full cache it takes about 7 minutes (411 s for `taskset -c 0,1 make` on commit d63c2a6 on 2026-12-21, with all 342 decks of the run in the cache), nearly all of it Tcl in the parent process, of which the 88 index searches took 255 s. Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
-`make` passes four variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
+`make` passes five variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
 | Variable | Default | Meaning | Allowed values |
 |---|---|---|---|
 | `CELLS` | `ci` | The cells to characterise. The merge replaces the library with the run's own cells, so `make CELLS=sky130_fd_sc_hd__inv_1` after a full run leaves a library of one cell. On such a library the timed-path check fails, because its paths need cells that the library lacks, and the mapping check cannot run, because ABC needs a buffer and a two-input gate. The other own checks judge the run's own cells and pass. | A cell list of `config/cells/` (`basic`, `ci`, `first`), a full cell name such as `sky130_fd_sc_hd__inv_1`, or several of these in quotes |
+| `ARCS` | empty, every arc of the cells | Only these arcs of the cells, when you mend or rerun one arc and need not wait for its cell. A cell of which no arc is named is refused, so name its arcs or leave it out of `CELLS`. The merge then writes a library of the named arcs alone. | Arc keys as `arcs.txt` gives them, separated by commas, such as `sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN` |
 | `CORNER` | `tt_025C_1v80` | The corner of the decks and of the library | A corner of `config/corners.tcl` (`tt_025C_1v80`, `tt_100C_1v80`) |
 | `PROFILE` | `ci` | The candidate and overlay density | `ci`. The `study` profile of `config/profiles.tcl` is not built yet, so `bin/geknee characterise` and `bin/geknee merge` refuse it. |
 | `JOBS` | `2` | The number of ngspice decks run at once | A whole number from 1 to the cores that the process may use |
 
-A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build. A DIR inside the checkout is left out of the tree state below, unless git tracks a file in it.
+A cell that `CELLS` names twice, directly or through a list, is refused. Every cell is looked up in the kit before any deck runs. The same settings are the options `-cells`, `-arcs`, `-corner`, `-profile` and `-j` of `bin/geknee characterise`, and `bin/geknee help` prints the usage. The option `-build DIR` places the results, the cache and the run folders under DIR instead of `build/`. The command-line tests use it to keep out of your build. A DIR inside the checkout is left out of the tree state below, unless git tracks a file in it.
 
 When a run starts, it prints the commit and whether the tree holds changes, and it records both in `run.tsv` next to the library, together with the cores that the process may use (from `nproc`, so a run under `taskset -c 0,1` records 2). Git ignores `build/`, so the outputs of a run never count as changes. The run then names its steps in order: truth tables, first decks, band decks, index search, follow-up decks, centre decks (up to three rounds, each with the promoted rows and columns and a new search), validation on the overlay and pin capacitance. The cache hits of each batch of decks are counted in one line when the batch starts, and each deck that ends gives one line with the decks done against the batch's total, the wall time of its deck and, for arc decks, the points done and the arc. Nothing is printed while the first deck of a batch runs, and a first deck of the `ci` cells takes about 30 s (a median of 28.7 s in `make merge` on commit b696c21 with four workers).
 
@@ -47,6 +48,8 @@ Each round of centre decks ends with a line that counts the arcs judged, those w
 ```
 geknee: centre decks, round 1: 71 arc(s) judged, 18 with a centre that missed the aim; 0 centre(s) of these arcs moved off the overlay so far
 ```
+
+Before its last line a run prints the cost of each phase (`geknee: cost:` lines) and records the same table in `run.tsv`, one `phase` line a phase: the decks, the decks taken from the cache, the points, the worker-seconds (the user and system time of the ngspice runs) and the wall time. The candidates and the overlay share the first decks, so their worker-seconds and wall time are split by their points. The index search, the validation and the writing run in the parent alone, and `other` is the wall time that no phase took. The total gives the pool's own count of decks, since a first deck counts under both the candidates and the overlay. Run time gives the table of the CI run.
 
 A run ends with one line that counts the arcs written, missed and failed. `make` ends with `bin/geknee merge`, which says how many cells the library held before and holds now, and whose last line also names the library:
 
@@ -90,14 +93,13 @@ All 71 arcs are written. Before the centre check, two a2111oi_1 D1 to Y arcs mis
 | Tool | Version used | Used for |
 |---|---|---|
 | Tcl, tcltest | 8.6.16, tcltest 2.5.9 | Geknee itself and its test suites |
-| tcllib | 2.0 (sha256 1.0.6) | Cache keys |
 | ngspice | 45 | Every delay, transition, truth table, pin capacitance and timed path |
 | OpenSTA (`sta`) | 3.1.0 | The off-grid interpolation check, the timed paths and reading the written Liberty |
 | Yosys | 0.69 | The mapping check, and reading Liberty during sign-off |
 | `signoff` | 1.6c | Sign-off of the merged library |
-| GNU make, patch, sha256sum | as installed | Job steps, planted faults, hashes of model files and cache entries |
+| GNU make, patch, sha256sum | as installed | Job steps, planted faults, cache keys and the hashes of model files and cache entries |
 
-Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenSTA and Yosys) is served on this machine, so no substitute is used. `.ci/run` installs tcllib, Tcl, make and patch from Debian where they are missing. It stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or `$PDK_ROOT` is missing.
+Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenSTA and Yosys) is served on this machine, so no substitute is used. `.ci/run` installs Tcl, make and patch from Debian where they are missing. It stops with a clear message when ngspice 45, `sta`, `yosys`, `signoff` or `$PDK_ROOT` is missing.
 
 ## Sign-off
 
@@ -256,12 +258,14 @@ This was reproduced on scratch libraries that `geknee::liberty::merge` built fro
 
 ## Profiles
 
-| Profile | Candidates per axis | Overlay | Shipped audit | Used by |
-|---|---|---|---|---|
-| `ci` | 12 | 8 x 8 | no | `make`, `make test` and CI |
-| `study` | 17 | 64 x 64 | yes | `make study`, not built yet |
+| Profile | Candidate slews | Candidate loads | Overlay | Shipped audit | Used by |
+|---|---|---|---|---|---|
+| `ci` | 12 | 8 | 8 x 8 | no | `make`, `make test` and CI |
+| `study` | 17 | 17 | 64 x 64 | yes | `make study`, not built yet |
 
-The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks, on the ranges of the clkinv_8 and fa_1 arcs in both profiles, that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate. It also takes any two coordinates of an axis as neighbours in some index and adds every centre to the coordinates, as a promoted row or column would, and no centre that the first three centre rounds could judge lands on the overlay. The load ranges of other cells are not checked. The same closure finds pairs of promoted coordinates one unit of the sixth digit apart, whose centre is one of their ends (`deck-3.11`, a listed miss). With 10 candidates, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile uses 12.
+The candidates and the overlay are placed geometrically across each arc's range, which is the shipped tt_025C_1v80 range of that cell and pin. The deck suite checks, on the ranges of the clkinv_8 and fa_1 arcs in both profiles, that no candidate, band midpoint, quarter point or shipped breakpoint lands on an overlay coordinate. It also takes any two coordinates of an axis as neighbours in some index and adds every centre to the coordinates, as a promoted row or column would, and no centre that the first three centre rounds could judge lands on the overlay. The load ranges of other cells are not checked. The same closure finds pairs of promoted coordinates one unit of the sixth digit apart, whose centre is one of their ends (`deck-3.11`, a listed miss). With 10 candidates a axis, clkinv_8 missed the bound at one overlay point (5.05%, 2.28 ps) in a run of 2026-12-19 that still used the earlier deck settings (trtol=0.15), so the `ci` profile keeps 12 slews, which are also the lattice of the critical band.
+
+The `ci` profile takes 8 candidate loads, because most indices use 5 to 8 loads and the centre check promotes a load where one is missing. Two runs of the `ci` list on 2026-12-21, both with the trapezoidal method (a setting that was then rejected, see Deck settings) and the code of commit 22ebd4b with the candidate count of each axis apart, compared 8 loads with 12. With 8 loads every arc was written and met the aim at its centres within three centre decks (the last round judged one arc), the index entries summed to 3,511 against 3,529, and the points fell from 25,249 to 19,799. The centre decks rose from 87 to 92 and the promoted points from 527 to 901. The overlay's worst error was 3.99% against 3.85%, within the bound, and the overlay chose nothing.
 
 ## Run time
 
