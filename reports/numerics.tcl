@@ -161,6 +161,7 @@ set count [llength $timed_points]
 set values [dict create]
 set parse_failures [dict create]
 set cpu [dict create]
+set cached [dict create]
 foreach setting $settings {
     set name [dict get $setting name]
     set batch {}
@@ -179,6 +180,7 @@ foreach setting $settings {
         -names [lmap job $batch {dict get $job arc key}] -points [lmap job $batch {llength [dict get $job points]}]]
     set outputs {}
     set seconds 0.0
+    dict set cached $name [llength [lmap run $runs {expr {[dict exists $run source] && [dict get $run source] eq "cache" ? 1 : [continue]}}]]
     foreach run $runs {
         if {[dict get $run status] ne "ok"} {
             puts stderr "numerics: $name: [dict get $run message]"
@@ -521,8 +523,9 @@ lappend md "| Corner | $corner |"
 lappend md "| Machine | [info hostname], [machine] |"
 lappend md "| Jobs | $jobs |"
 lappend md "| Wall time | [expr {([clock seconds] - $started + 30) / 60}] min |"
-lappend md "| CPU time of the study decks | [join [lmap setting $settings {
-    format "%s %.1f min" [dict get $setting name] [expr {[dict get $cpu [dict get $setting name]] / 60.0}]
+lappend md "| CPU time of the study decks that ran | [join [lmap setting $settings {
+    set name [dict get $setting name]
+    format "%s %.1f min (%d of the decks from the cache)" $name [expr {[dict get $cpu $name] / 60.0}] [dict get $cached $name]
 }] {, }] |"
 
 set channel [open $report w]
