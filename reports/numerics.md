@@ -8,10 +8,13 @@ Every point of an arc deck is simulated with the same `.option` line and maximum
 
 | Setting | .option line | Maximum step (s) | Print step (s) |
 |---|---|---|---|
-| Deck | `method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Deck | `method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` | 100e-12 | 1e-12 |
 | Reference | `method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16` | 1e-13 | 1e-12 |
-| Trial 1 | `method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16` | 100e-12 | 1e-12 |
-| Trial 2 | `method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Trial 1 | `method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Trial 2 | `method=gear reltol=1e-3 trtol=0.04 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Trial 3 | `method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` | 300e-12 | 1e-12 |
+| Trial 4 | `method=trap reltol=1e-3 trtol=0.03 chgtol=1e-16` | 100e-12 | 1e-12 |
+| Trial 5 | `method=trap reltol=1e-3 trtol=0.05 chgtol=1e-16` | 100e-12 | 1e-12 |
 
 Every deck also carries `seed=1` on its `.option` line. The Deck row holds the settings that lib/geknee/deck.tcl gives every arc deck.
 
@@ -38,26 +41,26 @@ The table gives, for each cell, the largest difference between the Deck and Refe
 
 | Cell | Quantity | Values | Largest (ps) | Where | Largest (%) | Where | Share of allowance |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | delay | 98 | 0.710 | `A-Y` cell_rise at 1.5 ns, 1.38154 pF | 0.089 | `A-Y` cell_rise at 0.0230506 ns, 0.368806 pF | 0.18 |
-| sky130_fd_sc_hd__clkinv_8 | transition | 98 | 2.150 | `A-Y` rise_transition at 1.5 ns, 1.38154 pF | 0.295 | `A-Y` rise_transition at 1.5 ns, 0.0984538 pF | 0.59 |
-| sky130_fd_sc_hd__fa_1 | delay | 474 | 0.520 | `B-SUM/!A&CIN` cell_rise at 0.01 ns, 0.15565 pF | 0.055 | `A-COUT/!B&CIN` cell_rise at 1.5 ns, 0.0005 pF | 0.11 |
-| sky130_fd_sc_hd__fa_1 | transition | 474 | 2.420 | `CIN-SUM/A&!B` rise_transition at 0.01 ns, 0.15565 pF | 0.372 | `A-SUM/!B&CIN` rise_transition at 1.5 ns, 0.00130167 pF | 0.66 |
-| sky130_fd_sc_hd__a2111oi_1 | delay | 218 | 0.760 | `B1-Y/!A1&!A2&!C1&!D1` cell_rise at 1.5 ns, 0.0311379 pF | 0.388 | `C1-Y/!A1&!A2&!B1&!D1` cell_fall at 1.5 ns, 0.0005 pF | 0.46 |
-| sky130_fd_sc_hd__a2111oi_1 | transition | 218 | 1.430 | `D1-Y/A1&!A2&!B1&!C1` rise_transition at 1.5 ns, 0.0311379 pF | 0.228 | `D1-Y/!A1&!A2&!B1&!C1` fall_transition at 0.122474 ns, 0.00394575 pF | 0.46 |
-| sky130_fd_sc_hd__o311ai_2 | delay | 290 | 0.810 | `A1-Y/!A2&!A3&B1&C1` cell_rise at 1.5 ns, 0.0824074 pF | 3.697 | `B1-Y/A1&A2&A3&C1` cell_fall at 1.5 ns, 0.0005 pF | 0.25 |
-| sky130_fd_sc_hd__o311ai_2 | transition | 290 | 1.510 | `C1-Y/!A1&A2&A3&B1` rise_transition at 1.5 ns, 0.0824074 pF | 0.252 | `B1-Y/A1&A2&A3&C1` fall_transition at 1.5 ns, 0.0824074 pF | 0.50 |
-| sky130_fd_sc_hd__mux2i_4 | delay | 244 | 0.270 | `S-Y/!A0&A1` cell_rise at 1.5 ns, 0.19044 pF | 0.202 | `A1-Y/A0&S` cell_fall at 1.5 ns, 0.0005 pF | 0.37 |
-| sky130_fd_sc_hd__mux2i_4 | transition | 244 | 0.846 | `A1-Y/!A0&S` fall_transition at 1.5 ns, 0.19044 pF | 0.208 | `S-Y/A0&!A1` fall_transition at 0.650743 ns, 0.00975806 pF | 0.42 |
-| sky130_fd_sc_hd__xor3_1 | delay | 316 | 0.540 | `C-X/A&!B` cell_rise at 0.01 ns, 0.151072 pF | 0.059 | `A-X/!B&C` cell_rise at 0.01 ns, 0.0583196 pF | 0.12 |
-| sky130_fd_sc_hd__xor3_1 | transition | 316 | 1.210 | `A-X/!B&!C` rise_transition at 0.01 ns, 0.151072 pF | 0.262 | `B-X/!A&C` fall_transition at 0.0230506 ns, 0.00129521 pF | 0.45 |
-| sky130_fd_sc_hd__inv_1 | delay | 98 | 0.600 | `A-Y` cell_fall at 1.5 ns, 0.181284 pF | 1.805 | `A-Y` cell_fall at 0.650743 ns, 0.0005 pF | 0.26 |
-| sky130_fd_sc_hd__inv_1 | transition | 98 | 2.970 | `A-Y` rise_transition at 1.5 ns, 0.181284 pF | 0.322 | `A-Y` rise_transition at 0.650743 ns, 0.00952062 pF | 0.64 |
-| sky130_fd_sc_hd__buf_1 | delay | 98 | 0.530 | `A-X` cell_rise at 0.0230506 ns, 0.130015 pF | 0.091 | `A-X` cell_rise at 0.01 ns, 0.0514623 pF | 0.18 |
-| sky130_fd_sc_hd__buf_1 | transition | 98 | 2.170 | `A-X` rise_transition at 1.5 ns, 0.130015 pF | 0.293 | `A-X` rise_transition at 0.650743 ns, 0.0005 pF | 0.56 |
-| sky130_fd_sc_hd__nand2_1 | delay | 110 | 0.700 | `B-Y/A` cell_fall at 1.5 ns, 0.166636 pF | 0.652 | `B-Y/A` cell_fall at 1.5 ns, 0.0005 pF | 0.33 |
-| sky130_fd_sc_hd__nand2_1 | transition | 110 | 2.110 | `B-Y/A` fall_transition at 1.5 ns, 0.166636 pF | 0.306 | `A-Y/B` rise_transition at 0.282311 ns, 0.00346659 pF | 0.61 |
-| sky130_fd_sc_hd__nor2_1 | delay | 110 | 0.930 | `A-Y/!B` cell_rise at 1.5 ns, 0.0860695 pF | 1.062 | `A-Y/!B` cell_fall at 1.5 ns, 0.0005 pF | 0.34 |
-| sky130_fd_sc_hd__nor2_1 | transition | 110 | 1.470 | `B-Y/!A` rise_transition at 1.5 ns, 0.0860695 pF | 0.270 | `B-Y/!A` fall_transition at 0.122474 ns, 0.00656009 pF | 0.54 |
+| sky130_fd_sc_hd__clkinv_8 | delay | 98 | 0.760 | `A-Y` cell_rise at 1.5 ns, 1.38154 pF | 0.320 | `A-Y` cell_fall at 1.5 ns, 0.00187299 pF | 0.27 |
+| sky130_fd_sc_hd__clkinv_8 | transition | 98 | 2.730 | `A-Y` rise_transition at 1.5 ns, 1.38154 pF | 0.432 | `A-Y` rise_transition at 0.282311 ns, 0.0262825 pF | 0.86 |
+| sky130_fd_sc_hd__fa_1 | delay | 474 | 0.640 | `A-SUM/!B&CIN` cell_rise at 0.282311 ns, 0.15565 pF | 0.073 | `B-SUM/A&CIN` cell_rise at 1.5 ns, 0.0005 pF | 0.15 |
+| sky130_fd_sc_hd__fa_1 | transition | 474 | 2.420 | `CIN-SUM/A&!B` rise_transition at 0.01 ns, 0.15565 pF | 0.506 | `A-SUM/!B&CIN` rise_transition at 0.0531329 ns, 0.00130167 pF | 0.84 |
+| sky130_fd_sc_hd__a2111oi_1 | delay | 218 | 1.060 | `B1-Y/!A1&!A2&!C1&!D1` cell_rise at 1.5 ns, 0.0311379 pF | 0.535 | `C1-Y/!A1&A2&!B1&!D1` cell_fall at 1.5 ns, 0.0005 pF | 0.52 |
+| sky130_fd_sc_hd__a2111oi_1 | transition | 218 | 1.820 | `D1-Y/!A1&!A2&!B1&!C1` rise_transition at 1.5 ns, 0.0311379 pF | 0.307 | `D1-Y/!A1&A2&!B1&!C1` fall_transition at 0.0230506 ns, 0.000995459 pF | 0.58 |
+| sky130_fd_sc_hd__o311ai_2 | delay | 290 | 1.060 | `A1-Y/!A2&!A3&B1&C1` cell_rise at 1.5 ns, 0.0824074 pF | 5.269 | `B1-Y/A1&A2&A3&C1` cell_fall at 1.5 ns, 0.0005 pF | 0.40 |
+| sky130_fd_sc_hd__o311ai_2 | transition | 290 | 2.193 | `C1-Y/!A1&A2&A3&B1` rise_transition at 1.5 ns, 0.0824074 pF | 0.353 | `C1-Y/!A1&A2&A3&B1` rise_transition at 1.5 ns, 0.0824074 pF | 0.71 |
+| sky130_fd_sc_hd__mux2i_4 | delay | 244 | 0.310 | `S-Y/!A0&A1` cell_rise at 1.5 ns, 0.19044 pF | 0.298 | `A0-Y/!A1&!S` cell_fall at 1.5 ns, 0.0005 pF | 0.49 |
+| sky130_fd_sc_hd__mux2i_4 | transition | 244 | 1.102 | `A0-Y/!A1&!S` rise_transition at 1.5 ns, 0.0707337 pF | 0.263 | `S-Y/A0&!A1` fall_transition at 0.650743 ns, 0.00362437 pF | 0.47 |
+| sky130_fd_sc_hd__xor3_1 | delay | 316 | 0.550 | `B-X/A&!C` cell_rise at 0.01 ns, 0.151072 pF | 0.082 | `A-X/!B&!C` cell_rise at 0.0230506 ns, 0.0583196 pF | 0.16 |
+| sky130_fd_sc_hd__xor3_1 | transition | 316 | 1.620 | `A-X/!B&!C` rise_transition at 0.650743 ns, 0.151072 pF | 0.332 | `C-X/A&!B` rise_transition at 1.5 ns, 0.0005 pF | 0.66 |
+| sky130_fd_sc_hd__inv_1 | delay | 98 | 1.160 | `A-Y` cell_fall at 1.5 ns, 0.181284 pF | 2.319 | `A-Y` cell_fall at 0.650743 ns, 0.0005 pF | 0.36 |
+| sky130_fd_sc_hd__inv_1 | transition | 98 | 2.470 | `A-Y` rise_transition at 1.5 ns, 0.181284 pF | 0.350 | `A-Y` fall_transition at 1.5 ns, 0.0254232 pF | 0.70 |
+| sky130_fd_sc_hd__buf_1 | delay | 98 | 0.598 | `A-X` cell_rise at 1.5 ns, 0.0514623 pF | 0.111 | `A-X` cell_rise at 0.0531329 ns, 0.0514623 pF | 0.22 |
+| sky130_fd_sc_hd__buf_1 | transition | 98 | 2.260 | `A-X` rise_transition at 0.0531329 ns, 0.130015 pF | 0.469 | `A-X` rise_transition at 1.5 ns, 0.00319137 pF | 0.94 |
+| sky130_fd_sc_hd__nand2_1 | delay | 110 | 0.930 | `B-Y/A` cell_fall at 1.5 ns, 0.166636 pF | 1.063 | `B-Y/A` cell_fall at 1.5 ns, 0.0005 pF | 0.53 |
+| sky130_fd_sc_hd__nand2_1 | transition | 110 | 3.290 | `A-Y/B` fall_transition at 1.5 ns, 0.166636 pF | 0.423 | `A-Y/B` rise_transition at 1.5 ns, 0.0240345 pF | 0.85 |
+| sky130_fd_sc_hd__nor2_1 | delay | 110 | 1.170 | `A-Y/!B` cell_rise at 1.5 ns, 0.0860695 pF | 1.448 | `A-Y/!B` cell_fall at 1.5 ns, 0.0005 pF | 0.49 |
+| sky130_fd_sc_hd__nor2_1 | transition | 110 | 1.940 | `B-Y/!A` rise_transition at 1.5 ns, 0.0860695 pF | 0.334 | `B-Y/!A` fall_transition at 0.122474 ns, 0.00656009 pF | 0.67 |
 
 The deck's settings pass the rule at all 4112 compared values.
 
@@ -65,19 +68,19 @@ The deck's settings pass the rule at all 4112 compared values.
 
 Each trial was compared with the same reference at the same points as the Deck setting. The table gives the largest difference of each cell as a share of its allowance, delay and transition together, with the Deck setting for comparison.
 
-| Cell | Deck | Trial 1 | Trial 2 |
-|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 0.59 | 1.74 | 0.86 |
-| sky130_fd_sc_hd__fa_1 | 0.66 | 1.75 | 0.84 |
-| sky130_fd_sc_hd__a2111oi_1 | 0.46 | 1.33 | 0.58 |
-| sky130_fd_sc_hd__o311ai_2 | 0.50 | 1.48 | 0.71 |
-| sky130_fd_sc_hd__mux2i_4 | 0.42 | 0.98 | 0.49 |
-| sky130_fd_sc_hd__xor3_1 | 0.45 | 1.29 | 0.66 |
-| sky130_fd_sc_hd__inv_1 | 0.64 | 1.66 | 0.70 |
-| sky130_fd_sc_hd__buf_1 | 0.56 | 1.84 | 0.94 |
-| sky130_fd_sc_hd__nand2_1 | 0.61 | 1.56 | 0.85 |
-| sky130_fd_sc_hd__nor2_1 | 0.54 | 1.41 | 0.67 |
-| Verdict | pass | fail | pass |
+| Cell | Deck | Trial 1 | Trial 2 | Trial 3 | Trial 4 | Trial 5 |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__clkinv_8 | 0.86 | 0.59 | 0.84 | 0.86 | 0.72 | 1.13 |
+| sky130_fd_sc_hd__fa_1 | 0.84 | 0.66 | 0.95 | 1.14 | 0.64 | 0.98 |
+| sky130_fd_sc_hd__a2111oi_1 | 0.58 | 0.46 | 0.55 | 0.65 | 0.55 | 0.72 |
+| sky130_fd_sc_hd__o311ai_2 | 0.71 | 0.50 | 0.59 | 0.71 | 0.52 | 0.82 |
+| sky130_fd_sc_hd__mux2i_4 | 0.49 | 0.42 | 0.52 | 0.53 | 0.48 | 0.68 |
+| sky130_fd_sc_hd__xor3_1 | 0.66 | 0.45 | 0.56 | 0.66 | 0.45 | 0.63 |
+| sky130_fd_sc_hd__inv_1 | 0.70 | 0.64 | 0.72 | 0.69 | 0.62 | 0.92 |
+| sky130_fd_sc_hd__buf_1 | 0.94 | 0.56 | 0.68 | 0.95 | 0.64 | 0.91 |
+| sky130_fd_sc_hd__nand2_1 | 0.85 | 0.61 | 0.70 | 0.85 | 0.73 | 0.83 |
+| sky130_fd_sc_hd__nor2_1 | 0.67 | 0.54 | 0.53 | 0.68 | 0.50 | 0.74 |
+| Verdict | pass | pass | pass | fail | pass | fail |
 
 ## Cost
 
@@ -85,24 +88,27 @@ The cost of a point is given for both edges, on the arc `sky130_fd_sc_hd__fa_1/A
 
 | Setting | CPU a point (s) | Newton iterations a point | Time steps a point | CPU against the Deck setting |
 |---|---|---|---|---|
-| Deck | 0.261 | 2579 | 691 | 1.00x |
-| Reference | 14.646 | 137426 | 62350 | 56.09x |
-| Trial 1 | 0.135 | 1642 | 429 | 0.52x |
-| Trial 2 | 0.165 | 2218 | 590 | 0.63x |
+| Deck | 0.245 | 2218 | 590 | 1.00x |
+| Reference | 16.195 | 137426 | 62350 | 66.19x |
+| Trial 1 | 0.286 | 2579 | 691 | 1.17x |
+| Trial 2 | 0.263 | 2373 | 630 | 1.07x |
+| Trial 3 | 0.249 | 2201 | 580 | 1.02x |
+| Trial 4 | 0.220 | 1953 | 520 | 0.90x |
+| Trial 5 | 0.154 | 1709 | 450 | 0.63x |
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Command | `tclsh reports/numerics.tcl -jobs 3 -try {{method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16} 100e-12}` |
+| Command | `tclsh reports/numerics.tcl -jobs 3 -work /tmp/gk28/numwork -output /tmp/gk28/numclone/reports/numerics.md -try {{method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.04 chgtol=1e-16} 100e-12} -try {{method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16} 300e-12} -try {{method=trap reltol=1e-3 trtol=0.03 chgtol=1e-16} 100e-12} -try {{method=trap reltol=1e-3 trtol=0.05 chgtol=1e-16} 100e-12}` |
 | Cell list | ci (10 cells) |
-| Date | 2026-12-20 07:23 UTC |
-| Commit | 80fc334 |
+| Date | 2026-12-21 14:13 UTC |
+| Commit | 227aa52 |
 | Uncommitted changes in the tree | no |
 | Uncommitted changes under lib/ or decks/ | none |
 | Simulator | ngspice-45 |
 | Corner | tt_025C_1v80 |
 | Machine | vm, AMD EPYC, 8 cores |
 | Jobs | 3 |
-| Wall time | 66 min |
-| CPU time of the study decks | Deck 4.5 min, Reference 172.9 min, Trial 1 3.3 min, Trial 2 4.0 min |
+| Wall time | 3 min |
+| CPU time of the study decks that ran | Deck 0.0 min (155 of the decks from the cache), Reference 0.0 min (155 of the decks from the cache), Trial 1 0.0 min (155 of the decks from the cache), Trial 2 0.0 min (155 of the decks from the cache), Trial 3 0.0 min (155 of the decks from the cache), Trial 4 0.0 min (155 of the decks from the cache), Trial 5 0.0 min (155 of the decks from the cache) |
