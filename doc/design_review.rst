@@ -680,3 +680,53 @@ The fourth review of commit 6385a9f ran the project as a new user would, drew 24
      - minor
      - The report script takes ``-output FILE``, and the suite runs it in a temporary folder.
      - ``numerics-3.1`` to ``numerics-3.3``
+
+The cost of an arc
+------------------
+
+Halving the cost of an arc (the plan's Budgets section) measured where the time of a run goes and which settings the method's rules allow. The rows below are what those measurements found. The runs named are full-cache runs of the ``ci`` list on the decks of the CI run of commit 22ebd4b, scratch ``ci`` runs of 2026-12-21 in copies of the tree, the numerics study and the critical-band comparison of commit ae5eebe, and the CI runs that the Run time section of the user guide *Geknee* names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 101
+     - The cache key of a deck came from tcllib's SHA-256 in pure Tcl, 0.17 s for a deck of 31 kB, taken twice a deck. A full-cache run on a loaded machine took 273 s with the Tcl hash and 151 s with ``sha256sum``.
+     - serious
+     - The key comes from ``sha256sum``, as the hashes of cache entries and model files already did, and gives the same keys, so every cached deck is still found. tcllib is no longer needed.
+     - ``pool-1.3``; a full-cache run that found all 342 decks of the CI run of commit 22ebd4b
+   * - 102
+     - The index search scored every candidate point at every trial breakpoint, 255 s of the 411 s of a full-cache ``make`` on commit d63c2a6, with the workers idle meanwhile.
+     - serious
+     - A trial scores again only the rows or columns between its two neighbours in the index, through a grid form of the interpolator, and sums the scores in the grid's own order, so it chooses the same index.
+     - ``optimise-4.7``, ``table-8.1`` to ``table-8.4``; full-cache runs before and after gave the same ``results.tsv`` and per-cell libraries, and the 87 searches took 94 s against 414 s on the same loaded machine
+   * - 103
+     - The ``uniform_index`` fault built all 18 arcs of fa_1 to catch one, most of sign-off's 470 s of faults, and a user who mends one arc had to rerun its cell.
+     - moderate
+     - ``bin/geknee characterise -arcs KEY,...`` (``make ARCS=...``) characterises only the named arcs of the named cells. The fault builds only the arc that its ``says`` line names.
+     - ``flow-8.1``, ``flow-8.2``, ``cli-1.20``; the ``uniform_index`` fault
+   * - 104
+     - The planted faults of the pool and the timed paths ran their whole suites, three times each with the clean runs.
+     - minor
+     - ``tests/all.tcl -match TESTS`` runs only the tests named, counts the rest as not chosen and fails when a chosen test is skipped or none matches. Each fault runs the tests that its ``says`` line names.
+     - ``runner-1.1`` to ``runner-1.3``; each fault caught its test alone in a copy of the tree
+   * - 105
+     - The trapezoidal method passed the numerics rule (0.73 of the allowance) and cut the Newton iterations a point by a quarter, but moved two critical bands of the ``ci`` list.
+     - moderate
+     - Not taken. clkinv_8 at 0.327081 pF moved from 0.4803 to 0.7574 ns to 0.7574 to 1.5 ns, which only touch, and xor3_1 B-X (!A&C) at 0.151072 pF gained a ramp (total bend 0.015 against 0.022). ``trtol=0.05`` with the gear method passed the numerics rule (0.94) and moved no band, and the deck takes it.
+     - ``reports/settings_bands.tcl``; the numerics study
+   * - 106
+     - A garbled ``-try`` value of the numerics study ended in a Tcl stack instead of one line.
+     - minor
+     - It is one line with exit 1.
+     - ``numerics-3.4``
+   * - 107
+     - With 8 candidate loads clkinv_8 keeps a short critical band at 0.252885 pF, a load that the centre check promoted after the band decks had run. Band decks run only before the centre rounds, so no band deck covers a promoted load.
+     - minor
+     - Listed on ``signoff/pending`` as a shortfall of the coverage rule, with the band and its width. The 8 loads met the search's own figures (every arc met the aim at its centres within three centre decks, and the entries fell by 0.6%), so they stay. A band deck after promotion is not built.
+     - ``bin/geknee check bands``; the CI run of commit ae5eebe

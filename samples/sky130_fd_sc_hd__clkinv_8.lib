@@ -37,8 +37,8 @@ library ("geknee_sky130_fd_sc_hd__tt_025C_1v80") {
     lu_table_template ("clkinv_8_Y_A") {
         variable_1 : input_net_transition ;
         variable_2 : total_output_net_capacitance ;
-        index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
-        index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
+        index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
+        index_2 ("0.0005, 0.00481089, 0.00847304, 0.0149229, 0.0262825, 0.0462893, 0.0815258, 0.143585, 0.252885, 0.445385, 0.784422, 1.38154") ;
     }
     cell ("sky130_fd_sc_hd__clkinv_8") {
         area : 16.2656 ;
@@ -60,9 +60,9 @@ library ("geknee_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input ;
-            capacitance : 0.0179774 ;
-            rise_capacitance : 0.0179807 ;
-            fall_capacitance : 0.017974 ;
+            capacitance : 0.0179761 ;
+            rise_capacitance : 0.0179805 ;
+            fall_capacitance : 0.0179716 ;
             related_power_pin : VPWR ;
             related_ground_pin : VGND ;
         }
@@ -77,56 +77,56 @@ library ("geknee_sky130_fd_sc_hd__tt_025C_1v80") {
                 timing_sense : negative_unate ;
                 timing_type : combinational ;
                 cell_rise ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0110733, 0.0123229, 0.0153336, 0.019821, 0.0234495, 0.0356845, 0.0458467, 0.060318, 0.110613, 0.213767, 0.425667, 0.860515", \
-                            "0.0236559, 0.026097, 0.0310441, 0.0370466, 0.0411827, 0.0533521, 0.063587, 0.0781288, 0.128621, 0.231798, 0.443827, 0.878996", \
-                            "0.0370177, 0.0412066, 0.0496637, 0.0598397, 0.0667521, 0.0852207, 0.097352, 0.112144, 0.162589, 0.265962, 0.478017, 0.913097", \
-                            "0.0465657, 0.0519947, 0.0630588, 0.0763798, 0.08544, 0.109516, 0.125143, 0.143754, 0.195558, 0.298771, 0.510902, 0.94617", \
-                            "0.0590774, 0.0659961, 0.0802386, 0.0976106, 0.10949, 0.140986, 0.161355, 0.185465, 0.24772, 0.351082, 0.563063, 0.998032", \
-                            "0.0759463, 0.0846094, 0.10267, 0.124988, 0.140371, 0.181573, 0.208234, 0.239684, 0.320102, 0.433535, 0.645336, 1.08029", \
-                            "0.0926915, 0.102862, 0.124209, 0.15088, 0.169403, 0.219464, 0.252039, 0.290521, 0.388512, 0.523747, 0.737212, 1.17224", \
-                            "0.122887, 0.135324, 0.161715, 0.195136, 0.218574, 0.282776, 0.325139, 0.375295, 0.503383, 0.678341, 0.920628, 1.35509", \
-                            "0.153922, 0.168248, 0.19897, 0.238232, 0.265957, 0.342586, 0.393577, 0.454533, 0.610939, 0.824342, 1.11598, 1.55935") ;
+                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
+                    index_2 ("0.0005, 0.00481089, 0.00847304, 0.0149229, 0.0262825, 0.0462893, 0.0815258, 0.143585, 0.252885, 0.445385, 0.784422, 1.38154") ;
+                    values ("0.011072, 0.014324, 0.016907, 0.0212336, 0.0285282, 0.0410374, 0.0628083, 0.101042, 0.168217, 0.286309, 0.494726, 0.860878", \
+                            "0.0171179, 0.0210905, 0.0235256, 0.0277562, 0.0350419, 0.0476607, 0.0695718, 0.107828, 0.175024, 0.293265, 0.501157, 0.867822", \
+                            "0.0264294, 0.0330918, 0.0374118, 0.0435677, 0.0520703, 0.0645647, 0.0865061, 0.124849, 0.192094, 0.31053, 0.518583, 0.884776", \
+                            "0.0414946, 0.0529267, 0.0603348, 0.0707935, 0.085068, 0.104137, 0.12937, 0.167642, 0.234837, 0.353156, 0.561286, 0.927743", \
+                            "0.0590779, 0.0757576, 0.0867573, 0.102433, 0.12382, 0.152191, 0.189247, 0.237481, 0.305566, 0.423719, 0.632032, 0.998104", \
+                            "0.0759476, 0.0969555, 0.110995, 0.131237, 0.159125, 0.19626, 0.244556, 0.306929, 0.387747, 0.506193, 0.714397, 1.08035", \
+                            "0.0992798, 0.125342, 0.143021, 0.168677, 0.204596, 0.252948, 0.31614, 0.39745, 0.501604, 0.636571, 0.844119, 1.21033", \
+                            "0.114331, 0.143219, 0.16291, 0.191767, 0.232234, 0.287206, 0.359454, 0.452286, 0.571035, 0.723902, 0.935685, 1.30105", \
+                            "0.153913, 0.189203, 0.213445, 0.249327, 0.300391, 0.37067, 0.464244, 0.58544, 0.740441, 0.937984, 1.19217, 1.5594") ;
                 }
                 cell_fall ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0116218, 0.012988, 0.0162896, 0.0211776, 0.0250847, 0.038093, 0.0487724, 0.0639755, 0.116599, 0.224468, 0.445995, 0.900955", \
-                            "0.0195062, 0.0219299, 0.0270891, 0.0336259, 0.0382203, 0.0515773, 0.0624711, 0.0778658, 0.130902, 0.238951, 0.460536, 0.915733", \
-                            "0.0245866, 0.0285374, 0.0368756, 0.047379, 0.0547506, 0.0750211, 0.0885863, 0.105009, 0.158066, 0.26631, 0.48814, 0.943294", \
-                            "0.0260588, 0.0311251, 0.0417794, 0.0551855, 0.0645764, 0.0903818, 0.107565, 0.12839, 0.184718, 0.292949, 0.514737, 0.970067", \
-                            "0.0255826, 0.0320222, 0.0456278, 0.0627472, 0.0747457, 0.107581, 0.129502, 0.155918, 0.225623, 0.335235, 0.556855, 1.01222", \
-                            "0.0215831, 0.0297457, 0.046967, 0.0687251, 0.0839714, 0.125898, 0.153872, 0.187462, 0.275999, 0.402547, 0.623798, 1.0788", \
-                            "0.0148699, 0.024539, 0.0450006, 0.070883, 0.0891029, 0.139284, 0.172803, 0.21325, 0.319282, 0.47034, 0.698526, 1.15323", \
-                            "-0.00188375, 0.0101436, 0.0356371, 0.0680665, 0.0909642, 0.154384, 0.197012, 0.248372, 0.383703, 0.575707, 0.847912, 1.30218", \
-                            "-0.0232298, -0.00922665, 0.0206522, 0.0588248, 0.0858611, 0.161097, 0.211838, 0.273306, 0.435486, 0.665583, 0.990741, 1.46891") ;
+                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
+                    index_2 ("0.0005, 0.00481089, 0.00847304, 0.0149229, 0.0262825, 0.0462893, 0.0815258, 0.143585, 0.252885, 0.445385, 0.784422, 1.38154") ;
+                    values ("0.0116218, 0.0151828, 0.0180067, 0.0226983, 0.030504, 0.0437411, 0.0665966, 0.106616, 0.17685, 0.300447, 0.517809, 0.900921", \
+                            "0.0157015, 0.0199153, 0.0227225, 0.0273871, 0.0353113, 0.0487481, 0.0718374, 0.11199, 0.182312, 0.305979, 0.523695, 0.906605", \
+                            "0.0208494, 0.0275423, 0.0321032, 0.0388025, 0.0482805, 0.0619095, 0.0851235, 0.125489, 0.196008, 0.31981, 0.537268, 0.920467", \
+                            "0.0254897, 0.0364017, 0.0437952, 0.0545799, 0.0698398, 0.0907808, 0.119063, 0.159763, 0.230297, 0.354238, 0.571997, 0.955186", \
+                            "0.025577, 0.0412921, 0.0519679, 0.0675695, 0.0895129, 0.119601, 0.160063, 0.21397, 0.287506, 0.411269, 0.628843, 1.01215", \
+                            "0.0215765, 0.0414985, 0.0550188, 0.0748287, 0.102805, 0.141219, 0.192833, 0.261278, 0.352001, 0.478268, 0.695908, 1.07871", \
+                            "0.0116446, 0.0366283, 0.0536348, 0.078659, 0.114117, 0.163023, 0.228719, 0.316135, 0.431325, 0.583006, 0.801669, 1.18417", \
+                            "0.00335746, 0.0312203, 0.0502383, 0.0782679, 0.118101, 0.173023, 0.247319, 0.345717, 0.475832, 0.646575, 0.876085, 1.258", \
+                            "-0.023225, 0.0111091, 0.0347398, 0.0696542, 0.11952, 0.188888, 0.282944, 0.408432, 0.573848, 0.791012, 1.07654, 1.46887") ;
                 }
                 rise_transition ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.0049666, 0.00637491, 0.00998285, 0.0157426, 0.0206019, 0.0375421, 0.0518299, 0.0723232, 0.143823, 0.290732, 0.592633, 1.21316", \
-                            "0.0115952, 0.0131375, 0.0164766, 0.0201428, 0.0236793, 0.0382372, 0.0518374, 0.0723241, 0.143798, 0.290737, 0.59256, 1.21283", \
-                            "0.0208478, 0.0232662, 0.0281888, 0.0343614, 0.0386513, 0.0508048, 0.0609564, 0.0775382, 0.143936, 0.290739, 0.592678, 1.21294", \
-                            "0.0281284, 0.0313657, 0.0378267, 0.0455885, 0.0509746, 0.0658097, 0.0761487, 0.0898152, 0.148711, 0.290764, 0.592692, 1.21313", \
-                            "0.0378225, 0.0420633, 0.0507003, 0.060947, 0.0677999, 0.0863916, 0.0987572, 0.114173, 0.16464, 0.293969, 0.5927, 1.21309", \
-                            "0.051011, 0.0564257, 0.0677024, 0.081372, 0.0905705, 0.114656, 0.130106, 0.148976, 0.200342, 0.31241, 0.593435, 1.21304", \
-                            "0.0641519, 0.0705496, 0.0841704, 0.100878, 0.112258, 0.142058, 0.161078, 0.183351, 0.243097, 0.344521, 0.603402, 1.213", \
-                            "0.0883178, 0.0960419, 0.112895, 0.134291, 0.149333, 0.18892, 0.21411, 0.243598, 0.31832, 0.427976, 0.65013, 1.21637", \
-                            "0.113611, 0.12227, 0.141723, 0.167227, 0.184962, 0.23367, 0.264874, 0.301209, 0.392544, 0.520407, 0.72745, 1.24648") ;
+                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
+                    index_2 ("0.0005, 0.00481089, 0.00847304, 0.0149229, 0.0262825, 0.0462893, 0.0815258, 0.143585, 0.252885, 0.445385, 0.784422, 1.38154") ;
+                    values ("0.00496614, 0.00874587, 0.011963, 0.0176186, 0.027572, 0.0450975, 0.0759322, 0.130255, 0.225924, 0.394394, 0.691065, 1.21358", \
+                            "0.00796701, 0.0101751, 0.0127056, 0.0177314, 0.0275778, 0.0450933, 0.075933, 0.130226, 0.225922, 0.394415, 0.691071, 1.21354", \
+                            "0.0133479, 0.0174939, 0.0203679, 0.0242198, 0.0313569, 0.0463225, 0.0759436, 0.130217, 0.225914, 0.39442, 0.691118, 1.2133", \
+                            "0.0242484, 0.0309101, 0.0352566, 0.0414679, 0.0503601, 0.062864, 0.0852833, 0.132772, 0.225943, 0.394386, 0.691033, 1.21337", \
+                            "0.0378739, 0.0480506, 0.0545614, 0.0638108, 0.0763735, 0.093289, 0.116843, 0.154226, 0.23415, 0.394439, 0.691131, 1.21326", \
+                            "0.0510612, 0.0642421, 0.0729537, 0.0851278, 0.101637, 0.123175, 0.152166, 0.191705, 0.259671, 0.403968, 0.691137, 1.21337", \
+                            "0.0694409, 0.0859872, 0.0972803, 0.113454, 0.135388, 0.16383, 0.200842, 0.249268, 0.316686, 0.440165, 0.701968, 1.21355", \
+                            "0.0814418, 0.099786, 0.112372, 0.130811, 0.156039, 0.189121, 0.231292, 0.285724, 0.35956, 0.474469, 0.719633, 1.21469", \
+                            "0.113616, 0.135491, 0.151287, 0.174413, 0.207374, 0.250983, 0.307225, 0.378175, 0.4695, 0.593503, 0.80137, 1.24706") ;
                 }
                 fall_transition ("clkinv_8_Y_A") {
-                    index_1 ("0.01, 0.0492485, 0.122475, 0.19314, 0.304578, 0.480314, 0.67592, 1.06591, 1.5") ;
-                    index_2 ("0.0005, 0.00211192, 0.00622241, 0.0127883, 0.0183333, 0.0376785, 0.0540158, 0.0774368, 0.159148, 0.327081, 0.672217, 1.38154") ;
-                    values ("0.00432613, 0.0056845, 0.00915825, 0.0147136, 0.0194052, 0.0357814, 0.0496081, 0.0694323, 0.138584, 0.280719, 0.572823, 1.17324", \
-                            "0.00969587, 0.0113819, 0.0149162, 0.0193027, 0.0227039, 0.0366527, 0.0497337, 0.069437, 0.138591, 0.28075, 0.572895, 1.1733", \
-                            "0.0176798, 0.020459, 0.0260833, 0.0329703, 0.0377703, 0.0511978, 0.0608421, 0.0763239, 0.139164, 0.28075, 0.572801, 1.17329", \
-                            "0.0239333, 0.0275481, 0.0348148, 0.0435773, 0.0496216, 0.0661928, 0.0774378, 0.0913528, 0.146167, 0.280709, 0.572849, 1.17309", \
-                            "0.0324964, 0.0371642, 0.0465319, 0.0578104, 0.0655018, 0.0863216, 0.100225, 0.117216, 0.166553, 0.287051, 0.572927, 1.17299", \
-                            "0.0445499, 0.05042, 0.0623619, 0.0768361, 0.0867014, 0.113179, 0.130766, 0.151824, 0.208697, 0.312546, 0.575806, 1.17327", \
-                            "0.0568554, 0.0637438, 0.0779022, 0.0952219, 0.107119, 0.139162, 0.160091, 0.185298, 0.252041, 0.353659, 0.593228, 1.17319", \
-                            "0.0797191, 0.0880836, 0.105641, 0.127473, 0.142619, 0.18351, 0.21029, 0.242431, 0.326374, 0.448108, 0.656956, 1.18515", \
-                            "0.103873, 0.11338, 0.13366, 0.159248, 0.177329, 0.226309, 0.258743, 0.297205, 0.397917, 0.541146, 0.754086, 1.2315") ;
+                    index_1 ("0.01, 0.0248687, 0.0618452, 0.153801, 0.304578, 0.480314, 0.757446, 0.951185, 1.5") ;
+                    index_2 ("0.0005, 0.00481089, 0.00847304, 0.0149229, 0.0262825, 0.0462893, 0.0815258, 0.143585, 0.252885, 0.445385, 0.784422, 1.38154") ;
+                    values ("0.0043274, 0.00796961, 0.0110643, 0.0165267, 0.0261434, 0.0430811, 0.0729241, 0.125478, 0.218023, 0.381021, 0.6681, 1.17364", \
+                            "0.00641208, 0.00920692, 0.0117311, 0.016663, 0.0261463, 0.0430815, 0.0729239, 0.12547, 0.21795, 0.381002, 0.667948, 1.1734", \
+                            "0.0112498, 0.0158462, 0.0189297, 0.0234696, 0.030416, 0.0446809, 0.0729347, 0.125472, 0.218035, 0.38106, 0.668107, 1.17377", \
+                            "0.0205805, 0.0281499, 0.0330511, 0.0400866, 0.0499114, 0.0637113, 0.0850806, 0.129504, 0.218031, 0.380896, 0.668074, 1.17351", \
+                            "0.0325269, 0.0436411, 0.0507724, 0.0609493, 0.0749625, 0.0939543, 0.120036, 0.156974, 0.231023, 0.382117, 0.668117, 1.17363", \
+                            "0.0445744, 0.0586572, 0.0678455, 0.0809016, 0.0988271, 0.122938, 0.155323, 0.199241, 0.264085, 0.397958, 0.668613, 1.17366", \
+                            "0.0618342, 0.0793538, 0.0909188, 0.107532, 0.130605, 0.161303, 0.20243, 0.257085, 0.330982, 0.446097, 0.688279, 1.17374", \
+                            "0.0732213, 0.0925782, 0.105557, 0.124244, 0.150272, 0.185235, 0.231507, 0.292672, 0.374622, 0.489206, 0.71452, 1.17828", \
+                            "0.103942, 0.127285, 0.143301, 0.166704, 0.199499, 0.244234, 0.303731, 0.381339, 0.48428, 0.621869, 0.82145, 1.2318") ;
                 }
             }
         }

@@ -477,27 +477,7 @@ proc geknee::optimise::near_band {band slew step} {
 proc geknee::optimise::agree {samples slews other loads} {
     set slews [lsort -real -unique $slews]
     set lattice [lattice [lindex $slews 0] [lindex $slews end]]
-    set first [critical $samples $slews $loads]
-    set second [critical $other $lattice $loads]
-    set rows {}
-    foreach load $loads {
-        set bands {}
-        foreach critical [list $first $second] {
-            lappend bands [expr {[dict exists $critical bands $load] ? [dict get $critical bands $load] : ""}]
-        }
-        lassign $bands band other_band
-        if {$band eq "" && $other_band eq ""} {
-            set verdict none
-        } elseif {$band eq "" || $other_band eq ""} {
-            set verdict "one ramp"
-        } elseif {[overlap $band $other_band]} {
-            set verdict overlap
-        } else {
-            set verdict apart
-        }
-        lappend rows [list $load $band $other_band [dict get $first totals $load] [dict get $second totals $load] $verdict]
-    }
-    return $rows
+    return [compare_bands $samples $slews $other $lattice $loads]
 }
 
 # Bands of two runs, each found on that run's own simulated slews

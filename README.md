@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-With two workers `make` takes about 40 minutes with an empty cache (its characterisation took 2,422 s in the CI run of commit d63c2a6, see Run time). With a full cache it takes about 7 minutes (411 s for `taskset -c 0,1 make` on commit d63c2a6 on 2026-12-21, with all 342 decks of the run in the cache), nearly all of it Tcl in the parent process, of which the 88 index searches took 255 s. Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+With two workers on two cores `make` takes about 25 minutes with an empty cache (its characterisation took 1,370 s in the CI run of commit ae5eebe, see Run time). With a full cache it takes under 2 minutes (98 s for `taskset -c 0,1 bin/geknee characterise` on commit ae5eebe on 2026-12-21, with all 345 decks of that CI run in the cache, while other runs used the other six cores), most of it the index searches in the parent process (61 s). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes five variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
@@ -103,7 +103,7 @@ Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenST
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run.
+The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run. Each planted fault of `signoff/hd_tt_025C.toml` runs only the tests that catch it (`tclsh tests/all.tcl -file FILE -match TESTS`), and the `uniform_index` fault builds only the fa_1 arc that it names, which took the seven faults from 443 s in the CI run of commit 22ebd4b to 38 s in the sign-off of the CI build of commit ae5eebe (see Run time).
 
 Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from sign-off's report in a stage of its own (`bin/geknee kit-median`), together with the bound of 25% for plain netlists and the report's path. The stage only prints the figure, because sign-off judges it. It fails in one line when the report is missing, judged another library, or lacks the figure.
 
@@ -202,6 +202,8 @@ The total bend of every simulated slew against the lattice, in the CI runs of co
 
 The band decks now cost almost three times the points, about 4,800 more or 24% of all the points of the run, because most bands span two or three lattice steps once rounded, with one or two slews inside, and need both band decks or one. The critical input ramp guide gives the counts.
 
+With 8 candidate loads the band decks of the CI run of commit ae5eebe added 4,608 points in 127 decks, and clkinv_8 keeps one short band, which `signoff/pending` lists. It lies at 0.252885 pF, a load that the centre check promoted after the band decks had run (0.480314 to 0.848806 ns, 0.569 e-fold wide, two slews inside where three are asked). Band decks run only before the centre rounds, so no band deck covers a promoted load. With 12 candidate loads the CI run of commit 22ebd4b had no short band.
+
 The report *Band convergence* tests whether the band stays in place as slews are added and as the deck's settings tighten. For every candidate load of the clkinv_8 and fa_1 arcs it finds the half-bend point on 64 dense slews with the lattice shifted by a quarter, a half and three quarters of a step, and requires each to lie within half a lattice step of the band on the `ci` slews. At the three heaviest loads of each arc it simulates the lattice with the numerics study's reference settings and requires the band found there to overlap. In its run at commit b7d3b98 all 213 loads with a ramp on both grids pass the first test and all 50 pass the second. Eight loads near the floor of 0.02 have a ramp on one grid only, and the report lists them. You regenerate the report with this command, which takes the decks from the cache when they are there (when they are not, its 19 dense decks of 768 points took 26 minutes on 3 workers and its 57 reference decks of 12 points 74 minutes on 4, in scratch runs of 2026-12-21 that shared the machine):
 
 ```
@@ -267,58 +269,85 @@ The candidates and the overlay are placed geometrically across each arc's range,
 
 The `ci` profile takes 8 candidate loads, because most indices use 5 to 8 loads and the centre check promotes a load where one is missing. Two runs of the `ci` list on 2026-12-21, both with the trapezoidal method (a setting that was then rejected, see Deck settings) and the code of commit 22ebd4b with the candidate count of each axis apart, compared 8 loads with 12. With 8 loads every arc was written and met the aim at its centres within three centre decks (the last round judged one arc), the index entries summed to 3,511 against 3,529, and the points fell from 25,249 to 19,799. The centre decks rose from 87 to 92 and the promoted points from 527 to 901. The overlay's worst error was 3.99% against 3.85%, within the bound, and the overlay chose nothing.
 
+## Deck settings
+
+The arc deck uses `.option method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` with a maximum step of 100 ps. A setting is kept only where the numerics study (`reports/numerics.md`) shows every value within 0.5% or 0.2 ps of the reference, every critical band of the `ci` list overlaps its band under the settings before (`reports/settings_bands.md`), and every band of the band convergence report's heaviest loads overlaps its band under the reference settings (`reports/band_convergence.md`). The overlay never decides a setting. The iterations and steps below are those of the numerics study's cost deck (fa_1 A to SUM at 6 points, both edges), which do not depend on the load of the machine.
+
+| Setting | Numerics rule, worst share of the allowance | Critical bands of the `ci` list | Newton iterations a point | Time steps a point | Kept |
+|---|---|---|---|---|---|
+| gear, trtol=0.03 (before) | 0.66 | | 2,579 | 691 | replaced |
+| gear, trtol=0.05 | 0.94 (buf_1) | no band moved | 2,218 | 590 | yes |
+| gear, trtol=0.04 | 0.95 (fa_1) | not compared | 2,373 | 630 | no, it costs more than 0.05 |
+| gear, trtol=0.05, 300 ps maximum step | 1.14 (fa_1), fails | not compared | 2,201 | 580 | no |
+| trapezoidal, trtol=0.03 | 0.72 (clkinv_8) | two loads moved | 1,953 | 520 | no |
+| trapezoidal, trtol=0.05 | 1.13 (clkinv_8), fails | not compared | 1,709 | 450 | no |
+
+The band comparisons of the table ran `reports/settings_bands.tcl` on 2026-12-21 with 12 candidate loads, against the decks of the CI run of commit 22ebd4b, in a tree of that commit that held the candidate counts of the two axes apart and left every deck the same. The trapezoidal method moved clkinv_8 at 0.327081 pF from a band of 0.4803 to 0.7574 ns to one of 0.7574 to 1.5 ns, which only touch, and gave xor3_1 B to X (!A&C) at 0.151072 pF a ramp (total bend 0.022 against 0.015). With trtol=0.05 all 852 loads kept an overlapping band or had no ramp under either setting. The committed report compares the settings again with the 8 candidate loads of the `ci` profile. A trapezoidal trtol of 0.07 failed the rule at 1.33 in a study on the same tree.
+
+A settling window of half the length (a base of 0.25 ns and 2.5 ns at the arc's largest load) was measured with the settings before on two decks of 144 points, each run once beside other work: it took 6% less CPU on clkinv_8 and 28% more on fa_1 A to SUM (!B&CIN), whose points then ran out of window and ran again with a doubled one, so the window stays. With the present window no point of either deck ran twice. A window scaled to each point's own slew as well was not run, since the window starts after the ramp ends.
+
 ## Run time
 
-These stage times come from `.ci/run` on a fresh clone of commit d63c2a6 with an empty cache and an empty HOME, on 2026-12-21, with 2 workers on an 8-core machine and no other run on it. The specification's limit for CI is 60 minutes. The project's own budget is 45 minutes on two workers, which leaves room for the corners still to come. `.ci/run` prints each stage's time at every run.
+The specification's limit for CI is 60 minutes. The project holds `.ci/run` to 45 minutes on two cores, and the plan's Budgets section to a serial sum of 50 minutes pinned to two cores, which leaves room for the corners and the flip-flop still to come. `.ci/run` prints each stage's time at every run.
+
+These stage times come from `.ci/run` on a fresh clone of commit ae5eebe with an empty cache and an empty HOME, on 2026-12-21, pinned to two cores by `taskset -c 0,1`, so the parent's Tcl shared both cores with the two workers. For the first 15 minutes other runs of up to eight ngspice processes used the other six cores of the machine, and then it was quiet. The run stopped at the bands check, because the pending list did not yet hold the short band of clkinv_8 that the 8 candidate loads gave (see Critical band). The other own checks and `signoff run` then ran on the same build, also pinned to the two cores, with the clkinv_8 sample of that build, and gave SIGNOFF PASS.
 
 | Stage | Wall time |
 |---|---|
 | Install check | 0 s |
-| Test suites (709 tests) | 155 s |
-| Characterise the ten cells (71 arcs, 25,300 points run in 342 ngspice runs, 3,902 s of ngspice CPU, 0.154 s a point) | 2,422 s |
-| Merge and the own checks, timed paths (12 s), mapping (3 s) and the dcalc check (3 s) included | 23 s |
-| Sign-off, with its seven planted faults (470 s) | 483 s |
-| Whole run | 3,084 s (51.4 minutes) |
+| Test suites (734 tests) | 144 s |
+| Characterise the ten cells (71 arcs, 19,598 points in 345 ngspice runs, 2,582 s of ngspice CPU, 0.132 s a point) | 1,370 s |
+| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (3 s) included | 20 s |
+| Sign-off, with its seven planted faults (38 s) | 56 s |
+| Serial sum | 1,590 s (26.5 minutes) |
 
-The run met the specification's 60 minutes by 8.6 minutes and is 384 s over the project's budget, which stands on `signoff/pending`. It ran as many decks and points as the run of commit 834c9c8, which took 3,215 s (53.6 minutes): suites 181 s (670 tests), characterisation 2,556 s (4,148 s of ngspice CPU, 0.164 s a point), merge and own checks 18 s, and sign-off 459 s with its faults 448 s. For its first 15 minutes the scratch runs of the band convergence report's reference decks (4 ngspice jobs) and, for 4 of them, its dense decks (3 jobs) shared the machine.
+The characterisation ended with this account of its phases (from `run.tsv`). Worker-seconds are the user and system time of the ngspice runs, and the candidates and the overlay split their first decks by points:
 
-The critical band on a fixed lattice (see Critical band) added 4,881 points to the run of commit d612725 below, 4,824 of them in band decks, and the run of commit 834c9c8 took 494 s more.
+| Phase | Decks | Points | Worker-seconds | Wall time (s) |
+|---|---|---|---|---|
+| Truth tables | 10 | | 6.1 | 7.1 |
+| Candidates (12 slews by 8 loads) | 71 | 6,816 | 987.0 | 501.7 |
+| Overlay (8 x 8) | 71 | 4,544 | 658.0 | 334.5 |
+| Band decks (two rounds) | 127 | 4,608 | 572.3 | 292.8 |
+| Index search | | | | 42.2 |
+| Follow-up decks | 0 | 0 | 0 | 0.0 |
+| Centre decks (three rounds) | 91 | 2,840 | 266.5 | 137.8 |
+| Promoted rows and columns | 20 | 790 | 48.0 | 25.6 |
+| Validation | | | | 0.2 |
+| Pin capacitance | 26 | | 44.2 | 27.6 |
+| Writing and the rest | | | | 0.3 |
+| Total | 345 | 19,598 | 2,582.2 | 1,369.8 |
 
-The run before the lattice, on a fresh clone of commit d612725 on 2026-12-20 and 21 with no other run on the machine, took 2,721 s (45.4 minutes): suites 161 s (648 tests), characterisation 2,031 s (71 arcs, 20,419 points run in 263 ngspice runs, 3,420 s of ngspice CPU, 0.167 s a point), merge and own checks 20 s, and sign-off 509 s with its faults 496 s.
+The CI run of commit 22ebd4b, the last before this account, ran on two workers of the same 8-core machine without pinning, and took 2,788 s in all: suites 180 s, characterisation 2,143 s (25,300 points in 342 ngspice runs, 3,413 s of ngspice CPU, 0.135 s a point), merge and own checks 13 s, and sign-off 452 s with its faults 443 s. Its decks gave 10,224 candidate points, 4,544 overlay points, 7,332 band points, 2,646 centre points and 554 promoted points. A full-cache run of its decks on commit d63c2a6 took 411 s in the parent (`taskset -c 0,1 make` on 2026-12-21), of which the 88 index searches took 255 s. The 8 candidate loads cut the candidates by a third and the band points by 37%, the deck's trtol of 0.05 cut the Newton iterations a point by 14% (see Deck settings), the cache keys from `sha256sum` and the search's rescoring of only the rows or columns next to a trial cut the parent's time, and the `uniform_index` fault builds only its arc.
 
-That run was 21 s over the project's budget. The run before it, on commit 88f9075, gave the same results. Its code differed only in commit de0c545, which reads the delays of both bend measures in one procedure with the same arithmetic. That run took 2,589 s: suites 168 s, characterisation 1,926 s (3,265 s of ngspice CPU, 0.160 s a point), own checks 16 s and sign-off 477 s with its faults 465 s. Its sign-off failed its `rebuilt` check, because the committed sample still held the clkinv_8 cell of the earlier definition. The critical band of this definition (see Critical band) cut the points from 20,552 to 20,419, and the time went with the CPU a point of the shared machine.
-
-The runs before the critical band of this definition had the same code as commit 53fa011, first in its own CI run. That run took 2,299 s, with suites 111 s (635 tests), characterisation 1,673 s (20,552 points, 272 ngspice runs), own checks 18 s and sign-off 495 s with its faults 483 s. For its first 11 minutes the own checks and sign-off of an earlier build shared the machine (about 2 ngspice or Tcl processes).
-
-A second run of the same code, on a fresh clone of commit 031b04f (which changed only the documents and the report) with nothing else on the machine, took 2,566 s (42.8 minutes): suites 149 s, characterisation 1,901 s (3,270 s of ngspice CPU, 0.159 s a point, on the same 20,552 points with the same results), own checks 17 s, and sign-off 498 s with its faults 488 s. A third, on commit 204e8f1 (which changed only this section), took 2,716 s (45.3 minutes): suites 156 s, characterisation 2,005 s (3,349 s of ngspice CPU, 0.163 s a point, same results), own checks 17 s, and sign-off 534 s with its faults 521 s. The CPU a point of the same decks varied by 16% over the three runs, so the margin to the project's budget of 45 minutes went from 6.7 minutes to none: that run was 16 s over it. A fourth run, on commit 668c542, took 2,692 s, 8 s within it, with sign-off's faults at 555 s. A fifth, on commit 05b50c5 (which changed only this section and the list), took 2,589 s: suites 148 s, characterisation 1,966 s, own checks 21 s, and sign-off 453 s with its faults 441 s. A sixth, on commit d38a5aa (which changed only the documents), took 2,558 s: suites 136 s, characterisation 1,918 s, own checks 19 s, and sign-off 484 s with its faults 472 s. The budget stands on `signoff/pending` until runs meet it with a margin larger than that spread. The specification's limit of 60 minutes was met by all of these runs and by the two of this definition.
+The stage of the `ci` list is 370 s over the 1,000 s on two pinned cores that halving the cost of an arc aimed at, and the budget row of `signoff/pending` gives the figures and what is left. The planted faults took 38 s against their aim of 120 s.
 
 Earlier runs, each on a fresh clone with an empty cache and an empty HOME and 2 workers:
 
 | Commit | Whole run | Suites | Characterisation | Own checks | Sign-off (faults) | Machine |
 |---|---|---|---|---|---|---|
-| 63ff225 | 1,908 s | 157 s (552 tests) | 1,628 s (17,024 points) | 16 s | 107 s (five faults, 96 s) | 8 cores, a numerics study of 3 ngspice jobs beside it |
-| 08b0c0a | 1,451 s | 115 s (558 tests) | 1,184 s (2,007 s of ngspice CPU, 0.118 s a point) | 19 s | 132 s (113 s) | pinned to two cores by `taskset -c 0,1`, nothing beside it |
-| 17148ab | 1,569 s | 105 s (592 tests) | 1,340 s | 19 s | 105 s (six faults, 94 s) | 8 cores, a cached fa_1 run of 23 s beside its suites |
+| 22ebd4b | 2,788 s | 180 s | 2,143 s (25,300 points, 3,413 s of CPU) | 13 s | 452 s (443 s) | 8 cores |
+| 635ce9f | 3,013 s | | | | | 8 cores |
+| d63c2a6 | 3,084 s | 155 s (709 tests) | 2,422 s (25,300 points, 3,902 s of CPU) | 23 s | 483 s (470 s) | 8 cores |
+| 834c9c8 | 3,215 s | 181 s (670 tests) | 2,556 s (4,148 s of CPU) | 18 s | 459 s (448 s) | 8 cores, scratch runs of 4 and 3 ngspice jobs for its first 15 minutes |
+| d612725 | 2,721 s | 161 s (648 tests) | 2,031 s (20,419 points, 3,420 s of CPU) | 20 s | 509 s (496 s) | 8 cores |
+| 88f9075 | 2,589 s | 168 s | 1,926 s (3,265 s of CPU) | 16 s | 477 s (465 s) | 8 cores |
+| d38a5aa | 2,558 s | 136 s | 1,918 s | 19 s | 484 s (472 s) | 8 cores |
+| 05b50c5 | 2,589 s | 148 s | 1,966 s | 21 s | 453 s (441 s) | 8 cores |
+| 668c542 | 2,692 s | | | | (555 s) | 8 cores |
+| 204e8f1 | 2,716 s | 156 s | 2,005 s (3,349 s of CPU) | 17 s | 534 s (521 s) | 8 cores |
+| 031b04f | 2,566 s | 149 s | 1,901 s (20,552 points, 3,270 s of CPU) | 17 s | 498 s (488 s) | 8 cores |
+| 53fa011 | 2,299 s | 111 s (635 tests) | 1,673 s (20,552 points) | 18 s | 495 s (483 s) | 8 cores, an earlier build's checks for its first 11 minutes |
 | e14bd10 | 1,775 s | 114 s (594 tests) | 1,523 s (17,024 points, 2,686 s of CPU) | 20 s | 116 s (six faults, 105 s) | 8 cores, the last run before the centre check |
+| 17148ab | 1,569 s | 105 s (592 tests) | 1,340 s | 19 s | 105 s (six faults, 94 s) | 8 cores |
+| 08b0c0a | 1,451 s | 115 s (558 tests) | 1,184 s (2,007 s of CPU) | 19 s | 132 s (113 s) | pinned to two cores by `taskset -c 0,1` |
+| 63ff225 | 1,908 s | 157 s (552 tests) | 1,628 s (17,024 points) | 16 s | 107 s (five faults, 96 s) | 8 cores, a numerics study of 3 ngspice jobs beside it |
 
-The `ci` profile is sized by its candidates (N = 12 a axis) and its overlay (M = 8 a axis), which together give each arc's first deck 208 points. Both pass the deck suite's overlay coordinate test. The shipped audit, which would add 49 points an arc, runs in the `study` profile only. The characterisation of the run of commit 53fa011 is 2,874 s of ngspice CPU, 0.140 s a point on the shared machine, which the two workers split into about 1,437 s. The rest of the stage, about 236 s, is Tcl in the parent process (the 90 index searches, 19 of them after promotions, took 106 s of it).
-
-On a machine with two cores of the same speed, the two workers take both cores. The sum below counts the parent's Tcl in full on top of the workers, as if it never ran beside them, and it keeps the CPU rate of the shared machine:
-
-| Part | Seconds |
-|---|---|
-| Test suites, one process at a time | 111 |
-| ngspice of the characterisation, 2,874 s of CPU on two cores | 1,437 |
-| Parent's Tcl, counted as if it never overlapped the workers | 236 |
-| Merge and own checks | 18 |
-| Sign-off, with its faults | 495 |
-| Total | 2,297 (38.3 minutes) |
-
-That leaves 6.7 minutes of the project's 45-minute budget, 2.2 minutes in the run of commit 031b04f and none in that of 204e8f1. Most of the growth since commit e14bd10 is the `uniform_index` fault's build (see Centre check), where the plan's Budgets section allowed 3.5 minutes for sign-off with its faults.
+The same decks cost 0.140 to 0.170 s of CPU a point from run to run on the shared machine, so compare runs by their points and their ngspice CPU as well as their wall time.
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre rounds with the centre decks that they ran, the centres moved off the overlay and the worst error at the centres of its last centre round, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre rounds, decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit d63c2a6, which ended in SIGNOFF PASS with a kit median of 19.57%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre rounds with the centre decks that they ran, the centres moved off the overlay and the worst error at the centres of its last centre round, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre rounds, decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit ae5eebe named under Run time. Its sign-off, run on the same build after the bands check had stopped `.ci/run`, ended in SIGNOFF PASS with a kit median of 19.66%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 
@@ -344,7 +373,7 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/` (the designs of the mapping check in `cases/mapping/`), planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
 | `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study, the band convergence and the start state |
-| `samples/` | A small committed Liberty sample, the clkinv_8 cell of the lattice definition, which the CI run of commit 834c9c8 rebuilt byte for byte. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
+| `samples/` | A small committed Liberty sample, the clkinv_8 cell that `bin/geknee characterise -cells sky130_fd_sc_hd__clkinv_8` wrote on commit ae5eebe (trtol=0.05 and 8 candidate loads), copied as it was written. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
 
 Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
 

@@ -11,107 +11,107 @@ A missed arc has a row in its table but no table in the library, because the wri
 | Item | Value |
 |---|---|
 | Command | `bin/geknee characterise -corner tt_025C_1v80 -profile ci -cells ci -j 2` |
-| Date | 2026-12-21 09:30 UTC |
-| Commit | d63c2a6 (tree clean) |
-| Machine | 8 cores, 2 workers |
-| ngspice runs | 342, with 0 cache hits |
-| Wall time of characterisation | 2421 s |
+| Date | 2026-12-21 14:18 UTC |
+| Commit | ae5eebe (tree clean) |
+| Machine | 2 cores, 2 workers |
+| ngspice runs | 345, with 0 cache hits |
+| Wall time of characterisation | 1370 s |
 
 ## Single-stage arcs
 
 | Arc | Entries | Worst | Median | Critical region (ns) | Short bands | Centres | Centre rounds (decks) | Moved | Worst centre error | Library |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8/A-Y | 9 x 12 | 3.50% | 0.69% | 0.01-1.5 | 0 | 114 | 2 (2) | 0 | 3.56% | written |
-| sky130_fd_sc_hd__a2111oi_1/A1-Y/A2&!B1&!C1&!D1 | 9 x 5 | 2.35% | 1.01% | 0.0392175-0.848806 | 0 | 54 | 2 (2) | 0 | 2.86% | written |
-| sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1 | 9 x 5 | 3.01% | 0.78% | 0.0975287-1.5 | 0 | 32 | 1 (1) | 0 | 3.27% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&!A2&!C1&!D1 | 11 x 5 | 3.24% | 1.30% | 0.0248687-0.603168 | 0 | 82 | 3 (3) | 0 | 3.45% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&A2&!C1&!D1 | 10 x 6 | 2.43% | 1.00% | 0.0248687-0.603168 | 0 | 82 | 3 (3) | 0 | 3.35% | written |
-| sky130_fd_sc_hd__a2111oi_1/B1-Y/A1&!A2&!C1&!D1 | 9 x 6 | 3.25% | 1.32% | 0.0248687-0.603168 | 0 | 69 | 2 (2) | 0 | 3.98% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&!A2&!B1&!D1 | 8 x 8 | 3.35% | 1.01% | 0.0248687-0.757446 | 0 | 48 | 2 (2) | 0 | 3.66% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&A2&!B1&!D1 | 9 x 7 | 3.52% | 0.92% | 0.0248687-0.757446 | 0 | 46 | 2 (2) | 0 | 3.71% | written |
-| sky130_fd_sc_hd__a2111oi_1/C1-Y/A1&!A2&!B1&!D1 | 8 x 8 | 3.34% | 1.00% | 0.0248687-0.757446 | 0 | 48 | 2 (2) | 0 | 3.60% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&!A2&!B1&!C1 | 10 x 9 | 3.32% | 1.80% | 0.01-0.757446 | 0 | 148 | 3 (3) | 0 | 3.71% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&A2&!B1&!C1 | 10 x 9 | 3.32% | 1.08% | 0.01-0.757446 | 0 | 96 | 3 (3) | 0 | 3.51% | written |
-| sky130_fd_sc_hd__a2111oi_1/D1-Y/A1&!A2&!B1&!C1 | 11 x 7 | 2.89% | 0.96% | 0.0157698-0.757446 | 0 | 118 | 3 (3) | 0 | 3.55% | written |
-| sky130_fd_sc_hd__o311ai_2/A1-Y/!A2&!A3&B1&C1 | 7 x 5 | 2.95% | 0.97% | 0.153801-1.5 | 0 | 9 | 1 (1) | 0 | 3.21% | written |
-| sky130_fd_sc_hd__o311ai_2/A2-Y/!A1&!A3&B1&C1 | 7 x 5 | 3.20% | 1.07% | 0.153801-1.5 | 0 | 9 | 1 (1) | 0 | 3.93% | written |
-| sky130_fd_sc_hd__o311ai_2/A3-Y/!A1&!A2&B1&C1 | 9 x 7 | 2.79% | 0.78% | 0.153801-1.5 | 0 | 40 | 1 (1) | 0 | 3.15% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&!A2&A3&C1 | 9 x 7 | 3.60% | 1.25% | 0.0392175-1.5 | 0 | 38 | 1 (1) | 0 | 3.91% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&!A3&C1 | 9 x 7 | 2.14% | 0.49% | 0.0618452-1.5 | 0 | 42 | 1 (1) | 0 | 2.98% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&A3&C1 | 8 x 7 | 3.47% | 1.59% | 0.0392175-1.5 | 0 | 37 | 1 (1) | 0 | 3.81% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&!A3&C1 | 9 x 5 | 3.03% | 1.00% | 0.0618452-1.5 | 0 | 30 | 1 (1) | 0 | 3.59% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&A3&C1 | 8 x 7 | 3.47% | 1.59% | 0.0392175-1.5 | 0 | 37 | 1 (1) | 0 | 3.81% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&!A3&C1 | 8 x 7 | 2.92% | 0.79% | 0.0618452-1.5 | 0 | 36 | 1 (1) | 0 | 3.21% | written |
-| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&A3&C1 | 9 x 8 | 3.55% | 1.22% | 0.0392175-1.5 | 0 | 50 | 1 (1) | 0 | 3.89% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&!A2&A3&B1 | 9 x 9 | 3.65% | 1.19% | 0.0248687-1.5 | 0 | 62 | 1 (1) | 0 | 3.89% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&!A3&B1 | 9 x 7 | 2.88% | 1.01% | 0.0248687-1.5 | 0 | 44 | 1 (1) | 0 | 3.22% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&A3&B1 | 10 x 8 | 3.39% | 0.81% | 0.0248687-1.5 | 0 | 49 | 1 (1) | 0 | 3.83% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&!A3&B1 | 9 x 5 | 3.44% | 1.17% | 0.0392175-1.5 | 0 | 29 | 1 (1) | 0 | 3.94% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&A3&B1 | 10 x 8 | 3.39% | 0.82% | 0.0248687-1.5 | 0 | 49 | 1 (1) | 0 | 3.83% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&!A3&B1 | 9 x 6 | 2.63% | 1.37% | 0.0248687-1.5 | 0 | 32 | 1 (1) | 0 | 3.35% | written |
-| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&A3&B1 | 10 x 8 | 3.43% | 0.88% | 0.0248687-1.5 | 0 | 49 | 1 (1) | 0 | 3.89% | written |
-| sky130_fd_sc_hd__mux2i_4/A0-Y/!A1&!S | 10 x 7 | 3.52% | 1.03% | 0.0248687-1.5 | 0 | 51 | 1 (1) | 0 | 3.76% | written |
-| sky130_fd_sc_hd__mux2i_4/A0-Y/A1&!S | 9 x 10 | 3.34% | 0.93% | 0.0157698-1.5 | 0 | 72 | 1 (1) | 0 | 3.77% | written |
-| sky130_fd_sc_hd__mux2i_4/A1-Y/!A0&S | 9 x 8 | 3.42% | 1.22% | 0.0248687-1.5 | 0 | 56 | 1 (1) | 0 | 3.52% | written |
-| sky130_fd_sc_hd__mux2i_4/A1-Y/A0&S | 9 x 10 | 2.89% | 1.13% | 0.0248687-1.5 | 0 | 72 | 1 (1) | 0 | 3.06% | written |
-| sky130_fd_sc_hd__inv_1/A-Y | 11 x 12 | 2.98% | 0.86% | 0.01-1.5 | 0 | 110 | 1 (1) | 0 | 3.48% | written |
-| sky130_fd_sc_hd__nand2_1/A-Y/B | 11 x 10 | 3.58% | 0.89% | 0.0157698-1.5 | 0 | 83 | 1 (1) | 0 | 3.96% | written |
-| sky130_fd_sc_hd__nand2_1/B-Y/A | 8 x 11 | 3.06% | 0.71% | 0.0392175-1.5 | 0 | 65 | 1 (1) | 0 | 3.67% | written |
-| sky130_fd_sc_hd__nor2_1/A-Y/!B | 11 x 8 | 3.20% | 1.01% | 0.0248687-1.5 | 0 | 64 | 1 (1) | 0 | 3.65% | written |
-| sky130_fd_sc_hd__nor2_1/B-Y/!A | 9 x 10 | 3.16% | 1.22% | 0.0157698-1.5 | 0 | 69 | 1 (1) | 0 | 3.98% | written |
+| sky130_fd_sc_hd__clkinv_8/A-Y | 9 x 12 | 3.74% | 1.11% | 0.01-1.5 | 1 | 118 | 2 (2) | 0 | 3.56% | written |
+| sky130_fd_sc_hd__a2111oi_1/A1-Y/A2&!B1&!C1&!D1 | 9 x 5 | 3.66% | 1.08% | 0.0392175-0.848806 | 0 | 28 | 2 (2) | 0 | 4.00% | written |
+| sky130_fd_sc_hd__a2111oi_1/A2-Y/A1&!B1&!C1&!D1 | 8 x 6 | 4.00% | 0.72% | 0.0975287-1.5 | 0 | 27 | 1 (1) | 0 | 3.98% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&!A2&!C1&!D1 | 8 x 7 | 3.48% | 1.29% | 0.0248687-0.603168 | 0 | 39 | 1 (1) | 0 | 3.64% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/!A1&A2&!C1&!D1 | 8 x 7 | 3.50% | 1.30% | 0.0248687-0.603168 | 0 | 66 | 2 (2) | 0 | 3.66% | written |
+| sky130_fd_sc_hd__a2111oi_1/B1-Y/A1&!A2&!C1&!D1 | 8 x 7 | 3.47% | 1.26% | 0.0248687-0.603168 | 0 | 39 | 1 (1) | 0 | 3.62% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&!A2&!B1&!D1 | 9 x 7 | 3.57% | 0.93% | 0.0248687-0.757446 | 0 | 50 | 2 (2) | 0 | 3.74% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/!A1&A2&!B1&!D1 | 9 x 7 | 3.58% | 0.93% | 0.0248687-0.757446 | 0 | 50 | 2 (2) | 0 | 3.75% | written |
+| sky130_fd_sc_hd__a2111oi_1/C1-Y/A1&!A2&!B1&!D1 | 8 x 8 | 3.29% | 0.98% | 0.0248687-0.757446 | 0 | 52 | 2 (2) | 0 | 3.45% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&!A2&!B1&!C1 | 10 x 8 | 3.48% | 0.97% | 0.01-0.757446 | 0 | 87 | 2 (2) | 0 | 3.75% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/!A1&A2&!B1&!C1 | 10 x 8 | 3.47% | 0.99% | 0.01-0.757446 | 0 | 87 | 2 (2) | 0 | 3.79% | written |
+| sky130_fd_sc_hd__a2111oi_1/D1-Y/A1&!A2&!B1&!C1 | 9 x 9 | 3.26% | 1.05% | 0.0157698-0.757446 | 0 | 91 | 2 (2) | 0 | 3.82% | written |
+| sky130_fd_sc_hd__o311ai_2/A1-Y/!A2&!A3&B1&C1 | 7 x 7 | 2.94% | 0.72% | 0.153801-1.5 | 0 | 31 | 1 (1) | 0 | 2.10% | written |
+| sky130_fd_sc_hd__o311ai_2/A2-Y/!A1&!A3&B1&C1 | 7 x 6 | 3.21% | 0.99% | 0.153801-1.5 | 0 | 26 | 1 (1) | 0 | 3.55% | written |
+| sky130_fd_sc_hd__o311ai_2/A3-Y/!A1&!A2&B1&C1 | 9 x 7 | 2.80% | 0.77% | 0.153801-1.5 | 0 | 44 | 1 (1) | 0 | 2.81% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&!A2&A3&C1 | 8 x 7 | 3.16% | 1.18% | 0.0392175-1.5 | 0 | 39 | 1 (1) | 0 | 3.83% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&!A3&C1 | 8 x 6 | 3.28% | 1.07% | 0.0618452-1.5 | 0 | 32 | 1 (1) | 0 | 3.28% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/!A1&A2&A3&C1 | 9 x 8 | 2.87% | 1.03% | 0.0392175-1.5 | 0 | 56 | 1 (1) | 0 | 2.81% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&!A3&C1 | 8 x 7 | 3.04% | 0.56% | 0.0618452-1.5 | 0 | 39 | 1 (1) | 0 | 3.09% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&!A2&A3&C1 | 9 x 8 | 2.87% | 1.03% | 0.0392175-1.5 | 0 | 56 | 1 (1) | 0 | 2.81% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&!A3&C1 | 8 x 7 | 2.98% | 0.77% | 0.0618452-1.5 | 0 | 40 | 1 (1) | 0 | 3.04% | written |
+| sky130_fd_sc_hd__o311ai_2/B1-Y/A1&A2&A3&C1 | 8 x 8 | 2.83% | 1.44% | 0.0392175-1.5 | 0 | 49 | 1 (1) | 0 | 3.61% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&!A2&A3&B1 | 9 x 8 | 2.69% | 1.37% | 0.0248687-1.5 | 0 | 56 | 1 (1) | 0 | 3.63% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&!A3&B1 | 9 x 8 | 2.52% | 0.70% | 0.0248687-1.5 | 0 | 56 | 1 (1) | 0 | 2.73% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/!A1&A2&A3&B1 | 10 x 8 | 3.13% | 1.18% | 0.0248687-1.5 | 0 | 63 | 1 (1) | 0 | 3.51% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&!A3&B1 | 9 x 7 | 2.61% | 0.78% | 0.0392175-1.5 | 0 | 48 | 1 (1) | 0 | 2.59% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&!A2&A3&B1 | 10 x 8 | 3.13% | 1.18% | 0.0248687-1.5 | 0 | 63 | 1 (1) | 0 | 3.52% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&!A3&B1 | 9 x 6 | 3.67% | 1.07% | 0.0248687-1.5 | 0 | 39 | 1 (1) | 0 | 3.86% | written |
+| sky130_fd_sc_hd__o311ai_2/C1-Y/A1&A2&A3&B1 | 9 x 8 | 3.83% | 1.22% | 0.0248687-1.5 | 0 | 56 | 1 (1) | 0 | 3.72% | written |
+| sky130_fd_sc_hd__mux2i_4/A0-Y/!A1&!S | 9 x 6 | 3.88% | 1.22% | 0.0248687-1.5 | 0 | 40 | 1 (1) | 0 | 3.85% | written |
+| sky130_fd_sc_hd__mux2i_4/A0-Y/A1&!S | 10 x 10 | 3.72% | 1.34% | 0.0157698-1.5 | 0 | 106 | 2 (2) | 0 | 3.89% | written |
+| sky130_fd_sc_hd__mux2i_4/A1-Y/!A0&S | 9 x 6 | 3.88% | 1.23% | 0.0248687-1.5 | 0 | 40 | 1 (1) | 0 | 3.82% | written |
+| sky130_fd_sc_hd__mux2i_4/A1-Y/A0&S | 11 x 8 | 3.72% | 1.11% | 0.0248687-1.5 | 0 | 77 | 2 (2) | 0 | 3.72% | written |
+| sky130_fd_sc_hd__inv_1/A-Y | 9 x 12 | 3.41% | 0.88% | 0.01-1.5 | 0 | 158 | 3 (3) | 0 | 3.96% | written |
+| sky130_fd_sc_hd__nand2_1/A-Y/B | 9 x 10 | 3.11% | 1.07% | 0.0157698-1.5 | 0 | 113 | 2 (2) | 0 | 3.78% | written |
+| sky130_fd_sc_hd__nand2_1/B-Y/A | 9 x 9 | 2.91% | 0.81% | 0.0392175-1.5 | 0 | 125 | 3 (3) | 0 | 3.83% | written |
+| sky130_fd_sc_hd__nor2_1/A-Y/!B | 10 x 8 | 3.45% | 0.96% | 0.0248687-1.5 | 0 | 70 | 2 (2) | 0 | 3.80% | written |
+| sky130_fd_sc_hd__nor2_1/B-Y/!A | 10 x 11 | 3.32% | 1.00% | 0.0157698-1.5 | 0 | 122 | 2 (2) | 0 | 3.74% | written |
 
 ## Multi-stage arcs
 
 | Arc | Entries | Worst | Median | Critical region (ns) | Short bands | Centres | Centre rounds (decks) | Moved | Worst centre error | Library |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN | 5 x 5 | 2.78% | 1.58% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.03% | written |
-| sky130_fd_sc_hd__fa_1/A-COUT/B&!CIN | 5 x 5 | 2.94% | 1.75% | 0.19314-1.5 | 0 | 16 | 1 (1) | 0 | 2.98% | written |
-| sky130_fd_sc_hd__fa_1/B-COUT/!A&CIN | 5 x 5 | 3.56% | 1.46% | 0.382483-1.5 | 0 | 10 | 1 (1) | 0 | 3.67% | written |
-| sky130_fd_sc_hd__fa_1/B-COUT/A&!CIN | 5 x 5 | 3.44% | 1.90% | 0.122475-1.5 | 0 | 7 | 1 (1) | 0 | 3.90% | written |
-| sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B | 5 x 6 | 3.09% | 1.18% | 0.122475-1.5 | 0 | 14 | 1 (1) | 0 | 3.95% | written |
-| sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B | 5 x 6 | 3.20% | 1.14% | 0.122475-1.5 | 0 | 14 | 1 (1) | 0 | 3.26% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/!B&!CIN | 5 x 5 | 3.12% | 1.48% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.18% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN | 4 x 5 | 3.24% | 1.35% | 0.304578-1.5 | 0 | 11 | 1 (1) | 0 | 3.59% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/B&!CIN | 5 x 5 | 2.89% | 1.33% | 0.304578-1.5 | 0 | 15 | 1 (1) | 0 | 2.85% | written |
-| sky130_fd_sc_hd__fa_1/A-SUM/B&CIN | 5 x 4 | 3.65% | 1.79% | 0.382483-1.5 | 0 | 10 | 1 (1) | 0 | 3.64% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/!A&!CIN | 5 x 5 | 3.51% | 1.63% | 0.0975287-1.5 | 0 | 10 | 1 (1) | 0 | 3.46% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/!A&CIN | 4 x 5 | 2.27% | 1.43% | 0.603168-1.5 | 0 | 9 | 1 (1) | 0 | 2.49% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN | 5 x 7 | 1.54% | 0.95% | 0.19314-1.5 | 0 | 24 | 1 (1) | 0 | 1.97% | written |
-| sky130_fd_sc_hd__fa_1/B-SUM/A&CIN | 5 x 4 | 3.70% | 1.69% | 0.19314-1.5 | 0 | 12 | 1 (1) | 0 | 3.67% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&!B | 7 x 5 | 2.91% | 1.18% | 0.242541-1.5 | 0 | 18 | 1 (1) | 0 | 3.03% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&B | 4 x 5 | 3.43% | 1.80% | 0.304578-1.5 | 0 | 6 | 1 (1) | 0 | 3.02% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/A&!B | 4 x 5 | 2.30% | 1.44% | 0.480314-1.5 | 0 | 6 | 1 (1) | 0 | 2.40% | written |
-| sky130_fd_sc_hd__fa_1/CIN-SUM/A&B | 6 x 4 | 3.85% | 2.19% | 0.122475-1.5 | 0 | 7 | 1 (1) | 0 | 3.81% | written |
-| sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 | 9 x 5 | 3.83% | 1.14% | 0.0618452-1.5 | 0 | 20 | 1 (1) | 0 | 3.76% | written |
-| sky130_fd_sc_hd__mux2i_4/S-Y/A0&!A1 | 5 x 3 | 3.36% | 1.16% | 0.0975287-0.951185 | 0 | 7 | 1 (1) | 0 | 3.07% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/!B&!C | 5 x 5 | 3.46% | 1.47% | 0.304578-1.5 | 0 | 16 | 1 (1) | 0 | 2.63% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/!B&C | 5 x 5 | 2.82% | 1.28% | 0.0975287-1.5 | 0 | 14 | 1 (1) | 0 | 2.63% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/B&!C | 5 x 5 | 2.86% | 1.30% | 0.0975287-1.5 | 0 | 14 | 1 (1) | 0 | 2.69% | written |
-| sky130_fd_sc_hd__xor3_1/A-X/B&C | 6 x 5 | 2.64% | 1.20% | 0.242541-1.5 | 0 | 18 | 1 (1) | 0 | 2.89% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/!A&!C | 5 x 5 | 2.81% | 1.69% | 0.19314-1.5 | 0 | 12 | 1 (1) | 0 | 2.92% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/!A&C | 5 x 5 | 3.74% | 1.40% | 0.122475-0.304578 | 0 | 14 | 1 (1) | 0 | 3.89% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/A&!C | 5 x 5 | 3.50% | 1.64% | 0.122475-0.242541 | 0 | 15 | 1 (1) | 0 | 3.63% | written |
-| sky130_fd_sc_hd__xor3_1/B-X/A&C | 5 x 5 | 2.91% | 1.69% | 0.0975287-1.5 | 0 | 12 | 1 (1) | 0 | 3.03% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/!A&!B | 6 x 6 | 3.56% | 1.02% | 0.0618452-1.5 | 0 | 13 | 1 (1) | 0 | 3.90% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/!A&B | 5 x 5 | 3.64% | 1.69% | 0.122475-0.304578 | 0 | 13 | 1 (1) | 0 | 3.76% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/A&!B | 5 x 5 | 3.51% | 1.72% | 0.122475-0.304578 | 0 | 14 | 1 (1) | 0 | 3.64% | written |
-| sky130_fd_sc_hd__xor3_1/C-X/A&B | 7 x 6 | 3.66% | 0.86% | 0.0618452-1.5 | 0 | 18 | 1 (1) | 0 | 3.95% | written |
-| sky130_fd_sc_hd__buf_1/A-X | 6 x 5 | 3.67% | 1.12% | 0.0392175-0.757446 | 0 | 16 | 1 (1) | 0 | 3.83% | written |
+| sky130_fd_sc_hd__fa_1/A-COUT/!B&CIN | 5 x 5 | 3.51% | 1.63% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.51% | written |
+| sky130_fd_sc_hd__fa_1/A-COUT/B&!CIN | 5 x 5 | 3.47% | 1.52% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.47% | written |
+| sky130_fd_sc_hd__fa_1/B-COUT/!A&CIN | 5 x 4 | 3.67% | 2.28% | 0.382483-1.5 | 0 | 10 | 1 (1) | 0 | 3.75% | written |
+| sky130_fd_sc_hd__fa_1/B-COUT/A&!CIN | 5 x 7 | 3.57% | 1.17% | 0.122475-1.5 | 0 | 26 | 2 (2) | 0 | 3.60% | written |
+| sky130_fd_sc_hd__fa_1/CIN-COUT/!A&B | 5 x 6 | 3.58% | 1.24% | 0.122475-1.5 | 0 | 16 | 1 (1) | 0 | 3.59% | written |
+| sky130_fd_sc_hd__fa_1/CIN-COUT/A&!B | 5 x 6 | 3.30% | 1.32% | 0.122475-1.5 | 0 | 16 | 1 (1) | 0 | 3.33% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/!B&!CIN | 5 x 4 | 3.45% | 2.27% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.45% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/!B&CIN | 4 x 5 | 3.82% | 1.74% | 0.304578-1.5 | 0 | 6 | 1 (1) | 0 | 3.71% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/B&!CIN | 5 x 6 | 3.22% | 1.00% | 0.304578-1.5 | 0 | 16 | 1 (1) | 0 | 3.63% | written |
+| sky130_fd_sc_hd__fa_1/A-SUM/B&CIN | 5 x 4 | 3.26% | 1.96% | 0.382483-1.5 | 0 | 10 | 1 (1) | 0 | 3.28% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/!A&!CIN | 5 x 4 | 3.62% | 2.44% | 0.0975287-1.5 | 0 | 10 | 1 (1) | 0 | 3.53% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/!A&CIN | 4 x 5 | 2.62% | 1.44% | 0.603168-1.5 | 0 | 9 | 1 (1) | 0 | 2.95% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/A&!CIN | 5 x 7 | 1.67% | 0.85% | 0.19314-1.5 | 0 | 24 | 1 (1) | 0 | 1.66% | written |
+| sky130_fd_sc_hd__fa_1/B-SUM/A&CIN | 5 x 5 | 3.11% | 1.36% | 0.19314-1.5 | 0 | 10 | 1 (1) | 0 | 3.14% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&!B | 7 x 4 | 3.31% | 2.08% | 0.242541-1.5 | 0 | 16 | 1 (1) | 0 | 3.19% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/!A&B | 4 x 5 | 3.07% | 1.50% | 0.304578-1.5 | 0 | 6 | 1 (1) | 0 | 3.03% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/A&!B | 4 x 5 | 2.83% | 1.43% | 0.480314-1.5 | 0 | 6 | 1 (1) | 0 | 2.92% | written |
+| sky130_fd_sc_hd__fa_1/CIN-SUM/A&B | 5 x 5 | 3.70% | 1.54% | 0.122475-1.5 | 0 | 13 | 1 (1) | 0 | 3.89% | written |
+| sky130_fd_sc_hd__mux2i_4/S-Y/!A0&A1 | 7 x 7 | 3.21% | 1.11% | 0.0618452-1.5 | 0 | 33 | 1 (1) | 0 | 3.59% | written |
+| sky130_fd_sc_hd__mux2i_4/S-Y/A0&!A1 | 5 x 3 | 3.31% | 1.10% | 0.0975287-0.951185 | 0 | 7 | 1 (1) | 0 | 3.09% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/!B&!C | 5 x 5 | 3.38% | 1.25% | 0.304578-1.5 | 0 | 13 | 1 (1) | 0 | 3.36% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/!B&C | 5 x 4 | 3.62% | 1.54% | 0.0975287-1.5 | 0 | 8 | 1 (1) | 0 | 3.17% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/B&!C | 5 x 4 | 3.81% | 1.58% | 0.0975287-1.5 | 0 | 8 | 1 (1) | 0 | 3.36% | written |
+| sky130_fd_sc_hd__xor3_1/A-X/B&C | 5 x 5 | 3.46% | 1.26% | 0.242541-1.5 | 0 | 13 | 1 (1) | 0 | 3.58% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/!A&!C | 5 x 5 | 3.82% | 1.50% | 0.19314-1.5 | 0 | 8 | 1 (1) | 0 | 3.81% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/!A&C | 6 x 5 | 3.75% | 1.40% | 0.0776639-0.304578 | 0 | 11 | 1 (1) | 0 | 3.79% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/A&!C | 4 x 7 | 3.48% | 1.38% | 0.122475-0.242541 | 0 | 17 | 1 (1) | 0 | 3.59% | written |
+| sky130_fd_sc_hd__xor3_1/B-X/A&C | 5 x 4 | 3.48% | 2.13% | 0.0975287-1.5 | 0 | 10 | 1 (1) | 0 | 3.60% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/!A&!B | 6 x 7 | 2.58% | 1.05% | 0.0618452-1.5 | 0 | 27 | 1 (1) | 0 | 3.38% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/!A&B | 5 x 5 | 3.93% | 1.62% | 0.122475-0.304578 | 0 | 7 | 1 (1) | 0 | 3.99% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/A&!B | 6 x 5 | 3.74% | 1.39% | 0.122475-0.304578 | 0 | 5 | 1 (1) | 0 | 3.81% | written |
+| sky130_fd_sc_hd__xor3_1/C-X/A&B | 6 x 7 | 3.77% | 0.91% | 0.0618452-1.5 | 0 | 26 | 1 (1) | 0 | 3.53% | written |
+| sky130_fd_sc_hd__buf_1/A-X | 7 x 6 | 3.59% | 0.68% | 0.0392175-0.480314 | 0 | 45 | 2 (2) | 0 | 3.57% | written |
 
 ## Totals
 
 | Figure | Value |
 |---|---|
 | Arcs | 71, of which 71 written and 0 missed |
-| Entries a table, summed over the written arcs | 3544, against 3479 for the shipped grid's 49 |
-| Centres simulated over all arcs | 2646 |
-| Centre rounds over all arcs | 87 |
-| Centre decks run over all arcs | 87 |
-| Arcs that needed a second centre round | 11 |
-| Arcs that needed a third centre round | 5 |
+| Entries a table, summed over the written arcs | 3522, against 3479 for the shipped grid's 49 |
+| Centres simulated over all arcs | 2840 |
+| Centre rounds over all arcs | 91 |
+| Centre decks run over all arcs | 91 |
+| Arcs that needed a second centre round | 18 |
+| Arcs that needed a third centre round | 2 |
 | Centres moved off the overlay | 0 |
-| Arcs whose entries changed after the first search | 10 |
-| Kit median (kit_median_error_tt_plain_pct, sign-off) | 19.57%, against the bound of 25% for plain netlists |
+| Arcs whose entries changed after the first search | 17 |
+| Kit median (kit_median_error_tt_plain_pct, sign-off) | 19.66%, against the bound of 25% for plain netlists |
 
 No arc missed.
 
@@ -121,14 +121,14 @@ These are measurements of this run on a shared machine, not timed tests. A point
 
 | Cell | Decks run | Decks from the cache | Points run | CPU time (s) | Points per CPU-second |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 6 | 0 | 585 | 67 | 8.7 |
-| sky130_fd_sc_hd__fa_1 | 71 | 0 | 5525 | 1393 | 4.0 |
-| sky130_fd_sc_hd__a2111oi_1 | 67 | 0 | 4422 | 318 | 13.9 |
-| sky130_fd_sc_hd__o311ai_2 | 68 | 0 | 6374 | 862 | 7.4 |
-| sky130_fd_sc_hd__mux2i_4 | 24 | 0 | 2246 | 530 | 4.2 |
-| sky130_fd_sc_hd__xor3_1 | 47 | 0 | 3725 | 664 | 5.6 |
-| sky130_fd_sc_hd__inv_1 | 4 | 0 | 474 | 9 | 52.0 |
-| sky130_fd_sc_hd__buf_1 | 3 | 0 | 284 | 9 | 31.8 |
-| sky130_fd_sc_hd__nand2_1 | 8 | 0 | 816 | 23 | 34.8 |
-| sky130_fd_sc_hd__nor2_1 | 8 | 0 | 849 | 26 | 32.2 |
-| All cells | 306 | 0 | 25300 | 3902 | 6.5 |
+| sky130_fd_sc_hd__clkinv_8 | 6 | 0 | 457 | 43 | 10.6 |
+| sky130_fd_sc_hd__fa_1 | 68 | 0 | 4038 | 936 | 4.3 |
+| sky130_fd_sc_hd__a2111oi_1 | 53 | 0 | 3070 | 188 | 16.4 |
+| sky130_fd_sc_hd__o311ai_2 | 68 | 0 | 4961 | 553 | 9.0 |
+| sky130_fd_sc_hd__mux2i_4 | 28 | 0 | 1861 | 344 | 5.4 |
+| sky130_fd_sc_hd__xor3_1 | 47 | 0 | 2753 | 409 | 6.7 |
+| sky130_fd_sc_hd__inv_1 | 8 | 0 | 546 | 10 | 54.3 |
+| sky130_fd_sc_hd__buf_1 | 5 | 0 | 259 | 7 | 36.2 |
+| sky130_fd_sc_hd__nand2_1 | 14 | 0 | 861 | 23 | 36.7 |
+| sky130_fd_sc_hd__nor2_1 | 12 | 0 | 792 | 19 | 40.9 |
+| All cells | 309 | 0 | 19598 | 2532 | 7.7 |
