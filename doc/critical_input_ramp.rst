@@ -65,17 +65,17 @@ A definition is accepted only when its band stays in place as slews are added an
 1. Shifted lattices. A dense deck an arc runs 64 geometric slews at the candidate loads. On them the half-bend point is found with the lattice shifted by a quarter, a half and three quarters of a step, each shifted lattice keeping both range ends. All three must lie within half a lattice step, in ln s, of the band on the ``ci`` slews. Half a step is the lattice's own resolution, and a band that reaches a range end has its half-bend point near its inner edge, so a point just outside such a band is no disagreement.
 2. Reference settings. At the three heaviest candidate loads of each arc, the 12 lattice slews are simulated with the reference settings of the numerics study (a maximum step of 0.1 ps). The band found on them must overlap the band on the ``ci`` slews.
 
-A load with a ramp on one grid and not on the other sits near the floor of 0.02 and is counted apart, with its totals. The committed report comes from the generator's run at commit b7d3b98 with a clean tree, which took all 134 decks from the cache. The first and band decks had been simulated by a characterisation of the ``ci`` list on the same deck text, and the dense and reference decks by a scratch run of the same deck builder on 2026-12-21 (the 57 reference decks of 12 points took 74 minutes on 4 workers, about 26 s of a worker a point, and the 19 dense decks of 768 points 26 minutes on 3). The cache keys each deck by its text, so the report reads the same decks.
+A load with a ramp on one grid and not on the other sits near the floor of 0.02 and is counted apart, with its totals. The committed report comes from the generator's run at commit ae5eebe with a clean tree, with the 8 candidate loads of the ``ci`` profile and trtol=0.05. It ran 93 decks and took 36 reference decks from the cache, which a scratch run of the same deck builder had simulated that day. The cache keys each deck by its text, so the report reads the same decks.
 
 ========================  ======================  ======  ======  ====================  =================
 Test                      Loads with a ramp on    Pass    Fail    Ramp on one grid      No ramp on
                           both grids                              only                  either
 ========================  ======================  ======  ======  ====================  =================
-Shifted lattices          213                     213     0       8                     7
+Shifted lattices          138                     138     0       7                     7
 Reference settings        50                      50      0       0                     7
 ========================  ======================  ======  ======  ====================  =================
 
-The lattice definition is therefore accepted by both tests, and ``geknee:band-convergence`` has left the pending list. The eight loads with a ramp on one grid only are clkinv_8 at 0.672217 pF and the heaviest load (0.15565 pF) of seven fa_1 SUM arcs, whose totals lie between 0.013 and 0.033. The totals of the shifted lattices are a median 1.00 times those of the ``ci`` slews at the loads that pass (0.69 to 1.08), so the bend no longer grows as slews are added. Under the total bend of every simulated slew the dense total was a median 2.68 times the ``ci`` total at the loads whose bands lay apart (see Other definitions).
+The lattice definition is therefore accepted by both tests, and ``geknee:band-convergence`` has left the pending list. The seven loads with a ramp on one grid only are the heaviest load (0.15565 pF) of seven fa_1 SUM arcs, whose totals lie between 0.013 and 0.032. The totals of the shifted lattices are a median 1.00 times those of the ``ci`` slews at the loads that pass (0.70 to 1.14), so the bend no longer grows as slews are added. The run of commit b7d3b98, with 12 candidate loads and trtol=0.03, passed 213 of 213 and 50 of 50 loads. Under the total bend of every simulated slew the dense total was a median 2.68 times the ``ci`` total at the loads whose bands lay apart (see Other definitions).
 
 Other definitions
 -----------------

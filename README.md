@@ -204,7 +204,7 @@ The band decks now cost almost three times the points, about 4,800 more or 24% o
 
 With 8 candidate loads the band decks of the CI run of commit ae5eebe added 4,608 points in 127 decks, and clkinv_8 keeps one short band, which `signoff/pending` lists. It lies at 0.252885 pF, a load that the centre check promoted after the band decks had run (0.480314 to 0.848806 ns, 0.569 e-fold wide, two slews inside where three are asked). Band decks run only before the centre rounds, so no band deck covers a promoted load. With 12 candidate loads the CI run of commit 22ebd4b had no short band.
 
-The report *Band convergence* tests whether the band stays in place as slews are added and as the deck's settings tighten. For every candidate load of the clkinv_8 and fa_1 arcs it finds the half-bend point on 64 dense slews with the lattice shifted by a quarter, a half and three quarters of a step, and requires each to lie within half a lattice step of the band on the `ci` slews. At the three heaviest loads of each arc it simulates the lattice with the numerics study's reference settings and requires the band found there to overlap. In its run at commit b7d3b98 all 213 loads with a ramp on both grids pass the first test and all 50 pass the second. Eight loads near the floor of 0.02 have a ramp on one grid only, and the report lists them. You regenerate the report with this command, which takes the decks from the cache when they are there (when they are not, its 19 dense decks of 768 points took 26 minutes on 3 workers and its 57 reference decks of 12 points 74 minutes on 4, in scratch runs of 2026-12-21 that shared the machine):
+The report *Band convergence* tests whether the band stays in place as slews are added and as the deck's settings tighten. For every candidate load of the clkinv_8 and fa_1 arcs it finds the half-bend point on 64 dense slews with the lattice shifted by a quarter, a half and three quarters of a step, and requires each to lie within half a lattice step of the band on the `ci` slews. At the three heaviest loads of each arc it simulates the lattice with the numerics study's reference settings and requires the band found there to overlap. In its run at commit ae5eebe, with 8 candidate loads and trtol=0.05, all 138 loads with a ramp on both grids pass the first test and all 50 pass the second. Seven loads near the floor of 0.02 have a ramp on one grid only, and the report lists them. You regenerate the report with this command, which takes the decks from the cache when they are there. That run took 56 minutes on 3 workers beside other runs, with 36 of its 57 reference decks of 12 points already in the cache; a reference deck took 2 to 4 minutes.
 
 ```
 tclsh reports/band_convergence.tcl -j 4
@@ -282,7 +282,11 @@ The arc deck uses `.option method=gear reltol=1e-3 trtol=0.05 chgtol=1e-16` with
 | trapezoidal, trtol=0.03 | 0.72 (clkinv_8) | two loads moved | 1,953 | 520 | no |
 | trapezoidal, trtol=0.05 | 1.13 (clkinv_8), fails | not compared | 1,709 | 450 | no |
 
-The band comparisons of the table ran `reports/settings_bands.tcl` on 2026-12-21 with 12 candidate loads, against the decks of the CI run of commit 22ebd4b, in a tree of that commit that held the candidate counts of the two axes apart and left every deck the same. The trapezoidal method moved clkinv_8 at 0.327081 pF from a band of 0.4803 to 0.7574 ns to one of 0.7574 to 1.5 ns, which only touch, and gave xor3_1 B to X (!A&C) at 0.151072 pF a ramp (total bend 0.022 against 0.015). With trtol=0.05 all 852 loads kept an overlapping band or had no ramp under either setting. The committed report compares the settings again with the 8 candidate loads of the `ci` profile. A trapezoidal trtol of 0.07 failed the rule at 1.33 in a study on the same tree.
+The band comparisons of the table ran `reports/settings_bands.tcl` on 2026-12-21 with 12 candidate loads, against the decks of the CI run of commit 22ebd4b, in a tree of that commit that held the candidate counts of the two axes apart and left every deck the same. The trapezoidal method moved clkinv_8 at 0.327081 pF from a band of 0.4803 to 0.7574 ns to one of 0.7574 to 1.5 ns, which only touch, and gave xor3_1 B to X (!A&C) at 0.151072 pF a ramp (total bend 0.022 against 0.015). With trtol=0.05 all 852 loads kept an overlapping band or had no ramp under either setting. The committed report compares trtol=0.05 with trtol=0.03 again with the 8 candidate loads of the `ci` profile, on commit ae5eebe: all 568 loads keep an overlapping band or have no ramp under either setting, and the decks that ran took 151 ms of CPU a point with trtol=0.05 against 166 ms with trtol=0.03, one after the other in the same run on a machine that other runs shared. A trapezoidal trtol of 0.07 failed the rule at 1.33 in a study on the same tree. You compare the present settings with others, an option line and a maximum step, with this command:
+
+```
+tclsh reports/settings_bands.tcl -try '{method=gear reltol=1e-3 trtol=0.03 chgtol=1e-16} 100e-12' -j 4
+```
 
 A settling window of half the length (a base of 0.25 ns and 2.5 ns at the arc's largest load) was measured with the settings before on two decks of 144 points, each run once beside other work: it took 6% less CPU on clkinv_8 and 28% more on fa_1 A to SUM (!B&CIN), whose points then ran out of window and ran again with a doubled one, so the window stays. With the present window no point of either deck ran twice. A window scaled to each point's own slew as well was not run, since the window starts after the ramp ends.
 
@@ -372,7 +376,7 @@ The options `-build DIR`, `-signoff FILE` and `-output FILE` read another build 
 | `signoff/` | The sign-off configuration and the pending list |
 | `tests/` | Suites (`tclsh tests/all.tcl`), inputs in `cases/` (the designs of the mapping check in `cases/mapping/`), planted faults in `faults/` |
 | `doc/` | Method, the critical input ramp and the design review |
-| `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study, the band convergence and the start state |
+| `reports/` | Short committed reports, each with its generator and naming the run that made it: the first set, the numerics study, the critical bands under two deck settings, the band convergence and the start state |
 | `samples/` | A small committed Liberty sample, the clkinv_8 cell that `bin/geknee characterise -cells sky130_fd_sc_hd__clkinv_8` wrote on commit ae5eebe (trtol=0.05 and 8 candidate loads), copied as it was written. Sign-off's `rebuilt` check compares it with the cell that each run writes, so a change that moves clkinv_8's index or values must replace it |
 
 Everything built goes under `build/`. The cache (`build/cache`) is shared by all profiles, and each profile's results lie under `build/<profile>/`. Each worker of a run has a folder of its own under `build/run`, removed when the run ends, and a run removes the folders that a stopped run left. A cache entry is stored only after its output has parsed completely, under a first line that holds the SHA-256 of the rest. An entry that fails its hash or its parse is named on the terminal, moved to `build/cache/bad/` and simulated again. `make clean-cache` empties the cache.
