@@ -15,7 +15,7 @@ make test     # test suites, the main job, the own checks, sign-off, then the pe
 
 ## Running
 
-With two workers on two cores `make` takes about 25 minutes with an empty cache (its characterisation took 1,370 s in the CI run of commit ae5eebe, see Run time). With a full cache it takes under 2 minutes (98 s for `taskset -c 0,1 bin/geknee characterise` on commit ae5eebe on 2026-12-21, with all 345 decks of that CI run in the cache, while other runs used the other six cores), most of it the index searches in the parent process (61 s). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
+With two workers on two cores `make` takes about 25 minutes with an empty cache (its characterisation took 1,404 s in the CI run of commit 2172af0, see Run time). With a full cache it takes under 2 minutes (98 s for `taskset -c 0,1 bin/geknee characterise` on commit ae5eebe on 2026-12-21, with all 345 decks of that CI run in the cache, while other runs used the other six cores), most of it the index searches in the parent process (61 s). Geknee characterises the combinational cells of sky130_fd_sc_hd that have one or more inputs and one or more outputs, and `make` runs the list in `config/cells/ci.txt`. A sequential cell (dfxtp_1), a three-state cell (ebufn_1), a tie cell with no input (conb_1) and a cell with no output (a filler or decap such as decap_3) are refused in one line before anything runs. The kind is read from the kit's netlist and the cell's groups in the shipped Liberty, not from its name.
 
 `make` passes five variables to `bin/geknee`, which you set on its command line (for example `make CELLS=sky130_fd_sc_hd__inv_1 JOBS=4`).
 
@@ -103,7 +103,7 @@ Every package that the specification names (Tcl 8.6, tcltest, ngspice 45, OpenST
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run. Each planted fault of `signoff/hd_tt_025C.toml` runs only the tests that catch it (`tclsh tests/all.tcl -file FILE -match TESTS`), and the `uniform_index` fault builds only the fa_1 arc that it names, which took the seven faults from 443 s in the CI run of commit 22ebd4b to 38 s in the sign-off of the CI build of commit ae5eebe (see Run time).
+The project needs the `signoff` command, which is installed on the machine. `make test` runs `signoff run signoff/hd_tt_025C.toml` whole on the library it has just built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which CI prints at the end of every run. Each planted fault of `signoff/hd_tt_025C.toml` runs only the tests that catch it (`tclsh tests/all.tcl -file FILE -match TESTS`), and the `uniform_index` fault builds only the fa_1 arc that it names, which took the seven faults from 390 s in the CI run of commit 22ebd4b to 50 s in that of commit 2172af0, both pinned to two cores (see Run time).
 
 Right after sign-off, `make test` prints `kit_median_error_tt_plain_pct` from sign-off's report in a stage of its own (`bin/geknee kit-median`), together with the bound of 25% for plain netlists and the report's path. The stage only prints the figure, because sign-off judges it. It fails in one line when the report is missing, judged another library, or lacks the figure.
 
@@ -294,43 +294,47 @@ A settling window of half the length (a base of 0.25 ns and 2.5 ns at the arc's 
 
 The specification's limit for CI is 60 minutes. The project holds `.ci/run` to 45 minutes on two cores, and the plan's Budgets section to a serial sum of 50 minutes pinned to two cores, which leaves room for the corners and the flip-flop still to come. `.ci/run` prints each stage's time at every run.
 
-These stage times come from `.ci/run` on a fresh clone of commit ae5eebe with an empty cache and an empty HOME, on 2026-12-21, pinned to two cores by `taskset -c 0,1`, so the parent's Tcl shared both cores with the two workers. For the first 15 minutes other runs of up to eight ngspice processes used the other six cores of the machine, and then it was quiet. The run stopped at the bands check, because the pending list did not yet hold the short band of clkinv_8 that the 8 candidate loads gave (see Critical band). The other own checks and `signoff run` then ran on the same build, also pinned to the two cores, with the clkinv_8 sample of that build, and gave SIGNOFF PASS.
+The table gives two runs of `.ci/run` on fresh clones with an empty cache and an empty HOME, on 2026-12-21, each pinned to two cores by `taskset -c`, so the parent's Tcl shared both cores with the two workers. They ran at the same time, the run of commit 2172af0 on cores 0 and 1 and the run of commit 22ebd4b, the last before halving the cost of an arc, on cores 4 and 5, and nothing else ran on the machine.
 
-| Stage | Wall time |
-|---|---|
-| Install check | 0 s |
-| Test suites (734 tests) | 144 s |
-| Characterise the ten cells (71 arcs, 19,598 points in 345 ngspice runs, 2,582 s of ngspice CPU, 0.132 s a point) | 1,370 s |
-| Merge and the own checks, timed paths (10 s), mapping (2 s) and the dcalc check (3 s) included | 20 s |
-| Sign-off, with its seven planted faults (38 s) | 56 s |
-| Serial sum | 1,590 s (26.5 minutes) |
+| Stage | Commit 22ebd4b (before) | Commit 2172af0 (after) |
+|---|---|---|
+| Install check | 1 s | 0 s |
+| Test suites | 154 s (709 tests) | 120 s (734 tests) |
+| Characterise the ten cells (71 arcs) | 2,184 s | 1,404 s |
+| Points, ngspice runs | 25,300 in 342 | 19,598 in 345 |
+| ngspice CPU of the arc decks, a point | 3,584 s, 0.142 s | 2,565 s, 0.131 s |
+| Merge and the own checks | 14 s | 17 s |
+| Sign-off (its seven planted faults) | 408 s (390 s) | 73 s (50 s) |
+| Whole run | 2,761 s (46.0 minutes) | 1,614 s (26.9 minutes) |
 
-The characterisation ended with this account of its phases (from `run.tsv`). Worker-seconds are the user and system time of the ngspice runs, and the candidates and the overlay split their first decks by points:
+Both runs wrote all 71 arcs and ended in SIGNOFF PASS. The run of commit 2172af0 wrote the same library as the CI run of commit ae5eebe (its SHA-256 starts bd516d0fdf1e), whose decks it shares. Its characterisation ended with this account of its phases (from `run.tsv`). Worker-seconds are the user and system time of the ngspice runs, and the candidates and the overlay split their first decks by points:
 
 | Phase | Decks | Points | Worker-seconds | Wall time (s) |
 |---|---|---|---|---|
-| Truth tables | 10 | | 6.1 | 7.1 |
-| Candidates (12 slews by 8 loads) | 71 | 6,816 | 987.0 | 501.7 |
-| Overlay (8 x 8) | 71 | 4,544 | 658.0 | 334.5 |
-| Band decks (two rounds) | 127 | 4,608 | 572.3 | 292.8 |
-| Index search | | | | 42.2 |
+| Truth tables | 10 | | 5.2 | 5.8 |
+| Candidates (12 slews by 8 loads) | 71 | 6,816 | 892.1 | 453.6 |
+| Overlay (8 x 8) | 71 | 4,544 | 594.7 | 302.4 |
+| Band decks (two rounds) | 127 | 4,608 | 679.9 | 348.5 |
+| Index search | | | | 52.5 |
 | Follow-up decks | 0 | 0 | 0 | 0.0 |
-| Centre decks (three rounds) | 91 | 2,840 | 266.5 | 137.8 |
-| Promoted rows and columns | 20 | 790 | 48.0 | 25.6 |
-| Validation | | | | 0.2 |
-| Pin capacitance | 26 | | 44.2 | 27.6 |
+| Centre decks (three rounds) | 91 | 2,840 | 337.8 | 175.6 |
+| Promoted rows and columns | 20 | 790 | 60.6 | 32.3 |
+| Validation | | | | 0.4 |
+| Pin capacitance | 26 | | 52.8 | 32.5 |
 | Writing and the rest | | | | 0.3 |
-| Total | 345 | 19,598 | 2,582.2 | 1,369.8 |
+| Total | 345 | 19,598 | 2,623.0 | 1,403.8 |
 
-The CI run of commit 22ebd4b, the last before this account, ran on two workers of the same 8-core machine without pinning, and took 2,788 s in all: suites 180 s, characterisation 2,143 s (25,300 points in 342 ngspice runs, 3,413 s of ngspice CPU, 0.135 s a point), merge and own checks 13 s, and sign-off 452 s with its faults 443 s. Its decks gave 10,224 candidate points, 4,544 overlay points, 7,332 band points, 2,646 centre points and 554 promoted points. A full-cache run of its decks on commit d63c2a6 took 411 s in the parent (`taskset -c 0,1 make` on 2026-12-21), of which the 88 index searches took 255 s. The 8 candidate loads cut the candidates by a third and the band points by 37%, the deck's trtol of 0.05 cut the Newton iterations a point by 14% (see Deck settings), the cache keys from `sha256sum` and the search's rescoring of only the rows or columns next to a trial cut the parent's time, and the `uniform_index` fault builds only its arc.
+The decks of the run of commit 22ebd4b held 10,224 candidate points, 4,544 overlay points, 7,332 band points, 2,646 centre points and 554 promoted points, whose first decks took 0.150 s of CPU a point against 0.131 s after. A full-cache run of its decks on commit d63c2a6 took 411 s in the parent (`taskset -c 0,1 make`), of which the 88 index searches took 255 s. The 8 candidate loads cut the candidates by a third and the band points by 37%, the deck's trtol of 0.05 cut the Newton iterations a point by 14% (see Deck settings), the cache keys from `sha256sum` and the search's rescoring of only the rows or columns next to a trial cut the parent's time, and the `uniform_index` fault builds only its arc.
 
-The stage of the `ci` list is 370 s over the 1,000 s on two pinned cores that halving the cost of an arc aimed at, and the budget row of `signoff/pending` gives the figures and what is left. The planted faults took 38 s against their aim of 120 s.
+The stage of the `ci` list is 404 s over the 1,000 s on two pinned cores that halving the cost of an arc aimed at, and the budget row of `signoff/pending` gives the figures and what is left. The planted faults took 50 s against their aim of 120 s.
+
+The CI run of commit ae5eebe, pinned to cores 0 and 1 with other runs on the other six cores for its first 15 minutes, characterised in 1,370 s (2,582 s of ngspice CPU). It stopped at the bands check, because the pending list did not yet hold the short band of clkinv_8 that the 8 candidate loads gave (see Critical band), and its own checks and sign-off then passed on the same build (faults 38 s).
 
 Earlier runs, each on a fresh clone with an empty cache and an empty HOME and 2 workers:
 
 | Commit | Whole run | Suites | Characterisation | Own checks | Sign-off (faults) | Machine |
 |---|---|---|---|---|---|---|
-| 22ebd4b | 2,788 s | 180 s | 2,143 s (25,300 points, 3,413 s of CPU) | 13 s | 452 s (443 s) | 8 cores |
+| 22ebd4b | 2,788 s | 180 s | 2,143 s (25,300 points, 3,413 s of CPU) | 13 s | 452 s (443 s) | 8 cores, not pinned |
 | 635ce9f | 3,013 s | | | | | 8 cores |
 | d63c2a6 | 3,084 s | 155 s (709 tests) | 2,422 s (25,300 points, 3,902 s of CPU) | 23 s | 483 s (470 s) | 8 cores |
 | 834c9c8 | 3,215 s | 181 s (670 tests) | 2,556 s (4,148 s of CPU) | 18 s | 459 s (448 s) | 8 cores, scratch runs of 4 and 3 ngspice jobs for its first 15 minutes |
@@ -351,7 +355,7 @@ The same decks cost 0.140 to 0.170 s of CPU a point from run to run on the share
 
 ## First-set report
 
-The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre rounds with the centre decks that they ran, the centres moved off the overlay and the worst error at the centres of its last centre round, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre rounds, decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit ae5eebe named under Run time. Its sign-off, run on the same build after the bands check had stopped `.ci/run`, ended in SIGNOFF PASS with a kit median of 19.66%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
+The first-set report (`reports/first_set_tt_025C.md`) describes the last `ci` run at tt_025C_1v80. For each arc it gives the entries of the index (n1 x n2), the worst and median error on the overlay, the short bands, and the centres simulated, the centre rounds with the centre decks that they ran, the centres moved off the overlay and the worst error at the centres of its last centre round, with the single-stage and multi-stage arcs in separate tables. A missed arc keeps its row and is marked as left out of the library. The totals give the arcs written and missed (each miss by name with its error), the entries summed over the written arcs against the shipped grid's 49 a table, the centre rounds, decks and centres over all arcs, and the kit median from sign-off's report. The committed report comes from the CI run of commit 2172af0 named under Run time, which ended in SIGNOFF PASS with a kit median of 19.66%. The report also names its run and gives the points per CPU-second of the decks that ran ngspice.
 
 The report is generated by `reports/first_set.tcl`. After `make test` has characterised the cells and run sign-off, you regenerate it with this command:
 

@@ -11,11 +11,11 @@ A missed arc has a row in its table but no table in the library, because the wri
 | Item | Value |
 |---|---|
 | Command | `bin/geknee characterise -corner tt_025C_1v80 -profile ci -cells ci -j 2` |
-| Date | 2026-12-21 14:18 UTC |
-| Commit | ae5eebe (tree clean) |
+| Date | 2026-12-21 15:16 UTC |
+| Commit | 2172af0 (tree clean) |
 | Machine | 2 cores, 2 workers |
 | ngspice runs | 345, with 0 cache hits |
-| Wall time of characterisation | 1370 s |
+| Wall time of characterisation | 1404 s |
 
 ## Single-stage arcs
 
@@ -121,14 +121,14 @@ These are measurements of this run on a shared machine, not timed tests. A point
 
 | Cell | Decks run | Decks from the cache | Points run | CPU time (s) | Points per CPU-second |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | 6 | 0 | 457 | 43 | 10.6 |
-| sky130_fd_sc_hd__fa_1 | 68 | 0 | 4038 | 936 | 4.3 |
-| sky130_fd_sc_hd__a2111oi_1 | 53 | 0 | 3070 | 188 | 16.4 |
-| sky130_fd_sc_hd__o311ai_2 | 68 | 0 | 4961 | 553 | 9.0 |
-| sky130_fd_sc_hd__mux2i_4 | 28 | 0 | 1861 | 344 | 5.4 |
-| sky130_fd_sc_hd__xor3_1 | 47 | 0 | 2753 | 409 | 6.7 |
-| sky130_fd_sc_hd__inv_1 | 8 | 0 | 546 | 10 | 54.3 |
-| sky130_fd_sc_hd__buf_1 | 5 | 0 | 259 | 7 | 36.2 |
-| sky130_fd_sc_hd__nand2_1 | 14 | 0 | 861 | 23 | 36.7 |
-| sky130_fd_sc_hd__nor2_1 | 12 | 0 | 792 | 19 | 40.9 |
-| All cells | 309 | 0 | 19598 | 2532 | 7.7 |
+| sky130_fd_sc_hd__clkinv_8 | 6 | 0 | 457 | 41 | 11.0 |
+| sky130_fd_sc_hd__fa_1 | 68 | 0 | 4038 | 888 | 4.5 |
+| sky130_fd_sc_hd__a2111oi_1 | 53 | 0 | 3070 | 197 | 15.6 |
+| sky130_fd_sc_hd__o311ai_2 | 68 | 0 | 4961 | 582 | 8.5 |
+| sky130_fd_sc_hd__mux2i_4 | 28 | 0 | 1861 | 368 | 5.1 |
+| sky130_fd_sc_hd__xor3_1 | 47 | 0 | 2753 | 421 | 6.5 |
+| sky130_fd_sc_hd__inv_1 | 8 | 0 | 546 | 10 | 56.4 |
+| sky130_fd_sc_hd__buf_1 | 5 | 0 | 259 | 10 | 26.6 |
+| sky130_fd_sc_hd__nand2_1 | 14 | 0 | 861 | 25 | 35.0 |
+| sky130_fd_sc_hd__nor2_1 | 12 | 0 | 792 | 23 | 33.8 |
+| All cells | 309 | 0 | 19598 | 2565 | 7.6 |
