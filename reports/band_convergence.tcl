@@ -121,14 +121,6 @@ dict for {key state} $states {
 set stats [geknee::pool::stats]
 set wall [expr {([clock milliseconds] - $started) / 1000.0}]
 
-# Write a band as its edges in ns, or a dash without a ramp
-proc band_text {band} {
-    if {$band eq ""} {
-        return -
-    }
-    lassign $band low high
-    return [format "%.4g to %.4g" $low $high]
-}
 
 # Count the verdicts of a set of rows, whose verdict is the last field
 proc count_verdicts {rows_by_arc names} {
@@ -197,7 +189,7 @@ foreach {verdicts title} {apart "Loads that fail" {{one ramp}} "Loads with a ram
             lassign $row load band total points totals verdict
             if {$verdict in $verdicts} {
                 lappend listed [format "- %s at %s pF, shifted lattices: band %s ns on the \`ci\` slews, half-bend points %s ns; totals %.3f and %s" \
-                    $key $load [band_text $band] [join [lmap point $points {expr {$point eq "" ? "-" : $point}}] {, }] \
+                    $key $load [geknee::flow::band_text $band] [join [lmap point $points {expr {$point eq "" ? "-" : $point}}] {, }] \
                     $total [join [lmap value $totals {format %.3f $value}] {, }]]
             }
         }
@@ -207,7 +199,7 @@ foreach {verdicts title} {apart "Loads that fail" {{one ramp}} "Loads with a ram
             lassign $row load band other total other_total verdict
             if {$verdict in $verdicts} {
                 lappend listed [format "- %s at %s pF, reference settings: band %s ns on the \`ci\` slews, %s ns with the reference settings; totals %.3f and %.3f" \
-                    $key $load [band_text $band] [band_text $other] $total $other_total]
+                    $key $load [geknee::flow::band_text $band] [geknee::flow::band_text $other] $total $other_total]
             }
         }
     }
@@ -226,7 +218,7 @@ lappend lines "## Shifted lattices, every load" "" \
 dict for {key rows} $shifted_rows {
     foreach row $rows {
         lassign $row load band total points totals verdict
-        lappend lines [format "| %s | %s | %s | %.3f | %s | %s | %s |" $key $load [band_text $band] $total \
+        lappend lines [format "| %s | %s | %s | %.3f | %s | %s | %s |" $key $load [geknee::flow::band_text $band] $total \
             [join [lmap point $points {expr {$point eq "" ? "-" : [format %.4g $point]}}] {, }] \
             [join [lmap value $totals {format %.3f $value}] {, }] $verdict]
     }
@@ -237,8 +229,8 @@ lappend lines "" "## Reference settings, the heaviest loads" "" \
 dict for {key rows} $reference_rows {
     foreach row $rows {
         lassign $row load band other total other_total verdict
-        lappend lines [format "| %s | %s | %s | %s | %.3f, %.3f | %s |" $key $load [band_text $band] \
-            [band_text $other] $total $other_total $verdict]
+        lappend lines [format "| %s | %s | %s | %s | %.3f, %.3f | %s |" $key $load [geknee::flow::band_text $band] \
+            [geknee::flow::band_text $other] $total $other_total $verdict]
     }
 }
 geknee::flow::write_lines $output $lines

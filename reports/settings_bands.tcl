@@ -154,14 +154,6 @@ proc deck_account {states} {
     return $account
 }
 
-# Write a band as its edges in ns, or a dash without a ramp
-proc band_text {band} {
-    if {$band eq ""} {
-        return -
-    }
-    lassign $band low high
-    return [format "%.4g to %.4g" $low $high]
-}
 
 # Count the verdicts of each cell and of all cells
 set verdicts {overlap apart {one ramp} none}
@@ -211,7 +203,7 @@ dict for {key arc_rows} $rows {
         lassign $row load band other_band total other_total verdict
         if {$verdict in {apart {one ramp}}} {
             lappend listed [format "| %s | %s | %s | %s | %.3f | %.3f | %s |" $key $load \
-                [band_text $band] [band_text $other_band] $total $other_total $verdict]
+                [geknee::flow::band_text $band] [geknee::flow::band_text $other_band] $total $other_total $verdict]
         }
     }
 }
@@ -244,7 +236,7 @@ dict for {key arc_rows} $rows {
     foreach row $arc_rows {
         lassign $row load band other_band total other_total verdict
         lappend lines [format "| %s | %s | %s | %s | %.3f | %.3f | %s |" $key $load \
-            [band_text $band] [band_text $other_band] $total $other_total $verdict]
+            [geknee::flow::band_text $band] [geknee::flow::band_text $other_band] $total $other_total $verdict]
     }
 }
 geknee::flow::write_lines $output $lines

@@ -380,6 +380,10 @@ test flow-7.4 {a phase whose script fails still charges its time and passes the 
         [dict exists $geknee::flow::account broken wall]
 } -result {1 {no deck} 1}
 
+test flow-7.5 {a band is given by its edges to four digits, and a load without a ramp as a dash} -body {
+    list [geknee::flow::band_text {0.480314 0.848806}] [geknee::flow::band_text {0.01 1.5}] [geknee::flow::band_text ""]
+} -result {{0.4803 to 0.8488} {0.01 to 1.5} -}
+
 # Selection of arcs
 
 set pick_infos [dict create cell_a [dict create arcs {{key a/A-Y} {key a/B-Y}}] cell_b [dict create arcs {{key b/A-X}}]]

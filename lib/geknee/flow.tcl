@@ -188,10 +188,12 @@ proc geknee::flow::account_rows {account total_wall runs hits} {
         }
         dict unset account {first decks}
     }
+    # Take the phases in their order, then any other label in alphabetical order
     set rows {}
     set sums [dict create points 0 cpu 0.0 wall 0.0]
-    foreach phase [concat $phases [lsort [dict keys $account]]] {
-        if {![dict exists $account $phase] || [lsearch -exact [lmap row $rows {lindex $row 0}] $phase] >= 0} {
+    set others [lmap phase [lsort [dict keys $account]] {expr {$phase in $phases ? [continue] : $phase}}]
+    foreach phase [concat $phases $others] {
+        if {![dict exists $account $phase]} {
             continue
         }
         set entry [dict merge [dict create decks 0 hits 0 points 0 cpu 0.0 wall 0.0] [dict get $account $phase]]
@@ -222,13 +224,7 @@ proc geknee::flow::account_lines {rows} {
 proc geknee::flow::labelled {phase label decks checks} {
     set results [geknee::pool::run_each $decks $checks -label $label]
     charge_decks $results [lmap result $results {dict create $phase 0}]
-    set failures [lmap result $results {
-        expr {[dict get $result status] eq "ok" ? [continue] : [dict get $result message]}
-    }]
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    return [lmap result $results {dict get $result output}]
+    return [geknee::pool::outputs $results]
 }
 
 # Find an arc's critical input ramp on every slew simulated so far
@@ -612,6 +608,15 @@ proc geknee::flow::entries {choice} {
 # Give the bound or the aim in percent and picoseconds
 proc geknee::flow::limit_text {which} {
     return "[set geknee::optimise::${which}_pct]% or [format %g [expr {[set geknee::optimise::${which}_ns] * 1000}]] ps"
+}
+
+# Describe a critical band as its edges in ns, or a dash without a ramp
+proc geknee::flow::band_text {band} {
+    if {$band eq ""} {
+        return -
+    }
+    lassign $band low high
+    return [format "%.4g to %.4g" $low $high]
 }
 
 # Describe the worst point of a validation, or of a centre check in shares of the aim

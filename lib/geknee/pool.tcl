@@ -478,9 +478,14 @@ proc geknee::pool::first_error {text} {
 
 # Run decks and return their raw outputs, failing on any failed run
 proc geknee::pool::run {decks checks args} {
+    return [outputs [run_each $decks $checks {*}$args]]
+}
+
+# Take the raw outputs of a batch's results, failing on any failed run
+proc geknee::pool::outputs {results} {
     set outputs {}
     set failures {}
-    foreach result [run_each $decks $checks {*}$args] {
+    foreach result $results {
         if {[dict get $result status] ne "ok"} {
             lappend failures [dict get $result message]
         } else {
