@@ -730,3 +730,21 @@ Halving the cost of an arc (the plan's Budgets section) measured where the time 
      - minor
      - Listed on ``signoff/pending`` as a shortfall of the coverage rule, with the band and its width. The 8 loads met the search's own figures (every arc met the aim at its centres within three centre decks, and the entries fell by 0.6%), so they stay. A band deck after promotion is not built.
      - ``bin/geknee check bands``; the CI run of commit ae5eebe
+
+The model file
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 108
+     - No guide named the model file behind the tables, and the kit ships two ``sky130.lib.spice`` files whose ``tt`` sections include different transistor models.
+     - minor
+     - The method guide's Decks section names the combined file and section ``tt``.
+     - The method guide, Decks

@@ -15,6 +15,8 @@ Decks
 
 Each arc gets one deck from ``decks/arc.sp``. A ``.control`` loop runs both edges of the pin at every point with ``alter``, so the models load once. The deck holds the ngspice version, the SHA-256 of every model file it includes, the model lines of the corner's section, ``.temp`` and the cell's subcircuit, so a change to any of them gives a new deck and a new cache key.
 
+The decks include the kit's continuous models, ``libs.tech/combined/sky130.lib.spice`` at section ``tt``, so the tables hold against those models and not against ``libs.tech/ngspice/sky130.lib.spice``.
+
 ============================  ==================================================================
 Quantity                      Measured as
 ============================  ==================================================================
