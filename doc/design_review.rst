@@ -744,7 +744,7 @@ The model file
      - Fix
      - Covered by
    * - 108
-     - No guide named the model file behind the tables, and the kit ships two ``sky130.lib.spice`` files whose ``tt`` sections include different transistor models.
+     - No guide named the model file behind the tables, and the kit's two ``sky130.lib.spice`` files include different transistor models at ``tt``.
      - minor
-     - The method guide's Decks section names the combined file and section ``tt``.
-     - The method guide, Decks
+     - The guide *Method*, section Decks, names the combined file.
+     - The guide *Method*, section Decks
